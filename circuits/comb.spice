@@ -1,0 +1,103 @@
+* ----------------------------------------------------------------------------
+* comb.spice  rising-edge combiner: four symmetric ANDs, OR tree
+* ----------------------------------------------------------------------------
+
+* ============================================================================
+* Symmetric two-level AND
+* ============================================================================
+* Two stacked gates with swapped inputs share one pair of loads. In each
+* stacked gate the upper pair takes its input straight from the tap and the
+* lower pair takes the other input through an emitter follower, so input a
+* and input b each drive one upper base and one follower. Turn-on and turn-off
+* then each move one upper and one lower switch, which cancels the skew of a
+* plain stacked gate to first order.
+
+.subckt comb_and ap an bp bn outp outn vbn vdd vss
+
+* loads
+XRLp vdd outp vss rppd w=1u l=2.6u      ; 750 ohm: 2 x 200 uA gives the 300 mV tap-level swing
+XRLn vdd outn vss rppd w=1u l=2.6u      ; equal load on the true side
+
+* followers for the lower level
+XFap vdd ap fap vss npn13G2 Nx=1        ; one emitter: 100 uA, shifts a down one Vbe
+XFan vdd an fan vss npn13G2 Nx=1
+XFbp vdd bp fbp vss npn13G2 Nx=1        ; same follower on b: equal tap loads
+XFbn vdd bn fbn vss npn13G2 Nx=1
+XSap fap vbn sap vss npn13G2 Nx=1       ; one unit: 100 uA slews the lower base in 30 ps
+XSan fan vbn san vss npn13G2 Nx=1
+XSbp fbp vbn sbp vss npn13G2 Nx=1
+XSbn fbn vbn sbn vss npn13G2 Nx=1
+XRap sap vss vss rppd w=1u l=7.5u       ; unit emitter resistor
+XRan san vss vss rppd w=1u l=7.5u
+XRbp sbp vss vss rppd w=1u l=7.5u
+XRbn sbn vss vss rppd w=1u l=7.5u
+XCfap fap vss cparasitic c=3f           ; follower to lower base, local wire
+XCfan fan vss cparasitic c=3f
+XCfbp fbp vss cparasitic c=3f
+XCfbn fbn vss cparasitic c=3f
+
+* gate 1: a on top, b below
+XU1p outn ap up1 vss npn13G2 Nx=1       ; one emitter at 200 uA: small base load on the tap
+XU1n outp an up1 vss npn13G2 Nx=1
+XL1p up1 fbp tl1 vss npn13G2 Nx=1       ; lower pair sized as the upper: same switching time
+XL1n outp fbn tl1 vss npn13G2 Nx=1
+XT1  tl1 vbn rt1 vss npn13G2 Nx=2       ; two units: 200 uA, half the gate's current
+XRT1 rt1 vss vss rppd w=2u l=7.5u       ; two-unit emitter resistor
+
+* gate 2: b on top, a below
+XU2p outn bp up2 vss npn13G2 Nx=1
+XU2n outp bn up2 vss npn13G2 Nx=1
+XL2p up2 fap tl2 vss npn13G2 Nx=1
+XL2n outp fan tl2 vss npn13G2 Nx=1
+XT2  tl2 vbn rt2 vss npn13G2 Nx=2
+XRT2 rt2 vss vss rppd w=2u l=7.5u
+
+.ends comb_and
+
+* ============================================================================
+* Combiner
+* ============================================================================
+* The OR gates are the same cell with inputs and outputs inverted, so each
+* level of the tree has the delay of one AND.
+
+.subckt comb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ combp combn vbn vdd vss
+
+* AND(tap 2i, not tap 2i+1)
+Xand0 tap0p tap0n tap1n tap1p and0p and0n vbn vdd vss comb_and
+Xand1 tap2p tap2n tap3n tap3p and1p and1n vbn vdd vss comb_and
+Xand2 tap4p tap4n tap5n tap5p and2p and2n vbn vdd vss comb_and
+Xand3 tap6p tap6n tap7n tap7p and3p and3n vbn vdd vss comb_and
+
+* dummy on taps 8 and 9
+* Taps 8 and 9 are loaded by a full gate, biased and switching as the others,
+* because a base's load depends on its tail current and on the Miller swing.
+Xandd tap8p tap8n tap9n tap9p dump dumn vbn vdd vss comb_and
+XCdp dump vss cparasitic c=12f          ; stands for the OR input and its route
+XCdn dumn vss cparasitic c=12f
+
+* AND to OR routes
+XCa0p and0p vss cparasitic c=10f        ; 40 um run along the line, equal for all four
+XCa0n and0n vss cparasitic c=10f
+XCa1p and1p vss cparasitic c=10f
+XCa1n and1n vss cparasitic c=10f
+XCa2p and2p vss cparasitic c=10f
+XCa2n and2n vss cparasitic c=10f
+XCa3p and3p vss cparasitic c=10f
+XCa3n and3n vss cparasitic c=10f
+
+* first OR level
+Xor01 and0n and0p and1n and1p or01n or01p vbn vdd vss comb_and
+Xor23 and2n and2p and3n and3p or23n or23p vbn vdd vss comb_and
+XCo01p or01p vss cparasitic c=10f       ; route to the last OR, mirrored
+XCo01n or01n vss cparasitic c=10f
+XCo23p or23p vss cparasitic c=10f
+XCo23n or23n vss cparasitic c=10f
+
+* second OR level
+Xor03 or01n or01p or23n or23p combn combp vbn vdd vss comb_and
+XCop combp vss cparasitic c=8f          ; route to the output buffer
+XCon combn vss cparasitic c=8f
+
+.ends comb

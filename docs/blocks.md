@@ -1,0 +1,60 @@
+# leodll block interfaces
+
+## 1. Conventions
+
+Every block is one `.subckt` in `circuits/NAME.spice` with the same name. Pins are ordered signals,
+controls, bias, supplies. Private helper subcircuits in a file carry the block's name as a prefix
+(`comb_and`, `dcell_pair`).
+
+The following levels hold in every block.
+
+| class | level | notes |
+|---|---|---|
+| vdd | 2.5 V ±5 % | HBT blocks, pump, refdet |
+| vdd_lo | 1.2 V ±5 % | converters' CMOS side, PFD, sampler, logic |
+| vss | 0 V | one ground, also the substrate (bn) of every kit device |
+| CML ("tap level") | high at vdd, low at vdd − 0.30 V, single-ended swing 0.25 to 0.40 V | every CML input takes this level directly; a block that needs a lower common mode shifts it inside |
+| CMOS logic | 0 / vdd_lo | band, trim, cal, appr, preset, hold, arm, and every PFD, sampler and refdet pin |
+| vctrl | 0.8 V (V_min, shortest delay) to 1.6 V (V_max, longest delay), V_mid = 1.2 V | higher vctrl, longer delay; vctrl drives MOS gates only, no DC current |
+
+The pump's `up` raises vctrl and lengthens the line, and `dn` lowers it. The PFD asserts `up` from the
+feedback edge (tap 8) and `dn` from the reference edge (tap 0), so a short line, whose tap 8 comes
+before the next tap 0, gets `up`.
+
+## 2. Tail bias
+
+`vbn` is the base line of every npn tail. The unit leg is an npn13G2 with Nx=1 and an rppd emitter
+resistor of w=1u, l=7.5u to vss. At vbn the unit leg carries 100 µA at the typical corner, and the
+bias block makes that current scale as 1/R_rppd, so I·R_load swings stay constant. A tail of k units
+is an npn13G2 with Nx=k and an rppd of w=k·1u, l=7.5u (k up to 8; repeat the pair for more).
+
+While a block is designed alone its bench may make vbn from an ideal 100 µA into a diode-connected
+unit leg; the final benches use the bias block.
+
+## 3. Block ports
+
+The blocks and their subcircuit pins are listed below.
+
+| block | pins | current (typ) |
+|---|---|---|
+| bias | vbn vmid vpre_min vpre_max icp vdd vss | 0.6 mA |
+| rx | refp refn rxp rxn vbn vdd vss | 2.0 mA |
+| dcell | inp inn outp outn vctrl band0 band1 band2 vmid vbn vdd vss | 1.2 mA |
+| vcdl | rxp rxn tap0p tap0n … tap9p tap9n vctrl band0 band1 band2 vmid vbn vdd vss | 12 mA |
+| comb | tap0p tap0n … tap9p tap9n combp combn vbn vdd vss | 7.0 mA |
+| outbuf | inp inn outp outn vbn vdd vss | 3.0 mA |
+| div8 | inp inn divp divn vbn vdd vss | 2.0 mA |
+| c2c | inp inn out vbn vdd vdd_lo vss | 0.2 mA |
+| pfd | ref fb arm up dn win vdd_lo vss | |
+| samp | clk d1 … d9 s1 … s9 vdd_lo vss | |
+| cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vctrl vpre_min vmid vpre_max icp vdd vdd_lo vss | 1.5 mA |
+| cf | vctrl vss | |
+| refdet | clk ref_ok vbn vdd vdd_lo vss | 0.1 mA |
+
+Notes on the pins:
+- comb takes taps 8 and 9 only to load them exactly as taps 0 to 7 are loaded.
+- bias sources `icp`, a 50 µA reference current, into the pump's own diode.
+- cp: preset[1:0] = 01 forces V_min, 10 V_mid, 11 V_max, 00 releases; `hold` opens both pump legs;
+  `cal` adds I_cal = I_CP/144 upward alone (up and dn ignored); `appr` adds 8·I_cal upward alone.
+- samp clocks its nine flip-flops from `clk` (the tap 0 converter) through its own buffer, and delays
+  each data input by an equal buffer, so the decision is tap k high at the tap 0 edge.
