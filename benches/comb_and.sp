@@ -14,9 +14,9 @@ comb_and: symmetric AND skew, comb and outbuf duty and current
 * the combiner sees real edges from a real source impedance.
 
 .subckt bench_tapdrv inp inn outp outn vbn vdd vss
-XQp outn inp tail vss npn13G2 Nx=2      ; two emitters at 800 uA
-XQn outp inn tail vss npn13G2 Nx=2
-XT  tail vbn rt vss npn13G2 Nx=8        ; eight units: 800 uA
+XQp outn inp tail vss npn13G2 Nx=2 selft=0      ; two emitters at 800 uA
+XQn outp inn tail vss npn13G2 Nx=2 selft=0
+XT  tail vbn rt vss npn13G2 Nx=8 selft=0        ; eight units: 800 uA
 XRT rt vss vss rppd w=8u l=7.5u
 XRp vdd outp vss rppd w=2u l=2.6u       ; 375 ohm: 300 mV tap swing
 XRn vdd outn vss rppd w=2u l=2.6u
@@ -37,9 +37,9 @@ Xd inp inn outp outn vbn vdd vss bench_tapdrv
 * currents of all tails on vbn do not starve the diode.
 .subckt bench_vbn vbn vdd vss
 Iref vdd ncol 100u
-XQd ncol vbn ed vss npn13G2 Nx=1
+XQd ncol vbn ed vss npn13G2 Nx=1 selft=0
 XRd ed vss vss rppd w=1u l=7.5u
-XQh vdd ncol vbn vss npn13G2 Nx=1
+XQh vdd ncol vbn vss npn13G2 Nx=1 selft=0
 XRh vbn vss vss rppd w=1u l=20u
 .ends bench_vbn
 
@@ -96,15 +96,20 @@ foreach run 1 2
   let tstop = 4.6*tp
   tran $&tmax $&tstop 0 $&tmax
 
+  let vta = v(tap0p) - v(tap0n)
+  let vtb = v(tap1p) - v(tap1n)
+  let vand = v(xcomb.and0p) - v(xcomb.and0n)
+  let vout = v(outp) - v(outn)
+
   * window: the fourth reference cycle, from just before tap 0 rises
   let ts = 200e-12 + 3*tp - tp/16
   let te = ts + tp
 
   * AND 0: tap 0 rising turns it on, tap 1 rising turns it off
-  meas tran ta when v(tap0p,tap0n)=0 rise=1 td=$&ts
-  meas tran tb when v(tap1p,tap1n)=0 rise=1 td=$&ts
-  meas tran tor when v(xcomb.and0p,xcomb.and0n)=0 rise=1 td=$&ts
-  meas tran tof when v(xcomb.and0p,xcomb.and0n)=0 fall=1 td=$&ts
+  meas tran ta when vta=0 rise=1 td=$&ts
+  meas tran tb when vtb=0 rise=1 td=$&ts
+  meas tran tor when vand=0 rise=1 td=$&ts
+  meas tran tof when vand=0 fall=1 td=$&ts
   let d_a = (tor - ta)*1e12
   let d_b = (tof - tb)*1e12
   let skew = d_b - d_a
@@ -117,15 +122,15 @@ foreach run 1 2
   end
 
   * output: four periods of outp - outn in the window
-  meas tran r1 when v(outp,outn)=0 rise=1 td=$&ts
-  meas tran r2 when v(outp,outn)=0 rise=2 td=$&ts
-  meas tran r3 when v(outp,outn)=0 rise=3 td=$&ts
-  meas tran r4 when v(outp,outn)=0 rise=4 td=$&ts
-  meas tran r5 when v(outp,outn)=0 rise=5 td=$&ts
-  meas tran f1 when v(outp,outn)=0 fall=1 td=$&r1
-  meas tran f2 when v(outp,outn)=0 fall=1 td=$&r2
-  meas tran f3 when v(outp,outn)=0 fall=1 td=$&r3
-  meas tran f4 when v(outp,outn)=0 fall=1 td=$&r4
+  meas tran r1 when vout=0 rise=1 td=$&ts
+  meas tran r2 when vout=0 rise=2 td=$&ts
+  meas tran r3 when vout=0 rise=3 td=$&ts
+  meas tran r4 when vout=0 rise=4 td=$&ts
+  meas tran r5 when vout=0 rise=5 td=$&ts
+  meas tran f1 when vout=0 fall=1 td=$&r1
+  meas tran f2 when vout=0 fall=1 td=$&r2
+  meas tran f3 when vout=0 fall=1 td=$&r3
+  meas tran f4 when vout=0 fall=1 td=$&r4
   let per = vector(4)
   let high = vector(4)
   let per[0] = r2 - r1
@@ -151,8 +156,8 @@ foreach run 1 2
     let failed = failed + 1
     let duty_worst = 999
   end
-  meas tran vmax max v(outp,outn) from=$&r1 to=$&r5
-  meas tran vmin min v(outp,outn) from=$&r1 to=$&r5
+  meas tran vmax max vout from=$&r1 to=$&r5
+  meas tran vmin min vout from=$&r1 to=$&r5
   let vpp_mv = (vmax - vmin)*1000
 
   * supply currents over one reference cycle

@@ -11,6 +11,10 @@
 * and input b each drive one upper base and one follower. Turn-on and turn-off
 * then each move one upper and one lower switch, which cancels the skew of a
 * plain stacked gate to first order.
+*
+* The lower pair's off leg goes through a cascode at the upper pair's level.
+* Without it turn-on waits for a cold upper pair and turn-off does not, which
+* gave 2.3 ps of AND skew at tt.
 
 .subckt comb_and ap an bp bn outp outn vbn vdd vss
 
@@ -19,14 +23,14 @@ XRLp vdd outp vss rppd w=1u l=2.6u      ; 750 ohm: 2 x 200 uA gives the 300 mV t
 XRLn vdd outn vss rppd w=1u l=2.6u      ; equal load on the true side
 
 * followers for the lower level
-XFap vdd ap fap vss npn13G2 Nx=1        ; one emitter: 100 uA, shifts a down one Vbe
-XFan vdd an fan vss npn13G2 Nx=1
-XFbp vdd bp fbp vss npn13G2 Nx=1        ; same follower on b: equal tap loads
-XFbn vdd bn fbn vss npn13G2 Nx=1
-XSap fap vbn sap vss npn13G2 Nx=1       ; one unit: 100 uA slews the lower base in 30 ps
-XSan fan vbn san vss npn13G2 Nx=1
-XSbp fbp vbn sbp vss npn13G2 Nx=1
-XSbn fbn vbn sbn vss npn13G2 Nx=1
+XFap vdd ap fap vss npn13G2 Nx=1 selft=0        ; one emitter: 100 uA, shifts a down one Vbe
+XFan vdd an fan vss npn13G2 Nx=1 selft=0
+XFbp vdd bp fbp vss npn13G2 Nx=1 selft=0        ; same follower on b: equal tap loads
+XFbn vdd bn fbn vss npn13G2 Nx=1 selft=0
+XSap fap vbn sap vss npn13G2 Nx=1 selft=0       ; one unit: 100 uA into the lower base
+XSan fan vbn san vss npn13G2 Nx=1 selft=0
+XSbp fbp vbn sbp vss npn13G2 Nx=1 selft=0
+XSbn fbn vbn sbn vss npn13G2 Nx=1 selft=0
 XRap sap vss vss rppd w=1u l=7.5u       ; unit emitter resistor
 XRan san vss vss rppd w=1u l=7.5u
 XRbp sbp vss vss rppd w=1u l=7.5u
@@ -37,20 +41,38 @@ XCfbp fbp vss cparasitic c=3f
 XCfbn fbn vss cparasitic c=3f
 
 * gate 1: a on top, b below
-XU1p outn ap up1 vss npn13G2 Nx=1       ; one emitter at 200 uA: small base load on the tap
-XU1n outp an up1 vss npn13G2 Nx=1
-XL1p up1 fbp tl1 vss npn13G2 Nx=1       ; lower pair sized as the upper: same switching time
-XL1n outp fbn tl1 vss npn13G2 Nx=1
-XT1  tl1 vbn rt1 vss npn13G2 Nx=2       ; two units: 200 uA, half the gate's current
+XU1p outn ap up1 vss npn13G2 Nx=1 selft=0       ; one emitter at 200 uA: small base load on the tap
+XU1n outp an up1 vss npn13G2 Nx=1 selft=0
+XL1p up1 fbp tl1 vss npn13G2 Nx=1 selft=0       ; lower pair sized as the upper: same switching time
+XL1n k1 fbn tl1 vss npn13G2 Nx=1 selft=0
+XK1  outp vdd k1 vss npn13G2 Nx=1 selft=0       ; cascode at the upper pair's level: both lower legs alike
+XT1  tl1 vbn rt1 vss npn13G2 Nx=2 selft=0       ; two units: 200 uA, half the gate's current
 XRT1 rt1 vss vss rppd w=2u l=7.5u       ; two-unit emitter resistor
 
 * gate 2: b on top, a below
-XU2p outn bp up2 vss npn13G2 Nx=1
-XU2n outp bn up2 vss npn13G2 Nx=1
-XL2p up2 fap tl2 vss npn13G2 Nx=1
-XL2n outp fan tl2 vss npn13G2 Nx=1
-XT2  tl2 vbn rt2 vss npn13G2 Nx=2
+XU2p outn bp up2 vss npn13G2 Nx=1 selft=0
+XU2n outp bn up2 vss npn13G2 Nx=1 selft=0
+XL2p up2 fap tl2 vss npn13G2 Nx=1 selft=0
+XL2n k2 fan tl2 vss npn13G2 Nx=1 selft=0
+XK2  outp vdd k2 vss npn13G2 Nx=1 selft=0
+XT2  tl2 vbn rt2 vss npn13G2 Nx=2 selft=0
 XRT2 rt2 vss vss rppd w=2u l=7.5u
+
+* keep-alive bleeds
+* A stacked node whose lower switch is off floats up over hundreds of ps, so
+* the next edge through it came late by how long it idled (0.8 ps of period
+* spread at tt). An 11 uA bleed pins every such node.
+XBu1 up1 vss vss rhigh w=0.5u l=50u     ; 136 kohm: 11 uA, 5 % of the tail
+XBu2 up2 vss vss rhigh w=0.5u l=50u
+XBk1 k1 vss vss rhigh w=0.5u l=50u
+XBk2 k2 vss vss rhigh w=0.5u l=50u
+
+* bleed balance
+* In every state outp carries one bleed more than outn, because both cascode
+* bleeds land on outp and the two upper bleeds split by input. One bleed on
+* outn evens the levels, which otherwise differ by 9 mV.
+XKK  outn vdd kk vss npn13G2 Nx=1 selft=0       ; same cascode as K1 and K2
+XBkk kk vss vss rhigh w=0.5u l=50u      ; one bleed, equal to the surplus on outp
 
 .ends comb_and
 
@@ -78,7 +100,7 @@ XCdp dump vss cparasitic c=12f          ; stands for the OR input and its route
 XCdn dumn vss cparasitic c=12f
 
 * AND to OR routes
-XCa0p and0p vss cparasitic c=10f        ; 40 um run along the line, equal for all four
+XCa0p and0p vss cparasitic c=10f        ; estimated route along the line, equal for all four
 XCa0n and0n vss cparasitic c=10f
 XCa1p and1p vss cparasitic c=10f
 XCa1n and1n vss cparasitic c=10f

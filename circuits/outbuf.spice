@@ -6,22 +6,22 @@
 
 * input followers
 * The followers keep the wide pair's base load off the combiner's 750 ohm
-* output, which would otherwise set a 60 ps time constant.
-XFp vdd inp fp vss npn13G2 Nx=1         ; one emitter at 300 uA: light load on the OR output
-XFn vdd inn fn vss npn13G2 Nx=1
-XSp fp vbn sp vss npn13G2 Nx=3          ; three units: 300 uA slews the pair's base
-XSn fn vbn sn vss npn13G2 Nx=3
+* output.
+XFp vdd inp fp vss npn13G2 Nx=1 selft=0         ; one emitter at 300 uA: light load on the OR output
+XFn vdd inn fn vss npn13G2 Nx=1 selft=0
+XSp fp vbn sp vss npn13G2 Nx=3 selft=0          ; three units: 300 uA slews the pair's base
+XSn fn vbn sn vss npn13G2 Nx=3 selft=0
 XRsp sp vss vss rppd w=3u l=7.5u        ; three-unit emitter resistor
 XRsn sn vss vss rppd w=3u l=7.5u
 XCfp fp vss cparasitic c=3f             ; local wire
 XCfn fn vss cparasitic c=3f
 
 * output pair
-XQp outn fp tail vss npn13G2 Nx=3       ; three emitters: 2.4 mA below high injection
-XQn outp fn tail vss npn13G2 Nx=3
-XTa tail vbn rta vss npn13G2 Nx=8      ; three legs of eight units: 2.4 mA, the rest of the budget
-XTb tail vbn rtb vss npn13G2 Nx=8
-XTc tail vbn rtc vss npn13G2 Nx=8
+XQp outn fp tail vss npn13G2 Nx=3 selft=0       ; three emitters: 2.4 mA below high injection
+XQn outp fn tail vss npn13G2 Nx=3 selft=0
+XTa tail vbn rta vss npn13G2 Nx=8 selft=0       ; three legs of eight units: 2.4 mA, the rest of the budget
+XTb tail vbn rtb vss npn13G2 Nx=8 selft=0
+XTc tail vbn rtc vss npn13G2 Nx=8 selft=0
 XRTa rta vss vss rppd w=8u l=7.5u       ; eight-unit emitter resistor, one a leg
 XRTb rtb vss vss rppd w=8u l=7.5u
 XRTc rtc vss vss rppd w=8u l=7.5u
