@@ -146,35 +146,76 @@ alter vupsrc dc = 0
 alter vt3 dc = $hi
 
 * ---- charge match: four 150 ps pulses at 1 GHz, code 8 ---------------------
-* A lone up train, then up and dn together; charge into the held vctrl.
-alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
-tran 2p 6n 0 2p
-let q_up = 0
-let w_up = 0
-meas tran q_up integ vvc#branch from=0.8n to=5.8n
-meas tran w_up trig v(up) val=$hi/2 rise=1 targ v(up) val=$hi/2 fall=1
-set q_up = "$&q_up"
-set w_up = "$&w_up"
-alter @vdnsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
-tran 2p 6n 0 2p
-let q_both = 0
-let w_dn = 0
-meas tran q_both integ vvc#branch from=0.8n to=5.8n
-meas tran w_dn trig v(dn) val=$hi/2 rise=1 targ v(dn) val=$hi/2 fall=1
-let q_up_fc = $q_up * 1e15 / 4
-let qmatch_signed_pct = q_both / $q_up * 100
-let qmatch_pct = abs(qmatch_signed_pct)
-let w_up_ps = $w_up * 1e12
-let w_dn_ps = w_dn * 1e12
-* a lone up pulse must carry near I_CP x 150 ps
-if q_up_fc < 0.5 * 150e-12 * $icp_ua * 1e-6 * 1e15
-  let qmatch_pct = 999
+* A lone up train, then up and dn together; charge into the held vctrl, at
+* V_min, V_mid and V_max. A lost edge leaves q_both at 1 nC and fails.
+* Results cross plots as strings: each tran starts a new plot.
+set point = 0
+foreach vc_now 0.8 1.2 1.6
+  alter vvc dc = $vc_now
+  alter @vdnsrc[pulse] = [ 0 0 1n 30p 30p 118p 1n 4 ]
+  alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
+  tran 2p 6n 0 2p
+  let q_up = 0
+  let w_up = 0
+  meas tran q_up integ vvc#branch from=0.8n to=5.8n
+  meas tran w_up trig v(up) val=$hi/2 rise=1 targ v(up) val=$hi/2 fall=1
+  set q_up = "$&q_up"
+  set w_up = "$&w_up"
+  alter @vdnsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
+  tran 2p 6n 0 2p
+  let q_both = 1e-9
+  let w_dn = 0
+  meas tran q_both integ vvc#branch from=0.8n to=5.8n
+  meas tran w_dn trig v(dn) val=$hi/2 rise=1 targ v(dn) val=$hi/2 fall=1
+  let q_lone_fc = $q_up * 1e15 / 4
+  let q_signed = q_both / $q_up * 100
+  let q_pct = abs(q_signed)
+  * a lone up pulse must carry near I_CP x 150 ps
+  if q_lone_fc < 0.5 * 150e-12 * $icp_ua * 1e-6 * 1e15
+    let q_pct = 999
+  end
+  set q_pct = "$&q_pct"
+  if $point = 0
+    set q_lo = $q_pct
+  end
+  if $point = 1
+    set q_mid = $q_pct
+    set q_mid_signed = "$&q_signed"
+    set q_lone = "$&q_lone_fc"
+    let w_up_ps = $w_up * 1e12
+    let w_dn_ps = w_dn * 1e12
+    set w_up_ps = "$&w_up_ps"
+    set w_dn_ps = "$&w_dn_ps"
+  end
+  if $point = 2
+    set q_hi = $q_pct
+  end
+  let next_point = $point + 1
+  set point = "$&next_point"
+end
+alter vvc dc = 1.2
+let qmatch_lo_pct = $q_lo
+let qmatch_pct = $q_mid
+let qmatch_hi_pct = $q_hi
+let qmatch_signed_pct = $q_mid_signed
+let q_up_fc = $q_lone
+let up_width_ps = $w_up_ps
+let dn_width_ps = $w_dn_ps
+let qmatch_worst_pct = qmatch_pct
+if qmatch_lo_pct > qmatch_worst_pct
+  let qmatch_worst_pct = qmatch_lo_pct
+end
+if qmatch_hi_pct > qmatch_worst_pct
+  let qmatch_worst_pct = qmatch_hi_pct
 end
 echo "q_up_fc = $&q_up_fc"
+echo "qmatch_lo_pct = $&qmatch_lo_pct"
 echo "qmatch_pct = $&qmatch_pct"
+echo "qmatch_hi_pct = $&qmatch_hi_pct"
+echo "qmatch_worst_pct = $&qmatch_worst_pct"
 echo "qmatch_signed_pct = $&qmatch_signed_pct"
-echo "up_width_ps = $&w_up_ps"
-echo "dn_width_ps = $&w_dn_ps"
+echo "up_width_ps = $&up_width_ps"
+echo "dn_width_ps = $&dn_width_ps"
 
 * ---- presets on the loop capacitor ----------------------------------------
 tran 10p 120n 0 10p

@@ -58,12 +58,11 @@ XMPA outa outb vdd vdd sg13_hv_pmos w=2.5u l=0.45u  ; weak latch: pull-downs win
 XMPB outb outa vdd vdd sg13_hv_pmos w=2.5u l=0.45u
 .ends cp_ls
 
-* shifter with switch drivers; out = in, outn = not in
+* shifter core: a = in, b = not in, both at 2.5 V
 * A mirror shifter: it draws current only while in is high, and no latch
 * fights its edges. The transmission gate stands in for the extra inverter
-* of the other path, and the weak cross-coupled pair keeps out and outn
-* complementary.
-.subckt cp_lsdrv in out outn vdd vdd_lo vss
+* of the other path.
+.subckt cp_lsdrv in a b vdd vdd_lo vss
 XINV in inn vdd_lo vss cp_inv
 XMN1 g  in  vss vss sg13_hv_nmos w=10u l=0.45u     ; 0.4 mA while in is high
 XMPD g  g   vdd vdd sg13_hv_pmos w=5u l=0.45u
@@ -71,23 +70,36 @@ XMPM s  g   vdd vdd sg13_hv_pmos w=10u l=0.45u     ; x2 copy charges s
 XMN2 s  inn vss vss sg13_hv_nmos w=6u l=0.45u
 XMP0 x0 s  vdd vdd sg13_hv_pmos w=12u l=0.45u     ; fan-out about 3 a stage
 XMN0 x0 s  vss vss sg13_hv_nmos w=5u l=0.45u
-XMP2 x2 x0 vdd vdd sg13_hv_pmos w=15u l=0.45u
-XMN2B x2 x0 vss vss sg13_hv_nmos w=6u l=0.45u
-XMP3 outn x2 vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3 ; 120 fF of switch gates
-XMN3 outn x2 vss vss sg13_hv_nmos w=12u l=0.45u
-XTN  x0 vdd y2 vss sg13_hv_nmos w=6u l=0.45u  ; matches one inverter delay
-XTP  x0 vss y2 vdd sg13_hv_pmos w=15u l=0.45u
-XMP5 out  y2 vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3
-XMN5 out  y2 vss vss sg13_hv_nmos w=12u l=0.45u
-XKA  out outn vdd vss cp_hvinv              ; crossing keeper
-XKB  outn out vdd vss cp_hvinv
+XMP2 a  x0 vdd vdd sg13_hv_pmos w=15u l=0.45u
+XMN2B a x0 vss vss sg13_hv_nmos w=6u l=0.45u
+XTN  x0 vdd b vss sg13_hv_nmos w=6u l=0.45u       ; matches one inverter delay
+XTP  x0 vss b vdd sg13_hv_pmos w=15u l=0.45u
 .ends cp_lsdrv
 
-* 2.5 V inverter
-.subckt cp_hvinv in out vdd vss
-XMP out in vdd vdd sg13_hv_pmos w=2.5u l=0.45u
-XMN out in vss vss sg13_hv_nmos w=1u l=0.45u
-.ends cp_hvinv
+* ---- switch drivers -------------------------------------------------------
+* The PMOS pair must cross low and the NMOS pair high, so both switches of a
+* pair conduct through the swap and the common node does not move. Each
+* driver is fast toward its switch's on level and slow away from it.
+* cp_drvn buffers where cp_drvp inverts, so in both the fast edges follow
+* the rising core edges and both pulse widths come from the same edges.
+
+.subckt cp_drvp a b on off vdd vss
+XPA off a vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2  ; slow rise: low crossing
+XNA off a vss vss sg13_hv_nmos w=12u l=0.45u ng=2  ; 120 fF of switch gates
+XPB on  b vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2
+XNB on  b vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+.ends cp_drvp
+
+.subckt cp_drvn a b on off vdd vss
+XPA ai a vdd vdd sg13_hv_pmos w=10u l=0.45u        ; first stage: a third of the final
+XNA ai a vss vss sg13_hv_nmos w=4u l=0.45u
+XPB bi b vdd vdd sg13_hv_pmos w=10u l=0.45u
+XNB bi b vss vss sg13_hv_nmos w=4u l=0.45u
+XPC on  ai vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3 ; 120 fF of switch gates
+XNC on  ai vss vss sg13_hv_nmos w=4u l=0.45u       ; slow fall: high crossing
+XPD off bi vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3
+XND off bi vss vss sg13_hv_nmos w=4u l=0.45u
+.ends cp_drvn
 
 * ---- transmission gate, 2.5 V control -------------------------------------
 
@@ -125,8 +137,10 @@ XIDN  dn dnn vdd_lo vss cp_inv
 XSDN  dnn dn_st vdd_lo vss cp_stretch
 XIDS  dn_st dn_stn vdd_lo vss cp_inv
 XNDN  dn_stn kill dn_en vdd_lo vss cp_nor2
-XLUP  up_en up_on up_off vdd vdd_lo vss cp_lsdrv
-XLDN  dn_en dn_on dn_off vdd vdd_lo vss cp_lsdrv
+XLUP  up_en up_a up_b vdd vdd_lo vss cp_lsdrv
+XLDN  dn_en dn_a dn_b vdd vdd_lo vss cp_lsdrv
+XDUP  up_a up_b up_on up_off vdd vss cp_drvp
+XDDN  dn_a dn_b dn_on dn_off vdd vss cp_drvn
 
 * static shifters
 XLCAL cal_en  cal_n  cal_p  vdd vdd_lo vss cp_ls

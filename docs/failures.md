@@ -8,3 +8,35 @@ and the command.
 | failure | cause | fix | run |
 |---|---|---|---|
 | The static phase error of the behavioural loop read 187.7 ps although tap 8 and tap 0 coincided. | The measure took the first tap 0 edge after tap 8; a tap 0 edge a fraction of a picosecond early fell into the next cycle. | Tap 0 is searched from half a period before tap 8, so either sign is seen (the same rule in benches/measure.py). | `make ideal` (benches/loop_ideal.sp, no corner) |
+
+## 2. Blocks
+
+Runs below are `signoff sim signoff/leodll.toml BENCH --corner C` on the schematic unless a scratch deck is
+named; scratch decks were copies of a bench's generated deck, run with `ngspice -b`, and are not kept.
+
+| block | failure | cause | fix | run |
+|---|---|---|---|---|
+| every npn13G2 | "temperature limiting function received NaN", then the time step stalls | the kit's self-heating network | selft=0 on every npn13G2 (its thermal resistance is then zero) | scratch div deck, tt, 1.3 GHz |
+| dcell | A three-level npn stack (signal pair, npn steering pair, npn tail) has no headroom | about 0.4 V short at 2.5 V | sg13_hv_nmos steering pair on gates lifted by matched pmos followers | scratch operating points, tt and fast at 125 °C |
+| dcell | The time step collapsed at 125 °C with vctrl at 0.8 V | a starved pair | 20 µA rhigh keep-alive on each pair's emitter node | line, tt, temp=125 |
+| line bench | Upper bands at the slow corner lost edges at a 1 GHz drive | a half period is too short for their settling | the bench drives the line at 750 MHz, the only reference that uses a line over 1 ns | scratch line deck, slow, 125 °C |
+| line bench | fast at 125 °C, vctrl 1.6 V: every transient stops at 0.22 ns, "timestep too small" in the bench's driver npn | not found | open: range rows have no figure at that point | line, fast, temp=125 |
+| comb | d_B − d_A was −2.3 ps | the lower pair's off leg went straight to the output, so turn-on waited for a cold upper pair | cascode with its base at vdd on the off leg | comb_and, tt: −0.22 and −0.40 ps after |
+| comb | The first and second pulse through the OR differed by 0.8 ps | stacked nodes drifted while their current was off | 11 µA rhigh bleed on every upper and cascode node | scratch comb_and deck, tt: 1.95 to 0.34 ps period spread |
+| comb | The bleeds left a 9 mV level offset, −1.0 ps skew | outp carried 12 µA more than outn | one 12 µA replica bleed on outn | comb_and, tt: −0.44 ps |
+| rx | A 2:1 area ratio gave an offset of about 4.9 sigma of the kit's mismatch | too small a built-in offset | 3:1 ratio, 28 mV at 27 °C | worked out, not simulated |
+| div8 | ratio_cml read 6.84 | start-up crossings were counted | count after three output cycles | div, tt, fref=0.5e9 |
+| refdet | The time base was 160 ns at tt, too near 200 ns at slow | 79 kΩ timing resistor | 68 kΩ | rxidle, tt |
+| bias | vbn oscillated at 1.35 MHz, 3.4 mV pp | the follower carried only base current into 10 pF | 10 kΩ pull-down (100 µA) | bias, tt: 54° phase margin after |
+| bias | Core output followed the supply, −17 dB at 10 MHz | no filter | 150 kΩ and 4 pF on every output | bias, tt: −53.7 dB after |
+| bias | The core oscillated at 8 MHz, 1.4 V pp | a 2 pF capacitor on the mirror diode put a pole inside the loop | removed; the amplifier has its own filtered bias line | bias, tt: 0.29 mV pp vbn ripple after |
+| samp | A single-ended sense amplifier against a 0.6 V reference never resolved falling data | the reference scheme | replaced by a static master-slave flip-flop | samp, tt |
+| samp | Offset +54.5 ps (rising data) and +0.4 ps (falling) at tt, +85.5 ps rising at slow | the flip-flop's setup time differs for rising and falling data; not cured by stronger input gates | open: samp_offset rows unmet | samp, tt, slow, fast |
+| c2c | The output never switched at the fast corner | a comparator tail transistor with its gate at vdd_lo had no gain there | a kit resistor as the tail | pfd, fast |
+| c2c | Shifted nodes were about 250 ps slow | the level-shift resistor and node capacitance | 30 fF bypass capacitor | pfd, tt |
+| pfd | Reset through three gates gave 170 to 200 ps overlap | gate delays of 45 to 55 ps a stage | one gate straight from the cells' internal nodes | pfd, tt and slow |
+| pfd | Blind window 423 ps at tt, 308 ps at fast; no figure at slow | the same gate delays; at slow the bench's window start catches the previous pulse | open: pfd_blind row unmet; a CML PFD is the next attempt | pfd, tt, slow, fast |
+| cp | Equal 150 ps UP and DN pulses left 15.1 % net charge at tt | both switches of a pair partly off at mid-rail gate crossings, so the common nodes moved and bled charge into vctrl | drivers that differ by polarity after identical level shifters; the DN final stage a buffer so both widths follow the same edges | cp, tt: 0.25 % at vctrl 1.2 V after |
+| cp | After that fix: 3.4 % at tt, 6.1 % at slow and 13.5 % at fast, worst over vctrl | the crossing still depends on relative drive strength, which moves with corner and vctrl | open: pump_qmatch row unmet; gate drives clamped near the common nodes are the next attempt | cp, tt, slow, fast |
+| cp | The 2.5 V drivers swallowed 150 ps pulses | latch level shifter too slow | current-mirror shifter and a fixed 0.3 ns stretch, equal in UP and DN | scratch cp deck, tt |
+| cp bench | A failed charge measure read as a perfect match | the result started at zero | it starts at 1 nC, so a failed measure fails | cp, tt |

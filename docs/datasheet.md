@@ -1,0 +1,42 @@
+# leodll datasheet
+
+## 1. Design
+
+leodll multiplies a forwarded 750 MHz to 1 GHz clock by 4. The clock enters a CML receiver with a 100 Ω
+termination and a built-in offset, so that an undriven input gives a static output. The receiver drives a delay
+line of ten npn13G2 CML cells: a lead cell that gives tap 0, eight cells d1 to d8 that give taps 1 to 8, and a
+tail cell whose output, tap 9, loads tap 8 exactly as the other taps are loaded and feeds the thermometer.
+
+Each cell interpolates between a fast differential pair and a slow path (a pre-buffer and a second pair) on
+shared rppd loads. vctrl steers the tail current between the two through an sg13_hv_nmos pair whose gates are
+lifted by matched pmos followers, so vctrl and vmid see MOS gates only and draw no base current. Three binary
+cap_cmim loads set the coarse band. A higher vctrl gives a longer delay.
+
+The loop compares tap 8 with the next tap 0. Both taps pass through identical CML-to-CMOS converters into a
+tristate PFD of dynamic edge cells at 1.2 V. The PFD raises `up` on the feedback edge and `dn` on the reference
+edge, and after `arm` rises it takes a feedback edge first, so the first comparison is tap 8(n) against
+tap 0(n+1) and the loop can only lengthen the line. The charge pump steers sg13_hv current sources of
+I_CP = 40 µA × (8 + code) into a 5 pF cap_cmim capacitor, with a unity-gain dump buffer, a calibration leg, an
+approach leg, three presets and a hold.
+
+The combiner has four symmetric two-level AND gates, each two stacked gates with swapped inputs in parallel,
+and a two-level OR tree, so each output half period comes from one adjacent tap pair. A CML buffer drives the
+60 fF load of the link's sampler. A CML divide-by-8 clocks the logic, and a retriggerable one-shot with its own
+rppd and cap_cmim time base reports whether the reference is present.
+
+## 2. Blocks
+
+The blocks, their pins and levels are given in docs/blocks.md. Every npn13G2 in the design runs with the kit's
+self-heating network off (selft=0), because the network returned NaN in long transients of the block benches.
+
+## 3. Figures
+
+Every figure below comes from the schematic (no block is drawn yet) in the signoff run named in the README's
+results table, unless a row names another run. Benches print each figure as `name = number`.
+
+FIGURES
+
+## 4. Limits not met
+
+The rows not met, with their reasons, are listed in signoff/pending, and the design failures behind them in
+docs/failures.md.
