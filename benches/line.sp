@@ -72,8 +72,8 @@ XL7 tap7p tap7n vbn vddx 0 tapload
 XL8 tap8p tap8n vbn vddx 0 tapload
 XL9 tap9p tap9n vbn vddx 0 tapload
 
-* KLU halves the run time of this deck
-.option klu
+* No KLU: with it the operating point of one transient at tt, 27 C failed,
+* which the default solver finds.
 .csparam vlogic = {vdd_lo}
 
 .control

@@ -9,9 +9,10 @@
 *
 * Start: the whole loop's DC operating point does not converge at tt, so the
 * supplies, logic pins and clock common mode ramp up from 0 in 2 ns. The
-* operating point at zero supply is trivial; the bias block's capacitor nodes
-* start from its own tt operating point (.ic below) so the bandgap needs no
-* microsecond start-up. The band search is not built yet.
+* operating point at zero supply is trivial; the bias block's nodes start
+* from its own tt operating point (.ic below). Open: in a 24 ns run at tt the
+* bandgap still fell (vbg 0.54 V, vbn 0.70 V at 24 ns) and the line stopped.
+* The band search is not built yet.
 
 .param tref   = {1/fref}
 .param trel   = 10n
@@ -89,10 +90,23 @@ meas tran ivddlo avg i(vddlo) from=$&tset to=$&tstop
 meas tran vdd_v avg v(vdd) from=$&tset to=$&tstop
 meas tran vddlo_v avg v(vdd_lo) from=$&tset to=$&tstop
 let power_mw = -1e3 * (ivdd * vdd_v + ivddlo * vddlo_v)
+
+* power counts only from a running loop: 32 tap 8 edges and vbn in range
+let d8 = v(xdut.tap8p) - v(xdut.tap8n)
+let t32 = 0
+meas tran t32 when d8=0 rise=32 from=$&tset
+meas tran vbn_avg avg v(xdut.vbn) from=$&tset to=$&tstop
+if t32 < tset
+  let power_mw = 1e6
+end
+if vbn_avg < 0.85
+  let power_mw = 1e6
+end
 if power_mw < 1
   let power_mw = 1e6
 end
 echo "power_mw = $&power_mw"
+echo "vbn_v = $&vbn_avg"
 
 * vctrl at the end, in range
 meas tran vctrl_end avg v(xdut.vctrl) from=$&tset to=$&tstop

@@ -10,6 +10,7 @@ unparsed line or too few edges; a figure is never printed from a partial read.
 """
 import argparse
 import math
+import os
 import sys
 
 
@@ -85,21 +86,39 @@ def window(time, signal, start):
     return [t for t, _ in kept], [v for _, v in kept]
 
 
+def reference_period(environment):
+    """The period of the run's reference, from the fref that signoff passes to a post script."""
+    text = environment.get("SIGNOFF_FREF")
+    if text is None:
+        raise MeasureError("no --period and no SIGNOFF_FREF in the environment")
+    try:
+        frequency = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_FREF is not a number: {text}")
+    if not 1e6 < frequency < 1e11:
+        raise MeasureError(f"SIGNOFF_FREF out of range: {text}")
+    return 1 / frequency
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("figure", choices=["spe"])
     parser.add_argument("path")
-    parser.add_argument("--period", type=float, required=True, help="reference period, s")
+    parser.add_argument("--period", type=float, help="reference period, s (default: 1 / $SIGNOFF_FREF)")
     parser.add_argument("--from-time", type=float, default=0.0, help="start of the settled window, s")
     parser.add_argument("--cycles", type=int, default=32, help="least number of cycles")
     arguments = parser.parse_args(argv)
     try:
-        columns = read_wrdata(arguments.path)
+        period = arguments.period or reference_period(os.environ)
+        path = arguments.path
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        columns = read_wrdata(path)
         tap0 = differential(columns, "v(tap0p)", "v(tap0n)")
         tap8 = differential(columns, "v(tap8p)", "v(tap8n)")
         time0, tap0 = window(columns["time"], tap0, arguments.from_time)
         time8, tap8 = window(columns["time"], tap8, arguments.from_time)
-        error, count = static_phase_error(crossings(time0, tap0), crossings(time8, tap8), arguments.period,
+        error, count = static_phase_error(crossings(time0, tap0), crossings(time8, tap8), period,
                                           arguments.cycles)
     except MeasureError as problem:
         print(f"measure: {problem}", file=sys.stderr)

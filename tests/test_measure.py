@@ -89,3 +89,23 @@ def test_truncated_line_fails():
         with open(path, "a") as handle:
             handle.write("1.0e-8 0.1\n")
         assert measure.main(["spe", path, "--period", "1e-9"]) == 1
+
+
+def test_period_from_signoff_environment(capsys, monkeypatch):
+    with tempfile.TemporaryDirectory() as folder:
+        loop_file(folder, -4e-12)
+        monkeypatch.setenv("SIGNOFF_DIR", folder)
+        monkeypatch.setenv("SIGNOFF_FREF", "1e9")
+        assert measure.main(["spe", "loop.data"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["spe_ps"]) == pytest.approx(4.0, abs=0.01)
+
+
+def test_period_of_750_mhz():
+    assert measure.reference_period({"SIGNOFF_FREF": "750000000.0"}) == pytest.approx(1.3333e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_FREF": "fast"}, {"SIGNOFF_FREF": "1"}])
+def test_period_missing_or_garbled_fails(environment):
+    with pytest.raises(measure.MeasureError):
+        measure.reference_period(environment)

@@ -20,6 +20,7 @@ named; scratch decks were copies of a bench's generated deck, run with `ngspice 
 | dcell | A three-level npn stack (signal pair, npn steering pair, npn tail) has no headroom | about 0.4 V short at 2.5 V | sg13_hv_nmos steering pair on gates lifted by matched pmos followers | scratch operating points, tt and fast at 125 °C |
 | dcell | The time step collapsed at 125 °C with vctrl at 0.8 V | a starved pair | 20 µA rhigh keep-alive on each pair's emitter node | line, tt, temp=125 |
 | line bench | Upper bands at the slow corner lost edges at a 1 GHz drive | a half period is too short for their settling | the bench drives the line at 750 MHz, the only reference that uses a line over 1 ns | scratch line deck, slow, 125 °C |
+| line bench | One transient at tt, 27 °C lost its operating point ("timestep too small" at the initial time point) | the KLU solver; the default solver finds it | KLU removed from the deck | line, tt (signoff run), then the same deck without KLU in plain ngspice |
 | line bench | fast at 125 °C, vctrl 1.6 V: every transient stops at 0.22 ns, "timestep too small" in the bench's driver npn | not found | open: range rows have no figure at that point | line, fast, temp=125 |
 | comb | d_B − d_A was −2.3 ps | the lower pair's off leg went straight to the output, so turn-on waited for a cold upper pair | cascode with its base at vdd on the off leg | comb_and, tt: −0.22 and −0.40 ps after |
 | comb | The first and second pulse through the OR differed by 0.8 ps | stacked nodes drifted while their current was off | 11 µA rhigh bleed on every upper and cascode node | scratch comb_and deck, tt: 1.95 to 0.34 ps period spread |
@@ -40,3 +41,31 @@ named; scratch decks were copies of a bench's generated deck, run with `ngspice 
 | cp | After that fix: 3.4 % at tt, 6.1 % at slow and 13.5 % at fast, worst over vctrl | the crossing still depends on relative drive strength, which moves with corner and vctrl | open: pump_qmatch row unmet; gate drives clamped near the common nodes are the next attempt | cp, tt, slow, fast |
 | cp | The 2.5 V drivers swallowed 150 ps pulses | latch level shifter too slow | current-mirror shifter and a fixed 0.3 ns stretch, equal in UP and DN | scratch cp deck, tt |
 | cp bench | A failed charge measure read as a perfect match | the result started at zero | it starts at 1 nC, so a failed measure fails | cp, tt |
+
+## 3. Whole transistor loop (first_lock, static_phase, power)
+
+The loop has not yet locked on transistors. Three attempts are recorded; the row stays in signoff/pending.
+
+| attempt | what was run | result | cause found | next |
+|---|---|---|---|---|
+| 1 | DC operating point of the whole loop (benches/loop.sp at tt, plain ngspice on the generated deck), then with rshunt 1e9, KLU, gmin 1e-10, itl1 300 to 1000, noopiter, gmin and source steps, and .nodeset of the bias nodes | every variant failed or ran past 300 s, ending in nan node voltages and "timestep too small" | blocks added one at a time with the bias block: with rshunt 1e9, bias + rx + line + comb/outbuf + ten c2c converged in 12 s and any further block (cp, pfd, samp, div8) broke it; without rshunt the comb and outbuf already broke it; the nan source is not found | find the first device that gives nan; check the combiner's saturated cascodes and floating bleed nodes |
+| 2 | supplies ramped from 0 in 5 ns with uic and .ic on the bias filter outputs, 40 ns at tt | 40 ns took 7 minutes (about 50 ms a 5 ps step); the bandgap never started (vbn 0.05 V) | the .ic values are not held while the supply ramps | bias nodes started from their own operating point |
+| 3 | the committed benches/loop.sp: a 2 ns ramp of supplies, logic pins and clock common mode from a trivial zero operating point, 21 bias nodes and vctrl from the bias block's own tt operating point, band 3 and trim 8 fixed, 24 ns at tt | the loop started, but the bandgap fell (vbg 1.07 to 0.54 V, vbn 0.99 to 0.70 V by 24 ns), the line stopped switching at 16.6 ns and the PFD never fired; 11.8 s of run time a simulated ns, so 150 ns takes about 30 minutes | the capacitors of ca and pb are tied to vdd, so their start values are kicked as vdd ramps; the bias block's vbn under the whole loop's tail load is not checked | leave ca and pb out of the start state or ramp more slowly; solve the combiner's DC point so that the supplies can start high; shorten the settled window |
+
+The pump's charge mismatch (pump_qmatch, 3.4 to 13.5 %) would itself give tens of ps of static phase error, so
+the loop needs that row met before first_lock can be.
+
+## 4. Charge pump match (pump_qmatch)
+
+| attempt | change | qmatch, worst over vctrl (tt / slow / fast) | run |
+|---|---|---|---|
+| 1 | first cut: identical level shifters and drivers, switch gates crossing near mid-rail, 0.3 ns stretch | 15.1 / 1.2 / 11.4 % (at vctrl 1.2 V only) | cp, tt, slow, fast |
+| 2 | drivers that differ by polarity: the PMOS pair crosses low, the NMOS pair high; DN's last stage a buffer so both widths follow the same edges | 3.4 / 6.1 / 13.5 % (0.25 % at tt, 1.2 V) | cp, tt, slow, fast |
+
+## 5. PFD blind window (pfd_blind)
+
+| attempt | change | blind window (tt / fast) | run |
+|---|---|---|---|
+| 1 | reset through three gates | overlap 170 to 200 ps, over budget | pfd, tt and slow |
+| 2 | one reset gate straight from the cells' internal nodes | 423 / 308 ps, over 300 ps; no figure at slow | pfd, tt, fast |
+| 3 | a three-transistor stack clearing the cell node directly | 149 ps overlap at tt but 208 ps at slow, worse; reverted | pfd, tt, slow |
