@@ -75,21 +75,13 @@ def test_missing_file_fails():
     assert measure.main(["spe", "/nonexistent/loop.data", "--period", "1e-9"]) == 1
 
 
-def test_garbled_line_fails():
+@pytest.mark.parametrize("tail", ["1.0e-8 0.1 garbage 0.2 0.3\n", "1.0e-8 0.1\n"])
+def test_garbled_or_truncated_line_fails(tail):
     with tempfile.TemporaryDirectory() as folder:
         path = loop_file(folder, 2e-12)
         with open(path, "a") as handle:
-            handle.write("1.0e-8 0.1 garbage 0.2 0.3\n")
+            handle.write(tail)
         assert measure.main(["spe", path, "--period", "1e-9"]) == 1
-
-
-def test_truncated_line_fails():
-    with tempfile.TemporaryDirectory() as folder:
-        path = loop_file(folder, 2e-12)
-        with open(path, "a") as handle:
-            handle.write("1.0e-8 0.1\n")
-        assert measure.main(["spe", path, "--period", "1e-9"]) == 1
-
 
 def test_period_from_signoff_environment(capsys, monkeypatch):
     with tempfile.TemporaryDirectory() as folder:
