@@ -14,8 +14,8 @@ sim:
 
 # typical-corner lock of the whole transistor loop, with its plot
 lock:
-	signoff sim $(CONFIG) loop --corner tt
-	python3 docs/plots/lock_plot.py build/signoff/leodll.sim.loop/spec/loop/tt/loop.data docs/plots/lock_tt.png
+	signoff sim $(CONFIG) loop --corner tt --at fref=1e9
+	python3 docs/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) docs/plots/lock_tt.png
 
 # behavioural loop
 ideal:

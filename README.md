@@ -51,6 +51,9 @@ The main job, the typical-corner run of the whole transistor loop, is
 
     make lock
 
+which also plots tap 8 against tap 0 for every reference cycle into docs/plots/lock_tt.png. In this release
+the loop does not lock yet (docs/failures.md, section 3), so no plot is committed.
+
 and the tests, the measurement code's unit tests and then `signoff run signoff/leodll.toml`, are
 
     make test
