@@ -47,14 +47,28 @@ def read_wrdata(path):
     return columns
 
 
-def crossings(time, signal, level=0.0, rising=True):
-    """Times at which signal crosses level in the given direction, linearly interpolated."""
+def crossings(time, signal, level=0.0, rising=True, hysteresis=0.05):
+    """Times at which signal crosses level in the given direction, linearly interpolated.
+
+    A crossing counts only when the signal came from beyond level - hysteresis (for a rising edge) and goes on
+    past level + hysteresis, so that a dead differential pair sitting at zero with numerical noise gives none.
+    """
+    sign = 1.0 if rising else -1.0
     found = []
+    armed = False
+    pending = None
     for index in range(1, len(time)):
-        before, after = signal[index - 1] - level, signal[index] - level
-        if rising and before < 0 <= after or not rising and before > 0 >= after:
+        before = sign * (signal[index - 1] - level)
+        after = sign * (signal[index] - level)
+        if after < -hysteresis:
+            armed, pending = True, None
+        elif armed and before < 0 <= after:
             share = before / (before - after)
-            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+            pending = time[index - 1] + share * (time[index] - time[index - 1])
+            armed = False
+        if pending is not None and after > hysteresis:
+            found.append(pending)
+            pending = None
     return found
 
 
@@ -107,6 +121,7 @@ def main(argv=None):
     parser.add_argument("--period", type=float, help="reference period, s (default: 1 / $SIGNOFF_FREF)")
     parser.add_argument("--from-time", type=float, default=0.0, help="start of the settled window, s")
     parser.add_argument("--cycles", type=int, default=32, help="least number of cycles")
+    parser.add_argument("--prefix", default="", help="instance path of the taps in the vector names, as xdut.")
     arguments = parser.parse_args(argv)
     try:
         period = arguments.period or reference_period(os.environ)
@@ -114,8 +129,9 @@ def main(argv=None):
         if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
             path = os.path.join(os.environ["SIGNOFF_DIR"], path)
         columns = read_wrdata(path)
-        tap0 = differential(columns, "v(tap0p)", "v(tap0n)")
-        tap8 = differential(columns, "v(tap8p)", "v(tap8n)")
+        tap = f"v({arguments.prefix}tap"
+        tap0 = differential(columns, tap + "0p)", tap + "0n)")
+        tap8 = differential(columns, tap + "8p)", tap + "8n)")
         time0, tap0 = window(columns["time"], tap0, arguments.from_time)
         time8, tap8 = window(columns["time"], tap8, arguments.from_time)
         error, count = static_phase_error(crossings(time0, tap0), crossings(time8, tap8), period,

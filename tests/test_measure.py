@@ -29,12 +29,13 @@ def write(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def loop_file(folder, tap8_delay):
+def loop_file(folder, tap8_delay, prefix=""):
     time, tap0 = clock(0.0)
     _, tap8 = clock(tap8_delay)
     path = os.path.join(folder, "loop.data")
-    write(path, {"time": time, "v(tap0p)": [v / 2 for v in tap0], "v(tap0n)": [-v / 2 for v in tap0],
-                 "v(tap8p)": [v / 2 for v in tap8], "v(tap8n)": [-v / 2 for v in tap8]})
+    name = f"v({prefix}tap"
+    write(path, {"time": time, name + "0p)": [v / 2 for v in tap0], name + "0n)": [-v / 2 for v in tap0],
+                 name + "8p)": [v / 2 for v in tap8], name + "8n)": [-v / 2 for v in tap8]})
     return path
 
 
@@ -101,3 +102,28 @@ def test_period_of_750_mhz():
 def test_period_missing_or_garbled_fails(environment):
     with pytest.raises(measure.MeasureError):
         measure.reference_period(environment)
+
+
+def test_taps_inside_an_instance(capsys):
+    with tempfile.TemporaryDirectory() as folder:
+        path = loop_file(folder, 6e-12, prefix="xdut.")
+        assert measure.main(["spe", path, "--period", "1e-9"]) == 1
+        assert measure.main(["spe", path, "--period", "1e-9", "--prefix", "xdut."]) == 0
+    assert "spe_ps = 6.000" in capsys.readouterr().out
+
+
+def test_noise_around_zero_gives_no_edge():
+    time = [index * STEP for index in range(4000)]
+    noise = [1e-4 * math.sin(index * 2.7) for index in range(4000)]
+    assert measure.crossings(time, noise) == []
+
+
+def test_dead_line_after_live_cycles_fails():
+    with tempfile.TemporaryDirectory() as folder:
+        path = loop_file(folder, 2e-12)
+        columns = measure.read_wrdata(path)
+        for name in ("v(tap8p)", "v(tap8n)"):
+            columns[name] = [value if t < 20e-9 else 1e-5 * math.sin(t * 7e11)
+                             for t, value in zip(columns["time"], columns[name])]
+        write(path, columns)
+        assert measure.main(["spe", path, "--period", "1e-9"]) == 1

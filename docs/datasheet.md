@@ -34,7 +34,34 @@ self-heating network off (selft=0), because the network returned NaN in long tra
 Every figure below comes from the schematic (no block is drawn yet) in the signoff run named in the README's
 results table, unless a row names another run. Benches print each figure as `name = number`.
 
-FIGURES
+The rows of the specification and the project's own rows, with their worst figures, are in the README's results
+table. The figures that each block bench printed, at every corner and temperature it ran, are in
+docs/block_figures.md, which docs/block_figures.py generates from that same run's folder. A line-bench figure of
+99, 0 or −100 is the value the bench forces when a measure finds no edge, so that the row fails. A PFD figure of
+9999 is the same for the PFD bench.
+
+The main figures at the typical corner are given below.
+
+| block | figure | tt |
+|---|---|---|
+| line | band union, 4/D_line | 2.31 to 5.92 GHz (27 °C), overlap of adjacent bands ≥ 82 % |
+| line | K_d of the line, band 3 at V_mid | 0.59 ns/V |
+| line | supply current, ten cells | 11.7 mA |
+| comb | d_B − d_A of one AND, 125 and 167 ps steps | −0.37 ps |
+| outbuf | output swing into 60 fF, 4 GHz | 606 mV pp differential |
+| comb + outbuf | supply current | 6.8 + 3.0 mA |
+| pfd | up and dn overlap at zero phase | 119 ps |
+| pfd | blind window | 423 ps |
+| pfd | path skew, converters included | −0.03 ps |
+| cp | I_CP, code 8 (codes 0 to 15) | 658 µA (329 to 971 µA) |
+| cp | static UP/DN match, vctrl 0.8 to 1.6 V | 0.39 % |
+| cp | net charge of equal UP and DN pulses, worst over vctrl | 3.4 % |
+| div8 | ratio at 0.5 and 1.3 GHz | 8 |
+| rx + div8 | supply current | 4.0 mA |
+| refdet | ref_ok fall after the clock stops | 135 ns |
+
+The tt line figures come from the line bench without KLU, in plain ngspice on the deck that signoff generated
+at tt (section 2 of docs/failures.md); the others come from the signoff run.
 
 ## 4. Limits not met
 

@@ -3,10 +3,12 @@
 Each entry gives the failure, its cause, the fix and the run that showed it. Runs name the bench, the corner
 and the command.
 
-## 1. Behavioural loop
+## 1. Behavioural loop and measurement
 
 | failure | cause | fix | run |
 |---|---|---|---|
+| The loop bench's post step found no taps in loop.data | the deck writes v(xdut.tap0p); measure.py read v(tap0p) | `--prefix xdut.` names the instance | `.ci/run` on a clean clone, loop at tt |
+| measure.py read 288 edge pairs and 85.5 ps from a dead loop whose taps sat at 0 V differential | numerical noise crossed zero many times | an edge counts only after the signal has passed 50 mV on both sides of zero; a unit test holds a dead line | the tt loop.data of that CI run, then `python3 -m pytest tests` |
 | The static phase error of the behavioural loop read 187.7 ps although tap 8 and tap 0 coincided. | The measure took the first tap 0 edge after tap 8; a tap 0 edge a fraction of a picosecond early fell into the next cycle. | Tap 0 is searched from half a period before tap 8, so either sign is seen (the same rule in benches/measure.py). | `make ideal` (benches/loop_ideal.sp, no corner) |
 
 ## 2. Blocks
