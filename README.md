@@ -20,7 +20,55 @@ from accumulating, so the loop only has to hold the line at one reference period
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of the last sign-off run, `.ci/run` on a clean clone (CI=true, empty HOME),
+which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on 2026-12-20 and ended SIGNOFF OPEN:
+every row that failed is listed with its reason in signoff/pending. Every figure is from the schematic; no block
+is drawn yet. "Not measured" means that the bench has no figure there yet (the reasons are in signoff/pending).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| lowest output frequency of the slowest band (4 / line delay), control at its slow end | at most 3 |  | GHz |  |  |  | not measured |
+| highest output frequency of the fastest band (4 / line delay), control at its fast end | at least 4 |  | GHz |  |  |  | not measured |
+| least overlap of two adjacent bands, as a share of the narrower band's range | at least 10 |  | % |  |  |  | not measured |
+| duty cycle of the worst of the four output periods, line delay offset by -8 and +8 ps | at least 45, at most 55 |  | % |  |  |  | not measured |
+| the same duty cycle with mismatch, mean and 3 sigma | at least 45, at most 55 |  | % |  |  |  | not measured |
+| peak-to-peak spread of the four output periods of one reference cycle | at most 20 |  | ps |  |  |  | not measured |
+| the same period spread with mismatch, mean plus 3 sigma | at most 20 |  | ps |  |  |  | not measured |
+| stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 |  | % |  |  |  | not measured (stretch) |
+| static phase error of the last tap, whole transistor loop, typical corner | at most 8 |  | ps |  |  |  | not measured |
+| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 |  | ps |  |  |  | not measured |
+| stretch: static phase error within 5 ps | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 |  | mW |  |  |  | not measured |
+| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 |  | ps |  |  |  | not measured |
+| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | tt fref=500000000.0 | 8 | 8 | met on the schematic |
+| random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 |  | ps |  |  |  | not measured |
+| from reset released to lock flagged, band search and trim included, worst over the reference range | at most 5 |  | us |  |  |  | not measured |
+| least loop gain after trim, over the reference range | at least 0.04 |  |  |  |  |  | not measured |
+| greatest loop gain after trim, over the reference range | at most 0.1 |  |  |  |  |  | not measured |
+| loop bandwidth eps * f_ref / 2 pi, worst over the reference range | at most 16 |  | MHz |  |  |  | not measured |
+| references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 |  |  |  |  |  | not measured |
+| largest difference of model and transistor loop responses to a reference phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
+| worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 |  | % |  |  |  | not measured |
+| failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
+| DRC violations of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
+| LVS mismatches of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.701 | ps | slow | 0.324 | 0.701 | met on the schematic |
+| DC current drawn from vctrl by the ten cells, under 1 % of I_cal | at most 30 | 2.7756e-08 | nA | tt | 2.7756e-08 | 2.7756e-08 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 9999 | ps | slow | 87.523 | 9999 | missed on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 9999 | ps | slow | 307.73 | 9999 | missed on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 9999 | ps | slow | -0.027 | 9999 | missed on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 17.578 | ps | fast | 17.578 | 40.234 | missed on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 40.234 | ps | slow | 17.578 | 40.234 | missed on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6203 | ns | tt | 1.6203 | 2.5448 | met on the schematic |
+| static UP and DN current match over vctrl 0.8 to 1.6 V | at most 1 | 0.58844 | % | fast | 0.36165 | 0.58844 | met on the schematic |
+| net charge of equal 150 ps UP and DN pulses against a lone UP pulse, worst of vctrl 0.8, 1.2, 1.6 V | at most 1 | 13.526 | % | fast | 3.4174 | 13.526 | missed on the schematic |
+| time for a preset to bring vctrl within 10 mV, from the far end | at most 16 | 13.65 | ns | slow | 5.8196 | 13.65 | met on the schematic |
+| divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ref_ok with the far die off | at most 0.1 | 7.9272e-07 | V | slow | 7.5161e-08 | 7.9272e-07 | met on the schematic |
+| net sampler offset, rising data against the tap 0 clock | at least -10, at most 10 | 85.451 | ps | slow | 38.741 | 85.451 | missed on the schematic |
+| net sampler offset, falling data against the tap 0 clock | at least -10, at most 10 | 16.679 | ps | slow | -1.4011 | 16.679 | missed on the schematic |
 
 ## Pinout
 

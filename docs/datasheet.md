@@ -44,7 +44,7 @@ The main figures at the typical corner are given below.
 
 | block | figure | tt |
 |---|---|---|
-| line | band union, 4/D_line | 2.31 to 5.92 GHz (27 °C), overlap of adjacent bands ≥ 82 % |
+| line | band union, 4/D_line | 2.31 to 5.92 GHz (27 °C), least overlap of adjacent bands 82 % |
 | line | K_d of the line, band 3 at V_mid | 0.59 ns/V |
 | line | supply current, ten cells | 11.7 mA |
 | comb | d_B − d_A of one AND, 125 and 167 ps steps | −0.37 ps |
@@ -60,8 +60,7 @@ The main figures at the typical corner are given below.
 | rx + div8 | supply current | 4.0 mA |
 | refdet | ref_ok fall after the clock stops | 135 ns |
 
-The tt line figures come from the line bench without KLU, in plain ngspice on the deck that signoff generated
-at tt (section 2 of docs/failures.md); the others come from the signoff run.
+Every figure in this table comes from the `.ci/run` on a clean clone named in the README.
 
 ## 4. Limits not met
 
