@@ -20,9 +20,9 @@ from accumulating, so the loop only has to hold the line at one reference period
 
 ## Results
 
-The table below is spec/table.md of the last sign-off run, `.ci/run` on a clean clone (CI=true, empty HOME),
-which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on 2026-12-20 and ended SIGNOFF OPEN:
-every row that failed is listed with its reason in signoff/pending. Every figure is from the schematic; no block
+The table below is spec/table.md of the last sign-off run: `.ci/run` on a clean clone of this release
+(CI=true, empty HOME). It ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on 2026-12-20
+and ended SIGNOFF OPEN, which means that every row that failed is listed with its reason in signoff/pending. Every figure is from the schematic; no block
 is drawn yet. "Not measured" means that the bench has no figure there yet (the reasons are in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
