@@ -15,7 +15,7 @@ sim:
 # typical-corner lock of the whole transistor loop, with its plot
 lock:
 	signoff sim $(CONFIG) loop --corner tt --at fref=1e9
-	python3 docs/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) docs/plots/lock_tt.png
+	python3 doc/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) doc/plots/lock_tt.png
 
 # behavioural loop
 ideal:

@@ -16,7 +16,7 @@ Vdiv  vdd_div  0 {vdd}
 Vload vdd_load 0 {vdd}
 Vlo   vdd_lo   0 {vdd_lo}
 
-* tail bias: ideal 100 uA into a unit leg, as docs/blocks.md allows for one block
+* tail bias: ideal 100 uA into a unit leg, as doc/blocks.md allows for one block
 * TODO: the bias block in place of these four lines
 Ibias vdd_load nref 100u
 XQbias nref vbn ebias 0 npn13G2 Nx=1 selft=0

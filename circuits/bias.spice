@@ -2,7 +2,7 @@
 * bias.spice  --  bandgap, tail bias, presets and pump reference
 **********************************************************************
 
-.subckt bias vbn vmid vpre_min vpre_max icp vdd vss
+.subckt bias vbn vcm vpre_lo vpre_hi icp vdd vss
 
 * bandgap core
 XQ1 ca vbg e1 vss npn13G2 Nx=8 selft=0                      ; eight emitters: dVbe = Vt ln 8
@@ -16,11 +16,12 @@ XCC1 ca vdd cap_cmim w=18u l=18u                    ; 0.5 pF: dominant pole, tie
 * output stage and reference string
 XMP3 vtop ca vdd vdd sg13_hv_pmos w=8u l=2u         ; 20 uA into the string at the mirror's vsg
 XCC2 vtop vss cap_cmim w=7u l=7u                    ; small load, keeps the second pole high
-XRS1 vtop tmid vss rppd w=1u l=76u                  ; string of 9.5u units, 0.05 V each: 8 units
-XRS2 tmid vbg vss rppd w=1u l=24u                   ; vbg tap placed so that vmid reads 1.2 V
-XRS3 vbg tmin vss rppd w=1u l=52u
-XRS4 tmin tr vss rppd w=1u l=114u                   ; 12 units
-XRS5 tr vss vss rppd w=1u l=38u                     ; 4 units: 0.2 V, the unit leg's I*R
+XRS1 vtop thi vss rppd w=1u l=38u                   ; string of 9.5u units, 0.05 V each: 4 units
+XRS2 thi tmid vss rppd w=1u l=38u                   ; 4 units: vcm 0.2 V below vpre_hi
+XRS3 tmid vbg vss rppd w=1u l=24u                   ; vbg tap placed so that vcm reads 1.2 V
+XRS4 vbg tlo vss rppd w=1u l=14u                    ; vpre_lo 0.2 V below vcm
+XRS5 tlo tr vss rppd w=1u l=152u                    ; 16 units
+XRS6 tr vss vss rppd w=1u l=38u                     ; 4 units: 0.2 V, the unit leg's I*R
 
 * start-up
 XMS1 su vss vdd vdd sg13_hv_pmos w=0.5u l=20u       ; weak pull-up, about 2 uA
@@ -28,12 +29,12 @@ XMS2 su vbg vss vss sg13_hv_nmos w=2u l=1u          ; releases start-up once vbg
 XMS3 ca su vss vss sg13_hv_nmos w=1u l=1u           ; pulls the output stage on from zero
 
 * preset filters
-XRF1 vtop vpre_max vss rppd w=0.5u l=290u           ; 150 kohm with 4 pF: pole near 270 kHz
-XCF1 vpre_max vss cap_cmim w=52u l=52u
-XRF2 tmid vmid vss rppd w=0.5u l=290u
-XCF2 vmid vss cap_cmim w=52u l=52u
-XRF3 tmin vpre_min vss rppd w=0.5u l=290u
-XCF3 vpre_min vss cap_cmim w=52u l=52u
+XRF1 thi vpre_hi vss rppd w=0.5u l=290u           ; 150 kohm with 4 pF: pole near 270 kHz
+XCF1 vpre_hi vss cap_cmim w=52u l=52u
+XRF2 tmid vcm vss rppd w=0.5u l=290u
+XCF2 vcm vss cap_cmim w=52u l=52u
+XRF3 tlo vpre_lo vss rppd w=0.5u l=290u
+XCF3 vpre_lo vss cap_cmim w=52u l=52u
 XRF4 tr vrf vss rppd w=0.5u l=290u
 XCF4 vrf vss cap_cmim w=52u l=52u
 

@@ -1,12 +1,12 @@
 * ---------------------------------------------------------------------------
 * dcell.spice : CML interpolating delay cell with cap bands
 * ---------------------------------------------------------------------------
-* The steering pair is MOS because vctrl and vmid may carry no DC current.
+* The steering pair is MOS because vcp and vcn may carry no DC current.
 * Both gates are lifted by matched pmos followers, since an hv nmos whose
 * source sits at the tail node (about 0.9 V, body at vss) needs about 2.1 V on
-* its gate. The followers track each other, so only vctrl - vmid steers.
+* its gate. The followers track each other, so only vcp - vcn steers.
 
-.subckt dcell inp inn outp outn vctrl band0 band1 band2 vmid vbn vdd vss
+.subckt dcell inp inn outp outn vcp vcn band0 band1 band2 vbn vdd vss
 
 * pre-buffer, slow path, 0.3 mA
 XQPa pren inp ep vss npn13G2 Nx=1 selft=0        ; one emitter: 0.15 mA each at balance
@@ -56,10 +56,10 @@ XRT et vss vss rppd w=8u l=7.5u          ; unit emitter resistor, eight wide
 XQR pref vbn er vss npn13G2 Nx=1 selft=0         ; follower bias from vbn: referred to vss
 XRR er vss vss rppd w=1u l=37.5u         ; five unit lengths: about 25 uA
 XMPr pref pref vdd vdd sg13_hv_pmos w=2u l=1u        ; mirror diode
-XMPc gctl pref vdd vdd sg13_hv_pmos w=2u l=1u        ; follower load, vctrl side
-XMPm gmid pref vdd vdd sg13_hv_pmos w=2u l=1u        ; follower load, vmid side
-XMLc vss vctrl gctl gctl sg13_hv_pmos w=4u l=0.45u   ; follower: vctrl + 0.9 V, gate only
-XMLm vss vmid gmid gmid sg13_hv_pmos w=4u l=0.45u    ; matched follower on vmid
+XMPc gctl pref vdd vdd sg13_hv_pmos w=2u l=1u        ; follower load, vcp side
+XMPm gmid pref vdd vdd sg13_hv_pmos w=2u l=1u        ; follower load, vcn side
+XMLc vss vcp gctl gctl sg13_hv_pmos w=4u l=0.45u   ; follower: vcp + 0.9 V, gate only
+XMLm vss vcn gmid gmid sg13_hv_pmos w=4u l=0.45u    ; matched follower on vcn
 
 * fixed load, band 0 delay
 XCOp outp vss cap_cmim w=11.8u l=11.8u   ; 210 fF: band 0 tap step about 85 ps

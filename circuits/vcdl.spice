@@ -7,23 +7,23 @@
 .subckt vcdl rxp rxn
 + tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
-+ vctrl band0 band1 band2 vmid vbn vdd vss
++ vcp vcn band0 band1 band2 vbn vdd vss
 
 * lead cell
-Xlead rxp rxn tap0p tap0n vctrl band0 band1 band2 vmid vbn vdd vss dcell
+Xlead rxp rxn tap0p tap0n vcp vcn band0 band1 band2 vbn vdd vss dcell
 
 * taps 1 to 8
-Xd1 tap0p tap0n tap1p tap1n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd2 tap1p tap1n tap2p tap2n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd3 tap2p tap2n tap3p tap3n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd4 tap3p tap3n tap4p tap4n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd5 tap4p tap4n tap5p tap5n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd6 tap5p tap5n tap6p tap6n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd7 tap6p tap6n tap7p tap7n vctrl band0 band1 band2 vmid vbn vdd vss dcell
-Xd8 tap7p tap7n tap8p tap8n vctrl band0 band1 band2 vmid vbn vdd vss dcell
+Xd1 tap0p tap0n tap1p tap1n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd2 tap1p tap1n tap2p tap2n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd3 tap2p tap2n tap3p tap3n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd4 tap3p tap3n tap4p tap4n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd5 tap4p tap4n tap5p tap5n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd6 tap5p tap5n tap6p tap6n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd7 tap6p tap6n tap7p tap7n vcp vcn band0 band1 band2 vbn vdd vss dcell
+Xd8 tap7p tap7n tap8p tap8n vcp vcn band0 band1 band2 vbn vdd vss dcell
 
 * tail cell, load of tap 8
-Xtail tap8p tap8n tap9p tap9n vctrl band0 band1 band2 vmid vbn vdd vss dcell
+Xtail tap8p tap8n tap9p tap9n vcp vcn band0 band1 band2 vbn vdd vss dcell
 
 * tap wires
 XW0p tap0p vss cparasitic c=20f

@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Prints a markdown table of the figures that the block benches printed in one signoff run.
 
-Usage: python3 docs/block_figures.py build/signoff/leodll > docs/block_figures.md
+Usage: python3 doc/block_figures.py build/signoff/leodll > doc/block_figures.md
 """
 import pathlib
 import re

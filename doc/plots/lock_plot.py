@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Plots t(tap 8) - t(nearest tap 0) for every cycle of a loop run's loop.data.
 
-Usage: python3 docs/plots/lock_plot.py LOOP_DATA PNG [--period 1e-9]
+Usage: python3 doc/plots/lock_plot.py LOOP_DATA PNG [--period 1e-9]
 """
 import argparse
 import os

@@ -99,8 +99,8 @@ The main job, the typical-corner run of the whole transistor loop, is
 
     make lock
 
-which also plots tap 8 against tap 0 for every reference cycle into docs/plots/lock_tt.png. In this release
-the loop does not lock yet (docs/failures.md, section 3), so no plot is committed.
+which also plots tap 8 against tap 0 for every reference cycle into doc/plots/lock_tt.png. In this release
+the loop does not lock yet (doc/failures.md, section 3), so no plot is committed.
 
 and the tests, the measurement code's unit tests and then `signoff run signoff/leodll.toml`, are
 
@@ -108,5 +108,5 @@ and the tests, the measurement code's unit tests and then `signoff run signoff/l
 
 One bench at one corner runs with `make sim BENCH=line CORNER=slow`.
 
-Further documents: docs/datasheet.md (the design and its figures), docs/blocks.md (block pins and levels),
-docs/review.md (the review table), docs/failures.md (design failures and attempts).
+Further documents: doc/datasheet.md (the design and its figures), doc/blocks.md (block pins and levels),
+doc/review.md (the review table), doc/failures.md (design failures and attempts).

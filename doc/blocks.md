@@ -15,9 +15,10 @@ The following levels hold in every block.
 | vss | 0 V | one ground, also the substrate (bn) of every kit device |
 | CML ("tap level") | high at vdd, low at vdd − 0.30 V, single-ended swing 0.25 to 0.40 V | every CML input takes this level directly; a block that needs a lower common mode shifts it inside |
 | CMOS logic | 0 / vdd_lo | band, trim, cal, appr, preset, hold, arm, and every PFD, sampler and refdet pin |
-| vctrl | 0.8 V (V_min, shortest delay) to 1.6 V (V_max, longest delay), V_mid = 1.2 V | higher vctrl, longer delay; vctrl drives MOS gates only, no DC current |
+| vcp, vcn | differential control vc = vcp − vcn, −0.4 V (V_min, shortest delay) to +0.4 V (V_max, longest delay) around the common mode vcm = 1.2 V | higher vc, longer delay; vcp and vcn drive MOS gates only, no DC current |
+| presets | vpre_lo = 1.0 V, vcm = 1.2 V, vpre_hi = 1.4 V, all referred to vss | V_min: vcp = vpre_lo, vcn = vpre_hi; V_mid: both at vcm; V_max: vcp = vpre_hi, vcn = vpre_lo |
 
-The pump's `up` raises vctrl and lengthens the line, and `dn` lowers it. The PFD asserts `up` from the
+The pump's `up` sinks from vcn, so vc rises and the line lengthens; `dn` sinks from vcp and shortens it. The PFD asserts `up` from the
 feedback edge (tap 8) and `dn` from the reference edge (tap 0), so a short line, whose tap 8 comes
 before the next tap 0, gets `up`.
 
@@ -37,24 +38,26 @@ The blocks and their subcircuit pins are listed below.
 
 | block | pins | current (typ) |
 |---|---|---|
-| bias | vbn vmid vpre_min vpre_max icp vdd vss | 0.6 mA |
+| bias | vbn vcm vpre_lo vpre_hi icp vdd vss | 0.6 mA |
 | rx | refp refn rxp rxn vbn vdd vss | 2.0 mA |
-| dcell | inp inn outp outn vctrl band0 band1 band2 vmid vbn vdd vss | 1.2 mA |
-| vcdl | rxp rxn tap0p tap0n … tap9p tap9n vctrl band0 band1 band2 vmid vbn vdd vss | 12 mA |
+| dcell | inp inn outp outn vcp vcn band0 band1 band2 vbn vdd vss | 1.2 mA |
+| vcdl | rxp rxn tap0p tap0n … tap9p tap9n vcp vcn band0 band1 band2 vbn vdd vss | 12 mA |
 | comb | tap0p tap0n … tap9p tap9n combp combn vbn vdd vss | 7.0 mA |
 | outbuf | inp inn outp outn vbn vdd vss | 3.0 mA |
 | div8 | inp inn divp divn vbn vdd vss | 2.0 mA |
 | c2c | inp inn out vbn vdd vdd_lo vss | 0.2 mA |
 | pfd | ref fb arm up dn win vdd_lo vss | |
-| samp | clk d1 … d9 s1 … s9 vdd_lo vss | |
-| cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vctrl vpre_min vmid vpre_max icp vdd vdd_lo vss | 1.5 mA |
-| cf | vctrl vss | |
+| samp | tap0p tap0n … tap9p tap9n samp_en b0p b0n b8p b8n s1 … s9 vbn vdd vdd_lo vss | 2 mA, ≤ 6 mA more with samp_en high |
+| cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vcp vcn vcm vpre_lo vpre_hi icp vdd vdd_lo vss | 1.5 mA |
+| cf | vcp vcn vss | |
 | refdet | clk ref_ok vbn vdd vdd_lo vss | 0.1 mA |
 
 Notes on the pins:
 - comb takes taps 8 and 9 only to load them exactly as taps 0 to 7 are loaded.
 - bias sources `icp`, a 50 µA reference current, into the pump's own diode.
-- cp: preset[1:0] = 01 forces V_min, 10 V_mid, 11 V_max, 00 releases; `hold` opens both pump legs;
-  `cal` adds I_cal = I_CP/144 upward alone (up and dn ignored); `appr` adds 8·I_cal upward alone.
-- samp clocks its nine flip-flops from `clk` (the tap 0 converter) through its own buffer, and delays
-  each data input by an equal buffer, so the decision is tap k high at the tap 0 edge.
+- cp: preset[1:0] = 01 forces V_min, 10 V_mid, 11 V_max, 00 releases; `hold` steers every sink into the
+  dump node; `cal` adds I_cal = I_CP/K upward alone (up and dn ignored); `appr` adds 8·I_cal upward alone.
+- samp holds one input buffer a tap, always biased whatever `samp_en` does, so the tap loads never move.
+  b0p/b0n and b8p/b8n are the buffered taps 0 and 8 for the phase path's converters; the other buffers
+  carry an equal dummy converter input. s_k is tap k high at the tap 0 edge; `samp_en` low powers down the
+  latches, drivers and converters only.

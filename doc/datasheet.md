@@ -26,7 +26,7 @@ rppd and cap_cmim time base reports whether the reference is present.
 
 ## 2. Blocks
 
-The blocks, their pins and levels are given in docs/blocks.md. Every npn13G2 in the design runs with the kit's
+The blocks, their pins and levels are given in doc/blocks.md. Every npn13G2 in the design runs with the kit's
 self-heating network off (selft=0), because the network returned NaN in long transients of the block benches.
 
 ## 3. Figures
@@ -36,7 +36,7 @@ results table, unless a row names another run. Benches print each figure as `nam
 
 The rows of the specification and the project's own rows, with their worst figures, are in the README's results
 table. The figures that each block bench printed, at every corner and temperature it ran, are in
-docs/block_figures.md, which docs/block_figures.py generates from that same run's folder. A line-bench figure of
+doc/block_figures.md, which doc/block_figures.py generates from that same run's folder. A line-bench figure of
 99, 0 or −100 is the value the bench forces when a measure finds no edge, so that the row fails. A PFD figure of
 9999 is the same for the PFD bench.
 
@@ -65,4 +65,4 @@ Every figure in this table comes from the `.ci/run` on a clean clone named in th
 ## 4. Limits not met
 
 The rows not met, with their reasons, are listed in signoff/pending, and the design failures behind them in
-docs/failures.md.
+doc/failures.md.
