@@ -15,7 +15,8 @@ sim:
 # typical-corner lock of the whole transistor loop, with its plot
 lock:
 	signoff sim $(CONFIG) loop --corner tt --at fref=1e9
-	python3 doc/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) doc/plots/lock_tt.png
+	python3 doc/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) \
+	  doc/plots/lock_tt.png --period 1e-9 --title "loop bench, tt, 1 GHz (make lock)"
 
 # behavioural loop
 ideal:

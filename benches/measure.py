@@ -72,20 +72,48 @@ def crossings(time, signal, level=0.0, rising=True, hysteresis=0.05):
     return found
 
 
-def static_phase_error(tap0_edges, tap8_edges, period, least_cycles=32):
-    """Mean of t(tap 8) - t(next tap 0) over every tap 8 edge with a tap 0 edge within half a period.
-
-    The tap 0 edge taken is the one nearest to each tap 8 edge, so a line that is long and a line that is short
-    both give their own sign; the figure is the absolute value of the mean.
-    """
-    differences = []
+def phase_errors(tap0_edges, tap8_edges, period):
+    """t(tap 8) - t(nearest tap 0) for every tap 8 edge that has a tap 0 edge within half a period, in order."""
+    errors = []
     for edge in tap8_edges:
         nearest = min(tap0_edges, key=lambda other: abs(other - edge), default=None)
         if nearest is not None and abs(nearest - edge) < period / 2:
-            differences.append(edge - nearest)
-    if len(differences) < least_cycles:
-        raise MeasureError(f"{len(differences)} paired tap 8 edges, fewer than {least_cycles}")
-    return abs(sum(differences) / len(differences)), len(differences)
+            errors.append(edge - nearest)
+    return errors
+
+
+def settling(errors, window=32, settled=0.25e-12):
+    """Fit errors[n] = final + (errors[0] - final) * (1 - eps)^n, and compare the means of the last two windows.
+
+    The loop gain eps comes from a search over eps with the two linear terms solved by least squares. The run
+    counts as settled only when the last two window means agree within `settled`, because a fitted asymptote can
+    hide a mode slower than the run.
+    """
+    if len(errors) < 2 * window + 8:
+        raise MeasureError(f"{len(errors)} cycles, fewer than two windows of {window} and 8 more")
+
+    def residual(eps):
+        powers = [(1 - eps) ** index for index in range(len(errors))]
+        count, sum_p, sum_pp = len(errors), sum(powers), sum(p * p for p in powers)
+        sum_e, sum_pe = sum(errors), sum(p * e for p, e in zip(powers, errors))
+        determinant = count * sum_pp - sum_p * sum_p
+        if determinant <= 0:
+            return math.inf, 0.0
+        final = (sum_e * sum_pp - sum_p * sum_pe) / determinant
+        scale = (count * sum_pe - sum_p * sum_e) / determinant
+        return sum((e - final - scale * p) ** 2 for e, p in zip(errors, powers)), final
+
+    grid = [0.002 * 1.02 ** step for step in range(290)]
+    best = min(grid, key=lambda eps: residual(eps)[0])
+    low, high = best / 1.02, min(best * 1.02, 0.999)
+    for _ in range(40):
+        first, second = low + (high - low) / 3, high - (high - low) / 3
+        low, high = (low, second) if residual(first)[0] < residual(second)[0] else (first, high)
+    eps = (low + high) / 2
+    first = sum(errors[-2 * window:-window]) / window
+    last = sum(errors[-window:]) / window
+    return {"eps": eps, "final": residual(eps)[1], "first": first, "last": last,
+            "settled": abs(last - first) <= settled}
 
 
 def differential(columns, positive, negative):
@@ -114,13 +142,24 @@ def reference_period(environment):
     return 1 / frequency
 
 
+def loop_figures(columns, period, prefix="xdut.", release=0.0, window_cycles=32):
+    """Per-cycle error of tap 8 against the nearest tap 0 after release, its fit and its window means."""
+    tap = f"v({prefix}tap"
+    tap0 = crossings(columns["time"], differential(columns, tap + "0p)", tap + "0n)"))
+    tap8 = crossings(columns["time"], differential(columns, tap + "8p)", tap + "8n)"))
+    errors = phase_errors([t for t in tap0 if t > release - period / 2], [t for t in tap8 if t > release], period)
+    result = settling(errors, window_cycles)
+    result["start"], result["cycles"] = errors[0], len(errors)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("figure", choices=["spe"])
     parser.add_argument("path")
     parser.add_argument("--period", type=float, help="reference period, s (default: 1 / $SIGNOFF_FREF)")
-    parser.add_argument("--from-time", type=float, default=0.0, help="start of the settled window, s")
-    parser.add_argument("--cycles", type=int, default=32, help="least number of cycles")
+    parser.add_argument("--from-time", type=float, default=0.0, help="release of the loop, s")
+    parser.add_argument("--cycles", type=int, default=32, help="cycles in a window")
     parser.add_argument("--prefix", default="", help="instance path of the taps in the vector names, as xdut.")
     arguments = parser.parse_args(argv)
     try:
@@ -128,19 +167,18 @@ def main(argv=None):
         path = arguments.path
         if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
             path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-        columns = read_wrdata(path)
-        tap = f"v({arguments.prefix}tap"
-        tap0 = differential(columns, tap + "0p)", tap + "0n)")
-        tap8 = differential(columns, tap + "8p)", tap + "8n)")
-        time0, tap0 = window(columns["time"], tap0, arguments.from_time)
-        time8, tap8 = window(columns["time"], tap8, arguments.from_time)
-        error, count = static_phase_error(crossings(time0, tap0), crossings(time8, tap8), period,
-                                          arguments.cycles)
+        result = loop_figures(read_wrdata(path), period, arguments.prefix, arguments.from_time, arguments.cycles)
+        print(f"spe_cycles = {result['cycles']}")
+        print(f"eps = {result['eps']:.4f}")
+        print(f"window1_ps = {result['first'] * 1e12:.3f}")
+        print(f"window2_ps = {result['last'] * 1e12:.3f}")
+        if not result["settled"]:
+            raise MeasureError(f"not settled: the last two window means differ by "
+                               f"{abs(result['last'] - result['first']) * 1e12:.3f} ps")
     except MeasureError as problem:
         print(f"measure: {problem}", file=sys.stderr)
         return 1
-    print(f"spe_cycles = {count}")
-    print(f"spe_ps = {error * 1e12:.3f}")
+    print(f"spe_ps = {abs(result['last']) * 1e12:.3f}")
     return 0
 
 

@@ -15,7 +15,7 @@ PERIOD = 1e-9
 STEP = 5e-12
 
 
-def clock(delay, cycles=40, swing=0.3):
+def clock(delay, cycles=80, swing=0.3):
     time = [index * STEP for index in range(int(cycles * PERIOD / STEP))]
     signal = [swing * math.sin(2 * math.pi * (t - delay) / PERIOD) for t in time]
     return time, signal
@@ -123,7 +123,54 @@ def test_dead_line_after_live_cycles_fails():
         path = loop_file(folder, 2e-12)
         columns = measure.read_wrdata(path)
         for name in ("v(tap8p)", "v(tap8n)"):
-            columns[name] = [value if t < 20e-9 else 1e-5 * math.sin(t * 7e11)
+            columns[name] = [value if t < 50e-9 else 1e-5 * math.sin(t * 7e11)
                              for t, value in zip(columns["time"], columns[name])]
         write(path, columns)
         assert measure.main(["spe", path, "--period", "1e-9"]) == 1
+
+
+def decay(eps, start=-25e-12, final=1.5e-12, cycles=160):
+    return [final + (start - final) * (1 - eps) ** n for n in range(cycles)]
+
+
+@pytest.mark.parametrize("eps", [0.03, 0.063, 0.12])
+def test_settling_finds_the_loop_gain(eps):
+    result = measure.settling(decay(eps))
+    assert result["eps"] == pytest.approx(eps, rel=0.01)
+    assert result["final"] == pytest.approx(1.5e-12, abs=0.01e-12)
+
+
+def test_settling_tells_a_slow_mode():
+    errors = [e + 9e-12 * (1 - math.exp(-n / 300)) for n, e in enumerate(decay(0.063))]
+    result = measure.settling(errors)
+    assert not result["settled"]
+    assert measure.settling(decay(0.063))["settled"]
+
+
+def test_settling_needs_two_windows():
+    with pytest.raises(measure.MeasureError):
+        measure.settling(decay(0.063, cycles=60))
+
+
+def test_phase_errors_keep_the_sign_of_a_short_line():
+    tap0 = [n * PERIOD for n in range(1, 10)]
+    tap8 = [t - 20e-12 for t in tap0]
+    assert measure.phase_errors(tap0, tap8, PERIOD) == pytest.approx([-20e-12] * 9)
+    assert measure.phase_errors(tap0, [t + 20e-12 for t in tap0], PERIOD) == pytest.approx([20e-12] * 9)
+
+
+def test_loop_figures_from_a_settling_run(capsys):
+    with tempfile.TemporaryDirectory() as folder:
+        time, tap0 = clock(0.0, cycles=170)
+        errors = decay(0.063, cycles=170)
+        tap8 = []
+        for t in time:
+            cycle = min(int(t / PERIOD), len(errors) - 1)
+            tap8.append(0.3 * math.sin(2 * math.pi * (t - errors[cycle]) / PERIOD))
+        path = os.path.join(folder, "loop.data")
+        write(path, {"time": time, "v(tap0p)": tap0, "v(tap0n)": [0.0] * len(time),
+                     "v(tap8p)": tap8, "v(tap8n)": [0.0] * len(time)})
+        assert measure.main(["spe", path, "--period", "1e-9"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(figures["eps"]) == pytest.approx(0.063, rel=0.05)
+    assert float(figures["spe_ps"]) == pytest.approx(1.5, abs=0.05)

@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# loop.py : whole transistor loop bench, band pick and lock run
+# ---------------------------------------------------------------------------
+"""Whole transistor loop: band and trim picked by the bench's own open runs, then one closed run.
+
+Runs as a signoff command bench. Open runs hold the pump and keep arm low, with the loop capacitors started at a
+chosen vc, and measure the line delay from tap 0 to tap 8. The band is the one whose delay at vc = 0 is nearest
+one reference period; three open runs in that band give the delay against vc, from which the start value (the
+line short by START_ERROR) and the line gain K_d follow. The trim code sets I_CP = 40 uA x (8 + code) for a loop
+gain of EPS_TARGET with the design's C_f. The closed run is sized from that gain and the start error.
+"""
+import math
+import os
+import resource
+import subprocess
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
+
+VCM = 1.2                # common mode of vcp and vcn, V
+VC_SPAN = (-0.4, 0.4)    # V_min and V_max of vc, V
+START_ERROR = 25e-12     # line short by this at release, s
+EPS_TARGET = 0.063
+EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
+CF = 5e-12               # C_f a side, F
+I_UNIT = 40e-6           # pump current a trim step, A
+SETTLED_PS = 0.25        # last two window means agree within this
+WINDOW = 32
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        told = {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "vdd", "vdd_lo")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set: run this under signoff")
+    told["period"] = measure.reference_period(os.environ)
+    return told
+
+
+def codes(value, bits, prefix, vdd_lo):
+    return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
+
+
+def run(told, name, band, trim, vc, closed, cycles):
+    """One run of the loop deck; returns the wrdata columns, the power and the CPU seconds."""
+    period = told["period"]
+    trel = 2 * period
+    stop = trel + cycles * period
+    fields = {
+        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(1 / period),
+        "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed else "{vdd_lo}",
+        "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
+        "TSTEP": repr(period / 50), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
+        "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
+    }
+    fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
+    text = open(TEMPLATE).read()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.split(".control")[0]:
+        raise BenchError(f"{name}: a field of the template was not filled")
+    deck = os.path.join(told["dir"], f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with open(os.path.join(told["dir"], f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], stdout=log, stderr=subprocess.STDOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    output = open(os.path.join(told["dir"], f"{name}.log")).read()
+    if done.returncode != 0 or "rror" in output and "power_mw" not in output:
+        raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
+    power = None
+    for line in output.splitlines():
+        if line.startswith("power_mw = "):
+            power = float(line.split("=")[1])
+    columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
+    return columns, power, cpu, stop
+
+
+def line_delay(columns, period):
+    """Delay from tap 0 to tap 8 of the third wavefront after the start (the line starts static)."""
+    tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
+    tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))
+    if len(tap0) < 4 or len(tap8) < 3:
+        raise BenchError(f"open run: {len(tap0)} tap 0 and {len(tap8)} tap 8 edges, too few")
+    delay = tap8[2] - tap0[2]
+    if not 0.3 * period < delay < 2.5 * period:
+        raise BenchError(f"open run: tap 8 edge {delay * 1e12:.1f} ps after tap 0, not a line delay")
+    return delay
+
+
+def pick(told):
+    """Band by binary search at vc = 0, then the delay against vc in that band."""
+    period = told["period"]
+    cpu, delays = 0.0, {}
+
+    def delay(band, vc):
+        nonlocal cpu
+        if (band, vc) not in delays:
+            columns, _, seconds, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 5)
+            cpu += seconds
+            delays[band, vc] = line_delay(columns, period)
+            print(f"open: band {band}, vc {vc:+.2f} V, delay {delays[band, vc] * 1e12:.1f} ps", file=sys.stderr)
+        return delays[band, vc]
+
+    band = 0
+    for bit in (2, 1, 0):
+        if delay(band | 1 << bit, 0.0) <= period:
+            band |= 1 << bit
+    if delay(band, 0.0) < period and band < 7 and abs(delay(band + 1, 0.0) - period) < period - delay(band, 0.0):
+        band += 1
+    low, high = delay(band, VC_SPAN[0]), delay(band, VC_SPAN[1])
+    middle = delay(band, 0.0)
+    if not low < period - START_ERROR or not high > period:
+        raise BenchError(f"band {band} spans {low * 1e12:.1f} to {high * 1e12:.1f} ps: it does not hold the start and lock")
+    # quadratic through the three points, solved for the start delay and the lock point
+    points = [(VC_SPAN[0], low), (0.0, middle), (VC_SPAN[1], high)]
+
+    def curve(vc):
+        return sum(d * math.prod((vc - x2) / (x1 - x2) for x2, _ in points if x2 != x1) for x1, d in points)
+
+    def solve(target):
+        lo, hi = VC_SPAN
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            lo, hi = (mid, hi) if curve(mid) < target else (lo, mid)
+        return (lo + hi) / 2
+
+    vc_lock, vc_start = solve(period), solve(period - START_ERROR)
+    gain = (curve(vc_lock + 0.01) - curve(vc_lock - 0.01)) / 0.02
+    return band, vc_start, vc_lock, gain, cpu
+
+
+def run_length(eps):
+    """Cycles after which the last two window means of a decay from START_ERROR at eps differ by half the bound."""
+    ratio = 1 - eps
+    for cycles in range(2 * WINDOW, 2000):
+        first = sum(START_ERROR * ratio ** n for n in range(cycles - 2 * WINDOW, cycles - WINDOW)) / WINDOW
+        last = sum(START_ERROR * ratio ** n for n in range(cycles - WINDOW, cycles)) / WINDOW
+        if first - last < SETTLED_PS * 1e-12 / 2:
+            return cycles
+    raise BenchError(f"a loop gain of {eps} does not settle in 2000 cycles")
+
+
+def main():
+    try:
+        told = environment()
+        period = told["period"]
+        band, vc_start, vc_lock, gain, cpu_open = pick(told)
+        trim = round(EPS_TARGET * CF / (gain * I_UNIT) - 8)
+        if not 0 <= trim <= 15:
+            raise BenchError(f"K_d {gain * 1e9:.3f} ns/V asks for trim {trim}, outside 0 to 15")
+        eps_design = (8 + trim) * I_UNIT * gain / CF
+        cycles = run_length(min(EPS_SIZING, 0.8 * eps_design)) + 2
+        print(f"band = {band}")
+        print(f"trim = {trim}")
+        print(f"kd_ns_per_v = {gain * 1e9:.4f}")
+        print(f"vc_start_v = {vc_start:.4f}")
+        print(f"vc_lock_open_v = {vc_lock:.4f}")
+        print(f"eps_design = {eps_design:.4f}")
+        print(f"cycles = {cycles}")
+        sys.stdout.flush()
+
+        started = time.time()
+        columns, power, cpu, stop = run(told, "loop", band, trim, vc_start, True, cycles)
+        result = measure.loop_figures(columns, period, "xdut.", 3 * period, WINDOW)
+        print(f"start_error_ps = {result['start'] * 1e12:.3f}")
+        print(f"eps = {result['eps']:.4f}")
+        print(f"window1_ps = {result['first'] * 1e12:.3f}")
+        print(f"window2_ps = {result['last'] * 1e12:.3f}")
+        print(f"settle_ps = {abs(result['last'] - result['first']) * 1e12:.3f}")
+        print(f"vc_end_v = {columns['v(vcp)'][-1] - columns['v(vcn)'][-1]:.4f}")
+        print(f"cm_end_v = {(columns['v(vcp)'][-1] + columns['v(vcn)'][-1]) / 2:.4f}")
+        print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
+        print(f"cpu_open_s = {cpu_open:.1f}")
+        print(f"wall_s = {time.time() - started:.0f}")
+        if power is None:
+            raise BenchError("the closed run printed no power")
+        if not result["settled"]:
+            raise BenchError(f"not settled: the last two {WINDOW}-cycle means are {result['first'] * 1e12:.3f} and "
+                             f"{result['last'] * 1e12:.3f} ps")
+        print(f"power_mw = {power:.3f}")
+        print(f"spe_ps = {abs(result['last']) * 1e12:.3f}")
+    except (BenchError, measure.MeasureError) as problem:
+        print(f"loop: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
