@@ -1,0 +1,248 @@
+=========================
+leodll design review table
+=========================
+
+The plan was reviewed before design work, once more on cases raised after that, and again after the first
+transistor build. Each finding below gives its failing case, its severity, the fix (or the reason for none) and
+the test or run that covers it. "State" is what stands in this release, from the runs named there; a finding
+that is open is also listed in signoff/pending.
+
+1. First review (R1 to R10)
+===========================
+
+The first review worked concrete cases through the plan in ordinary operation, at limits and mode changes, and
+against the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - R1
+     - The trim formula was off by two: a true ε of 0.063 gives ΔN = 18, the formula read 0.127, the table
+       halved I_CP and the loop ran at ε ≈ 0.032.
+     - high
+     - ε = K/(72·ΔN) for the span T/9, K/(56·ΔN) for the span T/7.
+     - model bench: trim at known ε of 0.05 and 0.1 within one count
+     - open: the logic and the model are not built
+   * - R2
+     - A reference of 1.20 ns in a band of 1.00 to 1.30 ns waits for tap 7 at 8T/7 = 1.37 ns, which the band
+       never reaches, so the trim never ends; where it ends, a tanh steering curve makes the chord twice the
+       local slope.
+     - high
+     - The tail cell gives tap 9; the span is 8T/9 to T or T to 8T/7, whichever fits; degenerated steering
+       keeps K_d nearly flat; a count limit flags failure.
+     - model bench at the top and bottom 10 % of a band; eps rows
+     - open: the logic and the model are not built; tap 9 and the degenerated steering are in the line
+   * - R3
+     - The ripple budget counted 8δ where the row sees 12δ: at 750 MHz with a sensitivity of 0.6 the row
+       reads 9.6 ps against 6 ps.
+     - high
+     - δ_pk ≤ 0.4 ps, so a delay sensitivity ≤ 0.3; tails, band gates and V_cm referred to vss.
+     - ripple row at 750 MHz and 1 GHz, every corner
+     - open: the ripple bench is not built
+   * - R4
+     - A PFD of kit flip-flops has 0.55 ns of reset overlap (11 ps of static phase error at 2 % mismatch), and
+       at 1 GHz slow its blind window swallows fb edges from V_min.
+     - high
+     - Custom fast PFD: overlap ≤ 150 ps, reset plus recovery ≤ 300 ps at slow.
+     - pfd bench (pfd_overlap, pfd_blind, pfd_acq); loop bench (static_phase)
+     - @R4@
+   * - R5
+     - At 750 MHz one end-check retry takes the lock time to 5.1 µs.
+     - medium
+     - Probes of ≤ 12 clk_div cycles, an approach leg, a lock count of 32; design to 3.5 µs.
+     - model bench: lock_time with a forced retry
+     - open: the logic and the model are not built
+   * - R6
+     - D₀(V_max) < T < D₁(V_mid): the search ends at band 0, the V_max check fails and oob is flagged for a
+       reference that band 1 holds.
+     - medium
+     - Directional end checks; oob only past band 0 or 7 or on a reversal.
+     - logic bench case; out_of_band row
+     - open: the logic is not built
+   * - R7
+     - A reference that stops for 1 µs leaves lock high while the pump runs to a rail.
+     - high
+     - refdet, a one-shot on clk_div with its own RC time base; ref_ok low clears lock and holds the pump.
+     - rxidle bench (ref_ok drop and return); logic bench case
+     - @R7@
+   * - R8
+     - The combiner's AND can't be biased at 2.5 V with followers on both inputs.
+     - high
+     - Upper level straight from the tap, lower level through one follower; two stacked gates with swapped
+       inputs in parallel.
+     - comb_and bench: and_skew (d_B − d_A ≤ 2 ps)
+     - @R8@
+   * - R9
+     - A lone tap-8 sampler aliases in a binary band search when the union of the bands spans 2.3:1.
+     - high
+     - Thermometer of taps 1 to 9 sampled at tap 0: late exactly when a 1 is followed by a 0.
+     - samp bench (samp_offset); logic bench and model
+     - @R9@
+   * - R10
+     - c2c(tap 0) drove the PFD and the sampler clocks, so it carried more load than c2c(tap 8).
+     - medium
+     - Every tap drives one equal input buffer; the PFD's converters see equal drivers and loads.
+     - pfd bench: pfd_skew, pfd_skew_mismatch; loop bench: static_phase
+     - @R10@
+
+2. Cases raised on the plan (S1 to S6)
+======================================
+
+These cases were found by reading the plan and the specification, and each was then run on the shortest bench
+that shows it where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - S1
+     - The base current of ten npn steering pairs on the control (5 µA) stalls the 2 to 6 µA calibration ramp
+       and costs 22 ps of static phase error.
+     - high
+     - MOS steering pairs on gates lifted by followers: the control sees gates only.
+     - line bench: vc_current
+     - @S1@
+   * - S2
+     - ctrl has no way out of a failed acquisition, an out-of-band flag or a failed trim.
+     - high
+     - Timeout from acquire back to reset; search again after oob or a failed trim, keeping the flag until a
+       search succeeds.
+     - logic bench: frequency steps in every state
+     - open: the logic is not built
+   * - S3
+     - With the far die off the CML divider free-runs, so the loss of the reference is missed.
+     - high
+     - rx has a built-in offset of VT·ln 3, about 8σ of its mismatch, so a 0 V input gives a static output.
+     - rxidle bench: ref_idle_edges, ref_idle_ok
+     - @S3@
+   * - S4
+     - The sampler's clock buffer shifts the early/late decision by tens of ps, more than the out-of-band
+       margin.
+     - medium
+     - Equal stages in the clock and data paths; net offset ≤ 10 ps at every corner; the model fits it.
+     - samp bench: samp_offset, samp_offset_fall
+     - @S4@
+   * - S5
+     - A full-current approach jumps the whole trim span in one logic clock.
+     - high
+     - Approach leg of 8·I_cal on its own control (`appr`); the lock time recomputed with it.
+     - cp bench; model bench: lock_time
+     - @S5@
+   * - S6
+     - A 50 MHz reference restarts the sequencer forever and is never flagged.
+     - medium
+     - oob set when ref_ok falls, cleared only by a later successful search.
+     - logic bench: 50 MHz and stopped references
+     - open: the logic is not built
+
+3. First transistor build (T1 to T7) and the revised plan (U1 to U5)
+====================================================================
+
+T1 to T7 come from the first transistor build and one diagnosis run of its loop; U1 to U5 from a review of the
+plan that was revised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - T1
+     - The whole loop has no start: its DC operating point gives nan with the PFD or refdet, and the bias
+       block needs about 2 µs to come up from zero.
+     - high
+     - A DC-defined state for every dynamic or bistable node; the bias block starts by itself from a supply
+       ramp; the loop starts from its own DC operating point; no internal .ic.
+     - bias bench (start from a ramp, every corner); loop bench: first_lock
+     - @T1@
+   * - T2
+     - A single-ended pump with a 0.3 ns stretch leaves 3.4 to 13.5 % net charge, 15 to 60 ps of static phase
+       error.
+     - high
+     - Differential control; UP and DN two equal nmos sinks driven alike, no stretch; pmos sources under a
+       common-mode loop.
+     - cp bench: pump_match, pump_qmatch; loop bench: static_phase
+     - @T2@
+   * - T3
+     - The CMOS sampler's setup time biases every decision by +39 to +85 ps.
+     - high
+     - CML latches on the CML taps behind equal input stages.
+     - samp bench: samp_offset, samp_offset_fall
+     - @T3@
+   * - T4
+     - The loop run's cost and settling were unknown: a 150 ns run took 30 minutes and ended in a dead line.
+     - medium
+     - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
+       printed.
+     - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
+     - @T4@
+   * - T5
+     - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
+       figure there.
+     - medium
+     - Every block bench drives through the real rx from a 50 Ω source per side.
+     - line bench at fast, 125 °C
+     - @T5@
+   * - T6
+     - A c2c delay of 321 to 428 ps: a 1 % mismatch of the two phase converters alone is 3 to 4 ps.
+     - medium
+     - c2c delay ≤ 150 ps; path skew with mismatch 3σ ≤ 3 ps.
+     - pfd bench: c2c_delay, pfd_skew_mismatch
+     - @T6@
+   * - T7
+     - Released from V_mid with tap 8 late, the first comparison pairs tap 8 with a tap 0 edge 0.94 ns later,
+       and the loop slips cycles for 50 ns.
+     - high
+     - Every release has tap 8 early: from V_min, or from the vc of lock with the line short by a known
+       error.
+     - loop bench: start_error_ps printed (negative: tap 8 early)
+     - @T7@
+   * - U1
+     - A slow common-mode loop can't hold a control that only sinks: an acquisition from V_min takes vcn below
+       the sinks' headroom.
+     - high
+     - Fast proportional common-mode loop, ±30 mV through acquisition, approach, cal ramp and presets.
+     - cp bench: pump_cm
+     - @U1@
+   * - U2
+     - Powering the sampler down moves the tap loads, and so the line, by about 50 ps after lock.
+     - high
+     - Input buffers always biased; samp_en powers down latches, drivers and converters only.
+     - sampler load bench: samp_load (|ΔD_line| ≤ 1 ps)
+     - @U2@
+   * - U3
+     - One tap-0 buffer clocking nine latches lags the data buffers by about 70 ps.
+     - medium
+     - Two equal stages on every path; a dummy on each data driver equal to the clock fan-out.
+     - samp bench: samp_offset, samp_offset_fall
+     - @U3@
+   * - U4
+     - A fitted asymptote can pass a drifting run: a true 9 ps prints 4.3 ps.
+     - medium
+     - hold steers the sinks to the dump node; settled only when the last two 32-cycle means agree within
+       0.25 ps; run length from its own ε.
+     - loop bench: window1_ps, window2_ps; the run fails when they differ by more
+     - @U4@
+   * - U5
+     - The budget left out the pmos source pair: 1.3 % mismatch of 100 µm² sources gives 1.9 ps.
+     - medium
+     - Large cascoded sources, m·t_ov ≤ 1 ps.
+     - cp bench with mismatch samples
+     - @U5@
