@@ -1,22 +1,40 @@
-bias block: levels, unit leg current, supply rejection, load
-* the block's own supply: ramp from zero, then 20 mV peak at 10 MHz from 6 us
-vdd vdd vrip dc {vdd} ac 1 pwl(0 0 1u {vdd})
-vrip vrip 0 dc 0 sin(0 20m 10meg 6u)
-vddu vddu 0 dc {vdd}
-vcol col 0 dc 1.5
+bias block: levels, unit leg current, start from a supply ramp, supply rejection
+* ============================================================================
+* bias.sp : bias block levels, start-up and supply rejection
+* ============================================================================
 
-* block under test, loaded as in the loop
-xb vbn vmid vpmin vpmax icp vdd 0 bias
-vicp icp icpd 0
-xmd icpd icpd 0 0 sg13_hv_nmos w=40u l=1u
+* ---- supply -----------------------------------------------------------------
+* One source serves every analysis. For .op and .ac it is {vdd}. The start-up
+* runs begin at zero and ramp over tramp; the ripple run holds the supply at
+* {vdd} from the operating point and adds 20 mV peak at 10 MHz.
+
+.param tramp=10n vstart={vdd} vripple=20m
+
+vdd  vdd  vrip dc {vdd} ac 1 pwl(0 {vstart} {tramp} {vdd})
+vrip vrip 0    dc 0 sin(0 {vripple} 10meg 0)
+vlo  vdd_lo 0  dc {vdd_lo}
+vcol col  0    dc 1.5
+
+* ---- block under test -------------------------------------------------------
+
+xb vbn vcm vpre_lo vpre_hi icp vdd 0 bias
 xw vbn 0 cparasitic c=2p
 
-* measuring unit leg
+* pump reference diode, as in the pump: rppd cascode bias over two nmos
+vicp icp icpd 0
+xrn  icpd nb0 0 rppd w=1u l=26u
+xnc  nb0 icpd sc 0 sg13_hv_nmos w=20u l=0.5u ng=2
+xnm  sc nb0 ss 0 sg13_hv_nmos w=20u l=0.5u ng=2
+xns  ss vdd_lo 0 0 sg13_hv_nmos w=20u l=0.5u ng=2
+
+* ---- measuring unit leg -----------------------------------------------------
+
 vcu cu 0 dc 1.5
 xqu cu vbn eu 0 npn13G2 Nx=1 selft=0
 xru eu 0 0 rppd w=1u l=7.5u
 
-* tails of the loop: 35 legs of 8 units, 28 mA in all
+* ---- tails of the loop: 35 legs of 8 units, 28 mA in all --------------------
+
 xq1  col vbn e1  0 npn13G2 Nx=8 selft=0
 xr1  e1  0 0 rppd w=8u l=7.5u
 xq2  col vbn e2  0 npn13G2 Nx=8 selft=0
@@ -88,12 +106,21 @@ xr34 e34 0 0 rppd w=8u l=7.5u
 xq35 col vbn e35 0 npn13G2 Nx=8 selft=0
 xr35 e35 0 0 rppd w=8u l=7.5u
 
-* unloaded twin, for the load step on vbn
-xbu vbnu vmidu vpminu vpmaxu icpu vddu 0 bias
+* ---- unloaded twin, for the load step on vbn --------------------------------
+
+vddu vddu 0 dc {vdd}
+xbu vbnu vcmu vpre_lou vpre_hiu icpu vddu 0 bias
 vicpu icpu icpdu 0
-xmdu icpdu icpdu 0 0 sg13_hv_nmos w=40u l=1u
+xrnu  icpdu nb0u 0 rppd w=1u l=26u
+xncu  nb0u icpdu scu 0 sg13_hv_nmos w=20u l=0.5u ng=2
+xnmu  scu nb0u ssu 0 sg13_hv_nmos w=20u l=0.5u ng=2
+xnsu  ssu vdd_lo 0 0 sg13_hv_nmos w=20u l=0.5u ng=2
 
 .control
+set num_threads=1
+
+* ---- levels at the corner ---------------------------------------------------
+
 op
 let i_unit_ua = -i(vcu)*1e6
 let icp_ua = i(vicp)*1e6
@@ -101,51 +128,143 @@ let idd_ma = -i(vdd)*1e3
 let itail_ma = -i(vcol)*1e3
 let vbn_load_mv = (v(vbnu) - v(vbn))*1e3
 let vbn_v = v(vbn)
-let vmid_v = v(vmid)
-let vpre_min_v = v(vpmin)
-let vpre_max_v = v(vpmax)
+let vcm_v = v(vcm)
+let vpre_lo_v = v(vpre_lo)
+let vpre_hi_v = v(vpre_hi)
 let vicp_v = v(icpd)
+let unit_drop_mv = v(eu)*1e3
 echo "i_unit_ua = $&i_unit_ua"
 echo "vbn_v = $&vbn_v"
 echo "vbn_load_mv = $&vbn_load_mv"
 echo "itail_ma = $&itail_ma"
-echo "vmid_v = $&vmid_v"
-echo "vpre_min_v = $&vpre_min_v"
-echo "vpre_max_v = $&vpre_max_v"
+echo "vcm_v = $&vcm_v"
+echo "vpre_lo_v = $&vpre_lo_v"
+echo "vpre_hi_v = $&vpre_hi_v"
 echo "icp_ua = $&icp_ua"
 echo "vicp_v = $&vicp_v"
+echo "unit_drop_mv = $&unit_drop_mv"
 echo "idd_ma = $&idd_ma"
+setplot const
+let f_vbn = op1.vbn_v
+let f_vcm = op1.vcm_v
+let f_vpre_lo = op1.vpre_lo_v
+let f_vpre_hi = op1.vpre_hi_v
 
-* small-signal rejection at 10 MHz
+* ---- supply rejection at 10 MHz ---------------------------------------------
+
 ac lin 1 10meg 10meg
 let psrr_vbn_db = db(v(vbn))
-let psrr_vmid_db = db(v(vmid))
+let psrr_vcm_db = db(v(vcm))
 echo "psrr_vbn_db = $&psrr_vbn_db"
-echo "psrr_vmid_db = $&psrr_vmid_db"
+echo "psrr_vcm_db = $&psrr_vcm_db"
 
-* start-up from zero, then the ripple; 200 steps a ripple cycle
-tran 0.5n 8u 0 0.5n uic
-meas tran vmid_start find v(vmid) at=6u
-meas tran vbn_start find v(vbn) at=6u
-meas tran vbn_pp pp v(vbn) from=7u to=8u
-meas tran vmid_pp pp v(vmid) from=7u to=8u
-meas tran vpmin_pp pp v(vpmin) from=7u to=8u
-meas tran vpmax_pp pp v(vpmax) from=7u to=8u
-meas tran vdd_pp pp v(vdd) from=7u to=8u
-if vdd_pp < 0.038 | vdd_pp > 0.042
-  echo "ripple_source_error = 1"
-end
-let start_vmid_err_mv = (vmid_start - op1.vmid_v)*1e3
-let start_vbn_err_mv = (vbn_start - op1.vbn_v)*1e3
+* ---- ripple from the operating point, 200 steps a ripple cycle --------------
+
+tran 0.5n 2u 0 0.5n
+meas tran vbn_pp pp v(vbn) from=1u to=2u
+meas tran vcm_pp pp v(vcm) from=1u to=2u
+meas tran vpre_lo_pp pp v(vpre_lo) from=1u to=2u
+meas tran vpre_hi_pp pp v(vpre_hi) from=1u to=2u
+meas tran vdd_pp pp v(vdd) from=1u to=2u
+let ripple_source_error = (vdd_pp lt 0.038) | (vdd_pp gt 0.042)
+echo "ripple_source_error = $&ripple_source_error"
 let vbn_ripple_mv = vbn_pp*1e3
-let vmid_ripple_mv = vmid_pp*1e3
-let vpre_min_ripple_mv = vpmin_pp*1e3
-let vpre_max_ripple_mv = vpmax_pp*1e3
-echo "start_vmid_err_mv = $&start_vmid_err_mv"
-echo "start_vbn_err_mv = $&start_vbn_err_mv"
+let vcm_ripple_mv = vcm_pp*1e3
+let vpre_lo_ripple_mv = vpre_lo_pp*1e3
+let vpre_hi_ripple_mv = vpre_hi_pp*1e3
 echo "vbn_ripple_mv = $&vbn_ripple_mv"
-echo "vmid_ripple_mv = $&vmid_ripple_mv"
-echo "vpre_min_ripple_mv = $&vpre_min_ripple_mv"
-echo "vpre_max_ripple_mv = $&vpre_max_ripple_mv"
+echo "vcm_ripple_mv = $&vcm_ripple_mv"
+echo "vpre_lo_ripple_mv = $&vpre_lo_ripple_mv"
+echo "vpre_hi_ripple_mv = $&vpre_hi_ripple_mv"
+
+* ---- start from zero: fast and slow supply ramps ----------------------------
+* Every node starts at zero. An output counts as settled from the last sample
+* outside 1 % of its operating point; a run still outside at its end gives
+* its full length after the supply reached 95 %, which fails the row.
+
+alterparam vstart=0
+alterparam vripple=0
+set start_fast = 99
+set start_slow = 99
+foreach ramp 10e-9 10e-6
+  alterparam tramp = $ramp
+  reset
+  let tstop = $ramp + 8e-6
+  tran 5n $&tstop 0 5n uic
+  let late = 0
+  foreach node vbn vcm vpre_lo vpre_hi
+    let out = abs(v($node) - const.f_$node) gt 0.01*const.f_$node
+    let t_out = vecmax(out*time)
+    if t_out gt late
+      let late = t_out
+    end
+  end
+  let start = (late - 0.95*$ramp)*1e6
+  if start lt 0
+    let start = 0
+  end
+  if $ramp lt 1e-6
+    set start_fast = "$&start"
+  else
+    set start_slow = "$&start"
+  end
+end
+let start_fast_us = $start_fast
+let start_slow_us = $start_slow
+let start_us = start_fast_us
+if start_slow_us gt start_us
+  let start_us = start_slow_us
+end
+echo "start_fast_us = $&start_fast_us"
+echo "start_slow_us = $&start_slow_us"
+echo "start_us = $&start_us"
+
+* ---- levels at -40 and 125 C ------------------------------------------------
+* Worst error over the corner's own temperature and both ends, each .op from
+* a fresh circuit. The supply is set back to {vdd} at time zero first, as a
+* failed Newton start falls back on a transient from time-zero values.
+
+let vcm_err_mv = abs(op1.vcm_v - 1.2)*1e3
+let vpre_lo_err_mv = abs(op1.vpre_lo_v - 1.0)*1e3
+let vpre_hi_err_mv = abs(op1.vpre_hi_v - 1.4)*1e3
+let unit_drop_err_pct = abs(op1.unit_drop_mv - 200)/2
+let supply = op1.vdd
+alterparam vstart = $&supply
+set vcm_err = "$&vcm_err_mv"
+set vpre_lo_err = "$&vpre_lo_err_mv"
+set vpre_hi_err = "$&vpre_hi_err_mv"
+set drop_err = "$&unit_drop_err_pct"
+foreach temperature -40 125
+  reset
+  option temp=$temperature
+  op
+  let e = abs(v(vcm) - 1.2)*1e3
+  if e gt $vcm_err
+    set vcm_err = "$&e"
+  end
+  let e = abs(v(vpre_lo) - 1.0)*1e3
+  if e gt $vpre_lo_err
+    set vpre_lo_err = "$&e"
+  end
+  let e = abs(v(vpre_hi) - 1.4)*1e3
+  if e gt $vpre_hi_err
+    set vpre_hi_err = "$&e"
+  end
+  let e = abs(v(eu)*1e3 - 200)/2
+  if e gt $drop_err
+    set drop_err = "$&e"
+  end
+  let vcm_t = v(vcm)
+  let i_unit_t = -i(vcu)*1e6
+  echo "temp $temperature: vcm $&vcm_t V, unit leg $&i_unit_t uA"
+end
+let vcm_err_mv = $vcm_err
+let vpre_lo_err_mv = $vpre_lo_err
+let vpre_hi_err_mv = $vpre_hi_err
+let unit_drop_err_pct = $drop_err
+echo "vcm_err_mv = $&vcm_err_mv"
+echo "vpre_lo_err_mv = $&vpre_lo_err_mv"
+echo "vpre_hi_err_mv = $&vpre_hi_err_mv"
+echo "unit_drop_err_pct = $&unit_drop_err_pct"
 .endc
 .end
