@@ -1,48 +1,90 @@
-samp: sampling offset of a tap against the clock, rising and falling data
-.param tdat = 1.3n
+samp bench: aperture offset of the thermometer sampler, rising and falling data
+* ---------------------------------------------------------------------------
+* samp.sp : sampler offset, tap 1 against the tap 0 clock
+* ---------------------------------------------------------------------------
+
+.param fref = 1e9
+.param tdat = 0
 .param dpol = 1
+.include benches/refclk.inc
 
-* bench drivers: a 30 ps source edge through two inverters, as the converter's output stage
-vsup vdd_lo 0 dc {vdd_lo}
-vck ckin 0 pulse(0 {vdd_lo} 0.2n 30p 30p 0.5n 1n)
-vdt dtin 0 pwl(0 {(1-dpol)*vdd_lo} {tdat} {(1-dpol)*vdd_lo} {tdat+30p} {dpol*vdd_lo})
-xck1 ckb1 ckin vdd_lo 0 drv_inv
-xck2 clkp ckb1 vdd_lo 0 drv_inv
-xdt1 dtb1 dtin vdd_lo 0 drv_inv
-xdt2 d1p dtb1 vdd_lo 0 drv_inv
-vick clkp clk 0
-vid d1p d1 0
-xwc clk 0 cparasitic c=5f
-xwd d1 0 cparasitic c=5f
+.csparam tstep = {1/fref/200}
+.csparam tstop = {ref_td+5.6/fref}
+.csparam tread = {ref_td+5.35/fref}
+.csparam vlogic = {vdd_lo}
 
-* device under test: tap 1 swept, the others static
-xs clk d1 vdd_lo vdd_lo vdd_lo vdd_lo 0 0 0 0 s1 s2 s3 s4 s5 s6 s7 s8 s9 vdd_lo 0 samp
+* supplies
+Vdd  vdd  0 dc {vdd}
+Vlo  vdd_lo 0 dc {vdd_lo}
+Ven  samp_en 0 dc {vdd_lo}
 
-* logic loads on the outputs
-xl1 o1 s1 vdd_lo 0 drv_inv
-xcl1 s1 0 cparasitic c=5f
+* bias
+Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
 
-.subckt drv_inv y a vdd_lo vss
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u
-xp y a vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
-.ends drv_inv
+* ============================================================================
+* Taps
+* ============================================================================
+* Tap 0 is the reference through the receiver. Tap 1 is a copy of it through
+* an equal receiver, moved by tdat and inverted for falling data. Taps 2 to 9
+* sit high from a third receiver with a static input.
+
+Vdp dsp 0 pulse({ref_cm-(2*dpol-1)*ref_pp/2} {ref_cm+(2*dpol-1)*ref_pp/2} {ref_td+tdat} {ref_tr} {ref_tr} {0.5/fref-ref_tr} {1/fref})
+Vdn dsn 0 pulse({ref_cm+(2*dpol-1)*ref_pp/2} {ref_cm-(2*dpol-1)*ref_pp/2} {ref_td+tdat} {ref_tr} {ref_tr} {0.5/fref-ref_tr} {1/fref})
+Rdp dsp dinp 50
+Rdn dsn dinn 50
+Xrxd dinp dinn tap1p tap1n vbn vdd 0 rx
+
+Vsp ssp 0 dc {ref_cm+ref_pp/2}
+Vsn ssn 0 dc {ref_cm-ref_pp/2}
+Rsp ssp sinp 50
+Rsn ssn sinn 50
+Xrxs sinp sinn tapsp tapsn vbn vdd 0 rx
+
+* line wire on every driven tap
+XW0p rxp   0 cparasitic c=20f
+XW0n rxn   0 cparasitic c=20f
+XW1p tap1p 0 cparasitic c=20f
+XW1n tap1n 0 cparasitic c=20f
+
+* ============================================================================
+* Sampler and its phase-path converters
+* ============================================================================
+
+Xs rxp rxn tap1p tap1n tapsp tapsn tapsp tapsn tapsp tapsn tapsp tapsn
++ tapsp tapsn tapsp tapsn tapsp tapsn tapsp tapsn
++ samp_en b0p b0n b8p b8n s1 s2 s3 s4 s5 s6 s7 s8 s9 vbn vdd vdd_lo 0 samp
+
+Xc0 b0p b0n c0 vbn vdd vdd_lo 0 c2c
+Xc8 b8p b8n c8 vbn vdd vdd_lo 0 c2c
+XWc0 c0 0 cparasitic c=8f
+XWc8 c8 0 cparasitic c=8f
+
+* logic load on s1
+XMl o1 s1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+XMlp o1 s1 vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
 
 .control
-* clock edges reach the pins near 0.25 ns (setting edge) and 1.25 ns (measured edge);
-* the first edge leaves s1 opposite to the level the data edge brings
+set num_threads=1
+save v(rxp) v(rxn) v(tap1p) v(tap1n) v(s1) v(xs.xs1.mp) v(xs.xs1.mn)
+
+* ---- bisection on the data delay, rising then falling data ----
+* tdat is the source delay of the data against the clock. The decision is
+* the master's held bit after the sixth clock edge, when the clock line's
+* level has settled. The converter must give that bit at both ends of the
+* range. The flip time is carried to the pins through the crossing times
+* of the last run.
 let results = vector(2)
 let pol = 0
 while pol < 2
   let dp = 1 - pol
   alterparam dpol = $&dp
-  let lo = 0.9e-9
-  let hi = 1.42e-9
+  let lo = -20e-12
+  let hi = 20e-12
   let iter = 0
-  let okcount = 0
+  let ok = 0
   let tdlast = 0
-  let tddlast = 0
-  let tck = 0
-  while iter < 12
+  let tpin = 0
+  while iter < 8
     if iter eq 0
       let td = lo
     else
@@ -54,23 +96,41 @@ while pol < 2
     end
     alterparam tdat = $&td
     reset
-    tran 2p 1.8n 0 2p
-    meas tran sv find v(s1) at=1.75n
-    meas tran s0 find v(s1) at=1.15n
-    meas tran tckm when v(clk)=0.6 rise=2
+    tran $&tstep $&tstop 0 $&tstep
+    let tck = -1
+    let tdd = -1
+    let dck = v(rxp) - v(rxn)
+    let ddat = v(tap1p) - v(tap1n)
+    let dm = v(xs.xs1.mp) - v(xs.xs1.mn)
+    meas tran tckm when dck=0 rise=5
     if dp eq 1
-      meas tran tddm when v(d1)=0.6 rise=1
+      meas tran tddm when ddat=0 rise=5
     else
-      meas tran tddm when v(d1)=0.6 fall=1
+      meas tran tddm when ddat=0 fall=5
     end
-    let got = sv gt 0.6
-    let first = s0 gt 0.6
-    let early = got eq dp
+    let tck = tckm
+    let tdd = tddm
+    meas tran sv find v(s1) at=$&tread
+    meas tran mv find dm at=$&tread
+    let s = sv gt vlogic/2
+    let m = mv gt 0
+    let early = m eq dp
+    if iter lt 2
+      if s ne m
+        let ok = ok - 10
+      end
+    end
+    if tck lt 0
+      let ok = ok - 10
+    end
+    if tdd lt 0
+      let ok = ok - 10
+    end
     if iter eq 0
-      let okcount = okcount + early
+      let ok = ok + early
     end
     if iter eq 1
-      let okcount = okcount + 1 - early
+      let ok = ok + 1 - early
     end
     if iter gt 1
       if early eq 1
@@ -79,18 +139,13 @@ while pol < 2
         let hi = td
       end
     end
-    if first eq dp
-      let okcount = okcount - 10
-    end
     let tdlast = td
-    let tddlast = tddm
-    let tck = tckm
+    let tpin = tdd - tck
     let iter = iter + 1
   end
-  * pin-to-pin time at the flip point
-  let tflip = tddlast + (lo + hi)/2 - tdlast
-  let off = (tck - tflip)*1e12
-  if okcount lt 2
+  * pin-to-pin data lead at the flip point
+  let off = -(tpin + (lo + hi)/2 - tdlast)*1e12
+  if ok lt 2
     let off = 1000
   end
   let results[pol] = off
@@ -100,10 +155,5 @@ let offset_ps = results[0]
 let offset_fall_ps = results[1]
 echo "offset_ps = $&offset_ps"
 echo "offset_fall_ps = $&offset_fall_ps"
-
-* pin loads seen by the converters: charge over the last rising edge
-meas tran qck integ i(vick) from=1.1n to=1.5n
-let cin_clk_ff = qck/0.6*0.5e15
-echo "cin_clk_ff = $&cin_clk_ff"
 .endc
 .end

@@ -45,7 +45,7 @@ XU1p outn ap up1 vss npn13G2 Nx=1 selft=0       ; one emitter at 200 uA: small b
 XU1n outp an up1 vss npn13G2 Nx=1 selft=0
 XL1p up1 fbp tl1 vss npn13G2 Nx=1 selft=0       ; lower pair sized as the upper: same switching time
 XL1n k1 fbn tl1 vss npn13G2 Nx=1 selft=0
-XK1  outp vdd k1 vss npn13G2 Nx=1 selft=0       ; cascode at the upper pair's level: both lower legs alike
+XK1  outp kb k1 vss npn13G2 Nx=1 selft=0        ; cascode at the upper pair's level: both lower legs alike
 XT1  tl1 vbn rt1 vss npn13G2 Nx=2 selft=0       ; two units: 200 uA, half the gate's current
 XRT1 rt1 vss vss rppd w=2u l=7.5u       ; two-unit emitter resistor
 
@@ -54,7 +54,7 @@ XU2p outn bp up2 vss npn13G2 Nx=1 selft=0
 XU2n outp bn up2 vss npn13G2 Nx=1 selft=0
 XL2p up2 fap tl2 vss npn13G2 Nx=1 selft=0
 XL2n k2 fan tl2 vss npn13G2 Nx=1 selft=0
-XK2  outp vdd k2 vss npn13G2 Nx=1 selft=0
+XK2  outp kb k2 vss npn13G2 Nx=1 selft=0        ; twin of XK1
 XT2  tl2 vbn rt2 vss npn13G2 Nx=2 selft=0
 XRT2 rt2 vss vss rppd w=2u l=7.5u
 
@@ -71,8 +71,13 @@ XBk2 k2 vss vss rhigh w=0.5u l=50u
 * In every state outp carries one bleed more than outn, because both cascode
 * bleeds land on outp and the two upper bleeds split by input. One bleed on
 * outn evens the levels, which otherwise differ by 9 mV.
-XKK  outn vdd kk vss npn13G2 Nx=1 selft=0       ; same cascode as K1 and K2
+XKK  outn kb kk vss npn13G2 Nx=1 selft=0        ; same cascode as K1 and K2
 XBkk kk vss vss rhigh w=0.5u l=50u      ; one bleed, equal to the surplus on outp
+
+* cascode base line
+* The cascode bases see the same 375 ohm as an upper base on a tap. Tied
+* straight to vdd, they stopped gmin stepping of the whole loop's DC point.
+XRkb vdd kb vss rppd w=2u l=2.6u        ; 375 ohm: under 1 mV of base-current drop
 
 .ends comb_and
 

@@ -11,46 +11,46 @@
 .subckt pfd ref fb arm up dn win vdd_lo vss
 
 * up cell, clocked by fb
-XMA1 a_upx fb vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u   ; arm path, clock low
-XMA2 a_up r_up a_upx vdd_lo sg13_lv_pmos w=1u l=0.13u   ; arm path, reset off
+XMA1 a_upx fb vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u   ; arm path, clock low: wide for a fast re-arm
+XMA2 a_up r_up a_upx vdd_lo sg13_lv_pmos w=2u l=0.13u   ; arm path, reset off
 XMA3 a_up r_up vss vss sg13_lv_nmos w=2u l=0.13u        ; disarm: sets the reset pulse's middle
-XMB1 b_up a_up vdd_lo vdd_lo sg13_lv_pmos w=1.5u l=0.13u ; clears b: ends the reset pulse
+XMB1 b_up a_up vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ; clears b: ends the reset pulse
 XMB2 b_up fb b_upx vss sg13_lv_nmos w=2u l=0.13u         ; clock next to b: the late input on top
 XMB3 b_upx a_up vss vss sg13_lv_nmos w=2u l=0.13u        ; stacked pair, wide: fast set
-XMQ5 qi_up b_up vss vss sg13_lv_nmos w=0.6u l=0.13u      ; private copy of up for the window nand
-XMQ6 qi_up b_up vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u   ; keeps the pump load off bothn
+XMQ5 qi_up b_up vss vss sg13_lv_nmos w=1u l=0.13u        ; private copy of up for the window nand
+XMQ6 qi_up b_up vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u   ; keeps the pump load off bothn
 XMQ1 up b_up vss vss sg13_lv_nmos w=1.2u l=0.13u         ; output to pump level shifter
 XMQ2 up b_up vdd_lo vdd_lo sg13_lv_pmos w=0.8u l=0.13u   ; weak set, strong clear: trims the overlap
 
 * dn cell, clocked by ref; twin of the up cell
-XMC1 a_dnx ref vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMC2 a_dn r_dn a_dnx vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMC1 a_dnx ref vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
+XMC2 a_dn r_dn a_dnx vdd_lo sg13_lv_pmos w=2u l=0.13u
 XMC3 a_dn r_dn vss vss sg13_lv_nmos w=2u l=0.13u
-XMD1 b_dn a_dn vdd_lo vdd_lo sg13_lv_pmos w=1.5u l=0.13u
+XMD1 b_dn a_dn vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u
 XMD2 b_dn ref b_dnx vss sg13_lv_nmos w=2u l=0.13u
 XMD3 b_dnx a_dn vss vss sg13_lv_nmos w=2u l=0.13u
-XMQ7 qi_dn b_dn vss vss sg13_lv_nmos w=0.6u l=0.13u
-XMQ8 qi_dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMQ7 qi_dn b_dn vss vss sg13_lv_nmos w=1u l=0.13u
+XMQ8 qi_dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
 XMQ3 dn b_dn vss vss sg13_lv_nmos w=1.2u l=0.13u
 XMQ4 dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=0.8u l=0.13u
 
 * reset of the up cell: r_up = not((b_up or b_dn) and arm)
 * One gate from both b nodes to the cells keeps the overlap short; b_up and
 * b_dn swap stack places between the two gates to even out their timing.
-XMS1 r_upx b_up vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u  ; series pair: both set
-XMS2 r_up b_dn r_upx vdd_lo sg13_lv_pmos w=2u l=0.13u
-XMS3 r_up arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u  ; hold: static only
-XMS4 r_up b_up r_upy vss sg13_lv_nmos w=0.4u l=0.13u
-XMS5 r_up b_dn r_upy vss sg13_lv_nmos w=0.4u l=0.13u
-XMS6 r_upy arm vss vss sg13_lv_nmos w=0.8u l=0.13u       ; shared leg, twice the branch
+XMS1 r_upx b_up vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u  ; series pair: both set
+XMS2 r_up b_dn r_upx vdd_lo sg13_lv_pmos w=3u l=0.13u
+XMS3 r_up arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u  ; holds the reset while arm is low
+XMS4 r_up b_up r_upy vss sg13_lv_nmos w=1.5u l=0.13u  ; fast end of reset: the cell re-arms sooner
+XMS5 r_up b_dn r_upy vss sg13_lv_nmos w=1.5u l=0.13u
+XMS6 r_upy arm vss vss sg13_lv_nmos w=3u l=0.13u       ; shared leg, twice the branch
 
 * reset of the dn cell: r_dn = not((b_dn or b_up) and fbseen); twin of r_up
-XMS7  r_dnx b_dn vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
-XMS8  r_dn b_up r_dnx vdd_lo sg13_lv_pmos w=2u l=0.13u
+XMS7  r_dnx b_dn vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u
+XMS8  r_dn b_up r_dnx vdd_lo sg13_lv_pmos w=3u l=0.13u
 XMS9  r_dn fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u
-XMS10 r_dn b_dn r_dny vss sg13_lv_nmos w=0.4u l=0.13u
-XMS11 r_dn b_up r_dny vss sg13_lv_nmos w=0.4u l=0.13u
-XMS12 r_dny fbseen vss vss sg13_lv_nmos w=0.8u l=0.13u
+XMS10 r_dn b_dn r_dny vss sg13_lv_nmos w=1.5u l=0.13u
+XMS11 r_dn b_up r_dny vss sg13_lv_nmos w=1.5u l=0.13u
+XMS12 r_dny fbseen vss vss sg13_lv_nmos w=3u l=0.13u
 
 * arm start rule
 * fbseen is a nand latch, cleared while arm is low and set by the first up.
@@ -59,19 +59,19 @@ XMS12 r_dny fbseen vss vss sg13_lv_nmos w=0.8u l=0.13u
 * following tap 0.
 XMF1  armb arm vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMF2  armb arm vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMF3  fbseen b_up vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseen = nand(b_up, fbseenb)
-XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u
-XMF5  fbseen b_up fbx vss sg13_lv_nmos w=0.3u l=0.13u       ; minimum: off the timing path
-XMF6  fbx fbseenb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMF7  fbseenb arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseenb = nand(arm, fbseen)
+XMF3  fbseen b_up vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; fbseen = nand(b_up, fbseenb)
+XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMF5  fbseen b_up fbx vss sg13_lv_nmos w=1u l=0.13u       ; the dn cell must arm before a ref edge 0.4 ns later
+XMF6  fbx fbseenb vss vss sg13_lv_nmos w=1u l=0.13u
+XMF7  fbseenb arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseenb = nand(arm, fbseen), off the timing path
 XMF8  fbseenb fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u
 XMF9  fbseenb arm fby vss sg13_lv_nmos w=0.3u l=0.13u
 XMF10 fby fbseen vss vss sg13_lv_nmos w=0.3u l=0.13u
 * b_dn load twin of the latch input, held in the latch's set state
-XMF11 dum b_dn vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u
-XMF12 dum vss vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u
-XMF13 dum b_dn dumx vss sg13_lv_nmos w=0.3u l=0.13u
-XMF14 dumx vss vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMF11 dum b_dn vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMF12 dum vss vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMF13 dum b_dn dumx vss sg13_lv_nmos w=1u l=0.13u
+XMF14 dumx vss vss vss sg13_lv_nmos w=1u l=0.13u
 
 * comparison window
 * win is sampled at wck, the first edge of a comparison delayed by the window,
@@ -87,8 +87,8 @@ XMW3 first b_up firstx vss sg13_lv_nmos w=0.3u l=0.13u
 XMW4 firstx b_dn vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMW5 first b_dn firsty vss sg13_lv_nmos w=0.3u l=0.13u
 XMW6 firsty b_up vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMW7 wd1 first vss vss sg13_lv_nmos w=0.3u l=0.16u       ; long gates: this delay sets the window
-XMW8 wd1 first vdd_lo vdd_lo sg13_lv_pmos w=0.6u l=0.16u
+XMW7 wd1 first vss vss sg13_lv_nmos w=0.6u l=0.13u       ; window delay
+XMW8 wd1 first vdd_lo vdd_lo sg13_lv_pmos w=1.2u l=0.13u
 XMW9 wck wd1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMW10 wck wd1 vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
 XMW11 wckb wck vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -96,12 +96,12 @@ XMW12 wckb wck vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
 
 * window flop: samples bothn (low while up and dn are set) at wck rising
 * bothn = nand(qi_up, qi_dn), two half stacks with the inputs swapped
-XMV1 bothn qi_up vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u
-XMV2 bothn qi_dn vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u
-XMV3 bothn qi_up bothx vss sg13_lv_nmos w=0.5u l=0.13u
-XMV4 bothx qi_dn vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMV5 bothn qi_dn bothy vss sg13_lv_nmos w=0.5u l=0.13u
-XMV6 bothy qi_up vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMV1 bothn qi_up vdd_lo vdd_lo sg13_lv_pmos w=0.6u l=0.13u
+XMV2 bothn qi_dn vdd_lo vdd_lo sg13_lv_pmos w=0.6u l=0.13u
+XMV3 bothn qi_up bothx vss sg13_lv_nmos w=0.6u l=0.13u
+XMV4 bothx qi_dn vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMV5 bothn qi_dn bothy vss sg13_lv_nmos w=0.6u l=0.13u
+XMV6 bothy qi_up vss vss sg13_lv_nmos w=0.6u l=0.13u
 * master, open while wck is low
 XMM1 m1 wckb bothn vss sg13_lv_nmos w=0.5u l=0.13u
 XMM2 m1 wck bothn vdd_lo sg13_lv_pmos w=0.5u l=0.13u
