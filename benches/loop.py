@@ -12,6 +12,7 @@ gain of EPS_TARGET with the design's C_f. The closed run is sized from that gain
 """
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -67,7 +68,7 @@ def run(told, name, band, trim, vc, closed, cycles):
     text = open(TEMPLATE).read()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.split(".control")[0]:
+    if re.search(r"@[A-Z][A-Z_0-9]*@", text.split("\n", 6)[-1]):
         raise BenchError(f"{name}: a field of the template was not filled")
     deck = os.path.join(told["dir"], f"{name}.sp")
     with open(deck, "w") as handle:

@@ -2,7 +2,7 @@ leodll whole transistor loop
 * ---------------------------------------------------------------------------
 * loop.sp : whole transistor loop, open or closed
 * ---------------------------------------------------------------------------
-* A template: benches/loop.py fills the @NAME@ fields. The loop starts from its
+* A template: benches/loop.py fills the fields between @ signs. The loop starts from its
 * own DC operating point with the pump held, arm low and the loop capacitors
 * at the start value of vc; hold falls at trel and arm rises one reference
 * period later. An open run keeps hold high and arm low throughout.
