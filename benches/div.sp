@@ -10,50 +10,30 @@ leodll div: rx and div8, ratio at fref
 .csparam tstop = {190*tref}
 .csparam vlo_half = {vdd_lo/2}
 
+.include benches/refclk.inc
+
 * supplies, one source a block for the current figures
-Vrx   vdd_rx   0 {vdd}
+Vrx   vdd      0 {vdd}
 Vdiv  vdd_div  0 {vdd}
 Vload vdd_load 0 {vdd}
 Vlo   vdd_lo   0 {vdd_lo}
 
-* tail bias: ideal 100 uA into a unit leg, as doc/blocks.md allows for one block
-* TODO: the bias block in place of these four lines
-Ibias vdd_load nref 100u
-XQbias nref vbn ebias 0 npn13G2 Nx=1 selft=0
-XRbias ebias 0 0 rppd w=1u l=7.5u
-XQhelp vdd_load nref vbn 0 npn13G2 Nx=1 selft=0    ; beta helper: the tails' base current is near 1 %
-XCref nref 0 cap_cmim w=8u l=8u              ; helper loop compensation
-XCvbn vbn 0 cap_cmim w=26u l=26u             ; 1 pF line decoupling
-XRhelp vbn 0 0 rppd w=1u l=38u               ; 50 uA standing current: the helper alone stalls the time step
+* bias
+Xbias vbn vcm vpre_lo vpre_hi icp vdd_load 0 bias
 
-* reference: 50 ohm a side, 30 ps edges; 600 mV pp open circuit gives 300 mV pp diff at the pins
-Vsp srcp 0 pulse({1.9-0.15} {1.9+0.15} 0.2n 30p 30p {tref/2-30p} {tref})
-Vsn srcn 0 pulse({1.9+0.15} {1.9-0.15} 0.2n 30p 30p {tref/2-30p} {tref})
-Rsp srcp refp 50
-Rsn srcn refn 50
-Cpadp refp 0 50f                     ; pad and protection
+* pad and protection
+Cpadp refp 0 50f
 Cpadn refn 0 50f
 
 * device under test
-Xrx  refp refn rxp rxn vbn vdd_rx 0 rx
 Xdiv rxp rxn divp divn vbn vdd_div 0 div8
 
-* loads: the converter, and a stand-in for the lead cell of vcdl (its fast pair and pre-buffer)
-* TODO: the lead cell of vcdl on rxp/rxn in place of the two pairs, once dcell is complete
+* loads: the converter, and the lead cell of the line at vc = 0 in band 0
 Xc2c divp divn clk_div vbn vdd_load vdd_lo 0 c2c
-XCclk clk_div 0 cparasitic c=10f            ; route to the logic
-Xfast rxp rxn vbn vdd_load 0 div_pairload units=8 rload=375
-Xpre rxp rxn vbn vdd_load 0 div_pairload units=3 rload=1k
-
-* one-emitter CML pair with resistor loads: the input of a cell
-.subckt div_pairload inp inn vbn vdd vss units=2 rload=1k
-XQa outn inp e vss npn13G2 Nx=1 selft=0
-XQb outp inn e vss npn13G2 Nx=1 selft=0
-XRa vdd outn vss rppd w=1u l={rload/260*1u-0.27u}
-XRb vdd outp vss rppd w=1u l={rload/260*1u-0.27u}
-XQt e vbn t vss npn13G2 Nx={units} selft=0
-XRt t vss vss rppd w={units*1u} l=7.5u
-.ends div_pairload
+XCclk clk_div 0 cparasitic c=10f
+Xlead rxp rxn lead_p lead_n vcm vcm 0 0 0 vbn vdd_load 0 dcell
+XClp lead_p 0 cparasitic c=20f
+XCln lead_n 0 cparasitic c=20f
 
 .control
 set num_threads=1
