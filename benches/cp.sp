@@ -1,29 +1,25 @@
-* cp bench: pump currents, matching, charge match, presets
-* ============================================================================
-* cp.sp : charge pump currents, matching, presets and supply
-* ============================================================================
+cp bench: differential pump currents, charge match, common mode and presets
+* ==========================================================================
+* cp.sp  pump match, calibration leg, common mode and presets
+* ==========================================================================
 
-* ---- supplies and bias stand-ins -------------------------------------------
-* The ideal 50 uA sources and the three preset voltages stand in for the
-* bias block, the preset voltages through 1 k. DUT 1 drives a held vctrl
-* source; DUT 2 drives the loop capacitor and has its own supplies, so
-* idd_ma is DUT 1 alone, idle at code 8.
+.option rshunt=1e12
+.param tpw=95p
+
+* ---- supplies and bias ---------------------------------------------------
+* Each pump has its own bias block and supplies, so idd_ma is the held pump
+* alone. The bias blocks share one supply of their own.
 
 vsup   vdd     0 {vdd}
 vlo    vdd_lo  0 {vdd_lo}
 vsup2  vdd2    0 {vdd}
 vlo2   vdd_lo2 0 {vdd_lo}
-iref   vdd  icp  50u
-iref2  vdd2 icp2 50u
-vpmin  pmin_src 0 0.8
-vpmid  pmid_src 0 1.2
-vpmax  pmax_src 0 1.6
-rpmin  pmin_src vpre_min 1k
-rpmid  pmid_src vmid     1k
-rpmax  pmax_src vpre_max 1k
+vsb    vddb    0 {vdd}
+Xbias1 vbn1 vcm1 vlo1 vhi1 icp1 vddb 0 bias
+Xbias2 vbn2 vcm2 vlo2 vhi2 icp2 vddb 0 bias
 
-* ---- drivers --------------------------------------------------------------
-* Pulse sources through two kit inverters, as the PFD drives the pins.
+* ---- PFD stand-in --------------------------------------------------------
+* Two kit inverters between each source and pin, as the PFD drives the pump.
 
 .subckt bench_drv in out vdd_lo vss
 XP1 mid in  vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
@@ -32,17 +28,24 @@ XP2 out mid vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u
 XN2 out mid vss    vss    sg13_lv_nmos w=2u l=0.13u
 .ends bench_drv
 
-* The source pulse is 118 ps so that the pins see 150 ps; both are printed.
-vupsrc upsrc 0 dc 0 pulse(0 0 1n 30p 30p 118p 1n 4)
-vdnsrc dnsrc 0 dc 0 pulse(0 0 1n 30p 30p 118p 1n 4)
-XDUP   upsrc up vdd_lo 0 bench_drv
-XDDN   dnsrc dn vdd_lo 0 bench_drv
-XWUP   up 0 cparasitic c=10f
-XWDN   dn 0 cparasitic c=10f
+* ---- pump 1: control nodes held ------------------------------------------
+* vcp and vcn sit at vcm1 + vhp and vcm1 + vhn, vc/2 each way. The series sources read the current each
+* node gives to the pump.
 
-* ---- DUT 1: held vctrl ----------------------------------------------------
+vhp    vhp 0 0
+vhn    vhn 0 0
+evp    vcp_s vhp vcm1 0 1
+evn    vcn_s vhn vcm1 0 1
+vmp    vcp_s vcp1 0
+vmn    vcn_s vcn1 0
 
-vvc    vc   0 1.2
+vupsrc upsrc 0 dc 0 pulse(0 0 1n 30p 30p {tpw} 1n 4)
+vdnsrc dnsrc 0 dc 0 pulse(0 0 1n 30p 30p {tpw} 1n 4)
+XDUP   upsrc up1 vdd_lo 0 bench_drv
+XDDN   dnsrc dn1 vdd_lo 0 bench_drv
+XWUP   up1 0 cparasitic c=10f
+XWDN   dn1 0 cparasitic c=10f
+
 vt0    t0   0 0
 vt1    t1   0 0
 vt2    t2   0 0
@@ -52,26 +55,36 @@ vappr  appr 0 0
 vp0    p0   0 0
 vp1    p1   0 0
 vhold  hold 0 0
-XCP1 up dn t0 t1 t2 t3 cal appr p0 p1 hold vc vpre_min vmid vpre_max icp
+XCP1 up1 dn1 t0 t1 t2 t3 cal appr p0 p1 hold vcp1 vcn1 vcm1 vlo1 vhi1 icp1
 + vdd vdd_lo 0 cp
 
-* ---- DUT 2: presets on the loop capacitor ----------------------------------
-* V_max until 30 ns, V_min until 60 ns, V_max until 90 ns, then V_mid.
+* ---- pump 2: on the loop capacitors --------------------------------------
+* From its DC point at V_max with hold high: hold falls at 2 ns, V_min at
+* 5 ns, V_max at 25 ns, V_min at 45 ns, release at 60 ns, cal ramp 65 to
+* 95 ns, approach 95 to 115 ns, then twenty 200 ps UP pulses from 120 ns.
 
-vq0    q0src 0 pwl(0 {vdd_lo} 90n {vdd_lo} 90.05n 0)
-vq1    q1src 0 pwl(0 {vdd_lo} 30n {vdd_lo} 30.05n 0 60n 0 60.05n {vdd_lo})
-XDQ0   q0src q0 vdd_lo2 0 bench_drv
-XDQ1   q1src q1 vdd_lo2 0 bench_drv
-vzero  zero 0 0
-XCP2 zero zero zero zero zero zero zero zero q0 q1 zero vf vpre_min vmid
-+ vpre_max icp2 vdd2 vdd_lo2 0 cp
-XCF    vf 0 cf
+vq0    q0s  0 pwl(0 {vdd_lo} 60n {vdd_lo} 60.03n 0)
+vq1    q1s  0 pwl(0 {vdd_lo} 5n {vdd_lo} 5.03n 0 25n 0 25.03n {vdd_lo} 45n {vdd_lo} 45.03n 0)
+vh2    h2s  0 pwl(0 {vdd_lo} 2n {vdd_lo} 2.03n 0)
+vc2    c2s  0 pwl(0 0 65n 0 65.03n {vdd_lo} 95n {vdd_lo} 95.03n 0)
+va2    a2s  0 pwl(0 0 95n 0 95.03n {vdd_lo} 115n {vdd_lo} 115.03n 0)
+vu2    u2s  0 pulse(0 {vdd_lo} 120n 30p 30p 170p 1n 20)
+XDQ0   q0s  q0   vdd_lo2 0 bench_drv
+XDQ1   q1s  q1   vdd_lo2 0 bench_drv
+XDH2   h2s  h2   vdd_lo2 0 bench_drv
+XDC2   c2s  c2   vdd_lo2 0 bench_drv
+XDA2   a2s  a2   vdd_lo2 0 bench_drv
+XDU2   u2s  u2   vdd_lo2 0 bench_drv
+vt3b   t3b  0 {vdd_lo}
+XCP2 u2 0 0 0 0 t3b c2 a2 q0 q1 h2 vcp2 vcn2 vcm2 vlo2 vhi2 icp2
++ vdd2 vdd_lo2 0 cp
+XCF  vcp2 vcn2 0 cf
 
 .control
 set num_threads=1
 option method=trap
 
-* ---- levels and supply ----------------------------------------------------
+* ---- idle supply current, code 8 ------------------------------------------
 op
 let lo = v(vdd_lo)
 set hi = "$&lo"
@@ -80,180 +93,263 @@ let iddlo_ma = -vlo#branch * 1000
 echo "idd_ma = $&idd_ma"
 echo "iddlo_ma = $&iddlo_ma"
 
-* ---- trim codes, up alone at 1.2 V ----------------------------------------
-alter vupsrc dc = $hi
-op
-let icp_ua = vvc#branch * 1e6
-set icp_ua = "$&icp_ua"
-echo "icp_ua = $&icp_ua"
-alter vt3 dc = 0
-op
-let icp_min_ua = vvc#branch * 1e6
-echo "icp_min_ua = $&icp_min_ua"
-alter vt0 dc = $hi
-alter vt1 dc = $hi
-alter vt2 dc = $hi
-alter vt3 dc = $hi
-op
-let icp_max_ua = vvc#branch * 1e6
-echo "icp_max_ua = $&icp_max_ua"
+* ---- static sinks over vc, code 8 ------------------------------------------
+* Each sink is its node's current with the sink on, less the idle current.
+* Every op starts a new plot, so results carry over as strings.
+set worst = 0
+foreach vc_now -0.4 0 0.4
+  let vhalf = $vc_now / 2
+  let vnhalf = 0 - vhalf
+  alter vhp dc = $&vhalf
+  alter vhn dc = $&vnhalf
+  alter vupsrc dc = 0
+  alter vdnsrc dc = 0
+  op
+  set ip0 = "$&i(vmp)"
+  set in0 = "$&i(vmn)"
+  alter vupsrc dc = $hi
+  op
+  let iup = i(vmn) - $in0
+  set iup = "$&iup"
+  alter vupsrc dc = 0
+  alter vdnsrc dc = $hi
+  op
+  let idn = i(vmp) - $ip0
+  alter vdnsrc dc = 0
+  let m_pct = abs($iup - idn) / ($iup + idn) * 200
+  if $iup < 200e-6
+    let m_pct = 999
+  end
+  if idn < 200e-6
+    let m_pct = 999
+  end
+  if m_pct > $worst
+    set worst = "$&m_pct"
+  end
+  let iup_ua = $iup * 1e6
+  let idn_ua = idn * 1e6
+  echo "vc = $vc_now : iup_ua = $&iup_ua idn_ua = $&idn_ua"
+  if $vc_now = 0
+    set icp_ua = "$&iup_ua"
+  end
+end
+alter vhp dc = 0
+alter vhn dc = 0
+let match_pct = $worst
+echo "match_pct = $&match_pct"
+echo "icp_ua = $icp_ua"
+
+* ---- calibration and approach legs, codes 0 and 15 -------------------------
+set ical_worst = 0
+foreach code 0 15
+  if $code = 0
+    alter vt3 dc = 0
+  else
+    alter vt0 dc = $hi
+    alter vt1 dc = $hi
+    alter vt2 dc = $hi
+    alter vt3 dc = $hi
+  end
+  op
+  set in0 = "$&i(vmn)"
+  alter vupsrc dc = $hi
+  op
+  let iup = i(vmn) - $in0
+  set iup = "$&iup"
+  alter vupsrc dc = 0
+  alter vcal dc = $hi
+  op
+  let ical = i(vmn) - $in0
+  set ical = "$&ical"
+  alter vcal dc = 0
+  alter vappr dc = $hi
+  op
+  let iappr = i(vmn) - $in0
+  alter vappr dc = 0
+  let err = ($ical * 144 / $iup - 1) * 100
+  let appr_ratio = iappr / $ical
+  if $iup < 100e-6
+    let err = 999
+  end
+  let iup_ua = $iup * 1e6
+  let ical_ua = $ical * 1e6
+  echo "code = $code : icp_ua = $&iup_ua ical_ua = $&ical_ua ical_err_pct = $&err appr_ratio = $&appr_ratio"
+  if abs(err) > abs($ical_worst)
+    set ical_worst = "$&err"
+  end
+  if $code = 0
+    set icp_min = "$&iup_ua"
+  else
+    set icp_max = "$&iup_ua"
+    set appr_r = "$&appr_ratio"
+  end
+end
 alter vt0 dc = 0
 alter vt1 dc = 0
 alter vt2 dc = 0
+alter vt3 dc = $hi
+let ical_err_pct = $ical_worst
+echo "ical_err_pct = $&ical_err_pct"
+echo "icp_min_ua = $icp_min"
+echo "icp_max_ua = $icp_max"
+echo "appr_ratio = $appr_r"
 
-* ---- match over the lock range, code 8 ------------------------------------
-dc vvc 0.8 1.6 0.1
-set plot_up = $curplot
-alter vupsrc dc = 0
-alter vdnsrc dc = $hi
-dc vvc 0.8 1.6 0.1
-set plot_dn = $curplot
-alter vdnsrc dc = 0
-let i_up = {$plot_up}.vvc#branch
-let i_dn = -{$plot_dn}.vvc#branch
-let match_pct = vecmax(abs(i_up - i_dn)) / ($icp_ua * 1e-6) * 100
-let i_lo_ua = vecmin(i_up) * 1e6
-if vecmin(i_dn) < vecmin(i_up)
-  let i_lo_ua = vecmin(i_dn) * 1e6
-end
-* a leg that has lost its current fails the range check below
-if i_lo_ua < 0.9 * $icp_ua
-  let match_pct = 999
-end
-echo "match_pct = $&match_pct"
-echo "ileg_min_ua = $&i_lo_ua"
-
-* ---- calibration and approach legs ----------------------------------------
-alter vcal dc = $hi
+* ---- hold: every sink to the dump ------------------------------------------
 op
-let ical_ua = vvc#branch * 1e6
-echo "ical_ua = $&ical_ua"
-alter vcal dc = 0
-alter vappr dc = $hi
-op
-let iappr_ua = vvc#branch * 1e6
-echo "iappr_ua = $&iappr_ua"
-alter vappr dc = 0
-
-* ---- hold: up asserted, no current ----------------------------------------
+set in0 = "$&i(vmn)"
+set ip0 = "$&i(vmp)"
 alter vhold dc = $hi
 alter vupsrc dc = $hi
+alter vdnsrc dc = $hi
+alter vcal dc = $hi
 op
-let ihold_ua = abs(vvc#branch) * 1e6
+let ihold_ua = (abs(i(vmn) - $in0) + abs(i(vmp) - $ip0)) * 1e6
 echo "ihold_ua = $&ihold_ua"
 alter vhold dc = 0
 alter vupsrc dc = 0
-alter vt3 dc = $hi
+alter vdnsrc dc = 0
+alter vcal dc = 0
 
-* ---- charge match: four 150 ps pulses at 1 GHz, code 8 ---------------------
-* A lone up train, then up and dn together; charge into the held vctrl, at
-* V_min, V_mid and V_max. A lost edge leaves q_both at 1 nC and fails.
-* Results cross plots as strings: each tran starts a new plot.
-set point = 0
-foreach vc_now 0.8 1.2 1.6
-  alter vvc dc = $vc_now
-  alter @vdnsrc[pulse] = [ 0 0 1n 30p 30p 118p 1n 4 ]
-  alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
-  tran 2p 6n 0 2p
-  let q_up = 0
+* ---- charge match: four pulses at 1 GHz, code 8 -----------------------------
+* Differential charge (vcn side less vcp side) with no pulse, a lone UP
+* train and UP with DN, at vc -0.4, 0 and +0.4 V.
+set qworst = 0
+foreach vc_now -0.4 0 0.4
+  let vhalf = $vc_now / 2
+  let vnhalf = 0 - vhalf
+  alter vhp dc = $&vhalf
+  alter vhn dc = $&vnhalf
+  alter @vdnsrc[pulse] = [ 0 0 1n 30p 30p 95p 1n 4 ]
+  alter @vupsrc[pulse] = [ 0 0 1n 30p 30p 95p 1n 4 ]
+  tran 1p 6n 0 1p
+  let q0 = 1
+  meas tran q0 integ i(vmn) from=0.8n to=5.8n
+  let qa = 1
+  meas tran qa integ i(vmp) from=0.8n to=5.8n
+  set qbase = "$&q0"
+  set qbase_p = "$&qa"
+  alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 95p 1n 4 ]
+  tran 1p 6n 0 1p
+  let q1 = 0
+  meas tran q1 integ i(vmn) from=0.8n to=5.8n
+  let qb = 0
+  meas tran qb integ i(vmp) from=0.8n to=5.8n
   let w_up = 0
-  meas tran q_up integ vvc#branch from=0.8n to=5.8n
-  meas tran w_up trig v(up) val=$hi/2 rise=1 targ v(up) val=$hi/2 fall=1
-  set q_up = "$&q_up"
+  meas tran w_up trig v(up1) val=$hi/2 rise=1 targ v(up1) val=$hi/2 fall=1
+  set q_lone = "$&q1"
+  set q_lone_p = "$&qb"
   set w_up = "$&w_up"
-  alter @vdnsrc[pulse] = [ 0 $hi 1n 30p 30p 118p 1n 4 ]
-  tran 2p 6n 0 2p
-  let q_both = 1e-9
+  alter @vdnsrc[pulse] = [ 0 $hi 1n 30p 30p 95p 1n 4 ]
+  tran 1p 6n 0 1p
+  let q2 = 1
+  meas tran q2 integ i(vmn) from=0.8n to=5.8n
+  let qc = 0
+  meas tran qc integ i(vmp) from=0.8n to=5.8n
   let w_dn = 0
-  meas tran q_both integ vvc#branch from=0.8n to=5.8n
-  meas tran w_dn trig v(dn) val=$hi/2 rise=1 targ v(dn) val=$hi/2 fall=1
-  let q_lone_fc = $q_up * 1e15 / 4
-  let q_signed = q_both / $q_up * 100
-  let q_pct = abs(q_signed)
-  * a lone up pulse must carry near I_CP x 150 ps
-  if q_lone_fc < 0.5 * 150e-12 * $icp_ua * 1e-6 * 1e15
+  meas tran w_dn trig v(dn1) val=$hi/2 rise=1 targ v(dn1) val=$hi/2 fall=1
+  let dq_lone = ($q_lone - $qbase) - ($q_lone_p - $qbase_p)
+  let dq_both = (q2 - $qbase) - (qc - $qbase_p)
+  let q_pct = abs(dq_both / dq_lone) * 100
+  let q_lone_fc = dq_lone * 1e15 / 4
+  * a lone UP pulse must carry at least half of I_CP x 100 ps
+  if q_lone_fc < 0.5 * 100e-12 * $icp_ua * 1e-6 * 1e15
     let q_pct = 999
   end
-  set q_pct = "$&q_pct"
-  if $point = 0
-    set q_lo = $q_pct
+  if $w_up < 50e-12
+    let q_pct = 999
   end
-  if $point = 1
-    set q_mid = $q_pct
-    set q_mid_signed = "$&q_signed"
-    set q_lone = "$&q_lone_fc"
-    let w_up_ps = $w_up * 1e12
-    let w_dn_ps = w_dn * 1e12
-    set w_up_ps = "$&w_up_ps"
-    set w_dn_ps = "$&w_dn_ps"
+  if w_dn < 50e-12
+    let q_pct = 999
   end
-  if $point = 2
-    set q_hi = $q_pct
+  let w_up_ps = $w_up * 1e12
+  let w_dn_ps = w_dn * 1e12
+  let q_signed = dq_both / dq_lone * 100
+  echo "vc = $vc_now : q_up_fc = $&q_lone_fc qmatch_signed_pct = $&q_signed up_width_ps = $&w_up_ps dn_width_ps = $&w_dn_ps"
+  if q_pct > $qworst
+    set qworst = "$&q_pct"
   end
-  let next_point = $point + 1
-  set point = "$&next_point"
+  if $vc_now = 0
+    set wup0 = "$&w_up_ps"
+    set wdn0 = "$&w_dn_ps"
+    set qfc0 = "$&q_lone_fc"
+  end
 end
-alter vvc dc = 1.2
-let qmatch_lo_pct = $q_lo
-let qmatch_pct = $q_mid
-let qmatch_hi_pct = $q_hi
-let qmatch_signed_pct = $q_mid_signed
-let q_up_fc = $q_lone
-let up_width_ps = $w_up_ps
-let dn_width_ps = $w_dn_ps
-let qmatch_worst_pct = qmatch_pct
-if qmatch_lo_pct > qmatch_worst_pct
-  let qmatch_worst_pct = qmatch_lo_pct
-end
-if qmatch_hi_pct > qmatch_worst_pct
-  let qmatch_worst_pct = qmatch_hi_pct
-end
-echo "q_up_fc = $&q_up_fc"
-echo "qmatch_lo_pct = $&qmatch_lo_pct"
-echo "qmatch_pct = $&qmatch_pct"
-echo "qmatch_hi_pct = $&qmatch_hi_pct"
+alter vhp dc = 0
+alter vhn dc = 0
+let qmatch_worst_pct = $qworst
+let up_width_ps = $wup0
+let dn_width_ps = $wdn0
+let q_up_fc = $qfc0
 echo "qmatch_worst_pct = $&qmatch_worst_pct"
-echo "qmatch_signed_pct = $&qmatch_signed_pct"
 echo "up_width_ps = $&up_width_ps"
 echo "dn_width_ps = $&dn_width_ps"
+echo "q_up_fc = $&q_up_fc"
 
-* ---- presets on the loop capacitor ----------------------------------------
-tran 10p 120n 0 10p
-let err_min = abs(v(vf) - v(vpre_min))
-let err_max = abs(v(vf) - v(vpre_max))
-let err_mid = abs(v(vf) - v(vmid))
-let t_min = 1
-let t_max = 1
-let t_mid = 1
-let t_q1 = 1
-let t_q1b = 1
-let t_q0 = 1
-meas tran t_q1 when v(q1)=$hi/2 fall=1
-meas tran t_q1b when v(q1)=$hi/2 rise=1
-meas tran t_q0 when v(q0)=$hi/2 fall=1
-meas tran t_min when err_min=0.01 fall=last from=25n to=60n
-meas tran t_max when err_max=0.01 fall=last from=55n to=90n
-meas tran t_mid when err_mid=0.01 fall=last from=85n to=120n
-let pmin_ns = (t_min - t_q1) * 1e9
-let pmax_ns = (t_max - t_q1b) * 1e9
-let pmid_ns = (t_mid - t_q0) * 1e9
-let preset_ns = pmin_ns
-if pmax_ns > preset_ns
-  let preset_ns = pmax_ns
+* ---- presets, cal ramp, approach and acquisition on the capacitors ----------
+tran 5p 142n 0 5p
+let vc2 = v(vcp2) - v(vcn2)
+let cm_err = abs((v(vcp2) + v(vcn2)) / 2 - v(vcm2)) * 1000
+let err_min = abs(vc2 - (v(vlo2) - v(vhi2)))
+let err_max = abs(vc2 - (v(vhi2) - v(vlo2)))
+let t_q1f = 0
+let t_q1r = 0
+let t_min = 0
+let t_max = 0
+meas tran t_q1f when v(q1)=$hi/2 fall=1
+meas tran t_q1r when v(q1)=$hi/2 rise=1
+meas tran t_min when err_min=0.01 fall=last from=5n to=25n
+meas tran t_max when err_max=0.01 fall=last from=25n to=45n
+let cm_preset = 999
+let cm_cal = 999
+let cm_acq = 999
+meas tran cm_preset max cm_err from=1n to=62n
+meas tran cm_cal max cm_err from=62n to=118n
+meas tran cm_acq max cm_err from=118n to=142n
+let vc_rel = 0
+let vc_cal = 0
+let vc_appr = 0
+let vc_end = 0
+meas tran vc_rel find vc2 at=64n
+meas tran vc_cal find vc2 at=95n
+meas tran vc_appr find vc2 at=115n
+meas tran vc_end find vc2 at=141n
+let preset_min_ns = (t_min - t_q1f) * 1e9
+let preset_max_ns = (t_max - t_q1r) * 1e9
+let preset_ns = preset_min_ns
+if preset_max_ns > preset_ns
+  let preset_ns = preset_max_ns
 end
 * each settling must follow its own preset edge
-if pmin_ns < 0.1
+if preset_min_ns < 0.1
   let preset_ns = 999
 end
-if pmax_ns < 0.1
+if preset_max_ns < 0.1
   let preset_ns = 999
 end
-if pmid_ns < 0.1
-  let preset_ns = 999
+let cm_err_mv = cm_preset
+if cm_cal > cm_err_mv
+  let cm_err_mv = cm_cal
+end
+if cm_acq > cm_err_mv
+  let cm_err_mv = cm_acq
+end
+* the cal ramp and the burst must each have moved vc up
+if vc_appr - vc_rel < 0.02
+  let cm_err_mv = 999
+end
+if vc_end - vc_appr < 0.3
+  let cm_err_mv = 999
 end
 echo "preset_ns = $&preset_ns"
-echo "preset_min_ns = $&pmin_ns"
-echo "preset_max_ns = $&pmax_ns"
-echo "preset_mid_ns = $&pmid_ns"
+echo "preset_min_ns = $&preset_min_ns"
+echo "preset_max_ns = $&preset_max_ns"
+echo "cm_err_mv = $&cm_err_mv"
+echo "cm_preset_mv = $&cm_preset"
+echo "cm_cal_mv = $&cm_cal"
+echo "cm_acq_mv = $&cm_acq"
+echo "vc_release_v = $&vc_rel"
+echo "vc_cal_v = $&vc_cal"
+echo "vc_appr_v = $&vc_appr"
+echo "vc_end_v = $&vc_end"
 .endc
 .end

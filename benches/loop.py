@@ -33,6 +33,7 @@ CF = 5e-12               # C_f a side, F
 I_UNIT = 40e-6           # pump current a trim step, A
 SETTLED_PS = 0.25        # last two window means agree within this
 WINDOW = 32
+STEP_MAX = 10e-12      # a 20 ps step stopped an open run at tt with "timestep too small"
 
 
 class BenchError(Exception):
@@ -61,7 +62,7 @@ def run(told, name, band, trim, vc, closed, cycles):
         "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(1 / period),
         "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed else "{vdd_lo}",
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
-        "TSTEP": repr(period / 50), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
+        "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])

@@ -52,8 +52,9 @@ Xdut refp refn outp outn band0 band1 band2 trim0 trim1 trim2 trim3 cal appr
 * link sampler load
 Cload outp outn 60f
 
-* KLU: with the default solver one open run at tt stopped 0.8 ns after the
-* third reference edge with "timestep too small"; with KLU it runs through.
+* KLU: with the default solver one open run at tt stopped 0.6 ns after the
+* third reference edge with "timestep too small"; KLU and a 10 ps step
+* both run through.
 .option klu
 
 * start value of the loop capacitors

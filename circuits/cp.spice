@@ -1,278 +1,220 @@
-* ============================================================================
-* cp.spice : current-steering charge pump with trim and presets
-* ============================================================================
-*
-* Mirror units are NMOS 2u/0.5u at 5 uA and PMOS 4u/0.5u at 4.44 uA (code 8),
-* so a current ratio is a unit count. I_CP = 40 uA x (8 + code): the DAC
-* sets I_dac = 5 uA x (8 + code) and the pump legs are 8 x I_dac.
+* ==========================================================================
+* cp.spice  differential current-steering charge pump
+* ==========================================================================
 
-* ---- 1.2 V gates (sg13_lv) ------------------------------------------------
+* ---- 1.2 V gates ---------------------------------------------------------
 
 .subckt cp_inv in out vdd_lo vss
-XMP out in vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u   ; 2x n width: even edges
+XMP out in vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
 XMN out in vss    vss    sg13_lv_nmos w=1u l=0.13u
 .ends cp_inv
 
 .subckt cp_nor2 a b out vdd_lo vss
-XMPA mid a   vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u  ; series pair: twice the inverter
-XMPB out b   mid    vdd_lo sg13_lv_pmos w=4u l=0.13u
-XMNA out a   vss    vss    sg13_lv_nmos w=1u l=0.13u
-XMNB out b   vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMPA mid a vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u   ; series pair: twice the inverter
+XMPB out b mid    vdd_lo sg13_lv_pmos w=4u l=0.13u
+XMNA out a vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMNB out b vss    vss    sg13_lv_nmos w=1u l=0.13u
 .ends cp_nor2
 
-.subckt cp_nor3 a b c out vdd_lo vss
-XMPA m1  a   vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u  ; static path: small
-XMPB m2  b   m1     vdd_lo sg13_lv_pmos w=3u l=0.13u
-XMPC out c   m2     vdd_lo sg13_lv_pmos w=3u l=0.13u
-XMNA out a   vss    vss    sg13_lv_nmos w=0.5u l=0.13u
-XMNB out b   vss    vss    sg13_lv_nmos w=0.5u l=0.13u
-XMNC out c   vss    vss    sg13_lv_nmos w=0.5u l=0.13u
-.ends cp_nor3
-
 .subckt cp_nand2 a b out vdd_lo vss
-XMPA out a   vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMPB out b   vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMNA out a   mid    vss    sg13_lv_nmos w=1u l=0.13u
-XMNB mid b   vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMPA out a vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMPB out b vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
+XMNA out a mid    vss    sg13_lv_nmos w=1u l=0.13u
+XMNB mid b vss    vss    sg13_lv_nmos w=1u l=0.13u
 .ends cp_nand2
 
-* ---- pulse stretcher: out = in or in delayed ------------------------------
-* The 2.5 V drivers swallow pulses much under 0.4 ns (tt), so every pump
-* pulse is widened by a fixed delay. The widening is equal in up and dn.
+* Final switch drivers rise fast and fall slowly, so at either edge both
+* switches conduct for a moment and the sink's tail is never left open.
+.subckt cp_invsk in out vdd_lo vss
+XMP out in vdd_lo vdd_lo sg13_lv_pmos w=6u l=0.13u   ; fast rise into the switch gate
+XMN out in vss    vss    sg13_lv_nmos w=1.5u l=0.13u ; slower fall
+.ends cp_invsk
 
-.subckt cp_stretch inn out vdd_lo vss
-XMP m inn vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u    ; fast set at the leading edge
-XMN m inn vss    vss    sg13_lv_nmos w=0.3u l=1.5u   ; slow release: adds about 0.3 ns
-XI1 m  mn vdd_lo vss cp_inv
-XI2 mn out vdd_lo vss cp_inv
-.ends cp_stretch
+* switch drive: on = in and not hold, off = not on
+.subckt cp_drv in hold_b on off vdd_lo vss
+XPA x   in     vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u  ; nand sized for a fan-out of three
+XPB x   hold_b vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u
+XNA x   in     mid    vss    sg13_lv_nmos w=4u l=0.13u
+XNB mid hold_b vss    vss    sg13_lv_nmos w=4u l=0.13u
+XPY y   x      vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u
+XNY y   x      vss    vss    sg13_lv_nmos w=2u l=0.13u
+XON x   on  vdd_lo vss cp_invsk
+XOF y   off vdd_lo vss cp_invsk
+.ends cp_drv
 
-* ---- level shifter, 1.2 V to 2.5 V ----------------------------------------
-* outa = not in, outb = in
+* ---- steering sink -------------------------------------------------------
+* One sink of 144 units from the trim line, steered by lv switches under hv
+* cascodes into the control node or the dump. UP and DN use this cell alike.
+* The cascodes keep the switches' drains where they are whatever vc is, so
+* the current split while both switches conduct is the same for UP and DN.
+* Each cascode also carries a keep-alive current of two units, because an
+* idle cascode floats up and later returns its charge slowly from vcn.
 
-.subckt cp_ls in outa outb vdd vdd_lo vss
-XINV in inn vdd_lo vss cp_inv
-XMNA outa in   vss vss sg13_hv_nmos w=16u l=0.45u ng=2  ; 1.2 V gate must win over the latch
-XMNB outb inn  vss vss sg13_hv_nmos w=16u l=0.45u ng=2
-XMPA outa outb vdd vdd sg13_hv_pmos w=2.5u l=0.45u  ; weak latch: pull-downs win
-XMPB outb outa vdd vdd sg13_hv_pmos w=2.5u l=0.45u
-.ends cp_ls
+.subckt cp_sink out dump on off vbs vcas vss
+XMS  tail vbs  vss  vss sg13_hv_nmos w=576u l=2u ng=72   ; 144 units: I_CP
+XSON son  on   tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 1.2 V gate
+XSOF sof  off  tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; twin of XSON
+XCON out  vcas son  vss sg13_hv_nmos w=200u l=0.5u ng=20 ; source near 0.5 V at I_CP
+XCOF dump vcas sof  vss sg13_hv_nmos w=200u l=0.5u ng=20 ; twin of XCON
+XKON son  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; 2 units keep-alive
+XKOF sof  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; twin of XKON
+XWT  tail vss cparasitic c=20f
+XWON son  vss cparasitic c=10f
+XWOF sof  vss cparasitic c=10f
+.ends cp_sink
 
-* shifter core: a = in, b = not in, both at 2.5 V
-* A mirror shifter: it draws current only while in is high, and no latch
-* fights its edges. The transmission gate stands in for the extra inverter
-* of the other path.
-.subckt cp_lsdrv in a b vdd vdd_lo vss
-XINV in inn vdd_lo vss cp_inv
-XMN1 g  in  vss vss sg13_hv_nmos w=10u l=0.45u     ; 0.4 mA while in is high
-XMPD g  g   vdd vdd sg13_hv_pmos w=5u l=0.45u
-XMPM s  g   vdd vdd sg13_hv_pmos w=10u l=0.45u     ; x2 copy charges s
-XMN2 s  inn vss vss sg13_hv_nmos w=6u l=0.45u
-XMP0 x0 s  vdd vdd sg13_hv_pmos w=12u l=0.45u     ; fan-out about 3 a stage
-XMN0 x0 s  vss vss sg13_hv_nmos w=5u l=0.45u
-XMP2 a  x0 vdd vdd sg13_hv_pmos w=15u l=0.45u
-XMN2B a x0 vss vss sg13_hv_nmos w=6u l=0.45u
-XTN  x0 vdd b vss sg13_hv_nmos w=6u l=0.45u       ; matches one inverter delay
-XTP  x0 vss b vdd sg13_hv_pmos w=15u l=0.45u
-.ends cp_lsdrv
+* ---- pump ----------------------------------------------------------------
 
-* ---- switch drivers -------------------------------------------------------
-* The PMOS pair must cross low and the NMOS pair high, so both switches of a
-* pair conduct through the swap and the common node does not move. Each
-* driver is fast toward its switch's on level and slow away from it.
-* cp_drvn buffers where cp_drvp inverts, so in both the fast edges follow
-* the rising core edges and both pulse widths come from the same edges.
+.subckt cp up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold
++ vcp vcn vcm vpre_lo vpre_hi icp vdd vdd_lo vss
 
-.subckt cp_drvp a b on off vdd vss
-XPA off a vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2  ; slow rise: low crossing
-XNA off a vss vss sg13_hv_nmos w=12u l=0.45u ng=2  ; 120 fF of switch gates
-XPB on  b vdd vdd sg13_hv_pmos w=12u l=0.45u ng=2
-XNB on  b vss vss sg13_hv_nmos w=12u l=0.45u ng=2
-.ends cp_drvp
+* reference: icp into a 10-unit diode, 5 uA a unit
+XNR   icp  icp  vss vss sg13_hv_nmos w=40u l=2u ng=10       ; 10 units
+XCBR  icp  vss cap_cmim w=18.3u l=18.3u                     ; 0.5 pF bias decoupling
 
-.subckt cp_drvn a b on off vdd vss
-XPA ai a vdd vdd sg13_hv_pmos w=10u l=0.45u        ; first stage: a third of the final
-XNA ai a vss vss sg13_hv_nmos w=4u l=0.45u
-XPB bi b vdd vdd sg13_hv_pmos w=10u l=0.45u
-XNB bi b vss vss sg13_hv_nmos w=4u l=0.45u
-XPC on  ai vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3 ; 120 fF of switch gates
-XNC on  ai vss vss sg13_hv_nmos w=4u l=0.45u       ; slow fall: high crossing
-XPD off bi vdd vdd sg13_hv_pmos w=30u l=0.45u ng=3
-XND off bi vss vss sg13_hv_nmos w=4u l=0.45u
-.ends cp_drvn
+* trim DAC: 5 uA x (8 + code) into the pmos diode
+XNDB  db   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; base: 8 units
+XSDB  vbp  vdd_lo db  vss sg13_hv_nmos w=16u l=0.5u ng=2    ; always on: twin of XSD3
+XND0  d0   icp    vss vss sg13_hv_nmos w=4u l=2u            ; 1 unit
+XSD0  vbp  trim0  d0  vss sg13_hv_nmos w=2u l=0.5u
+XND1  d1   icp    vss vss sg13_hv_nmos w=8u l=2u ng=2       ; 2 units
+XSD1  vbp  trim1  d1  vss sg13_hv_nmos w=4u l=0.5u
+XND2  d2   icp    vss vss sg13_hv_nmos w=16u l=2u ng=4      ; 4 units
+XSD2  vbp  trim2  d2  vss sg13_hv_nmos w=8u l=0.5u
+XND3  d3   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; 8 units
+XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2
+XPD   vbp  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; diode, 40 to 115 uA
+XPK   vbs  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; twin of XPD: copy to the sink line
+XNS   vbs  vbs    vss vss sg13_hv_nmos w=72u l=2u ng=9      ; 18 units: I_CP / 144 each
+XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u
+XCBS  vbs  vss cap_cmim w=18.3u l=18.3u
 
-* ---- transmission gate, 2.5 V control -------------------------------------
+* switch drive
+XIH   hold hold_b vdd_lo vss cp_inv
+XDU   up   hold_b up_on  up_off  vdd_lo vss cp_drv
+XDD   dn   hold_b dn_on  dn_off  vdd_lo vss cp_drv
+XDC   cal  hold_b cal_on cal_off vdd_lo vss cp_drv
+XDA   appr hold_b apr_on apr_off vdd_lo vss cp_drv
 
-.subckt cp_tg a b on off vss vdd
-XMN a on  b vss sg13_hv_nmos w=4u l=0.45u    ; passes 0.8 V end
-XMP a off b vdd sg13_hv_pmos w=8u l=0.45u    ; passes 1.6 V end
-.ends cp_tg
+* UP sinks from vcn, DN from vcp
+XSU   vcn  dump up_on up_off vbs vpre_hi vss cp_sink
+XSD   vcp  dump dn_on dn_off vbs vpre_hi vss cp_sink
 
-* ============================================================================
-.subckt cp up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vctrl
-+ vpre_min vmid vpre_max icp vdd vdd_lo vss
+* calibration and approach legs, lengthening
+XMC   tc   vbs     vss vss sg13_hv_nmos w=4u l=2u           ; 1 unit: I_CP / 144
+XSCN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u
+XSCF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u
+XMA   ta   vbs     vss vss sg13_hv_nmos w=32u l=2u ng=4     ; 8 units: 8 x I_cal
+XSAN  vcn  apr_on  ta  vss sg13_lv_nmos w=1u l=0.5u
+XSAF  dump apr_off ta  vss sg13_lv_nmos w=1u l=0.5u
 
-* ---- mode decode (1.2 V) --------------------------------------------------
+* ---- dump ----------------------------------------------------------------
+* A pmos level shift above vcm and an nmos follower hold the dump near vcm.
 
-XIP0  preset0 p0n vdd_lo vss cp_inv
-XIP1  preset1 p1n vdd_lo vss cp_inv
-XNIDL preset0 preset1 idle vdd_lo vss cp_nor2
-XIACT idle act vdd_lo vss cp_inv
-XNQ   hold cal appr quiet vdd_lo vss cp_nor3
-XDK   quiet idle kill vdd_lo vss cp_nand2
-XICN  cal caln vdd_lo vss cp_inv
-XIAN  appr apprn vdd_lo vss cp_inv
-XNCAL caln hold act cal_en vdd_lo vss cp_nor3
-XNAPP apprn hold act appr_en vdd_lo vss cp_nor3
-XNMIN p0n preset1 sel_min vdd_lo vss cp_nor2
-XNMID preset0 p1n sel_mid vdd_lo vss cp_nor2
-XNMAX p0n p1n sel_max vdd_lo vss cp_nor2
+XPLS  gd   vbc1 vdd  vdd sg13_lv_pmos w=4.4u l=0.5u         ; 20 uA: twin density of XBC1
+XPLF  vss  vcm  gd   vdd sg13_hv_pmos w=28u l=0.5u ng=2     ; level shift up by a pmos vsg
+XNDF  vdd  gd   dump vss sg13_hv_nmos w=320u l=0.5u ng=32   ; both sinks' off current, 1.3 mA
+XNBL  dump icp  vss  vss sg13_hv_nmos w=32u l=2u ng=8       ; 40 uA bleed: follower on in lock
+XCDP  dump vss cap_cmim w=25.8u l=25.8u                     ; 1 pF reservoir
+XCGD  gd   vss cap_cmim w=12.9u l=12.9u
 
-* up and dn paths: identical gates, shifters and loads
-XIUP  up upn vdd_lo vss cp_inv
-XSUP  upn up_st vdd_lo vss cp_stretch
-XIUS  up_st up_stn vdd_lo vss cp_inv
-XNUP  up_stn kill up_en vdd_lo vss cp_nor2
-XIDN  dn dnn vdd_lo vss cp_inv
-XSDN  dnn dn_st vdd_lo vss cp_stretch
-XIDS  dn_st dn_stn vdd_lo vss cp_inv
-XNDN  dn_stn kill dn_en vdd_lo vss cp_nor2
-XLUP  up_en up_a up_b vdd vdd_lo vss cp_lsdrv
-XLDN  dn_en dn_a dn_b vdd vdd_lo vss cp_lsdrv
-XDUP  up_a up_b up_on up_off vdd vss cp_drvp
-XDDN  dn_a dn_b dn_on dn_off vdd vss cp_drvn
+* ---- common-mode loop ----------------------------------------------------
+* Followers and an RC pair average vcp and vcn, against a follower of vcm.
+* The average side of the pair sets the sources and the vcm side sets the
+* standing sinks, so a common-mode error moves both.
 
-* static shifters
-XLCAL cal_en  cal_n  cal_p  vdd vdd_lo vss cp_ls
-XLAPP appr_en appr_n appr_p vdd vdd_lo vss cp_ls
-XLACT act     act_n  act_p  vdd vdd_lo vss cp_ls
-XLMIN sel_min min_n  min_p  vdd vdd_lo vss cp_ls
-XLMID sel_mid mid_n  mid_p  vdd vdd_lo vss cp_ls
-XLMAX sel_max max_n  max_p  vdd vdd_lo vss cp_ls
+XFP   vdd  vcp  fp  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; gate only on vcp
+XFN   vdd  vcn  fn  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; twin of XFP
+XFR   vdd  vcm  fr  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; twin of XFP, on vcm
+XIFP  fp   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10       ; 10 units: 50 uA
+XIFN  fn   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10
+XIFR  fr   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10
+XRAP  fp   fm   vss rppd w=1u l=75u                         ; 20 kohm
+XRAN  fn   fm   vss rppd w=1u l=75u
+XCAP  fp   fm   cap_cmim w=18.3u l=18.3u                    ; 0.5 pF: the average at speed
+XCAN  fn   fm   cap_cmim w=18.3u l=18.3u
 
-* ---- fixed bias from icp (50 uA) ------------------------------------------
-* Self-biased cascodes: the rppd drop sets the main devices' Vds near 0.3 V.
+XPT1  vbt  vbt  vdd vdd sg13_hv_pmos w=8u l=0.5u            ; 20 uA
+XIPT  vbt  icp  vss vss sg13_hv_nmos w=16u l=2u ng=4        ; 4 units
+XPT2  at   vbt  vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8      ; 200 uA tail
+XAA   na   fm   at  vdd sg13_lv_pmos w=120u l=0.5u ng=12    ; 100 uA a side, near weak inversion
+XAB   nb   fr   at  vdd sg13_lv_pmos w=120u l=0.5u ng=12    ; twin of XAA
+XNA   na   na   vss vss sg13_lv_nmos w=10u l=1u
+XNB   nb   nb   vss vss sg13_lv_nmos w=10u l=1u             ; twin of XNA
 
-XRN   icp nb0 vss rppd w=1u l=26u                   ; 7 k x 50 uA: cascode gate 0.35 V up
-XNC0  nb0 icp s0c vss sg13_hv_nmos w=20u l=0.5u ng=2 ; 10 units
-XNM0  s0c nb0 s0s vss sg13_hv_nmos w=20u l=0.5u ng=2 ; 10 units at 5 uA
-XNS0  s0s vdd_lo vss vss sg13_hv_nmos w=20u l=0.5u ng=2 ; on: matches the DAC switches
+* sources: 4 x the average side, cascoded
+XNA2  ps2  na   vss vss sg13_lv_nmos w=10u l=1u             ; twin of XNA
+XNA2C ps   vpre_hi ps2 vss sg13_hv_nmos w=20u l=0.5u ng=2   ; keeps the lv mirror under 1.2 V
+XPS   ps   ps   vdd vdd sg13_lv_pmos w=22u l=0.5u ng=2
+XSPP  spp  ps   vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8      ; 400 uA
+XSPN  spn  ps   vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8      ; twin of XSPP
+XSCP  vcp  vbc  spp vdd sg13_hv_pmos w=230u l=0.5u ng=23    ; cascode, 0.35 V left at vcp = 1.45 V
+XSCN  vcn  vbc  spn vdd sg13_hv_pmos w=230u l=0.5u ng=23    ; twin of XSCP
 
-XNS1  s1s vdd_lo vss vss sg13_hv_nmos w=20u l=0.5u ng=2
-XNM1  s1c nb0 s1s vss sg13_hv_nmos w=20u l=0.5u ng=2 ; 50 uA into the PMOS stack
-XNC1  vbpc icp s1c vss sg13_hv_nmos w=20u l=0.5u ng=2
-XRP   pb0 vbpc vss rppd w=1u l=26u                  ; 7 k: PMOS main Vsd near 0.3 V
-XPC0  pb0 vbpc p0c vdd sg13_hv_pmos w=44u l=0.5u ng=4 ; 11 units
-XPM0  p0c pb0 vdd vdd sg13_hv_pmos w=44u l=0.5u ng=4  ; 11 units at 4.5 uA
+* standing sinks: 4 x the vcm side, cascoded
+XKP   kp   nb   vss vss sg13_lv_nmos w=40u l=1u ng=4        ; 400 uA
+XKN   kn   nb   vss vss sg13_lv_nmos w=40u l=1u ng=4        ; twin of XKP
+XKCP  vcp  vpre_hi kp vss sg13_hv_nmos w=130u l=0.5u ng=13
+XKCN  vcn  vpre_hi kn vss sg13_hv_nmos w=130u l=0.5u ng=13  ; twin of XKCP
 
-* ---- trim DAC: 5 uA x (8 + code) ------------------------------------------
+* cascode bias: one vsg of each source device below vdd
+XBC1  vbc1 vbc1 vdd  vdd sg13_lv_pmos w=4.4u l=0.5u         ; source density at 20 uA
+XBC2  vbc  vbc  vbc1 vdd sg13_hv_pmos w=11.5u l=0.5u        ; cascode density at 20 uA
+XIBC  vbc  icp  vss  vss sg13_hv_nmos w=16u l=2u ng=4       ; 4 units
+XCBC  vdd  vbc cap_cmim w=12.9u l=12.9u
 
-XNSB  sbs vdd_lo vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ; base: 8 units
-XNMB  sbc nb0 sbs vss sg13_hv_nmos w=16u l=0.5u ng=2
-XNCB  vbp icp sbc vss sg13_hv_nmos w=16u l=0.5u ng=2
-XNST0 st0s trim0 vss vss sg13_hv_nmos w=2u l=0.5u   ; 1 unit
-XNMT0 st0c nb0 st0s vss sg13_hv_nmos w=2u l=0.5u
-XNCT0 vbp icp st0c vss sg13_hv_nmos w=2u l=0.5u
-XNST1 st1s trim1 vss vss sg13_hv_nmos w=4u l=0.5u   ; 2 units
-XNMT1 st1c nb0 st1s vss sg13_hv_nmos w=4u l=0.5u
-XNCT1 vbp icp st1c vss sg13_hv_nmos w=4u l=0.5u
-XNST2 st2s trim2 vss vss sg13_hv_nmos w=8u l=0.5u   ; 4 units
-XNMT2 st2c nb0 st2s vss sg13_hv_nmos w=8u l=0.5u
-XNCT2 vbp icp st2c vss sg13_hv_nmos w=8u l=0.5u
-XNST3 st3s trim3 vss vss sg13_hv_nmos w=16u l=0.5u ng=2 ; 8 units
-XNMT3 st3c nb0 st3s vss sg13_hv_nmos w=16u l=0.5u ng=2
-XNCT3 vbp icp st3c vss sg13_hv_nmos w=16u l=0.5u ng=2
+* ---- presets -------------------------------------------------------------
+* preset[1:0]: 01 V_min, 10 V_mid, 11 V_max, 00 released. A differential
+* transconductor drives vc to the selected pair of levels. It sinks and
+* sources equal totals, so it leaves the common mode to the loop above. The
+* levels only reach pmos pass gates, which stay off at a 1.2 V gate. Their
+* wells sit on the target node: at vdd the body effect left them barely on
+* at 1.0 V.
 
-* ---- pump references ------------------------------------------------------
+XIP0  preset0 p0b  vdd_lo vss cp_inv
+XIP1  preset1 p1b  vdd_lo vss cp_inv
+XNLO  preset0 p1b  slo_b vdd_lo vss cp_nand2                ; 01
+XNMI  p0b preset1  smi_b vdd_lo vss cp_nand2                ; 10
+XNHI  preset0 preset1 shi_b vdd_lo vss cp_nand2             ; 11
+XNEN  preset0 preset1 en_b vdd_lo vss cp_nor2
+XIEN  en_b en vdd_lo vss cp_inv
 
-XPMR  prc vbp vdd vdd sg13_hv_pmos w=72u l=0.5u ng=8  ; 18 units take I_dac
-XPCR  vbp vbpc prc vdd sg13_hv_pmos w=72u l=0.5u ng=8
-XPMK  pkc vbp vdd vdd sg13_hv_pmos w=72u l=0.5u ng=8  ; copy of I_dac for the NMOS side
-XPCK  vbn vbpc pkc vdd sg13_hv_pmos w=72u l=0.5u ng=8
-XNCR  vbn icp nrc vss sg13_hv_nmos w=32u l=0.5u ng=4  ; 16 units at 5 uA
-XNMR  nrc vbn vss vss sg13_hv_nmos w=32u l=0.5u ng=4
+XTPL  vpre_lo slo_b tp tp  sg13_hv_pmos w=10u l=0.5u        ; vcp targets
+XTPM  vcm     smi_b tp tp  sg13_hv_pmos w=10u l=0.5u
+XTPH  vpre_hi shi_b tp tp  sg13_hv_pmos w=10u l=0.5u
+XTNL  vpre_hi slo_b tn tn  sg13_hv_pmos w=10u l=0.5u        ; vcn targets
+XTNM  vcm     smi_b tn tn  sg13_hv_pmos w=10u l=0.5u
+XTNH  vpre_lo shi_b tn tn  sg13_hv_pmos w=10u l=0.5u
 
-XCBP  vdd vbp  cap_cmim w=18.3u l=18.3u            ; 0.5 pF bias decoupling
-XCBPC vdd vbpc cap_cmim w=18.3u l=18.3u
-XCBN  vbn vss  cap_cmim w=18.3u l=18.3u
-XCBNC icp vss  cap_cmim w=18.3u l=18.3u
+XGA1  vcn  tp  ga  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; 250 uA a side
+XGA2  vcp  vcp ga  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
+XGB1  vcp  tn  gb  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
+XGB2  vcn  vcn gb  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
+XGSA  ga   en  gat vss sg13_lv_nmos w=10u l=0.13u ng=2
+XGSB  gb   en  gbt vss sg13_lv_nmos w=10u l=0.13u ng=2
+XGTA  gat  icp vss vss sg13_hv_nmos w=400u l=2u ng=50       ; 100 units: 500 uA
+XGTB  gbt  icp vss vss sg13_hv_nmos w=400u l=2u ng=50
 
-* ---- pump legs: 8 x I_dac -------------------------------------------------
+* sources, on only while a preset is on
+* Released, a 2.5 V pull-up holds the sources' gates at vdd, because their
+* gate line alone drifted off for several ns and lifted the common mode.
+XGSR  gr   en  grt vss sg13_lv_nmos w=2u l=0.13u
+XGTR  grt  icp vss vss sg13_hv_nmos w=40u l=2u ng=10        ; 10 units: 50 uA
+XGRC  gd2  vpre_hi gr vss sg13_hv_nmos w=4u l=0.5u          ; keeps the lv switch under 1.2 V
+XGPD  gd2  gd2 vdd vdd sg13_hv_pmos w=7u l=0.5u            ; diode, 50 uA
+XGPP  vcp  gd2 vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7       ; 500 uA
+XGPN  vcn  gd2 vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7       ; twin of XGPP
+XLN   pu   en_b vss vss sg13_hv_nmos w=4u l=0.5u
+XLP   pu   vbt vdd vdd sg13_hv_pmos w=8u l=0.5u             ; 20 uA while released
+XGPU  gd2  pu  vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4       ; sources off within 1 ns
 
-XPMU  puc vbp vdd vdd sg13_hv_pmos w=576u l=0.5u ng=64   ; 144 units
-XPCU  pcom vbpc puc vdd sg13_hv_pmos w=576u l=0.5u ng=64
-XPSV  vctrl up_off pcom pcom sg13_hv_pmos w=36u l=0.45u ng=4 ; 36u: headroom at 1.6 V, 920 uA
-XPSD  dump  up_on  pcom pcom sg13_hv_pmos w=36u l=0.45u ng=4
-XNDV  dump  up_on  dump vss  sg13_hv_nmos w=14u l=0.45u ng=2 ; gate load equal to dn
-XNDD  dump  up_off dump vss  sg13_hv_nmos w=14u l=0.45u ng=2
+* ---- wire loads ----------------------------------------------------------
 
-XNMD  ndc vbn vss vss sg13_hv_nmos w=256u l=0.5u ng=32     ; 128 units
-XNCD  ncom icp ndc vss sg13_hv_nmos w=256u l=0.5u ng=32
-XNSV  vctrl dn_on  ncom vss sg13_hv_nmos w=14u l=0.45u ng=2 ; 14u: headroom at 0.8 V
-XNSD  dump  dn_off ncom vss sg13_hv_nmos w=14u l=0.45u ng=2
-XPDV  dump  dn_on  dump dump sg13_hv_pmos w=36u l=0.45u ng=4 ; gate load equal to up
-XPDD  dump  dn_off dump dump sg13_hv_pmos w=36u l=0.45u ng=4
-
-* ---- calibration and approach legs ----------------------------------------
-
-XPMC  pcc vbp vdd vdd sg13_hv_pmos w=4u l=0.5u      ; 1 unit: I_CP / 144
-XPCC  pcd vbpc pcc vdd sg13_hv_pmos w=4u l=0.5u
-XPSC  vctrl cal_n pcd vdd sg13_hv_pmos w=2u l=0.45u
-XPMA  pac vbp vdd vdd sg13_hv_pmos w=32u l=0.5u ng=4 ; 8 units: 8 x I_cal
-XPCA  pad vbpc pac vdd sg13_hv_pmos w=32u l=0.5u ng=4
-XPSA  vctrl appr_n pad vdd sg13_hv_pmos w=8u l=0.45u
-
-* ---- dump buffer and preset driver ----------------------------------------
-* Complementary input pairs cover 0.8 to 1.6 V at every corner. One stage,
-* so the dump and preset loads are its compensation.
-
-XTV   vctrl    bin act_n act_p vss vdd cp_tg
-XTMIN vpre_min bin min_p min_n vss vdd cp_tg
-XTMID vmid     bin mid_p mid_n vss vdd cp_tg
-XTMAX vpre_max bin max_p max_n vss vdd cp_tg
-
-XNTS  tns vdd_lo vss vss sg13_hv_nmos w=4u l=0.5u   ; n tail: 2 units, 10 uA
-XNTM  tn  nb0 tns vss sg13_hv_nmos w=4u l=0.5u
-XNBS  tbs act vss vss sg13_hv_nmos w=144u l=0.5u ng=16 ; preset boost 360 uA: 1.5 mA slew
-XNBM  tn  nb0 tbs vss sg13_hv_nmos w=144u l=0.5u ng=16
-XPTS  tps vss vdd vdd sg13_hv_pmos w=8u l=0.5u      ; p tail: 2 units, 9 uA
-XPTM  tp  pb0 tps vdd sg13_hv_pmos w=8u l=0.5u
-XPBS  tpb act_n vdd vdd sg13_hv_pmos w=320u l=0.5u ng=32 ; preset boost 360 uA
-XPBM  tp  pb0 tpb vdd sg13_hv_pmos w=320u l=0.5u ng=32
-
-XN1   pd1 bin  tn vss sg13_hv_nmos w=20u l=0.5u ng=2 ; weak inversion: headroom at 0.8 V
-XN2   pd2 dump tn vss sg13_hv_nmos w=20u l=0.5u ng=2
-XP1   nd1 bin  tp tp  sg13_hv_pmos w=40u l=0.5u ng=4 ; carries the low end
-XP2   nd2 dump tp tp  sg13_hv_pmos w=40u l=0.5u ng=4
-
-XPD1  pd1 pd1 vdd vdd sg13_hv_pmos w=32u l=1u ng=4  ; 4 units, l=1u: offset under 7 mV
-XPD2  pd2 pd2 vdd vdd sg13_hv_pmos w=32u l=1u ng=4
-XND1  nd1 nd1 vss vss sg13_hv_nmos w=16u l=1u ng=2  ; 4 units
-XND2  nd2 nd2 vss vss sg13_hv_nmos w=16u l=1u ng=2
-XNX   pd1 nd2 vss vss sg13_hv_nmos w=16u l=1u ng=2      ; p pair into the n-side sum
-XPX   nd1 pd2 vdd vdd sg13_hv_pmos w=32u l=1u ng=4      ; n pair into the p-side sum
-XPO   dump pd1 vdd vdd sg13_hv_pmos w=128u l=1u ng=16 ; x4: preset ringing 12 mV, 55 mV at x8 (tt)
-XNO   dump nd1 vss vss sg13_hv_nmos w=64u l=1u ng=8
-
-XCD1  dump vss cap_cmim w=25.8u l=25.8u             ; 2 x 1 pF dump reservoir
-XCD2  dump vss cap_cmim w=25.8u l=25.8u
-
-XTP   dump vctrl act_p act_n vss vdd cp_tgbig
-
-* ---- wire loads -----------------------------------------------------------
-
-XWPC  pcom   vss cparasitic c=20f
-XWNC  ncom   vss cparasitic c=20f
-XWDP  dump   vss cparasitic c=20f
-XWUN  up_on  vss cparasitic c=10f
-XWUF  up_off vss cparasitic c=10f
-XWDN  dn_on  vss cparasitic c=10f
-XWDF  dn_off vss cparasitic c=10f
-XWVC  vctrl  vss cparasitic c=10f
+XWDP  dump vss cparasitic c=20f
+XWCP  vcp  vss cparasitic c=20f
+XWCN  vcn  vss cparasitic c=20f
+XWFM  fm   vss cparasitic c=5f
+XWPS  ps   vss cparasitic c=10f
+XWTP  tp   vss cparasitic c=5f
+XWTN  tn   vss cparasitic c=5f
 .ends cp
-
-* preset switch: wide, low resistance into 5 pF
-.subckt cp_tgbig a b on off vss vdd
-XMN a on  b vss sg13_hv_nmos w=60u l=0.45u ng=6
-XMP a off b vdd sg13_hv_pmos w=120u l=0.45u ng=12
-.ends cp_tgbig
