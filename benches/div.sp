@@ -37,6 +37,21 @@ XCln lead_n 0 cparasitic c=20f
 
 .control
 set num_threads=1
+
+* DC state: smallest |qp - qn| over the six latches
+op
+let balance = vector(6)
+let balance[0] = abs(v(xdiv.xs1.mp) - v(xdiv.xs1.mn))
+let balance[1] = abs(v(xdiv.q1p) - v(xdiv.q1n))
+let balance[2] = abs(v(xdiv.xs2.mp) - v(xdiv.xs2.mn))
+let balance[3] = abs(v(xdiv.q2p) - v(xdiv.q2n))
+let balance[4] = abs(v(xdiv.xs3.mp) - v(xdiv.xs3.mn))
+let balance[5] = abs(v(divp) - v(divn))
+let latch_balance = 1000 * vecmin(balance)
+echo "latch_balance_mv = $&latch_balance"
+setplot const
+destroy all
+
 tran $&tstep $&tstop 0 $&tstep
 
 * input period over 128 cycles, output period over 16, both after three output cycles of start-up

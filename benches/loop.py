@@ -25,7 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
 
 VCM = 1.2                # common mode of vcp and vcn, V
-VC_SPAN = (-0.4, 0.4)    # V_min and V_max of vc, V
+VC_PROBE = (-0.2, 0.2)   # vc of the open runs either side of 0, V
 START_ERROR = 25e-12     # line short by this at release, s
 EPS_TARGET = 0.063
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
@@ -49,6 +49,65 @@ def environment():
     return told
 
 
+def resistor_only_nodes(files, top):
+    """Nodes of the top cell's hierarchy that touch nothing but rppd and rhigh resistors.
+
+    KLU refuses a .nodeset on such a node (it has no matrix entry of its own), so these are left out.
+    """
+    cells, current = {}, None
+    for path in files:
+        for line in open(path).read().replace("\n+", " ").split("\n"):
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                cells[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "parts": []}
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0] in "xX":
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                cells[current]["parts"].append((words[0].lower(), nodes[:-1], nodes[-1]))
+    touched = {}
+
+    def walk(cell, path, mapping):
+        for name, nodes, kind in cells[cell]["parts"]:
+            full = [mapping.get(node, path + node) for node in nodes]
+            if kind in cells:
+                walk(kind, f"{path}{name}.", dict(zip(cells[kind]["ports"], full)))
+            else:
+                for node in full:
+                    touched.setdefault(node, set()).add(kind)
+
+    walk(top, "xdut.", {})
+    return {node for node, kinds in touched.items() if kinds <= {"rppd", "rhigh"}}
+
+
+def nodesets(log_text, skipped):
+    """.nodeset lines from the initial transient solution that ngspice printed in a log."""
+    start = log_text.find("Initial Transient Solution")
+    if start < 0:
+        raise BenchError("no initial transient solution in the log of the first open run")
+    lines = []
+    for line in log_text[start:].split("\n")[4:]:
+        words = line.split()
+        if len(words) != 2:
+            if lines:
+                break
+            continue
+        name, value = words
+        if "#" in name or not name.startswith("xdut.") or name.endswith((".t", ".dt")) or name in skipped:
+            continue
+        try:
+            float(value)
+        except ValueError:
+            continue
+        lines.append(f".nodeset v({name})={value}")
+    if len(lines) < 100:
+        raise BenchError(f"only {len(lines)} nodes in the initial transient solution")
+    return "\n".join(lines) + "\n"
+
+
 def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
 
@@ -64,6 +123,7 @@ def run(told, name, band, trim, vc, closed, cycles):
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
+        "NODESET": told.get("nodeset", "* none yet"),
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     text = open(TEMPLATE).read()
@@ -86,6 +146,13 @@ def run(told, name, band, trim, vc, closed, cycles):
         if line.startswith("power_mw = "):
             power = float(line.split("=")[1])
     columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
+    if "nodeset" not in told:
+        path = os.path.join(told["dir"], "start.nodeset")
+        skipped = resistor_only_nodes([told["netlist"], os.path.join(ROOT, "circuits", "vcdl.spice"),
+                                       os.path.join(ROOT, "circuits", "leodll.spice")], "leodll")
+        with open(path, "w") as handle:
+            handle.write(nodesets(output, skipped))
+        told["nodeset"] = f".include {path}"
     return columns, power, cpu, stop
 
 
@@ -121,18 +188,18 @@ def pick(told):
             band |= 1 << bit
     if delay(band, 0.0) < period and band < 7 and abs(delay(band + 1, 0.0) - period) < period - delay(band, 0.0):
         band += 1
-    low, high = delay(band, VC_SPAN[0]), delay(band, VC_SPAN[1])
+    low, high = delay(band, VC_PROBE[0]), delay(band, VC_PROBE[1])
     middle = delay(band, 0.0)
     if not low < period - START_ERROR or not high > period:
         raise BenchError(f"band {band} spans {low * 1e12:.1f} to {high * 1e12:.1f} ps: it does not hold the start and lock")
     # quadratic through the three points, solved for the start delay and the lock point
-    points = [(VC_SPAN[0], low), (0.0, middle), (VC_SPAN[1], high)]
+    points = [(VC_PROBE[0], low), (0.0, middle), (VC_PROBE[1], high)]
 
     def curve(vc):
         return sum(d * math.prod((vc - x2) / (x1 - x2) for x2, _ in points if x2 != x1) for x1, d in points)
 
     def solve(target):
-        lo, hi = VC_SPAN
+        lo, hi = VC_PROBE
         for _ in range(60):
             mid = (lo + hi) / 2
             lo, hi = (mid, hi) if curve(mid) < target else (lo, mid)

@@ -54,8 +54,12 @@ Cload outp outn 60f
 
 * KLU: with the default solver one open run at tt stopped 0.6 ns after the
 * third reference edge with "timestep too small"; KLU and a 10 ps step
-* both run through.
-.option klu
+* both run through. The 1 Tohm shunts (1.2 pA on vcp) let gmin stepping
+* finish the whole loop's DC point, which failed without them at tt.
+.option klu rshunt=1e12
+
+* operating point of the first open run, as a start for the solver
+@NODESET@
 
 * start value of the loop capacitors
 .ic v(vcp)=@VCP@ v(vcn)=@VCN@

@@ -68,9 +68,8 @@ echo "mid_ok_dc_v = $middc"
 echo "vt_dc_v = $vtdc"
 
 * ---- part 1: far die off, 400 ns ----
-* The divider leaves its symmetric DC point within 1 ns, and that one edge
-* sets ref_ok until a time-out later, so edges are counted from 100 ns and
-* ref_ok is read at 390 ns. Steps stay at 10 ps: at 100 ps trap stalls at
+* Any start-up edge of the divider would set ref_ok until a time-out later,
+* so edges are counted from 100 ns and ref_ok is read at 390 ns. Steps stay at 10 ps: at 100 ps trap stalls at
 * the receiver's input pair at 125 C even with nothing switching.
 tran $&tstep 400n 0 $&tstep
 let vout = v(divp) - v(divn)
@@ -144,9 +143,9 @@ echo "ref_ok_drop_ns = $&ref_ok_drop_ns"
 echo "ref_ok_timebase_ns = $&ref_ok_timebase_ns"
 
 * ---- part 3: the reference returns after a long stop ----
-* The run starts from the DC point with the clock held. The divider leaves
-* its symmetric DC point within 1 ns, and the converter's one edge sets
-* ref_ok, so the clock is held for longer than a time-out before tback.
+* The run starts from the DC point with the clock held. A start-up edge of
+* the divider or the converter would set ref_ok, so the clock is held for
+* longer than a time-out before tback.
 setplot const
 let tback = 250n
 let tend = tback + 60n

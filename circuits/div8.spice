@@ -10,7 +10,14 @@
 * VBIC thermal node turns NaN in these transients and the time step stalls.
 
 * ---- CML D latch: transparent while ckp > ckn ------------------------------
-.subckt div8_latch dp dn qp qn ckp ckn vbn vdd vss units=2 rload=1.5k
+* The qn load is 20 % longer than the qp load, a 30 mV offset at balance in
+* every stage. The clock is static at the DC point, so a symmetric latch sits
+* at its metastable balance and the transient resolves it at a time set by
+* numerical noise. With the offset the DC solver lands on qp high at every
+* corner. Where it lands does not grow steadily with the offset (15 and 25 %
+* each left one latch near balance at one corner), so the div bench prints the
+* DC balance of every latch, and any change here must be checked against it.
+.subckt div8_latch dp dn qp qn ckp ckn vbn vdd vss units=2 rload=1.5k skew=0.2
 XQcp ea ckp tn vss npn13G2 Nx=2 selft=0                   ; clock pair: two emitters, no ft loss at 0.3 mA
 XQcn eb ckn tn vss npn13G2 Nx=2 selft=0
 XQdp qn dp ea vss npn13G2 Nx=1 selft=0                    ; data pair: one emitter, least load on the driver
@@ -18,7 +25,7 @@ XQdn qp dn ea vss npn13G2 Nx=1 selft=0
 XQhp qn qp eb vss npn13G2 Nx=1 selft=0                    ; hold pair: loop gain I*R/2VT near 6
 XQhn qp qn eb vss npn13G2 Nx=1 selft=0
 XRp vdd qp vss rppd w=1u l={rload/260*1u-0.27u}           ; 0.3 V swing: rload times tail current
-XRn vdd qn vss rppd w=1u l={rload/260*1u-0.27u}
+XRn vdd qn vss rppd w=1u l={rload*(1+skew)/260*1u-0.27u} ; twin of XRp, longer by skew: DC state
 XQt tn vbn te vss npn13G2 Nx={units} selft=0              ; tail of units x 0.1 mA
 XRt te vss vss rppd w={units*1u} l=7.5u
 XCp qp vss cparasitic c=4f                                ; local wiring
