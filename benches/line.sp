@@ -19,6 +19,10 @@ line bench: tuning curves, range and band overlap of the delay line
 * A fresh operating point for every point cost about 10 s each at tt, more
 * than the point's own transient.
 
+* KLU is used because at -40 C Sparse orders the matrix with nearly four
+* times the fill-in, and the run takes twice as long.
+.options klu
+
 * At most 10 ps a step: at 26.7 ps, and at 15 ps later in the run, trap
 * stalls at the fast corner, 125 C ("timestep too small", named at the
 * receiver's input npn), once the real combiner loads the taps.

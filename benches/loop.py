@@ -112,7 +112,7 @@ def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
 
 
-def run(told, name, band, trim, vc, closed, cycles):
+def run(told, name, band, trim, vc, closed, cycles, retry=False):
     """One run of the loop deck; returns the wrdata columns, the power and the CPU seconds."""
     period = told["period"]
     trel = 2 * period
@@ -123,7 +123,7 @@ def run(told, name, band, trim, vc, closed, cycles):
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
-        "NODESET": told.get("nodeset", "* none yet"),
+        "NODESET": told["nodeset"] if retry else "* none",
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     text = open(TEMPLATE).read()
@@ -139,6 +139,10 @@ def run(told, name, band, trim, vc, closed, cycles):
         done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], stdout=log, stderr=subprocess.STDOUT)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     output = open(os.path.join(told["dir"], f"{name}.log")).read()
+    if done.returncode != 0 and "operating point could not be simulated" in output and "nodeset" in told \
+            and not retry:
+        # the first open run's operating point as a start for the solver, only where gmin stepping failed
+        return run(told, name, band, trim, vc, closed, cycles, retry=True)
     if done.returncode != 0 or "rror" in output and "power_mw" not in output:
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
     power = None
@@ -176,7 +180,8 @@ def pick(told):
     def delay(band, vc):
         nonlocal cpu
         if (band, vc) not in delays:
-            columns, _, seconds, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 5)
+            # 4.5 periods: the third wavefront has reached tap 8
+            columns, _, seconds, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 2.5)
             cpu += seconds
             delays[band, vc] = line_delay(columns, period)
             print(f"open: band {band}, vc {vc:+.2f} V, delay {delays[band, vc] * 1e12:.1f} ps", file=sys.stderr)

@@ -58,7 +58,7 @@ Cload outp outn 60f
 * finish the whole loop's DC point, which failed without them at tt.
 .option klu rshunt=1e12
 
-* operating point of the first open run, as a start for the solver
+* operating point of the first open run, on a retry after gmin stepping failed
 @NODESET@
 
 * start value of the loop capacitors
