@@ -49,70 +49,11 @@ def environment():
     return told
 
 
-def resistor_only_nodes(files, top):
-    """Nodes of the top cell's hierarchy that touch nothing but rppd and rhigh resistors.
-
-    KLU refuses a .nodeset on such a node (it has no matrix entry of its own), so these are left out.
-    """
-    cells, current = {}, None
-    for path in files:
-        for line in open(path).read().replace("\n+", " ").split("\n"):
-            words = line.split(";")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                current = words[1].lower()
-                cells[current] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "parts": []}
-            elif words[0].lower() == ".ends":
-                current = None
-            elif current and words[0][0] in "xX":
-                nodes = [w.lower() for w in words[1:] if "=" not in w]
-                cells[current]["parts"].append((words[0].lower(), nodes[:-1], nodes[-1]))
-    touched = {}
-
-    def walk(cell, path, mapping):
-        for name, nodes, kind in cells[cell]["parts"]:
-            full = [mapping.get(node, path + node) for node in nodes]
-            if kind in cells:
-                walk(kind, f"{path}{name}.", dict(zip(cells[kind]["ports"], full)))
-            else:
-                for node in full:
-                    touched.setdefault(node, set()).add(kind)
-
-    walk(top, "xdut.", {})
-    return {node for node, kinds in touched.items() if kinds <= {"rppd", "rhigh"}}
-
-
-def nodesets(log_text, skipped):
-    """.nodeset lines from the initial transient solution that ngspice printed in a log."""
-    start = log_text.find("Initial Transient Solution")
-    if start < 0:
-        raise BenchError("no initial transient solution in the log of the first open run")
-    lines = []
-    for line in log_text[start:].split("\n")[4:]:
-        words = line.split()
-        if len(words) != 2:
-            if lines:
-                break
-            continue
-        name, value = words
-        if "#" in name or not name.startswith("xdut.") or name.endswith((".t", ".dt")) or name in skipped:
-            continue
-        try:
-            float(value)
-        except ValueError:
-            continue
-        lines.append(f".nodeset v({name})={value}")
-    if len(lines) < 100:
-        raise BenchError(f"only {len(lines)} nodes in the initial transient solution")
-    return "\n".join(lines) + "\n"
-
-
 def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
 
 
-def run(told, name, band, trim, vc, closed, cycles, retry=False):
+def run(told, name, band, trim, vc, closed, cycles):
     """One run of the loop deck; returns the wrdata columns, the power and the CPU seconds."""
     period = told["period"]
     trel = 2 * period
@@ -123,7 +64,6 @@ def run(told, name, band, trim, vc, closed, cycles, retry=False):
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
-        "NODESET": told["nodeset"] if retry else "* none",
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     text = open(TEMPLATE).read()
@@ -139,10 +79,6 @@ def run(told, name, band, trim, vc, closed, cycles, retry=False):
         done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], stdout=log, stderr=subprocess.STDOUT)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     output = open(os.path.join(told["dir"], f"{name}.log")).read()
-    if done.returncode != 0 and "operating point could not be simulated" in output and "nodeset" in told \
-            and not retry:
-        # the first open run's operating point as a start for the solver, only where gmin stepping failed
-        return run(told, name, band, trim, vc, closed, cycles, retry=True)
     if done.returncode != 0 or "rror" in output and "power_mw" not in output:
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
     power = None
@@ -150,13 +86,6 @@ def run(told, name, band, trim, vc, closed, cycles, retry=False):
         if line.startswith("power_mw = "):
             power = float(line.split("=")[1])
     columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
-    if "nodeset" not in told:
-        path = os.path.join(told["dir"], "start.nodeset")
-        skipped = resistor_only_nodes([told["netlist"], os.path.join(ROOT, "circuits", "vcdl.spice"),
-                                       os.path.join(ROOT, "circuits", "leodll.spice")], "leodll")
-        with open(path, "w") as handle:
-            handle.write(nodesets(output, skipped))
-        told["nodeset"] = f".include {path}"
     return columns, power, cpu, stop
 
 

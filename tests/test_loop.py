@@ -31,59 +31,6 @@ def test_run_length_refuses_a_dead_loop():
         loop.run_length(0.0005)
 
 
-def netlist(folder):
-    path = os.path.join(folder, "cells.spice")
-    with open(path, "w") as handle:
-        handle.write(
-            ".subckt inner a b vss\n"
-            "XR1 a mid vss rppd w=1u l=2u ; string\n"
-            "XR2 mid vss vss rppd w=1u l=2u\n"
-            "XC1 b vss cap_cmim w=5u l=5u\n"
-            "XR3 a b vss rhigh w=1u l=2u\n"
-            ".ends inner\n"
-            ".subckt top x y\n"
-            "Xi x y 0 inner\n"
-            "XQ y x 0 0 npn13G2 Nx=1\n"
-            ".ends top\n")
-    return path
-
-
-def test_resistor_only_nodes_are_found_through_the_hierarchy():
-    with tempfile.TemporaryDirectory() as folder:
-        assert loop.resistor_only_nodes([netlist(folder)], "top") == {"xdut.xi.mid"}
-
-
-LOG = """Initial Transient Solution
---------------------------
-
-Node                                   Voltage
-----                                   -------
-vdd                                        2.5
-vcp                                        1.2
-xdut.xbias.vbg                          1.0741
-xdut.xbias.thi                            1.40
-xdut.xbias.xq1.t                             0
-vdd#branch                          -0.0334392
-"""
-
-
-def test_nodesets_leave_out_pins_thermal_nodes_and_refused_nodes():
-    text = LOG.replace("xdut.xbias.vbg                          1.0741\n",
-                       "".join(f"xdut.n{index}  0.5\n" for index in range(120)) +
-                       "xdut.xbias.vbg                          1.0741\n")
-    lines = loop.nodesets(text, {"xdut.xbias.thi"}).split("\n")
-    assert ".nodeset v(xdut.xbias.vbg)=1.0741" in lines
-    assert not any("thi" in line or ".t)" in line or "vcp" in line or "branch" in line or "(vdd)" in line
-                   for line in lines)
-
-
-def test_nodesets_need_a_solution():
-    with pytest.raises(loop.BenchError):
-        loop.nodesets("no solution here", set())
-    with pytest.raises(loop.BenchError):
-        loop.nodesets(LOG, set())
-
-
 def columns_with_delay(delay, start=0.2e-9, period=1e-9, step=2e-12, cycles=6):
     time = [index * step for index in range(int(cycles * period / step))]
 

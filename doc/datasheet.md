@@ -8,26 +8,38 @@ line of ten npn13G2 CML cells: a lead cell that gives tap 0, eight cells d1 to d
 tail cell whose output, tap 9, loads tap 8 exactly as the other taps are loaded and feeds the thermometer.
 
 Each cell interpolates between a fast differential pair and a slow path (a pre-buffer and a second pair) on
-shared rppd loads. vctrl steers the tail current between the two through an sg13_hv_nmos pair whose gates are
-lifted by matched pmos followers, so vctrl and vmid see MOS gates only and draw no base current. Three binary
-cap_cmim loads set the coarse band. A higher vctrl gives a longer delay.
+shared rppd loads. The differential control vc = vcp − vcn steers the tail current between the two through an
+sg13_hv_nmos pair whose gates are lifted by matched pmos followers, so vcp and vcn see MOS gates only and draw no
+base current. A common disturbance of vcp and vcn cancels in the steering pair. Three binary cap_cmim loads set
+the coarse band, and a higher vc gives a longer delay.
 
-The loop compares tap 8 with the next tap 0. Both taps pass through identical CML-to-CMOS converters into a
-tristate PFD of dynamic edge cells at 1.2 V. The PFD raises `up` on the feedback edge and `dn` on the reference
-edge, and after `arm` rises it takes a feedback edge first, so the first comparison is tap 8(n) against
-tap 0(n+1) and the loop can only lengthen the line. The charge pump steers sg13_hv current sources of
-I_CP = 40 µA × (8 + code) into a 5 pF cap_cmim capacitor, with a unity-gain dump buffer, a calibration leg, an
-approach leg, three presets and a hold.
+Every tap drives one equal CML input buffer, which stays biased whatever the sampler does, so the tap loads
+never change. The buffers of taps 0 and 8 drive identical CML-to-CMOS converters into a tristate PFD of dynamic
+edge cells at 1.2 V. The PFD raises `up` on the feedback edge and `dn` on the reference edge, and after `arm` rises
+it takes a feedback edge first, so the first comparison is tap 8(n) against tap 0(n+1) and the loop can only
+lengthen the line. The other buffers carry a dummy of the converter input. Behind the buffers, CML latches sample
+taps 1 to 9 at the tap 0 edge for the band search's thermometer, and `samp_en` powers them down in lock.
+
+The charge pump is differential. UP steers an nmos sink of I_CP = 40 µA × (8 + code) from vcn and DN an equal
+sink from vcp, each a low-voltage switch pair under sg13_hv cascodes that steers its current to a dump node when
+off. Always-on pmos sources under a common-mode loop return the sinks' charge and hold (vcp + vcn)/2 at vcm. The
+pump also has a calibration leg of I_CP/144, an approach leg of eight times that, three presets and a hold. The
+loop capacitors are 5 pF of cap_cmim on each of vcp and vcn.
 
 The combiner has four symmetric two-level AND gates, each two stacked gates with swapped inputs in parallel,
 and a two-level OR tree, so each output half period comes from one adjacent tap pair. A CML buffer drives the
 60 fF load of the link's sampler. A CML divide-by-8 clocks the logic, and a retriggerable one-shot with its own
-rppd and cap_cmim time base reports whether the reference is present.
+rppd and cap_cmim time base reports whether the reference is present. The bias block is a bandgap with a
+constant-swing tail bias (the unit leg's current follows 1/R_rppd) and a resistor string for vcm (1.2 V) and the
+preset levels (1.0 and 1.4 V), and it starts by itself from a supply ramp.
 
 ## 2. Blocks
 
 The blocks, their pins and levels are given in doc/blocks.md. Every npn13G2 in the design runs with the kit's
 self-heating network off (selft=0), because the network returned NaN in long transients of the block benches.
+Every bistable or dynamic node has a DC-defined state: the PFD is held in reset while `arm` is low, the
+reference detector's timing node sits at vdd_lo with a static clock, each divider latch has a 30 mV built-in
+offset, and the sampler's latches are unpowered while `samp_en` is low.
 
 ## 3. Figures
 

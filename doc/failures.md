@@ -71,3 +71,75 @@ the loop needs that row met before first_lock can be.
 | 1 | reset through three gates | overlap 170 to 200 ps, over budget | pfd, tt and slow |
 | 2 | one reset gate straight from the cells' internal nodes | 423 / 308 ps, over 300 ps; no figure at slow | pfd, tt, fast |
 | 3 | a three-transistor stack clearing the cell node directly | 149 ps overlap at tt but 208 ps at slow, worse; reverted | pfd, tt, slow |
+
+## 6. Second build: differential control, CML sampler and the loop's start
+
+Runs below are `signoff sim build/dev/NAME.toml BENCH --corner C` on a private copy of signoff/leodll.toml with
+the same bench entries, or scratch copies of a generated deck run with `ngspice -b`; none of the scratch decks
+are kept.
+
+### 6.1 Bias block
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| From a supply ramp the outputs took 2.8, 3.5 and 2.3 µs to come within 1 % (tt, slow, fast) | one-section 150 kΩ, 4 pF filters on every output and a bias line charged with 10 µA | each preset filter split into two sections of 75 kΩ and 2 pF (same area) | bias, slow, scratch waveforms |
+| Bypass switches across the filter resistors made the bandgap ring (vbg 0.95 to 1.30 V) and left the filter capacitors at wrong values | 16 pF switched onto the string | removed | bias, slow |
+| The DC point converged only through ngspice's transient fallback, and at fast 125 °C not at all | a boot timer (a current copy charging a capacitor) that had been added to speed the start | the timer and the boost it switched removed; the start time did not change (1.97 µs at tt against 1.99 µs) | bias, tt, slow, fast; `.op` at nine corner and temperature points |
+| fast −40 °C needed the transient fallback once the timer was gone | start-up pull-up of about 2 µA too weak | MS1 l=3u (8 µA); 27 corner, temperature and supply points then converge by gmin stepping | scratch `.op` sweep |
+| Preset supply rejection 0.6 to 1.8 dB worse without the timer | the timer's device had acted as a capacitor on cb | 10 fF cap_cmim on cb, vbn decoupling 6.5 pF | bias `.ac`, tt, slow, fast |
+| vcm and vpre_hi are 22 and 27 mV high at slow, 125 °C | the bandgap is untrimmed (1.8 % high) | none: the rows hold each level to 2.5 %, which moves V_min and V_max of vc by about 7 mV | bias, slow |
+
+### 6.2 Charge pump (differential)
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| UP delivered 1.7 fC where 78 fC was due | a 1 µm NOR drove the switch gate, too slow for a 127 ps pulse | NAND and skewed inverter chain sized for its load | scratch cp deck, tt |
+| The off switch never turned off | 0.6 µm pull-down in the skewed inverter | 1.5 µm and a wider NAND | scratch cp deck, tt |
+| qmatch ±6 % without cascodes | the current split while both switches conduct followed the drain voltage | hv cascodes over the lv switches | cp, tt |
+| A cascoded switch returned about 80 fC slowly after each pulse | the idle cascode's source floated up | a 2-unit keep-alive on each cascode; qmatch 0.80 % at tt | scratch cp deck, tt |
+| The common mode moved 41 to 46 mV while presetting | two single-ended preset followers slewed unequally | one differential transconductor | scratch cp deck, tt |
+| Pass gates could not pass 1.0 V | body effect with the well at vdd | wells on the target node | scratch cp deck, tt |
+| The DC point of the cp bench failed with the real bias block | gmin stepping on the bias block with the pump's mirrors | `.option rshunt=1e12` in the bench | scratch `.op`, tt |
+
+### 6.3 Sampler (CML)
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| Offset +16.5 ps at tt, rising data | 18 clock bases a side on one line made the clock edge at the latches slow, so the decision moved with latch gain; the master had a 3 kΩ load | latch and driver sizing | samp, tt |
+| Offset −17 ps with the master at 1 kΩ | the same slow-clock sensitivity, about 34 ps for a third of load | the slaves on their own slow follower line, drivers 0.3 mA and 1 kΩ, master 0.2 mA and 1.5 kΩ: +2.5 and +3 ps | scratch bisection, tt |
+| s1 disagreed with the master near the flip point at slow | the coupled clock line's level settles over the first cycles, and s1 lags the master by a cycle | the bench decides on the master's held bit after the sixth edge and checks the converter at both ends of the bracket | samp, slow |
+| The slow-corner samp run passed 10 minutes | 22 transients of about 35 s | a single base-pair stand-in for each slow follower, a ±20 ps search in 8 steps a polarity | samp, slow |
+| With samp_en low the block draws 3.8 mA at tt, not 2 mA | eight converter-input dummies kept on vbn so no buffer's load moves with samp_en | none: the row samp_idd_off holds 4 mA | sampload, tt |
+
+### 6.4 Tap converter and PFD
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| Converter 172 and 221 ps at tt | a 30 fF bypass against the pair gate gave a slow RC tail, and a slow output stage | 120 fF bypass, a two-inverter output | c2c, tt, slow, fast |
+| Doubling the comparator tail made the rising edge slower (361 ps at slow) | the rising edge was mirror-limited | pair swapped so that the rising output comes from the direct pull-down: 127 and 186 ps, then the mirror resized; 114, 147 and 91 ps (tt, slow, fast) | c2c, three corners |
+| pfd_acq had no figure at slow | the fbseen latch's 0.3 µm input gate took 170 ps, so the dn cell missed the ref edge 0.4 ns after fb | 1 µm devices: +1.66 ns | pfd, slow |
+| The skew read −1.75 ps at slow | a bench fault: fb started one period after ref while the converters' level shift settles with about 0.7 ns | both sources start together: −0.41 ps | pfd, slow |
+| Blind time 371 ps (tt) and 532 ps (slow) against 300 ps | re-arming: a_up takes 87 ps to charge once the reset falls | open: pfd_blind in signoff/pending | pfd, tt, slow, fast |
+| win turns off at 48 ps at tt, over 40 ps, and the window flop's output sits mid-level at slow | the flop samples bothn while it is still falling; a stronger qi stage only moved the problem | open: pfd_window_high in signoff/pending | pfd, three corners |
+| Path skew with mismatch: σ 11.9 ps at tt (−34.5 to +37.1 ps against ±3 ps) | the converter alone has σ 4 to 7 ps and the detector adds about 5 ps | open: pfd_skew_mismatch in signoff/pending | c2c, tt, `--samples 20` |
+
+### 6.5 Line, receiver, divider and reference detector benches
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| One line run took 7.5 minutes at tt | each of 26 transients solved its own operating point (about 10 s each) | one transient with PWL band and vc | line, tt: 4.0 minutes |
+| Settling errors up to 6 ps between sweep points | the followers on vcp and vcn slew slowly after a band change and a 0.8 V step | four-cycle slots and alternating sweep direction | line, tt |
+| fast, 125 °C: "timestep too small" at the receiver's input pair (the case of T5) | not found; it appears only with the real combiner on the taps | a 10 ps maximum step | line, fast, 125 °C; tt and slow, 125 °C |
+| rxidle part 1 stalled at slow, 125 °C at 100 ps steps | the same | 10 ps steps over 400 ns | rxidle, slow |
+| ref_ok took 24.9 ns to return, against 20 ns | each kick took only about 0.2 V off the 2 pF | 12 µm discharge nmos, 150 fF coupling capacitor: 10.5 ns | rxidle, tt |
+| Every divider latch started at its metastable balance in the DC point | an exactly symmetric latch with a static clock | the qn load 20 % longer than qp (30 mV at balance); 15 % and 25 % still left a latch near balance in some runs, 17.5 to 22.5 % never did | div, tt, slow, fast; scratch `.op` |
+| The line run at fast, −40 °C did not finish in 8 minutes (481 s of CPU) | the default sparse solver orders the cold matrix with 3.8 times the fill-in, so each factorization costs 2.5 times as much; the time steps were normal (76 % at the 10 ps maximum); cold runs also take 1.4 times the Newton iterations in the delay cells, not traced to one device | KLU in the line bench: 290 to 402 s at all six points, figures unchanged to the printed digits | line, every corner at −40 and 125 °C, with `.option acct` on the first two points |
+
+### 6.6 Whole loop: DC point and start
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| The DC point of bias, rx, line, combiner and divider passed only by true gmin stepping, and failed once the converters, PFD or refdet were added | the combiner's cascode bases tied straight to vdd | the cascode bases through 375 Ω (under 1 mV of base-current drop): dynamic gmin stepping then converges with every block | scratch `.op` decks, tt, adding one block at a time |
+| An open run stopped 0.6 ns after the third reference edge, "timestep too small" at xbias.vrf | not found | KLU, and a 10 ps maximum step | loop bench's open run, tt |
+| The DC point failed with the loop capacitors started at vc = −0.4 and −0.2 V, and converged at 0 and +0.2 V | gmin stepping from zero on the whole loop is sensitive to small changes of the start state | 1 TΩ shunts and a gmin of 1e-11 in the loop deck: the failing closed-run deck then converges by dynamic gmin stepping in 35 s | scratch copies of the open and closed runs, tt |
+| A .nodeset of a converged open run's whole operating point was tried as a start for the solver | it made the next open run's DC point take 3.5 minutes (true gmin stepping) and did not rescue the closed run | dropped | loop bench, tt |
