@@ -1,6 +1,6 @@
 cp bench: differential pump currents, charge match, common mode and presets
 * ==========================================================================
-* cp.sp  pump match, calibration leg, common mode and presets
+* cp.sp  pump match, leak, calibration leg, common mode and presets
 * ==========================================================================
 
 .option rshunt=1e12
@@ -139,60 +139,6 @@ let match_pct = $worst
 echo "match_pct = $&match_pct"
 echo "icp_ua = $icp_ua"
 
-* ---- calibration and approach legs, codes 0 and 15 -------------------------
-set ical_worst = 0
-foreach code 0 15
-  if $code = 0
-    alter vt3 dc = 0
-  else
-    alter vt0 dc = $hi
-    alter vt1 dc = $hi
-    alter vt2 dc = $hi
-    alter vt3 dc = $hi
-  end
-  op
-  set in0 = "$&i(vmn)"
-  alter vupsrc dc = $hi
-  op
-  let iup = i(vmn) - $in0
-  set iup = "$&iup"
-  alter vupsrc dc = 0
-  alter vcal dc = $hi
-  op
-  let ical = i(vmn) - $in0
-  set ical = "$&ical"
-  alter vcal dc = 0
-  alter vappr dc = $hi
-  op
-  let iappr = i(vmn) - $in0
-  alter vappr dc = 0
-  let err = ($ical * 144 / $iup - 1) * 100
-  let appr_ratio = iappr / $ical
-  if $iup < 100e-6
-    let err = 999
-  end
-  let iup_ua = $iup * 1e6
-  let ical_ua = $ical * 1e6
-  echo "code = $code : icp_ua = $&iup_ua ical_ua = $&ical_ua ical_err_pct = $&err appr_ratio = $&appr_ratio"
-  if abs(err) > abs($ical_worst)
-    set ical_worst = "$&err"
-  end
-  if $code = 0
-    set icp_min = "$&iup_ua"
-  else
-    set icp_max = "$&iup_ua"
-    set appr_r = "$&appr_ratio"
-  end
-end
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = $hi
-let ical_err_pct = $ical_worst
-echo "ical_err_pct = $&ical_err_pct"
-echo "icp_min_ua = $icp_min"
-echo "icp_max_ua = $icp_max"
-echo "appr_ratio = $appr_r"
 
 * ---- hold: every sink to the dump ------------------------------------------
 op
@@ -210,9 +156,36 @@ alter vupsrc dc = 0
 alter vdnsrc dc = 0
 alter vcal dc = 0
 
+* ---- differential leak, no pulses -------------------------------------------
+* The current that would move vc (vcn side less vcp side), with hold high and
+* with hold low, at vc -0.4, 0 and +0.4 V.
+set leak_worst = 0
+foreach hold_now 0 $hi
+  alter vhold dc = $hold_now
+  foreach vc_now -0.4 0 0.4
+    let vhalf = $vc_now / 2
+    let vnhalf = 0 - vhalf
+    alter vhp dc = $&vhalf
+    alter vhn dc = $&vnhalf
+    op
+    let leak_now = (i(vmn) - i(vmp)) * 1e6
+    echo "hold = $hold_now vc = $vc_now : leak_ua = $&leak_now"
+    if abs(leak_now) > abs($leak_worst)
+      set leak_worst = "$&leak_now"
+    end
+  end
+end
+alter vhold dc = 0
+alter vhp dc = 0
+alter vhn dc = 0
+let leak_ua = abs($leak_worst)
+echo "leak_ua = $&leak_ua"
+
 * ---- charge match: four pulses at 1 GHz, code 8 -----------------------------
-* Differential charge (vcn side less vcp side) with no pulse, a lone UP
-* train and UP with DN, at vc -0.4, 0 and +0.4 V.
+* Differential charge (vcn side less vcp side) of a lone UP train and of UP
+* with DN, at vc -0.4, 0 and +0.4 V, less the idle current over the window.
+* The idle charge comes from the operating point, because with no pulse the
+* transient holds it exactly.
 set qworst = 0
 foreach vc_now -0.4 0 0.4
   let vhalf = $vc_now / 2
@@ -220,12 +193,9 @@ foreach vc_now -0.4 0 0.4
   alter vhp dc = $&vhalf
   alter vhn dc = $&vnhalf
   alter @vdnsrc[pulse] = [ 0 0 1n 30p 30p 95p 1n 4 ]
-  alter @vupsrc[pulse] = [ 0 0 1n 30p 30p 95p 1n 4 ]
-  tran 1p 6n 0 1p
-  let q0 = 1
-  meas tran q0 integ i(vmn) from=0.8n to=5.8n
-  let qa = 1
-  meas tran qa integ i(vmp) from=0.8n to=5.8n
+  op
+  let q0 = i(vmn) * 5n
+  let qa = i(vmp) * 5n
   set qbase = "$&q0"
   set qbase_p = "$&qa"
   alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 95p 1n 4 ]

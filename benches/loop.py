@@ -49,8 +49,83 @@ def environment():
     return told
 
 
+BIAS_DECK = """bias block alone
+.include {header}
+.include {netlist}
+Vdd vdd 0 dc {{vdd}}
+Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
+XQunit vdd vbn eunit 0 npn13G2 Nx=1 selft=0
+XRunit eunit 0 0 rppd w=1u l=7.5u
+XRicp icp 0 0 rppd w=1u l=120u
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def resistor_only_nodes(netlist, cell):
+    """Nodes inside one subcircuit that touch nothing but rppd and rhigh resistors: KLU refuses a .nodeset there."""
+    touched, inside, ports = {}, False, set()
+    for line in open(netlist).read().replace("\n+", " ").split("\n"):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == cell
+            if inside:
+                ports = {word.lower() for word in words[2:]}
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            for node in nodes[:-1]:
+                touched.setdefault(node, set()).add(nodes[-1])
+    return {node for node, kinds in touched.items() if kinds <= {"rppd", "rhigh"} and node not in ports}
+
+
+def bias_nodesets(told):
+    """The bias block solved alone, as .nodeset lines for the whole loop: the block the loop's DC point hangs on."""
+    deck = os.path.join(told["dir"], "bias_op.sp")
+    with open(deck, "w") as handle:
+        handle.write(BIAS_DECK.format(header=told["header"], netlist=told["netlist"]))
+    done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], capture_output=True, text=True)
+    if done.returncode != 0 or "vbn = " not in done.stdout:
+        raise BenchError("the bias block alone has no DC point; see bias_op.sp")
+    skipped = resistor_only_nodes(told["netlist"], "bias")
+    lines = []
+    for line in done.stdout.split("\n"):
+        words = line.split(" = ")
+        if len(words) != 2 or "#" in words[0] or words[0].startswith("n."):
+            continue
+        name = words[0].strip()
+        if name in ("vbn", "vcm", "vpre_lo", "vpre_hi"):
+            lines.append(f".nodeset v(xdut.{name})={float(words[1])}")
+        elif name.startswith("xbias.") and not name.endswith((".t", ".dt")) and name[6:] not in skipped:
+            lines.append(f".nodeset v(xdut.{name})={float(words[1])}")
+    if len(lines) < 10:
+        raise BenchError(f"only {len(lines)} bias nodes in the bias block's DC point")
+    path = os.path.join(told["dir"], "bias.nodeset")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
+
+
+# Solver settings tried in turn while the DC point fails. gmin stepping of the whole loop from zero is
+# sensitive to small changes of the start state: each deck that failed with one of these converged with another.
+RECIPES = [
+    ("klu rshunt=1e12", False),
+    ("klu rshunt=1e12 gmin=1e-11", True),
+    ("klu rshunt=1e12", True),
+    ("klu rshunt=1e12 gmin=1e-10", False),
+    ("klu rshunt=1e12 gmin=1e-10", True),
+]
+DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
 def run(told, name, band, trim, vc, closed, cycles):
@@ -66,19 +141,30 @@ def run(told, name, band, trim, vc, closed, cycles):
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
-    text = open(TEMPLATE).read()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    if re.search(r"@[A-Z][A-Z_0-9]*@", text.split("\n", 6)[-1]):
-        raise BenchError(f"{name}: a field of the template was not filled")
-    deck = os.path.join(told["dir"], f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(os.path.join(told["dir"], f"{name}.log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], stdout=log, stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    output = open(os.path.join(told["dir"], f"{name}.log")).read()
+    template = open(TEMPLATE).read()
+    cpu = 0.0
+    for attempt, (options, nodeset) in enumerate(RECIPES):
+        fields["OPTIONS"] = options
+        fields["NODESET"] = f".include {told['nodeset']}" if nodeset else "* no start values"
+        text = template
+        for key, value in fields.items():
+            text = text.replace(f"@{key}@", str(value))
+        if re.search(r"@[A-Z][A-Z_0-9]*@", text.split("\n", 6)[-1]):
+            raise BenchError(f"{name}: a field of the template was not filled")
+        deck = os.path.join(told["dir"], f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write(text)
+        log_path = os.path.join(told["dir"], f"{name}.log")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        with open(log_path, "w") as log:
+            done = subprocess.run(["ngspice", "-b", deck], cwd=told["dir"], stdout=log, stderr=subprocess.STDOUT)
+        cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        output = open(log_path).read()
+        if done.returncode == 0 or not any(phrase in output for phrase in DC_FAILED):
+            break
+        os.replace(log_path, os.path.join(told["dir"], f"{name}.dc{attempt}.log"))
+        print(f"{name}: no DC point with '{options}'{' and the bias start values' if nodeset else ''}",
+              file=sys.stderr)
     if done.returncode != 0 or "rror" in output and "power_mw" not in output:
         raise BenchError(f"{name}: ngspice failed (exit {done.returncode}); see {name}.log")
     power = None
@@ -159,6 +245,7 @@ def main():
     try:
         told = environment()
         period = told["period"]
+        told["nodeset"] = bias_nodesets(told)
         band, vc_start, vc_lock, gain, cpu_open = pick(told)
         trim = round(EPS_TARGET * CF / (gain * I_UNIT) - 8)
         if not 0 <= trim <= 15:

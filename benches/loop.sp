@@ -54,12 +54,11 @@ Cload outp outn 60f
 
 * KLU: with the default solver one open run at tt stopped 0.6 ns after the
 * third reference edge with "timestep too small"; KLU and a 10 ps step
-* both run through. The 1 Tohm shunts (1.2 pA on vcp) and a gmin of 1e-11
-* (10 pA a volt across each junction) let gmin stepping finish the whole
-* loop's DC point, which failed without them at tt for some start values of
-* vc. A .nodeset of a converged open run's operating point made it slower and
-* did not help.
-.option klu rshunt=1e12 gmin=1e-11
+* both run through. The bench tries its solver settings in turn (1 Tohm
+* shunts, a raised gmin, the bias block's own DC point as start values)
+* until the whole loop's DC point converges.
+.option @OPTIONS@
+@NODESET@
 
 * start value of the loop capacitors
 .ic v(vcp)=@VCP@ v(vcn)=@VCN@

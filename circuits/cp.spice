@@ -42,6 +42,14 @@ XON x   on  vdd_lo vss cp_invsk
 XOF y   off vdd_lo vss cp_invsk
 .ends cp_drv
 
+* level shift to 2.5 V: out follows in, out_b its complement
+.subckt cp_ls in in_b out out_b vdd vss
+XN1 out_b in    vss vss sg13_hv_nmos w=8u l=0.5u
+XN2 out   in_b  vss vss sg13_hv_nmos w=8u l=0.5u
+XP1 out_b out   vdd vdd sg13_hv_pmos w=2u l=0.5u   ; weak against the nmos at a 1.2 V gate
+XP2 out   out_b vdd vdd sg13_hv_pmos w=2u l=0.5u
+.ends cp_ls
+
 * ---- steering sink -------------------------------------------------------
 * One sink of 144 units from the trim line, steered by lv switches under hv
 * cascodes into the control node or the dump. UP and DN use this cell alike.
@@ -54,8 +62,8 @@ XOF y   off vdd_lo vss cp_invsk
 XMS  tail vbs  vss  vss sg13_hv_nmos w=576u l=2u ng=72   ; 144 units: I_CP
 XSON son  on   tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 1.2 V gate
 XSOF sof  off  tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; twin of XSON
-XCON out  vcas son  vss sg13_hv_nmos w=200u l=0.5u ng=20 ; source near 0.5 V at I_CP
-XCOF dump vcas sof  vss sg13_hv_nmos w=200u l=0.5u ng=20 ; twin of XCON
+XCON out  vcas son  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; long against DIBL: UP and DN charge equal at vc = +-0.4 V
+XCOF dump vcas sof  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; twin of XCON
 XKON son  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; 2 units keep-alive
 XKOF sof  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; twin of XKON
 XWT  tail vss cparasitic c=20f
@@ -118,95 +126,126 @@ XNBL  dump icp  vss  vss sg13_hv_nmos w=32u l=2u ng=8       ; 40 uA bleed: follo
 XCDP  dump vss cap_cmim w=25.8u l=25.8u                     ; 1 pF reservoir
 XCGD  gd   vss cap_cmim w=12.9u l=12.9u
 
-* ---- common-mode loop ----------------------------------------------------
-* Followers and an RC pair average vcp and vcn, against a follower of vcm.
-* The average side of the pair sets the sources and the vcm side sets the
-* standing sinks, so a common-mode error moves both.
+* ---- common-mode sense ---------------------------------------------------
+* Followers and an RC pair average vcp and vcn against a follower of vcm,
+* so the control nodes carry gates only.
 
 XFP   vdd  vcp  fp  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; gate only on vcp
 XFN   vdd  vcn  fn  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; twin of XFP
 XFR   vdd  vcm  fr  vss sg13_hv_nmos w=50u l=0.5u ng=5      ; twin of XFP, on vcm
 XIFP  fp   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10       ; 10 units: 50 uA
-XIFN  fn   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10
-XIFR  fr   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10
+XIFN  fn   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10       ; twin of XIFP
+XIFR  fr   icp  vss vss sg13_hv_nmos w=40u l=2u ng=10       ; twin of XIFP
 XRAP  fp   fm   vss rppd w=1u l=75u                         ; 20 kohm
-XRAN  fn   fm   vss rppd w=1u l=75u
+XRAN  fn   fm   vss rppd w=1u l=75u                         ; twin of XRAP
 XCAP  fp   fm   cap_cmim w=18.3u l=18.3u                    ; 0.5 pF: the average at speed
-XCAN  fn   fm   cap_cmim w=18.3u l=18.3u
+XCAN  fn   fm   cap_cmim w=18.3u l=18.3u                    ; twin of XCAP
+
+* ---- common-mode amplifier -----------------------------------------------
+* A resistor-loaded preamplifier ahead of the pair gives the loop its gain.
+* The source gate diode carries 4 x (I_a - I_b) + I_off, so the sources idle
+* at a quarter of I_off a side with no standing sink under them.
 
 XPT1  vbt  vbt  vdd vdd sg13_hv_pmos w=8u l=0.5u            ; 20 uA
 XIPT  vbt  icp  vss vss sg13_hv_nmos w=16u l=2u ng=4        ; 4 units
-XPT2  at   vbt  vdd vdd sg13_hv_pmos w=80u l=0.5u ng=8      ; 200 uA tail
-XAA   na   fm   at  vdd sg13_lv_pmos w=120u l=0.5u ng=12    ; 100 uA a side, near weak inversion
-XAB   nb   fr   at  vdd sg13_lv_pmos w=120u l=0.5u ng=12    ; twin of XAA
-XNA   na   na   vss vss sg13_lv_nmos w=10u l=1u
-XNB   nb   nb   vss vss sg13_lv_nmos w=10u l=1u             ; twin of XNA
+XPT3  aq   vbt  vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4      ; 100 uA preamplifier tail
+XQA   qa   fm   aq  vdd sg13_lv_pmos w=30u l=0.25u ng=3     ; 50 uA a side, small gate on fm
+XQB   qb   fr   aq  vdd sg13_lv_pmos w=30u l=0.25u ng=3     ; twin of XQA
+XRQA  qa   vss  vss rppd w=1u l=22.5u                       ; 6 kohm: gain near 4
+XRQB  qb   vss  vss rppd w=1u l=22.5u                       ; twin of XRQA
+XPT2  at   vbt  vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4      ; 100 uA tail
+XAA   na   qb   at  vdd sg13_lv_pmos w=30u l=0.25u ng=3     ; small gate: the load pole stays above 2 Grad/s
+XAB   nb   qa   at  vdd sg13_lv_pmos w=30u l=0.25u ng=3     ; twin of XAA
+XNA   na   na   vss vss sg13_lv_nmos w=10u l=0.5u           ; I_a, 50 uA
+XNB   nb   nb   vss vss sg13_lv_nmos w=10u l=0.5u           ; twin of XNA
+XNA2  ka   na   vss vss sg13_lv_nmos w=40u l=0.5u ng=4      ; 4 x I_a out of the gate node
+XNA2C pg   vdd_lo ka vss sg13_hv_nmos w=40u l=0.5u ng=4     ; keeps the lv mirror under 1.2 V
+XNB2  kb   nb   vss vss sg13_lv_nmos w=40u l=0.5u ng=4      ; twin of XNA2
+XNB2C pb   vdd_lo kb vss sg13_hv_nmos w=40u l=0.5u ng=4     ; twin of XNA2C
+XPB1  pb   pb   vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4      ; 4 x I_b
+XPB2  pg   pb   vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4      ; twin of XPB1: 4 x I_b into the gate node
+XOFS  pg   icp  vss vss sg13_hv_nmos w=112u l=2u ng=28      ; 28 units: I_off 140 uA
 
-* sources: 4 x the average side, cascoded
-XNA2  ps2  na   vss vss sg13_lv_nmos w=10u l=1u             ; twin of XNA
-XNA2C ps   vpre_hi ps2 vss sg13_hv_nmos w=20u l=0.5u ng=2   ; keeps the lv mirror under 1.2 V
-XPS   ps   ps   vdd vdd sg13_lv_pmos w=22u l=0.5u ng=2
-XSPP  spp  ps   vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8      ; 400 uA
-XSPN  spn  ps   vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8      ; twin of XSPP
-XSCP  vcp  vbc  spp vdd sg13_hv_pmos w=230u l=0.5u ng=23    ; cascode, 0.35 V left at vcp = 1.45 V
-XSCN  vcn  vbc  spn vdd sg13_hv_pmos w=230u l=0.5u ng=23    ; twin of XSCP
+* ---- common-mode sources -------------------------------------------------
+* The diode is four sources wide and runs at I_off, so the gate node stays
+* fast while the sources idle near 35 uA.
 
-* standing sinks: 4 x the vcm side, cascoded
-XKP   kp   nb   vss vss sg13_lv_nmos w=40u l=1u ng=4        ; 400 uA
-XKN   kn   nb   vss vss sg13_lv_nmos w=40u l=1u ng=4        ; twin of XKP
-XKCP  vcp  vpre_hi kp vss sg13_hv_nmos w=130u l=0.5u ng=13
-XKCN  vcn  vpre_hi kn vss sg13_hv_nmos w=130u l=0.5u ng=13  ; twin of XKCP
+XPS   pg   pg   vdd vdd sg13_hv_pmos w=80u l=1u ng=8        ; diode, four sources
+XSPP  spp  pg   vdd vdd sg13_hv_pmos w=20u l=1u ng=2        ; 35 uA idle, 140 uA at most
+XSPN  spn  pg   vdd vdd sg13_hv_pmos w=20u l=1u ng=2        ; twin of XSPP
+XSCP  vcp  vbc  spp vdd sg13_hv_pmos w=30u l=0.5u ng=3      ; cascode
+XSCN  vcn  vbc  spn vdd sg13_hv_pmos w=30u l=0.5u ng=3      ; twin of XSCP
+XSOF  pg   lsb  vdd vdd sg13_hv_pmos w=20u l=0.5u ng=2      ; sources off during a preset
 
 * cascode bias: one vsg of each source device below vdd
-XBC1  vbc1 vbc1 vdd  vdd sg13_lv_pmos w=4.4u l=0.5u         ; source density at 20 uA
-XBC2  vbc  vbc  vbc1 vdd sg13_hv_pmos w=11.5u l=0.5u        ; cascode density at 20 uA
-XIBC  vbc  icp  vss  vss sg13_hv_nmos w=16u l=2u ng=4       ; 4 units
-XCBC  vdd  vbc cap_cmim w=12.9u l=12.9u
+XBH1  vbh1 vbh1 vdd  vdd sg13_hv_pmos w=10u l=1u            ; source density at 20 uA
+XBH2  vbc  vbc  vbh1 vdd sg13_hv_pmos w=20u l=0.5u ng=2     ; cascode density at 20 uA
+XIBH  vbc  icp  vss  vss sg13_hv_nmos w=16u l=2u ng=4       ; 4 units
+XCBC  vdd  vbc cap_cmim w=12.9u l=12.9u                     ; 0.25 pF
 
-* ---- presets -------------------------------------------------------------
-* preset[1:0]: 01 V_min, 10 V_mid, 11 V_max, 00 released. A differential
-* transconductor drives vc to the selected pair of levels. It sinks and
-* sources equal totals, so it leaves the common mode to the loop above. The
-* levels only reach pmos pass gates, which stay off at a 1.2 V gate. Their
-* wells sit on the target node: at vdd the body effect left them barely on
-* at 1.0 V.
+* dump level-shift bias
+XBC1  vbc1 vbc1 vdd  vdd sg13_lv_pmos w=4.4u l=0.5u         ; density of XPLS at 20 uA
+XIBC  vbc1 icp  vss  vss sg13_hv_nmos w=16u l=2u ng=4       ; 4 units
+
+* ---- preset decode -------------------------------------------------------
+* preset[1:0]: 01 V_min, 10 V_mid, 11 V_max, 00 released.
 
 XIP0  preset0 p0b  vdd_lo vss cp_inv
 XIP1  preset1 p1b  vdd_lo vss cp_inv
 XNLO  preset0 p1b  slo_b vdd_lo vss cp_nand2                ; 01
 XNMI  p0b preset1  smi_b vdd_lo vss cp_nand2                ; 10
 XNHI  preset0 preset1 shi_b vdd_lo vss cp_nand2             ; 11
+XISL  slo_b slo vdd_lo vss cp_inv
+XISM  smi_b smi vdd_lo vss cp_inv
+XISH  shi_b shi vdd_lo vss cp_inv
 XNEN  preset0 preset1 en_b vdd_lo vss cp_nor2
 XIEN  en_b en vdd_lo vss cp_inv
 
-XTPL  vpre_lo slo_b tp tp  sg13_hv_pmos w=10u l=0.5u        ; vcp targets
-XTPM  vcm     smi_b tp tp  sg13_hv_pmos w=10u l=0.5u
-XTPH  vpre_hi shi_b tp tp  sg13_hv_pmos w=10u l=0.5u
-XTNL  vpre_hi slo_b tn tn  sg13_hv_pmos w=10u l=0.5u        ; vcn targets
-XTNM  vcm     smi_b tn tn  sg13_hv_pmos w=10u l=0.5u
-XTNH  vpre_lo shi_b tn tn  sg13_hv_pmos w=10u l=0.5u
+* level shift to 2.5 V: ls high and lsb low while a preset is on
+XLEN  en   en_b ls lsb vdd vss cp_ls
 
-XGA1  vcn  tp  ga  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; 250 uA a side
-XGA2  vcp  vcp ga  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
-XGB1  vcp  tn  gb  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
-XGB2  vcn  vcn gb  vss sg13_lv_nmos w=40u l=0.5u ng=4       ; twin of XGA1
-XGSA  ga   en  gat vss sg13_lv_nmos w=10u l=0.13u ng=2
-XGSB  gb   en  gbt vss sg13_lv_nmos w=10u l=0.13u ng=2
-XGTA  gat  icp vss vss sg13_hv_nmos w=400u l=2u ng=50       ; 100 units: 500 uA
-XGTB  gbt  icp vss vss sg13_hv_nmos w=400u l=2u ng=50
+* ---- preset buffers ------------------------------------------------------
+* One unity-gain amplifier a side, fed back from its own pin. Each level has
+* its own input pair, picked by switching its tail, so the filtered levels
+* see only gates and no switched node. Released, the mirror is pulled to
+* vdd and the pins see only off devices.
+* The vpre_lo pairs drain through 2 kohm, so their drains sit near the 1.0 V
+* pin as the other pairs' drains sit near theirs. Without it the DIBL of the
+* pair and mirror left vc 4 to 5 mV short of the V_min and V_max levels.
 
-* sources, on only while a preset is on
-* Released, a 2.5 V pull-up holds the sources' gates at vdd, because their
-* gate line alone drifted off for several ns and lifted the common mode.
-XGSR  gr   en  grt vss sg13_lv_nmos w=2u l=0.13u
-XGTR  grt  icp vss vss sg13_hv_nmos w=40u l=2u ng=10        ; 10 units: 50 uA
-XGRC  gd2  vpre_hi gr vss sg13_hv_nmos w=4u l=0.5u          ; keeps the lv switch under 1.2 V
-XGPD  gd2  gd2 vdd vdd sg13_hv_pmos w=7u l=0.5u            ; diode, 50 uA
-XGPP  vcp  gd2 vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7       ; 500 uA
-XGPN  vcn  gd2 vdd vdd sg13_hv_pmos w=70u l=0.5u ng=7       ; twin of XGPP
-XLN   pu   en_b vss vss sg13_hv_nmos w=4u l=0.5u
-XLP   pu   vbt vdd vdd sg13_hv_pmos w=8u l=0.5u             ; 20 uA while released
-XGPU  gd2  pu  vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4       ; sources off within 1 ns
+XTBS  vtl  vbt  vdd vdd sg13_hv_pmos w=8u l=0.5u            ; 20 uA copy of XPT1
+XTBD  vtl  vtl  vss vss sg13_lv_nmos w=4u l=0.5u            ; local tail line, off the pump reference
+XCTL  vtl  vss cap_cmim w=25.8u l=25.8u                     ; 1 pF: takes the tails' switching charge
+
+XBTP  btp  vtl  vss vss sg13_lv_nmos w=140u l=0.5u ng=14    ; 35 x XTBD: 700 uA, lv for headroom under vpre_lo
+XBLP  sp1  slo  btp vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_min
+XBMP  sp2  smi  btp vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_mid
+XBHP  sp3  shi  btp vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_max
+XRLP  dp   dpl  vss rppd w=2u l=15u                         ; 2 kohm: drain near the pin, see above
+XIP1A dpl  vpre_lo sp1 vss sg13_hv_nmos w=80u l=1u ng=8     ; long: little DIBL offset
+XIP1B vcp  vcp  sp1 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XIP2A dp   vcm  sp2 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XIP2B vcp  vcp  sp2 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XIP3A dp   vpre_hi sp3 vss sg13_hv_nmos w=80u l=1u ng=8     ; twin of XIP1A
+XIP3B vcp  vcp  sp3 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XMPD  dp   dp   vdd vdd sg13_hv_pmos w=160u l=1u ng=16      ; mirror diode
+XMPO  vcp  dp   vdd vdd sg13_hv_pmos w=160u l=1u ng=16      ; twin of XMPD
+XMPU  dp   ls   vdd vdd sg13_hv_pmos w=4u l=0.5u            ; mirror off when released
+
+XBTN  btn  vtl  vss vss sg13_lv_nmos w=140u l=0.5u ng=14    ; twin of XBTP
+XBLN  sn1  slo  btn vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_min
+XBMN  sn2  smi  btn vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_mid
+XBHN  sn3  shi  btn vss sg13_lv_nmos w=80u l=0.13u ng=8     ; V_max
+XIN1A dnb  vpre_hi sn1 vss sg13_hv_nmos w=80u l=1u ng=8     ; twin of XIP1A
+XIN1B vcn  vcn  sn1 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XIN2A dnb  vcm  sn2 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XIN2B vcn  vcn  sn2 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XRLN  dnb  dnl  vss rppd w=2u l=15u                         ; twin of XRLP
+XIN3A dnl  vpre_lo sn3 vss sg13_hv_nmos w=80u l=1u ng=8     ; twin of XIP1A
+XIN3B vcn  vcn  sn3 vss sg13_hv_nmos w=80u l=1u ng=8        ; twin of XIP1A
+XMND  dnb  dnb  vdd vdd sg13_hv_pmos w=160u l=1u ng=16      ; twin of XMPD
+XMNO  vcn  dnb  vdd vdd sg13_hv_pmos w=160u l=1u ng=16      ; twin of XMPD
+XMNU  dnb  ls   vdd vdd sg13_hv_pmos w=4u l=0.5u            ; twin of XMPU
 
 * ---- wire loads ----------------------------------------------------------
 
@@ -214,7 +253,5 @@ XWDP  dump vss cparasitic c=20f
 XWCP  vcp  vss cparasitic c=20f
 XWCN  vcn  vss cparasitic c=20f
 XWFM  fm   vss cparasitic c=5f
-XWPS  ps   vss cparasitic c=10f
-XWTP  tp   vss cparasitic c=5f
-XWTN  tn   vss cparasitic c=5f
+XWPG  pg   vss cparasitic c=10f
 .ends cp

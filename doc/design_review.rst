@@ -52,7 +52,7 @@ against the budgets.
      - high
      - Custom fast PFD: overlap ≤ 150 ps, reset plus recovery ≤ 300 ps at slow.
      - pfd bench (pfd_overlap, pfd_blind, pfd_acq); loop bench (static_phase)
-     - @R4@
+     - open: overlap 96, 129 and 72 ps (tt, slow, fast) within 150 ps; reset plus recovery 371 and 532 ps at tt and slow, over 300 ps (pfd_blind in signoff/pending), 267 ps at fast; pfd_acq +1.61 to +1.66 ns; static_phase as in the loop rows
    * - R5
      - At 750 MHz one end-check retry takes the lock time to 5.1 µs.
      - medium
@@ -71,26 +71,26 @@ against the budgets.
      - high
      - refdet, a one-shot on clk_div with its own RC time base; ref_ok low clears lock and holds the pump.
      - rxidle bench (ref_ok drop and return); logic bench case
-     - @R7@
+     - refdet built: ref_ok falls 106 to 165 ns after the clock stops and returns within 1.4 to 14 ns (ref_loss_low, ref_loss_high, ref_return; rxidle at tt, slow and fast); the logic case is open
    * - R8
      - The combiner's AND can't be biased at 2.5 V with followers on both inputs.
      - high
      - Upper level straight from the tap, lower level through one follower; two stacked gates with swapped
        inputs in parallel.
      - comb_and bench: and_skew (d_B − d_A ≤ 2 ps)
-     - @R8@
+     - met on the schematic: d_B − d_A −0.57 ps at a 124 ps step and −0.30 ps at 167 ps (and_skew, comb_and at tt, driven through the real receiver and line)
    * - R9
      - A lone tap-8 sampler aliases in a binary band search when the union of the bands spans 2.3:1.
      - high
      - Thermometer of taps 1 to 9 sampled at tap 0: late exactly when a 1 is followed by a 0.
      - samp bench (samp_offset); logic bench and model
-     - @R9@
+     - sampler met: net offset +2.7 to +3.2 ps for rising and falling data at tt, slow and fast (samp_offset, samp_offset_fall); the logic and model cases are open
    * - R10
      - c2c(tap 0) drove the PFD and the sampler clocks, so it carried more load than c2c(tap 8).
      - medium
      - Every tap drives one equal input buffer; the PFD's converters see equal drivers and loads.
      - pfd bench: pfd_skew, pfd_skew_mismatch; loop bench: static_phase
-     - @R10@
+     - systematic skew −0.21, −0.41 and −0.13 ps (pfd_skew, tt, slow, fast); with mismatch σ 11.9 ps at tt, over ±3 ps at 3σ (pfd_skew_mismatch in signoff/pending)
 
 2. Cases raised on the plan (S1 to S6)
 ======================================
@@ -114,7 +114,7 @@ that shows it where the part exists.
      - high
      - MOS steering pairs on gates lifted by followers: the control sees gates only.
      - line bench: vc_current
-     - @S1@
+     - met: 5.6e−8 nA from vcp and vcn at vc = ±0.4 V at every corner, −40 and 125 °C (vc_current, line bench); the model fit of a control current is open
    * - S2
      - ctrl has no way out of a failed acquisition, an out-of-band flag or a failed trim.
      - high
@@ -127,20 +127,20 @@ that shows it where the part exists.
      - high
      - rx has a built-in offset of VT·ln 3, about 8σ of its mismatch, so a 0 V input gives a static output.
      - rxidle bench: ref_idle_edges, ref_idle_ok
-     - @S3@
+     - met: no divider edge and ref_ok low with a 0 V input at tt, slow and fast (ref_idle_edges, ref_idle_ok); each divider latch now also starts resolved at its DC point (div_dc_state, at least 293 mV)
    * - S4
      - The sampler's clock buffer shifts the early/late decision by tens of ps, more than the out-of-band
        margin.
      - medium
      - Equal stages in the clock and data paths; net offset ≤ 10 ps at every corner; the model fits it.
      - samp bench: samp_offset, samp_offset_fall
-     - @S4@
+     - met on the schematic: +2.7 to +3.2 ps at every corner (samp_offset, samp_offset_fall); the model's offset fit is open
    * - S5
      - A full-current approach jumps the whole trim span in one logic clock.
      - high
      - Approach leg of 8·I_cal on its own control (`appr`); the lock time recomputed with it.
      - cp bench; model bench: lock_time
-     - @S5@
+     - pump part built: I_appr 7.9 × I_cal at tt, slow and fast (cp bench, appr_ratio); the logic and the lock time are open
    * - S6
      - A 50 MHz reference restarts the sequencer forever and is never flagged.
      - medium
@@ -171,7 +171,7 @@ plan that was revised after it.
      - A DC-defined state for every dynamic or bistable node; the bias block starts by itself from a supply
        ramp; the loop starts from its own DC operating point; no internal .ic.
      - bias bench (start from a ramp, every corner); loop bench: first_lock
-     - @T1@
+     - bias block: DC point by gmin stepping at 9 corner and temperature points, start from an all-zero ramp in 1.5 to 2.6 µs (bias_start); PFD reset state (pfd_dc_state), refdet (ref_dc_state), divider latches (div_dc_state) and sampler latches DC-defined; the combiner's cascode bases through 375 Ω, after which the whole loop's DC point converges by dynamic gmin stepping; the loop bench passes the bias block's own DC point as .nodeset. first_lock: see the README's table
    * - T2
      - A single-ended pump with a 0.3 ns stretch leaves 3.4 to 13.5 % net charge, 15 to 60 ps of static phase
        error.
@@ -179,33 +179,33 @@ plan that was revised after it.
      - Differential control; UP and DN two equal nmos sinks driven alike, no stretch; pmos sources under a
        common-mode loop.
      - cp bench: pump_match, pump_qmatch; loop bench: static_phase
-     - @T2@
+     - pump rebuilt differential: pump_match 0.03 to 0.05 % and pump_qmatch 0.41 to 1.07 % (tt, slow, fast); qmatch at fast and the common-mode and preset rows are open (signoff/pending)
    * - T3
      - The CMOS sampler's setup time biases every decision by +39 to +85 ps.
      - high
      - CML latches on the CML taps behind equal input stages.
      - samp bench: samp_offset, samp_offset_fall
-     - @T3@
+     - met on the schematic: +2.7 to +3.2 ps (samp_offset, samp_offset_fall, every corner)
    * - T4
      - The loop run's cost and settling were unknown: a 150 ns run took 30 minutes and ended in a dead line.
      - medium
      - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
        printed.
      - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
-     - @T4@
+     - the loop bench picks its band and trim by its own open runs, starts 25 ps short, fits ε and prints both window means and cpu_s_per_ns; figures in the README's table
    * - T5
      - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
        figure there.
      - medium
      - Every block bench drives through the real rx from a 50 Ω source per side.
      - line bench at fast, 125 °C
-     - @T5@
+     - met: the line bench gives its figures at every corner at −40 and 125 °C through the real receiver (range_low, range_high, band_overlap)
    * - T6
      - A c2c delay of 321 to 428 ps: a 1 % mismatch of the two phase converters alone is 3 to 4 ps.
      - medium
      - c2c delay ≤ 150 ps; path skew with mismatch 3σ ≤ 3 ps.
      - pfd bench: c2c_delay, pfd_skew_mismatch
-     - @T6@
+     - c2c delay 114, 147 and 91 ps (c2c_delay, tt, slow, fast); path skew with mismatch open (pfd_skew_mismatch)
    * - T7
      - Released from V_mid with tap 8 late, the first comparison pairs tap 8 with a tap 0 edge 0.94 ns later,
        and the loop slips cycles for 50 ns.
@@ -213,36 +213,36 @@ plan that was revised after it.
      - Every release has tap 8 early: from V_min, or from the vc of lock with the line short by a known
        error.
      - loop bench: start_error_ps printed (negative: tap 8 early)
-     - @T7@
+     - every loop-bench start has tap 8 early by 25 ps (start_error_ps printed negative); acquisition from V_min is open (logic)
    * - U1
      - A slow common-mode loop can't hold a control that only sinks: an acquisition from V_min takes vcn below
        the sinks' headroom.
      - high
      - Fast proportional common-mode loop, ±30 mV through acquisition, approach, cal ramp and presets.
      - cp bench: pump_cm
-     - @U1@
+     - open: the common mode moved 31 to 48 mV through the preset release and the burst (pump_cm in signoff/pending)
    * - U2
      - Powering the sampler down moves the tap loads, and so the line, by about 50 ps after lock.
      - high
      - Input buffers always biased; samp_en powers down latches, drivers and converters only.
      - sampler load bench: samp_load (|ΔD_line| ≤ 1 ps)
-     - @U2@
+     - met: the line moves −0.07, −0.02 and −0.11 ps with samp_en (samp_load, sampload at tt, slow, fast)
    * - U3
      - One tap-0 buffer clocking nine latches lags the data buffers by about 70 ps.
      - medium
      - Two equal stages on every path; a dummy on each data driver equal to the clock fan-out.
      - samp bench: samp_offset, samp_offset_fall
-     - @U3@
+     - met: clock and data paths are two equal stages; offsets +2.7 to +3.2 ps (samp bench)
    * - U4
      - A fitted asymptote can pass a drifting run: a true 9 ps prints 4.3 ps.
      - medium
      - hold steers the sinks to the dump node; settled only when the last two 32-cycle means agree within
        0.25 ps; run length from its own ε.
      - loop bench: window1_ps, window2_ps; the run fails when they differ by more
-     - @U4@
+     - the loop bench fails a run whose last two 32-cycle means differ by more than 0.25 ps; hold steers the sinks to the dump node
    * - U5
      - The budget left out the pmos source pair: 1.3 % mismatch of 100 µm² sources gives 1.9 ps.
      - medium
      - Large cascoded sources, m·t_ov ≤ 1 ps.
      - cp bench with mismatch samples
-     - @U5@
+     - open: the pump's mismatch samples are not run (mismatch in signoff/pending)

@@ -141,5 +141,5 @@ are kept.
 |---|---|---|---|
 | The DC point of bias, rx, line, combiner and divider passed only by true gmin stepping, and failed once the converters, PFD or refdet were added | the combiner's cascode bases tied straight to vdd | the cascode bases through 375 Ω (under 1 mV of base-current drop): dynamic gmin stepping then converges with every block | scratch `.op` decks, tt, adding one block at a time |
 | An open run stopped 0.6 ns after the third reference edge, "timestep too small" at xbias.vrf | not found | KLU, and a 10 ps maximum step | loop bench's open run, tt |
-| The DC point failed with the loop capacitors started at vc = −0.4 and −0.2 V, and converged at 0 and +0.2 V | gmin stepping from zero on the whole loop is sensitive to small changes of the start state | 1 TΩ shunts and a gmin of 1e-11 in the loop deck: the failing closed-run deck then converges by dynamic gmin stepping in 35 s | scratch copies of the open and closed runs, tt |
-| A .nodeset of a converged open run's whole operating point was tried as a start for the solver | it made the next open run's DC point take 3.5 minutes (true gmin stepping) and did not rescue the closed run | dropped | loop bench, tt |
+| The DC point failed with the loop capacitors started at vc = −0.4 and −0.2 V, and converged at 0 and +0.2 V; with the pump under rework it failed even at 0 | gmin stepping from zero on the whole loop is sensitive to small changes; the bias block's bandgap is where it first fails | the bench solves the bias block alone first and passes its operating point as .nodeset (the four string taps that touch only rppd are left out, since KLU refuses a .nodeset there), with 1 TΩ shunts and a gmin of 1e-11; either half alone still failed on one deck, both together converged on every deck tried | scratch copies of the open and closed runs, tt |
+| A .nodeset of a whole converged open run's operating point was tried first | it made the next open run's DC point take 3.5 minutes (true gmin stepping) and did not rescue the closed run | dropped for the bias block's own point | loop bench, tt |
