@@ -128,8 +128,11 @@ RECIPES = [
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
-def run(told, name, band, trim, vc, closed, cycles):
-    """One run of the loop deck; returns the wrdata columns, the power and the CPU seconds."""
+def run(told, name, band, trim, vc, closed, cycles, first=0):
+    """One run of the loop deck, trying the solver settings from RECIPES[first] on.
+
+    Returns the wrdata columns, the power, the CPU seconds, the stop time and the index of the settings used.
+    """
     period = told["period"]
     trel = 2 * period
     stop = trel + cycles * period
@@ -143,7 +146,7 @@ def run(told, name, band, trim, vc, closed, cycles):
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     template = open(TEMPLATE).read()
     cpu = 0.0
-    for attempt, (options, nodeset) in enumerate(RECIPES):
+    for attempt, (options, nodeset) in list(enumerate(RECIPES))[first:]:
         fields["OPTIONS"] = options
         fields["NODESET"] = f".include {told['nodeset']}" if nodeset else "* no start values"
         text = template
@@ -172,7 +175,7 @@ def run(told, name, band, trim, vc, closed, cycles):
         if line.startswith("power_mw = "):
             power = float(line.split("=")[1])
     columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
-    return columns, power, cpu, stop
+    return columns, power, cpu, stop, attempt
 
 
 def line_delay(columns, period):
@@ -196,7 +199,7 @@ def pick(told):
         nonlocal cpu
         if (band, vc) not in delays:
             # 4.5 periods: the third wavefront has reached tap 8
-            columns, _, seconds, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 2.5)
+            columns, _, seconds, _, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 2.5)
             cpu += seconds
             delays[band, vc] = line_delay(columns, period)
             print(f"open: band {band}, vc {vc:+.2f} V, delay {delays[band, vc] * 1e12:.1f} ps", file=sys.stderr)
@@ -261,8 +264,14 @@ def main():
         print(f"cycles = {cycles}")
         sys.stdout.flush()
 
+        # The same start state open: its delay gives the start error, and the closed run's DC point, which is
+        # the same, is solved with the settings that served here (a solver can tell apart starts of 2 mV).
+        columns, _, cpu_start, _, recipe = run(told, "open_start", band, trim, vc_start, False, 2.5)
+        print(f"start_delay_ps = {line_delay(columns, period) * 1e12:.2f}")
+        sys.stdout.flush()
+
         started = time.time()
-        columns, power, cpu, stop = run(told, "loop", band, trim, vc_start, True, cycles)
+        columns, power, cpu, stop, _ = run(told, "loop", band, trim, vc_start, True, cycles, recipe)
         result = measure.loop_figures(columns, period, "xdut.", 3 * period, WINDOW)
         print(f"start_error_ps = {result['start'] * 1e12:.3f}")
         print(f"eps = {result['eps']:.4f}")
@@ -272,7 +281,7 @@ def main():
         print(f"vc_end_v = {columns['v(vcp)'][-1] - columns['v(vcn)'][-1]:.4f}")
         print(f"cm_end_v = {(columns['v(vcp)'][-1] + columns['v(vcn)'][-1]) / 2:.4f}")
         print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
-        print(f"cpu_open_s = {cpu_open:.1f}")
+        print(f"cpu_open_s = {cpu_open + cpu_start:.1f}")
         print(f"wall_s = {time.time() - started:.0f}")
         if power is None:
             raise BenchError("the closed run printed no power")

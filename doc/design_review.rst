@@ -179,7 +179,7 @@ plan that was revised after it.
      - Differential control; UP and DN two equal nmos sinks driven alike, no stretch; pmos sources under a
        common-mode loop.
      - cp bench: pump_match, pump_qmatch; loop bench: static_phase
-     - pump rebuilt differential: pump_match 0.03 to 0.05 % and pump_qmatch 0.41 to 1.07 % (tt, slow, fast); qmatch at fast and the common-mode and preset rows are open (signoff/pending)
+     - pump rebuilt differential: pump_match 0.02 to 0.03 %, pump_qmatch 0.27 to 0.60 % and pump_leak 0.006 to 0.09 µA (tt, slow, fast, cp bench); static_phase as in the loop rows
    * - T3
      - The CMOS sampler's setup time biases every decision by +39 to +85 ps.
      - high
@@ -220,7 +220,7 @@ plan that was revised after it.
      - high
      - Fast proportional common-mode loop, ±30 mV through acquisition, approach, cal ramp and presets.
      - cp bench: pump_cm
-     - open: the common mode moved 31 to 48 mV through the preset release and the burst (pump_cm in signoff/pending)
+     - met with little margin: 26.8, 27.4 and 28.6 mV (pump_cm, tt, slow, fast), sources with no standing sinks, about 2.2 mS a side at tt
    * - U2
      - Powering the sampler down moves the tap loads, and so the line, by about 50 ps after lock.
      - high
@@ -245,4 +245,4 @@ plan that was revised after it.
      - medium
      - Large cascoded sources, m·t_ov ≤ 1 ps.
      - cp bench with mismatch samples
-     - open: the pump's mismatch samples are not run (mismatch in signoff/pending)
+     - open: the common-mode sources are 20 µm² each, an estimated 3 % at 3σ (about 3 ps); no mismatch samples are run (mismatch in signoff/pending)

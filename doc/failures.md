@@ -100,6 +100,16 @@ are kept.
 | The common mode moved 41 to 46 mV while presetting | two single-ended preset followers slewed unequally | one differential transconductor | scratch cp deck, tt |
 | Pass gates could not pass 1.0 V | body effect with the well at vdd | wells on the target node | scratch cp deck, tt |
 | The DC point of the cp bench failed with the real bias block | gmin stepping on the bias block with the pump's mirrors | `.option rshunt=1e12` in the bench | scratch `.op`, tt |
+| After release at vc = −0.3 V, vc drifted 0.7 to 1.2 mV/ns at tt: 4 to 6 µA from vcp to vcn, 6 to 10 ps of static phase error that no row caught | the first common-mode loop used standing sinks and cascoded sources of 400 µA a side, about 100 kΩ each | a common-mode loop with no standing sinks: the source gate diode carries 4·(I_a − I_b) + I_off, so the sources idle near 35 µA a side; the new row pump_leak reads 0.016, 0.090 and 0.006 µA (tt, slow, fast) against 0.6 µA | cp, tt, slow, fast |
+| The first loop without standing sinks let the common mode reach 41 mV in an acquisition | g_m of only 1 to 1.5 mS a side | a resistor-loaded preamplifier (gain about 4) ahead of the pair and the 4× difference current: 2.2 mS a side at tt (DC sweep) | cp, tt |
+| The common-mode loop oscillated near 50 MHz (71 mV) | the pair's 0.5 pF gate on 10 kΩ loads and a slow source-gate node | smaller pairs, 6 kΩ loads, 20u/1u sources under an 80u diode | scratch cp deck, tt |
+| Presets landed 32 to 38 mV short of their level, so pump_preset never settled | DIBL in the preset transconductor, whose drains sat on vcp and vcn 0.4 V apart | one unity-gain amplifier a side with 1 µm hv pairs, one pair a level picked by its tail, and 2 kΩ drain resistors on the vpre_lo pairs: 0.5 to 0.8 mV | `.op` at tt and slow |
+| Presets took 18 to 19.5 ns | the tail ran out of headroom under the vpre_lo pair | 80u/1u inputs and a 700 µA lv tail: 9.9, 14.8 and 6.8 ns (tt, slow, fast) | cp, three corners |
+| The preset tails kicked icp by 36 mV at release | tails on the icp line | a local tail line with 1 pF | scratch cp deck, tt |
+| Common-mode sources left on during a preset gave a 5 mV differential error | the sources fought the preset amplifiers | the sources held off while a preset is asserted | scratch cp deck, tt |
+| pump_qmatch 1.06 % at fast | DIBL of the 0.5 µm sink cascodes | 320u/0.8u cascodes: 0.44, 0.27 and 0.60 % | cp, three corners |
+| Releasing a preset pushes vpre_lo and vpre_hi up by about 35 mV and vcm by 17 mV for a few hundred ns | the channel charge of the preset pairs' inputs on the filtered bias lines | open: no row covers it yet | scratch cp deck, tt |
+| The calibration fault reran the 11-minute cp bench at every corner | I_cal was measured in the long bench | the I_cal measure moved to its own bench (cpcal, operating points only, 11 s) | cpcal, tt, clean and with the fault patch (104.5 %) |
 
 ### 6.3 Sampler (CML)
 
