@@ -37,9 +37,9 @@ XMN3 out z vss vss sg13_lv_nmos w=1.4u l=0.13u      ; trip above 0.6 V: z falls 
 XMP3 out z vdd_lo vdd_lo sg13_lv_pmos w=3.6u l=0.13u ; drives the detector input and its 8 fF route
 
 * wire loads
-XC3  d1 vss cparasitic c=2f
-XC4  d2 vss cparasitic c=2f
-XC5  z vss cparasitic c=1f
-XC6  out vss cparasitic c=3f
+XC3  d1 vss cparasitic c=2f                            ; shift resistor to pair gate
+XC4  d2 vss cparasitic c=2f                            ; twin of XC3
+XC5  z vss cparasitic c=1f                             ; local node
+XC6  out vss cparasitic c=3f                           ; output stub
 
 .ends c2c

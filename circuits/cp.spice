@@ -5,22 +5,22 @@
 * ---- 1.2 V gates ---------------------------------------------------------
 
 .subckt cp_inv in out vdd_lo vss
-XMP out in vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u
-XMN out in vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMP out in vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u     ; 2:1 for even edges
+XMN out in vss    vss    sg13_lv_nmos w=1u l=0.13u     ; minimum logic gate
 .ends cp_inv
 
 .subckt cp_nor2 a b out vdd_lo vss
 XMPA mid a vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u   ; series pair: twice the inverter
-XMPB out b mid    vdd_lo sg13_lv_pmos w=4u l=0.13u
-XMNA out a vss    vss    sg13_lv_nmos w=1u l=0.13u
-XMNB out b vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMPB out b mid    vdd_lo sg13_lv_pmos w=4u l=0.13u     ; twin of XMPA
+XMNA out a vss    vss    sg13_lv_nmos w=1u l=0.13u     ; parallel pull-downs: one wide enough alone
+XMNB out b vss    vss    sg13_lv_nmos w=1u l=0.13u     ; twin of XMNA
 .ends cp_nor2
 
 .subckt cp_nand2 a b out vdd_lo vss
-XMPA out a vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMPB out b vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u
-XMNA out a mid    vss    sg13_lv_nmos w=1u l=0.13u
-XMNB mid b vss    vss    sg13_lv_nmos w=1u l=0.13u
+XMPA out a vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u     ; parallel pull-ups: static decode
+XMPB out b vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u     ; twin of XMPA
+XMNA out a mid    vss    sg13_lv_nmos w=1u l=0.13u     ; series pair, static decode
+XMNB mid b vss    vss    sg13_lv_nmos w=1u l=0.13u     ; twin of XMNA
 .ends cp_nand2
 
 * Final switch drivers rise fast and fall slowly, so at either edge both
@@ -33,21 +33,21 @@ XMN out in vss    vss    sg13_lv_nmos w=1.5u l=0.13u ; slower fall
 * switch drive: on = in and not hold, off = not on
 .subckt cp_drv in hold_b on off vdd_lo vss
 XPA x   in     vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u  ; nand sized for a fan-out of three
-XPB x   hold_b vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u
-XNA x   in     mid    vss    sg13_lv_nmos w=4u l=0.13u
-XNB mid hold_b vss    vss    sg13_lv_nmos w=4u l=0.13u
-XPY y   x      vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u
-XNY y   x      vss    vss    sg13_lv_nmos w=2u l=0.13u
+XPB x   hold_b vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ; twin of XPA
+XNA x   in     mid    vss    sg13_lv_nmos w=4u l=0.13u ; series pair twice the inverter: fast fall
+XNB mid hold_b vss    vss    sg13_lv_nmos w=4u l=0.13u ; twin of XNA
+XPY y   x      vdd_lo vdd_lo sg13_lv_pmos w=4u l=0.13u ; drives the next stage: fanout about 3
+XNY y   x      vss    vss    sg13_lv_nmos w=2u l=0.13u ; 2:1 for even edges
 XON x   on  vdd_lo vss cp_invsk
-XOF y   off vdd_lo vss cp_invsk
+XOF y   off vdd_lo vss cp_invsk                        ; twin of XON
 .ends cp_drv
 
 * level shift to 2.5 V: out follows in, out_b its complement
 .subckt cp_ls in in_b out out_b vdd vss
-XN1 out_b in    vss vss sg13_hv_nmos w=8u l=0.5u
-XN2 out   in_b  vss vss sg13_hv_nmos w=8u l=0.5u
+XN1 out_b in    vss vss sg13_hv_nmos w=8u l=0.5u       ; strong pull-down at a 1.2 V gate wins over the latch
+XN2 out   in_b  vss vss sg13_hv_nmos w=8u l=0.5u       ; twin of XN1
 XP1 out_b out   vdd vdd sg13_hv_pmos w=2u l=0.5u   ; weak against the nmos at a 1.2 V gate
-XP2 out   out_b vdd vdd sg13_hv_pmos w=2u l=0.5u
+XP2 out   out_b vdd vdd sg13_hv_pmos w=2u l=0.5u       ; twin of XP1
 .ends cp_ls
 
 * ---- steering sink -------------------------------------------------------
@@ -66,9 +66,9 @@ XCON out  vcas son  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; long against DIBL: UP
 XCOF dump vcas sof  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; twin of XCON
 XKON son  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; 2 units keep-alive
 XKOF sof  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; twin of XKON
-XWT  tail vss cparasitic c=20f
-XWON son  vss cparasitic c=10f
-XWOF sof  vss cparasitic c=10f
+XWT  tail vss cparasitic c=20f                         ; route of the sink tail
+XWON son  vss cparasitic c=10f                         ; switch to cascode route
+XWOF sof  vss cparasitic c=10f                         ; twin of XWON
 .ends cp_sink
 
 * ---- pump ----------------------------------------------------------------
@@ -84,37 +84,37 @@ XCBR  icp  vss cap_cmim w=18.3u l=18.3u                     ; 0.5 pF bias decoup
 XNDB  db   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; base: 8 units
 XSDB  vbp  vdd_lo db  vss sg13_hv_nmos w=16u l=0.5u ng=2    ; always on: twin of XSD3
 XND0  d0   icp    vss vss sg13_hv_nmos w=4u l=2u            ; 1 unit
-XSD0  vbp  trim0  d0  vss sg13_hv_nmos w=2u l=0.5u
+XSD0  vbp  trim0  d0  vss sg13_hv_nmos w=2u l=0.5u     ; 1 unit switch
 XND1  d1   icp    vss vss sg13_hv_nmos w=8u l=2u ng=2       ; 2 units
-XSD1  vbp  trim1  d1  vss sg13_hv_nmos w=4u l=0.5u
+XSD1  vbp  trim1  d1  vss sg13_hv_nmos w=4u l=0.5u     ; 2 unit switch
 XND2  d2   icp    vss vss sg13_hv_nmos w=16u l=2u ng=4      ; 4 units
-XSD2  vbp  trim2  d2  vss sg13_hv_nmos w=8u l=0.5u
+XSD2  vbp  trim2  d2  vss sg13_hv_nmos w=8u l=0.5u     ; 4 unit switch
 XND3  d3   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; 8 units
-XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2
+XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2 ; twin of XSDB
 XPD   vbp  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; diode, 40 to 115 uA
 XPK   vbs  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; twin of XPD: copy to the sink line
 XNS   vbs  vbs    vss vss sg13_hv_nmos w=72u l=2u ng=9      ; 18 units: I_CP / 144 each
-XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u
-XCBS  vbs  vss cap_cmim w=18.3u l=18.3u
+XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u                ; twin of XCBR
+XCBS  vbs  vss cap_cmim w=18.3u l=18.3u                ; twin of XCBR
 
 * switch drive
 XIH   hold hold_b vdd_lo vss cp_inv
 XDU   up   hold_b up_on  up_off  vdd_lo vss cp_drv
-XDD   dn   hold_b dn_on  dn_off  vdd_lo vss cp_drv
-XDC   cal  hold_b cal_on cal_off vdd_lo vss cp_drv
-XDA   appr hold_b apr_on apr_off vdd_lo vss cp_drv
+XDD   dn   hold_b dn_on  dn_off  vdd_lo vss cp_drv     ; twin of XDU
+XDC   cal  hold_b cal_on cal_off vdd_lo vss cp_drv     ; twin of XDU
+XDA   appr hold_b apr_on apr_off vdd_lo vss cp_drv     ; twin of XDU
 
 * UP sinks from vcn, DN from vcp
 XSU   vcn  dump up_on up_off vbs vpre_hi vss cp_sink
-XSD   vcp  dump dn_on dn_off vbs vpre_hi vss cp_sink
+XSD   vcp  dump dn_on dn_off vbs vpre_hi vss cp_sink   ; twin of XSU
 
 * calibration and approach legs, lengthening
 XMC   tc   vbs     vss vss sg13_hv_nmos w=4u l=2u           ; 1 unit: I_CP / 144
-XSCN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u
-XSCF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u
+XSCN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; small: carries I_cal only
+XSCF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; twin of XSCN
 XMA   ta   vbs     vss vss sg13_hv_nmos w=32u l=2u ng=4     ; 8 units: 8 x I_cal
-XSAN  vcn  apr_on  ta  vss sg13_lv_nmos w=1u l=0.5u
-XSAF  dump apr_off ta  vss sg13_lv_nmos w=1u l=0.5u
+XSAN  vcn  apr_on  ta  vss sg13_lv_nmos w=1u l=0.5u    ; carries 8 x I_cal
+XSAF  dump apr_off ta  vss sg13_lv_nmos w=1u l=0.5u    ; twin of XSAN
 
 * ---- dump ----------------------------------------------------------------
 * A pmos level shift above vcm and an nmos follower hold the dump near vcm.
@@ -124,7 +124,7 @@ XPLF  vss  vcm  gd   vdd sg13_hv_pmos w=28u l=0.5u ng=2     ; level shift up by 
 XNDF  vdd  gd   dump vss sg13_hv_nmos w=320u l=0.5u ng=32   ; both sinks' off current, 1.3 mA
 XNBL  dump icp  vss  vss sg13_hv_nmos w=32u l=2u ng=8       ; 40 uA bleed: follower on in lock
 XCDP  dump vss cap_cmim w=25.8u l=25.8u                     ; 1 pF reservoir
-XCGD  gd   vss cap_cmim w=12.9u l=12.9u
+XCGD  gd   vss cap_cmim w=12.9u l=12.9u                ; 0.25 pF: holds the dump gate line
 
 * ---- common-mode sense ---------------------------------------------------
 * Followers and an RC pair average vcp and vcn against a follower of vcm,
@@ -190,16 +190,16 @@ XIBC  vbc1 icp  vss  vss sg13_hv_nmos w=16u l=2u ng=4       ; 4 units
 * ---- preset decode -------------------------------------------------------
 * preset[1:0]: 01 V_min, 10 V_mid, 11 V_max, 00 released.
 
-XIP0  preset0 p0b  vdd_lo vss cp_inv
-XIP1  preset1 p1b  vdd_lo vss cp_inv
+XIP0  preset0 p0b  vdd_lo vss cp_inv                   ; twin of XIH
+XIP1  preset1 p1b  vdd_lo vss cp_inv                   ; twin of XIH
 XNLO  preset0 p1b  slo_b vdd_lo vss cp_nand2                ; 01
 XNMI  p0b preset1  smi_b vdd_lo vss cp_nand2                ; 10
 XNHI  preset0 preset1 shi_b vdd_lo vss cp_nand2             ; 11
-XISL  slo_b slo vdd_lo vss cp_inv
-XISM  smi_b smi vdd_lo vss cp_inv
-XISH  shi_b shi vdd_lo vss cp_inv
+XISL  slo_b slo vdd_lo vss cp_inv                      ; twin of XIH
+XISM  smi_b smi vdd_lo vss cp_inv                      ; twin of XIH
+XISH  shi_b shi vdd_lo vss cp_inv                      ; twin of XIH
 XNEN  preset0 preset1 en_b vdd_lo vss cp_nor2
-XIEN  en_b en vdd_lo vss cp_inv
+XIEN  en_b en vdd_lo vss cp_inv                        ; twin of XIH
 
 * level shift to 2.5 V: ls high and lsb low while a preset is on
 XLEN  en   en_b ls lsb vdd vss cp_ls
@@ -249,9 +249,9 @@ XMNU  dnb  ls   vdd vdd sg13_hv_pmos w=4u l=0.5u            ; twin of XMPU
 
 * ---- wire loads ----------------------------------------------------------
 
-XWDP  dump vss cparasitic c=20f
-XWCP  vcp  vss cparasitic c=20f
-XWCN  vcn  vss cparasitic c=20f
-XWFM  fm   vss cparasitic c=5f
-XWPG  pg   vss cparasitic c=10f
+XWDP  dump vss cparasitic c=20f                        ; dump node route
+XWCP  vcp  vss cparasitic c=20f                        ; twin of XWDP
+XWCN  vcn  vss cparasitic c=20f                        ; twin of XWDP
+XWFM  fm   vss cparasitic c=5f                         ; average node route
+XWPG  pg   vss cparasitic c=10f                        ; source gate line route
 .ends cp

@@ -15,9 +15,9 @@
 
 * input buffer
 XMib ckb clk vss vss       sg13_lv_nmos w=0.5u l=0.13u    ; minimum load on the converter
-XMip ckb clk vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u
+XMip ckb clk vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; minimum load on the converter
 XMab cka ckb vss vss       sg13_lv_nmos w=2u   l=0.13u    ; drives the 150 fF coupling capacitor
-XMap cka ckb vdd_lo vdd_lo sg13_lv_pmos w=4u   l=0.13u
+XMap cka ckb vdd_lo vdd_lo sg13_lv_pmos w=4u   l=0.13u ; drives the coupling capacitor
 
 * edge kick
 XCk  cka kick cap_cmim w=10u l=10u                        ; 150 fF against about 25 fF of gate: 1 V kick
@@ -30,17 +30,17 @@ XCt   vt vss cap_cmim w=36.5u l=36.5u                     ; 2 pF
 XMdis vt kick vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; empties most of 2 pF in one kick
 
 * Schmitt trigger, inverting
-XMs1 sx vt vss vss       sg13_lv_nmos w=0.5u l=0.13u
-XMs2 so vt sx vss        sg13_lv_nmos w=0.5u l=0.13u
+XMs1 sx vt vss vss       sg13_lv_nmos w=0.5u l=0.13u   ; twin of XMib
+XMs2 so vt sx vss        sg13_lv_nmos w=0.5u l=0.13u   ; twin of XMib
 XMs3 sx so vdd_lo vss    sg13_lv_nmos w=0.3u l=0.13u      ; feedback: raises the upper trip point
-XMs4 sy vt vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u
-XMs5 so vt sy vdd_lo     sg13_lv_pmos w=1u   l=0.13u
+XMs4 sy vt vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u   ; twin of XMip
+XMs5 so vt sy vdd_lo     sg13_lv_pmos w=1u   l=0.13u   ; twin of XMip
 XMs6 sy so vss vdd_lo    sg13_lv_pmos w=0.3u l=0.13u      ; feedback: lowers the lower trip point
 
 * output buffer
-XMo1n sob so vss vss          sg13_lv_nmos w=0.5u l=0.13u
-XMo1p sob so vdd_lo vdd_lo    sg13_lv_pmos w=1u   l=0.13u
+XMo1n sob so vss vss          sg13_lv_nmos w=0.5u l=0.13u ; twin of XMib
+XMo1p sob so vdd_lo vdd_lo    sg13_lv_pmos w=1u   l=0.13u ; twin of XMip
 XMo2n ref_ok sob vss vss      sg13_lv_nmos w=1u   l=0.13u ; drives the logic's input and wire
-XMo2p ref_ok sob vdd_lo vdd_lo sg13_lv_pmos w=2u  l=0.13u
+XMo2p ref_ok sob vdd_lo vdd_lo sg13_lv_pmos w=2u  l=0.13u ; drives the logic input and wire
 
 .ends refdet

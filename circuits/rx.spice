@@ -26,18 +26,18 @@ XR1n vdd s1n vss rppd w=2u l=2.6u                 ; 375 ohm: matched to the othe
 XQ1t e1 vbn t1 vss npn13G2 Nx=8 selft=0           ; eight units: 0.8 mA tail
 XR1t t1 vss vss rppd w=8u l=7.5u                  ; unit emitter resistor, eight wide
 XC1p s1p vss cparasitic c=6f                      ; wire to stage 2
-XC1n s1n vss cparasitic c=6f
+XC1n s1n vss cparasitic c=6f                           ; twin of XC1p
 
 * stage 2, 1.2 mA, tap-level output
 XQ2a rxn s1p e2 vss npn13G2 Nx=4 selft=0          ; four emitters: 0.6 mA each at balance
-XQ2b rxp s1n e2 vss npn13G2 Nx=4 selft=0
+XQ2b rxp s1n e2 vss npn13G2 Nx=4 selft=0               ; twin of XQ2a
 XR2p vdd rxp vss rppd w=3u l=2.6u                 ; 250 ohm: 0.3 V swing at 1.2 mA
-XR2n vdd rxn vss rppd w=3u l=2.6u
+XR2n vdd rxn vss rppd w=3u l=2.6u                      ; twin of XR2p
 XQ2t e2 vbn t2a vss npn13G2 Nx=6 selft=0          ; six units, twice: 1.2 mA tail
-XR2t t2a vss vss rppd w=6u l=7.5u
-XQ2u e2 vbn t2b vss npn13G2 Nx=6 selft=0
-XR2u t2b vss vss rppd w=6u l=7.5u
+XR2t t2a vss vss rppd w=6u l=7.5u                      ; unit emitter resistor, six wide
+XQ2u e2 vbn t2b vss npn13G2 Nx=6 selft=0               ; twin of XQ1a
+XR2u t2b vss vss rppd w=6u l=7.5u                      ; twin of XR2t
 XC2p rxp vss cparasitic c=20f                     ; route to the lead cell and div8
-XC2n rxn vss cparasitic c=20f
+XC2n rxn vss cparasitic c=20f                          ; twin of XC2p
 
 .ends rx

@@ -189,25 +189,25 @@ XMz  vbs  enb     vss    vss    sg13_lv_nmos w=1u   l=0.13u   ; holds the tails 
 
 * input buffers
 Xb0 tap0p tap0n b0p b0n vbn vdd vss samp_ibuf
-Xb1 tap1p tap1n b1p b1n vbn vdd vss samp_ibuf
-Xb2 tap2p tap2n b2p b2n vbn vdd vss samp_ibuf
-Xb3 tap3p tap3n b3p b3n vbn vdd vss samp_ibuf
-Xb4 tap4p tap4n b4p b4n vbn vdd vss samp_ibuf
-Xb5 tap5p tap5n b5p b5n vbn vdd vss samp_ibuf
-Xb6 tap6p tap6n b6p b6n vbn vdd vss samp_ibuf
-Xb7 tap7p tap7n b7p b7n vbn vdd vss samp_ibuf
-Xb8 tap8p tap8n b8p b8n vbn vdd vss samp_ibuf
-Xb9 tap9p tap9n b9p b9n vbn vdd vss samp_ibuf
+Xb1 tap1p tap1n b1p b1n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb2 tap2p tap2n b2p b2n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb3 tap3p tap3n b3p b3n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb4 tap4p tap4n b4p b4n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb5 tap5p tap5n b5p b5n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb6 tap6p tap6n b6p b6n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb7 tap7p tap7n b7p b7n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb8 tap8p tap8n b8p b8n vbn vdd vss samp_ibuf          ; twin of Xb0
+Xb9 tap9p tap9n b9p b9n vbn vdd vss samp_ibuf          ; twin of Xb0
 
 * converter stand-ins; buffers 0 and 8 drive the real converters outside
 Xd1 b1p b1n vbn vdd vss samp_cin
-Xd2 b2p b2n vbn vdd vss samp_cin
-Xd3 b3p b3n vbn vdd vss samp_cin
-Xd4 b4p b4n vbn vdd vss samp_cin
-Xd5 b5p b5n vbn vdd vss samp_cin
-Xd6 b6p b6n vbn vdd vss samp_cin
-Xd7 b7p b7n vbn vdd vss samp_cin
-Xd9 b9p b9n vbn vdd vss samp_cin
+Xd2 b2p b2n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd3 b3p b3n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd4 b4p b4n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd5 b5p b5n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd6 b6p b6n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd7 b7p b7n vbn vdd vss samp_cin                       ; twin of Xd1
+Xd9 b9p b9n vbn vdd vss samp_cin                       ; twin of Xd1
 
 * clock path
 Xck  b0p b0n kp kn vbs vdd vss samp_drv
@@ -217,13 +217,13 @@ Xcsl kp kn slp sln vbs vdd vss samp_slow
 
 * data slices
 Xs1 b1p b1n ckp ckn slp sln s1 samp_en vbs vdd vdd_lo vss samp_slice
-Xs2 b2p b2n ckp ckn slp sln s2 samp_en vbs vdd vdd_lo vss samp_slice
-Xs3 b3p b3n ckp ckn slp sln s3 samp_en vbs vdd vdd_lo vss samp_slice
-Xs4 b4p b4n ckp ckn slp sln s4 samp_en vbs vdd vdd_lo vss samp_slice
-Xs5 b5p b5n ckp ckn slp sln s5 samp_en vbs vdd vdd_lo vss samp_slice
-Xs6 b6p b6n ckp ckn slp sln s6 samp_en vbs vdd vdd_lo vss samp_slice
-Xs7 b7p b7n ckp ckn slp sln s7 samp_en vbs vdd vdd_lo vss samp_slice
-Xs8 b8p b8n ckp ckn slp sln s8 samp_en vbs vdd vdd_lo vss samp_slice
-Xs9 b9p b9n ckp ckn slp sln s9 samp_en vbs vdd vdd_lo vss samp_slice
+Xs2 b2p b2n ckp ckn slp sln s2 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs3 b3p b3n ckp ckn slp sln s3 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs4 b4p b4n ckp ckn slp sln s4 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs5 b5p b5n ckp ckn slp sln s5 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs6 b6p b6n ckp ckn slp sln s6 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs7 b7p b7n ckp ckn slp sln s7 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs8 b8p b8n ckp ckn slp sln s8 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
+Xs9 b9p b9n ckp ckn slp sln s9 samp_en vbs vdd vdd_lo vss samp_slice ; twin of Xs1
 
 .ends samp

@@ -11,14 +11,19 @@ import re
 import sys
 
 FIGURES = {
-    "line": ["f_lo_ghz", "f_hi_ghz", "overlap_pct", "kd_ns_per_v", "i_vctrl_na", "idd_ma"],
-    "comb_and": ["skew_125_ps", "skew_167_ps", "duty_pct", "out_vpp_mv", "comb_idd_ma", "outbuf_idd_ma"],
-    "pfd": ["overlap_ps", "blind_ps", "skew_ps", "win_lo_ps", "win_hi_ps", "acq_ns", "c2c_delay_ps", "c2c_cin_ff"],
-    "cp": ["icp_ua", "icp_min_ua", "icp_max_ua", "ical_ua", "iappr_ua", "match_pct", "qmatch_worst_pct",
-           "preset_ns", "idd_ma"],
-    "div": ["ratio", "idd_ma"],
-    "rxidle": ["div_edges", "ref_ok_v", "ref_ok_drop_ns", "ref_ok_back_ns"],
+    "loop": ["band", "trim", "kd_ns_per_v", "eps_design", "start_delay_ps", "start_error_ps", "eps", "window1_ps",
+             "window2_ps", "spe_ps", "power_mw", "vc_end_v", "cm_end_v", "cpu_s_per_ns"],
+    "line": ["f_lo_ghz", "f_hi_ghz", "overlap_pct", "kd3_ns_per_v", "i_vc_na", "idd_ma"],
+    "comb_and": ["abs_skew_ps", "comb_idd_ma", "outbuf_idd_ma"],
+    "pfd": ["overlap_ps", "blind_ps", "skew_ps", "win_lo_ps", "win_hi_ps", "acq_ns", "dc_undefined"],
+    "c2c": ["delay_ps", "rise_ps", "fall_ps", "skew_ps"],
+    "cp": ["match_pct", "qmatch_worst_pct", "leak_ua", "cm_err_mv", "preset_ns", "idd_ma"],
+    "cpcal": ["ical_err_pct", "icp_min_ua", "icp_max_ua", "appr_ratio"],
+    "div": ["ratio", "latch_balance_mv"],
+    "rxidle": ["div_edges", "ref_ok_v", "mid_ok_dc_v", "ref_ok_drop_ns", "ref_ok_back_ns"],
     "samp": ["offset_ps", "offset_fall_ps"],
+    "sampload": ["samp_load_ps", "idd_ma_on", "idd_ma_off"],
+    "bias": ["start_us", "i_unit_ua", "unit_drop_err_pct", "vcm_err_mv", "vpre_lo_err_mv", "vpre_hi_err_mv", "idd_ma"],
 }
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")
 
@@ -37,7 +42,7 @@ def main(folder):
     if not runs.is_dir():
         sys.exit(f"block_figures: no spec folder in {folder}")
     for bench, names in FIGURES.items():
-        logs = sorted((runs / bench).glob("*/run.log"))
+        logs = sorted((runs / bench).glob("*/run.log")) or sorted((runs / bench).glob("*/command.log"))
         if not logs:
             print(f"Bench {bench}: no run in this signoff run.\n")
             continue

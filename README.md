@@ -97,18 +97,18 @@ The project needs `signoff`, the sign-off command installed on this machine, and
 kit under $PDK_ROOT. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is on the list in signoff/pending.
 
-The main job, the typical-corner run of the whole transistor loop, is
+The main job, the typical-corner run of the whole transistor loop at a 1 GHz reference, is
 
     make lock
 
-which also plots tap 8 against tap 0 for every reference cycle into doc/plots/lock_tt.png. In this release
-the loop does not lock yet (doc/failures.md, section 3), so no plot is committed.
-
-and the tests, the measurement code's unit tests and then `signoff run signoff/leodll.toml`, are
+It picks the band and trim by its own open runs, starts the loop with the line 25 ps short, runs until the
+error has settled, and plots tap 8 against tap 0 for every reference cycle, with vc, into
+doc/plots/lock_tt.png. The tests, the measurement code's unit tests and then `signoff run
+signoff/leodll.toml`, are
 
     make test
 
 One bench at one corner runs with `make sim BENCH=line CORNER=slow`.
 
 Further documents: doc/datasheet.md (the design and its figures), doc/blocks.md (block pins and levels),
-doc/review.md (the review table), doc/failures.md (design failures and attempts).
+doc/design_review.rst (the review table), doc/failures.md (design failures and attempts).

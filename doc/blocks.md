@@ -29,8 +29,8 @@ resistor of w=1u, l=7.5u to vss. At vbn the unit leg carries 100 µA at the typi
 bias block makes that current scale as 1/R_rppd, so I·R_load swings stay constant. A tail of k units
 is an npn13G2 with Nx=k and an rppd of w=k·1u, l=7.5u (k up to 8; repeat the pair for more).
 
-While a block is designed alone its bench may make vbn from an ideal 100 µA into a diode-connected
-unit leg; the final benches use the bias block.
+Every bench takes vbn and the other bias lines from the bias block itself, and drives its clock through the
+real receiver from a 50 Ω source per side (benches/refclk.inc).
 
 ## 3. Block ports
 
@@ -45,10 +45,10 @@ The blocks and their subcircuit pins are listed below.
 | comb | tap0p tap0n … tap9p tap9n combp combn vbn vdd vss | 7.0 mA |
 | outbuf | inp inn outp outn vbn vdd vss | 3.0 mA |
 | div8 | inp inn divp divn vbn vdd vss | 2.0 mA |
-| c2c | inp inn out vbn vdd vdd_lo vss | 0.2 mA |
+| c2c | inp inn out vbn vdd vdd_lo vss | 0.2 mA from vdd; two converters and the PFD draw 1.05 mA from vdd_lo (pfd bench, tt) |
 | pfd | ref fb arm up dn win vdd_lo vss | |
-| samp | tap0p tap0n … tap9p tap9n samp_en b0p b0n b8p b8n s1 … s9 vbn vdd vdd_lo vss | 2 mA, ≤ 6 mA more with samp_en high |
-| cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vcp vcn vcm vpre_lo vpre_hi icp vdd vdd_lo vss | 1.5 mA |
+| samp | tap0p tap0n … tap9p tap9n samp_en b0p b0n b8p b8n s1 … s9 vbn vdd vdd_lo vss | 3.8 mA (buffers and converter dummies), 5.3 mA more with samp_en high (sampload bench, tt) |
+| cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vcp vcn vcm vpre_lo vpre_hi icp vdd vdd_lo vss | 2.6 mA idle at code 8 (cp bench, tt) |
 | cf | vcp vcn vss | |
 | refdet | clk ref_ok vbn vdd vdd_lo vss | 0.1 mA |
 
