@@ -25,8 +25,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
 
 VCM = 1.2                # common mode of vcp and vcn, V
-VC_PROBE = (-0.2, 0.2)   # vc of the open runs either side of 0, V
-START_ERROR = 25e-12     # line short by this at release, s
+VC_PROBE = (-0.4, 0.2)   # vc of the open runs either side of 0, V: the start needs the longer reach
+# The line starts short by this (tap 8 early). The PFD arms its dn cell about 100 ps after the first fb edge
+# that follows arm, so a start of 25 ps missed its first tap 0 edge and the first up pulse lasted a period.
+START_ERROR = 120e-12
 EPS_TARGET = 0.063
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
 CF = 5e-12               # C_f a side, F
@@ -201,7 +203,11 @@ def pick(told):
             # 4.5 periods: the third wavefront has reached tap 8
             columns, _, seconds, _, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 2.5)
             cpu += seconds
-            delays[band, vc] = line_delay(columns, period)
+            try:
+                delays[band, vc] = line_delay(columns, period)
+            except BenchError:
+                # a band that drops edges at this reference is far too long for it
+                delays[band, vc] = math.inf
             print(f"open: band {band}, vc {vc:+.2f} V, delay {delays[band, vc] * 1e12:.1f} ps", file=sys.stderr)
         return delays[band, vc]
 

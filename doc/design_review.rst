@@ -71,14 +71,14 @@ against the budgets.
      - high
      - refdet, a one-shot on clk_div with its own RC time base; ref_ok low clears lock and holds the pump.
      - rxidle bench (ref_ok drop and return); logic bench case
-     - refdet built: ref_ok falls 106 to 165 ns after the clock stops and returns within 1.4 to 14 ns (ref_loss_low, ref_loss_high, ref_return; rxidle at tt, slow and fast); the logic case is open
+     - refdet built: ref_ok falls 137.6 ns after the clock stops and returns within 13.6 ns at tt (ref_loss_low, ref_loss_high, ref_return, rxidle bench); at slow and fast the rxidle bench has no DC point since the divider's latch offsets (signoff/pending); the logic case is open
    * - R8
      - The combiner's AND can't be biased at 2.5 V with followers on both inputs.
      - high
      - Upper level straight from the tap, lower level through one follower; two stacked gates with swapped
        inputs in parallel.
      - comb_and bench: and_skew (d_B − d_A ≤ 2 ps)
-     - met on the schematic: d_B − d_A −0.57 ps at a 124 ps step and −0.30 ps at 167 ps (and_skew, comb_and at tt, driven through the real receiver and line)
+     - met on the schematic: d_B − d_A at most 0.55 ps at tt, 1.32 ps at slow and 0.31 ps at fast (and_skew, comb_and, driven through the real receiver and line)
    * - R9
      - A lone tap-8 sampler aliases in a binary band search when the union of the bands spans 2.3:1.
      - high
@@ -127,7 +127,7 @@ that shows it where the part exists.
      - high
      - rx has a built-in offset of VT·ln 3, about 8σ of its mismatch, so a 0 V input gives a static output.
      - rxidle bench: ref_idle_edges, ref_idle_ok
-     - met: no divider edge and ref_ok low with a 0 V input at tt, slow and fast (ref_idle_edges, ref_idle_ok); each divider latch now also starts resolved at its DC point (div_dc_state, at least 293 mV)
+     - met at tt: no divider edge and ref_ok at 8.1e-8 V with a 0 V input (ref_idle_edges, ref_idle_ok); at slow and fast the rxidle bench lost its DC point when the divider latches got their offset (open, signoff/pending); each latch now starts resolved at its DC point (div_dc_state, at least 293 mV at every corner)
    * - S4
      - The sampler's clock buffer shifts the early/late decision by tens of ps, more than the out-of-band
        margin.
@@ -171,7 +171,7 @@ plan that was revised after it.
      - A DC-defined state for every dynamic or bistable node; the bias block starts by itself from a supply
        ramp; the loop starts from its own DC operating point; no internal .ic.
      - bias bench (start from a ramp, every corner); loop bench: first_lock
-     - bias block: DC point by gmin stepping at 9 corner and temperature points, start from an all-zero ramp in 1.5 to 2.6 µs (bias_start); PFD reset state (pfd_dc_state), refdet (ref_dc_state), divider latches (div_dc_state) and sampler latches DC-defined; the combiner's cascode bases through 375 Ω, after which the whole loop's DC point converges by dynamic gmin stepping; the loop bench passes the bias block's own DC point as .nodeset. first_lock: see the README's table
+     - bias block: DC point by gmin stepping at 9 corner and temperature points, start from an all-zero ramp in 1.5 to 2.6 µs (bias_start); PFD reset state (pfd_dc_state), refdet (ref_dc_state), divider latches (div_dc_state) and sampler latches DC-defined; the combiner's cascode bases through 375 Ω, after which the whole loop's DC point converges by dynamic gmin stepping; the loop bench tries its solver settings in turn, with the bias block's own DC point as .nodeset. The loop now starts, runs and holds lock at tt; first_lock stays open because the run is not settled (see T7, U4)
    * - T2
      - A single-ended pump with a 0.3 ns stretch leaves 3.4 to 13.5 % net charge, 15 to 60 ps of static phase
        error.
@@ -192,7 +192,7 @@ plan that was revised after it.
      - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
        printed.
      - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
-     - the loop bench picks its band and trim by its own open runs, starts 25 ps short, fits ε and prints both window means and cpu_s_per_ns; figures in the README's table
+     - the loop bench picks its band and trim by its own open runs, starts 25 ps short, fits ε and prints both window means and its cost: 5.9 s of CPU a simulated ns at tt, 17 minutes for 164 ns
    * - T5
      - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
        figure there.
@@ -213,7 +213,7 @@ plan that was revised after it.
      - Every release has tap 8 early: from V_min, or from the vc of lock with the line short by a known
        error.
      - loop bench: start_error_ps printed (negative: tap 8 early)
-     - every loop-bench start has tap 8 early by 25 ps (start_error_ps printed negative); acquisition from V_min is open (logic)
+     - open: a start 25 ps short misses the first tap 0 edge, because the PFD arms its dn cell about 100 ps after the first fb edge, and that first up pulse lasts a period (vc +110 mV); the loop bench now starts 120 ps short, beyond that delay, and the arm must move to the reference's falling edge so that a 20 to 40 ps start works (doc/failures.md, section 3, attempts 4 and 5)
    * - U1
      - A slow common-mode loop can't hold a control that only sinks: an acquisition from V_min takes vcn below
        the sinks' headroom.
@@ -239,7 +239,7 @@ plan that was revised after it.
      - hold steers the sinks to the dump node; settled only when the last two 32-cycle means agree within
        0.25 ps; run length from its own ε.
      - loop bench: window1_ps, window2_ps; the run fails when they differ by more
-     - the loop bench fails a run whose last two 32-cycle means differ by more than 0.25 ps; hold steers the sinks to the dump node
+     - the loop bench fails a run whose last two 32-cycle means differ by more than 0.25 ps, and it did: 3.85 and 3.50 ps at tt after 162 cycles, a mode much slower than ε; first_lock open
    * - U5
      - The budget left out the pmos source pair: 1.3 % mismatch of 100 µm² sources gives 1.9 ps.
      - medium

@@ -20,16 +20,18 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last sign-off run: `.ci/run` on a clean clone of this release
-(CI=true, empty HOME). It ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on 2026-12-20
-and ended SIGNOFF OPEN, which means that every row that failed is listed with its reason in signoff/pending. Every figure is from the schematic; no block
-is drawn yet. "Not measured" means that the bench has no figure there yet (the reasons are in signoff/pending).
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 5270b83
+(CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
+2026-12-20. It ended SIGNOFF FAIL because first_lock, power and the six rxidle rows failed and were not yet
+listed in signoff/pending; they are listed now. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
+every failed row is listed with its reason in signoff/pending. Every figure is from the schematic; no block is
+drawn yet. "Not measured" means that the bench gave no figure there (the reasons are in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| lowest output frequency of the slowest band (4 / line delay), control at its slow end | at most 3 |  | GHz |  |  |  | not measured |
-| highest output frequency of the fastest band (4 / line delay), control at its fast end | at least 4 |  | GHz |  |  |  | not measured |
-| least overlap of two adjacent bands, as a share of the narrower band's range | at least 10 |  | % |  |  |  | not measured |
+| lowest output frequency of the slowest band (4 / line delay), control at its slow end | at most 3 | 2.6945 | GHz | fast temp=-40 | 1.9036 | 2.6945 | met on the schematic |
+| highest output frequency of the fastest band (4 / line delay), control at its fast end | at least 4 | 4.1505 | GHz | slow temp=125 | 4.1505 | 7.5312 | met on the schematic |
+| least overlap of two adjacent bands, as a share of the narrower band's range | at least 10 | 73.947 | % | slow temp=125 | 73.947 | 84.626 | met on the schematic |
 | duty cycle of the worst of the four output periods, line delay offset by -8 and +8 ps | at least 45, at most 55 |  | % |  |  |  | not measured |
 | the same duty cycle with mismatch, mean and 3 sigma | at least 45, at most 55 |  | % |  |  |  | not measured |
 | peak-to-peak spread of the four output periods of one reference cycle | at most 20 |  | ps |  |  |  | not measured |
@@ -54,21 +56,49 @@ is drawn yet. "Not measured" means that the bench has no figure there yet (the r
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | DRC violations of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
 | LVS mismatches of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
-| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.701 | ps | slow | 0.324 | 0.701 | met on the schematic |
-| DC current drawn from vctrl by the ten cells, under 1 % of I_cal | at most 30 | 2.7756e-08 | nA | tt | 2.7756e-08 | 2.7756e-08 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 | 9999 | ps | slow | 87.523 | 9999 | missed on the schematic |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 9999 | ps | slow | 307.73 | 9999 | missed on the schematic |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 9999 | ps | slow | -0.027 | 9999 | missed on the schematic |
-| phase difference at which win turns off, at least 20 ps | at least 20 | 17.578 | ps | fast | 17.578 | 40.234 | missed on the schematic |
-| phase difference at which win turns off, at most 40 ps | at most 40 | 40.234 | ps | slow | 17.578 | 40.234 | missed on the schematic |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6203 | ns | tt | 1.6203 | 2.5448 | met on the schematic |
-| static UP and DN current match over vctrl 0.8 to 1.6 V | at most 1 | 0.58844 | % | fast | 0.36165 | 0.58844 | met on the schematic |
-| net charge of equal 150 ps UP and DN pulses against a lone UP pulse, worst of vctrl 0.8, 1.2, 1.6 V | at most 1 | 13.526 | % | fast | 3.4174 | 13.526 | missed on the schematic |
-| time for a preset to bring vctrl within 10 mV, from the far end | at most 16 | 13.65 | ns | slow | 5.8196 | 13.65 | met on the schematic |
-| divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| ref_ok with the far die off | at most 0.1 | 7.9272e-07 | V | slow | 7.5161e-08 | 7.9272e-07 | met on the schematic |
-| net sampler offset, rising data against the tap 0 clock | at least -10, at most 10 | 85.451 | ps | slow | 38.741 | 85.451 | missed on the schematic |
-| net sampler offset, falling data against the tap 0 clock | at least -10, at most 10 | 16.679 | ps | slow | -1.4011 | 16.679 | missed on the schematic |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 1.319 | ps | slow | 0.314 | 1.319 | met on the schematic |
+| DC current drawn from vcp or vcn by the ten cells, at vc = -0.4 and +0.4 V, under 1 % of I_cal | at most 30 | 5.5511e-08 | nA | tt | 5.5511e-08 | 5.5511e-08 | met on the schematic |
+| line gain K_d of band 3 at vc = 0, the loop bench's check | at least 0.05 | 0.549 | ns/V | slow | 0.549 | 0.5931 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 129.32 | ps | slow | 71.662 | 129.32 | met on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 532.03 | ps | slow | 266.95 | 532.03 | missed on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | -0.412 | ps | slow | -0.412 | -0.125 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 30.859 | ps | slow | 30.859 | 48.047 | met on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 48.047 | ps | tt | 30.859 | 48.047 | missed on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6109 | ns | tt | 1.6109 | 1.6586 | met on the schematic |
+| static UP and DN sink match, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.0338 | % | fast | 0.024663 | 0.0338 | met on the schematic |
+| net differential charge of equal 125 ps UP and DN pulses (at the pins) against a lone UP pulse, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.60343 | % | fast | 0.26932 | 0.60343 | met on the schematic |
+| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 3.4526 | % | slow | 2.762 | 3.4526 | met on the schematic |
+| differential current at the pins with no pulses (vcn side less vcp side), hold high and low, worst of vc -0.4, 0 and +0.4 V | at most 0.6 | 0.089905 | uA | slow | 0.0055195 | 0.089905 | met on the schematic |
+| common mode of vcp and vcn against vcm through presets, the cal ramp, the approach and a burst of 200 ps UP pulses from V_min | at most 30 | 28.618 | mV | fast | 26.784 | 28.618 | met on the schematic |
+| time for a preset to bring vc within 10 mV of its level, from the far end | at most 16 | 14.793 | ns | slow | 6.8034 | 14.793 | met on the schematic |
+| divider edges with the far die off (0 V differential input) | at most 0 |  |  |  |  |  | not measured |
+| ref_ok with the far die off | at most 0.1 |  | V |  |  |  | not measured |
+| net sampler offset, rising data against the tap 0 clock | at least -10, at most 10 | 2.9085 | ps | slow | 2.6815 | 2.9085 | met on the schematic |
+| net sampler offset, falling data against the tap 0 clock | at least -10, at most 10 | 3.2235 | ps | slow | 2.8635 | 3.2235 | met on the schematic |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 147.15 | ps | slow | 91.25 | 147.15 | met on the schematic |
+| mean +- 3 sigma of the converter and PFD path skew with device mismatch | at least -3, at most 3 | 37.079 | ps | tt, 3sigma of 20 samples | -34.458 | 37.079 | missed on the schematic |
+| detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.114 | ps | fast | -0.114 | -0.02 | met on the schematic |
+| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 3.7922 | mA | tt | 3.7922 | 3.7922 | met on the schematic |
+| sampler current added by samp_en high | at most 6 | 5.2848 | mA | tt | 5.2848 | 5.2848 | met on the schematic |
+| ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 |  | V |  |  |  | not measured |
+| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 |  | ns |  |  |  | not measured |
+| ref_ok falls within 300 ns after the reference stops | at most 300 |  | ns |  |  |  | not measured |
+| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 |  | ns |  |  |  | not measured |
+| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 293.5 | mV | fast fref=500000000.0 | 293.5 | 297.21 | met on the schematic |
+| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.5882 | us | slow | 1.5033 | 2.5882 | met on the schematic |
+| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 100.39 | uA | tt | 100.39 | 100.39 | met on the schematic |
+| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.9564 | % | slow | 0.78765 | 1.9564 | met on the schematic |
+| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 22.056 | mV | slow | 11.682 | 22.056 | met on the schematic |
+| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 16.232 | mV | slow | 8.9177 | 16.232 | met on the schematic |
+| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.109 | mV | slow | 13.011 | 27.109 | met on the schematic |
+| bias block supply current, pump reference included | at most 0.6 | 0.45811 | mA | slow | 0.41841 | 0.45811 | met on the schematic |
+
+After that run the loop bench's start changed from 25 ps to 120 ps short, because the PFD's arm rule missed the
+first tap 0 edge of the shorter start (doc/failures.md, section 3, attempt 4). The loop rows below come from
+`signoff sim signoff/leodll.toml loop` on the changed bench, every corner and reference.
+
+@LOOPTABLE@
 
 ## Pinout
 

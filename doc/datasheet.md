@@ -43,36 +43,35 @@ offset, and the sampler's latches are unpowered while `samp_en` is low.
 
 ## 3. Figures
 
-Every figure below comes from the schematic (no block is drawn yet) in the signoff run named in the README's
-results table, unless a row names another run. Benches print each figure as `name = number`.
+Every figure below comes from the schematic (no block is drawn yet). The rows of the specification and the
+project's own rows, with their worst figures, are in the README's results table, from the clean-clone `.ci/run`
+named there. The figures that each block bench printed, at every corner and temperature it ran, are in
+doc/block_figures.md, which doc/block_figures.py generates from that run's folder.
 
-The rows of the specification and the project's own rows, with their worst figures, are in the README's results
-table. The figures that each block bench printed, at every corner and temperature it ran, are in
-doc/block_figures.md, which doc/block_figures.py generates from that same run's folder. A line-bench figure of
-99, 0 or −100 is the value the bench forces when a measure finds no edge, so that the row fails. A PFD figure of
-9999 is the same for the PFD bench.
-
-The main figures at the typical corner are given below.
+The main figures of that run at the typical corner are given below.
 
 | block | figure | tt |
 |---|---|---|
-| line | band union, 4/D_line | 2.31 to 5.92 GHz (27 °C), least overlap of adjacent bands 82 % |
-| line | K_d of the line, band 3 at V_mid | 0.59 ns/V |
-| line | supply current, ten cells | 11.7 mA |
-| comb | d_B − d_A of one AND, 125 and 167 ps steps | −0.37 ps |
-| outbuf | output swing into 60 fF, 4 GHz | 606 mV pp differential |
-| comb + outbuf | supply current | 6.8 + 3.0 mA |
-| pfd | up and dn overlap at zero phase | 119 ps |
-| pfd | blind window | 423 ps |
-| pfd | path skew, converters included | −0.03 ps |
-| cp | I_CP, code 8 (codes 0 to 15) | 658 µA (329 to 971 µA) |
-| cp | static UP/DN match, vctrl 0.8 to 1.6 V | 0.39 % |
-| cp | net charge of equal UP and DN pulses, worst over vctrl | 3.4 % |
+| line | band union, 4/D_line, 27 °C | 2.24 to 5.59 GHz, least overlap of adjacent bands 80 % |
+| line | K_d of the line, band 3 at vc = 0 | 0.59 ns/V |
+| line | supply current, ten cells | 11.9 mA |
+| comb | d_B − d_A of one AND, worst of 124 and 167 ps steps | 0.55 ps (1.32 ps at slow) |
+| samp | net offset, rising and falling data | +2.8 and +3.2 ps |
+| samp | line delay moved by samp_en | −0.07 ps |
+| c2c | delay, worst of rise and fall | 114 ps (147 ps at slow) |
+| pfd | up and dn overlap at zero phase | 96 ps |
+| pfd | reset plus recovery | 371 ps |
+| pfd | path skew, converters included | −0.21 ps |
+| cp | I_CP, code 0 / 8 / 15 | 309 / 611 / 869 µA |
+| cp | static UP/DN match, worst of vc −0.4, 0, +0.4 V | 0.03 % |
+| cp | net charge of equal 125 ps UP and DN pulses | 0.44 % |
+| cp | differential leak with no pulses | 0.016 µA |
+| cp | common mode through presets, cal ramp and a burst | 26.8 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
-| rx + div8 | supply current | 4.0 mA |
-| refdet | ref_ok fall after the clock stops | 135 ns |
+| bias | start from an all-zero supply ramp | 1.96 µs (2.59 µs at slow) |
+| loop (open runs) | power from both supplies, pump held | 84.8 mW |
 
-Every figure in this table comes from the `.ci/run` on a clean clone named in the README.
+The closed-loop figures are in the README's second table, from the loop bench's own runs.
 
 ## 4. Limits not met
 

@@ -46,7 +46,7 @@ named; scratch decks were copies of a bench's generated deck, run with `ngspice 
 
 ## 3. Whole transistor loop (first_lock, static_phase, power)
 
-The loop has not yet locked on transistors. Three attempts are recorded; the row stays in signoff/pending.
+The loop did not run on the first build; three attempts are recorded. The second build's attempt follows them; the row stays in signoff/pending.
 
 | attempt | what was run | result | cause found | next |
 |---|---|---|---|---|
@@ -56,6 +56,18 @@ The loop has not yet locked on transistors. Three attempts are recorded; the row
 
 The pump's charge mismatch (pump_qmatch, 3.4 to 13.5 %) would itself give tens of ps of static phase error, so
 the loop needs that row met before first_lock can be.
+
+### Attempt 4: the second build at tt, 1 GHz
+
+| what was run | result | cause found | next |
+|---|---|---|---|
+| The loop bench (`signoff sim` of the loop bench at tt, fref = 1e9, on this build's circuits with the rebuilt pump): its own band pick (band 1, D = 972.6 ps at vc = 0), trim 8 (ε = 0.062 by design), a start 25 ps short, 162 cycles | the loop runs and holds lock: tap 8 against tap 0 reads +8.4 ps ten cycles after release and +3.4 ps at the end, but the last two 32-cycle means (3.85 and 3.50 ps) differ by 0.36 ps, over the 0.25 ps of the settled test, so the bench prints no spe_ps; 5.9 s of CPU a simulated ns | the first comparison after `arm` missed its reference edge: the PFD's fbseen latch is set by the up pulse and arms the dn cell about 100 ps later, so a tap 0 edge only 25 ps after tap 8 is not taken, the first up pulse lasts about a period, vc jumps by 110 mV and the common mode by −50 mV, and the error overshoots to +28 ps; after that a mode much slower than ε (about 100 cycles) drags the error from 8 to 3.4 ps | arm the PFD's two cells at the falling edge of the reference (both then take the next fb and ref edges for any tap 8 between half a period and one period after ref); find the slow mode (the pump's dump node and the bias lines are saved in a diagnosis run) |
+
+### Attempt 5: a start beyond the PFD's arming delay
+
+| what was run | result | cause found | next |
+|---|---|---|---|
+| A diagnosis copy of the loop bench with a start 120 ps short (one constant changed, extra vectors saved: vcm, vbn, the pump's dump node, up, dn), `signoff sim` at tt, 1 GHz, 196 cycles | settled: window means −3.44 and −3.20 ps (0.24 ps apart), spe 3.20 ps, ε from the fit 0.22, power 84.4 mW, 5.5 s of CPU a simulated ns | the first comparison is now taken right; a slow approach from below remains, just inside the settled test | the loop bench's start set to 120 ps (the probes reach vc = −0.4 V for it), and a band that drops edges at the reference counts as too long in the band pick; the rerun at every corner is in the README's second table |
 
 ## 4. Charge pump match (pump_qmatch)
 
@@ -144,6 +156,7 @@ are kept.
 | ref_ok took 24.9 ns to return, against 20 ns | each kick took only about 0.2 V off the 2 pF | 12 µm discharge nmos, 150 fF coupling capacitor: 10.5 ns | rxidle, tt |
 | Every divider latch started at its metastable balance in the DC point | an exactly symmetric latch with a static clock | the qn load 20 % longer than qp (30 mV at balance); 15 % and 25 % still left a latch near balance in some runs, 17.5 to 22.5 % never did | div, tt, slow, fast; scratch `.op` |
 | The line run at fast, −40 °C did not finish in 8 minutes (481 s of CPU) | the default sparse solver orders the cold matrix with 3.8 times the fill-in, so each factorization costs 2.5 times as much; the time steps were normal (76 % at the 10 ps maximum); cold runs also take 1.4 times the Newton iterations in the delay cells, not traced to one device | KLU in the line bench: 290 to 402 s at all six points, figures unchanged to the printed digits | line, every corner at −40 and 125 °C, with `.option acct` on the first two points |
+| With the divider's built-in latch offsets, the rxidle bench's DC point fails gmin and source stepping at slow and fast ("Transient op failed"); at tt it holds: 0 edges, ref_ok 8.1e-8 V, drop after 137.6 ns, return in 13.6 ns | not found; the same bench converged at every corner with the symmetric divider, and the divider's own bench converges at every corner with the offsets | 1 Tohm shunts and a gmin of 1e-11 in the deck did not help at fast; open: the six rxidle rows are in signoff/pending | `.ci/run` on a clean clone (rxidle at tt, slow, fast), then rxidle at fast with the options |
 
 ### 6.6 Whole loop: DC point and start
 
