@@ -105,7 +105,7 @@ first tap 0 edge of the shorter start (doc/failures.md, section 3, attempt 4). T
 | tt | 0.75 GHz | -124.144 | 0.2821 | -4.215 | -3.986 | 3.986 | 83.366 | met |
 | slow | 1 GHz |  |  |  |  |  |  | no figure: band 0 spans 926.4 to 1191.0 ps: it does not hold the start and lock |
 | slow | 0.75 GHz | -122.115 | 0.2144 | -1.647 | -1.263 |  |  | no figure: not settled: the last two 32-cycle means are -1.647 and -1.263 ps |
-| fast | 1 GHz |  |  |  |  |  |  | still running when this table was written |
+| fast | 1 GHz | -127.579 | 0.2795 | -3.041 | -2.927 | 2.927 | 97.800 | met |
 | fast | 0.75 GHz |  |  |  |  |  |  | still running when this table was written |
 
 ## Pinout
