@@ -8,7 +8,8 @@ Runs as a signoff command bench. Open runs hold the pump and keep arm low, with 
 chosen vc, and measure the line delay from tap 0 to tap 8. The band is the one whose delay at vc = 0 is nearest
 one reference period; three open runs in that band give the delay against vc, from which the start value (the
 line short by START_ERROR) and the line gain K_d follow. The trim code sets I_CP = 40 uA x (8 + code) for a loop
-gain of EPS_TARGET with the design's C_f. The closed run is sized from that gain and the start error.
+gain of EPS_TARGET with the design's C_f. One more open run at the start value measures the start error, and the
+closed run, sized from the gain and that error, starts from the same state.
 """
 import math
 import os
