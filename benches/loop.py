@@ -27,9 +27,9 @@ TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
 
 VCM = 1.2                # common mode of vcp and vcn, V
 VC_PROBE = (-0.4, 0.2)   # vc of the open runs either side of 0, V: the start needs the longer reach
-# The line starts short by this (tap 8 early). The PFD arms its dn cell about 100 ps after the first fb edge
-# that follows arm, so a start of 25 ps missed its first tap 0 edge and the first up pulse lasted a period.
-START_ERROR = 120e-12
+# The line starts short by this (tap 8 early), inside the architecture's 20 to 40 ps: the PFD's arm rule then
+# pairs the first tap 8 edge after arm with the tap 0 edge that follows it.
+START_ERROR = 30e-12
 EPS_TARGET = 0.063
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
 CF = 5e-12               # C_f a side, F

@@ -8,8 +8,8 @@ leodll rxidle: far die off, then reference stop and return
 .include benches/refclk.inc
 
 * Far die off: both pins at the common mode. The deck's last .param wins,
-* so this holds the included source at zero swing for the DC point and
-* part 1; parts 2 and 3 give it back its swing by alter.
+* so this holds the included source at zero swing for the DC point; the
+* control section then turns both sources into one schedule by alter.
 .param ref_pp = 0
 .param run_pp = 0.4
 
@@ -21,6 +21,13 @@ leodll rxidle: far die off, then reference stop and return
 .csparam ref_tr_s = {ref_tr}
 .csparam ref_td_s = {ref_td}
 .csparam vlo_half = {vdd_lo/2}
+
+* The DC point of this deck is sensitive to its solver settings: with no
+* option, gmin and source stepping found none at the slow and fast corners
+* once the divider latches took their built-in offset, and no setting tried
+* solved every DC state at every corner ("leodll design failures", section 6.5). The
+* deck therefore solves one DC point, with both pins at the common mode.
+.option klu rshunt=1e12 gmin=1e-11
 
 * supplies and bias
 Vdd vdd    0 {vdd}
@@ -67,23 +74,87 @@ echo "ref_ok_dc_v = $okdc"
 echo "mid_ok_dc_v = $middc"
 echo "vt_dc_v = $vtdc"
 
-* ---- part 1: far die off, 400 ns ----
-* Any start-up edge of the divider would set ref_ok until a time-out later,
-* so edges are counted from 100 ns and ref_ok is read at 390 ns. Steps stay at 10 ps: at 100 ps trap stalls at
-* the receiver's input pair at 125 C even with nothing switching.
-tran $&tstep 400n 0 $&tstep
+* ---- one transient, three parts ----
+* The DC point is solved once, with both pins at the common mode. A fresh DC
+* point with the pins at -0.4 V failed at the fast corner, so the reference's
+* runs and stops follow in the same transient, on one piecewise-linear
+* schedule a side:
+*   part 1, 0 to 400 ns: far die off, both pins at the common mode;
+*   part 2, from tstart: 64 reference cycles, then the reference stops low;
+*   part 3, from tback, 350 ns after the stop: the reference returns.
+let t1end = 400n
+let tstart = t1end + 1n
+let ncyc = 64
+let tcut = tstart + ncyc*tref_s
+let tback = tcut + 350n
+let nback = 60
+let tend = tback + nback*tref_s
+let trun = tcut - 5n
+let half = 0.5*tref_s
+* points: the common mode, the step to the low level, then 4 a cycle
+let npt = 4 + 4*(ncyc + nback)
+let tv = vector(npt)
+let lv = vector(npt)
+let tv[0] = 0
+let lv[0] = 0
+let tv[1] = t1end
+let lv[1] = 0
+let tv[2] = t1end + ref_tr_s
+let lv[2] = -1
+let tv[3] = tend + 1n
+let lv[3] = -1
+let k = 0
+let i = 3
+while k < ncyc + nback
+  let t0 = tstart + k*tref_s
+  if k >= ncyc
+    let t0 = tback + (k - ncyc)*tref_s
+  end
+  let tv[i] = t0
+  let lv[i] = -1
+  let tv[i+1] = t0 + ref_tr_s
+  let lv[i+1] = 1
+  let tv[i+2] = t0 + half
+  let lv[i+2] = 1
+  let tv[i+3] = t0 + half + ref_tr_s
+  let lv[i+3] = -1
+  let i = i + 4
+  let k = k + 1
+end
+let tv[i] = tend + 1n
+let lv[i] = -1
+let swing = 0.5*(ref_hi - ref_lo)
+let cm = 0.5*(ref_hi + ref_lo)
+let pwp = vector(2*npt)
+let pwn = vector(2*npt)
+let k = 0
+while k < npt
+  let pwp[2*k] = tv[k]
+  let pwn[2*k] = tv[k]
+  let pwp[2*k+1] = cm + swing*lv[k]
+  let pwn[2*k+1] = cm - swing*lv[k]
+  let k = k + 1
+end
+alter @vrefp[pwl] = pwp
+alter @vrefn[pwl] = pwn
+* Steps stay at 10 ps: at 100 ps trap stalls at the receiver's input pair at
+* 125 C even with nothing switching.
+tran $&tstep $&tend 0 $&tstep
 let vout = v(divp) - v(divn)
 let vin = v(refp) - v(refn)
 
-* full-swing divider edges after 100 ns: count rises through +0.1 V and falls through -0.1 V
+* ---- part 1: far die off ----
+* Any start-up edge of the divider would set ref_ok until a time-out later,
+* so edges are counted from 100 ns and ref_ok is read at 390 ns.
+* full-swing divider edges: count rises through +0.1 V and falls through -0.1 V
 let div_edges = 0
 let k = 1
 let found = 1
 while found > 0 & k <= 200
   let tr = -1
   let tf = -1
-  meas tran tr when vout=0.1 rise=$&k from=100n
-  meas tran tf when vout=-0.1 fall=$&k from=100n
+  meas tran tr when vout=0.1 rise=$&k from=100n to=$&t1end
+  meas tran tf when vout=-0.1 fall=$&k from=100n to=$&t1end
   let found = 0
   if tr > 0
     let div_edges = div_edges + 1
@@ -98,7 +169,7 @@ end
 echo "div_edges = $&div_edges"
 
 let vout_abs = abs(vout)
-meas tran vout_min min vout_abs from=100n
+meas tran vout_min min vout_abs from=100n to=$&t1end
 let div_static_mv = 1000 * vout_min
 echo "div_static_mv = $&div_static_mv"
 meas tran vin_end find vin at=390n
@@ -112,22 +183,12 @@ let rx_idle_mv = 1000 * (rxp_idle - rxn_idle)
 echo "rx_idle_mv = $&rx_idle_mv"
 
 * ---- part 2: 64 reference cycles, then the reference stops ----
-setplot const
-let ncyc = 64
-let tpw = 0.5*tref_s - ref_tr_s
-let tcut = ref_td_s + ncyc*tref_s
-let tend = tcut + 250n
-let trun = tcut - 5n
-alter @vrefp[pulse] = [ $&ref_lo $&ref_hi $&ref_td_s $&ref_tr_s $&ref_tr_s $&tpw $&tref_s $&ncyc ]
-alter @vrefn[pulse] = [ $&ref_hi $&ref_lo $&ref_td_s $&ref_tr_s $&ref_tr_s $&tpw $&tref_s $&ncyc ]
-tran $&tstep $&tend 0 $&tstep
-
 let ref_ok_run_v = -1
 let tlast = -1
 let tdrop = -1
 meas tran ref_ok_run_v find v(ref_ok) at=$&trun
-meas tran tlast when v(clk_div)=vlo_half rise=LAST to=$&tcut
-meas tran tdrop when v(ref_ok)=vlo_half fall=1 from=$&tcut
+meas tran tlast when v(clk_div)=vlo_half rise=LAST from=$&tstart to=$&tcut
+meas tran tdrop when v(ref_ok)=vlo_half fall=1 from=$&tcut to=$&tback
 echo "ref_ok_run_v = $&ref_ok_run_v"
 let ref_ok_drop_ns = -1
 let ref_ok_timebase_ns = -1
@@ -143,17 +204,6 @@ echo "ref_ok_drop_ns = $&ref_ok_drop_ns"
 echo "ref_ok_timebase_ns = $&ref_ok_timebase_ns"
 
 * ---- part 3: the reference returns after a long stop ----
-* The run starts from the DC point with the clock held. A start-up edge of
-* the divider or the converter would set ref_ok, so the clock is held for
-* longer than a time-out before tback.
-setplot const
-let tback = 250n
-let tend = tback + 60n
-let nrun = 200
-alter @vrefp[pulse] = [ $&ref_lo $&ref_hi $&tback $&ref_tr_s $&ref_tr_s $&tpw $&tref_s $&nrun ]
-alter @vrefn[pulse] = [ $&ref_hi $&ref_lo $&tback $&ref_tr_s $&ref_tr_s $&tpw $&tref_s $&nrun ]
-tran $&tstep $&tend 0 $&tstep
-
 let ok_held = -1
 let tup = -1
 meas tran ok_held find v(ref_ok) at=$&tback

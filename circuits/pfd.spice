@@ -16,11 +16,12 @@ XMA2 a_up r_up a_upx vdd_lo sg13_lv_pmos w=2u l=0.13u   ; arm path, reset off
 XMA3 a_up r_up vss vss sg13_lv_nmos w=2u l=0.13u        ; disarm: sets the reset pulse's middle
 XMB1 b_up a_up vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ; clears b: ends the reset pulse
 XMB2 b_up fb b_upx vss sg13_lv_nmos w=2u l=0.13u         ; clock next to b: the late input on top
-XMB3 b_upx a_up vss vss sg13_lv_nmos w=2u l=0.13u        ; stacked pair, wide: fast set
+XMB3 b_upx a_up b_upy vss sg13_lv_nmos w=2u l=0.13u      ; stacked pair, wide: fast set
+XMB4 b_upy vdd_lo vss vss sg13_lv_nmos w=4u l=0.13u      ; always on: twin of the dn cell's start foot
 XMQ5 qi_up b_up vss vss sg13_lv_nmos w=1u l=0.13u        ; private copy of up for the window nand
 XMQ6 qi_up b_up vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u   ; keeps the pump load off bothn
 XMQ1 up b_up vss vss sg13_lv_nmos w=1.2u l=0.13u         ; output to pump level shifter
-XMQ2 up b_up vdd_lo vdd_lo sg13_lv_pmos w=0.8u l=0.13u   ; weak set, strong clear: trims the overlap
+XMQ2 up b_up vdd_lo vdd_lo sg13_lv_pmos w=1.2u l=0.13u   ; full-swing pulses at lock: at 0.8u the runts left a 4 ps dead zone
 
 * dn cell, clocked by ref; twin of the up cell
 XMC1 a_dnx ref vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ; twin of XMA1
@@ -28,11 +29,12 @@ XMC2 a_dn r_dn a_dnx vdd_lo sg13_lv_pmos w=2u l=0.13u  ; twin of XMA1
 XMC3 a_dn r_dn vss vss sg13_lv_nmos w=2u l=0.13u       ; twin of XMA3
 XMD1 b_dn a_dn vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ; twin of XMB1
 XMD2 b_dn ref b_dnx vss sg13_lv_nmos w=2u l=0.13u      ; twin of XMA3
-XMD3 b_dnx a_dn vss vss sg13_lv_nmos w=2u l=0.13u      ; twin of XMA3
+XMD3 b_dnx a_dn b_dny vss sg13_lv_nmos w=2u l=0.13u    ; twin of XMA3
+XMD4 b_dny fbseen vss vss sg13_lv_nmos w=4u l=0.13u    ; start foot: twice the stack, a static gate in lock
 XMQ7 qi_dn b_dn vss vss sg13_lv_nmos w=1u l=0.13u      ; twin of XMQ5
 XMQ8 qi_dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ; twin of XMA1
 XMQ3 dn b_dn vss vss sg13_lv_nmos w=1.2u l=0.13u       ; twin of XMQ1
-XMQ4 dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=0.8u l=0.13u ; twin of XMQ2
+XMQ4 dn b_dn vdd_lo vdd_lo sg13_lv_pmos w=1.2u l=0.13u ; twin of XMQ2
 
 * reset of the up cell: r_up = not((b_up or b_dn) and arm)
 * One gate from both b nodes to the cells keeps the overlap short; b_up and
@@ -44,31 +46,34 @@ XMS4 r_up b_up r_upy vss sg13_lv_nmos w=1.5u l=0.13u  ; fast end of reset: the c
 XMS5 r_up b_dn r_upy vss sg13_lv_nmos w=1.5u l=0.13u   ; twin of XMS4
 XMS6 r_upy arm vss vss sg13_lv_nmos w=3u l=0.13u       ; shared leg, twice the branch
 
-* reset of the dn cell: r_dn = not((b_dn or b_up) and fbseen); twin of r_up
+* reset of the dn cell: r_dn = not((b_dn or b_up) and arm); twin of r_up
 XMS7  r_dnx b_dn vdd_lo vdd_lo sg13_lv_pmos w=3u l=0.13u ; twin of XMB1
 XMS8  r_dn b_up r_dnx vdd_lo sg13_lv_pmos w=3u l=0.13u ; twin of XMB1
-XMS9  r_dn fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
+XMS9  r_dn arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
 XMS10 r_dn b_dn r_dny vss sg13_lv_nmos w=1.5u l=0.13u  ; twin of XMS4
 XMS11 r_dn b_up r_dny vss sg13_lv_nmos w=1.5u l=0.13u  ; twin of XMS4
-XMS12 r_dny fbseen vss vss sg13_lv_nmos w=3u l=0.13u   ; twin of XMS6
+XMS12 r_dny arm vss vss sg13_lv_nmos w=3u l=0.13u   ; twin of XMS6
 
 * arm start rule
 * fbseen is a nand latch, cleared while arm is low and set by the first up.
-* Until it is set the dn cell stays disarmed, so after arm rises the first
-* edge taken is an fb edge and the first comparison is tap 8 against the
-* following tap 0.
+* Both cells arm when arm rises, but the dn cell's stack has a foot that
+* fbseen opens, so a ref edge before the first fb edge is not taken: the
+* first comparison is tap 8 against the following tap 0. An armed dn cell
+* fires when the foot opens, so a tap 0 edge only 25 ps after tap 8 starts
+* dn about 50 ps after fb (arming the dn cell by fbseen took 150 ps and
+* missed that edge). The rule holds for a line delay of T/2 to 3T/2.
 XMF1  armb arm vss vss sg13_lv_nmos w=0.5u l=0.13u     ; static: arm changes once
 XMF2  armb arm vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; 2:1 of XMF1
-XMF3  fbseen b_up vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; fbseen = nand(b_up, fbseenb)
+XMF3  fbseen b_up vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ; fbseen = nand(b_up, fbseenb): wide, it drives the foot
 XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; twin of XMF2
-XMF5  fbseen b_up fbx vss sg13_lv_nmos w=1u l=0.13u       ; the dn cell must arm before a ref edge 0.4 ns later
+XMF5  fbseen b_up fbx vss sg13_lv_nmos w=1u l=0.13u       ; with XMF6: the latch holds fbseen in lock
 XMF6  fbx fbseenb vss vss sg13_lv_nmos w=1u l=0.13u    ; twin of XMQ5
 XMF7  fbseenb arm vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseenb = nand(arm, fbseen), off the timing path
 XMF8  fbseenb fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
 XMF9  fbseenb arm fby vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum: off the timing path
 XMF10 fby fbseen vss vss sg13_lv_nmos w=0.3u l=0.13u   ; twin of XMF9
 * b_dn load twin of the latch input, held in the latch's set state
-XMF11 dum b_dn vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; twin of XMF2
+XMF11 dum b_dn vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ; twin of XMF3
 XMF12 dum vss vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u  ; twin of XMF2
 XMF13 dum b_dn dumx vss sg13_lv_nmos w=1u l=0.13u      ; twin of XMQ5
 XMF14 dumx vss vss vss sg13_lv_nmos w=1u l=0.13u       ; twin of XMQ5

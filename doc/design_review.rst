@@ -52,7 +52,7 @@ against the budgets.
      - high
      - Custom fast PFD: overlap ≤ 150 ps, reset plus recovery ≤ 300 ps at slow.
      - pfd bench (pfd_overlap, pfd_blind, pfd_acq); loop bench (static_phase)
-     - open: overlap 96, 129 and 72 ps (tt, slow, fast) within 150 ps; reset plus recovery 371 and 532 ps at tt and slow, over 300 ps (pfd_blind in signoff/pending), 267 ps at fast; pfd_acq +1.61 to +1.66 ns; static_phase as in the loop rows
+     - open: overlap 135, 186 and 98 ps (tt, slow, fast), over 150 ps at slow since the outputs were made full-swing to remove a 4 ps dead zone (pfd_overlap in signoff/pending); reset plus recovery 387 ps at tt, no figure at slow, 299 ps at fast (pfd_blind in signoff/pending); pfd_acq +1.60 to +1.61 ns; static_phase as in the loop rows
    * - R5
      - At 750 MHz one end-check retry takes the lock time to 5.1 µs.
      - medium
@@ -192,7 +192,7 @@ plan that was revised after it.
      - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
        printed.
      - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
-     - the loop bench picks its band and trim by its own open runs, starts 25 ps short, fits ε and prints both window means and its cost: 5.9 s of CPU a simulated ns at tt, 17 minutes for 164 ns
+     - the loop bench picks its band and trim by its own open runs, starts 30 ps short, fits ε and prints both window means and its cost: 5.6 s of CPU a simulated ns at tt, 16 minutes for 166 cycles at 1 GHz
    * - T5
      - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
        figure there.
@@ -213,7 +213,7 @@ plan that was revised after it.
      - Every release has tap 8 early: from V_min, or from the vc of lock with the line short by a known
        error.
      - loop bench: start_error_ps printed (negative: tap 8 early)
-     - open: a start 25 ps short misses the first tap 0 edge, because the PFD arms its dn cell about 100 ps after the first fb edge, and that first up pulse lasts a period (vc +110 mV); the loop bench now starts 120 ps short, beyond that delay, and the arm must move to the reference's falling edge so that a 20 to 40 ps start works (doc/failures.md, section 3, attempts 4 and 5)
+     - met at tt: the PFD's dn cell has a foot opened by the first up, so a tap 0 edge 30 ps after tap 8 is taken about 50 ps late instead of a period late; the loop bench starts 30 ps short and settles (spe_ps 0.425 ps at tt, 1 GHz). Attempts 4 to 7 of section 3 of "leodll design failures" give the runs
    * - U1
      - A slow common-mode loop can't hold a control that only sinks: an acquisition from V_min takes vcn below
        the sinks' headroom.
@@ -239,7 +239,7 @@ plan that was revised after it.
      - hold steers the sinks to the dump node; settled only when the last two 32-cycle means agree within
        0.25 ps; run length from its own ε.
      - loop bench: window1_ps, window2_ps; the run fails when they differ by more
-     - the loop bench fails a run whose last two 32-cycle means differ by more than 0.25 ps: it failed the 25 ps start at tt (3.85 and 3.50 ps) and slow, 750 MHz (−1.65 and −1.26 ps), and passed tt at 1 GHz with the 120 ps start (−3.45 and −3.21 ps); the slow mode behind it is open
+     - the loop bench fails a run whose last two 32-cycle means differ by more than 0.25 ps. It failed the 25 and 30 ps starts at tt. The slow mode behind that was a dead zone of about ±4 ps in the PFD and pump (runt PFD outputs). With full-swing outputs the run at tt, 1 GHz settles to 0.003 ps between windows
    * - U5
      - The budget left out the pmos source pair: 1.3 % mismatch of 100 µm² sources gives 1.9 ps.
      - medium

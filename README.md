@@ -139,7 +139,7 @@ The main job, the typical-corner run of the whole transistor loop at a 1 GHz ref
 
     make lock
 
-It picks the band and trim by its own open runs, starts the loop with the line 25 ps short, runs until the
+It picks the band and trim by its own open runs, starts the loop with the line 30 ps short, runs until the
 error has settled, and plots tap 8 against tap 0 for every reference cycle, with vc, into
 doc/plots/lock_tt.png. The tests, the measurement code's unit tests and then `signoff run
 signoff/leodll.toml`, are
@@ -148,5 +148,5 @@ signoff/leodll.toml`, are
 
 One bench at one corner runs with `make sim BENCH=line CORNER=slow`.
 
-Further documents: doc/datasheet.md (the design and its figures), doc/blocks.md (block pins and levels),
-doc/design_review.rst (the review table), doc/failures.md (design failures and attempts).
+The datasheet ("leodll datasheet"), the block pins and levels ("leodll block interfaces"), the review table
+("leodll design review table") and the design failures with every attempt ("leodll design failures") are in doc/.

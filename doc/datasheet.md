@@ -17,7 +17,9 @@ Every tap drives one equal CML input buffer, which stays biased whatever the sam
 never change. The buffers of taps 0 and 8 drive identical CML-to-CMOS converters into a tristate PFD of dynamic
 edge cells at 1.2 V. The PFD raises `up` on the feedback edge and `dn` on the reference edge, and after `arm` rises
 it takes a feedback edge first, so the first comparison is tap 8(n) against tap 0(n+1) and the loop can only
-lengthen the line. The other buffers carry a dummy of the converter input. Behind the buffers, CML latches sample
+lengthen the line. The reference cell's discharge stack has a foot that the first `up` opens, so a tap 0 edge
+only 30 ps after tap 8 is still taken, about 50 ps late. The outputs rise to full swing before the reset ends
+them, because runt pulses gave the PFD and pump a dead zone of about ±4 ps. The other buffers carry a dummy of the converter input. Behind the buffers, CML latches sample
 taps 1 to 9 at the tap 0 edge for the band search's thermometer, and `samp_en` powers them down in lock.
 
 The charge pump is differential. UP steers an nmos sink of I_CP = 40 µA × (8 + code) from vcn and DN an equal
@@ -35,7 +37,7 @@ preset levels (1.0 and 1.4 V), and it starts by itself from a supply ramp.
 
 ## 2. Blocks
 
-The blocks, their pins and levels are given in doc/blocks.md. Every npn13G2 in the design runs with the kit's
+The blocks, their pins and levels are given in "leodll block interfaces". Every npn13G2 in the design runs with the kit's
 self-heating network off (selft=0), because the network returned NaN in long transients of the block benches.
 Every bistable or dynamic node has a DC-defined state: the PFD is held in reset while `arm` is low, the
 reference detector's timing node sits at vdd_lo with a static clock, each divider latch has a 30 mV built-in
@@ -46,7 +48,7 @@ offset, and the sampler's latches are unpowered while `samp_en` is low.
 Every figure below comes from the schematic (no block is drawn yet). The rows of the specification and the
 project's own rows, with their worst figures, are in the README's results table, from the clean-clone `.ci/run`
 named there. The figures that each block bench printed, at every corner and temperature it ran, are in
-doc/block_figures.md, which doc/block_figures.py generates from that run's folder.
+"leodll block figures", which doc/block_figures.py generates from that run's folder.
 
 The main figures of that run at the typical corner are given below.
 
@@ -76,4 +78,4 @@ The closed-loop figures are in the README's second table, from the loop bench's 
 ## 4. Limits not met
 
 The rows not met, with their reasons, are listed in signoff/pending, and the design failures behind them in
-doc/failures.md.
+"leodll design failures".

@@ -46,7 +46,7 @@ named; scratch decks were copies of a bench's generated deck, run with `ngspice 
 
 ## 3. Whole transistor loop (first_lock, static_phase, power)
 
-The loop did not run on the first build; three attempts are recorded. The second build's attempt follows them; the row stays in signoff/pending.
+The loop did not run on the first build; three attempts are recorded. The second build's attempts follow them. With attempt 7 the loop bench settled at every corner and reference: spe_ps 0.425, 0.508, 0.890, 0.690, 0.299 and 0.164 ps at tt, slow and fast, 1 GHz and 750 MHz (`signoff sim signoff/leodll.toml loop --corner C --at fref=F`).
 
 | attempt | what was run | result | cause found | next |
 |---|---|---|---|---|
@@ -68,6 +68,19 @@ the loop needs that row met before first_lock can be.
 | what was run | result | cause found | next |
 |---|---|---|---|
 | A diagnosis copy of the loop bench with a start 120 ps short (one constant changed, extra vectors saved: vcm, vbn, the pump's dump node, up, dn), `signoff sim` at tt, 1 GHz, 196 cycles | settled: window means −3.44 and −3.20 ps (0.24 ps apart), spe 3.20 ps, ε from the fit 0.22, power 84.4 mW, 5.5 s of CPU a simulated ns | the first comparison is now taken right; a slow approach from below remains, just inside the settled test | the loop bench's start set to 120 ps (the probes reach vc = −0.4 V for it), and a band that drops edges at the reference counts as too long in the band pick; the rerun at every corner is in the README's second table |
+
+### Attempt 6: a 30 ps start with the PFD's start foot
+
+| what was run | result | cause found | next |
+|---|---|---|---|
+| The PFD's dn cell got a third stack device, a foot that the fbseen latch opens, in place of arming the dn cell from fbseen (the up cell got an always-on twin). The loop bench's start went back to 30 ps short. `signoff sim signoff/leodll.toml loop --corner tt --at fref=1e9`, 166 cycles | the first comparison is right: the first up pulse is about 50 ps wider than the error, not a period; but the run was not settled: window means −3.66 and −3.34 ps (0.32 ps apart) | a diagnosis copy of the same run with more vectors saved and 300 cycles (band 1, trim 8, same start) settled at −2.58 ps (windows −2.71 and −2.58). The error approached its end value with a time constant of about 150 cycles, while ε by design is 0.062. The PFD's outputs widened up over dn by 4.6 to 11 ps during that approach, yet vc moved by only 0.01 to 0.4 mV a cycle. The pump alone with held control nodes and bench drivers was balanced (−0.04 ps) and gave 9.9 ps of net charge for a 5 ps wider up pulse. The line drew 0.7 and 3.3 nA from vcp and vcn. The PFD and pump together, on the loop capacitors at a fixed input phase, gave 0.13 ps of net up charge a cycle for tap 8 4 ps early, and 3.7 ps for 8 ps early. That is a dead zone of about ±4 ps. At lock the PFD's outputs were runts of 0.84 V (weak 0.8 µm set devices, reset before the output finished rising), and the pump's drivers pass runts of nearly equal height almost alike | stronger PFD output set devices |
+
+### Attempt 7: full-swing PFD outputs
+
+| what was run | result | cause found | next |
+|---|---|---|---|
+| PFD output pmos XMQ2 and XMQ4 at 1.2, 1.6 and 2.4 µm (from 0.8 µm), the PFD and pump on the loop capacitors at input phases −8 to +4 ps, 60 ns each | net charge a cycle against phase: at 1.2 µm +13.6, +5.9, +2.7, +0.50, −1.7 and −4.9 ps for −8, −4, −2, 0, +2 and +4 ps, a gain of 1.1 around zero; at 1.6 µm a gain of 0.82 around zero; at 2.4 µm 0.91. The common mode of vcp and vcn fell with the set strength: −21, −31 and −45 mV from vcm. The pfd bench with 1.2 µm (tt, slow, fast) gave an overlap of 135, 186 and 98 ps, so 186 ps at slow is over the 150 ps of pfd_overlap | the reset ends the pulse before a weak output finishes rising. A faster output pulse lengthens the overlap at slow | 1.2 µm kept; the loop rerun is in the next row. pfd_overlap at slow is in signoff/pending |
+| The loop bench with the 1.2 µm outputs and the 30 ps start, `signoff sim signoff/leodll.toml loop --corner tt --at fref=1e9`, 166 cycles | settled: window means +0.422 and +0.425 ps, spe_ps 0.425 ps (3.21 ps before), ε from the fit 0.151, common mode 1.180 V at the end, power 84.6 mW, 5.6 s of CPU a simulated ns | the slow approach was the PFD's dead zone; the loop now settles at its own ε | the other corners and references in the README's loop table |
 
 ## 4. Charge pump match (pump_qmatch)
 
@@ -156,7 +169,8 @@ are kept.
 | ref_ok took 24.9 ns to return, against 20 ns | each kick took only about 0.2 V off the 2 pF | 12 µm discharge nmos, 150 fF coupling capacitor: 10.5 ns | rxidle, tt |
 | Every divider latch started at its metastable balance in the DC point | an exactly symmetric latch with a static clock | the qn load 20 % longer than qp (30 mV at balance); 15 % and 25 % still left a latch near balance in some runs, 17.5 to 22.5 % never did | div, tt, slow, fast; scratch `.op` |
 | The line run at fast, −40 °C did not finish in 8 minutes (481 s of CPU) | the default sparse solver orders the cold matrix with 3.8 times the fill-in, so each factorization costs 2.5 times as much; the time steps were normal (76 % at the 10 ps maximum); cold runs also take 1.4 times the Newton iterations in the delay cells, not traced to one device | KLU in the line bench: 290 to 402 s at all six points, figures unchanged to the printed digits | line, every corner at −40 and 125 °C, with `.option acct` on the first two points |
-| With the divider's built-in latch offsets, the rxidle bench's DC point fails gmin and source stepping at slow and fast ("Transient op failed"); at tt it holds: 0 edges, ref_ok 8.1e-8 V, drop after 137.6 ns, return in 13.6 ns | not found; the same bench converged at every corner with the symmetric divider, and the divider's own bench converges at every corner with the offsets | 1 Tohm shunts and a gmin of 1e-11 in the deck did not help at fast; open: the six rxidle rows are in signoff/pending | `.ci/run` on a clean clone (rxidle at tt, slow, fast), then rxidle at fast with the options |
+| With the divider's built-in latch offsets, the rxidle bench's DC point fails gmin and source stepping at slow and fast ("Transient op failed"); at tt it holds: 0 edges, ref_ok 8.1e-8 V, drop after 137.6 ns, return in 13.6 ns | not found; the same bench converged at every corner with the symmetric divider, and the divider's own bench converges at every corner with the offsets | 1 Tohm shunts and a gmin of 1e-11 in the deck did not help at fast | `.ci/run` on a clean clone (rxidle at tt, slow, fast), then rxidle at fast with the options |
+| The same, second look (this session): KLU with 1 TΩ shunts converged at fast and failed at slow; 1 TΩ shunts alone converged in part 1 at slow and failed in part 2 | the deck solved three DC points, one a part, and parts 2 and 3 with both pins at −0.4 V (the pulse's first level); of seven settings tried on `.op` decks of both DC states at tt, slow and fast (KLU; 1 TΩ shunts; both; both with a gmin of 1e-11, 1e-10 or 1e-13; KLU with a gmin of 1e-11; the default), no setting converged in every case both in `.op` and in the transient's own DC point | one DC point, with both pins at the common mode, and the three parts in one 875 ns transient on a piecewise-linear schedule a side (set by `alter @vrefp[pwl]`); the reference now returns after a stop that follows a run, 350 ns later; KLU, 1 TΩ shunts and a gmin of 1e-11 kept: all six rxidle rows met at tt, slow and fast (ref_loss 136.6 / 167.9 / 108.5 ns, ref_return 4.7 / 5.3 / 4.3 ns) | `signoff sim signoff/leodll.toml rxidle --corner C` at tt, slow and fast |
 
 ### 6.6 Whole loop: DC point and start
 
