@@ -20,13 +20,12 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 5270b83
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 32760d6
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-20. It ended SIGNOFF FAIL because first_lock, power and the six rxidle rows failed and were not
-listed in signoff/pending. The rxidle rows are listed now; first_lock and power are met in the loop bench's
-rerun below (3.21 ps and 84.4 mW at tt, 1 GHz). Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that
-every failed row is listed with its reason in signoff/pending. Every figure is from the schematic; no block is
-drawn yet. "Not measured" means that the bench gave no figure there (the reasons are in signoff/pending).
+2026-12-21 and ended SIGNOFF OPEN in 48 minutes on 8 cores: 40 of its 62 items passed, every other row listed
+in signoff/pending, and both planted faults caught. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+that every failed row is listed with its reason in signoff/pending. Every figure is from the schematic; no
+block is drawn yet. "Not measured" means that the bench gave no figure there (the reasons are in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -38,10 +37,10 @@ drawn yet. "Not measured" means that the bench gave no figure there (the reasons
 | peak-to-peak spread of the four output periods of one reference cycle | at most 20 |  | ps |  |  |  | not measured |
 | the same period spread with mismatch, mean plus 3 sigma | at most 20 |  | ps |  |  |  | not measured |
 | stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 |  | % |  |  |  | not measured (stretch) |
-| static phase error of the last tap, whole transistor loop, typical corner | at most 8 |  | ps |  |  |  | not measured |
-| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 |  | ps |  |  |  | not measured |
-| stretch: static phase error within 5 ps | at most 5 |  | ps |  |  |  | not measured (stretch) |
-| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 |  | mW |  |  |  | not measured |
+| static phase error of the last tap, whole transistor loop, typical corner | at most 8 | 0.425 | ps | tt fref=1000000000.0 | 0.425 | 0.425 | met on the schematic |
+| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 | 0.89 | ps | slow fref=1000000000.0 | 0.164 | 0.89 | met on the schematic |
+| stretch: static phase error within 5 ps | at most 5 | 0.89 | ps | slow fref=1000000000.0 | 0.164 | 0.89 | met on the schematic (stretch) |
+| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 84.603 | mW | tt fref=1000000000.0 | 84.603 | 84.603 | met on the schematic |
 | peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 |  | ps |  |  |  | not measured |
 | input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | tt fref=500000000.0 | 8 | 8 | met on the schematic |
 | random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 |  | ps |  |  |  | not measured |
@@ -60,32 +59,32 @@ drawn yet. "Not measured" means that the bench gave no figure there (the reasons
 | systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 1.319 | ps | slow | 0.314 | 1.319 | met on the schematic |
 | DC current drawn from vcp or vcn by the ten cells, at vc = -0.4 and +0.4 V, under 1 % of I_cal | at most 30 | 5.5511e-08 | nA | tt | 5.5511e-08 | 5.5511e-08 | met on the schematic |
 | line gain K_d of band 3 at vc = 0, the loop bench's check | at least 0.05 | 0.549 | ns/V | slow | 0.549 | 0.5931 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 | 129.32 | ps | slow | 71.662 | 129.32 | met on the schematic |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 532.03 | ps | slow | 266.95 | 532.03 | missed on the schematic |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 | -0.412 | ps | slow | -0.412 | -0.125 | met on the schematic |
-| phase difference at which win turns off, at least 20 ps | at least 20 | 30.859 | ps | slow | 30.859 | 48.047 | met on the schematic |
-| phase difference at which win turns off, at most 40 ps | at most 40 | 48.047 | ps | tt | 30.859 | 48.047 | missed on the schematic |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6109 | ns | tt | 1.6109 | 1.6586 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 185.88 | ps | slow | 98.265 | 185.88 | missed on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 9999 | ps | slow | 298.67 | 9999 | missed on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.573 | ps | slow | 0.259 | 0.573 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 37.891 | ps | fast | 37.891 | 78.516 | met on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 78.516 | ps | slow | 37.891 | 78.516 | missed on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.5981 | ns | tt | 1.5981 | 1.6111 | met on the schematic |
 | static UP and DN sink match, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.0338 | % | fast | 0.024663 | 0.0338 | met on the schematic |
 | net differential charge of equal 125 ps UP and DN pulses (at the pins) against a lone UP pulse, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.60343 | % | fast | 0.26932 | 0.60343 | met on the schematic |
 | calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 3.4526 | % | slow | 2.762 | 3.4526 | met on the schematic |
 | differential current at the pins with no pulses (vcn side less vcp side), hold high and low, worst of vc -0.4, 0 and +0.4 V | at most 0.6 | 0.089905 | uA | slow | 0.0055195 | 0.089905 | met on the schematic |
 | common mode of vcp and vcn against vcm through presets, the cal ramp, the approach and a burst of 200 ps UP pulses from V_min | at most 30 | 28.618 | mV | fast | 26.784 | 28.618 | met on the schematic |
 | time for a preset to bring vc within 10 mV of its level, from the far end | at most 16 | 14.793 | ns | slow | 6.8034 | 14.793 | met on the schematic |
-| divider edges with the far die off (0 V differential input) | at most 0 |  |  |  |  |  | not measured |
-| ref_ok with the far die off | at most 0.1 |  | V |  |  |  | not measured |
+| divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ref_ok with the far die off | at most 0.1 | 7.9272e-07 | V | slow | 7.5161e-08 | 7.9272e-07 | met on the schematic |
 | net sampler offset, rising data against the tap 0 clock | at least -10, at most 10 | 2.9085 | ps | slow | 2.6815 | 2.9085 | met on the schematic |
 | net sampler offset, falling data against the tap 0 clock | at least -10, at most 10 | 3.2235 | ps | slow | 2.8635 | 3.2235 | met on the schematic |
-| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 147.15 | ps | slow | 91.25 | 147.15 | met on the schematic |
-| mean +- 3 sigma of the converter and PFD path skew with device mismatch | at least -3, at most 3 | 37.079 | ps | tt, 3sigma of 20 samples | -34.458 | 37.079 | missed on the schematic |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 147.1 | ps | slow | 91.204 | 147.1 | met on the schematic |
+| mean +- 3 sigma of the converter and PFD path skew with device mismatch | at least -3, at most 3 | 35.958 | ps | tt, 3sigma of 20 samples | -30.949 | 35.958 | missed on the schematic |
 | detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.114 | ps | fast | -0.114 | -0.02 | met on the schematic |
 | sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 3.7922 | mA | tt | 3.7922 | 3.7922 | met on the schematic |
 | sampler current added by samp_en high | at most 6 | 5.2848 | mA | tt | 5.2848 | 5.2848 | met on the schematic |
-| ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 |  | V |  |  |  | not measured |
-| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 |  | ns |  |  |  | not measured |
-| ref_ok falls within 300 ns after the reference stops | at most 300 |  | ns |  |  |  | not measured |
-| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 |  | ns |  |  |  | not measured |
+| ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 | 7.8553e-07 | V | slow | 4.8699e-08 | 7.8553e-07 | met on the schematic |
+| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 108.53 | ns | fast | 108.53 | 167.85 | met on the schematic |
+| ref_ok falls within 300 ns after the reference stops | at most 300 | 167.85 | ns | slow | 108.53 | 167.85 | met on the schematic |
+| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 5.2649 | ns | slow | 4.3494 | 5.2649 | met on the schematic |
 | smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 293.5 | mV | fast fref=500000000.0 | 293.5 | 297.21 | met on the schematic |
 | time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.5882 | us | slow | 1.5033 | 2.5882 | met on the schematic |
 | unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 100.39 | uA | tt | 100.39 | 100.39 | met on the schematic |
@@ -95,18 +94,17 @@ drawn yet. "Not measured" means that the bench gave no figure there (the reasons
 | vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.109 | mV | slow | 13.011 | 27.109 | met on the schematic |
 | bias block supply current, pump reference included | at most 0.6 | 0.45811 | mA | slow | 0.41841 | 0.45811 | met on the schematic |
 
-After that run the loop bench's start changed from 25 ps to 120 ps short, because the PFD's arm rule missed the
-first tap 0 edge of the shorter start (doc/failures.md, section 3, attempt 4). The loop rows below come from
-`signoff sim signoff/leodll.toml loop` on the changed bench, every corner and reference.
+The loop bench's six runs in that sign-off are below, one for each corner and reference. Each starts with the
+line 30 ps short and runs 166 cycles.
 
-| corner | reference | start error (ps) | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | static phase error |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | -123.367 | 0.2172 | -3.450 | -3.206 | 3.206 | 84.392 | met |
-| tt | 0.75 GHz | -124.144 | 0.2821 | -4.215 | -3.986 | 3.986 | 83.366 | met |
-| slow | 1 GHz |  |  |  |  |  |  | no figure: band 0 spans 926.4 to 1191.0 ps: it does not hold the start and lock |
-| slow | 0.75 GHz | -122.115 | 0.2144 | -1.647 | -1.263 |  |  | no figure: not settled: the last two 32-cycle means are -1.647 and -1.263 ps |
-| fast | 1 GHz | -127.579 | 0.2795 | -3.041 | -2.927 | 2.927 | 97.800 | met |
-| fast | 0.75 GHz |  |  |  |  |  |  | still running when this table was written |
+| corner | reference | band | trim | start error (ps) | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | CPU s a simulated ns |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 GHz | 1 | 8 | -30.053 | 0.1510 | 0.422 | 0.425 | 0.425 | 84.603 | 5.718 |
+| tt | 750 MHz | 5 | 4 | -31.432 | 0.1350 | 0.506 | 0.508 | 0.508 | 83.525 | 5.330 |
+| slow | 1 GHz | 0 | 9 | -31.960 | 0.0817 | 0.879 | 0.890 | 0.890 | 73.202 | 5.178 |
+| slow | 750 MHz | 2 | 8 | -30.901 | 0.1201 | 0.680 | 0.690 | 0.690 | 72.874 | 4.817 |
+| fast | 1 GHz | 4 | 5 | -31.265 | 0.2044 | 0.298 | 0.299 | 0.299 | 98.016 | 7.190 |
+| fast | 750 MHz | 7 | 3 | -27.715 | 0.2067 | 0.164 | 0.164 | 0.164 | 97.284 | 6.484 |
 
 ## Pinout
 

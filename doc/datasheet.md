@@ -61,9 +61,9 @@ The main figures of that run at the typical corner are given below.
 | samp | net offset, rising and falling data | +2.8 and +3.2 ps |
 | samp | line delay moved by samp_en | −0.07 ps |
 | c2c | delay, worst of rise and fall | 114 ps (147 ps at slow) |
-| pfd | up and dn overlap at zero phase | 96 ps |
-| pfd | reset plus recovery | 371 ps |
-| pfd | path skew, converters included | −0.21 ps |
+| pfd | up and dn overlap at zero phase | 135 ps (186 ps at slow) |
+| pfd | reset plus recovery | 387 ps |
+| pfd | path skew, converters included | +0.44 ps |
 | cp | I_CP, code 0 / 8 / 15 | 309 / 611 / 869 µA |
 | cp | static UP/DN match, worst of vc −0.4, 0, +0.4 V | 0.03 % |
 | cp | net charge of equal 125 ps UP and DN pulses | 0.44 % |
@@ -71,9 +71,10 @@ The main figures of that run at the typical corner are given below.
 | cp | common mode through presets, cal ramp and a burst | 26.8 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
 | bias | start from an all-zero supply ramp | 1.96 µs (2.59 µs at slow) |
-| loop (open runs) | power from both supplies, pump held | 84.8 mW |
+| loop | static phase error, 1 GHz / 750 MHz | 0.425 / 0.508 ps (0.890 ps at slow, 1 GHz) |
+| loop | power from both supplies, locked, 1 GHz | 84.6 mW |
 
-The closed-loop figures are in the README's second table, from the loop bench's own runs.
+The loop bench's figures for every corner and reference are in the README's second table, from the same run.
 
 ## 4. Limits not met
 
