@@ -1,0 +1,691 @@
+// ---------------------------------------------------------------------------
+// ctrl.sv : leodll sequencer, band search, trim and lock
+// ---------------------------------------------------------------------------
+
+`timescale 1ps / 1fs
+
+module ctrl (
+  input  logic       clk_div,
+  input  logic       rst_n,
+
+  input  logic [9:1] s,
+  input  logic       win,
+  input  logic       ref_ok,
+
+  output logic [2:0] band,
+  output logic [3:0] trim,
+  output logic       cal,
+  output logic       appr,
+  output logic [1:0] preset,
+  output logic       hold,
+  output logic       arm,
+  output logic       samp_en,
+  output logic       lock,
+  output logic       oob,
+  output logic       trim_fail,
+
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata
+);
+
+  // -------------------------------------------------------------------------
+  // Constants
+  // -------------------------------------------------------------------------
+
+  typedef enum logic [3:0] {
+    ST_RESET         = 4'd0,
+    ST_IDLE          = 4'd1,
+    ST_SEARCH        = 4'd2,
+    ST_CHECK_MIN     = 4'd3,
+    ST_CHECK_MAX     = 4'd4,
+    ST_TRIM_PRESET   = 4'd5,
+    ST_APPROACH      = 4'd6,
+    ST_TRIM_REPRESET = 4'd7,
+    ST_APPROACH_BACK = 4'd8,
+    ST_CAL_START     = 4'd9,
+    ST_CAL_COUNT     = 4'd10,
+    ST_ACQ_PRESET    = 4'd11,
+    ST_ACQUIRE       = 4'd12,
+    ST_LOCKED        = 4'd13,
+    ST_REF_WAIT      = 4'd14,
+    ST_TEST_PROBE    = 4'd15
+  } state_t;
+
+  localparam logic [1:0] PRESET_RELEASE = 2'b00;
+  localparam logic [1:0] PRESET_VMIN    = 2'b01;
+  localparam logic [1:0] PRESET_VMID    = 2'b10;
+  localparam logic [1:0] PRESET_VMAX    = 2'b11;
+
+  localparam logic [3:0] PROBE_LAST      = 4'd11;   // twelve cycles a probe
+  localparam logic [3:0] PROBE_FIRST_VOTE = 4'd4;   // preset settle 2, synchroniser 2
+  localparam logic [3:0] VOTE_MAJORITY   = 4'd5;    // of 8
+
+  localparam logic [8:0] SETTLE_LAST      = 9'd1;
+  localparam logic [8:0] REF_BACK_LAST    = 9'd3;
+  localparam logic [8:0] SYNC_LAST        = 9'd3;
+  // A span count past its limit leaves eps under 0.04 even at code 15, and
+  // the acquire timeout is twice the lock run; a ramp kept going past these
+  // only sits on the pump's rail.
+  localparam logic [5:0] APPROACH_LIMIT   = 6'd40;
+  localparam logic [5:0] APPROACH_BACKOFF = 6'd6;
+  localparam logic [8:0] CAL_START_LIMIT  = 9'd63;
+  localparam logic [7:0] SPAN_LIMIT_LOWER = 8'd72;
+  localparam logic [7:0] SPAN_LIMIT_UPPER = 8'd93;
+  localparam logic [8:0] ACQ_TIMEOUT      = 9'd64;
+  localparam logic [5:0] LOCK_RUN         = 6'd32;
+  localparam logic [3:0] LOSS_COUNT       = 4'd4;
+  localparam logic [3:0] TRIM_DEFAULT     = 4'd8;
+
+  localparam logic MOVE_DOWN = 1'b0;
+  localparam logic MOVE_UP   = 1'b1;
+
+  // -------------------------------------------------------------------------
+  // Reset and input synchronisers
+  // -------------------------------------------------------------------------
+
+  logic [1:0] rst_pipe;
+  logic       rst_n_int;
+
+  always_ff @(posedge clk_div or negedge rst_n) begin
+    if (!rst_n) rst_pipe <= 2'b00;
+    else        rst_pipe <= {rst_pipe[0], 1'b1};
+  end
+
+  assign rst_n_int = rst_pipe[1];
+
+  logic [9:1] s_meta, s_sync;
+  logic       win_meta, win_sync;
+  logic       ref_ok_meta, ref_ok_sync;
+
+  always_ff @(posedge clk_div or negedge rst_n_int) begin
+    if (!rst_n_int) begin
+      s_meta   <= '0;
+      s_sync   <= '0;
+      win_meta <= 1'b0;
+      win_sync <= 1'b0;
+    end else begin
+      s_meta   <= s;
+      s_sync   <= s_meta;
+      win_meta <= win;
+      win_sync <= win_meta;
+    end
+  end
+
+  // ref_ok clears its synchroniser at once, because clk_div stops with the
+  // reference; it is released two clk_div edges after ref_ok returns
+  always_ff @(posedge clk_div or negedge ref_ok) begin
+    if (!ref_ok) begin
+      ref_ok_meta <= 1'b0;
+      ref_ok_sync <= 1'b0;
+    end else begin
+      ref_ok_meta <= 1'b1;
+      ref_ok_sync <= ref_ok_meta;
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Reference loss flag
+  // -------------------------------------------------------------------------
+
+  // A stopped reference also stops clk_div, so the raw ref_ok gates hold, lock
+  // and oob directly, and the flag is set at the first clk_div edge after the
+  // reference returns, since ref_ok_sync was cleared with the loss.
+  logic ref_lost_q;
+  logic ref_lost_clear;
+
+  always_ff @(posedge clk_div or negedge rst_n_int) begin
+    if (!rst_n_int)          ref_lost_q <= 1'b0;
+    else if (!ref_ok_sync)   ref_lost_q <= 1'b1;
+    else if (ref_lost_clear) ref_lost_q <= 1'b0;
+  end
+
+  // -------------------------------------------------------------------------
+  // Thermometer decisions
+  // -------------------------------------------------------------------------
+
+  logic line_late;
+  logic tap9_late;
+  logic start_tap_late, end_tap_late;
+  logic upper_span;
+
+  assign line_late      = |(s_sync[7:1] & ~s_sync[8:2]);
+  assign tap9_late      = ~s_sync[9];
+  assign start_tap_late = upper_span ? ~s_sync[8] : ~s_sync[9];
+  assign end_tap_late   = upper_span ? ~s_sync[7] : ~s_sync[8];
+
+  // -------------------------------------------------------------------------
+  // Trim tables
+  // -------------------------------------------------------------------------
+
+  // Nearest code to eps = 0.063 from a calibration at code 8: 8 + code is
+  // 0.504 * delta_n on the lower span and 0.392 * delta_n on the upper one.
+  function automatic logic [3:0] trim_lower(input logic [7:0] count);
+    if      (count < 8'd17) trim_lower = 4'd0;
+    else if (count < 8'd19) trim_lower = 4'd1;
+    else if (count < 8'd21) trim_lower = 4'd2;
+    else if (count < 8'd23) trim_lower = 4'd3;
+    else if (count < 8'd25) trim_lower = 4'd4;
+    else if (count < 8'd27) trim_lower = 4'd5;
+    else if (count < 8'd29) trim_lower = 4'd6;
+    else if (count < 8'd31) trim_lower = 4'd7;
+    else if (count < 8'd33) trim_lower = 4'd8;
+    else if (count < 8'd35) trim_lower = 4'd9;
+    else if (count < 8'd37) trim_lower = 4'd10;
+    else if (count < 8'd39) trim_lower = 4'd11;
+    else if (count < 8'd41) trim_lower = 4'd12;
+    else if (count < 8'd43) trim_lower = 4'd13;
+    else if (count < 8'd45) trim_lower = 4'd14;
+    else                    trim_lower = 4'd15;
+  endfunction
+
+  function automatic logic [3:0] trim_upper(input logic [7:0] count);
+    if      (count < 8'd22) trim_upper = 4'd0;
+    else if (count < 8'd25) trim_upper = 4'd1;
+    else if (count < 8'd27) trim_upper = 4'd2;
+    else if (count < 8'd30) trim_upper = 4'd3;
+    else if (count < 8'd32) trim_upper = 4'd4;
+    else if (count < 8'd35) trim_upper = 4'd5;
+    else if (count < 8'd37) trim_upper = 4'd6;
+    else if (count < 8'd40) trim_upper = 4'd7;
+    else if (count < 8'd43) trim_upper = 4'd8;
+    else if (count < 8'd45) trim_upper = 4'd9;
+    else if (count < 8'd48) trim_upper = 4'd10;
+    else if (count < 8'd50) trim_upper = 4'd11;
+    else if (count < 8'd53) trim_upper = 4'd12;
+    else if (count < 8'd55) trim_upper = 4'd13;
+    else if (count < 8'd58) trim_upper = 4'd14;
+    else                    trim_upper = 4'd15;
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // Registers
+  // -------------------------------------------------------------------------
+
+  localparam logic [2:0] ADDR_CONTROL   = 3'd0;
+  localparam logic [2:0] ADDR_FORCE_BAND = 3'd1;
+  localparam logic [2:0] ADDR_FORCE_TRIM = 3'd2;
+  localparam logic [2:0] ADDR_PROBE     = 3'd3;
+  localparam logic [2:0] ADDR_STATUS    = 3'd4;
+  localparam logic [2:0] ADDR_CODES     = 3'd5;
+  localparam logic [2:0] ADDR_DELTA_N   = 3'd6;
+  localparam logic [2:0] ADDR_APPROACH  = 3'd7;
+
+  logic       enable_q;
+  logic       restart_req;
+  logic [2:0] force_band_q;
+  logic       force_band_en;
+  logic [3:0] force_trim_q;
+  logic       force_trim_en;
+  logic [2:0] probe_band_q;
+  logic       probe_req;
+  logic       probe_done_q;
+  logic       probe_late_q;
+  logic       probe_taken;
+  logic       unused_wdata;
+
+  assign unused_wdata = ^reg_wdata[6:4];
+
+  always_ff @(posedge clk_div or negedge rst_n_int) begin
+    if (!rst_n_int) begin
+      enable_q      <= 1'b1;
+      restart_req   <= 1'b0;
+      force_band_q  <= 3'd0;
+      force_band_en <= 1'b0;
+      force_trim_q  <= TRIM_DEFAULT;
+      force_trim_en <= 1'b0;
+      probe_band_q  <= 3'd0;
+      probe_req     <= 1'b0;
+    end else begin
+      restart_req <= 1'b0;
+      if (probe_taken) probe_req <= 1'b0;
+
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CONTROL: begin
+            enable_q    <= reg_wdata[0];
+            restart_req <= reg_wdata[1];
+          end
+          ADDR_FORCE_BAND: begin
+            force_band_q  <= reg_wdata[2:0];
+            force_band_en <= reg_wdata[7];
+          end
+          ADDR_FORCE_TRIM: begin
+            force_trim_q  <= reg_wdata[3:0];
+            force_trim_en <= reg_wdata[7];
+          end
+          ADDR_PROBE: begin
+            probe_band_q <= reg_wdata[2:0];
+            probe_req    <= 1'b1;
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Sequencer
+  // -------------------------------------------------------------------------
+
+  state_t     state;
+  logic [2:0] band_q;
+  logic [3:0] trim_q;
+  logic [1:0] search_bit;
+  logic       moved, last_move;
+  logic [3:0] probe_cycle;
+  logic [3:0] late_votes, tap9_votes;
+  logic [8:0] step_count;
+  logic [5:0] n_approach;
+  logic [7:0] delta_n;
+  logic       start_seen_early, event_prev;
+  logic [5:0] win_run;
+  logic [6:0] win_history;
+  logic       lock_q, oob_q, trim_fail_q, hold_q;
+
+  logic       probe_end, probe_late, probe_tap9_late;
+  logic [3:0] late_total, tap9_total, window_misses;
+  logic [7:0] span_limit;
+  logic [7:0] history_next;
+
+  assign probe_end       = (probe_cycle == PROBE_LAST);
+  assign late_total      = late_votes + {3'd0, line_late};
+  assign tap9_total      = tap9_votes + {3'd0, tap9_late};
+  assign probe_late      = (late_total >= VOTE_MAJORITY);
+  assign probe_tap9_late = (tap9_total >= VOTE_MAJORITY);
+  assign span_limit      = upper_span ? SPAN_LIMIT_UPPER : SPAN_LIMIT_LOWER;
+  assign history_next    = {win_history, win_sync};
+  assign probe_taken     = (state == ST_IDLE) && probe_req && !restart_req;
+  assign ref_lost_clear  = (state == ST_REF_WAIT) && ref_ok_sync && (step_count >= REF_BACK_LAST);
+
+  always_comb begin
+    window_misses = 4'd0;
+    for (int i = 0; i < 8; i++) window_misses = window_misses + {3'd0, ~history_next[i]};
+  end
+
+  always_ff @(posedge clk_div or negedge rst_n_int) begin
+    if (!rst_n_int) begin
+      state            <= ST_RESET;
+      band_q           <= 3'd0;
+      trim_q           <= TRIM_DEFAULT;
+      search_bit       <= 2'd2;
+      moved            <= 1'b0;
+      last_move        <= MOVE_DOWN;
+      upper_span       <= 1'b0;
+      probe_cycle      <= 4'd0;
+      late_votes       <= 4'd0;
+      tap9_votes       <= 4'd0;
+      step_count       <= 9'd0;
+      n_approach       <= 6'd0;
+      delta_n          <= 8'd0;
+      start_seen_early <= 1'b0;
+      event_prev       <= 1'b0;
+      win_run          <= 6'd0;
+      win_history      <= 7'h7f;
+      lock_q           <= 1'b0;
+      oob_q            <= 1'b0;
+      trim_fail_q      <= 1'b0;
+      probe_done_q     <= 1'b0;
+      probe_late_q     <= 1'b0;
+      preset           <= PRESET_VMIN;
+      hold_q           <= 1'b1;
+      arm              <= 1'b0;
+      cal              <= 1'b0;
+      appr             <= 1'b0;
+      samp_en          <= 1'b0;
+    end else begin
+
+      // probe engine
+      if (probe_end) begin
+        probe_cycle <= 4'd0;
+        late_votes  <= 4'd0;
+        tap9_votes  <= 4'd0;
+      end else begin
+        probe_cycle <= probe_cycle + 4'd1;
+        if (probe_cycle >= PROBE_FIRST_VOTE) begin
+          late_votes <= late_total;
+          tap9_votes <= tap9_total;
+        end
+      end
+
+      step_count <= step_count + 9'd1;
+      event_prev <= 1'b0;
+
+      case (state)
+
+        // reset, V_min
+        ST_RESET: begin
+          preset  <= PRESET_VMIN;
+          hold_q  <= 1'b1;
+          arm     <= 1'b0;
+          cal     <= 1'b0;
+          appr    <= 1'b0;
+          lock_q  <= 1'b0;
+          samp_en <= 1'b0;
+          if (step_count >= SETTLE_LAST) begin
+            step_count <= 9'd0;
+            if (!enable_q) begin
+              state <= ST_IDLE;
+            end else if (force_band_en) begin
+              // a forced band still takes both end checks to pick the span
+              state       <= ST_CHECK_MIN;
+              band_q      <= force_band_q;
+              preset      <= PRESET_VMIN;
+              samp_en     <= 1'b1;
+              probe_cycle <= 4'd0;
+              late_votes  <= 4'd0;
+              tap9_votes  <= 4'd0;
+            end else begin
+              state       <= ST_SEARCH;
+              band_q      <= 3'b100;
+              search_bit  <= 2'd2;
+              moved       <= 1'b0;
+              preset      <= PRESET_VMID;
+              samp_en     <= 1'b1;
+              probe_cycle <= 4'd0;
+              late_votes  <= 4'd0;
+              tap9_votes  <= 4'd0;
+            end
+          end
+        end
+
+        // register test mode
+        ST_IDLE: begin
+          preset  <= PRESET_VMIN;
+          hold_q  <= 1'b1;
+          samp_en <= 1'b0;
+          if (enable_q) begin
+            state      <= ST_RESET;
+            step_count <= 9'd0;
+          end else if (probe_taken) begin
+            state        <= ST_TEST_PROBE;
+            band_q       <= probe_band_q;
+            preset       <= PRESET_VMID;
+            samp_en      <= 1'b1;
+            probe_done_q <= 1'b0;
+            probe_cycle  <= 4'd0;
+            late_votes   <= 4'd0;
+            tap9_votes   <= 4'd0;
+          end
+        end
+
+        ST_TEST_PROBE: begin
+          if (probe_end) begin
+            probe_done_q <= 1'b1;
+            probe_late_q <= probe_late;
+            state        <= ST_IDLE;
+          end
+        end
+
+        // binary band search at V_mid
+        ST_SEARCH: begin
+          if (probe_end) begin
+            if (probe_late) band_q[search_bit] <= 1'b0;
+            if (search_bit == 2'd0) begin
+              state  <= ST_CHECK_MIN;
+              preset <= PRESET_VMIN;
+            end else begin
+              band_q[search_bit - 2'd1] <= 1'b1;
+              search_bit <= search_bit - 2'd1;
+            end
+          end
+        end
+
+        // end checks: early at V_min, late at V_max
+        ST_CHECK_MIN: begin
+          if (probe_end) begin
+            upper_span <= probe_tap9_late;
+            if (!probe_late || force_band_en) begin
+              state  <= ST_CHECK_MAX;
+              preset <= PRESET_VMAX;
+            end else if (band_q == 3'd0 || (moved && last_move == MOVE_UP)) begin
+              oob_q  <= 1'b1;
+              state  <= ST_RESET;
+              step_count <= 9'd0;
+            end else begin
+              band_q    <= band_q - 3'd1;
+              moved     <= 1'b1;
+              last_move <= MOVE_DOWN;
+            end
+          end
+        end
+
+        ST_CHECK_MAX: begin
+          if (probe_end) begin
+            if (probe_late || force_band_en) begin
+              if (!force_band_en) oob_q <= 1'b0;
+              step_count <= 9'd0;
+              preset     <= PRESET_VMIN;
+              if (force_trim_en) state <= ST_ACQ_PRESET;
+              else               state <= ST_TRIM_PRESET;
+            end else if (band_q == 3'd7 || (moved && last_move == MOVE_DOWN)) begin
+              oob_q      <= 1'b1;
+              state      <= ST_RESET;
+              step_count <= 9'd0;
+            end else begin
+              band_q    <= band_q + 3'd1;
+              moved     <= 1'b1;
+              last_move <= MOVE_UP;
+              state     <= ST_CHECK_MIN;
+              preset    <= PRESET_VMIN;
+            end
+          end
+        end
+
+        // trim: approach at 8 x I_cal from V_min
+        ST_TRIM_PRESET: begin
+          preset <= PRESET_VMIN;
+          hold_q <= 1'b1;
+          trim_q <= TRIM_DEFAULT;
+          if (step_count >= SETTLE_LAST) begin
+            state      <= ST_APPROACH;
+            preset     <= PRESET_RELEASE;
+            hold_q     <= 1'b0;
+            appr       <= 1'b1;
+            n_approach <= 6'd0;
+          end
+        end
+
+        ST_APPROACH: begin
+          n_approach <= n_approach + 6'd1;
+          event_prev <= start_tap_late;
+          if (start_tap_late && event_prev) begin
+            state      <= ST_TRIM_REPRESET;
+            appr       <= 1'b0;
+            preset     <= PRESET_VMIN;
+            hold_q     <= 1'b1;
+            step_count <= 9'd0;
+          end else if (n_approach == APPROACH_LIMIT) begin
+            trim_fail_q <= 1'b1;
+            appr        <= 1'b0;
+            state       <= ST_RESET;
+            step_count  <= 9'd0;
+          end
+        end
+
+        ST_TRIM_REPRESET: begin
+          if (step_count >= SETTLE_LAST) begin
+            preset     <= PRESET_RELEASE;
+            hold_q     <= 1'b0;
+            step_count <= 9'd0;
+            // the start event was seen about four cycles late (sampler,
+            // synchroniser, debounce), so stop six approach steps short;
+            // a start that near V_min is taken on I_cal alone
+            if (n_approach > APPROACH_BACKOFF) begin
+              state      <= ST_APPROACH_BACK;
+              appr       <= 1'b1;
+              n_approach <= n_approach - APPROACH_BACKOFF;
+            end else begin
+              state            <= ST_CAL_START;
+              cal              <= 1'b1;
+              n_approach       <= 6'd0;
+              start_seen_early <= 1'b0;
+            end
+          end
+        end
+
+        ST_APPROACH_BACK: begin
+          if (step_count[5:0] + 6'd1 >= n_approach) begin
+            state            <= ST_CAL_START;
+            appr             <= 1'b0;
+            cal              <= 1'b1;
+            step_count       <= 9'd0;
+            start_seen_early <= 1'b0;
+          end
+        end
+
+        // span on I_cal, counted in clk_div cycles
+        ST_CAL_START: begin
+          event_prev <= start_tap_late;
+          if (!start_tap_late && step_count >= SYNC_LAST) start_seen_early <= 1'b1;
+          if (start_tap_late && !start_seen_early && step_count >= SYNC_LAST
+              && n_approach == 6'd0) begin
+            // a ramp from V_min crossed the start within the synchroniser
+            // delay, so the count starts here
+            state      <= ST_CAL_COUNT;
+            delta_n    <= 8'd1;
+            event_prev <= 1'b0;
+          end else if (start_tap_late && !start_seen_early && step_count >= SYNC_LAST) begin
+            // overshoot: approach again from V_min, one back-off further
+            state      <= ST_TRIM_REPRESET;
+            cal        <= 1'b0;
+            preset     <= PRESET_VMIN;
+            hold_q     <= 1'b1;
+            step_count <= 9'd0;
+          end else if (start_seen_early && start_tap_late && event_prev) begin
+            state      <= ST_CAL_COUNT;
+            delta_n    <= 8'd1;
+            event_prev <= 1'b0;
+          end else if (step_count == CAL_START_LIMIT) begin
+            trim_fail_q <= 1'b1;
+            cal         <= 1'b0;
+            state       <= ST_RESET;
+            step_count  <= 9'd0;
+          end
+        end
+
+        ST_CAL_COUNT: begin
+          event_prev <= end_tap_late;
+          if (!(end_tap_late && event_prev)) delta_n <= delta_n + 8'd1;
+          if (end_tap_late && event_prev) begin
+            trim_q      <= upper_span ? trim_upper(delta_n) : trim_lower(delta_n);
+            trim_fail_q <= 1'b0;
+            cal         <= 1'b0;
+            preset      <= PRESET_VMIN;
+            hold_q      <= 1'b1;
+            state       <= ST_ACQ_PRESET;
+            step_count  <= 9'd0;
+          end else if (delta_n == span_limit) begin
+            trim_fail_q <= 1'b1;
+            cal         <= 1'b0;
+            state       <= ST_RESET;
+            step_count  <= 9'd0;
+          end
+        end
+
+        // acquire from V_min
+        ST_ACQ_PRESET: begin
+          preset <= PRESET_VMIN;
+          hold_q <= 1'b1;
+          if (step_count >= SETTLE_LAST) begin
+            state      <= ST_ACQUIRE;
+            preset     <= PRESET_RELEASE;
+            hold_q     <= 1'b0;
+            step_count <= 9'd0;
+            win_run    <= 6'd0;
+          end
+        end
+
+        ST_ACQUIRE: begin
+          arm     <= 1'b1;
+          win_run <= (win_sync && arm) ? win_run + 6'd1 : 6'd0;
+          if (win_run == LOCK_RUN) begin
+            state       <= ST_LOCKED;
+            lock_q      <= 1'b1;
+            samp_en     <= 1'b0;
+            win_history <= 7'h7f;
+          end else if (step_count == ACQ_TIMEOUT) begin
+            state      <= ST_RESET;
+            arm        <= 1'b0;
+            step_count <= 9'd0;
+          end
+        end
+
+        // lock and loss of lock
+        ST_LOCKED: begin
+          win_history <= history_next[6:0];
+          if (window_misses >= LOSS_COUNT) begin
+            state      <= ST_RESET;
+            lock_q     <= 1'b0;
+            arm        <= 1'b0;
+            step_count <= 9'd0;
+          end
+        end
+
+        ST_REF_WAIT: begin
+          hold_q  <= 1'b1;
+          arm     <= 1'b0;
+          cal     <= 1'b0;
+          appr    <= 1'b0;
+          lock_q  <= 1'b0;
+          oob_q   <= 1'b1;
+          if (!ref_ok_sync) begin
+            step_count <= 9'd0;
+          end else if (step_count >= REF_BACK_LAST) begin
+            state      <= ST_RESET;
+            step_count <= 9'd0;
+          end
+        end
+
+        default: state <= ST_RESET;
+      endcase
+
+      // reference loss and restart override every state
+      if (ref_lost_q && state != ST_REF_WAIT) begin
+        state  <= ST_REF_WAIT;
+        hold_q <= 1'b1;
+        arm    <= 1'b0;
+        cal    <= 1'b0;
+        appr   <= 1'b0;
+        lock_q <= 1'b0;
+        oob_q  <= 1'b1;
+        step_count <= 9'd0;
+      end else if (restart_req || (!enable_q && state != ST_IDLE && state != ST_TEST_PROBE
+                                   && state != ST_RESET)) begin
+        state      <= ST_RESET;
+        lock_q     <= 1'b0;
+        arm        <= 1'b0;
+        cal        <= 1'b0;
+        appr       <= 1'b0;
+        step_count <= 9'd0;
+      end
+    end
+  end
+
+  // -------------------------------------------------------------------------
+  // Outputs
+  // -------------------------------------------------------------------------
+
+  assign band      = force_band_en && state != ST_TEST_PROBE ? force_band_q : band_q;
+  assign trim      = force_trim_en ? force_trim_q : trim_q;
+  assign hold      = hold_q | ref_lost_q | ~ref_ok;
+  assign lock      = lock_q & ~ref_lost_q & ref_ok;
+  assign oob       = oob_q | ref_lost_q | ~ref_ok;
+  assign trim_fail = trim_fail_q;
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_CONTROL:    reg_rdata = {7'd0, enable_q};
+      ADDR_FORCE_BAND: reg_rdata = {force_band_en, 4'd0, force_band_q};
+      ADDR_FORCE_TRIM: reg_rdata = {force_trim_en, 3'd0, force_trim_q};
+      ADDR_PROBE:      reg_rdata = {probe_done_q, probe_late_q, 3'd0, probe_band_q};
+      ADDR_STATUS:     reg_rdata = {state, 1'b0, trim_fail, oob, lock};
+      ADDR_CODES:      reg_rdata = {trim, 1'b0, band};
+      ADDR_DELTA_N:    reg_rdata = delta_n;
+      ADDR_APPROACH:   reg_rdata = {2'd0, n_approach};
+      default:         reg_rdata = 8'd0;
+    endcase
+  end
+
+endmodule

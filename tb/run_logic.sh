@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# ---------------------------------------------------------------------------
+# run_logic.sh : compile and run the ctrl bench or reset test
+# ---------------------------------------------------------------------------
+set -euo pipefail
+
+root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
+build="${LOGIC_BUILD:-$(mktemp -d)}"
+mode="${1:-bench}"
+mkdir -p "$build"
+
+case "$mode" in
+  bench)
+    iverilog -g2012 -o "$build/tb_ctrl.vvp" "$root"/model/*.sv "$root"/rtl/*.sv "$root/tb/tb_ctrl.sv"
+    vvp -n "$build/tb_ctrl.vvp" "${@:2}"
+    ;;
+  reset)
+    iverilog -g2012 -o "$build/reset_test.vvp" "$root"/rtl/*.sv "$root/tb/reset_test.sv"
+    vvp -n "$build/reset_test.vvp"
+    ;;
+  *)
+    echo "usage: run_logic.sh [bench [+first=N +last=N] | reset]" >&2
+    exit 2
+    ;;
+esac

@@ -80,3 +80,31 @@ The loop bench's figures for every corner and reference are in the README's seco
 
 The rows not met, with their reasons, are listed in signoff/pending, and the design failures behind them in
 "leodll design failures".
+
+## 5. Logic and registers
+
+The logic (rtl/ctrl.sv) runs on clk_div and synchronises s[9:1], win and ref_ok in two flops each. It resets
+to V_min with the pump held and the PFD disarmed, searches the band in three probes of twelve cycles, checks
+both ends of the band, calibrates ε over a ratiometric span of the tuning curve on the approach and
+calibration legs, presets V_min and arms the PFD, and flags lock after 32 consecutive `win`. A loss of `win`
+in 4 of 8 checks, a failed trim, an acquire timeout of 64 cycles or a register restart returns it to the
+search, and ref_ok low clears lock, holds the pump and sets oob at once.
+
+Registers are written and read on clk_div through a 3-bit address and 8-bit data port.
+
+| address | bits | access | meaning |
+|---|---|---|---|
+| 0 | 0 | rw | enable (1 after reset); 0 parks the sequencer at V_min with the pump held |
+| 0 | 1 | w | restart: a 1 returns to reset and a new search |
+| 1 | 2:0, 7 | rw | forced band, its enable |
+| 2 | 3:0, 7 | rw | forced trim, its enable (calibration skipped) |
+| 3 | 2:0 | w | probe that band at V_mid, taken only while enable is 0 |
+| 3 | 7, 6, 2:0 | r | probe done, probe result late, probed band |
+| 4 | 0, 1, 2, 7:4 | r | lock, oob, trim failure, state |
+| 5 | 2:0, 7:4 | r | band and trim in use |
+| 6 | 7:0 | r | ΔN of the last calibration |
+| 7 | 5:0 | r | approach count of the last calibration |
+
+The logic's own bench (`bash tb/run_logic.sh`, around a first-cut model with tt parameters) passes 359 of
+its 361 checks and locks from reset in 1.78 µs at 750 MHz and 1.45 µs at 1 GHz. The two checks that fail are
+listed in signoff/pending. The reset test in Icarus finds no unknown output.
