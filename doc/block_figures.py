@@ -23,6 +23,8 @@ FIGURES = {
     "rxidle": ["div_edges", "ref_ok_v", "mid_ok_dc_v", "ref_ok_drop_ns", "ref_ok_back_ns"],
     "samp": ["offset_ps", "offset_fall_ps"],
     "sampload": ["samp_load_ps", "idd_ma_on", "idd_ma_off"],
+    "logic": ["failures"],
+    "logic_reset": ["reset_unknown"],
     "bias": ["start_us", "i_unit_ua", "unit_drop_err_pct", "vcm_err_mv", "vpre_lo_err_mv", "vpre_hi_err_mv", "idd_ma"],
 }
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")

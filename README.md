@@ -20,12 +20,13 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 32760d6
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit a3efd95
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-21 and ended SIGNOFF OPEN in 48 minutes on 8 cores: 40 of its 62 items passed, every other row listed
+2026-12-21 and ended SIGNOFF OPEN in 40 minutes on 8 cores: 41 of its 63 items passed, every other row listed
 in signoff/pending, and both planted faults caught. Only SIGNOFF PASS is signed off, and SIGNOFF OPEN means
 that every failed row is listed with its reason in signoff/pending. Every figure is from the schematic; no
-block is drawn yet. "Not measured" means that the bench gave no figure there (the reasons are in signoff/pending).
+block is drawn yet, and the logic's rows come from its own bench around a first-cut model. "Not measured"
+means that the bench gave no figure there (the reasons are in signoff/pending).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +52,7 @@ block is drawn yet. "Not measured" means that the bench gave no figure there (th
 | references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 |  |  |  |  |  | not measured |
 | largest difference of model and transistor loop responses to a reference phase step, as a share of the step | at most 20 |  | % |  |  |  | not measured |
 | worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 |  | % |  |  |  | not measured |
-| failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| failed checks of the logic's bench | at most 0 | 2 |  | tt | 2 | 2 | missed |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | DRC violations of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
@@ -93,23 +94,25 @@ block is drawn yet. "Not measured" means that the bench gave no figure there (th
 | vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 16.232 | mV | slow | 8.9177 | 16.232 | met on the schematic |
 | vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.109 | mV | slow | 13.011 | 27.109 | met on the schematic |
 | bias block supply current, pump reference included | at most 0.6 | 0.45811 | mA | slow | 0.41841 | 0.45811 | met on the schematic |
+| outputs of ctrl that are x or z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 
 The loop bench's six runs in that sign-off are below, one for each corner and reference. Each starts with the
 line 30 ps short and runs 166 cycles.
 
 | corner | reference | band | trim | start error (ps) | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | CPU s a simulated ns |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | 1 | 8 | -30.053 | 0.1510 | 0.422 | 0.425 | 0.425 | 84.603 | 5.718 |
-| tt | 750 MHz | 5 | 4 | -31.432 | 0.1350 | 0.506 | 0.508 | 0.508 | 83.525 | 5.330 |
-| slow | 1 GHz | 0 | 9 | -31.960 | 0.0817 | 0.879 | 0.890 | 0.890 | 73.202 | 5.178 |
-| slow | 750 MHz | 2 | 8 | -30.901 | 0.1201 | 0.680 | 0.690 | 0.690 | 72.874 | 4.817 |
-| fast | 1 GHz | 4 | 5 | -31.265 | 0.2044 | 0.298 | 0.299 | 0.299 | 98.016 | 7.190 |
-| fast | 750 MHz | 7 | 3 | -27.715 | 0.2067 | 0.164 | 0.164 | 0.164 | 97.284 | 6.484 |
+| tt | 1 GHz | 1 | 8 | -30.053 | 0.1510 | 0.422 | 0.425 | 0.425 | 84.603 | 4.242 |
+| tt | 750 MHz | 5 | 4 | -31.432 | 0.1350 | 0.506 | 0.508 | 0.508 | 83.525 | 4.163 |
+| slow | 1 GHz | 0 | 9 | -31.960 | 0.0817 | 0.879 | 0.890 | 0.890 | 73.202 | 4.313 |
+| slow | 750 MHz | 2 | 8 | -30.901 | 0.1201 | 0.680 | 0.690 | 0.690 | 72.874 | 3.992 |
+| fast | 1 GHz | 4 | 5 | -31.265 | 0.2044 | 0.298 | 0.299 | 0.299 | 98.016 | 6.413 |
+| fast | 750 MHz | 7 | 3 | -27.715 | 0.2067 | 0.164 | 0.164 | 0.164 | 97.284 | 5.835 |
 
 ## Pinout
 
-The top level (circuits/leodll.spice) has the pins below. In this release the logic is not built, so its
-outputs (band, trim, cal, appr, preset, hold, arm, samp_en) are pins driven by the benches.
+The top level (circuits/leodll.spice) has the pins below. The logic (rtl/ctrl.sv) runs so far only in its own
+bench around the model, so at the transistor top level its outputs (band, trim, cal, appr, preset, hold, arm,
+samp_en) are pins driven by the benches.
 
 | pin | domain | meaning |
 |---|---|---|

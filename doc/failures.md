@@ -180,3 +180,17 @@ are kept.
 | An open run stopped 0.6 ns after the third reference edge, "timestep too small" at xbias.vrf | not found | KLU, and a 10 ps maximum step | loop bench's open run, tt |
 | The DC point failed with the loop capacitors started at vc = −0.4 and −0.2 V, and converged at 0 and +0.2 V; with the pump under rework it failed even at 0 | gmin stepping from zero on the whole loop is sensitive to small changes; the bias block's bandgap is where it first fails | the bench solves the bias block alone first and passes its operating point as .nodeset (the four string taps that touch only rppd are left out, since KLU refuses a .nodeset there), with 1 TΩ shunts and a gmin of 1e-11; either half alone still failed on one deck, both together converged on every deck tried | scratch copies of the open and closed runs, tt |
 | A .nodeset of a whole converged open run's operating point was tried first | it made the next open run's DC point take 3.5 minutes (true gmin stepping) and did not rescue the closed run | dropped for the bias block's own point | loop bench, tt |
+
+## 7. Logic (logic_bench)
+
+The logic's bench (`bash tb/run_logic.sh`, 102 cases around the first-cut model with tt parameters) first
+ended at 18 failed checks of 338. The second pass left 2 of 361.
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| vc ran to several volts in six cases (reference stop in lock, a 50 MHz reference, steps out of the band) | the model's pump had no compliance, and with a stopped reference `up` stays high for the refdet time base; the trim and acquire limits (200 and 400 cycles) outlasted a whole V_min to V_max ramp | vcp and vcn clamp at 0.9 V in the model (an estimate from the sink cascode gate, not a simulated figure); span limits 72 and 93, approach 40, acquire timeout 64 cycles | logic bench, all cases |
+| lock came back for a few ns after a reference returned | the ref_ok synchroniser still held the old high | the synchroniser clears at once when ref_ok falls | logic bench, reference stop and 50 MHz cases |
+| the trim retried forever when the back-off reached zero | one approach cycle still ran and overshot the start tap | a start that close to V_min ramps on I_cal alone | logic bench, band-edge and trim cases |
+| the bench's 4-of-8 monitor disagreed with ctrl after a phase jump | `$countones` in Icarus returned wrong counts there | the monitor counts bit by bit | logic bench, phase jumps |
+| After a 1 GHz to 900 MHz step in acquire or in lock, the loop stays locked in band 0 (open, 2 checks) | with vc at the rail the line is 13.5 ps short of the new T, inside the 25 ps window, so `win` stays true. The sampler is off in lock | open: a vc-range comparator, the sampler kept on in lock, or more line range past the pump's rail; listed under logic_bench in signoff/pending | logic bench, step_in_acquire and step_in_locked |
+
