@@ -121,7 +121,7 @@ that shows it where the part exists.
      - Timeout from acquire back to reset; search again after oob or a failed trim, keeping the flag until a
        search succeeds.
      - logic bench: frequency steps in every state
-     - open: the logic is not built
+     - open: rtl/ctrl.sv has the acquire timeout (64 cycles), the trim count limits and the repeated search; the logic bench around the first-cut model passes the frequency steps in every state but two (a step in acquire and in lock that leaves the line at the rail inside the window, logic_bench in signoff/pending)
    * - S3
      - With the far die off the CML divider free-runs, so the loss of the reference is missed.
      - high
@@ -146,7 +146,7 @@ that shows it where the part exists.
      - medium
      - oob set when ref_ok falls, cleared only by a later successful search.
      - logic bench: 50 MHz and stopped references
-     - open: the logic is not built
+     - met in the logic bench around the first-cut model (50 MHz and stopped references, oob kept until a later search succeeds); not yet shown with the fitted model
 
 3. First transistor build (T1 to T7) and the revised plan (U1 to U5)
 ====================================================================
