@@ -29,7 +29,7 @@ against the budgets.
      - high
      - ε = K/(72·ΔN) for the span T/9, K/(56·ΔN) for the span T/7.
      - model bench: trim at known ε of 0.05 and 0.1 within one count
-     - open: the logic and the model are not built
+     - open: in the logic bench around the first-cut model the trim at known ε of 0.05 and 0.1 ends within one count (ΔN 40 and 20 against 40.1 and 20.1); the fitted model and the eps rows (bench model) are not built
    * - R2
      - A reference of 1.20 ns in a band of 1.00 to 1.30 ns waits for tap 7 at 8T/7 = 1.37 ns, which the band
        never reaches, so the trim never ends; where it ends, a tanh steering curve makes the chord twice the
@@ -38,7 +38,7 @@ against the budgets.
      - The tail cell gives tap 9; the span is 8T/9 to T or T to 8T/7, whichever fits; degenerated steering
        keeps K_d nearly flat; a count limit flags failure.
      - model bench at the top and bottom 10 % of a band; eps rows
-     - open: the logic and the model are not built; tap 9 and the degenerated steering are in the line
+     - open: tap 9 and the degenerated steering are in the line; in the logic bench around the first-cut model the trim at the top and bottom 10 % of bands 3 and 6 ends within one count on the span that fits; the eps rows (bench model) are not built
    * - R3
      - The ripple budget counted 8δ where the row sees 12δ: at 750 MHz with a sensitivity of 0.6 the row
        reads 9.6 ps against 6 ps.
@@ -58,20 +58,20 @@ against the budgets.
      - medium
      - Probes of ≤ 12 clk_div cycles, an approach leg, a lock count of 32; design to 3.5 µs.
      - model bench: lock_time with a forced retry
-     - open: the logic and the model are not built
+     - open: the logic bench around the first-cut model locks from reset in 1.78 µs at 750 MHz and 1.45 µs at 1 GHz, with no forced retry; lock_time (bench model) is not built
    * - R6
      - D₀(V_max) < T < D₁(V_mid): the search ends at band 0, the V_max check fails and oob is flagged for a
        reference that band 1 holds.
      - medium
      - Directional end checks; oob only past band 0 or 7 or on a reversal.
      - logic bench case; out_of_band row
-     - open: the logic is not built
+     - open: in the logic bench around the first-cut model a band-0 reference just above D₀(V_max) locks in band 1, unflagged; the out_of_band row (bench model) is not built
    * - R7
      - A reference that stops for 1 µs leaves lock high while the pump runs to a rail.
      - high
      - refdet, a one-shot on clk_div with its own RC time base; ref_ok low clears lock and holds the pump.
      - rxidle bench (ref_ok drop and return); logic bench case
-     - refdet built: ref_ok falls 137.6 ns after the clock stops and returns within 13.6 ns at tt (ref_loss_low, ref_loss_high, ref_return, rxidle bench); at slow and fast the rxidle bench has no DC point since the divider's latch offsets (signoff/pending); the logic case is open
+     - refdet built: ref_ok falls 108.5 to 167.9 ns after the clock stops and returns within 4.3 to 5.3 ns at tt, slow and fast (ref_loss_low, ref_loss_high, ref_return, rxidle bench); in the logic bench around the first-cut model a reference stop clears lock, holds the pump and sets oob within 150 ns, and the loop relocks when it returns
    * - R8
      - The combiner's AND can't be biased at 2.5 V with followers on both inputs.
      - high
