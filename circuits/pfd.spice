@@ -59,9 +59,10 @@ XMS12 r_dny arm vss vss sg13_lv_nmos w=3u l=0.13u   ; twin of XMS6
 * Both cells arm when arm rises, but the dn cell's stack has a foot that
 * fbseen opens, so a ref edge before the first fb edge is not taken: the
 * first comparison is tap 8 against the following tap 0. An armed dn cell
-* fires when the foot opens, so a tap 0 edge only 25 ps after tap 8 starts
-* dn about 50 ps after fb (arming the dn cell by fbseen took 150 ps and
-* missed that edge). The rule holds for a line delay of T/2 to 3T/2.
+* fires when the foot opens: with tap 0 30 ps after tap 8, dn rises 144 ps
+* after up at tt (arming the dn cell by fbseen missed that edge, and the
+* first up lasted a period). A line shorter than T/2 would break the rule,
+* since a ref still high when the foot opens fires at once.
 XMF1  armb arm vss vss sg13_lv_nmos w=0.5u l=0.13u     ; static: arm changes once
 XMF2  armb arm vdd_lo vdd_lo sg13_lv_pmos w=1u l=0.13u ; 2:1 of XMF1
 XMF3  fbseen b_up vdd_lo vdd_lo sg13_lv_pmos w=2u l=0.13u ; fbseen = nand(b_up, fbseenb): wide, it drives the foot

@@ -213,7 +213,7 @@ plan that was revised after it.
      - Every release has tap 8 early: from V_min, or from the vc of lock with the line short by a known
        error.
      - loop bench: start_error_ps printed (negative: tap 8 early)
-     - met at tt: the PFD's dn cell has a foot opened by the first up, so a tap 0 edge 30 ps after tap 8 is taken about 50 ps late instead of a period late; the loop bench starts 30 ps short and settles (spe_ps 0.425 ps at tt, 1 GHz). Attempts 4 to 7 of section 3 of "leodll design failures" give the runs
+     - met at tt: the PFD's dn cell has a foot opened by the first up, so a tap 0 edge 30 ps after tap 8 is taken with dn 144 ps after up (PFD and pump alone at tt) instead of a period late; the loop bench starts 30 ps short and settles (spe_ps 0.425 ps at tt, 1 GHz). Attempts 4 to 7 of section 3 of "leodll design failures" give the runs
    * - U1
      - A slow common-mode loop can't hold a control that only sinks: an acquisition from V_min takes vcn below
        the sinks' headroom.

@@ -5,7 +5,8 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-build="${LOGIC_BUILD:-$(mktemp -d)}"
+# under signoff the run folder keeps the compiled benches
+build="${SIGNOFF_DIR:-$(mktemp -d)}"
 mode="${1:-bench}"
 mkdir -p "$build"
 

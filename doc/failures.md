@@ -73,7 +73,7 @@ the loop needs that row met before first_lock can be.
 
 | what was run | result | cause found | next |
 |---|---|---|---|
-| The PFD's dn cell got a third stack device, a foot that the fbseen latch opens, in place of arming the dn cell from fbseen (the up cell got an always-on twin). The loop bench's start went back to 30 ps short. `signoff sim signoff/leodll.toml loop --corner tt --at fref=1e9`, 166 cycles | the first comparison is right: the first up pulse is about 50 ps wider than the error, not a period; but the run was not settled: window means −3.66 and −3.34 ps (0.32 ps apart) | a diagnosis copy of the same run with more vectors saved and 300 cycles (band 1, trim 8, same start) settled at −2.58 ps (windows −2.71 and −2.58). The error approached its end value with a time constant of about 150 cycles, while ε by design is 0.062. The PFD's outputs widened up over dn by 4.6 to 11 ps during that approach, yet vc moved by only 0.01 to 0.4 mV a cycle. The pump alone with held control nodes and bench drivers was balanced (−0.04 ps) and gave 9.9 ps of net charge for a 5 ps wider up pulse. The line drew 0.7 and 3.3 nA from vcp and vcn. The PFD and pump together, on the loop capacitors at a fixed input phase, gave 0.13 ps of net up charge a cycle for tap 8 4 ps early, and 3.7 ps for 8 ps early. That is a dead zone of about ±4 ps. At lock the PFD's outputs were runts of 0.84 V (weak 0.8 µm set devices, reset before the output finished rising), and the pump's drivers pass runts of nearly equal height almost alike | stronger PFD output set devices |
+| The PFD's dn cell got a third stack device, a foot that the fbseen latch opens, in place of arming the dn cell from fbseen (the up cell got an always-on twin). The loop bench's start went back to 30 ps short. `signoff sim signoff/leodll.toml loop --corner tt --at fref=1e9`, 166 cycles | the first comparison pairs the right edges and the first up pulse no longer lasts a period (PFD and pump alone at tt, with the later 1.2 µm outputs and a 29.4 ps input gap: dn rises 144 ps after up and up is 172 ps wider than dn); but the run was not settled: window means −3.66 and −3.34 ps (0.32 ps apart) | a diagnosis copy of the same run with more vectors saved and 300 cycles (band 1, trim 8, same start) settled at −2.58 ps (windows −2.71 and −2.58). The error approached its end value with a time constant of about 150 cycles, while ε by design is 0.062. The PFD's outputs widened up over dn by 4.6 to 11 ps during that approach, yet vc moved by only 0.01 to 0.4 mV a cycle. The pump alone with held control nodes and bench drivers was balanced (−0.04 ps) and gave 9.9 ps of net charge for a 5 ps wider up pulse. The line drew 0.7 and 3.3 nA from vcp and vcn. The PFD and pump together, on the loop capacitors at a fixed input phase, gave 0.13 ps of net up charge a cycle for tap 8 4 ps early, and 3.7 ps for 8 ps early. That is a dead zone of about ±4 ps. At lock the PFD's outputs were runts of 0.84 V (weak 0.8 µm set devices, reset before the output finished rising), and the pump's drivers pass runts of nearly equal height almost alike | stronger PFD output set devices |
 
 ### Attempt 7: full-swing PFD outputs
 
