@@ -121,7 +121,7 @@ that shows it where the part exists.
      - Timeout from acquire back to reset; search again after oob or a failed trim, keeping the flag until a
        search succeeds.
      - logic bench: frequency steps in every state
-     - open: rtl/ctrl.sv has the acquire timeout (64 cycles), the trim count limits and the repeated search; the logic bench around the first-cut model passes the frequency steps in every state but two (a step in acquire and in lock that leaves the line at the rail inside the window, logic_bench in signoff/pending)
+     - open: rtl/ctrl.sv has the acquire timeout (64 cycles), the trim count limits and the repeated search; the logic bench around the first-cut tt model passes the frequency steps in every state (logic_bench, 361 of 361 checks) since the end checks centre T in the band (a 1 GHz to 900 MHz step had left the line at its rail inside the window); a step past the band's end by less than the window still holds lock at the rail, because no vc window comparator is built (logic_ctrl in signoff/pending); not yet run with the fitted model
    * - S3
      - With the far die off the CML divider free-runs, so the loss of the reference is missed.
      - high

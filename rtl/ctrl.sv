@@ -146,12 +146,13 @@ module ctrl (
   // -------------------------------------------------------------------------
 
   logic line_late;
-  logic tap9_late;
+  logic tap9_late, tap7_late;
   logic start_tap_late, end_tap_late;
   logic upper_span;
 
   assign line_late      = |(s_sync[7:1] & ~s_sync[8:2]);
   assign tap9_late      = ~s_sync[9];
+  assign tap7_late      = ~s_sync[7];
   assign start_tap_late = upper_span ? ~s_sync[8] : ~s_sync[9];
   assign end_tap_late   = upper_span ? ~s_sync[7] : ~s_sync[8];
 
@@ -275,7 +276,8 @@ module ctrl (
   logic [1:0] search_bit;
   logic       moved, last_move;
   logic [3:0] probe_cycle;
-  logic [3:0] late_votes, tap9_votes;
+  logic [3:0] late_votes, tap9_votes, tap7_votes;
+  logic       centre_tried, centre_move;
   logic [8:0] step_count;
   logic [5:0] n_approach;
   logic [7:0] delta_n;
@@ -284,16 +286,18 @@ module ctrl (
   logic [6:0] win_history;
   logic       lock_q, oob_q, trim_fail_q, hold_q;
 
-  logic       probe_end, probe_late, probe_tap9_late;
-  logic [3:0] late_total, tap9_total, window_misses;
+  logic       probe_end, probe_late, probe_tap9_late, probe_tap7_late;
+  logic [3:0] late_total, tap9_total, tap7_total, window_misses;
   logic [7:0] span_limit;
   logic [7:0] history_next;
 
   assign probe_end       = (probe_cycle == PROBE_LAST);
   assign late_total      = late_votes + {3'd0, line_late};
   assign tap9_total      = tap9_votes + {3'd0, tap9_late};
+  assign tap7_total      = tap7_votes + {3'd0, tap7_late};
   assign probe_late      = (late_total >= VOTE_MAJORITY);
   assign probe_tap9_late = (tap9_total >= VOTE_MAJORITY);
+  assign probe_tap7_late = (tap7_total >= VOTE_MAJORITY);
   assign span_limit      = upper_span ? SPAN_LIMIT_UPPER : SPAN_LIMIT_LOWER;
   assign history_next    = {win_history, win_sync};
   assign probe_taken     = (state == ST_IDLE) && probe_req && !restart_req;
@@ -316,6 +320,9 @@ module ctrl (
       probe_cycle      <= 4'd0;
       late_votes       <= 4'd0;
       tap9_votes       <= 4'd0;
+      tap7_votes       <= 4'd0;
+      centre_tried     <= 1'b0;
+      centre_move      <= 1'b0;
       step_count       <= 9'd0;
       n_approach       <= 6'd0;
       delta_n          <= 8'd0;
@@ -341,11 +348,13 @@ module ctrl (
         probe_cycle <= 4'd0;
         late_votes  <= 4'd0;
         tap9_votes  <= 4'd0;
+        tap7_votes  <= 4'd0;
       end else begin
         probe_cycle <= probe_cycle + 4'd1;
         if (probe_cycle >= PROBE_FIRST_VOTE) begin
           late_votes <= late_total;
           tap9_votes <= tap9_total;
+          tap7_votes <= tap7_total;
         end
       end
 
@@ -371,21 +380,27 @@ module ctrl (
               // a forced band still takes both end checks to pick the span
               state       <= ST_CHECK_MIN;
               band_q      <= force_band_q;
+              centre_tried <= 1'b0;
+              centre_move <= 1'b0;
               preset      <= PRESET_VMIN;
               samp_en     <= 1'b1;
               probe_cycle <= 4'd0;
               late_votes  <= 4'd0;
               tap9_votes  <= 4'd0;
+              tap7_votes  <= 4'd0;
             end else begin
               state       <= ST_SEARCH;
               band_q      <= 3'b100;
               search_bit  <= 2'd2;
               moved       <= 1'b0;
+              centre_tried <= 1'b0;
+              centre_move <= 1'b0;
               preset      <= PRESET_VMID;
               samp_en     <= 1'b1;
               probe_cycle <= 4'd0;
               late_votes  <= 4'd0;
               tap9_votes  <= 4'd0;
+              tap7_votes  <= 4'd0;
             end
           end
         end
@@ -407,6 +422,7 @@ module ctrl (
             probe_cycle  <= 4'd0;
             late_votes   <= 4'd0;
             tap9_votes   <= 4'd0;
+            tap7_votes   <= 4'd0;
           end
         end
 
@@ -436,7 +452,17 @@ module ctrl (
         ST_CHECK_MIN: begin
           if (probe_end) begin
             upper_span <= probe_tap9_late;
-            if (!probe_late || force_band_en) begin
+            if (centre_move) begin
+              // the band above is kept only if its V_min end is more than T/9
+              // short of T; otherwise the band below is checked again for its span
+              centre_move <= 1'b0;
+              if (!probe_tap9_late) begin
+                state  <= ST_CHECK_MAX;
+                preset <= PRESET_VMAX;
+              end else begin
+                band_q <= band_q - 3'd1;
+              end
+            end else if (!probe_late || force_band_en) begin
               state  <= ST_CHECK_MAX;
               preset <= PRESET_VMAX;
             end else if (band_q == 3'd0 || (moved && last_move == MOVE_UP)) begin
@@ -453,7 +479,16 @@ module ctrl (
 
         ST_CHECK_MAX: begin
           if (probe_end) begin
-            if (probe_late || force_band_en) begin
+            if (probe_late && !probe_tap7_late && !force_band_en && !centre_tried
+                && band_q != 3'd7) begin
+              // V_max less than T/7 past T: try the band above once, so a later
+              // step of T or a drift of the line has room on both sides
+              centre_tried <= 1'b1;
+              centre_move  <= 1'b1;
+              band_q       <= band_q + 3'd1;
+              state        <= ST_CHECK_MIN;
+              preset       <= PRESET_VMIN;
+            end else if (probe_late || force_band_en) begin
               if (!force_band_en) oob_q <= 1'b0;
               step_count <= 9'd0;
               preset     <= PRESET_VMIN;

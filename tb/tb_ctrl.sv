@@ -107,6 +107,10 @@ module tb_ctrl;
         if (b == 7 || (moves > 0 && last_up == 0)) return -1;
         b++; moves++; last_up = 1;
       end else begin
+        // the band above once, where V_max is less than T/7 past T
+        if (b < 7 && !(7.0 * line_ps(b, 0.4) / 8.0 > t_ps + SAMPLER_PS)
+            && !(9.0 * line_ps(b + 1, -0.4) / 8.0 > t_ps + SAMPLER_PS))
+          return b + 1;
         return b;
       end
     end

@@ -184,7 +184,7 @@ are kept.
 ## 7. Logic (logic_bench)
 
 The logic's bench (`bash tb/run_logic.sh`, 102 cases around the first-cut model with tt parameters) first
-ended at 18 failed checks of 338. The second pass left 2 of 361.
+ended at 18 failed checks of 338. The second pass left 2 of 361, and the band centring below closed those.
 
 | failure | cause | fix | run |
 |---|---|---|---|
@@ -192,5 +192,6 @@ ended at 18 failed checks of 338. The second pass left 2 of 361.
 | lock came back for a few ns after a reference returned | the ref_ok synchroniser still held the old high | the synchroniser clears at once when ref_ok falls | logic bench, reference stop and 50 MHz cases |
 | the trim retried forever when the back-off reached zero | one approach cycle still ran and overshot the start tap | a start that close to V_min ramps on I_cal alone | logic bench, band-edge and trim cases |
 | the bench's 4-of-8 monitor disagreed with ctrl after a phase jump | `$countones` in Icarus returned wrong counts there | the monitor counts bit by bit | logic bench, phase jumps |
-| After a 1 GHz to 900 MHz step in acquire or in lock, the loop stays locked in band 0 (open, 2 checks) | with vc at the rail the line is 13.5 ps short of the new T, inside the 25 ps window, so `win` stays true. The sampler is off in lock | open: a vc-range comparator, the sampler kept on in lock, or more line range past the pump's rail; listed under logic_bench in signoff/pending | logic bench, step_in_acquire and step_in_locked |
+| After a 1 GHz to 900 MHz step in acquire or in lock, the loop stays locked in band 0 (2 checks) | the search keeps the highest band whose V_mid delay is under T, so 1 GHz sat 79 ps under band 0's V_max end. With vc at the rail the line is 13.5 ps short of the new T, inside the 25 ps window, so `win` stays true. The sampler is off in lock | the end checks now also vote on tap 7 at V_max: where V_max is less than T/7 past T, the band above is tried once and kept if its V_min end is more than T/9 short of T (tap 9 early). 1 GHz now locks in band 1, and 900 MHz stays inside it. The bench's search model has the same rule | logic bench, all cases: 361 of 361 checks pass |
+| A reference that moves past the band's V_max end by less than the window after lock holds lock at the rail (open) | nothing in the design senses vc, and `win` only sees an error under 25 ps | open: a vc window comparator that sends ctrl back to the search. The centring above leaves at least T/7 of room in most bands, so only a step or drift that large reaches it. Listed under logic_ctrl in signoff/pending | found by reading the step cases; no bench case drives it yet |
 
