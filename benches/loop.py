@@ -131,8 +131,10 @@ RECIPES = [
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
-def run(told, name, band, trim, vc, closed, cycles, first=0):
+def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None):
     """One run of the loop deck, trying the solver settings from RECIPES[first] on.
+
+    refsrc is the include that holds the forwarded clock source (default benches/refsrc.inc).
 
     Returns the wrdata columns, the power, the CPU seconds, the stop time and the index of the settings used.
     """
@@ -145,6 +147,7 @@ def run(told, name, band, trim, vc, closed, cycles, first=0):
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
+        "REFSRC": refsrc or os.path.join(ROOT, "benches", "refsrc.inc"),
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     template = open(TEMPLATE).read()

@@ -23,7 +23,7 @@ Vdd   vdd    0 dc {vdd}
 Vddlo vdd_lo 0 dc {vdd_lo}
 
 * forwarded clock
-.include @ROOT@/benches/refsrc.inc
+.include @REFSRC@
 
 * band and trim codes
 Vb0 band0 0 dc @BAND0@
