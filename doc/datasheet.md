@@ -85,7 +85,8 @@ The rows not met, with their reasons, are listed in signoff/pending, and the des
 
 The logic (rtl/ctrl.sv) runs on clk_div and synchronises s[9:1], win and ref_ok in two flops each. It resets
 to V_min with the pump held and the PFD disarmed, searches the band in three probes of twelve cycles, checks
-both ends of the band, calibrates ε over a ratiometric span of the tuning curve on the approach and
+both ends of the band, moves once to the band above where T lies within T/7 of the band's V_max end and the
+band above still reaches T/9 below it (so a later step of T or a drift of the line has room both ways), calibrates ε over a ratiometric span of the tuning curve on the approach and
 calibration legs, presets V_min and arms the PFD, and flags lock after 32 consecutive `win`. A loss of `win`
 in 4 of 8 checks, a failed trim, an acquire timeout of 64 cycles or a register restart returns it to the
 search, and ref_ok low clears lock, holds the pump and sets oob at once.
@@ -105,6 +106,8 @@ Registers are written and read on clk_div through a 3-bit address and 8-bit data
 | 6 | 7:0 | r | ΔN of the last calibration |
 | 7 | 5:0 | r | approach count of the last calibration |
 
-The logic's own bench (`bash tb/run_logic.sh`, around a first-cut model with tt parameters) passes 359 of
-its 361 checks and locks from reset in 1.78 µs at 750 MHz and 1.45 µs at 1 GHz. The two checks that fail are
-listed in signoff/pending. The reset test in Icarus finds no unknown output.
+The logic's own bench (`bash tb/run_logic.sh bench`, around a first-cut model with tt parameters) passes all
+361 of its checks and locks from reset in 1.92 µs at 750 MHz and 1.55 µs at 1 GHz. The reset test in Icarus
+(`bash tb/run_logic.sh reset`) finds no unknown output. A reference that moves past the band's V_max end by
+less than the 25 ps window after lock keeps lock with the line at its rail and an error under the window,
+because nothing senses vc; this is listed in signoff/pending.
