@@ -195,3 +195,26 @@ ended at 18 failed checks of 338. The second pass left 2 of 361, and the band ce
 | After a 1 GHz to 900 MHz step in acquire or in lock, the loop stays locked in band 0 (2 checks) | the search keeps the highest band whose V_mid delay is under T, so 1 GHz sat 79 ps under band 0's V_max end. With vc at the rail the line is 13.5 ps short of the new T, inside the 25 ps window, so `win` stays true. The sampler is off in lock | the end checks now also vote on tap 7 at V_max: where V_max is less than T/7 past T, the band above is tried once and kept if its V_min end is more than T/9 short of T (tap 9 early). 1 GHz now locks in band 1, and 900 MHz stays inside it. The bench's search model has the same rule | logic bench, all cases: 361 of 361 checks pass |
 | A reference that moves past the band's V_max end by less than the window after lock holds lock at the rail (open) | nothing in the design senses vc, and `win` only sees an error under 25 ps | open: a vc window comparator that sends ctrl back to the search. The centring above leaves at least T/7 of room in most bands, so only a step or drift that large reaches it. Listed under logic_ctrl in signoff/pending | found by reading the step cases; no bench case drives it yet |
 
+
+## 8. Loop gain of the transistor loop (loop_eps, pfd_gain)
+
+The loop bench fits the transistor loop's own gain to its settling. In the clean-clone CI of 5d6b060 it gave
+0.151 and 0.135 at tt, 0.082 and 0.120 at slow and 0.204 and 0.207 at fast (1 GHz and 750 MHz), against
+0.061 to 0.064 from I_CP·K_d/C_f with the bench's trim. The fit also takes in the start, whose first
+comparison is stretched by the arm rule, so the settling after it was read cycle by cycle. A scratch copy of
+that run's tt, 1 GHz deck (the first 39 cycles, saving up, dn, the converter outputs and vc) was split into
+the loop's links, 5 to 10 ps from lock:
+
+| link | designed | measured in the closed loop |
+|---|---|---|
+| converter outputs against the taps | 1 | 1.00 |
+| up minus dn width against the phase | 1 | 1.44 to 1.48 |
+| vc a cycle against I_CP·(width difference)/C_f | 1 | 1.06 |
+| line delay a cycle against vc (K_d) | 0.483 ns/V (the bench's three open runs) | 0.55 to 0.58 ns/V |
+
+Together they give a loop gain of about 0.11, which is what the settling shows from 2 to 6 ps (the error's
+distance to its final value falls by 0.885 a cycle). The detector is the largest part. The pfdgain bench
+(PFD and pump on the loop capacitors, fb 4 ps early and late) gives a detector gain of 1.29 at tt, 1.51 at
+slow and 1.32 at fast against the phase at the CML inputs, over the 0.8 to 1.25 that keeps the trimmed
+loop inside 0.04 to 0.1. Both rows are in signoff/pending. The line's gain from three open runs is 17 %
+under the local slope, so the model's fit uses five points a band. The detector is open.
