@@ -75,6 +75,9 @@ The main figures of that run at the typical corner are given below.
 | loop | power from both supplies, locked, 1 GHz | 84.6 mW |
 
 The loop bench's figures for every corner and reference are in the README's second table, from the same run.
+Every closed run of the whole transistor loop took 14 to 23 minutes (wall time in the clean-clone CI of
+5d6b060, after 6 to 15 minutes of open runs), so the loop is judged on transistors alone at every corner and
+the specification's two-run form, which serves only where a run passes 30 minutes, is not used.
 
 ## 4. Limits not met
 
