@@ -218,3 +218,10 @@ distance to its final value falls by 0.885 a cycle). The detector is the largest
 slow and 1.32 at fast against the phase at the CML inputs, over the 0.8 to 1.25 that keeps the trimmed
 loop inside 0.04 to 0.1. Both rows are in signoff/pending. The line's gain from three open runs is 17 %
 under the local slope, so the model's fit uses five points a band. The detector is open.
+
+## 9. Model (variance_factors)
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| factors.err_pct 73.8 % (PFD/CP +73.8 % and reference −39.8 % at ε = 0.5) | the line model took every tap's delay from vc at the reference edge, so each correction reached the line one cycle late | cells 1 to 9 read vc half a cell after the tap 0 edge, as the circuit does; the logic bench's checks are unchanged (361 of 361), and the trim code moved by one in five of its cases | `signoff sim` of the factors bench at tt, before and after: 73.8 % and 2.04 % |
+| the PFD/CP variance at tap 8 is 24.7 % over ε/(2−ε) at ε = 0.1 with the lead cell on vc | the lead cell before tap 0 sits on vc, which the seed's line does not have, so tap 0 itself moves with each correction | none in the design; the factors bench holds the lead cell at its lock delay so that tap 0 is the seed's line input, and says so; the jitter figure runs the real topology | factors bench, lead cell released, ε = 0.1 and 0.5 |
