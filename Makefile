@@ -6,7 +6,7 @@ CONFIG ?= signoff/leodll.toml
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: sim lock test unit signoff ideal
+.PHONY: sim lock test unit signoff ideal crossings tuning
 
 # one bench at one corner
 sim:
@@ -33,3 +33,15 @@ signoff:
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff
+
+# short block benches at the crossed corners, recorded in doc/crossings.md
+crossings:
+	bash benches/crossings.sh
+
+# tuning curves of every band at the three corners
+tuning:
+	for corner in tt slow fast; do \
+	  signoff sim $(CONFIG) line --corner $$corner -j 2 --out build/tuning/$$corner || exit 1; \
+	  python3 doc/plots/tuning_plot.py build/tuning/$$corner doc/plots/tuning_$$corner.png \
+	    --title "line bench, $$corner corner, schematic (make tuning)" || exit 1; \
+	done
