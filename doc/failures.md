@@ -225,3 +225,15 @@ under the local slope, so the model's fit uses five points a band. The detector 
 |---|---|---|---|
 | factors.err_pct 73.8 % (PFD/CP +73.8 % and reference −39.8 % at ε = 0.5) | the line model took every tap's delay from vc at the reference edge, so each correction reached the line one cycle late | cells 1 to 9 read vc half a cell after the tap 0 edge, as the circuit does; the logic bench's checks are unchanged (361 of 361), and the trim code moved by one in five of its cases | `signoff sim` of the factors bench at tt, before and after: 73.8 % and 2.04 % |
 | the PFD/CP variance at tap 8 is 24.7 % over ε/(2−ε) at ε = 0.1 with the lead cell on vc | the lead cell before tap 0 sits on vc, which the seed's line does not have, so tap 0 itself moves with each correction | none in the design; the factors bench holds the lead cell at its lock delay so that tap 0 is the seed's line input, and says so; the jitter figure runs the real topology | factors bench, lead cell released, ε = 0.1 and 0.5 |
+
+## 10. Mismatch rows
+
+Each row below ran with 20 fixed-seed mismatch samples at tt (`signoff sim` of its bench with `--samples 20`).
+None is mended yet; all are listed in signoff/pending.
+
+| row | figure | cause |
+|---|---|---|
+| tap_step1_sigma to tap_step8_sigma (tapstep) | sigma 1.95 to 3.32 ps against 1.0 ps | the kit draws a 10 % sigma on each npn13G2 instance's area whatever its Nx; the cells' fast and slow pairs and pre-buffers are single instances (HBT mismatch alone about 2.5 ps, the MOS gate followers about 0.8 ps, R and C about 0.5 ps) |
+| and0_skew_mismatch to and3_skew_mismatch (andmis) | sigma 2.1 to 2.6 ps, about ±7 ps at 3 sigma, against ±3 ps | HBT area mismatch, then the 1 × 2.6 µm rppd loads |
+| pump_sink_match_*_mismatch (cpmatch) | −1.17 to +1.05 % at 3 sigma against ±1 % | the sinks' Vt and the kit's flat 3 nm length sigma |
+| pump_source_match_mismatch (cpmatch) | −2.30 to +1.81 % at 3 sigma against ±1 % | XSPP/XSPN are 20/1 µm and the length sigma alone gives 1.27 % at 3 sigma |
