@@ -140,7 +140,7 @@ that shows it where the part exists.
      - high
      - Approach leg of 8·I_cal on its own control (`appr`); the lock time recomputed with it.
      - cp bench; model bench: lock_time
-     - pump part built: I_appr 7.9 × I_cal at tt, slow and fast (cp bench, appr_ratio); the logic and the lock time are open
+     - met: I_appr 7.9 × I_cal at tt, slow and fast (cp bench, appr_ratio); rtl/ctrl.sv approaches on `appr`, and the model bench's lock from reset, with one forced trim failure on each path, is at most 3.69 µs at tt, 3.93 µs at slow and 3.17 µs at fast (lock_time, model fitted at each corner)
    * - S6
      - A 50 MHz reference restarts the sequencer forever and is never flagged.
      - medium

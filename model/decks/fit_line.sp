@@ -1,0 +1,87 @@
+fit line: tap 0 to tap 8 delay at a list of band and vc points
+* ---------------------------------------------------------------------------
+* fit_line.sp : tuning curve points for the model fit
+* ---------------------------------------------------------------------------
+* A template: model/fit.py fills the fields between @ signs. One transient
+* walks through the points by PWL, as the line bench does. Each point owns
+* @SLOT@ reference cycles at 750 MHz, and its first falling reference edge is
+* measured from the taps that fit.py reads back from the data file.
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/vcdl.spice
+
+.param fref = 750e6
+.include @ROOT@/benches/refclk.inc
+
+* KLU: Sparse took twice as long with the line bench's loads at -40 C.
+.options klu
+
+* supply
+Vdd vdd 0 dc {vdd}
+
+* bias
+Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
+
+* ============================================================================
+* Controls, PWL from fit.py
+* ============================================================================
+
+Vvcp vcp   0 pwl(@PWL_VCP@)
+Vvcn vcn   0 pwl(@PWL_VCN@)
+Vb0  band0 0 pwl(@PWL_B0@)
+Vb1  band1 0 pwl(@PWL_B1@)
+Vb2  band2 0 pwl(@PWL_B2@)
+
+* ============================================================================
+* Line and tap loads
+* ============================================================================
+* Every tap drives the real combiner and one sampler input buffer, as in the
+* top level. Each buffer carries the converter input stand-in behind it.
+
+Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ vcp vcn band0 band1 band2 vbn vdd 0 vcdl
+
+Xcomb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ combp combn vbn vdd 0 comb
+Xbuf combp combn outp outn vbn vdd 0 outbuf
+XCout outp outn cap_cmim w=6.3u l=6.3u
+
+Xi0 tap0p tap0n b0p b0n vbn vdd 0 samp_ibuf
+Xi1 tap1p tap1n b1p b1n vbn vdd 0 samp_ibuf
+Xi2 tap2p tap2n b2p b2n vbn vdd 0 samp_ibuf
+Xi3 tap3p tap3n b3p b3n vbn vdd 0 samp_ibuf
+Xi4 tap4p tap4n b4p b4n vbn vdd 0 samp_ibuf
+Xi5 tap5p tap5n b5p b5n vbn vdd 0 samp_ibuf
+Xi6 tap6p tap6n b6p b6n vbn vdd 0 samp_ibuf
+Xi7 tap7p tap7n b7p b7n vbn vdd 0 samp_ibuf
+Xi8 tap8p tap8n b8p b8n vbn vdd 0 samp_ibuf
+Xi9 tap9p tap9n b9p b9n vbn vdd 0 samp_ibuf
+Xc0 b0p b0n vbn vdd 0 samp_cin
+Xc1 b1p b1n vbn vdd 0 samp_cin
+Xc2 b2p b2n vbn vdd 0 samp_cin
+Xc3 b3p b3n vbn vdd 0 samp_cin
+Xc4 b4p b4n vbn vdd 0 samp_cin
+Xc5 b5p b5n vbn vdd 0 samp_cin
+Xc6 b6p b6n vbn vdd 0 samp_cin
+Xc7 b7p b7n vbn vdd 0 samp_cin
+Xc8 b8p b8n vbn vdd 0 samp_cin
+Xc9 b9p b9n vbn vdd 0 samp_cin
+
+.control
+set num_threads=1
+save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
++ v(tap4p) v(tap4n) v(tap5p) v(tap5n) v(tap6p) v(tap6n) v(tap7p) v(tap7n)
++ v(tap8p) v(tap8n)
+tran @TSTEP@ @TSTOP@ 0 @TSTEP@
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
++ v(tap4p) v(tap4n) v(tap5p) v(tap5n) v(tap6p) v(tap6n) v(tap7p) v(tap7n)
++ v(tap8p) v(tap8n)
+echo "fit_line done"
+.endc
+
+.end

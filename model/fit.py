@@ -1,0 +1,551 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# fit.py : model fit at the corner, run around ctrl
+# ---------------------------------------------------------------------------
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import measure  # noqa: E402
+
+# ===========================================================================
+# Settings
+# ===========================================================================
+
+BANDS          = 8
+VC_POINTS      = (-0.4, -0.2, 0.0, 0.2, 0.4)
+LINE_FREF      = 750e6
+SLOT_CYCLES    = 4
+SWITCH_AFTER   = 2.5e-9       # controls move on this long after the measured edge
+LINE_RUNS      = 2            # bands split over this many ngspice runs
+
+# At most 10 ps a step: the line bench's trap stalled at longer steps once
+# the real combiner loaded the taps.
+STEP_MAX       = 10e-12
+
+VCM            = 1.2          # the pump model's common mode, V
+TRIM_CODES     = (0, 8, 15)
+RAIL_SHARE     = 0.9          # the rail: the sink's current down to this share of its value at vc = 0
+
+# Nominal, not measured here: the sampler's aperture offset that the model
+# carries today. The PFD window and offset stay at the model's own values.
+SAMPLER_OFFSET_PS = 3.0
+
+REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
+JITTER_MHZ     = REFERENCES_MHZ[::4]    # ends and middle: each one is 100 us of the locked model
+EDGE_MARGINS   = (0.02, 0.05)
+LOCK_WAIT_US   = 20.0
+PARALLEL       = 2
+
+
+class FitError(Exception):
+    pass
+
+
+# ===========================================================================
+# Runs
+# ===========================================================================
+
+def environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name.upper()}"] for name in ("dir", "header", "netlist", "corner")}
+    except KeyError as missing:
+        raise FitError(f"{missing.args[0]} is not set: run this under signoff")
+
+
+def fill(template_name, fields):
+    text = open(os.path.join(ROOT, "model", "decks", template_name)).read()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z][A-Z_0-9]*@", text)
+    if left:
+        raise FitError(f"{template_name}: fields not filled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+def run_batch(workdir, jobs):
+    """Runs (name, deck text, closing echo) jobs, PARALLEL at a time; returns the logs by name and the CPU seconds."""
+    pending = list(jobs)
+    running = {}
+    logs = {}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        while pending or running:
+            while pending and len(running) < PARALLEL:
+                name, text, marker = pending.pop(0)
+                deck = os.path.join(workdir, f"{name}.sp")
+                with open(deck, "w") as handle:
+                    handle.write(text)
+                log = open(os.path.join(workdir, f"{name}.log"), "w")
+                running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log,
+                                                  stderr=subprocess.STDOUT), log, marker)
+            for name, (process, log, marker) in list(running.items()):
+                if process.poll() is not None:
+                    log.close()
+                    output = open(os.path.join(workdir, f"{name}.log")).read()
+                    if process.returncode != 0 or marker not in output:
+                        raise FitError(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
+                    logs[name] = output
+                    del running[name]
+            time.sleep(0.5)
+    finally:
+        # a failed run stops its partner rather than leave it running
+        for process, log, _ in running.values():
+            process.kill()
+            process.wait()
+            log.close()
+    return logs, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+
+def printed(output, name):
+    """A value that a deck echoed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", output, re.M)
+    if len(found) != 1:
+        raise FitError(f"{name}: printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FitError(f"{name}: '{found[0]}' is not a number")
+    if math.isnan(value):
+        raise FitError(f"{name}: nan")
+    return value
+
+
+# ===========================================================================
+# Line
+# ===========================================================================
+
+def line_points(bands):
+    """(band, vc) in sweep order: each band reverses the last one's sweep, so a band change never moves vc."""
+    points = []
+    for order, band in enumerate(bands):
+        sweep = VC_POINTS if order % 2 == 0 else tuple(reversed(VC_POINTS))
+        points += [(band, vc) for vc in sweep]
+    return points
+
+
+def line_schedule(count, period, slot_cycles=SLOT_CYCLES, delay=0.2e-9):
+    """Measured falling reference edge of each point, the time its controls move on, and the stop time.
+
+    delay is the source's own start, ref_td of benches/refsrc.inc.
+    """
+    edges = [delay + 0.5 * period + slot_cycles * period * p for p in range(count)]
+    switches = [edge + SWITCH_AFTER for edge in edges]
+    if SWITCH_AFTER >= slot_cycles * period:
+        raise FitError("the slot is shorter than the time a point needs")
+    return edges, switches, switches[-1]
+
+
+def pwl(values, switches, ramp=50e-12):
+    """PWL pairs holding values[p] until switches[p], then ramping to values[p + 1]."""
+    pairs = [(0.0, values[0])]
+    for p in range(1, len(values)):
+        pairs += [(switches[p - 1], values[p - 1]), (switches[p - 1] + ramp, values[p])]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
+
+
+def line_deck(told, name, points, vdd_lo):
+    period = 1 / LINE_FREF
+    edges, switches, stop = line_schedule(len(points), period)
+    fields = {
+        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "SLOT": SLOT_CYCLES,
+        "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "DATA": f"{name}.data",
+        "PWL_VCP": pwl([VCM + vc / 2 for _, vc in points], switches),
+        "PWL_VCN": pwl([VCM - vc / 2 for _, vc in points], switches),
+    }
+    for bit in range(3):
+        fields[f"PWL_B{bit}"] = pwl([vdd_lo * (band >> bit & 1) for band, _ in points], switches)
+    return fill("fit_line.sp", fields), edges, switches
+
+
+def line_delays(columns, edges, switches, period):
+    """Tap 0 to tap 8 delay of each point's measured edge; each tap's crossing is searched from the one before."""
+    time_axis = columns["time"]
+    taps = [measure.crossings(time_axis, measure.differential(columns, f"v(tap{k}p)", f"v(tap{k}n)"), rising=False)
+            for k in range(9)]
+    delays = []
+    for p, (edge, switch) in enumerate(zip(edges, switches)):
+        start = edge - 0.25 * period
+        times = []
+        for k in range(9):
+            later = [t for t in taps[k] if t > start]
+            if not later:
+                raise FitError(f"line point {p}: no tap {k} edge after {start * 1e9:.3f} ns")
+            start = later[0]
+            times.append(start)
+        steps = [b - a for a, b in zip(times, times[1:])]
+        if times[0] > edge + 0.5 * period or times[8] > switch or min(steps) < 40e-12 or max(steps) > 400e-12:
+            raise FitError(f"line point {p}: tap edges at {', '.join(f'{t * 1e9:.4f}' for t in times)} ns "
+                           "do not belong to the measured edge")
+        delays.append(times[8] - times[0])
+    return delays
+
+
+# ===========================================================================
+# Pump
+# ===========================================================================
+
+def read_sweep(path):
+    """Columns of a DC sweep's wrdata file: a header line of names, then one row of numbers a point."""
+    try:
+        lines = [line.split() for line in open(path).read().split("\n") if line.strip()]
+    except OSError as error:
+        raise FitError(f"cannot read {path}: {error}")
+    if len(lines) < 2 or lines[0][0] != "v-sweep":
+        raise FitError(f"{path}: not a DC sweep with a header line")
+    columns = {name: [] for name in lines[0]}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(lines[0]):
+            raise FitError(f"{path}:{number}: {len(fields)} fields where the header has {len(lines[0])}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise FitError(f"{path}:{number}: unparsed line")
+        if any(math.isnan(value) for value in values):
+            raise FitError(f"{path}:{number}: nan")
+        for name, value in zip(lines[0], values):
+            columns[name].append(value)
+    return columns
+
+
+def sweep(workdir, prefix, code, leg):
+    path = os.path.join(workdir, f"{prefix}_c{code}_l{leg}.data")
+    columns = read_sweep(path)
+    for name in ("i(vmp)", "i(vmn)"):
+        if name not in columns:
+            raise FitError(f"{path} has no {name}")
+    return columns
+
+
+def leg_current(workdir, prefix, code, leg, node):
+    """Leg current against vc, A: the leg's node current less the idle sweep's at the same vc."""
+    idle = sweep(workdir, prefix, code, 0)
+    on = sweep(workdir, prefix, code, leg)
+    idle_at = {round(2 * v, 6): i for v, i in zip(idle["v-sweep"], idle[node])}
+    result = {}
+    for v, i in zip(on["v-sweep"], on[node]):
+        key = round(2 * v, 6)
+        if key not in idle_at:
+            raise FitError(f"leg {leg} at code {code}: no idle point at vc = {key} V")
+        result[key] = i - idle_at[key]
+    return result
+
+
+def rail(currents, direction):
+    """|vc| where the current falls to RAIL_SHARE of its value at vc = 0, going in direction (+1 or -1)."""
+    reference = currents.get(0.0)
+    if not reference or reference <= 0:
+        raise FitError("no positive current at vc = 0")
+    path = sorted((v for v in currents if v * direction >= 0), key=abs)
+    for before, after in zip(path, path[1:]):
+        share_before, share_after = currents[before] / reference, currents[after] / reference
+        if share_before >= RAIL_SHARE > share_after:
+            fraction = (share_before - RAIL_SHARE) / (share_before - share_after)
+            return abs(before + fraction * (after - before))
+    raise FitError(f"the sink holds {RAIL_SHARE:.0%} of its current out to vc = {direction * abs(path[-1]):+.2f} V")
+
+
+def pump_figures(workdir, prefix, output):
+    figures = {}
+    for code in TRIM_CODES:
+        up = leg_current(workdir, prefix, code, 1, "i(vmn)")
+        dn = leg_current(workdir, prefix, code, 2, "i(vmp)")
+        cal = leg_current(workdir, prefix, code, 3, "i(vmn)")
+        appr = leg_current(workdir, prefix, code, 4, "i(vmn)")
+        span = [v for v in (-0.4, 0.0, 0.4) if v in up and v in dn]
+        if len(span) != 3 or 0.0 not in cal or 0.0 not in appr:
+            raise FitError(f"code {code}: the pump sweeps lack vc = -0.4, 0 or +0.4 V")
+        icp = (up[0.0] + dn[0.0]) / 2
+        spread = max(abs(leg[v] / icp - 1) for leg in (up, dn) for v in span)
+        figures[code] = {"icp_ua": icp * 1e6, "ical_ua": cal[0.0] * 1e6, "iappr_ua": appr[0.0] * 1e6,
+                         "spread_pct": spread * 100}
+        if code == 15:
+            figures["rail_v"] = min(rail(up, +1), rail(dn, -1))
+    for name in ("vcm_v", "preset_min_v", "preset_mid_v", "preset_max_v", "cf_pf"):
+        figures[name] = printed(output, name)
+    return figures
+
+
+# ===========================================================================
+# Model parameters
+# ===========================================================================
+
+def model_plusargs(curves, pump):
+    """Plusargs of the model, and the names of those taken from this corner's benches."""
+    args = {}
+    for band in range(BANDS):
+        for point, vc in enumerate(VC_POINTS):
+            args[f"line_b{band}_p{point}_ps"] = curves[band][vc] * 1e12
+    icp8 = pump[8]["icp_ua"]
+    args["cp_icp_trim0_ua"] = pump[0]["icp_ua"]
+    args["cp_icp_trim15_ua"] = pump[15]["icp_ua"]
+    args["cp_k_cal"] = icp8 / pump[8]["ical_ua"]
+    args["cp_appr_gain"] = pump[8]["iappr_ua"] / pump[8]["ical_ua"]
+    args["cp_cf_pf"] = pump["cf_pf"]
+    args["cp_vmin_v"] = pump["preset_min_v"]
+    args["cp_vmid_v"] = pump["preset_mid_v"]
+    args["cp_vmax_v"] = pump["preset_max_v"]
+    args["cp_sink_floor_v"] = VCM - pump["rail_v"] / 2
+    fitted = sorted(args)
+    args["samp_offset_ps"] = SAMPLER_OFFSET_PS
+    return args, fitted
+
+
+def band_union(curves, offset_ps):
+    """Reference periods, s, at the union's two edges: the sampler sees T + offset against the line."""
+    shortest = min(curves[band][VC_POINTS[0]] for band in curves)
+    longest = max(curves[band][VC_POINTS[-1]] for band in curves)
+    return shortest - offset_ps * 1e-12, longest - offset_ps * 1e-12
+
+
+def band_gaps(curves, offset_ps):
+    """Edges of the ranges of T that no band holds inside the union, as (low, high) periods."""
+    spans = sorted((curves[b][VC_POINTS[0]], curves[b][VC_POINTS[-1]]) for b in curves)
+    gaps, reach = [], spans[0][1]
+    for low, high in spans[1:]:
+        if low > reach:
+            gaps.append((reach - offset_ps * 1e-12, low - offset_ps * 1e-12))
+        reach = max(reach, high)
+    return gaps
+
+
+def held(curves, period, offset_ps):
+    """True when some band holds the reference period T between its V_min and V_max delays."""
+    seen = period + offset_ps * 1e-12
+    return any(curves[b][VC_POINTS[0]] < seen < curves[b][VC_POINTS[-1]] for b in curves)
+
+
+def edge_references(curves, offset_ps):
+    """References 2 % and 5 % inside and outside each edge of the band union and of any gap in it, MHz."""
+    low, high = band_union(curves, offset_ps)
+    edges = [low, high] + [edge for gap in band_gaps(curves, offset_ps) for edge in gap]
+    periods = sorted({edge * (1 + sign * margin) for edge in edges for margin in EDGE_MARGINS for sign in (-1, 1)})
+    return [1e-6 / period for period in periods]
+
+
+# ===========================================================================
+# Model around ctrl
+# ===========================================================================
+
+RESULT = re.compile(r"^result (.*)$", re.M)
+
+
+def parse_result(output):
+    found = RESULT.findall(output)
+    if len(found) != 1:
+        raise FitError(f"the model printed {len(found)} result lines")
+    values = {}
+    for word in found[0].split():
+        key, _, value = word.partition("=")
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise FitError(f"result field {word} is not a number")
+    for key in ("ref_mhz", "forced_fail", "stopped", "lock_us", "locked", "ever_locked", "band", "trim", "eps", "oob",
+                "trim_fail_seen"):
+        if key not in values:
+            raise FitError(f"the result line has no {key}")
+    return values
+
+
+def model_runs(workdir, args, cases):
+    """Compiles the model, ctrl and tb_model, and runs each (ref_mhz, forced_fail) case; returns the results."""
+    sources = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.join(ROOT, "model"))
+                     if name.endswith(".sv"))
+    sources += sorted(os.path.join(ROOT, "rtl", name) for name in os.listdir(os.path.join(ROOT, "rtl"))
+                      if name.endswith(".sv"))
+    binary = os.path.join(workdir, "tb_model.vvp")
+    done = subprocess.run(["iverilog", "-g2012", "-o", binary] + sources + [os.path.join(ROOT, "tb", "tb_model.sv")],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise FitError(f"iverilog failed: {done.stderr.strip()[:400]}")
+    common = [f"+{key}={value:.6g}" for key, value in args.items()]
+    with open(os.path.join(workdir, "plusargs.txt"), "w") as handle:
+        handle.write("\n".join(common) + "\n")
+    pending, running, results = list(cases), {}, []
+    while pending or running:
+        while pending and len(running) < PARALLEL:
+            ref_mhz, forced = pending.pop(0)
+            command = ["vvp", "-n", binary] + common + [f"+ref_mhz={ref_mhz:.6f}", f"+forced_fail={forced}",
+                                                        f"+limit_us={LOCK_WAIT_US}"]
+            running[(ref_mhz, forced)] = subprocess.Popen(command, cwd=workdir, stdout=subprocess.PIPE,
+                                                          stderr=subprocess.STDOUT, text=True)
+        for case, process in list(running.items()):
+            if process.poll() is None:
+                continue
+            output = process.stdout.read()
+            with open(os.path.join(workdir, f"model_{case[0]:.3f}_{case[1]}.log"), "w") as handle:
+                handle.write(output)
+            if process.returncode != 0:
+                raise FitError(f"vvp failed at {case[0]:.3f} MHz (exit {process.returncode})")
+            results.append(parse_result(output))
+            del running[case]
+        time.sleep(0.05)
+    return sorted(results, key=lambda result: (result["ref_mhz"], result["forced_fail"]))
+
+
+def loop_figures(results, curves, offset_ps):
+    """lock_us, eps_min, eps_max, bw_mhz and oob_errors from the model's runs; raises where a run can't give them."""
+    in_band = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in REFERENCES_MHZ)]
+    if len(in_band) != 2 * len(REFERENCES_MHZ):
+        raise FitError(f"{len(in_band)} runs across 750 MHz to 1 GHz, not {2 * len(REFERENCES_MHZ)}")
+    for r in in_band:
+        where = f"{r['ref_mhz']:.2f} MHz{' with a forced retry' if r['forced_fail'] else ''}"
+        if r["stopped"]:
+            raise FitError(f"{where}: a model assertion stopped the run")
+        if r["lock_us"] < 0 or not r["locked"]:
+            raise FitError(f"{where}: no lock within {LOCK_WAIT_US} us")
+        if r["forced_fail"] and not r["trim_fail_seen"]:
+            raise FitError(f"{where}: the forced trim failure did not happen")
+    errors = 0
+    for r in results:
+        expected = held(curves, 1e-6 / r["ref_mhz"], offset_ps)
+        wrong = (r["oob"] != 0) if expected else (r["oob"] == 0 or r["ever_locked"] != 0)
+        if expected and (r["stopped"] or not r["locked"]):
+            wrong = True
+        errors += int(wrong)
+    return {
+        "lock_us": max(r["lock_us"] for r in in_band),
+        "eps_min": min(r["eps"] for r in in_band),
+        "eps_max": max(r["eps"] for r in in_band),
+        "bw_mhz": max(r["eps"] * r["ref_mhz"] / (2 * math.pi) for r in in_band),
+        "oob_errors": errors,
+    }
+
+
+# ===========================================================================
+# Random jitter
+# ===========================================================================
+
+def jitter_estimate(told, args, results):
+    """Worst rj_ps over JITTER_MHZ: the noise benches' sources in the locked model at each reference's own eps."""
+    try:
+        import jitter
+        import noise_sources
+    except ImportError as missing:
+        raise FitError(f"no jitter estimate: {missing}")
+    try:
+        sources = noise_sources.measure(told["dir"], told["header"], told["netlist"], os.environ)
+    except (noise_sources.NoiseError, measure.MeasureError) as problem:
+        raise FitError(f"noise sources: {problem}")
+    noise = {name: value for name, value in sources.items() if name.endswith("_jitter_fs") and name != "ref_jitter_fs"}
+    if not noise:
+        raise FitError("the noise benches gave no *_jitter_fs figure")
+    for name, value in sorted(noise.items()):
+        print(f"{name} = {value:.5g}")
+    plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
+    worst, counted = None, 0
+    for r in results:
+        if r["forced_fail"] or not any(abs(r["ref_mhz"] - f) < 1e-6 for f in JITTER_MHZ):
+            continue
+        try:
+            value = jitter.rj_ps(plusargs, r["ref_mhz"] * 1e6, os.path.join(told["dir"], f"jitter_{r['ref_mhz']:.2f}"),
+                                 eps=r["eps"])
+        except (jitter.JitterError, OSError) as problem:
+            raise FitError(f"jitter at {r['ref_mhz']:.2f} MHz: {problem}")
+        print(f"rj_{r['ref_mhz']:.0f}mhz_ps = {value:.4f}")
+        worst = value if worst is None else max(worst, value)
+        counted += 1
+    if counted != len(JITTER_MHZ):
+        raise FitError(f"jitter estimated at {counted} of {len(JITTER_MHZ)} references")
+    return worst
+
+
+# ===========================================================================
+# Main
+# ===========================================================================
+
+def report(told, logs, schedules):
+    workdir = told["dir"]
+    period = 1 / LINE_FREF
+    curves = {band: {} for band in range(BANDS)}
+    for name, (points, edges, switches) in schedules.items():
+        columns = measure.read_wrdata(os.path.join(workdir, f"{name}.data"))
+        for (band, vc), delay in zip(points, line_delays(columns, edges, switches, period)):
+            curves[band][vc] = delay
+    for band in range(BANDS):
+        for point, vc in enumerate(VC_POINTS):
+            print(f"line_b{band}_p{point}_ps = {curves[band][vc] * 1e12:.2f}")
+    pump = pump_figures(workdir, "pump", logs["pump"])
+    for code in TRIM_CODES:
+        print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
+        print(f"ical_c{code}_ua = {pump[code]['ical_ua']:.4f}")
+        print(f"iappr_c{code}_ua = {pump[code]['iappr_ua']:.3f}")
+        print(f"icp_c{code}_vc_spread_pct = {pump[code]['spread_pct']:.3f}")
+    for name in ("rail_v", "vcm_v", "preset_min_v", "preset_mid_v", "preset_max_v", "cf_pf"):
+        print(f"{name} = {pump[name]:.5g}")
+    linear_error = pump[8]["icp_ua"] / ((pump[0]["icp_ua"] * 7 + pump[15]["icp_ua"] * 8) / 15) - 1
+    print(f"icp_c8_off_linear_pct = {linear_error * 100:.3f}")
+
+    # model around ctrl
+    args, fitted = model_plusargs(curves, pump)
+    print("fitted: line_b*_p*_ps (40 points), " + ", ".join(name for name in fitted if not name.startswith("line_")))
+    print("nominal: samp_offset_ps (the model's 3 ps, not measured here), pfd_window_ps, pfd_offset_ps, "
+          "line_vc_clamp_v, div8 and refdet delays (the model's own values)")
+    for name in fitted:
+        if not name.startswith("line_"):
+            print(f"{name} = {args[name]:.5g}")
+    low, high = band_union(curves, SAMPLER_OFFSET_PS)
+    print(f"band_union_low_mhz = {1e-6 / high:.2f}")
+    print(f"band_union_high_mhz = {1e-6 / low:.2f}")
+    edge_mhz = edge_references(curves, SAMPLER_OFFSET_PS)
+    cases = [(f, forced) for f in REFERENCES_MHZ for forced in (0, 1)] + [(f, 0) for f in edge_mhz]
+    started = time.time()
+    results = model_runs(workdir, args, cases)
+    for r in results:
+        print(f"model {r['ref_mhz']:8.2f} MHz retry {int(r['forced_fail'])}: lock {r['lock_us']:.3f} us, "
+              f"band {int(r['band'])}, trim {int(r['trim'])}, eps {r['eps']:.4f}, oob {int(r['oob'])}, "
+              f"held {int(held(curves, 1e-6 / r['ref_mhz'], SAMPLER_OFFSET_PS))}")
+    print(f"model_wall_s = {time.time() - started:.1f}")
+    figures = loop_figures(results, curves, SAMPLER_OFFSET_PS)
+    for name in ("lock_us", "eps_min", "eps_max", "bw_mhz"):
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"oob_errors = {figures['oob_errors']}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    sys.stdout.flush()
+
+    # an estimate from simulated device noise, reference jitter excluded
+    rj = jitter_estimate(told, args, results)
+    print(f"rj_ps = {rj:.4f}")
+    print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+def main():
+    try:
+        told = environment()
+        workdir = told["dir"]
+        vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
+        if math.isnan(vdd_lo):
+            raise FitError("SIGNOFF_VDD_LO is not set")
+
+        # transistor benches
+        groups = [tuple(range(BANDS))[k * BANDS // LINE_RUNS:(k + 1) * BANDS // LINE_RUNS] for k in range(LINE_RUNS)]
+        jobs, schedules = [], {}
+        for index, bands in enumerate(groups):
+            name = f"line{index}"
+            points = line_points(bands)
+            text, edges, switches = line_deck(told, name, points, vdd_lo)
+            jobs.append((name, text, "fit_line done"))
+            schedules[name] = (points, edges, switches)
+        jobs.append(("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"],
+                                                  "PREFIX": "pump"}), "fit_pump done"))
+        logs, cpu = run_batch(workdir, jobs)
+        print(f"cpu_spice_s = {cpu:.1f}")
+        report(told, logs, schedules)
+    except (FitError, measure.MeasureError) as problem:
+        print(f"model: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+
+
+if __name__ == "__main__":
+    sys.exit(main())
