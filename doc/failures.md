@@ -225,6 +225,12 @@ under the local slope, so the model's fit uses five points a band. The detector 
 |---|---|---|---|
 | factors.err_pct 73.8 % (PFD/CP +73.8 % and reference −39.8 % at ε = 0.5) | the line model took every tap's delay from vc at the reference edge, so each correction reached the line one cycle late | cells 1 to 9 read vc half a cell after the tap 0 edge, as the circuit does; the logic bench's checks are unchanged (361 of 361), and the trim code moved by one in five of its cases | `signoff sim` of the factors bench at tt, before and after: 73.8 % and 2.04 % |
 | the PFD/CP variance at tap 8 is 24.7 % over ε/(2−ε) at ε = 0.1 with the lead cell on vc | the lead cell before tap 0 sits on vc, which the seed's line does not have, so tap 0 itself moves with each correction | none in the design; the factors bench holds the lead cell at its lock delay so that tap 0 is the seed's line input, and says so; the jitter figure runs the real topology | factors bench, lead cell released, ε = 0.1 and 0.5 |
+| the model bench's first tt run stopped reading a DC sweep | the sweep's data file starts with a v-sweep column, which the loop bench's reader rejects | the fit has its own sweep reader | model bench at tt, first run |
+| the first fast run found no pump rail | the sink still held 90 % of its current at the sweep's end (vc 1.9 V) | the sweep goes on to pins at 0.05 V | model bench at fast, second run |
+| rx noise at slow: the DC sweep stopped ("timestep too small", xbias.xq1) | 50 iterations a point were too few, and KLU, which converges, breaks .noise | itl2=500 for that sweep only (it made the combiner's sweep five times slower) | model bench's noise part at slow |
+| the cell's jitter read 396 fs at tt, the PFD's 303 fs | the kicks were used as bare samples of the sensitivity, folding high-frequency noise into the integral | each sample is held over its interval: 299 and 124 fs | noise part at tt |
+| crossing times of CMOS edges wandered by ±20 fs at a 5 ps step | linear interpolation | a cubic through four samples | noise part, converter and PFD kicks |
+| a converter kick seemed to move its edge by 1 ps | the coupling capacitors settle over about 8 cycles | 10 warm-up cycles, and a reference edge more than 50 fs off its period raises | noise part, converter |
 
 ## 10. Mismatch rows
 
