@@ -219,7 +219,7 @@ slow and 1.32 at fast against the phase at the CML inputs, over the 0.8 to 1.25 
 loop inside 0.04 to 0.1. Both rows are in signoff/pending. The line's gain from three open runs is 17 %
 under the local slope, so the model's fit uses five points a band. The detector is open.
 
-## 9. Model (variance_factors)
+## 9. Model (variance_factors, model bench)
 
 | failure | cause | fix | run |
 |---|---|---|---|
