@@ -10,6 +10,9 @@ pfdgain bench: PFD pulse-width gain near zero phase
 * same solver settings as the pfd bench
 .option klu rshunt=1e12
 
+* A 1 ps step: at 10 ps the interpolated crossings read the 4 ps lead at
+* the converter outputs as 3.43 ps and the gain as 1.29 in place of 1.51.
+
 .csparam vhalf = {vdd_lo/2}
 .csparam tref_s = {1/fref}
 
@@ -71,7 +74,7 @@ while k < 2
   let p = phases[k]
   alterparam dph = $&p
   reset
-  tran 10p 11.5n 0 10p
+  tran 1p 11.5n 0 1p
   * the three comparisons from 8 ns, four to six cycles after arm
   let w_in = 0
   let w_out = 0
