@@ -219,6 +219,16 @@ slow and 1.32 at fast against the phase at the CML inputs, over the 0.8 to 1.25 
 loop inside 0.04 to 0.1. Both rows are in signoff/pending. The line's gain from three open runs is 17 %
 under the local slope, so the model's fit uses five points a band. The detector is open.
 
+At a 10 ps step the pfdgain bench read the 4 ps lead at the converter outputs as 3.43 ps; at 1 ps it reads
+4.00 ps and the gain as 1.51 at tt (1.55 at slow and 1.48 at fast in runs of the same deck by hand), so the
+bench now runs at 1 ps. Probed at 1 ps, the b nodes discharge with a long tail and the outputs, under the
+pump's load, are still rising (about 1.0 V) when the reset comes. The output that rose first falls from a
+higher level and crosses 0.6 V later, which is about 80 % of the excess; the fbseen foot only makes the two
+directions differ. In scratch copies, output inverters of 3.6 µm, a doubled stack and a shorter reset loop
+gave 1.13 at all three corners (0.97, 1.10 and 0.98 on the bench at 10 ps) with the other detector rows no
+worse at tt, but the detector then draws 386 µA against its 0.3 mA share, and the change is not merged.
+The loop bench's own 10 ps step may read its comparisons the same way; that is not checked yet.
+
 ## 9. Model (variance_factors, model bench)
 
 | failure | cause | fix | run |
