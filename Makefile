@@ -6,7 +6,7 @@ CONFIG ?= signoff/leodll.toml
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: sim lock test unit signoff ideal crossings tuning
+.PHONY: sim lock test unit signoff ideal crossings tuning model-lock
 
 # one bench at one corner
 sim:
@@ -45,3 +45,14 @@ tuning:
 	  python3 doc/plots/tuning_plot.py build/tuning/$$corner doc/plots/tuning_$$corner.png \
 	    --title "line bench, $$corner corner, schematic (make tuning)" || exit 1; \
 	done
+
+# the model's lock from reset at 750 MHz, fitted at tt, with its plot (a
+# missed row of the model bench does not stop it, a missing fit does)
+model-lock:
+	-signoff sim $(CONFIG) model --corner tt -j 2 --out build/model_tt
+	test -s build/model_tt/spec/model/tt/plusargs.txt
+	iverilog -g2012 -o build/model_tt/tb_trace.vvp model/*.sv rtl/*.sv tb/tb_trace.sv
+	vvp -n build/model_tt/tb_trace.vvp $$(cat build/model_tt/spec/model/tt/plusargs.txt) +fref_mhz=750 \
+	  > build/model_tt/trace.log
+	python3 doc/plots/model_lock_plot.py build/model_tt/trace.log doc/plots/model_lock_tt.png \
+	  --title "model fitted at tt, lock from reset at 750 MHz (make model-lock)"

@@ -19,6 +19,7 @@ pfd bench: converters into the phase-frequency detector
 .csparam tread = {ref_td+3.8*tref}
 .csparam tstop = {ref_td+3.8*tref+20p}
 .csparam tlate = {ref_td+2.8*tref}
+.csparam tarm0 = {tarm}
 
 * ==========================================================================
 * Supplies, bias and clocks
@@ -105,6 +106,10 @@ meas tran t_dr when v(dn)=$vths rise=1 from=$&tlate
 meas tran t_uf when v(up)=$vths fall=1 from=$&tlate
 meas tran t_df when v(dn)=$vths fall=1 from=$&tlate
 meas tran i_lo avg i(vlo) from=$&tlate to=$&tread
+let t_arm = 0
+meas tran t_arm when v(arm)=$vths rise=1
+let tarm_blind = t_rc + 10e-12 - (t_arm - $&tarm0)
+set tarmb = "$&tarm_blind"
 let first_fall = t_uf
 if t_df < t_uf
   let first_fall = t_df
@@ -198,7 +203,12 @@ echo "win_lo_ps = $&win_lo_ps"
 * when up follows it within 5 ps of the delay at x = 600 ps, which has
 * recovered at every corner. The first edge after arm is not the reference
 * because its cell has waited in the armed state for a whole period.
-alterparam tarm = $&tlate
+* arm rises at the detector 10 ps after the ref edge ahead of that fb, using
+* the converter and arm buffer delays of the zero phase run. The dn cell then
+* arms only when that ref falls, so the start foot cannot fire on it. A run
+* with a dn pulse before the next ref measures no blind time and counts as
+* not taken, which can only lengthen the result.
+alterparam tarm = $tarmb
 let lo = 20e-12
 let hi = 600e-12
 let blind_ok = 1
@@ -217,19 +227,24 @@ while step < 10
   reset
   let tstop = tcmp + tref + x + 0.5e-9
   tran $&tstep $&tstop
+  let d0 = v(rxp)-v(rxn)
   let d8 = v(fbxp)-v(fbxn)
   let t_u2 = 0
   meas tran t_f1 when d8=0 rise=1 from=$&tlate
   meas tran t_f2 when d8=0 rise=2 from=$&tlate
   meas tran t_u1 when v(up)=$vths rise=1 from=$&tlate
   meas tran t_u2 when v(up)=$vths rise=2 from=$&tlate
+  let t_r1 = 1
+  let dn_early = 1
+  meas tran t_r1 when d0=0 rise=1 from=$&t_f1
+  meas tran dn_early max v(dn) from=$&tlate to=$&t_r1
   let delay2 = t_u2 - t_f2
   if step = 0
     set delay_ref = "$&delay2"
   end
   let slip = abs(delay2 - $delay_ref)
   let taken = 0
-  if slip < 5e-12 and t_u2 > t_f2 and t_u1 > t_f1 and t_f2 > t_f1
+  if slip < 5e-12 and t_u2 > t_f2 and t_u1 > t_f1 and t_f2 > t_f1 and dn_early < $vths
     let taken = 1
   end
   if step = 0 and taken = 0

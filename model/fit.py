@@ -462,9 +462,10 @@ def jitter_estimate(told, args, results):
 # Main
 # ===========================================================================
 
-def report(told, logs, schedules):
-    workdir = told["dir"]
+def fit_figures(told, logs, schedules):
+    """Tuning curves, pump figures and the model's plusargs from the corner's transistor runs, printed."""
     period = 1 / LINE_FREF
+    workdir = told["dir"]
     curves = {band: {} for band in range(BANDS)}
     for name, (points, edges, switches) in schedules.items():
         columns = measure.read_wrdata(os.path.join(workdir, f"{name}.data"))
@@ -492,6 +493,31 @@ def report(told, logs, schedules):
     for name in fitted:
         if not name.startswith("line_"):
             print(f"{name} = {args[name]:.5g}")
+    return args, curves, pump
+
+
+def fit_corner(told):
+    """Run the line and pump benches at the corner in signoff's environment and fit the model to them."""
+    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
+    if math.isnan(vdd_lo):
+        raise FitError("SIGNOFF_VDD_LO is not set")
+    groups = [tuple(range(BANDS))[k * BANDS // LINE_RUNS:(k + 1) * BANDS // LINE_RUNS] for k in range(LINE_RUNS)]
+    jobs, schedules = [], {}
+    for index, bands in enumerate(groups):
+        name = f"line{index}"
+        points = line_points(bands)
+        text, edges, switches = line_deck(told, name, points, vdd_lo)
+        jobs.append((name, text, "fit_line done"))
+        schedules[name] = (points, edges, switches)
+    jobs.append(("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"],
+                                              "PREFIX": "pump"}), "fit_pump done"))
+    logs, cpu = run_batch(told["dir"], jobs)
+    print(f"cpu_spice_s = {cpu:.1f}")
+    return fit_figures(told, logs, schedules)
+
+
+def report(told, args, curves):
+    workdir = told["dir"]
     low, high = band_union(curves, SAMPLER_OFFSET_PS)
     print(f"band_union_low_mhz = {1e-6 / high:.2f}")
     print(f"band_union_high_mhz = {1e-6 / low:.2f}")
@@ -520,31 +546,12 @@ def report(told, logs, schedules):
 def main():
     try:
         told = environment()
-        workdir = told["dir"]
-        vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
-        if math.isnan(vdd_lo):
-            raise FitError("SIGNOFF_VDD_LO is not set")
-
-        # transistor benches
-        groups = [tuple(range(BANDS))[k * BANDS // LINE_RUNS:(k + 1) * BANDS // LINE_RUNS] for k in range(LINE_RUNS)]
-        jobs, schedules = [], {}
-        for index, bands in enumerate(groups):
-            name = f"line{index}"
-            points = line_points(bands)
-            text, edges, switches = line_deck(told, name, points, vdd_lo)
-            jobs.append((name, text, "fit_line done"))
-            schedules[name] = (points, edges, switches)
-        jobs.append(("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"],
-                                                  "PREFIX": "pump"}), "fit_pump done"))
-        logs, cpu = run_batch(workdir, jobs)
-        print(f"cpu_spice_s = {cpu:.1f}")
-        report(told, logs, schedules)
+        args, curves, _ = fit_corner(told)
+        report(told, args, curves)
     except (FitError, measure.MeasureError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
     return 0
-
-
 
 
 if __name__ == "__main__":

@@ -1,0 +1,209 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# step.py : phase step, transistor loop against the fitted model
+# ---------------------------------------------------------------------------
+"""Reference phase step of the whole transistor loop and of the model fitted at the same corner.
+
+Runs as a signoff command bench. The transistor loop takes its band, trim and start from the fitted tuning curves
+and pump currents, starts short by START_ERROR, settles for PRE_CYCLES and then sees the forwarded clock's edges move
+STEP later. The model is fitted to the block benches at the corner (model/fit.py) and run with the same band,
+trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8 less the next tap 0, a cycle) has its mean
+over the last BASELINE cycles before the step taken off and is divided by the step; err_pct is the largest
+difference of the two over the first 3/eps cycles, eps the model's loop gain.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+import fit      # noqa: E402
+import loop     # noqa: E402
+import measure  # noqa: E402
+
+ROOT = loop.ROOT
+STEP = 20e-12
+PRE_CYCLES = 40
+BASELINE = 8
+
+
+class StepError(Exception):
+    pass
+
+
+def reference_params():
+    """ref_cm, ref_pp, ref_tr and ref_td from the shared reference source."""
+    values = {}
+    for line in open(os.path.join(ROOT, "benches", "refsrc.inc")):
+        found = re.match(r"\.param\s+(ref_\w+)\s*=\s*([0-9.eE+-]+)([pn]?)\s*$", line.strip())
+        if found:
+            scale = {"": 1.0, "p": 1e-12, "n": 1e-9}[found.group(3)]
+            values[found.group(1)] = float(found.group(2)) * scale
+    missing = {"ref_cm", "ref_pp", "ref_tr", "ref_td"} - set(values)
+    if missing:
+        raise StepError(f"benches/refsrc.inc has no {', '.join(sorted(missing))}")
+    return values
+
+
+def step_source(path, period, edges, step_edge):
+    """The forwarded clock as a PWL pair whose rising edges from step_edge on come STEP later."""
+    ref = reference_params()
+    low, high = ref["ref_cm"] - ref["ref_pp"] / 2, ref["ref_cm"] + ref["ref_pp"] / 2
+    points = {"p": [(0.0, low)], "n": [(0.0, high)]}
+    for index in range(edges):
+        # the step moves whole cycles: the low phase before step_edge takes it
+        rise = ref["ref_td"] + index * period + (STEP if index >= step_edge else 0.0)
+        fall = rise + period / 2
+        for side, (off, on) in (("p", (low, high)), ("n", (high, low))):
+            points[side] += [(rise, off), (rise + ref["ref_tr"], on), (fall, on), (fall + ref["ref_tr"], off)]
+    with open(path, "w") as handle:
+        handle.write("* forwarded clock with a phase step, written by benches/step.py\n")
+        for side in ("p", "n"):
+            pairs = " ".join(f"{time:.6e} {value:.4f}" for time, value in points[side])
+            handle.write(f"Vref{side} refs{side} 0 pwl({pairs})\n")
+            handle.write(f"Rref{side} refs{side} ref{side} 50\n")
+    return ref["ref_td"] + step_edge * period
+
+
+def normalized(errors, step_index):
+    """Errors from step_index on, less the mean of the BASELINE cycles before it, over the step."""
+    if step_index < BASELINE:
+        raise StepError(f"{step_index} cycles before the step, fewer than {BASELINE}")
+    base = sum(errors[step_index - BASELINE:step_index]) / BASELINE
+    return [(error - base) / STEP for error in errors[step_index:]]
+
+
+def largest_difference(transistor, model, cycles):
+    if len(transistor) < cycles or len(model) < cycles:
+        raise StepError(f"{len(transistor)} transistor and {len(model)} model cycles after the step, "
+                        f"fewer than {cycles}")
+    return max(abs(a - b) for a, b in zip(transistor[:cycles], model[:cycles]))
+
+
+def transistor_errors(told, band, trim, vc_start, cycles):
+    period = told["period"]
+    # The loop deck releases the pump at 2 T and arms it at 3 T; PRE_CYCLES run after the arm.
+    step_edge = 3 + PRE_CYCLES
+    source = os.path.join(told["dir"], "refstep.inc")
+    step_time = step_source(source, period, step_edge + cycles + 8, step_edge)
+    columns, _, cpu, stop, _ = loop.run(told, "step", band, trim, vc_start, True, PRE_CYCLES + cycles + 2,
+                                        refsrc=source)
+    tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
+    tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))
+    release = 3 * period
+    pairs = []
+    for edge in (t for t in tap8 if t > release):
+        nearest = min(tap0, key=lambda other: abs(other - edge), default=None)
+        if nearest is not None and abs(nearest - edge) < period / 2:
+            pairs.append((nearest, edge - nearest))
+    # index 0 is the first comparison whose tap 0 edge comes from a moved reference edge
+    first = next((index for index, (t0, _) in enumerate(pairs) if t0 > step_time), None)
+    if first is None:
+        raise StepError("no tap 0 edge after the step")
+    return [error for _, error in pairs], first, cpu, stop
+
+
+def model_errors(told, plusargs, band, trim, cycles):
+    build = told["dir"]
+    sources = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.join(ROOT, "model"))
+                     if name.endswith(".sv"))
+    binary = os.path.join(build, "tb_step.vvp")
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources, os.path.join(ROOT, "tb", "tb_step.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise StepError(f"iverilog failed: {compiled.stderr.strip()}")
+    arguments = [f"+fref_mhz={1e-6 / told['period']}", f"+band={band}", f"+trim={trim}",
+                 f"+step_ps={STEP * 1e12}", f"+pre_cycles={BASELINE + 4}", f"+cycles={cycles}", *plusargs]
+    ran = subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
+    with open(os.path.join(build, "tb_step.log"), "w") as log:
+        log.write(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise StepError(f"vvp failed (exit {ran.returncode}); see tb_step.log")
+    errors, eps = {}, None
+    for line in ran.stdout.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "step_error":
+            errors[int(fields[1])] = float(fields[2]) * 1e-12
+        elif line.startswith("eps = "):
+            eps = float(line.split("=")[1])
+        elif line.startswith("ASSERT"):
+            raise StepError(f"model: {line}")
+    if eps is None or not errors or min(errors) > -BASELINE:
+        raise StepError("the model bench printed no loop gain or too few cycles")
+    ordered = [errors[index] for index in sorted(errors)]
+    return ordered, sorted(errors).index(0), eps
+
+
+def curve_delay(points, vc):
+    """Delay at vc on the fitted tuning points of one band, linear between them."""
+    ordered = sorted(points.items())
+    for (v1, d1), (v2, d2) in zip(ordered, ordered[1:]):
+        if vc <= v2 or (v2, d2) == ordered[-1]:
+            return d1 + (d2 - d1) * (vc - v1) / (v2 - v1)
+    raise StepError("empty tuning curve")
+
+
+def solve_vc(points, target):
+    low, high = min(points), max(points)
+    if not curve_delay(points, low) < target < curve_delay(points, high):
+        raise StepError(f"{target * 1e12:.1f} ps is outside the band's fitted range")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if curve_delay(points, middle) < target else (low, middle)
+    return (low + high) / 2
+
+
+def start_point(curves, pump, period):
+    """Band nearest T at vc = 0, the start vc (line short by START_ERROR) and the trim code for EPS_TARGET."""
+    band = min(curves, key=lambda code: abs(curve_delay(curves[code], 0.0) - period))
+    vc_lock = solve_vc(curves[band], period)
+    vc_start = solve_vc(curves[band], period - loop.START_ERROR)
+    gain = (curve_delay(curves[band], vc_lock + 0.01) - curve_delay(curves[band], vc_lock - 0.01)) / 0.02
+    icp = {code: pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * code / 15 for code in range(16)}
+    trim = min(icp, key=lambda code: abs(icp[code] * 1e-6 * gain / (pump["cf_pf"] * 1e-12) - loop.EPS_TARGET))
+    return band, vc_start, trim
+
+
+def main():
+    try:
+        # the step runs at the top of the reference range, where a cycle is cheapest
+        os.environ.setdefault("SIGNOFF_FREF", "1e9")
+        told = loop.environment()
+        period = told["period"]
+        plusargs_by_name, curves, pump = fit.fit_corner(told)
+        plusargs = [f"+{key}={value:.6g}" for key, value in plusargs_by_name.items()]
+        band, vc_start, trim = start_point(curves, pump, period)
+        print(f"band = {band}")
+        print(f"trim = {trim}")
+        print(f"vc_start_v = {vc_start:.4f}")
+
+        model, model_index, eps = model_errors(told, plusargs, band, trim, 200)
+        cycles = math.ceil(3 / eps)
+        print(f"model_eps = {eps:.4f}")
+        print(f"compared_cycles = {cycles}")
+        sys.stdout.flush()
+
+        told["nodeset"] = loop.bias_nodesets(told)
+        errors, first, cpu, stop = transistor_errors(told, band, trim, vc_start, cycles + 2)
+        transistor = normalized(errors, first)
+        modelled = normalized(model, model_index)
+        print(f"pre_step_error_ps = {sum(errors[first - BASELINE:first]) / BASELINE * 1e12:.3f}")
+        print(f"first_error_transistor = {transistor[0]:.4f}")
+        print(f"first_error_model = {modelled[0]:.4f}")
+        print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
+        with open(os.path.join(told["dir"], "step_response.txt"), "w") as handle:
+            handle.write("cycle transistor model\n")
+            for index, (a, b) in enumerate(zip(transistor, modelled)):
+                handle.write(f"{index} {a:.5f} {b:.5f}\n")
+        print(f"err_pct = {100 * largest_difference(transistor, modelled, cycles):.2f}")
+    except (StepError, loop.BenchError, measure.MeasureError, fit.FitError) as problem:
+        print(f"step: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

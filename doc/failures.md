@@ -253,3 +253,39 @@ None is mended yet; all are listed in signoff/pending.
 | and0_skew_mismatch to and3_skew_mismatch (andmis) | sigma 2.1 to 2.6 ps, about ±7 ps at 3 sigma, against ±3 ps | HBT area mismatch, then the 1 × 2.6 µm rppd loads |
 | pump_sink_match_*_mismatch (cpmatch) | −1.17 to +1.05 % at 3 sigma against ±1 % | the sinks' Vt and the kit's flat 3 nm length sigma |
 | pump_source_match_mismatch (cpmatch) | −2.30 to +1.81 % at 3 sigma against ±1 % | XSPP/XSPN are 20/1 µm and the length sigma alone gives 1.27 % at 3 sigma |
+
+## 11. Converter and detector resize (pfd_overlap, pfd_window_high, pfd_gain, pfd_blind, pfd_skew_mismatch)
+
+The detector keeps its topology with a doubled stack, wider b pull-ups, output inverters of 3 µm and 2.5 µm,
+wider reset pmos and lighter loads on b (fbseen input, its dummy and the qi copies). The converter's two sinks
+became one two-unit sink under a resistor bridge, with a twice larger output inverter. Figures are from
+`signoff sim` of the pfd, pfdgain and c2c benches on copies of the circuits, before and after:
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| pfd_overlap (≤ 150 ps) | 135 → 105.5 | 186 → 145.3 | 98 → 77.7 |
+| pfd_window_high (≤ 40 ps) | 53.5 → 28.5 | 78.5 → 35.5 | 37.9 → 21.5 |
+| pfd_gain at a 1 ps step (0.8 to 1.25) | 1.51 → 1.22 | 1.55 → 1.24 | 1.48 → 1.21 |
+| pfd_blind (≤ 300 ps) | 387 → 355 | bench failed → 503 | 299 → 256 |
+| pfd_skew_mismatch (±3 ps, 3 sigma) | ±36 → ±23 | ±55 → ±29 | ±25 → ±19 |
+| c2c_delay (≤ 150 ps) | 114 → 106 | 147 → 137 | 91 → 83 |
+
+The whole loop at tt, 1 GHz with both changes (loop bench on the copies) gave spe_ps 0.155, loop.eps 0.104 and
+84.85 mW.
+
+| attempt | change | result |
+|---|---|---|
+| converter, AC-coupled pair gates | coupling capacitors | rise 78 ps but fall 177 ps; 50 ns to settle from DC; dropped |
+| converter, resistor bridge with one sink | bridge, one two-unit sink | front-end skew sigma 6.8 → 1.0 ps, converters 8.1 → 5.7 ps; kept |
+| converter, inverter on the shifted tap | single-ended | 14.2 ps: ±140 mV can't drive an inverter fast; dropped |
+| converter, npn pair and diode shift | bipolar front end | 4.7 to 5.1 ps but a fall of 164 to 178 ps and 0.9 mA; dropped |
+| converter, output inverter 2.8/7.2 µm | sizes | 4.6 ps; kept. The total with the old detector was still ±34 ps: the detector dominated |
+| detector, stack ×2 alone | sizes | overlap 217.5 ps at slow, worse |
+| detector, output nmos 3 µm, b pull-up 6 µm | sizes | 118.8 ps but up peaks at 0.97 V (runt); dropped |
+| detector, qi copies 0.6 to 0.8 µm | sizes | window at fast 19.1 to 26.2 ps, at slow 29.5 to 45.7 ps; 0.7 µm kept |
+| detector, wider reset pull-downs and re-arm pmos | sizes | blind 473 ps at slow but overlap 160 to 169 ps; dropped |
+| blind bench | the bisection's lower bracket put a ref edge still high when the start foot opened, so dn fired at once and the next fb edge read as taken (9999 at slow) | arm rises 10 ps after that ref edge, and a dn pulse before the next ref counts as not taken |
+
+A separate resize in scratch copies (output inverters of 3.6 µm, a doubled stack, a shorter reset loop)
+reached a gain of 1.13 at every corner but drew 386 µA against the detector's 0.3 mA share; the merged
+resize draws less and keeps the gain inside the row.
