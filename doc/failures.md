@@ -287,5 +287,6 @@ The whole loop at tt, 1 GHz with both changes (loop bench on the copies) gave sp
 | blind bench | the bisection's lower bracket put a ref edge still high when the start foot opened, so dn fired at once and the next fb edge read as taken (9999 at slow) | arm rises 10 ps after that ref edge, and a dn pulse before the next ref counts as not taken |
 
 A separate resize in scratch copies (output inverters of 3.6 µm, a doubled stack, a shorter reset loop)
-reached a gain of 1.13 at every corner but drew 386 µA against the detector's 0.3 mA share; the merged
-resize draws less and keeps the gain inside the row.
+reached a gain of 1.13 at every corner but drew 386 µA against the detector's 0.3 mA share. The merged
+resize's own detector current was not measured alone; the c2c bench's 1.2 V current (two converters, the
+detector and the bench's gates) went from 1.04 to 1.21 mA at tt.
