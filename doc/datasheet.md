@@ -18,8 +18,8 @@ never change. The buffers of taps 0 and 8 drive identical CML-to-CMOS converters
 edge cells at 1.2 V. The PFD raises `up` on the feedback edge and `dn` on the reference edge, and after `arm` rises
 it takes a feedback edge first, so the first comparison is tap 8(n) against tap 0(n+1) and the loop can only
 lengthen the line. The reference cell's discharge stack has a foot that the first `up` opens, so a tap 0 edge
-only 30 ps after tap 8 is still taken, with dn 144 ps after up at tt. The outputs rise to full swing before the reset ends
-them, because runt pulses gave the PFD and pump a dead zone of about ±4 ps. The other buffers carry a dummy of the converter input. Behind the buffers, CML latches sample
+only 30 ps after tap 8 is still taken, a little late. The outputs rise to full swing before the reset ends
+them, because runt pulses gave the PFD and pump a dead zone of about ±4 ps. The up minus dn width changes 1.21 to 1.24 times as much as the phase at the detector's inputs (pfdgain bench), a gain that the loop's ε carries but the trim does not see. The other buffers carry a dummy of the converter input. Behind the buffers, CML latches sample
 taps 1 to 9 at the tap 0 edge for the band search's thermometer, and `samp_en` powers them down in lock.
 
 The charge pump is differential. UP steers an nmos sink of I_CP = 40 µA × (8 + code) from vcn and DN an equal
