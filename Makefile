@@ -6,7 +6,7 @@ CONFIG ?= signoff/leodll.toml
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: sim lock test unit signoff ideal crossings tuning model-lock
+.PHONY: sim lock test unit signoff ideal crossings tuning model-lock comb ripple step
 
 # one bench at one corner
 sim:
@@ -56,3 +56,7 @@ model-lock:
 	  > build/model_tt/trace.log
 	python3 doc/plots/model_lock_plot.py build/model_tt/trace.log doc/plots/model_lock_tt.png \
 	  --title "model fitted at tt, lock from reset at 750 MHz (make model-lock)"
+
+# long benches kept out of CI for their time: every corner, condition and sample
+comb ripple step:
+	signoff sim benches/sweeps.toml $@ -j 8 --out build/sweeps/$@

@@ -1,0 +1,434 @@
+comb bench: duty cycle and period spread, line held at one period plus offset
+* ---------------------------------------------------------------------------
+* comb.sp : duty cycle and period spread of the output
+* ---------------------------------------------------------------------------
+
+.param fref = 1e9
+.param offset = 0
+.include benches/refclk.inc
+.include circuits/vcdl.spice
+.include benches/taploads.inc
+
+* The default sparse solver is used. At the slow corner with mismatch, KLU
+* found no DC point for 4 of 20 samples (8 of 20 with rshunt=1e12), and the
+* sparse solver found all four.
+.option sparse
+
+.csparam tref = {1/fref}
+.csparam target = {1/fref+offset}
+.csparam ref_td_s = {ref_td}
+.csparam vlogic = {vdd_lo}
+.csparam vsupply = {vdd}
+
+* ============================================================================
+* Supplies, bias and line
+* ============================================================================
+Vdd  vdd    0 dc {vdd}
+Vddc vddc   0 dc {vdd}
+Vddb vddb   0 dc {vdd}
+Vlo  vdd_lo 0 dc {vdd_lo}
+Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
+
+* ideal loop: vc and band, stepped at the pauses of the transient
+Vvcp vcp   0 dc 1.2
+Vvcn vcn   0 dc 1.2
+Vb0  band0 0 dc 0
+Vb1  band1 0 dc 0
+Vb2  band2 0 dc 0
+
+Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ vcp vcn band0 band1 band2 vbn vdd 0 vcdl
+
+* ============================================================================
+* Combiner, output buffer and tap loads
+* ============================================================================
+Xcomb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ combp combn vbn vddc 0 comb
+Xbuf combp combn outp outn vbn vddb 0 outbuf
+XCl outp outn cap_cmim w=6.3u l=6.3u
+
+Xload tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ vbn vdd vdd_lo 0 taploads
+
+.control
+set num_threads=1
+save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
++ v(tap4p) v(tap4n) v(tap5p) v(tap5n) v(tap6p) v(tap6n) v(tap7p) v(tap7n)
++ v(tap8p) v(tap8n) v(outp) v(outn) vddc#branch vddb#branch
+
+* ============================================================================
+* Ideal loop
+* ============================================================================
+* The loop runs inside one transient from one DC point, paused after each
+* measured edge, because with KLU separate DC points for each vc step failed
+* now and then at the slow corner. At each pause vc takes a Newton step (guessed
+* gain) or a secant step (two edges in one band), and the next edge measured
+* is the first to enter the line once vc has settled. Edge 1 leaves the DC
+* point about 17 ps long and is never used, and edge 2 only probes. Every
+* later edge is held through the next tap 0 edge, so the first one within
+* 0.4 ps of the target ends the loop.
+*
+* After a vc step the delay settles as 0.4 dD exp(-t / 0.41 ns) at tt (a
+* 25 ps step left 1.1 ps after 0.9 ns and 0.1 ps after 1.9 ns). The wait is
+* sized for 0.15 ps left over, with tau taken as 0.45 ns for the slow corner.
+
+* start point at each corner, told apart by its supply
+* The band and vc gave one period in this bench. gain_guess is the relative
+* line gain (dD/dvc)/D there.
+let code = 1
+let vc = 0.056
+let gain_guess = 0.5
+if tref > 1.1e-9
+  let code = 5
+  let vc = -0.019
+end
+if vsupply < 2.45
+  let gain_guess = 0.42
+  let code = 0
+  let vc = -0.23
+  if tref > 1.1e-9
+    let code = 2
+    let vc = -0.024
+  end
+end
+if vsupply > 2.55
+  let gain_guess = 0.52
+  let code = 4
+  let vc = 0.016
+  if tref > 1.1e-9
+    let code = 7
+    let vc = 0.151
+  end
+end
+let vc = vc + (target - tref)/(gain_guess*target)
+let b0 = (code % 2)*vlogic
+let b1 = (floor(code/2) % 2)*vlogic
+let b2 = (floor(code/4) % 2)*vlogic
+alter vb0 dc = $&b0
+alter vb1 dc = $&b1
+alter vb2 dc = $&b2
+
+let band_vc = 0.19
+let tau_settle = 0.45e-9
+let left_over = 0.15e-12
+let tstep = 5e-12
+let tlimit = ref_td_s + 30*tref
+
+* The DC point is found at vc = 0 and vc takes its start value 5 ps into the
+* run. At the slow corner KLU's gmin stepping failed at vc = -0.21 and
+* -0.04 V but never at 0.
+let edge = 2
+let tstart = 5e-12
+stop when time = $&tstart
+tran $&tstep $&tlimit 0 $&tstep
+let vp = 1.2 + vc/2
+let vn = 1.2 - vc/2
+alter vvcp dc = $&vp
+alter vvcn dc = $&vn
+let tpause = ref_td_s + 0.2e-9 + tref + target
+stop when time = $&tpause
+resume
+
+let paired = 0
+let done = 0
+let bad = 0
+let phase = 0
+let gain = 0
+let vc_last = 0
+let d_last = 0
+let dline = 0
+while phase < 8
+  let phase = phase + 1
+
+  * ---- this phase's edge at tap 0 and tap 8 ----
+  * Tap 8 is searched from half a period after tap 0, past the edge before.
+  let d0 = v(tap0p) - v(tap0n)
+  let d8 = v(tap8p) - v(tap8n)
+  let tfrom = ref_td_s + (edge - 1)*tref
+  let ta = -1
+  meas tran ta when d0=0 rise=1 from=$&tfrom
+  let tsearch = ta + 0.5*target
+  let tnow = time[length(time) - 1]
+  let d8low = 1
+  meas tran d8low min d8 from=$&tsearch
+  let d8end = d8[length(d8) - 1]
+  if d8low > -0.02 | d8end < 0.02
+    if tnow - ta > 1.5*target | tnow > tlimit - tref
+      echo "comb: no tap 8 edge after tap 0 at $&ta"
+      let bad = bad + 1
+      break
+    end
+    let tpause = tnow + 0.1*tref
+    stop when time = $&tpause
+    resume
+    let phase = phase - 1
+    continue
+  end
+  let tb = -1
+  meas tran tb when d8=0 rise=1 from=$&tsearch
+  let dline = tb - ta
+  if ta < tfrom | dline < 0.5*target | dline > 1.5*target
+    echo "comb: edge $&edge lost"
+    let bad = bad + 1
+    break
+  end
+  let err = dline - target
+  let dps = dline*1e12
+  echo "comb: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
+  if phase > 1 & abs(err) < 0.4e-12
+    let done = 1
+    break
+  end
+
+  * ---- next vc: Newton, secant within one band, or a band step ----
+  * Edge 2 still carries up to 0.6 ps of the DC start, and two edges under
+  * 3 ps apart give a noisy slope, so neither enters a secant.
+  let gain = gain_guess*dline
+  if paired > 0 & abs(dline - d_last) > 3e-12
+    let gain = (dline - d_last)/(vc - vc_last)
+  end
+  let vc_next = vc - err/gain
+  if phase > 1
+    let vc_last = vc
+    let d_last = dline
+    let paired = paired + 1
+  end
+  let step_size = abs(err)
+  if abs(vc_next) > 0.35
+    let shift = floor(vc_next/band_vc + 0.5)
+    if code + shift < 0
+      let shift = -code
+    end
+    if code + shift > 7
+      let shift = 7 - code
+    end
+    if shift = 0 & abs(vc_next) > 0.4
+      echo "comb: vc $&vc_next needed in the end band $&code"
+      let bad = bad + 1
+      break
+    end
+    if shift <> 0
+      let code = code + shift
+      let vc_next = vc_next - band_vc*shift
+      let paired = 0
+      let step_size = 0.2*target
+    end
+  end
+  let vc = vc_next
+  let b0 = (code % 2)*vlogic
+  let b1 = (floor(code/2) % 2)*vlogic
+  let b2 = (floor(code/4) % 2)*vlogic
+  let vp = 1.2 + vc/2
+  let vn = 1.2 - vc/2
+  alter vb0 dc = $&b0
+  alter vb1 dc = $&b1
+  alter vb2 dc = $&b2
+  alter vvcp dc = $&vp
+  alter vvcn dc = $&vn
+
+  * ---- next edge, once vc has settled ----
+  let settle = tau_settle*ln(0.4*step_size/left_over)
+  if settle < 0.5e-9
+    let settle = 0.5e-9
+  end
+  let lead = ta - tfrom
+  let edge = ceil((tnow + settle - ref_td_s - lead)/tref) + 1
+  let tnext = ref_td_s + (edge - 1)*tref + lead
+  let tpause = tnext + tref + 0.18e-9
+  stop when time = $&tpause
+  resume
+end
+if done = 0
+  let bad = bad + 1
+  echo "comb: the loop did not hold the line within 0.4 ps"
+end
+let dline_err = dline - target
+let tstop = time[length(time) - 1]
+let sim_ns = tstop*1e9
+rusage time
+
+* ============================================================================
+* Output periods of the held edge's reference cycle
+* ============================================================================
+let dt1 = v(tap1p) - v(tap1n)
+let dt2 = v(tap2p) - v(tap2n)
+let dt3 = v(tap3p) - v(tap3n)
+let dt4 = v(tap4p) - v(tap4n)
+let dt5 = v(tap5p) - v(tap5n)
+let dt6 = v(tap6p) - v(tap6n)
+let dt7 = v(tap7p) - v(tap7n)
+let dout = v(outp) - v(outn)
+let tap = vector(10)
+let rise = vector(5)
+let fall = vector(4)
+let tap[0] = ta
+let tap[8] = tb
+* Each tap's edge is searched from the one before.
+let tn = -1
+meas tran tn when dt1=0 rise=1 from=$&ta
+let tap[1] = tn
+let tfrom = tap[1]
+let tn = -1
+meas tran tn when dt2=0 rise=1 from=$&tfrom
+let tap[2] = tn
+let tfrom = tap[2]
+let tn = -1
+meas tran tn when dt3=0 rise=1 from=$&tfrom
+let tap[3] = tn
+let tfrom = tap[3]
+let tn = -1
+meas tran tn when dt4=0 rise=1 from=$&tfrom
+let tap[4] = tn
+let tfrom = tap[4]
+let tn = -1
+meas tran tn when dt5=0 rise=1 from=$&tfrom
+let tap[5] = tn
+let tfrom = tap[5]
+let tn = -1
+meas tran tn when dt6=0 rise=1 from=$&tfrom
+let tap[6] = tn
+let tfrom = tap[6]
+let tn = -1
+meas tran tn when dt7=0 rise=1 from=$&tfrom
+let tap[7] = tn
+let tfrom = ta + 0.5*tref
+let tn = -1
+meas tran tn when d0=0 rise=1 from=$&tfrom
+let tap[9] = tn
+
+* Each output edge is the first after its tap edge. The combiner's latency
+* is checked against the shortest tap step, so no edge is paired with the
+* wrong tap.
+let k = 0
+while k < 4
+  let tfrom = tap[2*k]
+  let tn = -1
+  meas tran tn when dout=0 rise=1 from=$&tfrom
+  let rise[k] = tn
+  let tfrom = tap[2*k+1]
+  let tn = -1
+  meas tran tn when dout=0 fall=1 from=$&tfrom
+  let fall[k] = tn
+  let k = k + 1
+end
+let tfrom = tap[9]
+let tn = -1
+meas tran tn when dout=0 rise=1 from=$&tfrom
+let rise[4] = tn
+
+let tapn = vector(9)
+let tapn[0] = tap[0]
+let tapn[1] = tap[1]
+let tapn[2] = tap[2]
+let tapn[3] = tap[3]
+let tapn[4] = tap[4]
+let tapn[5] = tap[5]
+let tapn[6] = tap[6]
+let tapn[7] = tap[7]
+let tapn[8] = tap[9]
+let steps = vector(8)
+let lat_on = vector(5)
+let lat_off = vector(4)
+let k = 0
+while k < 8
+  let steps[k] = tapn[k+1] - tapn[k]
+  let k = k + 1
+end
+let k = 0
+while k < 4
+  let lat_on[k] = rise[k] - tapn[2*k]
+  let lat_off[k] = fall[k] - tapn[2*k+1]
+  let k = k + 1
+end
+let lat_on[4] = rise[4] - tapn[8]
+let margin = (tstop - rise[4])*1e12
+if vecmin(steps) < 0.5*tref/8 | vecmin(lat_on) < 0 | vecmin(lat_off) < 0
+  let bad = bad + 1
+  echo "comb: an edge of cycle 2 is missing"
+end
+if vecmax(lat_on) > vecmin(steps) | vecmax(lat_off) > vecmin(steps)
+  let bad = bad + 1
+  echo "comb: the combiner's latency exceeds a tap step"
+end
+if abs(dline_err) > 0.5e-12
+  let bad = bad + 1
+  echo "comb: the loop left the line off its target"
+end
+
+* ---- figures ----
+let period = vector(4)
+let duty = vector(4)
+let k = 0
+while k < 4
+  let period[k] = rise[k+1] - rise[k]
+  let duty[k] = 100*(fall[k] - rise[k])/period[k]
+  let k = k + 1
+end
+let duty_dev = abs(duty - 50)
+let worst = 0
+let k = 1
+while k < 4
+  if duty_dev[k] > duty_dev[worst]
+    let worst = k
+  end
+  let k = k + 1
+end
+let duty_pct = duty[worst]
+let period_pp_ps = (vecmax(period) - vecmin(period))*1e12
+let tend = rise[4]
+let tbegin = rise[0]
+meas tran icomb avg vddc#branch from=$&tbegin to=$&tend
+meas tran ibuf avg vddb#branch from=$&tbegin to=$&tend
+let comb_idd_ma = -icomb*1e3
+let outbuf_idd_ma = -ibuf*1e3
+let idd_ma = comb_idd_ma + outbuf_idd_ma
+let dline_ps = dline*1e12
+let dline_err_ps = dline_err*1e12
+let vc_mv = vc*1e3
+let band = code
+if bad > 0
+  echo "comb: $&bad checks failed; figures forced to fail"
+  let duty_pct = 0
+  let period_pp_ps = 999
+end
+
+let p1 = period[0]*1e12
+let p2 = period[1]*1e12
+let p3 = period[2]*1e12
+let p4 = period[3]*1e12
+let u1 = duty[0]
+let u2 = duty[1]
+let u3 = duty[2]
+let u4 = duty[3]
+let sp = steps*1e12
+let lon = lat_on*1e12
+let loff = lat_off*1e12
+echo "tap_steps_ps: $&sp"
+echo "latency_on_ps: $&lon"
+echo "latency_off_ps: $&loff"
+echo "comb: the last edge came $&margin ps before the end of the run"
+echo "period1_ps = $&p1"
+echo "period2_ps = $&p2"
+echo "period3_ps = $&p3"
+echo "period4_ps = $&p4"
+echo "duty1_pct = $&u1"
+echo "duty2_pct = $&u2"
+echo "duty3_pct = $&u3"
+echo "duty4_pct = $&u4"
+echo "duty_pct = $&duty_pct"
+echo "period_pp_ps = $&period_pp_ps"
+echo "dline_ps = $&dline_ps"
+echo "dline_err_ps = $&dline_err_ps"
+echo "vc_mv = $&vc_mv"
+echo "band = $&band"
+echo "phases = $&phase"
+echo "sim_ns = $&sim_ns"
+echo "comb_idd_ma = $&comb_idd_ma"
+echo "outbuf_idd_ma = $&outbuf_idd_ma"
+echo "idd_ma = $&idd_ma"
+.endc
+
+.end
