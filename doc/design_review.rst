@@ -29,7 +29,7 @@ against the budgets.
      - high
      - ε = K/(72·ΔN) for the span T/9, K/(56·ΔN) for the span T/7.
      - model bench: trim at known ε of 0.05 and 0.1 within one count
-     - open: in the logic bench around the first-cut model the trim at known ε of 0.05 and 0.1 ends within one count (ΔN 40 and 20 against 40.1 and 20.1); the fitted model and the eps rows (bench model) are not built
+     - met: in the logic bench around the first-cut model the trim at known ε of 0.05 and 0.1 ends within one count (ΔN 40 and 20 against 40.1 and 20.1); the model fitted at each corner trims every reference of 750 MHz to 1 GHz to ε of 0.0587 to 0.0632 at tt, 0.0593 to 0.0637 at slow and 0.0574 to 0.0640 at fast (eps_low, eps_high, model bench by hand). The transistor loop's own gain is higher (loop_eps, open), through the detector's pulse-width gain
    * - R2
      - A reference of 1.20 ns in a band of 1.00 to 1.30 ns waits for tap 7 at 8T/7 = 1.37 ns, which the band
        never reaches, so the trim never ends; where it ends, a tanh steering curve makes the chord twice the
@@ -38,34 +38,34 @@ against the budgets.
      - The tail cell gives tap 9; the span is 8T/9 to T or T to 8T/7, whichever fits; degenerated steering
        keeps K_d nearly flat; a count limit flags failure.
      - model bench at the top and bottom 10 % of a band; eps rows
-     - open: tap 9 and the degenerated steering are in the line; in the logic bench around the first-cut model the trim at the top and bottom 10 % of bands 3 and 6 ends within one count on the span that fits; the eps rows (bench model) are not built
+     - met: tap 9 and the degenerated steering are in the line; in the logic bench around the first-cut model the trim at the top and bottom 10 % of bands 3 and 6 ends within one count on the span that fits; the eps rows are met at three corners in the model bench (by hand), as in R1
    * - R3
      - The ripple budget counted 8δ where the row sees 12δ: at 750 MHz with a sensitivity of 0.6 the row
        reads 9.6 ps against 6 ps.
      - high
      - δ_pk ≤ 0.4 ps, so a delay sensitivity ≤ 0.3; tails, band gates and V_cm referred to vss.
      - ripple row at 750 MHz and 1 GHz, every corner
-     - open: the ripple bench is not built
+     - met by hand: 0.49 to 3.42 ps at every corner, 750 MHz and 1 GHz (ripple bench, kept out of CI for its 10 minutes a run; ripple in signoff/pending until CI judges it)
    * - R4
      - A PFD of kit flip-flops has 0.55 ns of reset overlap (11 ps of static phase error at 2 % mismatch), and
        at 1 GHz slow its blind window swallows fb edges from V_min.
      - high
      - Custom fast PFD: overlap ≤ 150 ps, reset plus recovery ≤ 300 ps at slow.
      - pfd bench (pfd_overlap, pfd_blind, pfd_acq); loop bench (static_phase)
-     - open: overlap 135, 186 and 98 ps (tt, slow, fast), over 150 ps at slow since the outputs were made full-swing to remove a 4 ps dead zone (pfd_overlap in signoff/pending); reset plus recovery 387 ps at tt, no figure at slow, 299 ps at fast (pfd_blind in signoff/pending); pfd_acq +1.60 to +1.61 ns; static_phase as in the loop rows
+     - open: after the detector's resize the overlap is 105.5, 145.3 and 77.7 ps (tt, slow, fast; pfd_overlap met); reset plus recovery 355, 503 and 256 ps (pfd_blind in signoff/pending: re-arming waits for the reset to fall); pfd_acq +1.5 to +1.6 ns; static_phase as in the loop rows
    * - R5
      - At 750 MHz one end-check retry takes the lock time to 5.1 µs.
      - medium
      - Probes of ≤ 12 clk_div cycles, an approach leg, a lock count of 32; design to 3.5 µs.
      - model bench: lock_time with a forced retry
-     - open: the logic bench around the first-cut model locks from reset in 1.78 µs at 750 MHz and 1.45 µs at 1 GHz, with no forced retry; lock_time (bench model) is not built
+     - met by hand: the model fitted at each corner, around rtl/ctrl.sv, locks from reset in at most 3.69 µs at tt, 3.93 µs at slow and 3.17 µs at fast over nine references, each path with one forced trim failure (lock_time, model bench)
    * - R6
      - D₀(V_max) < T < D₁(V_mid): the search ends at band 0, the V_max check fails and oob is flagged for a
        reference that band 1 holds.
      - medium
      - Directional end checks; oob only past band 0 or 7 or on a reversal.
      - logic bench case; out_of_band row
-     - open: in the logic bench around the first-cut model a band-0 reference just above D₀(V_max) locks in band 1, unflagged; the out_of_band row (bench model) is not built
+     - met: in the logic bench a band-0 reference just above D₀(V_max) locks in band 1, unflagged; the model bench flags no reference wrongly at 2 % and 5 % inside and outside each edge of the band union, with the model's 3 ps sampler offset (out_of_band, 0 errors at three corners, by hand)
    * - R7
      - A reference that stops for 1 µs leaves lock high while the pump runs to a rail.
      - high
@@ -84,13 +84,13 @@ against the budgets.
      - high
      - Thermometer of taps 1 to 9 sampled at tap 0: late exactly when a 1 is followed by a 0.
      - samp bench (samp_offset); logic bench and model
-     - sampler met: net offset +2.7 to +3.2 ps for rising and falling data at tt, slow and fast (samp_offset, samp_offset_fall); the logic and model cases are open
+     - met: net offset +2.7 to +3.2 ps for rising and falling data at tt, slow and fast (samp_offset, samp_offset_fall); the logic bench decides every band's V_mid delay from 0.5 T to 2 T right, and the model bench's band search runs on the thermometer at every reference (lock_time, out_of_band, by hand)
    * - R10
      - c2c(tap 0) drove the PFD and the sampler clocks, so it carried more load than c2c(tap 8).
      - medium
      - Every tap drives one equal input buffer; the PFD's converters see equal drivers and loads.
      - pfd bench: pfd_skew, pfd_skew_mismatch; loop bench: static_phase
-     - systematic skew −0.21, −0.41 and −0.13 ps (pfd_skew, tt, slow, fast); with mismatch σ 11.9 ps at tt, over ±3 ps at 3σ (pfd_skew_mismatch in signoff/pending)
+     - systematic skew 0.09, 0.12 and 0.03 ps (pfd_skew, tt, slow, fast, after the resize); with mismatch −22.3 to +22.8 ps at 3σ at tt, over ±3 ps (pfd_skew_mismatch in signoff/pending: the converter's comparator)
 
 2. Cases raised on the plan (S1 to S6)
 ======================================
@@ -205,7 +205,7 @@ plan that was revised after it.
      - medium
      - c2c delay ≤ 150 ps; path skew with mismatch 3σ ≤ 3 ps.
      - pfd bench: c2c_delay, pfd_skew_mismatch
-     - c2c delay 114, 147 and 91 ps (c2c_delay, tt, slow, fast); path skew with mismatch open (pfd_skew_mismatch)
+     - c2c delay 106, 137 and 83 ps after the converter's resize (c2c_delay, tt, slow, fast); path skew with mismatch open (pfd_skew_mismatch)
    * - T7
      - Released from V_mid with tap 8 late, the first comparison pairs tap 8 with a tap 0 edge 0.94 ns later,
        and the loop slips cycles for 50 ns.
@@ -245,4 +245,4 @@ plan that was revised after it.
      - medium
      - Large cascoded sources, m·t_ov ≤ 1 ps.
      - cp bench with mismatch samples
-     - open: the common-mode sources are 20 µm² each, an estimated 3 % at 3σ (about 3 ps); no mismatch samples are run (mismatch in signoff/pending)
+     - open: with 20 mismatch samples at tt the source pair matches within −2.30 to +1.81 % at 3σ (cpmatch bench), against ±1 %; the kit's 3 nm length sigma alone gives 1.27 % on 20/1 µm devices (pump_source_match_mismatch in signoff/pending)
