@@ -114,3 +114,70 @@ The logic's own bench (`bash tb/run_logic.sh bench`, around a first-cut model wi
 (`bash tb/run_logic.sh reset`) finds no unknown output. A reference that moves past the band's V_max end by
 less than the 25 ps window after lock keeps lock with the line at its rail and an error under the window,
 because nothing senses vc; this is listed in signoff/pending.
+
+## 6. Model, lock and random jitter
+
+The real-number model in model/ has one module a block, with assertions, and is fitted at each corner by the
+model bench (`signoff sim signoff/leodll.toml model --corner C`, model/fit.py). The fit measures the line's
+tap 0 to tap 8 delay at five control values in every band, I_CP at trim codes 0 and 15, the calibration and
+approach legs, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
+references from 750 MHz to 1 GHz, each once more with a forced trim failure, and at references 2 % and 5 %
+either side of the band union's edges. The detector in the model is ideal, and the sampler offset (3 ps),
+the window and the divider and refdet delays are the model's own values. The figures below come from runs
+of the model bench by hand at each corner, with the converter and detector as they were before their resize
+(the bench measures neither except in its noise part).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| lock from reset, worst reference, forced retry (µs) | 3.69 | 3.93 | 3.17 |
+| ε after trim, least and greatest | 0.0587 to 0.0632 | 0.0593 to 0.0637 | 0.0574 to 0.0640 |
+| bandwidth ε·f_ref/2π, greatest (MHz) | 9.72 | 9.93 | 9.55 |
+| references wrongly flagged or not flagged | 0 | 0 | 0 |
+| random jitter, rms from 10 kHz to f_ref/2, estimate (ps) | 0.73 | 0.89 | 0.64 |
+
+The jitter is an estimate from simulated device noise, with the reference's own jitter excluded, because
+ngspice's devices are silent in a transient. The noise of each block was found from .noise at its bias points
+along the cycle and from 20 to 24 small charge kicks in one transient (the edge shift per kick gives the
+sensitivity), and enters the model as edge jitter. The PFD's share covers its output stage only, since its
+dynamic nodes have no DC point inside an edge. Per edge, in fs rms:
+
+| source | tt | slow | fast | budget |
+|---|---|---|---|---|
+| one delay cell | 299 | 356 | 266 | 250 |
+| receiver and lead cell | 322 | 377 | 294 | 500 |
+| combiner and output buffer | 245 | 354 | 186 | 400 |
+| one converter | 224 | 363 | 138 | |
+| PFD and pump, a comparison | 168 | 380 | 118 | |
+
+About 90 % of a cell's noise at its balanced point comes from the slow path's pre-buffer. The model-only
+factors bench (model/factors.py) reproduces the seed paper's variance factors 2M/(2−ε), ε/(2−ε) and
+1+4ε/(2−ε) within 2.04 % at ε of 0.05, 0.1 and 0.5, with a statistical error of 1.54 %, holding the lead
+cell at its lock delay so that tap 0 is the paper's line input ("Analysis of random jitter in a clock
+multiplying DLL architecture", section III). With the lead cell on vc, as in this design, the PFD and pump
+term at tap 8 is 24.7 % above ε/(2−ε) at ε = 0.1. The model's lock from reset at tt, 750 MHz is in
+doc/plots/model_lock_tt.png (`make model-lock`).
+
+The step bench (benches/step.py, `make step`) compares the model with the whole transistor loop after a
+20 ps reference phase step at 1 GHz. The largest difference of the two normalized error sequences over 3/ε
+cycles was 14.64 % at tt and 24.24 % at slow, by hand with the resized detector; the transistor loop's error
+decays faster, because its detector's pulse-width gain of 1.21 to 1.24 is not in the model.
+
+## 7. Output clock
+
+The comb bench (benches/comb.sp, `make comb`) holds the line at 1/f_ref ± 8 ps with an ideal loop in the bench
+and measures the four output periods of one reference cycle into 60 fF. By hand, before the converter's
+resize, the worst duty cycle was 47.60 % and the worst period spread 8.56 ps (slow, 1 GHz, −8 ps), against
+50 ± 5 % and 20 ps. With 20 mismatch samples the duty spans 44.84 to 57.05 % at tt and 38.12 to 57.43 %
+at slow, and the period spread reaches 26.73 ps at tt and 31.35 ps at slow, so both mismatch rows are missed.
+The kit gives each npn13G2 instance a 10 % sigma on its area whatever its Nx, and the cells and AND gates use
+single instances. The ripple bench (benches/ripple.sp, `make ripple`) gives a period spread of 0.49 to
+3.42 ps over a 10 MHz, 20 mV ripple on the 2.5 V supply with vc held, against 6 ps. These benches are kept
+out of CI for their time and listed in signoff/pending until CI judges them.
+
+## 8. Matching
+
+With 20 fixed-seed mismatch samples at tt, the tap steps have a sigma of 1.95 to 3.32 ps (tapstep bench,
+budget 1.0 ps), the AND gates' skew about ±7 ps at 3σ (andmis, budget ±3 ps), the pump's sinks −1.17 to
++1.05 % and its source pair −2.30 to +1.81 % at 3σ (cpmatch, budget ±1 %), and the converter and detector
+path skew −22.3 to +22.8 ps at 3σ (c2c bench, budget ±3 ps). All are listed in signoff/pending.
+
