@@ -132,8 +132,8 @@ samp_en) are pins driven by the benches.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on this machine, and ngspice 45 with the IHP SG13G2
-kit under $PDK_ROOT. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+The project needs `signoff`, the sign-off command installed on this machine, ngspice 45 with the IHP SG13G2
+kit under $PDK_ROOT, and Icarus Verilog (iverilog, vvp) for the logic and the model. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is on the list in signoff/pending.
 
 The main job, the typical-corner run of the whole transistor loop at a 1 GHz reference, is
@@ -147,7 +147,15 @@ signoff/leodll.toml`, are
 
     make test
 
-One bench at one corner runs with `make sim BENCH=line CORNER=slow`.
+One bench at one corner runs with `make sim BENCH=line CORNER=slow`. The longer runs kept out of CI are make
+targets too:
+
+| target | what it runs |
+|---|---|
+| `make comb`, `make ripple`, `make step` | the combiner bench with its mismatch samples, the supply ripple bench and the phase-step comparison of model and transistors, at every corner (benches/sweeps.toml) |
+| `make model-lock` | the model bench at tt and the model's lock from reset at 750 MHz into doc/plots/model_lock_tt.png |
+| `make tuning` | the line bench at three corners and the tuning curves into doc/plots/tuning_*.png |
+| `make crossings` | the short block benches at the crossed corners, recorded in doc/crossings.md |
 
 The datasheet ("leodll datasheet"), the block pins and levels ("leodll block interfaces"), the review table
 ("leodll design review table") and the design failures with every attempt ("leodll design failures") are in doc/.
