@@ -110,8 +110,8 @@ line 30 ps short and runs 166 cycles.
 
 ## Pinout
 
-The top level (circuits/leodll.spice) has the pins below. The logic (rtl/ctrl.sv) runs so far only in its own
-bench around the model, so at the transistor top level its outputs (band, trim, cal, appr, preset, hold, arm,
+The top level (circuits/leodll.spice) has the pins below. The logic (rtl/ctrl.sv) runs so far only around the
+real-number model (its own bench and the model bench), so at the transistor top level its outputs (band, trim, cal, appr, preset, hold, arm,
 samp_en) are pins driven by the benches.
 
 | pin | domain | meaning |
