@@ -159,7 +159,7 @@ doc/plots/model_lock_tt.png (`make model-lock`).
 
 The step bench (benches/step.py, `make step`) compares the model with the whole transistor loop after a
 20 ps reference phase step at 1 GHz. The largest difference of the two normalized error sequences over 3/ε
-cycles was 14.64 % at tt and 24.24 % at slow, by hand with the resized detector; the transistor loop's error
+cycles was 14.64 % at tt, 24.24 % at slow and 22.47 % at fast, by hand with the resized detector; the transistor loop's error
 decays faster, because its detector's pulse-width gain of 1.21 to 1.24 is not in the model.
 
 ## 7. Output clock
