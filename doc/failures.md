@@ -290,3 +290,19 @@ A separate resize in scratch copies (output inverters of 3.6 µm, a doubled stac
 reached a gain of 1.13 at every corner but drew 386 µA against the detector's 0.3 mA share. The merged
 resize's own detector current was not measured alone; the c2c bench's 1.2 V current (two converters, the
 detector and the bench's gates) went from 1.04 to 1.21 mA at tt.
+
+## 12. Model against transistors (model_agreement)
+
+The step bench (`signoff sim benches/sweeps.toml step --corner C`, here from a copy of the configuration with
+the same bench) fits the model at the corner, runs it and the whole transistor loop at 1 GHz with a 20 ps
+reference phase step after 40 settling cycles, and compares the two normalized error sequences over 3/ε
+cycles.
+
+| run | figure | cause |
+|---|---|---|
+| tt, the detector before its resize | 13.15 % | the transistor loop's first correction is 0.188 of the step against the model's 0.057 |
+| tt, resized detector | 14.64 % (met) | as below |
+| slow, resized detector | 24.24 % (missed) | the model's detector is ideal, while the transistor detector's pulse-width gain is 1.21 to 1.24 and the line's local gain is above the fit's chord, so the transistor error decays faster |
+| fast, resized detector | 22.47 % (missed) | as at slow |
+
+The fix is to fit the detector's gain (the pfdgain bench's deck) into the model's PFD; it is not done yet.
