@@ -302,7 +302,7 @@ cycles.
 |---|---|---|
 | tt, the detector before its resize | 13.15 % | the transistor loop's first correction is 0.188 of the step against the model's 0.057 |
 | tt, resized detector | 14.64 % (met) | as below |
-| slow, resized detector | 24.24 % (missed) | the model's detector is ideal, while the transistor detector's pulse-width gain is 1.21 to 1.24 and the line's local gain is above the fit's chord, so the transistor error decays faster |
+| slow, resized detector | 24.24 % (missed) | the model's detector is ideal, while the transistor detector's pulse-width gain is 1.21 to 1.24, so the transistor error decays faster |
 | fast, resized detector | 22.47 % (missed) | as at slow |
 
 The fix is to fit the detector's gain (the pfdgain bench's deck) into the model's PFD; it is not done yet.
