@@ -306,3 +306,9 @@ cycles.
 | fast, resized detector | 22.47 % (missed) | as at slow |
 
 The fix is to fit the detector's gain (the pfdgain bench's deck) into the model's PFD; it is not done yet.
+
+## 13. Sign-off runs of this release
+
+| run | result | cause | fix |
+|---|---|---|---|
+| `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
