@@ -60,10 +60,11 @@ The main figures of that run at the typical corner are given below.
 | comb | d_B − d_A of one AND, worst of 124 and 167 ps steps | 0.55 ps (1.32 ps at slow) |
 | samp | net offset, rising and falling data | +2.8 and +3.2 ps |
 | samp | line delay moved by samp_en | −0.07 ps |
-| c2c | delay, worst of rise and fall | 114 ps (147 ps at slow) |
-| pfd | up and dn overlap at zero phase | 135 ps (186 ps at slow) |
-| pfd | reset plus recovery | 387 ps |
-| pfd | path skew, converters included | +0.44 ps |
+| c2c | delay, worst of rise and fall | 106 ps (137 ps at slow) |
+| pfd | up and dn overlap at zero phase | 105.5 ps (145.3 ps at slow) |
+| pfd | reset plus recovery | 355 ps (503 ps at slow) |
+| pfd | path skew, converters included | +0.09 ps |
+| pfd | pulse-width gain, fb 4 ps early and late | 1.22 (1.24 at slow) |
 | cp | I_CP, code 0 / 8 / 15 | 309 / 611 / 869 µA |
 | cp | static UP/DN match, worst of vc −0.4, 0, +0.4 V | 0.03 % |
 | cp | net charge of equal 125 ps UP and DN pulses | 0.44 % |
@@ -71,8 +72,9 @@ The main figures of that run at the typical corner are given below.
 | cp | common mode through presets, cal ramp and a burst | 26.8 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
 | bias | start from an all-zero supply ramp | 1.96 µs (2.59 µs at slow) |
-| loop | static phase error, 1 GHz / 750 MHz | 0.425 / 0.508 ps (0.890 ps at slow, 1 GHz) |
-| loop | power from both supplies, locked, 1 GHz | 84.6 mW |
+| loop | static phase error, 1 GHz / 750 MHz | 0.155 / 0.211 ps (0.347 ps at slow, 1 GHz) |
+| loop | loop gain fitted to the settling, 1 GHz / 750 MHz | 0.104 / 0.096 |
+| loop | power from both supplies, locked, 1 GHz | 84.8 mW |
 
 The loop bench's figures for every corner and reference are in the README's second table, from the same run.
 Every closed run of the whole transistor loop took 14 to 23 minutes (wall time in the clean-clone CI of
@@ -123,9 +125,8 @@ tap 0 to tap 8 delay at five control values in every band, I_CP at trim codes 0 
 approach legs, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
 references from 750 MHz to 1 GHz, each once more with a forced trim failure, and at references 2 % and 5 %
 either side of the band union's edges. The detector in the model is ideal, and the sampler offset (3 ps),
-the window and the divider and refdet delays are the model's own values. The figures below come from runs
-of the model bench by hand at each corner, with the converter and detector as they were before their resize
-(the bench measures neither except in its noise part).
+the window and the divider and refdet delays are the model's own values. The figures below come from the
+model bench in the clean-clone `.ci/run` of f4e2270 named in the README.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -146,8 +147,8 @@ dynamic nodes have no DC point inside an edge. Per edge, in fs rms:
 | one delay cell | 299 | 356 | 266 | 250 |
 | receiver and lead cell | 322 | 377 | 294 | 500 |
 | combiner and output buffer | 245 | 354 | 186 | 400 |
-| one converter | 224 | 363 | 138 | |
-| PFD and pump, a comparison | 168 | 380 | 118 | |
+| one converter | 155 | 297 | 103 | |
+| PFD and pump, a comparison | 133 | 242 | 97 | |
 
 About 90 % of a cell's noise at its balanced point comes from the slow path's pre-buffer. The model-only
 factors bench (model/factors.py) reproduces the seed paper's variance factors 2M/(2−ε), ε/(2−ε) and
