@@ -51,8 +51,8 @@ tuning:
 model-lock:
 	-signoff sim $(CONFIG) model --corner tt -j 2 --out build/model_tt
 	test -s build/model_tt/spec/model/tt/plusargs.txt
-	iverilog -g2012 -o build/model_tt/tb_trace.vvp model/*.sv rtl/*.sv tb/tb_trace.sv
-	vvp -n build/model_tt/tb_trace.vvp $$(cat build/model_tt/spec/model/tt/plusargs.txt) +fref_mhz=750 \
+	iverilog -g2012 -o build/model_tt/tb_model.vvp model/*.sv rtl/*.sv tb/tb_model.sv
+	vvp -n build/model_tt/tb_model.vvp $$(cat build/model_tt/spec/model/tt/plusargs.txt) +ref_mhz=750 +trace=1 \
 	  > build/model_tt/trace.log
 	python3 doc/plots/model_lock_plot.py build/model_tt/trace.log doc/plots/model_lock_tt.png \
 	  --title "model fitted at tt, lock from reset at 750 MHz (make model-lock)"

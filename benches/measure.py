@@ -18,15 +18,16 @@ class MeasureError(Exception):
     pass
 
 
-def read_wrdata(path):
+def read_wrdata(path, first="time"):
+    """Columns of a wrdata file written with wr_vecnames; the first column is named `first` (v-sweep for a DC sweep)."""
     try:
         with open(path) as handle:
             lines = handle.read().split("\n")
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a wrdata header starting with 'time'")
+    if not header or header[0] != first:
+        raise MeasureError(f"{path}: first line is not a wrdata header starting with '{first}'")
     columns = {name: [] for name in header}
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -38,12 +39,12 @@ def read_wrdata(path):
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-        if any(math.isnan(value) for value in values):
-            raise MeasureError(f"{path}:{number}: nan")
+        if any(not math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: nan or inf")
         for name, value in zip(header, values):
             columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
+    if len(columns[first]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
     return columns
 
 

@@ -81,10 +81,19 @@ while k < 2
   let n = 0
   while n < 3
     let tfrom = 8n + n*tref_s
+    let tlast = tfrom + tref_s
+    * a measure that finds nothing keeps the -1, which the check below catches
+    let t0 = -1
+    let t8 = -1
+    let wu = -1
+    let wd = -1
     meas tran t0 when v(c0)=vhalf rise=1 from=$&tfrom
     meas tran t8 when v(c8)=vhalf rise=1 from=$&tfrom
     meas tran wu trig v(up) val=vhalf rise=1 from=$&tfrom targ v(up) val=vhalf fall=1 from=$&tfrom
     meas tran wd trig v(dn) val=vhalf rise=1 from=$&tfrom targ v(dn) val=vhalf fall=1 from=$&tfrom
+    if (t0 < tfrom) | (t0 > tlast) | (t8 < tfrom) | (t8 > tlast)
+      let bad = bad + 1
+    end
     if (wu < 20p) | (wd < 20p) | (wu > 500p) | (wd > 500p)
       let bad = bad + 1
     end

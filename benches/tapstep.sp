@@ -135,12 +135,11 @@ let step_mean = mean(step)
 let dev = step - step_mean
 let step_rms_ps = sqrt(mean(dev*dev)*8/7)
 let step_dev_ps = vecmax(abs(dev))
+* A constant failure value would pass a sigma row, so a lost edge voids the
+* run instead: the undefined vector below is an ngspice error.
 if bad = 1
-  echo "tapstep: a tap edge is missing or out of its window; figures forced to fail"
-  let step = vector(8)*0 + 1000
-  let dline_ps = -1
-  let step_rms_ps = 1000
-  let step_dev_ps = 1000
+  echo "tapstep: a tap edge is missing or out of its window; the run is void"
+  let step = tap_edge_missing
 end
 
 * ---- figures ----

@@ -195,24 +195,9 @@ def line_delays(columns, edges, switches, period):
 def read_sweep(path):
     """Columns of a DC sweep's wrdata file: a header line of names, then one row of numbers a point."""
     try:
-        lines = [line.split() for line in open(path).read().split("\n") if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}")
-    if len(lines) < 2 or lines[0][0] != "v-sweep":
-        raise FitError(f"{path}: not a DC sweep with a header line")
-    columns = {name: [] for name in lines[0]}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(lines[0]):
-            raise FitError(f"{path}:{number}: {len(fields)} fields where the header has {len(lines[0])}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}:{number}: unparsed line")
-        if any(math.isnan(value) for value in values):
-            raise FitError(f"{path}:{number}: nan")
-        for name, value in zip(lines[0], values):
-            columns[name].append(value)
-    return columns
+        return measure.read_wrdata(path, "v-sweep")
+    except measure.MeasureError as problem:
+        raise FitError(str(problem))
 
 
 def sweep(workdir, prefix, code, leg):

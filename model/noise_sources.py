@@ -224,31 +224,9 @@ def charge_noise(frequency, density_on, density_off, t_on, period):
 def read_columns(path, first):
     """A wrdata file with vector names: a dict of columns, the first named `first`."""
     try:
-        with open(path) as handle:
-            lines = handle.read().split("\n")
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error}")
-    header = lines[0].split()
-    if not header or header[0] != first:
-        raise NoiseError(f"{path}: first line is not a header starting with '{first}'")
-    columns = {name: [] for name in header}
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: unparsed line: {line.strip()[:60]}")
-        if any(not math.isfinite(value) for value in values):
-            raise NoiseError(f"{path}:{number}: nan or inf")
-        for name, value in zip(header, values):
-            columns[name].append(value)
-    if len(columns[first]) < 2:
-        raise NoiseError(f"{path}: fewer than two rows")
-    return columns
+        return edges_file.read_wrdata(path, first)
+    except edges_file.MeasureError as problem:
+        raise NoiseError(str(problem))
 
 
 def crossing_slope(time, signal, edge, count=4):

@@ -45,6 +45,7 @@ module tb_model;
   real limit_us    = 20.0;
   real settle_us   = 0.5;
   int  forced_fail = 0;
+  int  trace       = 0;
 
   // -------------------------------------------------------------------------
   // Run
@@ -60,6 +61,11 @@ module tb_model;
   int    lock_trim    = -1;
 
   always @(posedge lock) ever_locked = 1'b1;
+
+  // +trace=1: one line a clk_div cycle from reset release, for the lock plot
+  always @(posedge clk_div) if (trace != 0 && rst_n)
+    $display("trace %0.4f %0.5f %0d %0d %0d %0d %0.3f", ($realtime - release_ps) / US_PS,
+             model.vc_v, dut.state, band, trim, lock, model.error_ps);
 
   // A forced retry: the first calibration ramp runs on a tenth of I_cal, so
   // its count passes the limit and ctrl starts again from the band search.
@@ -103,6 +109,7 @@ module tb_model;
     void'($value$plusargs("ref_mhz=%f", ref_mhz));
     void'($value$plusargs("limit_us=%f", limit_us));
     void'($value$plusargs("forced_fail=%d", forced_fail));
+    void'($value$plusargs("trace=%d", trace));
     fork
       run_reference();
       begin

@@ -2,7 +2,7 @@
 # ---------------------------------------------------------------------------
 # model_lock_plot.py : model lock transient from reset, PNG
 # ---------------------------------------------------------------------------
-"""Plot vc and the sequencer state of the model's lock from reset (tb/tb_trace.sv output)."""
+"""Plot vc and the sequencer state of the model's lock from reset (tb/tb_model.sv with +trace=1)."""
 import argparse
 import sys
 
