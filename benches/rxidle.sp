@@ -29,6 +29,12 @@ leodll rxidle: far die off, then reference stop and return
 * deck therefore solves one DC point, with both pins at the common mode.
 .option klu rshunt=1e12 gmin=1e-11
 
+* The converter's bridge node starts at this deck's tt value. Without it the
+* slow DC point was found or lost with unrelated sizes (an output nmos of 2.6
+* to 3.2 um failed only from 2.8 to 2.9 um), though the point exists and the
+* bridge's sink stays active there (Vce 0.21 V).
+.nodeset v(xc2c.x)=0.466
+
 * supplies and bias
 Vdd vdd    0 {vdd}
 Vlo vdd_lo 0 {vdd_lo}

@@ -3,10 +3,12 @@
 * ==========================================================================
 
 * Each half is a dynamic edge cell. Node a (armed) charges while the clock is
-* low and the cell's reset is off; a clock edge with a high discharges b, and
-* the output inverter sets up or dn. Reset pulls a low, which recharges b.
-* a stays low until the clock falls, so a clock still high after the reset
-* cannot set the cell twice.
+* low; a clock edge with a high discharges b, and the output inverter sets up
+* or dn. The reset recharges b through its own pmos, and pulls a low only
+* while the cell's clock is still high: a then stays low until the clock
+* falls, so that clock cannot set the cell twice. A cell whose clock has
+* already fallen keeps a high through the reset and takes its next edge as
+* soon as the reset ends.
 
 .subckt pfd ref fb arm up dn win vdd_lo vss
 
@@ -21,22 +23,22 @@
 * of the detector is above one (1.21 to 1.24, pfdgain bench).
 
 * up cell, clocked by fb
-XMA1  a_upx fb    vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; arm path, clock low
-XMA2  a_up  r_up  a_upx  vdd_lo sg13_lv_pmos w=3u    l=0.13u ; arm path, reset off
-XMA3  a_up  r_up  vss    vss    sg13_lv_nmos w=3u    l=0.13u ; disarm
-XMB1  b_up  a_up  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; clears b: ends the reset pulse
+XMA1  a_up  fb    vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; arms while the clock is low, reset or not
+XMA2  a_up  r_up  a_upx  vss    sg13_lv_nmos w=3u    l=0.13u ; disarm, only with the clock high
+XMA3  a_upx fb    vss    vss    sg13_lv_nmos w=5u    l=0.13u ; clock foot of the disarm: a falls inside the reset
+XMB1  b_up  a_up  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; holds b clear while the clock stays high
 XMB2  b_up  fb    b_upx  vss    sg13_lv_nmos w=4u    l=0.13u ; clock next to b: the late input on top
 XMB3  b_upx a_up  b_upy  vss    sg13_lv_nmos w=4u    l=0.13u ; stacked pair, wide: fast set
-XMB4  b_upy vdd_lo vss   vss    sg13_lv_nmos w=8u    l=0.13u ; always on: twin of the dn cell's start foot
+XMB4  b_upy arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; no set while disarmed: twin of the dn cell's start foot
 XMQ5  qi_up b_up  vss    vss    sg13_lv_nmos w=0.7u  l=0.13u ; private copy of up for the window nand
 XMQ6  qi_up b_up  vdd_lo vdd_lo sg13_lv_pmos w=1.4u  l=0.13u ; its strength sets the window width
 XMQ1  up    b_up  vss    vss    sg13_lv_nmos w=3u    l=0.13u ; output to the pump
-XMQ2  up    b_up  vdd_lo vdd_lo sg13_lv_pmos w=2.5u  l=0.13u ; full-swing pulses under the pump load before the reset
+XMQ2  up    b_up  vdd_lo vdd_lo sg13_lv_pmos w=2.75u l=0.13u ; full-swing pulses under the pump load before the reset
 
 * dn cell, clocked by ref; twin of the up cell
-XMC1  a_dnx ref   vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; twin of XMA1
-XMC2  a_dn  r_dn  a_dnx  vdd_lo sg13_lv_pmos w=3u    l=0.13u ; twin of XMA2
-XMC3  a_dn  r_dn  vss    vss    sg13_lv_nmos w=3u    l=0.13u ; twin of XMA3
+XMC1  a_dn  ref   vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; twin of XMA1
+XMC2  a_dn  r_dn  a_dnx  vss    sg13_lv_nmos w=3u    l=0.13u ; twin of XMA2
+XMC3  a_dnx ref   vss    vss    sg13_lv_nmos w=5u    l=0.13u ; twin of XMA3
 XMD1  b_dn  a_dn  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMB1
 XMD2  b_dn  ref   b_dnx  vss    sg13_lv_nmos w=4u    l=0.13u ; twin of XMB2
 XMD3  b_dnx a_dn  b_dny  vss    sg13_lv_nmos w=4u    l=0.13u ; twin of XMB3
@@ -44,7 +46,7 @@ XMD4  b_dny fbseen vss   vss    sg13_lv_nmos w=8u    l=0.13u ; start foot: twice
 XMQ7  qi_dn b_dn  vss    vss    sg13_lv_nmos w=0.7u  l=0.13u ; twin of XMQ5
 XMQ8  qi_dn b_dn  vdd_lo vdd_lo sg13_lv_pmos w=1.4u  l=0.13u ; twin of XMQ6
 XMQ3  dn    b_dn  vss    vss    sg13_lv_nmos w=3u    l=0.13u ; twin of XMQ1
-XMQ4  dn    b_dn  vdd_lo vdd_lo sg13_lv_pmos w=2.5u  l=0.13u ; twin of XMQ2
+XMQ4  dn    b_dn  vdd_lo vdd_lo sg13_lv_pmos w=2.75u l=0.13u ; twin of XMQ2
 
 * ==========================================================================
 * Reset
@@ -54,20 +56,31 @@ XMQ4  dn    b_dn  vdd_lo vdd_lo sg13_lv_pmos w=2.5u  l=0.13u ; twin of XMQ2
 * between the two gates to even out their timing.
 
 * reset of the up cell
-XMS1  r_upx b_up  vdd_lo vdd_lo sg13_lv_pmos w=6u    l=0.13u ; series pair: both set
-XMS2  r_up  b_dn  r_upx  vdd_lo sg13_lv_pmos w=6u    l=0.13u ; twin of XMS1
+XMS1  r_upx b_up  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; series pair: both set
+XMS2  r_up  b_dn  r_upx  vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS1
 XMS3  r_up  arm   vdd_lo vdd_lo sg13_lv_pmos w=0.3u  l=0.13u ; holds the reset while arm is low
-XMS4  r_up  b_up  r_upy  vss    sg13_lv_nmos w=1.5u  l=0.13u ; fast end of reset: the cell re-arms sooner
-XMS5  r_up  b_dn  r_upy  vss    sg13_lv_nmos w=1.5u  l=0.13u ; twin of XMS4
-XMS6  r_upy arm   vss    vss    sg13_lv_nmos w=3u    l=0.13u ; shared leg, twice the branch
+XMS4  r_up  b_up  r_upy  vss    sg13_lv_nmos w=2u    l=0.13u ; fast end of reset: the cell re-arms sooner
+XMS5  r_up  b_dn  r_upy  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS4
+XMS6  r_upy arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; shared leg, wide: the reset ends soon after b clears
 
 * reset of the dn cell
-XMS7  r_dnx b_dn  vdd_lo vdd_lo sg13_lv_pmos w=6u    l=0.13u ; twin of XMS1
-XMS8  r_dn  b_up  r_dnx  vdd_lo sg13_lv_pmos w=6u    l=0.13u ; twin of XMS1
+XMS7  r_dnx b_dn  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS1
+XMS8  r_dn  b_up  r_dnx  vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS1
 XMS9  r_dn  arm   vdd_lo vdd_lo sg13_lv_pmos w=0.3u  l=0.13u ; twin of XMS3
-XMS10 r_dn  b_dn  r_dny  vss    sg13_lv_nmos w=1.5u  l=0.13u ; twin of XMS4
-XMS11 r_dn  b_up  r_dny  vss    sg13_lv_nmos w=1.5u  l=0.13u ; twin of XMS4
-XMS12 r_dny arm   vss    vss    sg13_lv_nmos w=3u    l=0.13u ; twin of XMS6
+XMS10 r_dn  b_dn  r_dny  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS4
+XMS11 r_dn  b_up  r_dny  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS4
+XMS12 r_dny arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; twin of XMS6
+
+* reset clears b directly
+* A cell whose clock has fallen is ready once r falls: it no longer waits
+* for a to recharge after the reset, which kept reset plus recovery over
+* 300 ps at slow.
+XMR1  b_up  r_upn vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; clears b with the clock low or high
+XMR2  r_upn r_up  vss    vss    sg13_lv_nmos w=2u    l=0.13u ; reset inverter
+XMR3  r_upn r_up  vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; 2:1 of XMR2
+XMR4  b_dn  r_dnn vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; twin of XMR1
+XMR5  r_dnn r_dn  vss    vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMR2
+XMR6  r_dnn r_dn  vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; twin of XMR3
 
 * ==========================================================================
 * Arm start rule
