@@ -10,11 +10,12 @@ ripple bench: output period spread under 10 MHz supply ripple, vc held
 .include circuits/vcdl.spice
 .include benches/taploads.inc
 
-* sparse solver, as in the comb bench
-.option sparse
+* sparse solver and no plain Newton start, as in the comb bench
+.option sparse noopiter
 
 .csparam tref = {1/fref}
 .csparam target = {1/fref}
+.csparam offset_s = 0
 .csparam ref_td_s = {ref_td}
 .csparam vlogic = {vdd_lo}
 .csparam vsupply = {vdd}
@@ -63,85 +64,101 @@ save v(tap0p) v(tap0n) v(tap8p) v(tap8n) v(outp) v(outn) v(vdd)
 * ============================================================================
 * Ideal loop, as in the comb bench
 * ============================================================================
-* The loop runs inside one transient from one DC point, paused after each
-* measured edge, because with KLU separate DC points for each vc step failed
-* now and then at the slow corner. At each pause vc takes a Newton step (guessed
-* gain) or a secant step (two edges in one band), and the next edge measured
-* is the first to enter the line once vc has settled. Edge 1 leaves the DC
-* point about 17 ps long and is never used, and edge 2 only probes. Every
-* later edge is held through the next tap 0 edge, so the first one within
-* 0.4 ps of the target ends the loop.
+* The loop runs inside one transient, paused just after each measured edge
+* leaves tap 8. The DC point is found at the start vc of the table below,
+* which holds the line at edge 3 in the comb bench without mismatch. Edge 1
+* leaves the DC point 17 to 35 ps long and is never used. Edge 2 is still
+* long by dc_excess against edge 4 (0.25 to 0.63 ps, and from edge 3 on the
+* line drifts by under 0.07 ps a cycle), so it only probes. Within 0.3 ps
+* once dc_excess is taken off, edge 3 is measured at the same vc. Otherwise
+* vc takes a Newton step (guessed gain) or a secant step (two edges in one
+* band), and the edge measured next is the second to enter tap 0 after the
+* step. The first measured edge within 0.4 ps of the target ends the loop.
 *
-* After a vc step the delay settles as 0.4 dD exp(-t / 0.41 ns) at tt (a
-* 25 ps step left 1.1 ps after 0.9 ns and 0.1 ps after 1.9 ns). The wait is
-* sized for 0.15 ps left over, with tau taken as 0.45 ns for the slow corner.
+* After a plain vc step the delay settles as 0.4 dD exp(-t / 0.41 ns) at tt,
+* which left 3.5 % of a 20 ps step on the edge entering 1 ns later. Each step
+* therefore overshoots and decays back exponentially. At tt an overshoot of
+* 0.67 of the step with 0.25 ns left -1 % there, 0.9 with 0.3 ns +1.5 % and
+* 0.75 with 0.27 ns under 0.2 %, and the last also held at fast. The slow
+* corner settles more slowly (6.5 % left without an overshoot, 2.8 % with
+* 0.75), and 1.2 with 0.3 ns left 0.9 % there.
 
-* start point at each corner, told apart by its supply
-* The band and vc gave one period in this bench. gain_guess is the relative
-* line gain (dD/dvc)/D there.
+* start points, corners told apart by their supply
+* vc0 (vc at offset 0) and vc_per_ps (its slope in offset) come from the
+* bench's own lock at -8 and +8 ps, and dc_excess from its edges 2 to 4 at
+* offset 0. The relative line gain (dD/dvc)/D follows from vc_per_ps.
+* overshoot and tau_over shape each vc step, as below.
 let code = 1
-let vc = 0.056
-let gain_guess = 0.5
+let vc0 = 0.05542
+let vc_per_ps = 0.002026
+let dc_excess = 0.25e-12
+let overshoot = 0.75
+let tau_over = 0.27e-9
 if tref > 1.1e-9
   let code = 5
-  let vc = -0.019
+  let vc0 = -0.01835
+  let vc_per_ps = 0.001512
+  let dc_excess = 0.57e-12
 end
 if vsupply < 2.45
-  let gain_guess = 0.42
   let code = 0
-  let vc = -0.23
+  let vc0 = -0.22995
+  let vc_per_ps = 0.002158
+  let dc_excess = 0.63e-12
+  let overshoot = 1.2
+  let tau_over = 0.3e-9
   if tref > 1.1e-9
     let code = 2
-    let vc = -0.024
+    let vc0 = -0.02373
+    let vc_per_ps = 0.001921
+    let dc_excess = 0.49e-12
   end
 end
 if vsupply > 2.55
-  let gain_guess = 0.52
   let code = 4
-  let vc = 0.016
+  let vc0 = 0.01559
+  let vc_per_ps = 0.001607
+  let dc_excess = 0.40e-12
   if tref > 1.1e-9
     let code = 7
-    let vc = 0.151
+    let vc0 = 0.15046
+    let vc_per_ps = 0.001498
+    let dc_excess = 0.33e-12
   end
 end
-let vc = vc + (target - tref)/(gain_guess*target)
+let vc = vc0 + vc_per_ps*offset_s*1e12
+let gain_guess = 1e-12/(vc_per_ps*target)
+let vp = 1.2 + vc/2
+let vn = 1.2 - vc/2
 let b0 = (code % 2)*vlogic
 let b1 = (floor(code/2) % 2)*vlogic
 let b2 = (floor(code/4) % 2)*vlogic
+alter vvcp dc = $&vp
+alter vvcn dc = $&vn
 alter vb0 dc = $&b0
 alter vb1 dc = $&b1
 alter vb2 dc = $&b2
 
 let band_vc = 0.19
-let tau_settle = 0.45e-9
-let left_over = 0.15e-12
+let tolerance = 0.4e-12
+let lead = 0.02e-9 + target/8
 let tstep = 5e-12
-let tlimit = ref_td_s + 30*tref + 1/rip_f + 10e-9
+let tlimit = ref_td_s + 16*tref + 1/rip_f + 3e-9
 
-* The DC point is found at vc = 0 and vc takes its start value 5 ps into the
-* run. At the slow corner KLU's gmin stepping failed at vc = -0.21 and
-* -0.04 V but never at 0.
 let edge = 2
-let tstart = 5e-12
-stop when time = $&tstart
-tran $&tstep $&tlimit 0 $&tstep
-let vp = 1.2 + vc/2
-let vn = 1.2 - vc/2
-alter vvcp dc = $&vp
-alter vvcn dc = $&vn
-let tpause = ref_td_s + 0.2e-9 + tref + target
+let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
 stop when time = $&tpause
-resume
+tran $&tstep $&tlimit 0 $&tstep
 
 let paired = 0
 let done = 0
 let bad = 0
 let phase = 0
-let gain = 0
+let waits = 0
 let vc_last = 0
 let d_last = 0
 let dline = 0
-while phase < 8
+while phase < 6
   let phase = phase + 1
 
   * ---- this phase's edge at tap 0 and tap 8 ----
@@ -157,12 +174,13 @@ while phase < 8
   meas tran d8low min d8 from=$&tsearch
   let d8end = d8[length(d8) - 1]
   if d8low > -0.02 | d8end < 0.02
-    if tnow - ta > 1.5*target | tnow > tlimit - tref
+    if waits > 20 | tnow > tlimit - tref
       echo "ripple: no tap 8 edge after tap 0 at $&ta"
       let bad = bad + 1
       break
     end
-    let tpause = tnow + 0.1*tref
+    let waits = waits + 1
+    let tpause = tnow + 15e-12
     stop when time = $&tpause
     resume
     let phase = phase - 1
@@ -176,28 +194,39 @@ while phase < 8
     let bad = bad + 1
     break
   end
-  let err = dline - target
+  let lead = ta - tfrom
   let dps = dline*1e12
   echo "ripple: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
-  if phase > 1 & abs(err) < 0.4e-12
+  if edge = 2
+    let dline = dline - dc_excess
+  end
+  let err = dline - target
+  if edge > 2 & abs(err) < tolerance
     let done = 1
     break
   end
 
+  * ---- edge 2 close enough: edge 3 is measured at the same vc ----
+  if edge = 2 & abs(err) < 0.3e-12
+    let edge = 3
+    let waits = 0
+    let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
+    stop when time = $&tpause
+    resume
+    continue
+  end
+
   * ---- next vc: Newton, secant within one band, or a band step ----
-  * Edge 2 still carries up to 0.6 ps of the DC start, and two edges under
-  * 3 ps apart give a noisy slope, so neither enters a secant.
+  * Two edges under 3 ps apart give a noisy slope, so they enter no secant.
   let gain = gain_guess*dline
   if paired > 0 & abs(dline - d_last) > 3e-12
     let gain = (dline - d_last)/(vc - vc_last)
   end
   let vc_next = vc - err/gain
-  if phase > 1
-    let vc_last = vc
-    let d_last = dline
-    let paired = paired + 1
-  end
-  let step_size = abs(err)
+  let vc_last = vc
+  let d_last = dline
+  let paired = paired + 1
+  let later = 2
   if abs(vc_next) > 0.35
     let shift = floor(vc_next/band_vc + 0.5)
     if code + shift < 0
@@ -215,30 +244,34 @@ while phase < 8
       let code = code + shift
       let vc_next = vc_next - band_vc*shift
       let paired = 0
-      let step_size = 0.2*target
+      let later = 3
     end
   end
+
+  * ---- vc with its overshoot, from now ----
+  let vp = 1.2 + vc_next/2
+  let vn = 1.2 - vc_next/2
+  let vp_over = vp + overshoot*(vc_next - vc)/2
+  let vn_over = vn - overshoot*(vc_next - vc)/2
   let vc = vc_next
   let b0 = (code % 2)*vlogic
   let b1 = (floor(code/2) % 2)*vlogic
   let b2 = (floor(code/4) % 2)*vlogic
-  let vp = 1.2 + vc/2
-  let vn = 1.2 - vc/2
   alter vb0 dc = $&b0
   alter vb1 dc = $&b1
   alter vb2 dc = $&b2
-  alter vvcp dc = $&vp
-  alter vvcn dc = $&vn
+  alter @vvcp[exp] = [ $&vp_over $&vp $&tnow $&tau_over 1 1e-9 ]
+  alter @vvcn[exp] = [ $&vn_over $&vn $&tnow $&tau_over 1 1e-9 ]
 
-  * ---- next edge, once vc has settled ----
-  let settle = tau_settle*ln(0.4*step_size/left_over)
-  if settle < 0.5e-9
-    let settle = 0.5e-9
+  * ---- next edge, two (three after a band step) reference cycles on ----
+  let edge = edge + later
+  let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
+  if tpause > tlimit - tref
+    echo "ripple: no time left for edge $&edge"
+    let bad = bad + 1
+    break
   end
-  let lead = ta - tfrom
-  let edge = ceil((tnow + settle - ref_td_s - lead)/tref) + 1
-  let tnext = ref_td_s + (edge - 1)*tref + lead
-  let tpause = tnext + tref + 0.18e-9
+  let waits = 0
   stop when time = $&tpause
   resume
 end
@@ -246,18 +279,19 @@ if done = 0
   let bad = bad + 1
   echo "ripple: the loop did not hold the line within 0.4 ps"
 end
+
 let dline_err = dline - target
-rusage time
 
 * ============================================================================
 * Ripple
 * ============================================================================
 * The ripple starts at the pause, vc stays where the loop left it, and the
-* output periods are taken over one ripple period from 5 ns after the start,
-* once the edges then in flight have left the combiner.
+* output periods are taken over one ripple period from one reference period
+* and 0.5 ns after the start, once the edges then in flight have left the
+* combiner.
 let ton = time[length(time) - 1]
 alter @vrip[sin] = [ 0 $&rip_pk $&rip_f $&ton 0 ]
-let tbegin = ton + 5e-9
+let tbegin = ton + tref + 0.5e-9
 let tfinish = tbegin + 1/rip_f
 let tpause = tfinish + 0.5*tref
 stop when time = $&tpause
