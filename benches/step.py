@@ -4,16 +4,18 @@
 # ---------------------------------------------------------------------------
 """Reference phase step of the whole transistor loop and of the model fitted at the same corner.
 
-Runs as a signoff command bench. The transistor loop takes its band, trim and start from the fitted tuning curves
-and pump currents, starts short by START_ERROR, settles for PRE_CYCLES and then sees the forwarded clock's edges move
-STEP later. The model is fitted to the block benches at the corner (model/fit.py) and run with the same band,
-trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8 less the next tap 0, a cycle) has its mean
-over the last BASELINE cycles before the step taken off and is divided by the step; err_pct is the largest
-difference of the two over the first 3/eps cycles, eps the model's loop gain.
+Runs as a signoff command bench. The model is fitted to block benches at the corner and at the step's reference
+(model/fit.py, fit_step): the pump, each band's delay at vc = 0, and the band nearest one period at five vc points.
+Two terms that only a phase step shows are fitted at that band, vc and trim (step_terms): the line's memory of a
+lengthened phase and the detector's pulse-width gain and offset. The transistor loop takes the same band and trim,
+starts short by START_ERROR, settles for PRE_CYCLES and then sees the forwarded clock's edges move STEP later. The
+model is run with the same band, trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8 less the next
+tap 0, a cycle) has its mean over the last BASELINE cycles before the step taken off and is divided by the step;
+err_pct is the largest difference of the two over the first 3/eps cycles, eps the model's loop gain. The model
+without the two terms is printed beside it as err_pct_ideal_terms.
 """
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -26,7 +28,11 @@ import measure  # noqa: E402
 
 ROOT = loop.ROOT
 STEP = 20e-12
-PRE_CYCLES = 40
+# The start comes within about 1 ps of its aim (the fit's curve at this reference, moved to the memory run's delay),
+# so the line starts 10 ps short: still short for the PFD's arm rule, and settled to under 1 ps by the step.
+START_ERROR = 10e-12
+PRE_CYCLES = 30
+MODEL_PRE_CYCLES = 64    # the model settles to its detector offset before the step
 BASELINE = 8
 
 
@@ -34,23 +40,9 @@ class StepError(Exception):
     pass
 
 
-def reference_params():
-    """ref_cm, ref_pp, ref_tr and ref_td from the shared reference source."""
-    values = {}
-    for line in open(os.path.join(ROOT, "benches", "refsrc.inc")):
-        found = re.match(r"\.param\s+(ref_\w+)\s*=\s*([0-9.eE+-]+)([pn]?)\s*$", line.strip())
-        if found:
-            scale = {"": 1.0, "p": 1e-12, "n": 1e-9}[found.group(3)]
-            values[found.group(1)] = float(found.group(2)) * scale
-    missing = {"ref_cm", "ref_pp", "ref_tr", "ref_td"} - set(values)
-    if missing:
-        raise StepError(f"benches/refsrc.inc has no {', '.join(sorted(missing))}")
-    return values
-
-
 def step_source(path, period, edges, step_edge):
     """The forwarded clock as a PWL pair whose rising edges from step_edge on come STEP later."""
-    ref = reference_params()
+    ref = fit.reference_params()
     low, high = ref["ref_cm"] - ref["ref_pp"] / 2, ref["ref_cm"] + ref["ref_pp"] / 2
     points = {"p": [(0.0, low)], "n": [(0.0, high)]}
     for index in range(edges):
@@ -106,22 +98,22 @@ def transistor_errors(told, band, trim, vc_start, cycles):
     return [error for _, error in pairs], first, cpu, stop
 
 
-def model_errors(told, plusargs, band, trim, cycles):
+def model_errors(told, plusargs, band, trim, cycles, name="tb_step"):
     build = told["dir"]
-    sources = sorted(os.path.join(ROOT, "model", name) for name in os.listdir(os.path.join(ROOT, "model"))
-                     if name.endswith(".sv"))
+    sources = sorted(os.path.join(ROOT, "model", entry) for entry in os.listdir(os.path.join(ROOT, "model"))
+                     if entry.endswith(".sv"))
     binary = os.path.join(build, "tb_step.vvp")
     compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources, os.path.join(ROOT, "tb", "tb_step.sv")],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise StepError(f"iverilog failed: {compiled.stderr.strip()}")
     arguments = [f"+fref_mhz={1e-6 / told['period']}", f"+band={band}", f"+trim={trim}",
-                 f"+step_ps={STEP * 1e12}", f"+pre_cycles={BASELINE + 4}", f"+cycles={cycles}", *plusargs]
+                 f"+step_ps={STEP * 1e12}", f"+pre_cycles={MODEL_PRE_CYCLES}", f"+cycles={cycles}", *plusargs]
     ran = subprocess.run(["vvp", "-n", binary, *arguments], capture_output=True, text=True)
-    with open(os.path.join(build, "tb_step.log"), "w") as log:
+    with open(os.path.join(build, f"{name}.log"), "w") as log:
         log.write(ran.stdout + ran.stderr)
     if ran.returncode != 0:
-        raise StepError(f"vvp failed (exit {ran.returncode}); see tb_step.log")
+        raise StepError(f"vvp failed (exit {ran.returncode}); see {name}.log")
     errors, eps = {}, None
     for line in ran.stdout.splitlines():
         fields = line.split()
@@ -156,15 +148,20 @@ def solve_vc(points, target):
     return (low + high) / 2
 
 
-def start_point(curves, pump, period):
-    """Band nearest T at vc = 0, the start vc (line short by START_ERROR) and the trim code for EPS_TARGET."""
-    band = min(curves, key=lambda code: abs(curve_delay(curves[code], 0.0) - period))
-    vc_lock = solve_vc(curves[band], period)
-    vc_start = solve_vc(curves[band], period - loop.START_ERROR)
-    gain = (curve_delay(curves[band], vc_lock + 0.01) - curve_delay(curves[band], vc_lock - 0.01)) / 0.02
+def lock_point(points, pump, period):
+    """vc of lock on the band's fitted curve and the trim code for EPS_TARGET there."""
+    vc_lock = solve_vc(points, period)
+    gain = (curve_delay(points, vc_lock + 0.01) - curve_delay(points, vc_lock - 0.01)) / 0.02
     icp = {code: pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * code / 15 for code in range(16)}
     trim = min(icp, key=lambda code: abs(icp[code] * 1e-6 * gain / (pump["cf_pf"] * 1e-12) - loop.EPS_TARGET))
-    return band, vc_start, trim
+    return vc_lock, trim
+
+
+def start_vc(points, vc_lock, delay_at_lock, period):
+    """vc of the start: the fitted curve, moved to the delay measured at vc_lock in the memory run, short by
+    START_ERROR."""
+    shift = delay_at_lock - curve_delay(points, vc_lock)
+    return solve_vc(points, period - START_ERROR - shift), shift
 
 
 def main():
@@ -173,14 +170,25 @@ def main():
         os.environ.setdefault("SIGNOFF_FREF", "1e9")
         told = loop.environment()
         period = told["period"]
-        plusargs_by_name, curves, pump = fit.fit_corner(told)
-        plusargs = [f"+{key}={value:.6g}" for key, value in plusargs_by_name.items()]
-        band, vc_start, trim = start_point(curves, pump, period)
+        plusargs_by_name, band, curve, pump = fit.fit_step(told, 1 / period)
+        vc_lock, trim = lock_point(curve, pump, period)
+        terms = fit.step_terms(told, 1 / period, band, vc_lock, trim, pump)
+        vc_start, shift = start_vc(curve, vc_lock, terms["line_delay_ps"] * 1e-12, period)
         print(f"band = {band}")
         print(f"trim = {trim}")
+        print(f"vc_lock_fit_v = {vc_lock:.4f}")
+        print(f"line_delay_at_lock_ps = {terms['line_delay_ps']:.2f}")
+        print(f"line_shift_ps = {shift * 1e12:.2f}")
         print(f"vc_start_v = {vc_start:.4f}")
+        for name in ("line_memory", "pfd_gain", "pfd_offset_ps", "pfd_in_phase_ps"):
+            print(f"{name} = {terms[name]:.4f}")
+        plusargs_by_name |= {name: terms[name] for name in ("line_memory", "pfd_gain", "pfd_offset_ps")}
+        plusargs = [f"+{key}={value:.6g}" for key, value in plusargs_by_name.items()]
+        ideal = [argument for argument in plusargs if not argument.startswith(("+line_memory=", "+pfd_gain=",
+                                                                                "+pfd_offset_ps="))]
 
         model, model_index, eps = model_errors(told, plusargs, band, trim, 200)
+        bare, bare_index, _ = model_errors(told, ideal, band, trim, 200, "tb_step_ideal")
         cycles = math.ceil(3 / eps)
         print(f"model_eps = {eps:.4f}")
         print(f"compared_cycles = {cycles}")
@@ -190,6 +198,7 @@ def main():
         errors, first, cpu, stop = transistor_errors(told, band, trim, vc_start, cycles + 2)
         transistor = normalized(errors, first)
         modelled = normalized(model, model_index)
+        print(f"err_pct_ideal_terms = {100 * largest_difference(transistor, normalized(bare, bare_index), cycles):.2f}")
         print(f"pre_step_error_ps = {sum(errors[first - BASELINE:first]) / BASELINE * 1e12:.3f}")
         print(f"first_error_transistor = {transistor[0]:.4f}")
         print(f"first_error_model = {modelled[0]:.4f}")
@@ -198,6 +207,7 @@ def main():
             handle.write("cycle transistor model\n")
             for index, (a, b) in enumerate(zip(transistor, modelled)):
                 handle.write(f"{index} {a:.5f} {b:.5f}\n")
+        print(f"cpu_total_s = {fit.child_cpu():.1f}")
         print(f"err_pct = {100 * largest_difference(transistor, modelled, cycles):.2f}")
     except (StepError, loop.BenchError, measure.MeasureError, fit.FitError) as problem:
         print(f"step: {problem}", file=sys.stderr)

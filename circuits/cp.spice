@@ -57,15 +57,17 @@ XP2 out   out_b vdd vdd sg13_hv_pmos w=2u l=0.5u       ; twin of XP1
 * the current split while both switches conduct is the same for UP and DN.
 * Each cascode also carries a keep-alive current of two units, because an
 * idle cascode floats up and later returns its charge slowly from vcn.
+* The unit is 4 um long. At 2 um the threshold and the kit's flat length
+* error of the two sinks left UP and DN 1.1 % apart at 3 sigma.
 
 .subckt cp_sink out dump on off vbs vcas vss
-XMS  tail vbs  vss  vss sg13_hv_nmos w=576u l=2u ng=72   ; 144 units: I_CP
+XMS  tail vbs  vss  vss sg13_hv_nmos w=576u l=4u ng=72   ; 144 units: I_CP
 XSON son  on   tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; 1.2 V gate
 XSOF sof  off  tail vss sg13_lv_nmos w=10u l=0.13u ng=2  ; twin of XSON
 XCON out  vcas son  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; long against DIBL: UP and DN charge equal at vc = +-0.4 V
 XCOF dump vcas sof  vss sg13_hv_nmos w=320u l=0.8u ng=32 ; twin of XCON
-XKON son  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; 2 units keep-alive
-XKOF sof  vbs  vss  vss sg13_hv_nmos w=8u l=2u           ; twin of XKON
+XKON son  vbs  vss  vss sg13_hv_nmos w=8u l=4u           ; 2 units keep-alive
+XKOF sof  vbs  vss  vss sg13_hv_nmos w=8u l=4u           ; twin of XKON
 XWT  tail vss cparasitic c=20f                         ; route of the sink tail
 XWON son  vss cparasitic c=10f                         ; switch to cascode route
 XWOF sof  vss cparasitic c=10f                         ; twin of XWON
@@ -93,7 +95,7 @@ XND3  d3   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; 8 units
 XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2 ; twin of XSDB
 XPD   vbp  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; diode, 40 to 115 uA
 XPK   vbs  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; twin of XPD: copy to the sink line
-XNS   vbs  vbs    vss vss sg13_hv_nmos w=72u l=2u ng=9      ; 18 units: I_CP / 144 each
+XNS   vbs  vbs    vss vss sg13_hv_nmos w=72u l=4u ng=9      ; 18 units: I_CP / 144 each
 XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u                ; twin of XCBR
 XCBS  vbs  vss cap_cmim w=18.3u l=18.3u                ; twin of XCBR
 
@@ -109,10 +111,10 @@ XSU   vcn  dump up_on up_off vbs vpre_hi vss cp_sink
 XSD   vcp  dump dn_on dn_off vbs vpre_hi vss cp_sink   ; twin of XSU
 
 * calibration and approach legs, lengthening
-XMC   tc   vbs     vss vss sg13_hv_nmos w=4u l=2u           ; 1 unit: I_CP / 144
+XMC   tc   vbs     vss vss sg13_hv_nmos w=4u l=4u           ; 1 unit: I_CP / 144
 XSCN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; small: carries I_cal only
 XSCF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; twin of XSCN
-XMA   ta   vbs     vss vss sg13_hv_nmos w=32u l=2u ng=4     ; 8 units: 8 x I_cal
+XMA   ta   vbs     vss vss sg13_hv_nmos w=32u l=4u ng=4     ; 8 units: 8 x I_cal
 XSAN  vcn  apr_on  ta  vss sg13_lv_nmos w=1u l=0.5u    ; carries 8 x I_cal
 XSAF  dump apr_off ta  vss sg13_lv_nmos w=1u l=0.5u    ; twin of XSAN
 

@@ -45,14 +45,14 @@ against the budgets.
      - high
      - δ_pk ≤ 0.4 ps, so a delay sensitivity ≤ 0.3; tails, band gates and V_cm referred to vss.
      - ripple row at 750 MHz and 1 GHz, every corner
-     - met by hand: 0.49 to 3.42 ps at every corner, 750 MHz and 1 GHz (ripple bench, kept out of CI for its 10 minutes a run; ripple in signoff/pending until CI judges it)
+     - met by hand: 0.49 to 3.42 ps at every corner, 750 MHz and 1 GHz with the first deck, and 0.94 ps at tt and 3.57 ps at slow at 1 GHz with the shorter deck of this release (ripple bench, kept out of CI for its 8 to 10 minutes a run; ripple in signoff/pending until CI judges it)
    * - R4
      - A PFD of kit flip-flops has 0.55 ns of reset overlap (11 ps of static phase error at 2 % mismatch), and
        at 1 GHz slow its blind window swallows fb edges from V_min.
      - high
      - Custom fast PFD: overlap ≤ 150 ps, reset plus recovery ≤ 300 ps at slow.
      - pfd bench (pfd_overlap, pfd_blind, pfd_acq); loop bench (static_phase)
-     - open: after the detector's resize the overlap is 105.5, 145.3 and 77.7 ps (tt, slow, fast; pfd_overlap met); reset plus recovery 355, 503 and 256 ps (pfd_blind in signoff/pending: re-arming waits for the reset to fall); pfd_acq +1.5 to +1.6 ns; static_phase as in the loop rows
+     - met on the schematic: each detector cell clears b from its own reset pmos, so reset plus recovery is 201.3, 273.8 and 144.6 ps and the overlap 106.7, 146.6 and 79.0 ps at tt, slow and fast (pfd bench, pfd_blind and pfd_overlap); pfd_acq +1.70 to +1.76 ns; static_phase as in the loop rows
    * - R5
      - At 750 MHz one end-check retry takes the lock time to 5.1 µs.
      - medium
@@ -127,7 +127,7 @@ that shows it where the part exists.
      - high
      - rx has a built-in offset of VT·ln 3, about 8σ of its mismatch, so a 0 V input gives a static output.
      - rxidle bench: ref_idle_edges, ref_idle_ok
-     - met at tt: no divider edge and ref_ok at 8.1e-8 V with a 0 V input (ref_idle_edges, ref_idle_ok); at slow and fast the rxidle bench lost its DC point when the divider latches got their offset (open, signoff/pending); each latch now starts resolved at its DC point (div_dc_state, at least 293 mV at every corner)
+     - met on the schematic: no divider edge and ref_ok under 8e-7 V with a 0 V input at tt, slow and fast (ref_idle_edges, ref_idle_ok, rxidle bench); each divider latch starts resolved at its DC point (div_dc_state, at least 293 mV at every corner), and the rxidle deck starts the converter's bridge node at its tt value, so its slow DC point is found
    * - S4
      - The sampler's clock buffer shifts the early/late decision by tens of ps, more than the out-of-band
        margin.
@@ -192,7 +192,7 @@ plan that was revised after it.
      - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
        printed.
      - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
-     - the loop bench picks its band and trim by its own open runs, starts 30 ps short, fits ε and prints both window means and its cost: 5.6 s of CPU a simulated ns at tt, 16 minutes for 166 cycles at 1 GHz
+     - the loop bench picks its band by its own open runs and its trim from an open run on the calibration leg, as the logic does, starts 30 ps short, fits ε and prints both window means and its cost: 5.4 to 5.8 s of CPU a simulated ns at tt, 15 to 16 minutes for 166 cycles at 1 GHz (loop bench, tt, 1 GHz, this release)
    * - T5
      - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
        figure there.

@@ -22,7 +22,7 @@ import measure  # noqa: E402
 BANDS          = 8
 VC_POINTS      = (-0.4, -0.2, 0.0, 0.2, 0.4)
 LINE_FREF      = 750e6
-SLOT_CYCLES    = 4
+SLOT_CYCLES    = 3
 SWITCH_AFTER   = 2.5e-9       # controls move on this long after the measured edge
 LINE_RUNS      = 2            # bands split over this many ngspice runs
 
@@ -39,10 +39,24 @@ RAIL_SHARE     = 0.9          # the rail: the sink's current down to this share 
 SAMPLER_OFFSET_PS = 3.0
 
 REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
-JITTER_MHZ     = REFERENCES_MHZ[::4]    # ends and middle: each one is 100 us of the locked model
+# Each one is 100 us of the locked model. The range's middle gave the least
+# rj at every corner (model bench, 0.2 % under the ends), so the ends serve.
+JITTER_MHZ     = REFERENCES_MHZ[::8]
 EDGE_MARGINS   = (0.02, 0.05)
 LOCK_WAIT_US   = 20.0
 PARALLEL       = 2
+
+# phase-step terms, at the step's own reference, band and vc
+MEMORY_STEP    = 20e-12       # low phase lengthened by this before one edge
+MEMORY_EDGE    = 5            # the lengthened edge; the two before it are the baseline
+DETECTOR_PHASE = 4e-12        # feedback phase either side of zero
+DETECTOR_WARM  = 8            # cycles in phase while the converters' coupling settles
+DETECTOR_PAIRS = 3
+DETECTOR_STEP  = 5e-12
+# Solver settings of the held runs at the step's reference, tried in turn: the line's DC point at tt, band 1 and
+# vc = +0.03 V failed with KLU alone and converged with the 1 Tohm shunts.
+HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu")
+STEP_SLOT_CYCLES = 4          # at 1 GHz the same 1.5 ns of settling as 3 cycles at 750 MHz
 
 
 class FitError(Exception):
@@ -70,12 +84,14 @@ def fill(template_name, fields):
     return text
 
 
-def run_batch(workdir, jobs):
-    """Runs (name, deck text, closing echo) jobs, PARALLEL at a time; returns the logs by name and the CPU seconds."""
+def run_batch(workdir, jobs, failed=None):
+    """Runs (name, deck text, closing echo) jobs, PARALLEL at a time; returns the logs and the CPU seconds by name.
+
+    A run that fails raises, unless a set is passed as failed: its name then goes there and the others go on.
+    """
     pending = list(jobs)
     running = {}
-    logs = {}
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    logs, cpu = {}, {}
     try:
         while pending or running:
             while pending and len(running) < PARALLEL:
@@ -87,13 +103,20 @@ def run_batch(workdir, jobs):
                 running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log,
                                                   stderr=subprocess.STDOUT), log, marker)
             for name, (process, log, marker) in list(running.items()):
-                if process.poll() is not None:
-                    log.close()
-                    output = open(os.path.join(workdir, f"{name}.log")).read()
-                    if process.returncode != 0 or marker not in output:
+                pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+                if pid == 0:
+                    continue
+                process.returncode = os.waitstatus_to_exitcode(status)
+                log.close()
+                del running[name]
+                cpu[name] = usage.ru_utime + usage.ru_stime
+                output = open(os.path.join(workdir, f"{name}.log")).read()
+                if process.returncode != 0 or marker not in output:
+                    if failed is None:
                         raise FitError(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
-                    logs[name] = output
-                    del running[name]
+                    failed.add(name)
+                    continue
+                logs[name] = output
             time.sleep(0.5)
     finally:
         # a failed run stops its partner rather than leave it running
@@ -101,7 +124,12 @@ def run_batch(workdir, jobs):
             process.kill()
             process.wait()
             log.close()
-    return logs, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return logs, cpu
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def printed(output, name):
@@ -151,11 +179,12 @@ def pwl(values, switches, ramp=50e-12):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
 
 
-def line_deck(told, name, points, vdd_lo):
-    period = 1 / LINE_FREF
-    edges, switches, stop = line_schedule(len(points), period)
+def line_deck(told, name, points, vdd_lo, fref=LINE_FREF, slot_cycles=SLOT_CYCLES, options="klu"):
+    period = 1 / fref
+    edges, switches, stop = line_schedule(len(points), period, slot_cycles)
     fields = {
-        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "SLOT": SLOT_CYCLES,
+        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "SLOT": slot_cycles,
+        "FREF": repr(fref), "REFSRC": os.path.join(ROOT, "benches", "refsrc.inc"), "OPTIONS": options,
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "DATA": f"{name}.data",
         "PWL_VCP": pwl([VCM + vc / 2 for _, vc in points], switches),
         "PWL_VCN": pwl([VCM - vc / 2 for _, vc in points], switches),
@@ -242,15 +271,18 @@ def pump_figures(workdir, prefix, output):
     for code in TRIM_CODES:
         up = leg_current(workdir, prefix, code, 1, "i(vmn)")
         dn = leg_current(workdir, prefix, code, 2, "i(vmp)")
-        cal = leg_current(workdir, prefix, code, 3, "i(vmn)")
-        appr = leg_current(workdir, prefix, code, 4, "i(vmn)")
         span = [v for v in (-0.4, 0.0, 0.4) if v in up and v in dn]
-        if len(span) != 3 or 0.0 not in cal or 0.0 not in appr:
+        if len(span) != 3:
             raise FitError(f"code {code}: the pump sweeps lack vc = -0.4, 0 or +0.4 V")
         icp = (up[0.0] + dn[0.0]) / 2
         spread = max(abs(leg[v] / icp - 1) for leg in (up, dn) for v in span)
-        figures[code] = {"icp_ua": icp * 1e6, "ical_ua": cal[0.0] * 1e6, "iappr_ua": appr[0.0] * 1e6,
-                         "spread_pct": spread * 100}
+        figures[code] = {"icp_ua": icp * 1e6, "spread_pct": spread * 100}
+        if code == 8:
+            cal = leg_current(workdir, prefix, code, 3, "i(vmn)")
+            appr = leg_current(workdir, prefix, code, 4, "i(vmn)")
+            if 0.0 not in cal or 0.0 not in appr:
+                raise FitError("code 8: the calibration sweeps lack vc = 0")
+            figures[code] |= {"ical_ua": cal[0.0] * 1e6, "iappr_ua": appr[0.0] * 1e6}
         if code == 15:
             figures["rail_v"] = min(rail(up, +1), rail(dn, -1))
     for name in ("vcm_v", "preset_min_v", "preset_mid_v", "preset_max_v", "cf_pf"):
@@ -265,7 +297,7 @@ def pump_figures(workdir, prefix, output):
 def model_plusargs(curves, pump):
     """Plusargs of the model, and the names of those taken from this corner's benches."""
     args = {}
-    for band in range(BANDS):
+    for band in sorted(curves):
         for point, vc in enumerate(VC_POINTS):
             args[f"line_b{band}_p{point}_ps"] = curves[band][vc] * 1e12
     icp8 = pump[8]["icp_ua"]
@@ -379,8 +411,8 @@ def model_runs(workdir, args, cases):
 def loop_figures(results, curves, offset_ps):
     """lock_us, eps_min, eps_max, bw_mhz and oob_errors from the model's runs; raises where a run can't give them."""
     in_band = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in REFERENCES_MHZ)]
-    if len(in_band) != 2 * len(REFERENCES_MHZ):
-        raise FitError(f"{len(in_band)} runs across 750 MHz to 1 GHz, not {2 * len(REFERENCES_MHZ)}")
+    if len(in_band) != len(REFERENCES_MHZ) + 1 or sum(int(r["forced_fail"]) for r in in_band) != 1:
+        raise FitError(f"{len(in_band)} runs across 750 MHz to 1 GHz, not one a reference and one forced retry")
     for r in in_band:
         where = f"{r['ref_mhz']:.2f} MHz{' with a forced retry' if r['forced_fail'] else ''}"
         if r["stopped"]:
@@ -425,6 +457,9 @@ def jitter_estimate(told, args, results):
         raise FitError("the noise benches gave no *_jitter_fs figure")
     for name, value in sorted(noise.items()):
         print(f"{name} = {value:.5g}")
+    for name in ("cpu_cell_s", "cpu_rx_s", "cpu_out_s", "cpu_detector_s"):
+        print(f"noise_{name} = {sources[name]:.1f}")
+    before = child_cpu()
     plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
     worst, counted = None, 0
     for r in results:
@@ -440,7 +475,174 @@ def jitter_estimate(told, args, results):
         counted += 1
     if counted != len(JITTER_MHZ):
         raise FitError(f"jitter estimated at {counted} of {len(JITTER_MHZ)} references")
+    print(f"cpu_jitter_s = {child_cpu() - before:.1f}")
     return worst
+
+
+# ===========================================================================
+# Phase-step terms
+# ===========================================================================
+
+def reference_params():
+    """ref_cm, ref_pp, ref_tr and ref_td of the shared forwarded clock source."""
+    values = {}
+    for line in open(os.path.join(ROOT, "benches", "refsrc.inc")):
+        found = re.match(r"\.param\s+(ref_\w+)\s*=\s*([0-9.eE+-]+)([pn]?)\s*$", line.strip())
+        if found:
+            scale = {"": 1.0, "p": 1e-12, "n": 1e-9}[found.group(3)]
+            values[found.group(1)] = float(found.group(2)) * scale
+    missing = {"ref_cm", "ref_pp", "ref_tr", "ref_td"} - set(values)
+    if missing:
+        raise FitError(f"benches/refsrc.inc has no {', '.join(sorted(missing))}")
+    return values
+
+
+def clock_pwl(period, shifts):
+    """PWL pairs of both sides of the forwarded clock, rising edge n moved by shifts[n] and its fall with it."""
+    ref = reference_params()
+    low, high = ref["ref_cm"] - ref["ref_pp"] / 2, ref["ref_cm"] + ref["ref_pp"] / 2
+    points = {"p": [(0.0, low)], "n": [(0.0, high)]}
+    for index, shift in enumerate(shifts):
+        rise = ref["ref_td"] + index * period + shift
+        fall = rise + period / 2
+        for side, (off, on) in (("p", (low, high)), ("n", (high, low))):
+            points[side] += [(rise, off), (rise + ref["ref_tr"], on), (fall, on), (fall + ref["ref_tr"], off)]
+    return {side: " ".join(f"{t:.6e} {v:.4f}" for t, v in pairs) for side, pairs in points.items()}
+
+
+def memory_deck(told, fref, band, vc, vdd_lo, options):
+    """The fit's line held at one band and vc, its forwarded clock's low phase lengthened before one edge."""
+    period = 1 / fref
+    shifts = [MEMORY_STEP if n >= MEMORY_EDGE else 0.0 for n in range(MEMORY_EDGE + 4)]
+    clock = clock_pwl(period, shifts)
+    source = os.path.join(told["dir"], "memory_ref.inc")
+    with open(source, "w") as handle:
+        handle.write("* forwarded clock with one lengthened low phase, written by model/fit.py\n")
+        for side in ("p", "n"):
+            handle.write(f"Vref{side} refs{side} 0 pwl({clock[side]})\n")
+            handle.write(f"Rref{side} refs{side} ref{side} 50\n")
+    fields = {
+        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "SLOT": MEMORY_EDGE + 4,
+        "FREF": repr(fref), "REFSRC": source, "TSTEP": repr(min(period / 50, STEP_MAX)),
+        "TSTOP": repr(reference_params()["ref_td"] + (MEMORY_EDGE + 2.5) * period + 0.2e-9),
+        "DATA": "memory.data", "PWL_VCP": f"0 {VCM + vc / 2:.6f}", "PWL_VCN": f"0 {VCM - vc / 2:.6f}",
+        "OPTIONS": options,
+    }
+    for bit in range(3):
+        fields[f"PWL_B{bit}"] = f"0 {vdd_lo * (band >> bit & 1)}"
+    return fill("fit_line.sp", fields)
+
+
+def memory_figures(workdir, fref):
+    """Line delay of the rising edges around the lengthened one; the memory is its extra delay per ps."""
+    period = 1 / fref
+    columns = measure.read_wrdata(os.path.join(workdir, "memory.data"))
+    time_axis = columns["time"]
+    tap0 = measure.crossings(time_axis, measure.differential(columns, "v(tap0p)", "v(tap0n)"))
+    tap8 = measure.crossings(time_axis, measure.differential(columns, "v(tap8p)", "v(tap8n)"))
+    start = reference_params()["ref_td"]
+    delays = []
+    for n in (MEMORY_EDGE - 2, MEMORY_EDGE - 1, MEMORY_EDGE):
+        entry = [t for t in tap0 if abs(t - start - n * period - (MEMORY_STEP if n >= MEMORY_EDGE else 0)
+                                        - period / 8) < period / 4]
+        if len(entry) != 1:
+            raise FitError(f"memory run: {len(entry)} tap 0 edges for reference edge {n}")
+        exit_ = [t for t in tap8 if 0.5 * period < t - entry[0] < 1.5 * period]
+        if len(exit_) != 1:
+            raise FitError(f"memory run: {len(exit_)} tap 8 edges a line delay after reference edge {n}")
+        delays.append(exit_[0] - entry[0])
+    base = (delays[0] + delays[1]) / 2
+    if abs(delays[1] - delays[0]) > 1e-12:
+        raise FitError(f"memory run: the line is still settling ({(delays[1] - delays[0]) * 1e12:.2f} ps a cycle)")
+    return {"delay": base, "memory": (delays[2] - base) / MEMORY_STEP}
+
+
+def detector_phases():
+    """Feedback phase of each cycle: in phase while the converters settle, then pairs of +P and -P."""
+    return [0.0] * DETECTOR_WARM + [sign * DETECTOR_PHASE for _ in range(DETECTOR_PAIRS) for sign in (1, -1)]
+
+
+def detector_deck(told, fref, trim, vc, vdd_lo):
+    period = 1 / fref
+    phases = detector_phases()
+    clock = clock_pwl(period, phases + [0.0])
+    start = reference_params()["ref_td"]
+    fields = {
+        "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(fref),
+        "PWL_FBP": clock["p"], "PWL_FBN": clock["n"], "THOLD": repr(start + 2 * period),
+        "TARM": repr(start + 3 * period), "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
+        "TSTEP": repr(DETECTOR_STEP), "TSTOP": repr(start + (len(phases) + 1.2) * period),
+        "DATA": "detector.data",
+    }
+    for bit in range(4):
+        fields[f"TRIM{bit}"] = f"{vdd_lo if trim >> bit & 1 else 0}"
+    return fill("fit_detector.sp", fields)
+
+
+def detector_figures(workdir, fref, icp_ua, cf_pf):
+    """Pulse-width gain and offset, as the model's PFD takes them, from the charge of each comparison.
+
+    vc is read 0.1 T after each reference edge, before that edge's comparison starts (its converters take about
+    0.12 T and the pump's current settles by 0.9 T). Phase P (feedback late) asks for a width of -P: the gain is the
+    charge difference of the +P and -P cycles over 2 P of I_CP, and the offset their mean charge over I_CP.
+    """
+    period = 1 / fref
+    columns = measure.read_wrdata(os.path.join(workdir, "detector.data"))
+    time_axis = columns["time"]
+    vc = [p - n for p, n in zip(columns["v(vcp)"], columns["v(vcn)"])]
+    start = reference_params()["ref_td"]
+
+    def vc_at(when):
+        index = next((k for k, t in enumerate(time_axis) if t >= when), None)
+        if index is None or index == 0:
+            raise FitError(f"detector run: no point at {when * 1e9:.3f} ns")
+        t0, t1 = time_axis[index - 1], time_axis[index]
+        return vc[index - 1] + (vc[index] - vc[index - 1]) * (when - t0) / (t1 - t0)
+
+    phases = detector_phases()
+    widths = []
+    for n in range(DETECTOR_WARM - 2, len(phases)):
+        charge = vc_at(start + (n + 1.1) * period) - vc_at(start + (n + 0.1) * period)
+        widths.append(charge * cf_pf * 1e-12 / (icp_ua * 1e-6))
+    settle, measured = widths[:2], widths[2:]
+    late = [w for w, phase in zip(measured, phases[DETECTOR_WARM:]) if phase > 0]
+    early = [w for w, phase in zip(measured, phases[DETECTOR_WARM:]) if phase < 0]
+    gain = (sum(early) / len(early) - sum(late) / len(late)) / (2 * DETECTOR_PHASE)
+    offset = (sum(early) / len(early) + sum(late) / len(late)) / 2
+    if not 0.5 < gain < 2.5:
+        raise FitError(f"detector run: a pulse-width gain of {gain:.3f} is not a detector's")
+    return {"gain": gain, "offset": offset, "in_phase": sum(settle) / len(settle)}
+
+
+def step_terms(told, fref, band, vc, trim, pump):
+    """Line memory and detector gain and offset at the step's reference, band, vc and trim, in two short runs."""
+    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
+    if math.isnan(vdd_lo):
+        raise FitError("SIGNOFF_VDD_LO is not set")
+    jobs = [("memory", memory_deck(told, fref, band, vc, vdd_lo, HELD_OPTIONS[0]), "fit_line done"),
+            ("detector", detector_deck(told, fref, trim, vc, vdd_lo), "fit_detector done")]
+    failed = set()
+    _, cpu = run_batch(told["dir"], jobs, failed)
+    if "detector" in failed:
+        raise FitError("detector: ngspice failed; see detector.log")
+    for options in HELD_OPTIONS[1:]:
+        if "memory" not in failed:
+            break
+        os.replace(os.path.join(told["dir"], "memory.log"), os.path.join(told["dir"], f"memory.{len(failed)}.log"))
+        print(f"memory: no DC point, trying '{options}'", file=sys.stderr)
+        failed = set()
+        _, more = run_batch(told["dir"], [("memory", memory_deck(told, fref, band, vc, vdd_lo, options),
+                                           "fit_line done")], failed)
+        cpu["memory"] = cpu.get("memory", 0.0) + more.get("memory", 0.0)
+    if "memory" in failed:
+        raise FitError("memory: ngspice failed with every solver setting; see memory.log")
+    for name in sorted(cpu):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    icp = pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * trim / 15
+    line = memory_figures(told["dir"], fref)
+    detector = detector_figures(told["dir"], fref, icp, pump["cf_pf"])
+    return {"line_delay_ps": line["delay"] * 1e12, "line_memory": line["memory"], "pfd_gain": detector["gain"],
+            "pfd_offset_ps": detector["offset"] * 1e12, "pfd_in_phase_ps": detector["in_phase"] * 1e12}
 
 
 # ===========================================================================
@@ -462,9 +664,9 @@ def fit_figures(told, logs, schedules):
     pump = pump_figures(workdir, "pump", logs["pump"])
     for code in TRIM_CODES:
         print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
-        print(f"ical_c{code}_ua = {pump[code]['ical_ua']:.4f}")
-        print(f"iappr_c{code}_ua = {pump[code]['iappr_ua']:.3f}")
         print(f"icp_c{code}_vc_spread_pct = {pump[code]['spread_pct']:.3f}")
+    print(f"ical_c8_ua = {pump[8]['ical_ua']:.4f}")
+    print(f"iappr_c8_ua = {pump[8]['iappr_ua']:.3f}")
     for name in ("rail_v", "vcm_v", "preset_min_v", "preset_mid_v", "preset_max_v", "cf_pf"):
         print(f"{name} = {pump[name]:.5g}")
     linear_error = pump[8]["icp_ua"] / ((pump[0]["icp_ua"] * 7 + pump[15]["icp_ua"] * 8) / 15) - 1
@@ -497,8 +699,51 @@ def fit_corner(told):
     jobs.append(("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"],
                                               "PREFIX": "pump"}), "fit_pump done"))
     logs, cpu = run_batch(told["dir"], jobs)
-    print(f"cpu_spice_s = {cpu:.1f}")
+    for name in sorted(cpu):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    for name, (points, _, switches) in schedules.items():
+        print(f"cpu_{name}_s_per_ns = {cpu[name] / (switches[-1] * 1e9):.3f}")
+    print(f"cpu_spice_s = {sum(cpu.values()):.1f}")
     return fit_figures(told, logs, schedules)
+
+
+def fit_step(told, fref):
+    """What a phase step at fref needs, at fref: the pump, each band's delay at vc = 0, and the five points of the
+    band nearest one period. Returns the model's plusargs, the band, its curve and the pump figures."""
+    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
+    if math.isnan(vdd_lo):
+        raise FitError("SIGNOFF_VDD_LO is not set")
+    period = 1 / fref
+    probe = [(band, 0.0) for band in range(BANDS)]
+    text, probe_edges, probe_switches = line_deck(told, "probe", probe, vdd_lo, fref, STEP_SLOT_CYCLES,
+                                                    HELD_OPTIONS[0])
+    jobs = [("probe", text, "fit_line done"),
+            ("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"], "PREFIX": "pump"}),
+             "fit_pump done")]
+    logs, cpu = run_batch(told["dir"], jobs)
+    columns = measure.read_wrdata(os.path.join(told["dir"], "probe.data"))
+    at_zero = line_delays(columns, probe_edges, probe_switches, period)
+    for band, delay in enumerate(at_zero):
+        print(f"probe_b{band}_ps = {delay * 1e12:.2f}")
+    band = min(range(BANDS), key=lambda code: abs(at_zero[code] - period))
+
+    points = [(band, vc) for vc in VC_POINTS]
+    text, edges, switches = line_deck(told, "band", points, vdd_lo, fref, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
+    _, more_cpu = run_batch(told["dir"], [("band", text, "fit_line done")])
+    cpu |= more_cpu
+    for name in sorted(cpu):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    columns = measure.read_wrdata(os.path.join(told["dir"], "band.data"))
+    curve = dict(zip(VC_POINTS, line_delays(columns, edges, switches, period)))
+    for point, vc in enumerate(VC_POINTS):
+        print(f"line_b{band}_p{point}_ps = {curve[vc] * 1e12:.2f}")
+
+    pump = pump_figures(told["dir"], "pump", logs["pump"])
+    for code in TRIM_CODES:
+        print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
+    print(f"cf_pf = {pump['cf_pf']:.5g}")
+    args, _ = model_plusargs({band: curve}, pump)
+    return args, band, curve, pump
 
 
 def report(told, args, curves):
@@ -507,25 +752,34 @@ def report(told, args, curves):
     print(f"band_union_low_mhz = {1e-6 / high:.2f}")
     print(f"band_union_high_mhz = {1e-6 / low:.2f}")
     edge_mhz = edge_references(curves, SAMPLER_OFFSET_PS)
-    cases = [(f, forced) for f in REFERENCES_MHZ for forced in (0, 1)] + [(f, 0) for f in edge_mhz]
-    started = time.time()
+    cases = [(f, 0) for f in REFERENCES_MHZ] + [(f, 0) for f in edge_mhz]
+    started, before = time.time(), child_cpu()
     results = model_runs(workdir, args, cases)
+
+    # The forced retry runs at the reference whose lock took longest, since a
+    # retry repeats the band search and the trim.
+    normal = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in REFERENCES_MHZ)]
+    slowest = max(normal, key=lambda r: r["lock_us"])
+    worst_mhz = min(REFERENCES_MHZ, key=lambda f: abs(f - slowest["ref_mhz"]))
+    results = sorted(results + model_runs(workdir, args, [(worst_mhz, 1)]),
+                     key=lambda r: (r["ref_mhz"], r["forced_fail"]))
     for r in results:
         print(f"model {r['ref_mhz']:8.2f} MHz retry {int(r['forced_fail'])}: lock {r['lock_us']:.3f} us, "
               f"band {int(r['band'])}, trim {int(r['trim'])}, eps {r['eps']:.4f}, oob {int(r['oob'])}, "
               f"held {int(held(curves, 1e-6 / r['ref_mhz'], SAMPLER_OFFSET_PS))}")
     print(f"model_wall_s = {time.time() - started:.1f}")
+    print(f"cpu_model_s = {child_cpu() - before:.1f}")
     figures = loop_figures(results, curves, SAMPLER_OFFSET_PS)
     for name in ("lock_us", "eps_min", "eps_max", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"oob_errors = {figures['oob_errors']}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {child_cpu():.1f}")
     sys.stdout.flush()
 
     # an estimate from simulated device noise, reference jitter excluded
     rj = jitter_estimate(told, args, results)
     print(f"rj_ps = {rj:.4f}")
-    print(f"cpu_total_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_total_s = {child_cpu():.1f}")
 
 
 def main():

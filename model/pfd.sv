@@ -19,6 +19,7 @@ module pfd (
   // -------------------------------------------------------------------------
 
   real window_ps  = 25.0;
+  real gain       = 1.0;
   real offset_ps  = 0.0;
   real jitter_ps  = 0.0;
   int  seed       = 1;
@@ -26,6 +27,7 @@ module pfd (
   initial begin
     real value_fs;
     void'($value$plusargs("pfd_window_ps=%f", window_ps));
+    void'($value$plusargs("pfd_gain=%f", gain));
     void'($value$plusargs("pfd_offset_ps=%f", offset_ps));
     if ($value$plusargs("pfdcp_jitter_fs=%f", value_fs)) jitter_ps = value_fs * 1.0e-3;
     if ($value$plusargs("noise_seed=%d", seed)) seed = seed * 13 + 307;
@@ -50,12 +52,14 @@ module pfd (
 
   // error_ps > 0: fb before the reference edge, line short
   // The offset and the PFD and pump noise, as a time, lengthen up or dn past
-  // the common reset, so the pump sees them as charge.
+  // the common reset, so the pump sees them as charge. So does the part of
+  // the width difference that the gain puts past the timing difference.
   task automatic close_comparison();
     real extra_ps;
     if (up && dn) begin
       extra_ps = offset_ps + gaussian(jitter_ps);
       error_ps = t_dn_ps - t_up_ps + extra_ps;
+      extra_ps = extra_ps + (gain - 1.0) * (t_dn_ps - t_up_ps);
       win      = (error_ps < window_ps) && (error_ps > -window_ps);
       if (extra_ps > 0.0) begin
         dn = 1'b0;

@@ -36,6 +36,7 @@ module vcdl (
   real slope_ps_per_v [8][POINTS];
 
   real vc_clamp_v     = 0.45;
+  real memory         = 0.0;
   real cell_jitter_ps = 0.0;
   real rx_jitter_ps   = 0.0;
   int  seed           = 1;
@@ -60,6 +61,7 @@ module vcdl (
         if ($value$plusargs($sformatf("line_b%0d_p%0d_ps=%%f", b, j), point_ps))
           curve_ps[b][j] = point_ps;
     void'($value$plusargs("line_vc_clamp_v=%f", vc_clamp_v));
+    void'($value$plusargs("line_memory=%f", memory));
     if ($value$plusargs("cell_jitter_fs=%f", value_fs)) cell_jitter_ps = value_fs * 1.0e-3;
     if ($value$plusargs("rx_jitter_fs=%f", value_fs))   rx_jitter_ps   = value_fs * 1.0e-3;
     if ($value$plusargs("noise_seed=%d", seed)) seed = seed * 7 + 101;
@@ -179,24 +181,39 @@ module vcdl (
   // line. A rising and a falling edge can be in the line at once, so times
   // are kept by level; each tap edge keeps its exact time, rounded once.
   real  lead_exit_ps [2];
+  real  memory_ps [2];
   logic sense = 1'b0;
-  real  last_rise_ps;
+  real  last_rise_ps, last_edge_ps, mean_period_ps;
 
   initial begin
-    tap          = '0;
-    delay_ps     = curve_ps[0][0];
-    period_ps    = 1000.0;
-    last_rise_ps = 0.0;
+    tap            = '0;
+    delay_ps       = curve_ps[0][0];
+    period_ps      = 1000.0;
+    mean_period_ps = 0.0;
+    last_rise_ps   = 0.0;
+    last_edge_ps   = 0.0;
+    memory_ps      = '{0.0, 0.0};
   end
 
   always @(posedge init) tap = '0;
 
+  // Memory: cells 1 to 9 are slower by memory / 8 for each ps that the phase
+  // before their edge runs past half the mean period, because their slow
+  // path has not settled. The fit measures it from tap 0 to tap 8, so the
+  // lead cell carries none. The mean follows the period over about 256 cycles,
+  // so a phase step leaves the phases after it at their old length.
   always @(ref_clk) begin
     real now_ps, cell_ps;
     now_ps   = $realtime;
     delay_ps = delay_at(int'(band), vc_v);
+    memory_ps[ref_clk] = (mean_period_ps > 0.0)
+                         ? memory * (now_ps - last_edge_ps - mean_period_ps / 2.0) / 8.0 : 0.0;
+    last_edge_ps = now_ps;
     if (ref_clk) begin
-      period_ps    = now_ps - last_rise_ps;
+      period_ps = now_ps - last_rise_ps;
+      if (last_rise_ps > 0.0)
+        mean_period_ps = (mean_period_ps > 0.0) ? mean_period_ps + (period_ps - mean_period_ps) / 256.0
+                                                : period_ps;
       last_rise_ps = now_ps;
     end
     cell_ps = (lead_hold_ps > 0.0) ? lead_hold_ps : delay_ps / 8.0;
@@ -210,7 +227,7 @@ module vcdl (
   always @(sense) begin
     real now_ps, cell_ps, t_edge_ps;
     now_ps    = $realtime;
-    cell_ps   = delay_at(int'(band), vc_v) / 8.0;
+    cell_ps   = delay_at(int'(band), vc_v) / 8.0 + memory_ps[sense];
     t_edge_ps = lead_exit_ps[sense];
     for (int k = 1; k < 10; k++) begin
       t_edge_ps = t_edge_ps + cell_ps;

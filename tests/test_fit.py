@@ -181,10 +181,12 @@ WIDE = {0: {vc: (1150 + 600 * vc) * 1e-12 for vc in fit.VC_POINTS}}
 
 
 def in_band_results(eps_values, lock_values):
+    """One run a reference, then the forced retry at the reference whose lock took longest."""
     results = []
     for index, f in enumerate(fit.REFERENCES_MHZ):
         results.append(result(f, 0, lock_values[index], eps_values[index]))
-        results.append(result(f, 1, lock_values[index] + 1.0, eps_values[index]))
+    worst = max(range(len(lock_values)), key=lambda index: lock_values[index])
+    results.append(result(fit.REFERENCES_MHZ[worst], 1, lock_values[worst] + 1.0, eps_values[worst]))
     return results
 
 
@@ -220,7 +222,7 @@ def test_loop_figures_missing_or_failed_runs_fail():
     with pytest.raises(fit.FitError):
         fit.loop_figures(unlocked, WIDE, 0.0)
     no_retry = [dict(r) for r in results]
-    no_retry[1]["trim_fail_seen"] = 0
+    no_retry[-1]["trim_fail_seen"] = 0
     with pytest.raises(fit.FitError):
         fit.loop_figures(no_retry, WIDE, 0.0)
 

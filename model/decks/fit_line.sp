@@ -4,18 +4,20 @@ fit line: tap 0 to tap 8 delay at a list of band and vc points
 * ---------------------------------------------------------------------------
 * A template: model/fit.py fills the fields between @ signs. One transient
 * walks through the points by PWL, as the line bench does. Each point owns
-* @SLOT@ reference cycles at 750 MHz, and its first falling reference edge is
-* measured from the taps that fit.py reads back from the data file.
+* @SLOT@ reference cycles, and its first falling reference edge is measured
+* from the taps that fit.py reads back from the data file. The phase-step
+* run holds one point and takes its forwarded clock from fit.py.
 
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/circuits/vcdl.spice
 
-.param fref = 750e6
-.include @ROOT@/benches/refclk.inc
+.param fref = @FREF@
+.include @REFSRC@
+Xrx refp refn rxp rxn vbn vdd 0 rx
 
 * KLU: Sparse took twice as long with the line bench's loads at -40 C.
-.options klu
+.options @OPTIONS@
 
 * supply
 Vdd vdd 0 dc {vdd}

@@ -88,7 +88,8 @@ set hi = "$&lo"
 * One DC sweep of vc for each leg (0 idle, 1 UP, 2 DN, 3 cal, 4 approach):
 * fit.py takes each leg's current as its node's current less the idle
 * sweep's. UP, DN and idle at code 15 sweep out to pins at 0.25 V, where
-* fit.py finds the rails.
+* fit.py finds the rails. The cal and approach legs run at code 8 alone,
+* because each sweep costs about 2 s and the model takes them there.
 set wr_singlescale
 set wr_vecnames
 foreach code 0 8 15
@@ -106,6 +107,9 @@ foreach code 0 8 15
     alter vt3 dc = $hi
   end
   foreach leg 0 1 2 3 4
+    if $leg > 2 & $code <> 8
+      continue
+    end
     if $leg = 1
       alter vupsrc dc = $hi
     end

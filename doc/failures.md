@@ -312,3 +312,113 @@ The fix is to fit the detector's gain (the pfdgain bench's deck) into the model'
 | run | result | cause | fix |
 |---|---|---|---|
 | `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
+
+## 14. Detector re-arm, the rxidle DC point at slow and the converter skew
+
+The rxidle bench's DC point at slow was a solver failure, not a missing point. A `dc temp 27 125` sweep of the
+slow deck tracks the point smoothly, and the bridged sink of the converter stays active there (Vce 0.21 V).
+With only the converter's output nmos changed from 2.6 to 3.2 µm, the operating point failed at 2.8 to 2.9 µm
+and converged elsewhere. The deck now starts the bridge node at its own tt value (0.466 V) by .nodeset, and
+the solution at slow is unchanged (0.41369 V). The six rxidle rows are met at tt, slow and fast
+(`signoff sim` of the rxidle bench on a copy of the configuration, each corner): ref_loss 136.5, 167.8 and
+108.5 ns, ref_return 4.64, 5.20 and 4.31 ns.
+
+At slow, re-arming took 239 ps after b rose: 70 ps for r to fall, then 169 ps for a to rise through two
+pmos in series. Each cell now clears b with its own pmos from the inverted reset, and a is pulled low only
+while r and the cell's clock are both high. The table gives the attempts at slow (pfd bench on copies):
+
+| attempt | pfd_blind (ps) | pfd_overlap (ps) | other |
+|---|---|---|---|
+| re-arm gated by a NAND | about 30 to 40 better | | dropped |
+| direct reset, first cut | 310 | 166.5 | window 48.8 ps |
+| d4 | 305.5 | 141.0 | |
+| d5 | 303.2 | 150.6 | |
+| d7 | 273.8 | 141.5 | gain 1.26 |
+| h1 | 296.4 | 148.9 | gain 1.224 |
+| h2 (merged) | 273.8 | 146.6 | window 25.4 ps, gain 1.242 |
+
+With h2 the pfd and pfdgain benches give, at tt, slow and fast: pfd_blind 201.3, 273.8 and 144.6 ps;
+pfd_overlap 106.7, 146.6 and 79.0 ps; pfd_gain 1.222, 1.242 and 1.210; c2c_delay 111.1, 143.9 and 87.5 ps
+(the new clock-foot nmos loads the converter). The margins at slow are thin (overlap 3.4 ps, gain 0.008).
+
+pfd_skew_mismatch stays missed. With one kit group drawn at a time on the 20 tt samples, the MOS group alone
+gives a sigma of 5.5 ps, the HBT and resistor groups 1.3 ps each. Attempts on the converter (c2c bench, 20
+samples, tt):
+
+| attempt | sigma (ps) | delay (ps) | result |
+|---|---|---|---|
+| as built | 7.70 (−22.8 to +23.4 at 3 sigma) | 111.1 | |
+| pair 8 µm, mirror 8/12 µm | 8.10 | 129.6 | worse |
+| tail resistor 8 µm long | 7.49 | 100.0 | |
+| the same with output inverter 4.2/10.8 µm | 7.38 | 103.7 | |
+| nmos preamplifier 8/0.13 µm, 1 kΩ loads, 600 µA | 4.90 (−12.0 to +17.4) | 119.0; 153.2 at slow | c2c_delay missed at slow and 0.43 mA more a converter; not merged |
+
+## 15. Loop gain after trim (loop_eps)
+
+The loop bench used to pick its trim from the design's nominal I_CP and C_f. It now trims as the logic does:
+an open run with the calibration leg on (code 8, arm low) gives the line's growth a cycle, so
+eps(8) = K·K_d·(dvc/dt) with K = 144, and the code nearest 0.063 follows from I_CP growing as 8 + code. The
+transistor loop settles faster than that eps says. Read cycle by cycle at tt, 1 GHz (the closed run of the
+detector's resize, trim 8), vc moved 1.56 to 1.63 × 10^8 V a second of phase error, against
+I_CP/C_f = 1.12 × 10^8 from the calibration leg, and the line moved 0.51 to 0.55 ns/V against 0.483 from the
+bench's three open runs. The step bench's own fits name the parts: the detector and pump give 1.11 to 1.14
+times the charge of I_CP for a phase error, and the line remembers a lengthened phase (an edge after a phase
+20 ps longer comes 0.15 ps/ps later at tt and 0.21 to 0.22 at slow and fast). The first comparison after arm
+also moves vc by a fixed 19.5 mV at tt (33 mV at slow) whatever the start error, and the fit takes it in.
+The runs below are the loop bench at one corner and reference each (`signoff sim` of the loop bench, before
+the detector's re-arm change):
+
+| attempt | run | trim | eps(8) from the calibration | fitted loop.eps |
+|---|---|---|---|---|
+| 1, nominal trim | clean-clone CI of f4e2270, tt, 1 GHz | 8 | 0.054 | 0.104 (missed) |
+| 2, trim as the logic's | tt, 1 GHz | 11 | 0.054 | 0.1365 (missed) |
+| 3, trim aimed at the loop's own gain (eps(8) times 1.65) | tt, 1 GHz | 3 | 0.054 | 0.0641 |
+| 3 | fast, 1 GHz | 0 | 0.0825 | 0.0767 |
+| 3 | fast, 750 MHz | 0 | 0.0962 | 0.0861 |
+| 3 | slow, 750 MHz | 5 | 0.0460 | 0.0654 |
+
+Attempt 3 meets loop_eps at the four points, but the specification's eps (I_CP·K_d/C_f at lock after trim)
+then falls to about 0.038, under eps_low, so it is not kept. The bench keeps the logic's trim (attempt 2), and
+loop_eps stays in signoff/pending. The fitted loop gain over the calibration's eps was 1.39 at slow, 1.93 at tt
+and 1.88 to 1.95 at fast in the CI of f4e2270 (open calibration runs at each corner's band against that run's
+fitted gains). Both can sit inside 0.04 to 0.1 only if the specification's eps is aimed near 0.045 (0.04 plus
+the trim's resolution of about 10 %), where a ratio of 1.95 gives a loop gain of 0.088; that aim is not tried
+yet. The lasting fix is a smaller ratio: a detector gain nearer one, a line with less memory, or a smaller kick
+at arm.
+
+## 16. Combiner and ripple bench cost
+
+The comb bench was to come down to about 6 s of CPU a run, so that its 252 runs (240 of them mismatch
+samples) fit in CI. It did not. The kit header's parse costs about 1.4 s, the DC point 900 to 1150
+gmin-stepping iterations on 6943 equations (plain Newton never converges, even for the receiver alone), and
+the transient about 825 iterations a ns at a 5 ps step. The first clean cycle is the third edge, which ends
+at 3.5 ns at 1 GHz. The deck now solves its DC point at a tabled start vc, uses the second edge as a probe and
+takes one Newton step only when that edge is more than 0.3 ps off: 20 % fewer iterations at tt and 51 % at
+slow, with the figures within 0.08 % of duty and 0.4 ps of spread of the old deck (the old deck left the line
+up to 0.39 ps long). KLU found no DC point for 9 of 40 slow mismatch samples, and the sparse solver found all
+40. The comb rows cost about 120 to 150 CPU minutes and the ripple row 50 to 60, so both stay make targets.
+
+## 17. Mismatch rows, second attempts
+
+The kit's mismatch was first checked on single devices (DC point, 150 tt mismatch instances each): an
+npn13G2's collector current varies by 9.4 % sigma at Nx = 1, 11.1 % at Nx = 4 and 10.8 % at m = 4, and by
+5.0 % for four separate Nx = 1 instances, so only separate instances average. rppd mismatch scales with area
+and with m. The hv pmos length draw is one per instance whatever m or ng (0.446 % at 20/1 µm, 0.352 % at
+m = 4, 0.229 % for four separate instances). With one kit group drawn at a time, the tap step's sigma comes
+from the pre-buffer pair (1.41 ps), the slow pair (1.08 ps), the fast pair (0.86 ps), the steering pair
+(0.53 ps) and the loads (0.43 ps); the AND skew's from the followers (0.89 ps), the lower pairs (0.84 ps) and
+the upper pairs (0.76 ps). The attempts ran on copies of the circuits (`signoff sim` of each bench at tt):
+
+| row | attempt | figure | result |
+|---|---|---|---|
+| tap_step1..8_sigma | pairs split into 6, 4 and 4 unit instances, loads and MOS of 4 times the area, band capacitors trimmed | 0.89 to 1.45 ps | one row met; the steering pair of 80/0.9 µm lost the line bench's DC point at slow, 125 °C |
+| tap_step1..8_sigma | 12, 6 and 8 units (55 HBTs a cell) | 0.93 to 1.26 ps | three rows met; not merged for its cost |
+| tap_step1..8_sigma | the first split with the 40/0.45 µm steering pair and a 9.75 µm band capacitor | 1.00 to 1.53 ps | one row met (1.00 ps); range and overlap met at slow, 125 °C; the line bench's first DC point at vc = +0.4 V fails at tt (gmin and source stepping, singular in the lead cell), so not merged |
+| and0..3_skew_mismatch | pairs and followers in four unit instances, loads of twice the area | nominal skew −6.5 to −12.7 ps | the split slows the gate's stages unequally; not merged |
+| pump_sink_match_*_mismatch | sink unit 4/4 µm instead of 4/2 µm | −0.63 to +0.57 % at 3 sigma | met; merged, with pump_match 0.021 %, pump_qmatch 0.444 %, pump_ical −0.90 % and pump_cm 27.0 mV at tt |
+| pump_source_match_mismatch | two 25/2.5 µm units a side | −0.70 to +0.76 % | met, but pump_cm 55.3 mV |
+| pump_source_match_mismatch | two 5/2.5 µm units a side | −0.69 to +0.76 % | met, but pump_cm 36.2 mV |
+
+The split cell costs 31 HBTs instead of 9, and the tapstep bench about 40 % more CPU a run; in the whole
+loop it would add an estimated 1 to 3 s of CPU a simulated ns.
+
