@@ -9,8 +9,11 @@ c2c bench: converter delay and phase path skew
 
 * The default sparse solver gives nan for the DC point of the bias block
 * and receivers at tt and fast, with or without this block behind them.
-* KLU with a 1 Tohm shunt on every node converges at every corner.
-.option klu rshunt=1e12
+* KLU with a 1 Tohm shunt on every node converged at every corner until the
+* detector's re-arm change; slow devices with fast passives at 125 C then
+* failed gmin and source stepping. A gmin of 1e-11 finds that point again and
+* leaves every figure at the other corners unchanged.
+.option klu rshunt=1e12 gmin=1e-11
 
 .csparam tstep = {tref/200}
 .csparam tlate = {ref_td+2.8*tref}

@@ -137,12 +137,16 @@ destroy all
 * Window edges
 * ==========================================================================
 * win is read late in the cycle of the comparison at tcmp. Each side is a
-* bisection between zero phase (in the window) and 100 ps (out of it).
+* bisection between zero phase (in the window) and 100 ps (out of it). A
+* side whose win never rises reads 0, and one still in the window at 100 ps
+* reads 9999, so each fails its own row; a lost reading voids the run.
 let w_side = 1
 while w_side > -2
   let lo = 0
   let hi = 100e-12*w_side
   let side_ok = 1
+  let side_wide = 0
+  let side_lost = 0
   let step = 0
   while step < 9
     if step = 0
@@ -164,13 +168,13 @@ while w_side > -2
       let inwin = 1
     end
     if wv < -0.5
-      let side_ok = 0
+      let side_lost = 1
     end
     if step = 0 and inwin = 0
       let side_ok = 0
     end
     if step = 1 and inwin = 1
-      let side_ok = 0
+      let side_wide = 1
     end
     if step > 1 and inwin = 1
       let lo = mid
@@ -182,8 +186,15 @@ while w_side > -2
     let step = step + 1
   end
   let edge_ps = (lo + hi)/2*1e12
+  if side_wide = 1
+    let edge_ps = 9999
+  end
   if side_ok = 0
     let edge_ps = 0
+  end
+  if side_lost = 1
+    echo "pfd: win was not read at one step of the window search; the run is void"
+    let edge_ps = win_reading_lost
   end
   if w_side > 0
     let win_hi_ps = edge_ps

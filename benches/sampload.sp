@@ -8,6 +8,11 @@ sampload bench: line delay and sampler current with samp_en high and low
 .include benches/refclk.inc
 .include circuits/vcdl.spice
 
+* The DC point with samp_en low was found or lost at slow devices and -40 C
+* with unrelated changes (a 1.6 % change of one bias resistor lost it).
+* KLU, 1 Tohm shunts and a gmin of 1e-11 find it there again.
+.option klu rshunt=1e12 gmin=1e-11
+
 .csparam tref = {1/fref}
 .csparam tstep = {1/fref/200}
 .csparam tstop = {ref_td+3.6/fref}
@@ -68,8 +73,8 @@ while k < 2
   tran $&tstep $&tstop 0 $&tstep
   let d0 = v(tap0p) - v(tap0n)
   let d8 = v(tap8p) - v(tap8n)
-  let t0 = -1
-  let t8 = -1
+  let t0m = -1
+  let t8m = -1
   meas tran t0m when d0=0 rise=2
   let t0 = t0m
   meas tran t8m when d8=0 rise=2
@@ -81,20 +86,28 @@ while k < 2
     let bad = 1
   end
   let tend = t0 + tref
+  let iavg = 1
   meas tran iavg avg i(vdds) from=$&t0 to=$&tend
+  if iavg ge 0
+    let bad = 1
+  end
   let dline[k] = (t8 - t0)*1e12
   let idd[k] = -iavg*1e3
   let k = k + 1
 end
+* A failed measure keeps its last value, so a run that lost an edge or its
+* current prints figures that fail every row.
 let samp_load_ps = dline[0] - dline[1]
-if bad eq 1
-  let samp_load_ps = 1000
-end
 let dline_on_ps = dline[0]
 let dline_off_ps = dline[1]
 let idd_ma_on = idd[0]
 let idd_ma_off = idd[1]
 let idd_ma_extra = idd[0] - idd[1]
+if bad eq 1
+  let samp_load_ps = 1000
+  let idd_ma_off = 1000
+  let idd_ma_extra = 1000
+end
 echo "samp_load_ps = $&samp_load_ps"
 echo "dline_on_ps = $&dline_on_ps"
 echo "dline_off_ps = $&dline_off_ps"

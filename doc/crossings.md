@@ -31,207 +31,189 @@ Each line below is a row that signoff did not report as met, as it printed it.
 At slow_cold:
 
 ```
-row pfd_overlap, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row pfd_blind, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row pfd_skew, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row pfd_window_low, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row pfd_window_high, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row pfd_acq, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row c2c_delay, missed on the schematic: 167.045 ps (at most 150) at slow_cold
-row pfd_dc_state, not measured: 1 of 1 runs gave no value: at slow_cold, the measure t_d1 found nothing, and other figures rest on it; see build/dev/mismatch/crossings/slow_cold/spec/pfd/slow_cold/run.log
-row samp_load, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/dev/mismatch/crossings/slow_cold/spec/sampload/slow_cold/run.log
-row samp_idd_off, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/dev/mismatch/crossings/slow_cold/spec/sampload/slow_cold/run.log
-row samp_idd_extra, not measured: 1 of 1 runs gave no value: at slow_cold, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/dev/mismatch/crossings/slow_cold/spec/sampload/slow_cold/run.log
-row bias_unit_current, missed on the schematic: 91.8857 uA (at least 95, at most 105) at slow_cold
+row pfd_window_low, missed on the schematic: 0 ps (at least 20) at slow_cold
+row c2c_delay, missed on the schematic: 173.069 ps (at most 150) at slow_cold
+row bias_unit_current, missed on the schematic: 91.5251 uA (at least 95, at most 105) at slow_cold
 ```
 
 At fast_hot_low:
 
 ```
-row divider, not measured: 1 of 2 runs gave no value: at fast_hot_low fref=500000000.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.25482e-09, timestep = 1.25e-23: trouble with xrx.xq1a:npn13g2_nx_vbic-instance q.xrx.xq1a.qnpn13g2, tran simulation(s) aborted and 1 more; see build/dev/mismatch/crossings/fast_hot_low/spec/div/fast_hot_low_fref_500000000.0/run.log
-row pfd_blind, missed on the schematic: 353.047 ps (at most 300) at fast_hot_low
-row pfd_window_high, missed on the schematic: 42.5781 ps (at most 40) at fast_hot_low
-row ref_idle_edges, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row ref_idle_ok, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row samp_idd_off, missed on the schematic: 4.26573 mA (at most 4) at fast_hot_low
-row ref_dc_state, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row ref_loss_low, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row ref_loss_high, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row ref_return, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/mismatch/crossings/fast_hot_low/spec/rxidle/fast_hot_low/run.log
-row div_dc_state, not measured: 1 of 2 runs gave no value: at fast_hot_low fref=500000000.0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.25482e-09, timestep = 1.25e-23: trouble with xrx.xq1a:npn13g2_nx_vbic-instance q.xrx.xq1a.qnpn13g2, tran simulation(s) aborted and 1 more; see build/dev/mismatch/crossings/fast_hot_low/spec/div/fast_hot_low_fref_500000000.0/run.log
-row bias_unit_current, missed on the schematic: 109.851 uA (at least 95, at most 105) at fast_hot_low
+row pfd_blind, missed on the schematic: 9999 ps (at most 300) at fast_hot_low
+row ref_idle_edges, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row ref_idle_ok, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row samp_idd_off, missed on the schematic: 4.23893 mA (at most 4) at fast_hot_low
+row ref_dc_state, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row ref_loss_low, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row ref_loss_high, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row ref_return, not measured: 1 of 1 runs gave no value: at fast_hot_low, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/dev/cross/final/fast_hot_low/spec/rxidle/fast_hot_low/run.log
+row bias_unit_current, missed on the schematic: 109.102 uA (at least 95, at most 105) at fast_hot_low
 ```
 
 At fast_rc_slow:
 
 ```
-row div_dc_state, missed on the schematic: 4.93665 mV (at least 50) at fast_rc_slow fref=500000000.0; 2 values from 4.9367 to 4.9367, 2 outside
-row bias_unit_current, missed on the schematic: 90.9407 uA (at least 95, at most 105) at fast_rc_slow
+row bias_unit_current, missed on the schematic: 90.5808 uA (at least 95, at most 105) at fast_rc_slow
 ```
 
 At slow_rc_fast:
 
 ```
-row pfd_overlap, missed on the schematic: 189.993 ps (at most 150) at slow_rc_fast
-row pfd_blind, missed on the schematic: 541.094 ps (at most 300) at slow_rc_fast
-row pfd_window_high, missed on the schematic: 74.6094 ps (at most 40) at slow_rc_fast
-row pump_ical, missed on the schematic: 6.0383 % (at least -5, at most 5) at slow_rc_fast
-row samp_idd_off, missed on the schematic: 4.32066 mA (at most 4) at slow_rc_fast
-row bias_unit_current, missed on the schematic: 111.616 uA (at least 95, at most 105) at slow_rc_fast
-row bias_vcm, missed on the schematic: 30.3551 mV (at most 30) at slow_rc_fast
-row bias_vpre_hi, missed on the schematic: 36.8779 mV (at most 35) at slow_rc_fast
+row pump_ical, missed on the schematic: 10.1622 % (at least -5, at most 5) at slow_rc_fast
+row samp_idd_off, missed on the schematic: 4.29384 mA (at most 4) at slow_rc_fast
+row bias_unit_current, missed on the schematic: 110.866 uA (at least 95, at most 105) at slow_rc_fast
 ```
 
 ## 3. Results
 
 ### 3.1 slow_cold
 
-Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner slow_cold --samples 0 -j 2 --out build/dev/mismatch/crossings/slow_cold`, run on 2026-12-21 at commit ae03bf2, exit status 1, 7 minutes on 2 cores.
-Circuit and bench files that differed from the commit in that run: benches/pfd.sp.
+Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner slow_cold --samples 0 -j 2 --out build/dev/cross/final/slow_cold`, run on 2026-12-21 at commit 3cbebe1, exit status 1, 5 minutes on 2 cores.
+Circuit and bench files that differed from the commit in that run: benches/c2c.sp benches/div.sp benches/sampload.sp circuits/bias.spice.
 
 The table gives every row that these benches hold at slow_cold.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | slow_cold fref=500000000.0 | 8 | 8 | met on the schematic |
-| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.492 | ps | slow_cold | 0.492 | 0.492 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 |  | ps |  |  |  | not measured |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 |  | ps |  |  |  | not measured |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 |  | ps |  |  |  | not measured |
-| phase difference at which win turns off, at least 20 ps | at least 20 |  | ps |  |  |  | not measured |
-| phase difference at which win turns off, at most 40 ps | at most 40 |  | ps |  |  |  | not measured |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 |  | ns |  |  |  | not measured |
-| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 4.1735 | % | slow_cold | 4.1735 | 4.1735 | met on the schematic |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.494 | ps | slow_cold | 0.494 | 0.494 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 142.78 | ps | slow_cold | 142.78 | 142.78 | met on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 298.67 | ps | slow_cold | 298.67 | 298.67 | met on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.2 | ps | slow_cold | 0.2 | 0.2 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 0 | ps | slow_cold | 0 | 0 | missed on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 0 | ps | slow_cold | 0 | 0 | met on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.7492 | ns | slow_cold | 1.7492 | 1.7492 | met on the schematic |
+| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 1.6302 | % | slow_cold | 1.6302 | 1.6302 | met on the schematic |
 | divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | slow_cold | 0 | 0 | met on the schematic |
 | ref_ok with the far die off | at most 0.1 | 3.8973e-09 | V | slow_cold | 3.8973e-09 | 3.8973e-09 | met on the schematic |
-| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 167.04 | ps | slow_cold | 167.04 | 167.04 | missed on the schematic |
-| detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 |  |  |  |  |  | not measured |
-| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 |  | ps |  |  |  | not measured |
-| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 |  | mA |  |  |  | not measured |
-| sampler current added by samp_en high | at most 6 |  | mA |  |  |  | not measured |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 173.07 | ps | slow_cold | 173.07 | 173.07 | missed on the schematic |
+| detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | slow_cold | 0 | 0 | met on the schematic |
+| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.13 | ps | slow_cold | -0.13 | -0.13 | met on the schematic |
+| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 3.395 | mA | slow_cold | 3.395 | 3.395 | met on the schematic |
+| sampler current added by samp_en high | at most 6 | 4.8002 | mA | slow_cold | 4.8002 | 4.8002 | met on the schematic |
 | ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 | 1.5051e-09 | V | slow_cold | 1.5051e-09 | 1.5051e-09 | met on the schematic |
-| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 124.68 | ns | slow_cold | 124.68 | 124.68 | met on the schematic |
-| ref_ok falls within 300 ns after the reference stops | at most 300 | 124.68 | ns | slow_cold | 124.68 | 124.68 | met on the schematic |
-| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 5.3054 | ns | slow_cold | 5.3054 | 5.3054 | met on the schematic |
-| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 291.65 | mV | slow_cold fref=500000000.0 | 291.65 | 291.65 | met on the schematic |
-| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.2806 | us | slow_cold | 2.2806 | 2.2806 | met on the schematic |
-| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 91.886 | uA | slow_cold | 91.886 | 91.886 | missed on the schematic |
-| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.9564 | % | slow_cold | 1.9564 | 1.9564 | met on the schematic |
-| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 22.056 | mV | slow_cold | 22.056 | 22.056 | met on the schematic |
-| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 16.232 | mV | slow_cold | 16.232 | 16.232 | met on the schematic |
-| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.109 | mV | slow_cold | 27.109 | 27.109 | met on the schematic |
-| bias block supply current, pump reference included | at most 0.6 | 0.36643 | mA | slow_cold | 0.36643 | 0.36643 | met on the schematic |
+| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 126.93 | ns | slow_cold | 126.93 | 126.93 | met on the schematic |
+| ref_ok falls within 300 ns after the reference stops | at most 300 | 126.93 | ns | slow_cold | 126.93 | 126.93 | met on the schematic |
+| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 5.254 | ns | slow_cold | 5.254 | 5.254 | met on the schematic |
+| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 293.08 | mV | slow_cold fref=500000000.0 | 293.08 | 293.08 | met on the schematic |
+| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.279 | us | slow_cold | 2.279 | 2.279 | met on the schematic |
+| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 91.525 | uA | slow_cold | 91.525 | 91.525 | missed on the schematic |
+| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.2661 | % | slow_cold | 1.2661 | 1.2661 | met on the schematic |
+| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 13.792 | mV | slow_cold | 13.792 | 13.792 | met on the schematic |
+| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 9.3558 | mV | slow_cold | 9.3558 | 9.3558 | met on the schematic |
+| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 17.466 | mV | slow_cold | 17.466 | 17.466 | met on the schematic |
+| bias block supply current, pump reference included | at most 0.6 | 0.36562 | mA | slow_cold | 0.36562 | 0.36562 | met on the schematic |
 
 ### 3.2 fast_hot_low
 
-Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner fast_hot_low --samples 0 -j 2 --out build/dev/mismatch/crossings/fast_hot_low`, run on 2026-12-21 at commit ae03bf2, exit status 1, 3 minutes on 2 cores.
-Circuit and bench files that differed from the commit in that run: benches/pfd.sp.
+Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner fast_hot_low --samples 0 -j 2 --out build/dev/cross/final/fast_hot_low`, run on 2026-12-21 at commit 0010447, exit status 1, 5 minutes on 2 cores.
+Circuit and bench files that differed from the commit in that run: benches/c2c.sp benches/div.sp benches/loop.py benches/loop.sp benches/sampload.sp benches/step.py benches/sweeps.toml circuits/bias.spice circuits/cp.spice.
 
 The table gives every row that these benches hold at fast_hot_low.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 |  |  |  |  |  | not measured |
-| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.816 | ps | fast_hot_low | 0.816 | 0.816 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 | 120.27 | ps | fast_hot_low | 120.27 | 120.27 | met on the schematic |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 353.05 | ps | fast_hot_low | 353.05 | 353.05 | missed on the schematic |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.307 | ps | fast_hot_low | 0.307 | 0.307 | met on the schematic |
-| phase difference at which win turns off, at least 20 ps | at least 20 | 42.578 | ps | fast_hot_low | 42.578 | 42.578 | met on the schematic |
-| phase difference at which win turns off, at most 40 ps | at most 40 | 42.578 | ps | fast_hot_low | 42.578 | 42.578 | missed on the schematic |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6335 | ns | fast_hot_low | 1.6335 | 1.6335 | met on the schematic |
-| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 2.352 | % | fast_hot_low | 2.352 | 2.352 | met on the schematic |
+| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | fast_hot_low fref=1300000000.0 | 8 | 8 | met on the schematic |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.829 | ps | fast_hot_low | 0.829 | 0.829 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 97.37 | ps | fast_hot_low | 97.37 | 97.37 | met on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 9999 | ps | fast_hot_low | 9999 | 9999 | missed on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.086 | ps | fast_hot_low | 0.086 | 0.086 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 25.391 | ps | fast_hot_low | 25.391 | 25.391 | met on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 25.391 | ps | fast_hot_low | 25.391 | 25.391 | met on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.7371 | ns | fast_hot_low | 1.7371 | 1.7371 | met on the schematic |
+| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 2.114 | % | fast_hot_low | 2.114 | 2.114 | met on the schematic |
 | divider edges with the far die off (0 V differential input) | at most 0 |  |  |  |  |  | not measured |
 | ref_ok with the far die off | at most 0.1 |  | V |  |  |  | not measured |
-| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 102.78 | ps | fast_hot_low | 102.78 | 102.78 | met on the schematic |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 99.281 | ps | fast_hot_low | 99.281 | 99.281 | met on the schematic |
 | detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | fast_hot_low | 0 | 0 | met on the schematic |
-| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.117 | ps | fast_hot_low | -0.117 | -0.117 | met on the schematic |
-| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 4.2657 | mA | fast_hot_low | 4.2657 | 4.2657 | missed on the schematic |
-| sampler current added by samp_en high | at most 6 | 5.8082 | mA | fast_hot_low | 5.8082 | 5.8082 | met on the schematic |
+| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.116 | ps | fast_hot_low | -0.116 | -0.116 | met on the schematic |
+| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 4.2389 | mA | fast_hot_low | 4.2389 | 4.2389 | missed on the schematic |
+| sampler current added by samp_en high | at most 6 | 5.7693 | mA | fast_hot_low | 5.7693 | 5.7693 | met on the schematic |
 | ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 |  | V |  |  |  | not measured |
 | ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 |  | ns |  |  |  | not measured |
 | ref_ok falls within 300 ns after the reference stops | at most 300 |  | ns |  |  |  | not measured |
 | ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 |  | ns |  |  |  | not measured |
-| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 |  | mV |  |  |  | not measured |
-| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 1.7183 | us | fast_hot_low | 1.7183 | 1.7183 | met on the schematic |
-| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 109.85 | uA | fast_hot_low | 109.85 | 109.85 | missed on the schematic |
-| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 0.7811 | % | fast_hot_low | 0.7811 | 0.7811 | met on the schematic |
-| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 11.652 | mV | fast_hot_low | 11.652 | 11.652 | met on the schematic |
-| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 11.993 | mV | fast_hot_low | 11.993 | 11.993 | met on the schematic |
-| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 12.973 | mV | fast_hot_low | 12.973 | 12.973 | met on the schematic |
-| bias block supply current, pump reference included | at most 0.6 | 0.47387 | mA | fast_hot_low | 0.47387 | 0.47387 | met on the schematic |
+| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 294.71 | mV | fast_hot_low fref=500000000.0 | 294.71 | 294.71 | met on the schematic |
+| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 1.7135 | us | fast_hot_low | 1.7135 | 1.7135 | met on the schematic |
+| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 109.1 | uA | fast_hot_low | 109.1 | 109.1 | missed on the schematic |
+| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.0855 | % | fast_hot_low | 1.0855 | 1.0855 | met on the schematic |
+| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 16.329 | mV | fast_hot_low | 16.329 | 16.329 | met on the schematic |
+| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 15.881 | mV | fast_hot_low | 15.881 | 15.881 | met on the schematic |
+| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 18.43 | mV | fast_hot_low | 18.43 | 18.43 | met on the schematic |
+| bias block supply current, pump reference included | at most 0.6 | 0.47212 | mA | fast_hot_low | 0.47212 | 0.47212 | met on the schematic |
 
 ### 3.3 fast_rc_slow
 
-Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner fast_rc_slow --samples 0 -j 2 --out build/dev/mismatch/crossings/fast_rc_slow`, run on 2026-12-21 at commit ae03bf2, exit status 1, 5 minutes on 2 cores.
-Circuit and bench files that differed from the commit in that run: benches/pfd.sp.
+Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner fast_rc_slow --samples 0 -j 2 --out build/dev/cross/final/fast_rc_slow`, run on 2026-12-21 at commit 3cbebe1, exit status 1, 6 minutes on 2 cores.
+Circuit and bench files that differed from the commit in that run: benches/c2c.sp benches/div.sp benches/sampload.sp circuits/bias.spice.
 
 The table gives every row that these benches hold at fast_rc_slow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | fast_rc_slow fref=500000000.0 | 8 | 8 | met on the schematic |
-| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.295 | ps | fast_rc_slow | 0.295 | 0.295 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 | 96.063 | ps | fast_rc_slow | 96.063 | 96.063 | met on the schematic |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 285.08 | ps | fast_rc_slow | 285.08 | 285.08 | met on the schematic |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.278 | ps | fast_rc_slow | 0.278 | 0.278 | met on the schematic |
-| phase difference at which win turns off, at least 20 ps | at least 20 | 37.891 | ps | fast_rc_slow | 37.891 | 37.891 | met on the schematic |
-| phase difference at which win turns off, at most 40 ps | at most 40 | 37.891 | ps | fast_rc_slow | 37.891 | 37.891 | met on the schematic |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.6186 | ns | fast_rc_slow | 1.6186 | 1.6186 | met on the schematic |
-| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 3.3287 | % | fast_rc_slow | 3.3287 | 3.3287 | met on the schematic |
+| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | fast_rc_slow fref=1300000000.0 | 8 | 8 | met on the schematic |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 0.296 | ps | fast_rc_slow | 0.296 | 0.296 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 78.021 | ps | fast_rc_slow | 78.021 | 78.021 | met on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 144.61 | ps | fast_rc_slow | 144.61 | 144.61 | met on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.067 | ps | fast_rc_slow | 0.067 | 0.067 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 22.266 | ps | fast_rc_slow | 22.266 | 22.266 | met on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 22.266 | ps | fast_rc_slow | 22.266 | 22.266 | met on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.7019 | ns | fast_rc_slow | 1.7019 | 1.7019 | met on the schematic |
+| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | -0.78175 | % | fast_rc_slow | -0.78175 | -0.78175 | met on the schematic |
 | divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | fast_rc_slow | 0 | 0 | met on the schematic |
 | ref_ok with the far die off | at most 0.1 | 7.5161e-08 | V | fast_rc_slow | 7.5161e-08 | 7.5161e-08 | met on the schematic |
-| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 103.54 | ps | fast_rc_slow | 103.54 | 103.54 | met on the schematic |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 101.27 | ps | fast_rc_slow | 101.27 | 101.27 | met on the schematic |
 | detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | fast_rc_slow | 0 | 0 | met on the schematic |
-| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.083 | ps | fast_rc_slow | -0.083 | -0.083 | met on the schematic |
-| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 3.3962 | mA | fast_rc_slow | 3.3962 | 3.3962 | met on the schematic |
-| sampler current added by samp_en high | at most 6 | 4.7874 | mA | fast_rc_slow | 4.7874 | 4.7874 | met on the schematic |
+| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.082 | ps | fast_rc_slow | -0.082 | -0.082 | met on the schematic |
+| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 3.3833 | mA | fast_rc_slow | 3.3833 | 3.3833 | met on the schematic |
+| sampler current added by samp_en high | at most 6 | 4.7688 | mA | fast_rc_slow | 4.7688 | 4.7688 | met on the schematic |
 | ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 | 4.8699e-08 | V | fast_rc_slow | 4.8699e-08 | 4.8699e-08 | met on the schematic |
-| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 163.19 | ns | fast_rc_slow | 163.19 | 163.19 | met on the schematic |
-| ref_ok falls within 300 ns after the reference stops | at most 300 | 163.19 | ns | fast_rc_slow | 163.19 | 163.19 | met on the schematic |
-| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 4.3714 | ns | fast_rc_slow | 4.3714 | 4.3714 | met on the schematic |
-| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 4.9367 | mV | fast_rc_slow fref=500000000.0 | 4.9367 | 4.9367 | missed on the schematic |
-| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.2556 | us | fast_rc_slow | 2.2556 | 2.2556 | met on the schematic |
-| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 90.941 | uA | fast_rc_slow | 90.941 | 90.941 | missed on the schematic |
-| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.1321 | % | fast_rc_slow | 1.1321 | 1.1321 | met on the schematic |
-| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 16.178 | mV | fast_rc_slow | 16.178 | 16.178 | met on the schematic |
-| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 15.346 | mV | fast_rc_slow | 15.346 | 15.346 | met on the schematic |
-| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 18.362 | mV | fast_rc_slow | 18.362 | 18.362 | met on the schematic |
-| bias block supply current, pump reference included | at most 0.6 | 0.34829 | mA | fast_rc_slow | 0.34829 | 0.34829 | met on the schematic |
+| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 163.14 | ns | fast_rc_slow | 163.14 | 163.14 | met on the schematic |
+| ref_ok falls within 300 ns after the reference stops | at most 300 | 163.14 | ns | fast_rc_slow | 163.14 | 163.14 | met on the schematic |
+| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 4.3228 | ns | fast_rc_slow | 4.3228 | 4.3228 | met on the schematic |
+| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 290.55 | mV | fast_rc_slow fref=500000000.0 | 290.55 | 290.55 | met on the schematic |
+| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 2.2543 | us | fast_rc_slow | 2.2543 | 2.2543 | met on the schematic |
+| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 90.581 | uA | fast_rc_slow | 90.581 | 90.581 | missed on the schematic |
+| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.5235 | % | fast_rc_slow | 1.5235 | 1.5235 | met on the schematic |
+| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 20.863 | mV | fast_rc_slow | 20.863 | 20.863 | met on the schematic |
+| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 19.243 | mV | fast_rc_slow | 19.243 | 19.243 | met on the schematic |
+| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 23.83 | mV | fast_rc_slow | 23.83 | 23.83 | met on the schematic |
+| bias block supply current, pump reference included | at most 0.6 | 0.34755 | mA | fast_rc_slow | 0.34755 | 0.34755 | met on the schematic |
 
 ### 3.4 slow_rc_fast
 
-Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner slow_rc_fast --samples 0 -j 2 --out build/dev/mismatch/crossings/slow_rc_fast`, run on 2026-12-21 at commit ae03bf2, exit status 1, 5 minutes on 2 cores.
-Circuit and bench files that differed from the commit in that run: benches/pfd.sp.
+Command `signoff sim benches/crossings.toml bias div c2c pfd comb_and cpcal rxidle sampload --corner slow_rc_fast --samples 0 -j 2 --out build/dev/cross/final/slow_rc_fast`, run on 2026-12-21 at commit 3cbebe1, exit status 1, 6 minutes on 2 cores.
+Circuit and bench files that differed from the commit in that run: benches/c2c.sp benches/div.sp benches/sampload.sp circuits/bias.spice.
 
 The table gives every row that these benches hold at slow_rc_fast.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | slow_rc_fast fref=500000000.0 | 8 | 8 | met on the schematic |
-| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 1.207 | ps | slow_rc_fast | 1.207 | 1.207 | met on the schematic |
-| up and dn overlap at zero phase difference | at most 150 | 189.99 | ps | slow_rc_fast | 189.99 | 189.99 | missed on the schematic |
-| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 541.09 | ps | slow_rc_fast | 541.09 | 541.09 | missed on the schematic |
-| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.547 | ps | slow_rc_fast | 0.547 | 0.547 | met on the schematic |
-| phase difference at which win turns off, at least 20 ps | at least 20 | 74.609 | ps | slow_rc_fast | 74.609 | 74.609 | met on the schematic |
-| phase difference at which win turns off, at most 40 ps | at most 40 | 74.609 | ps | slow_rc_fast | 74.609 | 74.609 | missed on the schematic |
-| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.5791 | ns | slow_rc_fast | 1.5791 | 1.5791 | met on the schematic |
-| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 6.0383 | % | slow_rc_fast | 6.0383 | 6.0383 | missed on the schematic |
+| input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | slow_rc_fast fref=1300000000.0 | 8 | 8 | met on the schematic |
+| systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 1.219 | ps | slow_rc_fast | 1.219 | 1.219 | met on the schematic |
+| up and dn overlap at zero phase difference | at most 150 | 148.55 | ps | slow_rc_fast | 148.55 | 148.55 | met on the schematic |
+| reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 271.48 | ps | slow_rc_fast | 271.48 | 271.48 | met on the schematic |
+| systematic skew of the two converter and PFD paths | at least -1, at most 1 | 0.136 | ps | slow_rc_fast | 0.136 | 0.136 | met on the schematic |
+| phase difference at which win turns off, at least 20 ps | at least 20 | 20.703 | ps | slow_rc_fast | 20.703 | 20.703 | met on the schematic |
+| phase difference at which win turns off, at most 40 ps | at most 40 | 20.703 | ps | slow_rc_fast | 20.703 | 20.703 | met on the schematic |
+| net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.754 | ns | slow_rc_fast | 1.754 | 1.754 | met on the schematic |
+| calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 10.162 | % | slow_rc_fast | 10.162 | 10.162 | missed on the schematic |
 | divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | slow_rc_fast | 0 | 0 | met on the schematic |
 | ref_ok with the far die off | at most 0.1 | 7.9272e-07 | V | slow_rc_fast | 7.9272e-07 | 7.9272e-07 | met on the schematic |
-| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 131.99 | ps | slow_rc_fast | 131.99 | 131.99 | met on the schematic |
+| tap converter delay, CML crossing to the 0.6 V crossing, worst of rise and fall of both converters | at most 150 | 131.71 | ps | slow_rc_fast | 131.71 | 131.71 | met on the schematic |
 | detector nodes away from a rail at the DC point with arm low, behind the converters | at most 0 | 0 |  | slow_rc_fast | 0 | 0 | met on the schematic |
-| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.216 | ps | slow_rc_fast | -0.216 | -0.216 | met on the schematic |
-| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 4.3207 | mA | slow_rc_fast | 4.3207 | 4.3207 | missed on the schematic |
-| sampler current added by samp_en high | at most 6 | 5.7954 | mA | slow_rc_fast | 5.7954 | 5.7954 | met on the schematic |
+| line delay, tap 0 to tap 8, with samp_en high minus low, band 3 at vc = 0, 1 GHz | at least -1, at most 1 | -0.214 | ps | slow_rc_fast | -0.214 | -0.214 | met on the schematic |
+| sampler current with samp_en low: input buffers and converter stand-ins | at most 4 | 4.2938 | mA | slow_rc_fast | 4.2938 | 4.2938 | missed on the schematic |
+| sampler current added by samp_en high | at most 6 | 5.7568 | mA | slow_rc_fast | 5.7568 | 5.7568 | met on the schematic |
 | ref_ok at the DC point with the detector's clock held at mid-rail: one defined low state | at most 0.1 | 7.8553e-07 | V | slow_rc_fast | 7.8553e-07 | 7.8553e-07 | met on the schematic |
-| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 111.82 | ns | slow_rc_fast | 111.82 | 111.82 | met on the schematic |
-| ref_ok falls within 300 ns after the reference stops | at most 300 | 111.82 | ns | slow_rc_fast | 111.82 | 111.82 | met on the schematic |
-| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 6.3134 | ns | slow_rc_fast | 6.3134 | 6.3134 | met on the schematic |
-| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 299.96 | mV | slow_rc_fast fref=500000000.0 | 299.96 | 299.96 | met on the schematic |
-| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 1.7334 | us | slow_rc_fast | 1.7334 | 1.7334 | met on the schematic |
-| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 111.62 | uA | slow_rc_fast | 111.62 | 111.62 | missed on the schematic |
-| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 2.672 | % | slow_rc_fast | 2.672 | 2.672 | met on the schematic |
-| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 30.355 | mV | slow_rc_fast | 30.355 | 30.355 | missed on the schematic |
-| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 22.79 | mV | slow_rc_fast | 22.79 | 22.79 | met on the schematic |
-| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 36.878 | mV | slow_rc_fast | 36.878 | 36.878 | missed on the schematic |
-| bias block supply current, pump reference included | at most 0.6 | 0.55997 | mA | slow_rc_fast | 0.55997 | 0.55997 | met on the schematic |
+| ref_ok falls no sooner than two clk_div periods at 750 MHz after the reference stops | at least 20 | 111.78 | ns | slow_rc_fast | 111.78 | 111.78 | met on the schematic |
+| ref_ok falls within 300 ns after the reference stops | at most 300 | 111.78 | ns | slow_rc_fast | 111.78 | 111.78 | met on the schematic |
+| ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 6.2564 | ns | slow_rc_fast | 6.2564 | 6.2564 | met on the schematic |
+| smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 297.94 | mV | slow_rc_fast fref=500000000.0 | 297.94 | 297.94 | met on the schematic |
+| time from the supply at 95 % until vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us ramp from all-zero | at most 3 | 1.7292 | us | slow_rc_fast | 1.7292 | 1.7292 | met on the schematic |
+| unit leg current under the loop's 28 mA of tails | at least 95, at most 105 | 110.87 | uA | slow_rc_fast | 110.87 | 110.87 | missed on the schematic |
+| unit leg emitter drop against 200 mV, worst of the corner temperature, -40 and 125 C | at most 3 | 1.9818 | % | slow_rc_fast | 1.9818 | 1.9818 | met on the schematic |
+| vcm against 1.2 V, worst of the corner temperature, -40 and 125 C | at most 30 | 22.098 | mV | slow_rc_fast | 22.098 | 22.098 | met on the schematic |
+| vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 15.922 | mV | slow_rc_fast | 15.922 | 15.922 | met on the schematic |
+| vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.241 | mV | slow_rc_fast | 27.241 | 27.241 | met on the schematic |
+| bias block supply current, pump reference included | at most 0.6 | 0.55768 | mA | slow_rc_fast | 0.55768 | 0.55768 | met on the schematic |

@@ -122,10 +122,12 @@ because nothing senses vc; this is listed in signoff/pending.
 The real-number model in model/ has one module a block, with assertions, and is fitted at each corner by the
 model bench (`signoff sim signoff/leodll.toml model --corner C`, model/fit.py). The fit measures the line's
 tap 0 to tap 8 delay at five control values in every band, I_CP at trim codes 0 and 15, the calibration and
-approach legs, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
-references from 750 MHz to 1 GHz, each once more with a forced trim failure, and at references 2 % and 5 %
-either side of the band union's edges. The detector in the model is ideal, and the sampler offset (3 ps),
-the window and the divider and refdet delays are the model's own values. The figures below come from the
+approach legs at code 8, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
+references from 750 MHz to 1 GHz, once more with a forced trim failure at the reference whose lock took
+longest, and at references 2 % and 5 % either side of the band union's edges. The sampler offset (3 ps), the
+window and the divider and refdet delays are the model's own values. The detector's charge gain and the
+line's memory are fitted by the step bench only (see below), so the model bench's loop settles at the
+specification's ε = I_CP·K_d/C_f. The figures below come from the
 model bench in the clean-clone `.ci/run` of f4e2270 named in the README.
 
 | figure | tt | slow | fast |
@@ -159,26 +161,33 @@ term at tap 8 is 24.7 % above ε/(2−ε) at ε = 0.1. The model's lock from res
 doc/plots/model_lock_tt.png (`make model-lock`).
 
 The step bench (benches/step.py, `make step`) compares the model with the whole transistor loop after a
-20 ps reference phase step at 1 GHz. The largest difference of the two normalized error sequences over 3/ε
-cycles was 14.64 % at tt, 24.24 % at slow and 22.47 % at fast, by hand with the resized detector; the transistor loop's error
-decays faster, because its detector's pulse-width gain of 1.21 to 1.24 is not in the model.
+20 ps reference phase step at 1 GHz. Its own fit adds two terms that the phase step shows. The line
+remembers a lengthened phase, so an edge after a phase 1 ps longer comes 0.15 ps later at tt (0.21 to 0.22 ps
+at slow and fast), and the detector and pump give 1.11 to 1.14 times the charge of I_CP for a phase error.
+The largest difference of the two normalized error sequences over 3/ε cycles was 3.51 % at tt, 2.89 % at
+slow and 3.34 % at fast by hand, against 12.3 to 20.3 % without the two terms (step bench on a copy of the
+configuration, each corner, with the detector before its re-arm change), and 4.15 % at tt with this
+release's detector. The bench is kept out of CI for its time (11 to 17 minutes of CPU a corner).
 
 ## 7. Output clock
 
 The comb bench (benches/comb.sp, `make comb`) holds the line at 1/f_ref ± 8 ps with an ideal loop in the bench
-and measures the four output periods of one reference cycle into 60 fF. By hand, before the converter's
-resize, the worst duty cycle was 47.60 % and the worst period spread 8.56 ps (slow, 1 GHz, −8 ps), against
-50 ± 5 % and 20 ps. With 20 mismatch samples the duty spans 44.84 to 57.05 % at tt and 38.12 to 57.43 %
+and measures the four output periods of one reference cycle into 60 fF. By hand at the three corners
+(comb bench, no mismatch), the worst duty cycle is 47.52 % and the worst period spread 8.95 ps (slow, 1 GHz,
+−8 ps), against 50 ± 5 % and 20 ps. With 20 mismatch samples the duty spans 44.84 to 57.05 % at tt and 38.12 to 57.43 %
 at slow, and the period spread reaches 26.73 ps at tt and 31.35 ps at slow, so both mismatch rows are missed.
 The kit gives each npn13G2 instance a 10 % sigma on its area whatever its Nx, and the cells and AND gates use
-single instances. The ripple bench (benches/ripple.sp, `make ripple`) gives a period spread of 0.49 to
-3.42 ps over a 10 MHz, 20 mV ripple on the 2.5 V supply with vc held, against 6 ps. These benches are kept
+single instances. The ripple bench (benches/ripple.sp, `make ripple`) gives a period spread of 0.94 ps at tt and
+3.57 ps at slow (1 GHz) over a 10 MHz, 20 mV ripple on the 2.5 V supply with vc held, against 6 ps. These benches are kept
 out of CI for their time and listed in signoff/pending until CI judges them.
 
 ## 8. Matching
 
 With 20 fixed-seed mismatch samples at tt, the tap steps have a sigma of 1.95 to 3.32 ps (tapstep bench,
-budget 1.0 ps), the AND gates' skew about ±7 ps at 3σ (andmis, budget ±3 ps), the pump's sinks −1.17 to
-+1.05 % and its source pair −2.30 to +1.81 % at 3σ (cpmatch, budget ±1 %), and the converter and detector
-path skew −22.3 to +22.8 ps at 3σ (c2c bench, budget ±3 ps). All are listed in signoff/pending.
+budget 1.0 ps), the AND gates' skew about ±7 ps at 3σ (andmis, budget ±3 ps), the pump's source pair −2.30
+to +1.81 % at 3σ (cpmatch, budget ±1 %), and the converter and detector path skew −22.8 to +23.4 ps at 3σ
+(c2c bench, budget ±3 ps). These are listed in signoff/pending. The pump's sinks, with 4 µm long units, match
+within −0.63 to +0.57 % at 3σ (cpmatch, on a copy of the circuits before the merge). The kit draws its
+npn13G2 area and its MOS length error once an instance, whatever Nx, m or ng, so only separate instances
+average; the attempts so far are in "leodll design failures", section 17.
 
