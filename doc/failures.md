@@ -422,3 +422,19 @@ the upper pairs (0.76 ps). The attempts ran on copies of the circuits (`signoff 
 The split cell costs 31 HBTs instead of 9, and the tapstep bench about 40 % more CPU a run; in the whole
 loop it would add an estimated 1 to 3 s of CPU a simulated ns.
 
+
+## 18. Crossings, second run
+
+The crossings ran again on the tree with the detector's re-arm change (`make crossings`, recorded in "leodll
+crossings"). The table gives each miss, what was tried, and where it stands.
+
+| corner | miss | cause | change | result |
+|---|---|---|---|---|
+| fast_hot_low | the divider at 0.5 GHz stopped ("timestep too small" in the third stage's slave) | trap stalls in the npn13G2 model at ff, bcs, 125 °C and 2.375 V | a 5 ps step in the div bench | ratio 8 at every corner; the bench costs twice as much, so not merged until the main corners rerun |
+| slow_rc_fast | bias_vcm 30.4 mV, bias_vpre_hi 36.9 mV | too much PTAT in the untrimmed reference: vcm rises 15 to 29 mV from −40 to 125 °C | XR2 of 62 µm | 22.1 and 27.2 mV; the tails move 0.5 % and vcm 6 mV at tt, so not merged until every block reruns |
+| slow_cold | sampload had no DC point | found or lost by chance with samp_en low | KLU with gmin 1e-11 in the bench | merged; the bench's measures now fail on a lost edge or current instead of keeping the last run's values |
+| slow_rc_fast | the c2c bench had no DC point | after the detector's re-arm change | gmin 1e-11 in the bench | merged; the same delays and skews at the main corners |
+| slow_cold | c2c_delay 173.1 ps | the resistor tail carries about 55 % of its hot current at −40 °C | shift resistors 18 µm; with a 12 µm tail and a 6.5 µm mirror; a wider pair; a wider mirror | cold met at best (146.6 ps) but the fall at slow reached 156 to 185 ps; not mended |
+| slow_cold | win never asserted | the window flop's slave does not capture at ss, −40 °C, 1.14 V | none | open; the pfd bench printed 0 for a window that never opened, which passed pfd_window_high, and now reads 0 or 9999 so that each side fails its own row |
+| fast_hot_low | pfd_blind 9999, rxidle with no DC point | not traced | none | open |
+| slow_rc_fast | pump_ical 10.16 % | the 4 µm pump sinks (6.04 % before) | none | open |
