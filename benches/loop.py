@@ -7,10 +7,9 @@
 Runs as a signoff command bench. Open runs hold the pump and keep arm low, with the loop capacitors started at a
 chosen vc, and measure the line delay from tap 0 to tap 8. The band is the one whose delay at vc = 0 is nearest
 one reference period; three open runs in that band give the delay against vc, from which the start value (the
-line short by START_ERROR) and the line gain K_d follow. The trim is found as the logic finds it: an open run at the lock point with the pump's
-calibration leg on (I_CP / K_CAL at code 8) gives the line's growth a reference cycle, so the loop gain at code 8,
-and the code nearest EPS_TARGET follows from I_CP growing as 8 + code. One more open run at the start value measures
-the start error, and the closed run, sized from the gain and that error, starts from the same state.
+line short by START_ERROR) and the line gain K_d follow. The trim code sets I_CP = 40 uA x (8 + code) for a loop
+gain of EPS_TARGET with the design's C_f. One more open run at the start value measures the start error, and the
+closed run, sized from the gain and that error, starts from the same state.
 """
 import math
 import os
@@ -33,8 +32,8 @@ VC_PROBE = (-0.4, 0.2)   # vc of the open runs either side of 0, V: the start ne
 START_ERROR = 30e-12
 EPS_TARGET = 0.063
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
-K_CAL = 144              # I_CP / I_cal, as the logic's trim tables take it
-CAL_CYCLES = 4           # reference cycles of the calibration run after its start
+CF = 5e-12               # C_f a side, F
+I_UNIT = 40e-6           # pump current a trim step, A
 SETTLED_PS = 0.25        # last two window means agree within this
 WINDOW = 32
 STEP_MAX = 10e-12      # a 20 ps step stopped an open run at tt with "timestep too small"
@@ -132,11 +131,10 @@ RECIPES = [
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
-def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None, cal=False):
+def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None):
     """One run of the loop deck, trying the solver settings from RECIPES[first] on.
 
-    refsrc is the include that holds the forwarded clock source (default benches/refsrc.inc). cal runs the pump's
-    calibration leg from the start, with hold low and arm low.
+    refsrc is the include that holds the forwarded clock source (default benches/refsrc.inc).
 
     Returns the wrdata columns, the power, the CPU seconds, the stop time and the index of the settings used.
     """
@@ -145,8 +143,7 @@ def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None, cal=Fa
     stop = trel + cycles * period
     fields = {
         "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(1 / period),
-        "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed or cal else "{vdd_lo}",
-        "HOLD_START": "0" if cal else "{vdd_lo}", "CAL": "{vdd_lo}" if cal else "0",
+        "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed else "{vdd_lo}",
         "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
@@ -246,34 +243,6 @@ def pick(told):
     return band, vc_start, vc_lock, gain, cpu
 
 
-def cal_gain(told, band, vc, gain):
-    """Loop gain at trim code 8 from the calibration leg: eps = K_CAL * K_d * (dvc/dt under I_cal)."""
-    period = told["period"]
-    columns, _, cpu, _, _ = run(told, "open_cal", band, 8, vc, False, CAL_CYCLES, cal=True)
-    time_axis = columns["time"]
-    vc_wave = [p - n for p, n in zip(columns["v(vcp)"], columns["v(vcn)"])]
-
-    # means over whole reference cycles, so the ripple of the switching line cancels
-    def cycle_mean(start):
-        total = 0.0
-        for index in range(1, len(time_axis)):
-            left, right = max(time_axis[index - 1], start), min(time_axis[index], start + period)
-            if right > left:
-                share = (left + right) / 2 - time_axis[index - 1]
-                span = time_axis[index] - time_axis[index - 1]
-                value = vc_wave[index - 1] + (vc_wave[index] - vc_wave[index - 1]) * share / span
-                total += value * (right - left)
-        return total / period
-
-    first, last = 2 * period, (CAL_CYCLES + 1) * period
-    if time_axis[-1] < last + period * 0.999:
-        raise BenchError(f"open_cal: the run ends at {time_axis[-1] * 1e9:.3f} ns, short of its last cycle")
-    slope = (cycle_mean(last) - cycle_mean(first)) / (last - first)
-    if not slope > 0:
-        raise BenchError(f"open_cal: vc falls ({slope * 1e-6:.4f} V/us) with the calibration leg on")
-    return K_CAL * gain * slope, slope, cpu
-
-
 def run_length(eps):
     """Cycles after which the last two window means of a decay from START_ERROR at eps differ by half the bound."""
     ratio = 1 - eps
@@ -291,17 +260,14 @@ def main():
         period = told["period"]
         told["nodeset"] = bias_nodesets(told)
         band, vc_start, vc_lock, gain, cpu_open = pick(told)
-        eps_code8, slope, cpu_cal = cal_gain(told, band, vc_lock, gain)
-        cpu_open += cpu_cal
-        # the logic's tables end at codes 0 and 15 in the same way
-        trim = min(15, max(0, round(16 * EPS_TARGET / eps_code8 - 8)))
-        eps_design = eps_code8 * (8 + trim) / 16
+        trim = round(EPS_TARGET * CF / (gain * I_UNIT) - 8)
+        if not 0 <= trim <= 15:
+            raise BenchError(f"K_d {gain * 1e9:.3f} ns/V asks for trim {trim}, outside 0 to 15")
+        eps_design = (8 + trim) * I_UNIT * gain / CF
         cycles = run_length(min(EPS_SIZING, 0.8 * eps_design)) + 2
         print(f"band = {band}")
         print(f"trim = {trim}")
         print(f"kd_ns_per_v = {gain * 1e9:.4f}")
-        print(f"cal_slope_v_per_us = {slope * 1e-6:.5f}")
-        print(f"eps_cal8 = {eps_code8:.4f}")
         print(f"vc_start_v = {vc_start:.4f}")
         print(f"vc_lock_open_v = {vc_lock:.4f}")
         print(f"eps_design = {eps_design:.4f}")

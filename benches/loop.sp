@@ -35,14 +35,14 @@ Vt2 trim2 0 dc @TRIM2@
 Vt3 trim3 0 dc @TRIM3@
 
 * calibration off, presets released, sampler off
-Vcal   cal     0 dc @CAL@
+Vcal   cal     0 dc 0
 Vappr  appr    0 dc 0
 Vp0    preset0 0 dc 0
 Vp1    preset1 0 dc 0
 Vsen   samp_en 0 dc 0
 
 * hold and arm
-Vhold hold 0 pwl(0 @HOLD_START@ {trel} @HOLD_START@ {trel+30p} {hold_end})
+Vhold hold 0 pwl(0 {vdd_lo} {trel} {vdd_lo} {trel+30p} {hold_end})
 Varm  arm  0 pwl(0 0 {tarm} 0 {tarm+30p} {arm_level})
 
 Xdut refp refn outp outn band0 band1 band2 trim0 trim1 trim2 trim3 cal appr

@@ -311,6 +311,7 @@ The fix is to fit the detector's gain (the pfdgain bench's deck) into the model'
 
 | run | result | cause | fix |
 |---|---|---|---|
+| `.ci/run` on a clean clone of 732ddd0 | RUN4_RESULT | the loop bench at slow, 1 GHz, with its trim now from the calibration leg (code 14), found no DC point for its start run with any of the five solver settings, so the loop rows there gave no value | the loop bench's trim is back on the nominal I_CP and C_f ("leodll design failures", section 15) |
 | `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
 
 ## 14. Detector re-arm, the rxidle DC point at slow and the converter skew
@@ -378,8 +379,13 @@ the detector's re-arm change):
 | 3 | slow, 750 MHz | 5 | 0.0460 | 0.0654 |
 
 Attempt 3 meets loop_eps at the four points, but the specification's eps (I_CP·K_d/C_f at lock after trim)
-then falls to about 0.038, under eps_low, so it is not kept. The bench keeps the logic's trim (attempt 2), and
-loop_eps stays in signoff/pending. The fitted loop gain over the calibration's eps was 1.39 at slow, 1.93 at tt
+then falls to about 0.038, under eps_low, so it is not kept. Attempt 2 went into the clean-clone CI of
+732ddd0 (with this release's detector and pump): the fitted loop gain was 0.1686 and 0.1544 at tt, 0.1489 and
+0.1464 at fast and 0.1912 at slow, 750 MHz (1 GHz and 750 MHz, trims 11, 7, 5, 3 and 14), so the ratio grows
+with the pump current. At slow, 1 GHz the bench chose trim 14, and the open run at the start point found no
+DC point with any of its five solver settings, so the bench failed and the run ended SIGNOFF FAIL. The bench
+is back on the nominal trim of attempt 1, whose DC points were found at every corner, and loop_eps stays in
+signoff/pending. The fitted loop gain over the calibration's eps was 1.39 at slow, 1.93 at tt
 and 1.88 to 1.95 at fast in the CI of f4e2270 (open calibration runs at each corner's band against that run's
 fitted gains). Both can sit inside 0.04 to 0.1 only if the specification's eps is aimed near 0.045 (0.04 plus
 the trim's resolution of about 10 %), where a ratio of 1.95 gives a loop gain of 0.088; that aim is not tried
