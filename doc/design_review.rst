@@ -29,7 +29,7 @@ against the budgets.
      - high
      - ε = K/(72·ΔN) for the span T/9, K/(56·ΔN) for the span T/7.
      - model bench: trim at known ε of 0.05 and 0.1 within one count
-     - met: in the logic bench around the first-cut model the trim at known ε of 0.05 and 0.1 ends within one count (ΔN 40 and 20 against 40.1 and 20.1); the model fitted at each corner trims every reference of 750 MHz to 1 GHz to ε of 0.0587 to 0.0632 at tt, 0.0593 to 0.0637 at slow and 0.0574 to 0.0640 at fast (eps_low, eps_high, model bench by hand). The transistor loop's own gain is higher (loop_eps, open), through the detector's pulse-width gain
+     - met: in the logic bench around the first-cut model the trim at known ε of 0.05 and 0.1 ends within one count (ΔN 40 and 20 against 40.1 and 20.1); the model fitted at each corner trims every reference of 750 MHz to 1 GHz to ε of 0.0611 to 0.0660 at tt, 0.0607 to 0.0651 at slow and 0.0580 to 0.0667 at fast (eps_low, eps_high, model bench, clean-clone CI of 732ddd0). The transistor loop's own gain is higher (loop_eps, open), through the detector's charge gain, the line's memory and the kick at arm
    * - R2
      - A reference of 1.20 ns in a band of 1.00 to 1.30 ns waits for tap 7 at 8T/7 = 1.37 ns, which the band
        never reaches, so the trim never ends; where it ends, a tanh steering curve makes the chord twice the
@@ -58,7 +58,7 @@ against the budgets.
      - medium
      - Probes of ≤ 12 clk_div cycles, an approach leg, a lock count of 32; design to 3.5 µs.
      - model bench: lock_time with a forced retry
-     - met by hand: the model fitted at each corner, around rtl/ctrl.sv, locks from reset in at most 3.69 µs at tt, 3.93 µs at slow and 3.17 µs at fast over nine references, each path with one forced trim failure (lock_time, model bench)
+     - met by hand: the model fitted at each corner, around rtl/ctrl.sv, locks from reset in at most 3.70 µs at tt, 3.83 µs at slow and 3.18 µs at fast over nine references, with one forced trim failure on the slowest path (lock_time, model bench, clean-clone CI of 732ddd0)
    * - R6
      - D₀(V_max) < T < D₁(V_mid): the search ends at band 0, the V_max check fails and oob is flagged for a
        reference that band 1 holds.
@@ -140,7 +140,7 @@ that shows it where the part exists.
      - high
      - Approach leg of 8·I_cal on its own control (`appr`); the lock time recomputed with it.
      - cp bench; model bench: lock_time
-     - met: I_appr 7.9 × I_cal at tt, slow and fast (cp bench, appr_ratio); rtl/ctrl.sv approaches on `appr`, and the model bench's lock from reset, with one forced trim failure on each path, is at most 3.69 µs at tt, 3.93 µs at slow and 3.17 µs at fast (lock_time, model fitted at each corner)
+     - met: I_appr 7.9 × I_cal at tt, slow and fast (cp bench, appr_ratio); rtl/ctrl.sv approaches on `appr`, and the model bench's lock from reset, with one forced trim failure on the slowest path, is at most 3.70 µs at tt, 3.83 µs at slow and 3.18 µs at fast (lock_time, model fitted at each corner, clean-clone CI of 732ddd0)
    * - S6
      - A 50 MHz reference restarts the sequencer forever and is never flagged.
      - medium

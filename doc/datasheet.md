@@ -60,26 +60,28 @@ The main figures of that run at the typical corner are given below.
 | comb | d_B − d_A of one AND, worst of 124 and 167 ps steps | 0.55 ps (1.32 ps at slow) |
 | samp | net offset, rising and falling data | +2.8 and +3.2 ps |
 | samp | line delay moved by samp_en | −0.07 ps |
-| c2c | delay, worst of rise and fall | 106 ps (137 ps at slow) |
-| pfd | up and dn overlap at zero phase | 105.5 ps (145.3 ps at slow) |
-| pfd | reset plus recovery | 355 ps (503 ps at slow) |
-| pfd | path skew, converters included | +0.09 ps |
+| c2c | delay, worst of rise and fall | 111 ps (144 ps at slow) |
+| pfd | up and dn overlap at zero phase | 106.7 ps (146.6 ps at slow) |
+| pfd | reset plus recovery | 201 ps (274 ps at slow) |
+| pfd | path skew, converters included | +0.11 ps |
 | pfd | pulse-width gain, fb 4 ps early and late | 1.22 (1.24 at slow) |
-| cp | I_CP, code 0 / 8 / 15 | 309 / 611 / 869 µA |
-| cp | static UP/DN match, worst of vc −0.4, 0, +0.4 V | 0.03 % |
+| cp | I_CP, code 0 / 15 | 312 / 876 µA |
+| cp | static UP/DN match, worst of vc −0.4, 0, +0.4 V | 0.02 % |
 | cp | net charge of equal 125 ps UP and DN pulses | 0.44 % |
-| cp | differential leak with no pulses | 0.016 µA |
-| cp | common mode through presets, cal ramp and a burst | 26.8 mV |
+| cp | differential leak with no pulses | 0.015 µA |
+| cp | common mode through presets, cal ramp and a burst | 27.0 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
-| bias | start from an all-zero supply ramp | 1.96 µs (2.59 µs at slow) |
-| loop | static phase error, 1 GHz / 750 MHz | 0.155 / 0.211 ps (0.347 ps at slow, 1 GHz) |
-| loop | loop gain fitted to the settling, 1 GHz / 750 MHz | 0.104 / 0.096 |
-| loop | power from both supplies, locked, 1 GHz | 84.8 mW |
+| bias | start from an all-zero supply ramp | 1.95 µs (2.59 µs at slow) |
+| loop | static phase error, 1 GHz / 750 MHz | 0.155 / 0.210 ps (0.282 ps at slow, 750 MHz; no figure at slow, 1 GHz) |
+| loop | loop gain fitted to the settling, 1 GHz / 750 MHz, trim from the calibration leg | 0.1686 / 0.1544 |
+| loop | power from both supplies, locked, 1 GHz | 85.7 mW |
 
 The loop bench's figures for every corner and reference are in the README's second table, from the same run.
-Every closed run of the whole transistor loop took 14 to 23 minutes (wall time in the clean-clone CI of
-5d6b060, after 6 to 15 minutes of open runs), so the loop is judged on transistors alone at every corner and
-the specification's two-run form, which serves only where a run passes 30 minutes, is not used.
+In that run the bench took its trim from the calibration leg, and at slow, 1 GHz its start run found no DC
+point, so that corner has no loop figure; the bench is back on the nominal trim since. Every closed run of the
+whole transistor loop took 18 to 26 minutes of wall time in that run, so the loop is judged on transistors
+alone at every corner and the specification's two-run form, which serves only where a run passes 30 minutes,
+is not used.
 
 ## 4. Limits not met
 
@@ -128,13 +130,13 @@ longest, and at references 2 % and 5 % either side of the band union's edges. Th
 window and the divider and refdet delays are the model's own values. The detector's charge gain and the
 line's memory are fitted by the step bench only (see below), so the model bench's loop settles at the
 specification's ε = I_CP·K_d/C_f. The figures below come from the
-model bench in the clean-clone `.ci/run` of f4e2270 named in the README.
+model bench in the clean-clone `.ci/run` of 732ddd0 named in the README.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| lock from reset, worst reference, forced retry (µs) | 3.69 | 3.93 | 3.17 |
-| ε after trim, least and greatest | 0.0587 to 0.0632 | 0.0593 to 0.0637 | 0.0574 to 0.0640 |
-| bandwidth ε·f_ref/2π, greatest (MHz) | 9.72 | 9.93 | 9.55 |
+| lock from reset, worst reference, forced retry (µs) | 3.70 | 3.83 | 3.18 |
+| ε after trim, least and greatest | 0.0611 to 0.0660 | 0.0607 to 0.0651 | 0.0580 to 0.0667 |
+| bandwidth ε·f_ref/2π, greatest (MHz) | 10.17 | 9.96 | 10.59 |
 | references wrongly flagged or not flagged | 0 | 0 | 0 |
 | random jitter, rms from 10 kHz to f_ref/2, estimate (ps) | 0.73 | 0.89 | 0.64 |
 
@@ -187,7 +189,7 @@ With 20 fixed-seed mismatch samples at tt, the tap steps have a sigma of 1.95 to
 budget 1.0 ps), the AND gates' skew about ±7 ps at 3σ (andmis, budget ±3 ps), the pump's source pair −2.30
 to +1.81 % at 3σ (cpmatch, budget ±1 %), and the converter and detector path skew −22.8 to +23.4 ps at 3σ
 (c2c bench, budget ±3 ps). These are listed in signoff/pending. The pump's sinks, with 4 µm long units, match
-within −0.63 to +0.57 % at 3σ (cpmatch, on a copy of the circuits before the merge). The kit draws its
+within −0.63 to +0.57 % at 3σ (cpmatch, clean-clone `.ci/run` of 732ddd0). The kit draws its
 npn13G2 area and its MOS length error once an instance, whatever Nx, m or ng, so only separate instances
 average; the attempts so far are in "leodll design failures", section 17.
 
