@@ -192,7 +192,7 @@ plan that was revised after it.
      - Start near lock from the bench's own open runs with a known error, the settled test of U4, the cost
        printed.
      - loop bench: spe_ps, eps, both window means, cpu_s_per_ns
-     - the loop bench picks its band and trim by its own open runs, starts 30 ps short, fits ε and prints both window means and its cost: 5.4 to 5.8 s of CPU a simulated ns at tt, 15 to 16 minutes for 166 cycles at 1 GHz (loop bench, tt, 1 GHz, this release); a trim from the calibration leg lost the start run's DC point at slow, 1 GHz, and was reverted
+     - the loop bench picks its band and trim by its own open runs, starts 30 ps short, fits ε and prints both window means and its cost: 5.4 to 5.8 s of CPU a simulated ns at tt, 15 to 16 minutes for 166 cycles at 1 GHz (loop bench, tt, 1 GHz, this release); at slow, 1 GHz the start run has found no DC point since this release's pump and detector changes
    * - T5
      - The line bench's own npn driver stopped every transient at fast, 125 °C, so the range rows had no
        figure there.

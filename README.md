@@ -23,10 +23,10 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 732ddd0
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
 2026-12-21 and ended SIGNOFF FAIL in 68 minutes on 8 cores: 58 of its 85 items passed, and all three
-planted faults were caught. It failed because the loop bench, with a trim taken from the calibration leg, found no
-DC point for its start run at slow, 1 GHz, so static_phase gave no value there; every other failed row was listed in
-signoff/pending. The bench's trim is back on the nominal pump current since (see "leodll design failures", section
-15), and the clean-clone run of 208f072, which has that change, had not finished when this table was written. Only SIGNOFF PASS is
+planted faults were caught. It failed because the loop bench found no DC point for its start run at slow, 1 GHz, so
+static_phase gave no value there; every other failed row was listed in signoff/pending. The run of 208f072, with the
+bench back on its nominal trim, lost the same DC point (trim 9), so the cause is in this release's pump or detector
+change, not in the trim ("leodll design failures", section 13); static_phase is listed in signoff/pending since. Only SIGNOFF PASS is
 signed off, and SIGNOFF OPEN would mean that every failed row is listed with its reason in signoff/pending. Every figure is from the schematic or
 from the model fitted to it; no block is drawn yet. "Not measured" means that the bench gave no figure there:
 the combiner, ripple and phase-step benches are kept out of CI for their time (`make comb`, `make ripple`,

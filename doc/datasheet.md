@@ -78,7 +78,8 @@ The main figures of that run at the typical corner are given below.
 
 The loop bench's figures for every corner and reference are in the README's second table, from the same run.
 In that run the bench took its trim from the calibration leg, and at slow, 1 GHz its start run found no DC
-point, so that corner has no loop figure; the bench is back on the nominal trim since. Every closed run of the
+point, so that corner has no loop figure. The bench is back on the nominal trim since, and the run of 208f072 lost
+the same DC point, so the cause lies in this release's pump or detector change. Every closed run of the
 whole transistor loop took 18 to 26 minutes of wall time in that run, so the loop is judged on transistors
 alone at every corner and the specification's two-run form, which serves only where a run passes 30 minutes,
 is not used.

@@ -311,7 +311,8 @@ The fix is to fit the detector's gain (the pfdgain bench's deck) into the model'
 
 | run | result | cause | fix |
 |---|---|---|---|
-| `.ci/run` on a clean clone of 732ddd0 | SIGNOFF FAIL, 58 of 85 spec items, faults 3 of 3 (the calibration-mirror fault caught on eps_low), 68 minutes, of which 19 were the faults | the loop bench at slow, 1 GHz, with its trim now from the calibration leg (code 14), found no DC point for its start run with any of the five solver settings, so the loop rows there gave no value | the loop bench's trim is back on the nominal I_CP and C_f ("leodll design failures", section 15) |
+| `.ci/run` on a clean clone of 208f072 (not finished when this was written) | the loop bench at slow, 1 GHz failed again | the start run at trim 9 found no DC point with any of the five solver settings ("Dynamic gmin stepping failed", then a singular matrix in the bias block), though the same run converged in the CI of f4e2270; between the two, the pump sinks became 4 µm long and the detector got its re-arm pmos | not mended; static_phase is listed in signoff/pending |
+| `.ci/run` on a clean clone of 732ddd0 | SIGNOFF FAIL, 58 of 85 spec items, faults 3 of 3 (the calibration-mirror fault caught on eps_low), 68 minutes, of which 19 were the faults | the loop bench at slow, 1 GHz, with its trim now from the calibration leg (code 14), found no DC point for its start run with any of the five solver settings, so the loop rows there gave no value | the loop bench's trim was put back on the nominal I_CP and C_f (section 15), which did not mend it: see the next row |
 | `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
 
 ## 14. Detector re-arm, the rxidle DC point at slow and the converter skew
@@ -384,8 +385,9 @@ then falls to about 0.038, under eps_low, so it is not kept. Attempt 2 went into
 0.1464 at fast and 0.1912 at slow, 750 MHz (1 GHz and 750 MHz, trims 11, 7, 5, 3 and 14), so the ratio grows
 with the pump current. At slow, 1 GHz the bench chose trim 14, and the open run at the start point found no
 DC point with any of its five solver settings, so the bench failed and the run ended SIGNOFF FAIL. The bench
-is back on the nominal trim of attempt 1, whose DC points were found at every corner, and loop_eps stays in
-signoff/pending. The fitted loop gain over the calibration's eps was 1.39 at slow, 1.93 at tt
+was put back on the nominal trim of attempt 1 for that reason, but the clean-clone run of 208f072 lost the same
+DC point at trim 9, so the trim was not the cause (section 13). Which trim the bench should use is open, and
+loop_eps stays in signoff/pending. The fitted loop gain over the calibration's eps was 1.39 at slow, 1.93 at tt
 and 1.88 to 1.95 at fast in the CI of f4e2270 (open calibration runs at each corner's band against that run's
 fitted gains). Both can sit inside 0.04 to 0.1 only if the specification's eps is aimed near 0.045 (0.04 plus
 the trim's resolution of about 10 %), where a ratio of 1.95 gives a loop gain of 0.088; that aim is not tried
