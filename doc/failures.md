@@ -311,7 +311,7 @@ The fix is to fit the detector's gain (the pfdgain bench's deck) into the model'
 
 | run | result | cause | fix |
 |---|---|---|---|
-| `.ci/run` on a clean clone of 208f072 (stopped once this had shown, to make way for the run of 842e9b1) | the loop bench at slow, 1 GHz failed again | the start run at trim 9 found no DC point with any of the five solver settings ("Dynamic gmin stepping failed", then a singular matrix in the bias block), though the same run converged in the CI of f4e2270; between the two, the pump sinks became 4 µm long and the detector got its re-arm pmos | not mended; static_phase is listed in signoff/pending |
+| `.ci/run` on a clean clone of 208f072 (stopped once this had shown, to make way for the run of 842e9b1) | the loop bench at slow, 1 GHz failed again | the start run at trim 9 found no DC point with any of the five solver settings ("Dynamic gmin stepping failed", then a singular matrix in the bias block), though the same run converged in the CI of f4e2270; between the two, the pump sinks became 4 µm long and the detector got its re-arm pmos. On copies of the deck a plain op of the whole loop converges, while the transient's initial point with vcp and vcn held by .ic fails, also with the old pump sinks put back | not mended; static_phase is listed in signoff/pending |
 | `.ci/run` on a clean clone of 732ddd0 | SIGNOFF FAIL, 58 of 85 spec items, faults 3 of 3 (the calibration-mirror fault caught on eps_low), 68 minutes, of which 19 were the faults | the loop bench at slow, 1 GHz, with its trim now from the calibration leg (code 14), found no DC point for its start run with any of the five solver settings, so the loop rows there gave no value | the loop bench's trim was put back on the nominal I_CP and C_f (section 15), which did not mend it: see the next row |
 | `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
 
