@@ -42,22 +42,14 @@ class StepError(Exception):
 
 def step_source(path, period, edges, step_edge):
     """The forwarded clock as a PWL pair whose rising edges from step_edge on come STEP later."""
-    ref = fit.reference_params()
-    low, high = ref["ref_cm"] - ref["ref_pp"] / 2, ref["ref_cm"] + ref["ref_pp"] / 2
-    points = {"p": [(0.0, low)], "n": [(0.0, high)]}
-    for index in range(edges):
-        # the step moves whole cycles: the low phase before step_edge takes it
-        rise = ref["ref_td"] + index * period + (STEP if index >= step_edge else 0.0)
-        fall = rise + period / 2
-        for side, (off, on) in (("p", (low, high)), ("n", (high, low))):
-            points[side] += [(rise, off), (rise + ref["ref_tr"], on), (fall, on), (fall + ref["ref_tr"], off)]
+    # the step moves whole cycles: the low phase before step_edge takes it
+    clock = fit.clock_pwl(period, [0.0] * step_edge + [STEP] * (edges - step_edge))
     with open(path, "w") as handle:
         handle.write("* forwarded clock with a phase step, written by benches/step.py\n")
         for side in ("p", "n"):
-            pairs = " ".join(f"{time:.6e} {value:.4f}" for time, value in points[side])
-            handle.write(f"Vref{side} refs{side} 0 pwl({pairs})\n")
+            handle.write(f"Vref{side} refs{side} 0 pwl({clock[side]})\n")
             handle.write(f"Rref{side} refs{side} ref{side} 50\n")
-    return ref["ref_td"] + step_edge * period
+    return fit.reference_params()["ref_td"] + step_edge * period
 
 
 def normalized(errors, step_index):
