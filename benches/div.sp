@@ -26,7 +26,9 @@ Cpadp refp 0 50f
 Cpadn refn 0 50f
 
 * device under test
-Xdiv rxp rxn divp divn vbn vdd_div 0 div8
+* the IP's reset: low at the DC point, released after two reference cycles
+Vrst rst_n 0 pwl(0 0 {2*tref} 0 {2*tref+30p} {vdd_lo})
+Xdiv rxp rxn divp divn rst_n vbn vdd_div vdd_lo 0 div8
 
 * loads: the converter, and the lead cell of the line at vc = 0 in band 0
 Xc2c divp divn clk_div vbn vdd_load vdd_lo 0 c2c
@@ -38,7 +40,7 @@ XCln lead_n 0 cparasitic c=20f
 .control
 set num_threads=1
 
-* DC state: smallest |qp - qn| over the six latches
+* DC state, reset held: smallest |qp - qn| over the six latches
 op
 let balance = vector(6)
 let balance[0] = abs(v(xdiv.xs1.mp) - v(xdiv.xs1.mn))

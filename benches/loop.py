@@ -4,12 +4,15 @@
 # ---------------------------------------------------------------------------
 """Whole transistor loop: band and trim picked by the bench's own open runs, then one closed run.
 
-Runs as a signoff command bench. Open runs hold the pump and keep arm low, with the loop capacitors started at a
-chosen vc, and measure the line delay from tap 0 to tap 8. The band is the one whose delay at vc = 0 is nearest
-one reference period; three open runs in that band give the delay against vc, from which the start value (the
-line short by START_ERROR) and the line gain K_d follow. The trim code sets I_CP = 40 uA x (8 + code) for a loop
-gain of EPS_TARGET with the design's C_f. One more open run at the start value measures the start error, and the
-closed run, sized from the gain and that error, starts from the same state.
+Runs as a signoff command bench. Every run starts from the whole loop's DC point in the start state that the
+sequence gives it (pump held, one preset on, arm low, divider in reset), which has one solution; no node is set
+by .ic. Open runs keep the preset and measure the line delay from tap 0 to tap 8 at V_min, V_mid or V_max. The
+band is the one whose delay at V_mid is nearest one reference period; its delays at the three presets give the
+delay against vc, from which the vc of lock and the line gain K_d follow. The trim code sets
+I_CP = 40 uA x (8 + code) for a loop gain of EPS_TARGET with the design's C_f. The closed run is released from
+V_min, as the sequence's acquire step is, so tap 8 starts early by T - D(V_min), at least MIN_START_ERROR; the
+loop gain is fitted from the first comparison within FIT_FROM of lock (and never before the third), so neither
+the slew from V_min nor the first comparison's kick enters it.
 """
 import math
 import os
@@ -25,11 +28,15 @@ import measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "benches", "loop.sp")
 
-VCM = 1.2                # common mode of vcp and vcn, V
-VC_PROBE = (-0.4, 0.2)   # vc of the open runs either side of 0, V: the start needs the longer reach
-# The line starts short by this (tap 8 early), inside the architecture's 20 to 40 ps: the PFD's arm rule then
-# pairs the first tap 8 edge after arm with the tap 0 edge that follows it.
-START_ERROR = 30e-12
+# The presets, as preset[1:0] codes, and the vc each holds at DC (vpre_lo - vpre_hi and back, V)
+PRESETS = {"min": (1, -0.4), "mid": (2, 0.0), "max": (3, 0.4)}
+# Released at V_min, the line must start short (tap 8 early) by at least this, the architecture's 20 ps: the
+# PFD's arm rule then pairs the first tap 8 edge after arm with the tap 0 edge that follows it.
+MIN_START_ERROR = 20e-12
+# The loop gain is fitted from the first comparison (third or later) within this of the final error: the slew
+# from V_min crosses a wide stretch of the tuning curve, and the first comparison after arm kicks vc.
+FIT_FROM = 30e-12
+FIT_SKIP = 2
 EPS_TARGET = 0.063
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
 CF = 5e-12               # C_f a side, F
@@ -119,47 +126,58 @@ def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
 
 
-# Solver settings tried in turn while the DC point fails. gmin stepping of the whole loop from zero is
-# sensitive to small changes of the start state: each deck that failed with one of these converged with another.
+# Solver settings tried in turn while the DC point fails; the bench counts how many it needed (loop.dc_tries),
+# and the first must serve. KLU's gmin stepping of the whole loop stalled with 1 Tohm shunts on every node at
+# some presets and corners (in the bias core or in the sampler's idle converters), so they come only later.
 RECIPES = [
-    ("klu rshunt=1e12", False),
-    ("klu rshunt=1e12 gmin=1e-11", True),
+    ("klu", False),
+    ("klu", True),
     ("klu rshunt=1e12", True),
+    ("klu rshunt=1e12 gmin=1e-11", True),
     ("klu rshunt=1e12 gmin=1e-10", False),
-    ("klu rshunt=1e12 gmin=1e-10", True),
 ]
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
-def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None):
-    """One run of the loop deck, trying the solver settings from RECIPES[first] on.
+def deck_text(told, name, band, trim, preset, closed, cycles, recipe=0, refsrc=None):
+    """The loop deck from the start state with PRESETS[preset] on, under the solver settings RECIPES[recipe].
 
     refsrc is the include that holds the forwarded clock source (default benches/refsrc.inc).
-
-    Returns the wrdata columns, the power, the CPU seconds, the stop time and the index of the settings used.
+    Returns the deck's text and its stop time.
     """
     period = told["period"]
     trel = 2 * period
     stop = trel + cycles * period
+    options, nodeset = RECIPES[recipe]
     fields = {
         "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(1 / period),
         "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed else "{vdd_lo}",
-        "ARM_LEVEL": "{vdd_lo}" if closed else "0", "VCP": f"{VCM + vc / 2:.6f}", "VCN": f"{VCM - vc / 2:.6f}",
+        "ARM_LEVEL": "{vdd_lo}" if closed else "0",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
         "REFSRC": refsrc or os.path.join(ROOT, "benches", "refsrc.inc"),
+        "OPTIONS": options, "NODESET": f".include {told['nodeset']}" if nodeset else "* no start values",
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
-    template = open(TEMPLATE).read()
+    preset_codes = codes(PRESETS[preset][0], 2, "PRESET", told["vdd_lo"])
+    fields |= preset_codes | {f"{key}_END": "0" if closed else value for key, value in preset_codes.items()}
+    text = open(TEMPLATE).read()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if re.search(r"@[A-Z][A-Z_0-9]*@", text.split("\n", 6)[-1]):
+        raise BenchError(f"{name}: a field of the template was not filled")
+    return text, stop
+
+
+def run(told, name, band, trim, preset, closed, cycles, first=0, refsrc=None):
+    """One run of the loop deck from the start state with PRESETS[preset] on, trying the solver settings from
+    RECIPES[first] on.
+
+    Returns the wrdata columns, the power, the CPU seconds, the stop time and the index of the settings used.
+    """
     cpu = 0.0
-    for attempt, (options, nodeset) in list(enumerate(RECIPES))[first:]:
-        fields["OPTIONS"] = options
-        fields["NODESET"] = f".include {told['nodeset']}" if nodeset else "* no start values"
-        text = template
-        for key, value in fields.items():
-            text = text.replace(f"@{key}@", str(value))
-        if re.search(r"@[A-Z][A-Z_0-9]*@", text.split("\n", 6)[-1]):
-            raise BenchError(f"{name}: a field of the template was not filled")
+    for attempt in range(first, len(RECIPES)):
+        text, stop = deck_text(told, name, band, trim, preset, closed, cycles, attempt, refsrc)
         deck = os.path.join(told["dir"], f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
@@ -172,6 +190,7 @@ def run(told, name, band, trim, vc, closed, cycles, first=0, refsrc=None):
         if done.returncode == 0 or not any(phrase in output for phrase in DC_FAILED):
             break
         os.replace(log_path, os.path.join(told["dir"], f"{name}.dc{attempt}.log"))
+        options, nodeset = RECIPES[attempt]
         print(f"{name}: no DC point with '{options}'{' and the bias start values' if nodeset else ''}",
               file=sys.stderr)
     if done.returncode != 0 or "rror" in output and "power_mw" not in output:
@@ -197,61 +216,69 @@ def line_delay(columns, period):
 
 
 def pick(told):
-    """Band by binary search at vc = 0, then the delay against vc in that band."""
+    """Band by binary search at V_mid, then the delay against vc in that band from its three presets."""
     period = told["period"]
-    cpu, delays = 0.0, {}
+    cpu, delays, tries = 0.0, {}, [0]
 
-    def delay(band, vc):
+    def delay(band, preset):
         nonlocal cpu
-        if (band, vc) not in delays:
+        if (band, preset) not in delays:
             # 4.5 periods: the third wavefront has reached tap 8
-            columns, _, seconds, _, _ = run(told, f"open_b{band}_{vc:+.2f}", band, 8, vc, False, 2.5)
+            columns, _, seconds, _, attempt = run(told, f"open_b{band}_{preset}", band, 8, preset, False, 2.5)
             cpu += seconds
+            tries[0] = max(tries[0], attempt + 1)
             try:
-                delays[band, vc] = line_delay(columns, period)
+                delays[band, preset] = line_delay(columns, period)
             except BenchError:
                 # a band that drops edges at this reference is far too long for it
-                delays[band, vc] = math.inf
-            print(f"open: band {band}, vc {vc:+.2f} V, delay {delays[band, vc] * 1e12:.1f} ps", file=sys.stderr)
-        return delays[band, vc]
+                delays[band, preset] = math.inf
+            print(f"open: band {band}, V_{preset}, delay {delays[band, preset] * 1e12:.1f} ps", file=sys.stderr)
+        return delays[band, preset]
 
     band = 0
     for bit in (2, 1, 0):
-        if delay(band | 1 << bit, 0.0) <= period:
+        if delay(band | 1 << bit, "mid") <= period:
             band |= 1 << bit
-    if delay(band, 0.0) < period and band < 7 and abs(delay(band + 1, 0.0) - period) < period - delay(band, 0.0):
+    if delay(band, "mid") < period and band < 7 and \
+            abs(delay(band + 1, "mid") - period) < period - delay(band, "mid"):
         band += 1
-    low, high = delay(band, VC_PROBE[0]), delay(band, VC_PROBE[1])
-    middle = delay(band, 0.0)
-    if not low < period - START_ERROR or not high > period:
-        raise BenchError(f"band {band} spans {low * 1e12:.1f} to {high * 1e12:.1f} ps: it does not hold the start and lock")
-    # quadratic through the three points, solved for the start delay and the lock point
-    points = [(VC_PROBE[0], low), (0.0, middle), (VC_PROBE[1], high)]
+    low, middle, high = (delay(band, preset) for preset in ("min", "mid", "max"))
+    if not low < period - MIN_START_ERROR or not high > period:
+        raise BenchError(f"band {band} spans {low * 1e12:.1f} to {high * 1e12:.1f} ps: released at V_min it does not "
+                         f"start {MIN_START_ERROR * 1e12:.0f} ps short, or it does not reach lock")
+    # quadratic through the three points, solved for the lock point
+    points = [(PRESETS[preset][1], value) for preset, value in (("min", low), ("mid", middle), ("max", high))]
 
     def curve(vc):
         return sum(d * math.prod((vc - x2) / (x1 - x2) for x2, _ in points if x2 != x1) for x1, d in points)
 
-    def solve(target):
-        lo, hi = VC_PROBE
-        for _ in range(60):
-            mid = (lo + hi) / 2
-            lo, hi = (mid, hi) if curve(mid) < target else (lo, mid)
-        return (lo + hi) / 2
-
-    vc_lock, vc_start = solve(period), solve(period - START_ERROR)
+    lo, hi = PRESETS["min"][1], PRESETS["max"][1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if curve(mid) < period else (lo, mid)
+    vc_lock = (lo + hi) / 2
     gain = (curve(vc_lock + 0.01) - curve(vc_lock - 0.01)) / 0.02
-    return band, vc_start, vc_lock, gain, cpu
+    return band, period - low, vc_lock, gain, cpu, tries[0]
 
 
-def run_length(eps):
-    """Cycles after which the last two window means of a decay from START_ERROR at eps differ by half the bound."""
+def run_length(eps, start_error):
+    """Cycles after which the last two window means of a decay from start_error at eps differ by half the bound."""
     ratio = 1 - eps
     for cycles in range(2 * WINDOW, 2000):
-        first = sum(START_ERROR * ratio ** n for n in range(cycles - 2 * WINDOW, cycles - WINDOW)) / WINDOW
-        last = sum(START_ERROR * ratio ** n for n in range(cycles - WINDOW, cycles)) / WINDOW
+        first = sum(start_error * ratio ** n for n in range(cycles - 2 * WINDOW, cycles - WINDOW)) / WINDOW
+        last = sum(start_error * ratio ** n for n in range(cycles - WINDOW, cycles)) / WINDOW
         if first - last < SETTLED_PS * 1e-12 / 2:
             return cycles
-    raise BenchError(f"a loop gain of {eps} does not settle in 2000 cycles")
+    raise BenchError(f"a loop gain of {eps} does not settle from {start_error * 1e12:.0f} ps in 2000 cycles")
+
+
+def fit_start(errors):
+    """Index of the first comparison, the third or later, within FIT_FROM of the last window's mean."""
+    final = sum(errors[-WINDOW:]) / WINDOW
+    for index in range(FIT_SKIP, len(errors)):
+        if abs(errors[index] - final) <= FIT_FROM:
+            return index
+    raise BenchError(f"no comparison came within {FIT_FROM * 1e12:.0f} ps of the final error")
 
 
 def main():
@@ -259,31 +286,29 @@ def main():
         told = environment()
         period = told["period"]
         told["nodeset"] = bias_nodesets(told)
-        band, vc_start, vc_lock, gain, cpu_open = pick(told)
+        band, start_error, vc_lock, gain, cpu_open, tries = pick(told)
         trim = round(EPS_TARGET * CF / (gain * I_UNIT) - 8)
         if not 0 <= trim <= 15:
             raise BenchError(f"K_d {gain * 1e9:.3f} ns/V asks for trim {trim}, outside 0 to 15")
         eps_design = (8 + trim) * I_UNIT * gain / CF
-        cycles = run_length(min(EPS_SIZING, 0.8 * eps_design)) + 2
+        cycles = run_length(min(EPS_SIZING, 0.8 * eps_design), start_error) + 2
         print(f"band = {band}")
         print(f"trim = {trim}")
         print(f"kd_ns_per_v = {gain * 1e9:.4f}")
-        print(f"vc_start_v = {vc_start:.4f}")
+        print(f"start_delay_ps = {(period - start_error) * 1e12:.2f}")
         print(f"vc_lock_open_v = {vc_lock:.4f}")
         print(f"eps_design = {eps_design:.4f}")
         print(f"cycles = {cycles}")
         sys.stdout.flush()
 
-        # The same start state open: its delay gives the start error, and the closed run's DC point, which is
-        # the same, is solved with the settings that served here (a solver can tell apart starts of 2 mV).
-        columns, _, cpu_start, _, recipe = run(told, "open_start", band, trim, vc_start, False, 2.5)
-        print(f"start_delay_ps = {line_delay(columns, period) * 1e12:.2f}")
-        sys.stdout.flush()
-
         started = time.time()
-        columns, power, cpu, stop, _ = run(told, "loop", band, trim, vc_start, True, cycles, recipe)
-        result = measure.loop_figures(columns, period, "xdut.", 3 * period, WINDOW)
-        print(f"start_error_ps = {result['start'] * 1e12:.3f}")
+        columns, power, cpu, stop, attempt = run(told, "loop", band, trim, "min", True, cycles)
+        tries = max(tries, attempt + 1)
+        errors = measure.loop_errors(columns, period, "xdut.", 3 * period)
+        first = fit_start(errors)
+        result = measure.settling(errors[first:], WINDOW)
+        print(f"start_error_ps = {errors[0] * 1e12:.3f}")
+        print(f"fit_from = {first}")
         print(f"eps = {result['eps']:.4f}")
         print(f"window1_ps = {result['first'] * 1e12:.3f}")
         print(f"window2_ps = {result['last'] * 1e12:.3f}")
@@ -291,8 +316,9 @@ def main():
         print(f"vc_end_v = {columns['v(vcp)'][-1] - columns['v(vcn)'][-1]:.4f}")
         print(f"cm_end_v = {(columns['v(vcp)'][-1] + columns['v(vcn)'][-1]) / 2:.4f}")
         print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
-        print(f"cpu_open_s = {cpu_open + cpu_start:.1f}")
+        print(f"cpu_open_s = {cpu_open:.1f}")
         print(f"wall_s = {time.time() - started:.0f}")
+        print(f"dc_tries = {tries}")
         if power is None:
             raise BenchError("the closed run printed no power")
         if not result["settled"]:

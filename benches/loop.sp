@@ -2,10 +2,13 @@ leodll whole transistor loop
 * ---------------------------------------------------------------------------
 * loop.sp : whole transistor loop, open or closed
 * ---------------------------------------------------------------------------
-* A template: benches/loop.py fills the fields between @ signs. The loop starts from its
-* own DC operating point with the pump held, arm low and the loop capacitors
-* at the start value of vc; hold falls at trel and arm rises one reference
-* period later. An open run keeps hold high and arm low throughout.
+* A template: benches/loop.py fills the fields between @ signs. The loop starts
+* from its own DC operating point in the start state the sequence gives it: the
+* pump held, one preset on, arm low and the divider in reset (rst_n low). That
+* state has one DC solution; no node is set by .ic. The divider's reset is
+* released half a period in. An open run keeps the preset, hold high and arm
+* low throughout. A closed run releases the preset and hold at trel, as the
+* sequence's acquire step does from V_min, and arm rises one period later.
 
 .include @HEADER@
 .include @NETLIST@
@@ -34,19 +37,24 @@ Vt1 trim1 0 dc @TRIM1@
 Vt2 trim2 0 dc @TRIM2@
 Vt3 trim3 0 dc @TRIM3@
 
-* calibration off, presets released, sampler off
+* calibration off, sampler off
 Vcal   cal     0 dc 0
 Vappr  appr    0 dc 0
-Vp0    preset0 0 dc 0
-Vp1    preset1 0 dc 0
 Vsen   samp_en 0 dc 0
+
+* the preset in force at the start, kept by an open run and released by a closed one
+Vp0    preset0 0 pwl(0 @PRESET0@ {trel} @PRESET0@ {trel+30p} @PRESET0_END@)
+Vp1    preset1 0 pwl(0 @PRESET1@ {trel} @PRESET1@ {trel+30p} @PRESET1_END@)
+
+* the IP's reset, released half a period in
+Vrst   rst_n   0 pwl(0 0 {0.5/fref} 0 {0.5/fref+30p} {vdd_lo})
 
 * hold and arm
 Vhold hold 0 pwl(0 {vdd_lo} {trel} {vdd_lo} {trel+30p} {hold_end})
 Varm  arm  0 pwl(0 0 {tarm} 0 {tarm+30p} {arm_level})
 
 Xdut refp refn outp outn band0 band1 band2 trim0 trim1 trim2 trim3 cal appr
-+ preset0 preset1 hold arm samp_en s1 s2 s3 s4 s5 s6 s7 s8 s9 win ref_ok clk_div
++ preset0 preset1 hold arm samp_en rst_n s1 s2 s3 s4 s5 s6 s7 s8 s9 win ref_ok clk_div
 + vcp vcn vdd vdd_lo 0 leodll
 
 * link sampler load
@@ -54,14 +62,10 @@ Cload outp outn 60f
 
 * KLU: with the default solver one open run at tt stopped 0.6 ns after the
 * third reference edge with "timestep too small"; KLU and a 10 ps step
-* both run through. The bench tries its solver settings in turn (1 Tohm
-* shunts, a raised gmin, the bias block's own DC point as start values)
-* until the whole loop's DC point converges.
+* both run through. The bench counts the solver settings it needed for the
+* DC point (loop.dc_tries, a row at 1): the first should always serve.
 .option @OPTIONS@
 @NODESET@
-
-* start value of the loop capacitors
-.ic v(vcp)=@VCP@ v(vcn)=@VCN@
 
 .control
 set num_threads=1

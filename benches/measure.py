@@ -143,12 +143,17 @@ def reference_period(environment):
     return 1 / frequency
 
 
-def loop_figures(columns, period, prefix="xdut.", release=0.0, window_cycles=32):
-    """Per-cycle error of tap 8 against the nearest tap 0 after release, its fit and its window means."""
+def loop_errors(columns, period, prefix="xdut.", release=0.0):
+    """Per-cycle error of tap 8 against the nearest tap 0 after release."""
     tap = f"v({prefix}tap"
     tap0 = crossings(columns["time"], differential(columns, tap + "0p)", tap + "0n)"))
     tap8 = crossings(columns["time"], differential(columns, tap + "8p)", tap + "8n)"))
-    errors = phase_errors([t for t in tap0 if t > release - period / 2], [t for t in tap8 if t > release], period)
+    return phase_errors([t for t in tap0 if t > release - period / 2], [t for t in tap8 if t > release], period)
+
+
+def loop_figures(columns, period, prefix="xdut.", release=0.0, window_cycles=32):
+    """Per-cycle error of tap 8 against the nearest tap 0 after release, its fit and its window means."""
+    errors = loop_errors(columns, period, prefix, release)
     result = settling(errors, window_cycles)
     result["start"], result["cycles"] = errors[0], len(errors)
     return result

@@ -45,7 +45,9 @@ Cpadp refp 0 50f
 Cpadn refn 0 50f
 
 * blocks
-Xdiv rxp rxn divp divn vbn vdd 0 div8
+* the IP's reset: low at the DC point, released at 20 ns, before edges are counted
+Vrst rst_n 0 pwl(0 0 20n 0 20.03n {vdd_lo})
+Xdiv rxp rxn divp divn rst_n vbn vdd vdd_lo 0 div8
 Xc2c divp divn clk_div vbn vdd vdd_lo 0 c2c
 Xdet clk_div ref_ok vbn vdd vdd_lo 0 refdet
 XCclk clk_div 0 cparasitic c=10f

@@ -2,10 +2,11 @@
 * leodll.spice : leodll top level, every analog block wired
 * ---------------------------------------------------------------------------
 * The logic's outputs (band, trim, cal, appr, preset, hold, arm, samp_en) are
-* pins here. vcp and vcn are brought out as analog test pins.
+* pins here. rst_n is the IP's reset (1.2 V, low = reset), the pin that also
+* resets ctrl: it holds the divider in a defined state. vcp and vcn are brought out as analog test pins.
 
 .subckt leodll refp refn outp outn
-+ band0 band1 band2 trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold arm samp_en
++ band0 band1 band2 trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold arm samp_en rst_n
 + s1 s2 s3 s4 s5 s6 s7 s8 s9 win ref_ok clk_div vcp vcn
 + vdd vdd_lo vss
 
@@ -44,7 +45,7 @@ Xcp up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vcp vcn
 Xcf vcp vcn vss cf
 
 * logic clock and reference detector
-Xdiv rxp rxn divp divn vbn vdd vss div8
+Xdiv rxp rxn divp divn rst_n vbn vdd vdd_lo vss div8
 Xc2cdiv divp divn clk_div vbn vdd vdd_lo vss c2c
 Xrefdet clk_div ref_ok vbn vdd vdd_lo vss refdet
 .ends leodll

@@ -17,18 +17,39 @@ def test_codes_are_binary_lsb_first():
 
 
 def test_run_length_grows_as_the_gain_falls():
-    fast, slow = loop.run_length(0.1), loop.run_length(0.04)
+    fast, slow = loop.run_length(0.1, 30e-12), loop.run_length(0.04, 30e-12)
     assert 2 * loop.WINDOW < fast < slow
     ratio = 1 - 0.063
-    cycles = loop.run_length(0.063)
-    first = sum(loop.START_ERROR * ratio ** n for n in range(cycles - 64, cycles - 32)) / 32
-    last = sum(loop.START_ERROR * ratio ** n for n in range(cycles - 32, cycles)) / 32
+    cycles = loop.run_length(0.063, 30e-12)
+    first = sum(30e-12 * ratio ** n for n in range(cycles - 64, cycles - 32)) / 32
+    last = sum(30e-12 * ratio ** n for n in range(cycles - 32, cycles)) / 32
     assert first - last < loop.SETTLED_PS * 1e-12
+
+
+def test_run_length_grows_with_the_start_error():
+    assert loop.run_length(0.063, 120e-12) > loop.run_length(0.063, 30e-12) + 15
 
 
 def test_run_length_refuses_a_dead_loop():
     with pytest.raises(loop.BenchError):
-        loop.run_length(0.0005)
+        loop.run_length(0.0005, 30e-12)
+
+
+def test_fit_starts_at_the_first_comparison_near_lock():
+    errors = [-100e-12 * 0.9 ** n + 0.2e-12 for n in range(120)]
+    first = loop.fit_start(errors)
+    assert abs(errors[first] - 0.2e-12) <= loop.FIT_FROM < abs(errors[first - 1] - 0.2e-12)
+
+
+def test_fit_never_starts_before_the_third_comparison():
+    errors = [1e-12, -20e-12] + [0.1e-12] * 100
+    assert loop.fit_start(errors) == loop.FIT_SKIP
+
+
+def test_fit_start_fails_when_nothing_comes_near():
+    errors = [-200e-12 + (n % 2) * 400e-12 for n in range(100)]
+    with pytest.raises(loop.BenchError):
+        loop.fit_start(errors)
 
 
 def columns_with_delay(delay, start=0.2e-9, period=1e-9, step=2e-12, cycles=6):
@@ -79,3 +100,28 @@ def test_resistor_only_nodes_of_one_cell():
                          ".ends other\n")
         assert loop.resistor_only_nodes(path, "bias") == {"tap"}
         assert loop.resistor_only_nodes(path, "other") == {"lone"}
+
+
+def told_for_decks(folder):
+    return {"dir": folder, "header": "header.spice", "netlist": "cells.spice", "vdd": "2.5", "vdd_lo": "1.2",
+            "period": 1e-9, "nodeset": os.path.join(folder, "bias.nodeset")}
+
+
+@pytest.mark.parametrize("preset, levels", [("min", ("1.2", "0")), ("mid", ("0", "1.2")), ("max", ("1.2", "1.2"))])
+def test_deck_holds_the_preset_open_and_releases_it_closed(preset, levels):
+    with tempfile.TemporaryDirectory() as folder:
+        text, _ = loop.deck_text(told_for_decks(folder), "x", 3, 8, preset, False, 2)
+        assert f"Vp0    preset0 0 pwl(0 {levels[0]} {{trel}} {levels[0]} {{trel+30p}} {levels[0]})" in text
+        assert f"Vp1    preset1 0 pwl(0 {levels[1]} {{trel}} {levels[1]} {{trel+30p}} {levels[1]})" in text
+        text, _ = loop.deck_text(told_for_decks(folder), "x", 3, 8, preset, True, 2)
+        assert f"Vp0    preset0 0 pwl(0 {levels[0]} {{trel}} {levels[0]} {{trel+30p}} 0)" in text
+        assert not [line for line in text.split("\n") if line.lower().startswith(".ic")]
+
+
+def test_deck_takes_the_recipes_in_turn():
+    with tempfile.TemporaryDirectory() as folder:
+        first, stop = loop.deck_text(told_for_decks(folder), "x", 0, 0, "min", True, 10)
+        later, _ = loop.deck_text(told_for_decks(folder), "x", 0, 0, "min", True, 10, recipe=1)
+        assert f".option {loop.RECIPES[0][0]}\n* no start values" in first
+        assert f".option {loop.RECIPES[1][0]}\n.include " + os.path.join(folder, "bias.nodeset") in later
+        assert stop == pytest.approx(12e-9)

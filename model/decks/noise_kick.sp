@@ -27,8 +27,10 @@ Vb0  band0 0 dc @BAND0@
 Vb1  band1 0 dc @BAND1@
 Vb2  band2 0 dc @BAND2@
 
-* divider on the receiver output, as in the loop
-Xdiv rxp rxn divp divn vbn vdd 0 div8
+* divider on the receiver output, as in the loop, its reset released after two cycles
+Vlo  vdd_lo 0 dc {vdd_lo}
+Vrst rst_n 0 pwl(0 0 {2/fref} 0 {2/fref+30p} {vdd_lo})
+Xdiv rxp rxn divp divn rst_n vbn vdd vdd_lo 0 div8
 
 * short line
 Xlead rxp rxn tap0p tap0n vcp vcn band0 band1 band2 vbn vddl 0 dcell
