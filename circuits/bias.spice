@@ -42,16 +42,16 @@ XMS3 ca su  vss vss sg13_hv_nmos w=1u l=1u             ; pulls the output stage 
 
 XRF1 thi  fh      vss rppd w=0.5u l=145u               ; 75 kohm
 XCF1 fh   vss     cap_cmim w=36.5u l=36.5u             ; 2 pF
-XRF2 fh   vpre_hi vss rppd w=0.5u l=145u               ; twin of RF1
-XCF2 vpre_hi vss  cap_cmim w=36.5u l=36.5u             ; twin of CF1
-XRF3 tmid fm      vss rppd w=0.5u l=145u               ; twin of RF1
-XCF3 fm   vss     cap_cmim w=36.5u l=36.5u             ; twin of CF1
-XRF4 fm   vcm     vss rppd w=0.5u l=145u               ; twin of RF1
-XCF4 vcm  vss     cap_cmim w=36.5u l=36.5u             ; twin of CF1
-XRF5 tlo  fl      vss rppd w=0.5u l=145u               ; twin of RF1
-XCF5 fl   vss     cap_cmim w=36.5u l=36.5u             ; twin of CF1
-XRF6 fl   vpre_lo vss rppd w=0.5u l=145u               ; twin of RF1
-XCF6 vpre_lo vss  cap_cmim w=36.5u l=36.5u             ; twin of CF1
+XRF2 fh   vpre_hi vss rppd w=0.5u l=145u               ; twin of XRF1
+XCF2 vpre_hi vss  cap_cmim w=36.5u l=36.5u             ; twin of XCF1
+XRF3 tmid fm      vss rppd w=0.5u l=145u               ; twin of XRF1
+XCF3 fm   vss     cap_cmim w=36.5u l=36.5u             ; twin of XCF1
+XRF4 fm   vcm     vss rppd w=0.5u l=145u               ; twin of XRF2
+XCF4 vcm  vss     cap_cmim w=36.5u l=36.5u             ; twin of XCF2
+XRF5 tlo  fl      vss rppd w=0.5u l=145u               ; twin of XRF1
+XCF5 fl   vss     cap_cmim w=36.5u l=36.5u             ; twin of XCF1
+XRF6 fl   vpre_lo vss rppd w=0.5u l=145u               ; twin of XRF2
+XCF6 vpre_lo vss  cap_cmim w=36.5u l=36.5u             ; twin of XCF2
 
 * The amplifier's reference keeps one 150 kohm, 4 pF section: its input pair
 * couples tail ripple onto vrf, and the larger capacitor there is worth 6 dB
@@ -64,7 +64,7 @@ XCF7 vrf  vss     cap_cmim w=52u l=52u                 ; 4 pF
 XMB1 nb  cb    vdd vdd sg13_hv_pmos w=4u l=2u          ; copy of the 10 uA core current
 XMB2 nb  nb    vss vss sg13_hv_nmos w=4u l=2u          ; diode of the bias line
 XCB1 nb  vss   cap_cmim w=52u l=52u                    ; 4 pF: first ripple filter pole
-XMB3 pb  nb    vss vss sg13_hv_nmos w=4u l=2u          ; twin of MB2
+XMB3 pb  nb    vss vss sg13_hv_nmos w=4u l=2u          ; twin of XMB2
 XMB4 pb  pb    vdd vdd sg13_hv_pmos w=4u l=2u          ; bias line of the amplifier
 XCB2 pb  vdd   cap_cmim w=52u l=52u                    ; 4 pF to vdd: vsg held under ripple
 
@@ -72,9 +72,9 @@ XCB2 pb  vdd   cap_cmim w=52u l=52u                    ; 4 pF to vdd: vsg held u
 
 XMA1 ta  pb  vdd vdd sg13_hv_pmos w=8u l=2u            ; 20 uA tail
 XMA2 a1  vrf ta  vdd sg13_hv_pmos w=20u l=1u           ; wide pair: low vgs for a 0.2 V common mode
-XMA3 n1  re  ta  vdd sg13_hv_pmos w=20u l=1u           ; twin of MA2
+XMA3 n1  re  ta  vdd sg13_hv_pmos w=20u l=1u           ; twin of XMA2
 XMA4 n1  n1  vss vss sg13_hv_nmos w=4u l=2u            ; mirror load
-XMA5 a1  n1  vss vss sg13_hv_nmos w=4u l=2u            ; twin of MA4
+XMA5 a1  n1  vss vss sg13_hv_nmos w=4u l=2u            ; twin of XMA4
 XMA6 a2  a1  vss vss sg13_hv_nmos w=16u l=2u           ; 4x the mirror: 40 uA at zero offset
 XMA7 a2  pb  vdd vdd sg13_hv_pmos w=16u l=2u           ; 40 uA load
 XCC3 a2  a1  cap_cmim w=26u l=26u                      ; 1 pF Miller

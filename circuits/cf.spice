@@ -11,7 +11,7 @@ XCP5 vcp vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
 XCP6 vcp vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
 XCP7 vcp vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
 XCP8 vcp vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
-XCN1 vcn vss cap_cmim w=20.4u l=20.4u   ; twin of the vcp side
+XCN1 vcn vss cap_cmim w=20.4u l=20.4u   ; twin of XCP1
 XCN2 vcn vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
 XCN3 vcn vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1
 XCN4 vcn vss cap_cmim w=20.4u l=20.4u                  ; twin of XCP1

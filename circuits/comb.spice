@@ -26,34 +26,34 @@ XRLn vdd outn vss rppd w=1u l=2.6u      ; equal load on the true side
 XFap vdd ap fap vss npn13G2 Nx=1 selft=0        ; one emitter: 100 uA, shifts a down one Vbe
 XFan vdd an fan vss npn13G2 Nx=1 selft=0               ; twin of XFap
 XFbp vdd bp fbp vss npn13G2 Nx=1 selft=0        ; same follower on b: equal tap loads
-XFbn vdd bn fbn vss npn13G2 Nx=1 selft=0               ; twin of XFap
+XFbn vdd bn fbn vss npn13G2 Nx=1 selft=0               ; twin of XFbp
 XSap fap vbn sap vss npn13G2 Nx=1 selft=0       ; one unit: 100 uA into the lower base
-XSan fan vbn san vss npn13G2 Nx=1 selft=0              ; twin of XFap
-XSbp fbp vbn sbp vss npn13G2 Nx=1 selft=0              ; twin of XFap
-XSbn fbn vbn sbn vss npn13G2 Nx=1 selft=0              ; twin of XFap
+XSan fan vbn san vss npn13G2 Nx=1 selft=0              ; twin of XSap
+XSbp fbp vbn sbp vss npn13G2 Nx=1 selft=0              ; twin of XSap
+XSbn fbn vbn sbn vss npn13G2 Nx=1 selft=0              ; twin of XSbp
 XRap sap vss vss rppd w=1u l=7.5u       ; unit emitter resistor
 XRan san vss vss rppd w=1u l=7.5u                      ; twin of XRap
 XRbp sbp vss vss rppd w=1u l=7.5u                      ; twin of XRap
-XRbn sbn vss vss rppd w=1u l=7.5u                      ; twin of XRap
+XRbn sbn vss vss rppd w=1u l=7.5u                      ; twin of XRbp
 XCfap fap vss cparasitic c=3f           ; follower to lower base, local wire
 XCfan fan vss cparasitic c=3f                          ; twin of XCfap
 XCfbp fbp vss cparasitic c=3f                          ; twin of XCfap
-XCfbn fbn vss cparasitic c=3f                          ; twin of XCfap
+XCfbn fbn vss cparasitic c=3f                          ; twin of XCfbp
 
 * gate 1: a on top, b below
 XU1p outn ap up1 vss npn13G2 Nx=1 selft=0       ; one emitter at 200 uA: small base load on the tap
-XU1n outp an up1 vss npn13G2 Nx=1 selft=0              ; twin of XFap
+XU1n outp an up1 vss npn13G2 Nx=1 selft=0              ; twin of XU1p
 XL1p up1 fbp tl1 vss npn13G2 Nx=1 selft=0       ; lower pair sized as the upper: same switching time
-XL1n k1 fbn tl1 vss npn13G2 Nx=1 selft=0               ; twin of XFap
+XL1n k1 fbn tl1 vss npn13G2 Nx=1 selft=0               ; twin of XL1p
 XK1  outp kb k1 vss npn13G2 Nx=1 selft=0        ; cascode at the upper pair's level: both lower legs alike
 XT1  tl1 vbn rt1 vss npn13G2 Nx=2 selft=0       ; two units: 200 uA, half the gate's current
 XRT1 rt1 vss vss rppd w=2u l=7.5u       ; two-unit emitter resistor
 
 * gate 2: b on top, a below
-XU2p outn bp up2 vss npn13G2 Nx=1 selft=0              ; twin of XFap
-XU2n outp bn up2 vss npn13G2 Nx=1 selft=0              ; twin of XFap
-XL2p up2 fap tl2 vss npn13G2 Nx=1 selft=0              ; twin of XFap
-XL2n k2 fan tl2 vss npn13G2 Nx=1 selft=0               ; twin of XFap
+XU2p outn bp up2 vss npn13G2 Nx=1 selft=0              ; twin of XU1p
+XU2n outp bn up2 vss npn13G2 Nx=1 selft=0              ; twin of XU2p
+XL2p up2 fap tl2 vss npn13G2 Nx=1 selft=0              ; twin of XL1p
+XL2n k2 fan tl2 vss npn13G2 Nx=1 selft=0               ; twin of XL2p
 XK2  outp kb k2 vss npn13G2 Nx=1 selft=0        ; twin of XK1
 XT2  tl2 vbn rt2 vss npn13G2 Nx=2 selft=0              ; twin of XT1
 XRT2 rt2 vss vss rppd w=2u l=7.5u                      ; twin of XRT1
@@ -65,7 +65,7 @@ XRT2 rt2 vss vss rppd w=2u l=7.5u                      ; twin of XRT1
 XBu1 up1 vss vss rhigh w=0.5u l=50u     ; 136 kohm: 11 uA, 5 % of the tail
 XBu2 up2 vss vss rhigh w=0.5u l=50u                    ; twin of XBu1
 XBk1 k1 vss vss rhigh w=0.5u l=50u                     ; twin of XBu1
-XBk2 k2 vss vss rhigh w=0.5u l=50u                     ; twin of XBu1
+XBk2 k2 vss vss rhigh w=0.5u l=50u                     ; twin of XBk1
 
 * bleed balance
 * In every state outp carries one bleed more than outn, because both cascode
@@ -108,22 +108,22 @@ XCdn dumn vss cparasitic c=12f                         ; twin of XCdp
 XCa0p and0p vss cparasitic c=10f        ; estimated route along the line, equal for all four
 XCa0n and0n vss cparasitic c=10f                       ; twin of XCa0p
 XCa1p and1p vss cparasitic c=10f                       ; twin of XCa0p
-XCa1n and1n vss cparasitic c=10f                       ; twin of XCa0p
+XCa1n and1n vss cparasitic c=10f                       ; twin of XCa1p
 XCa2p and2p vss cparasitic c=10f                       ; twin of XCa0p
-XCa2n and2n vss cparasitic c=10f                       ; twin of XCa0p
+XCa2n and2n vss cparasitic c=10f                       ; twin of XCa2p
 XCa3p and3p vss cparasitic c=10f                       ; twin of XCa0p
-XCa3n and3n vss cparasitic c=10f                       ; twin of XCa0p
+XCa3n and3n vss cparasitic c=10f                       ; twin of XCa3p
 
 * first OR level
-Xor01 and0n and0p and1n and1p or01n or01p vbn vdd vss comb_and ; twin of Xand0
-Xor23 and2n and2p and3n and3p or23n or23p vbn vdd vss comb_and ; twin of Xand0
+Xor01 and0n and0p and1n and1p or01n or01p vbn vdd vss comb_and ; the AND cell on inverted signals: one AND delay
+Xor23 and2n and2p and3n and3p or23n or23p vbn vdd vss comb_and ; twin of Xor01
 XCo01p or01p vss cparasitic c=10f       ; route to the last OR, mirrored
-XCo01n or01n vss cparasitic c=10f                      ; twin of XCa0p
-XCo23p or23p vss cparasitic c=10f                      ; twin of XCa0p
-XCo23n or23n vss cparasitic c=10f                      ; twin of XCa0p
+XCo01n or01n vss cparasitic c=10f                      ; twin of XCo01p
+XCo23p or23p vss cparasitic c=10f                      ; twin of XCo01p
+XCo23n or23n vss cparasitic c=10f                      ; twin of XCo23p
 
 * second OR level
-Xor03 or01n or01p or23n or23p combn combp vbn vdd vss comb_and ; twin of Xand0
+Xor03 or01n or01p or23n or23p combn combp vbn vdd vss comb_and ; last OR level, the same inverted AND cell
 XCop combp vss cparasitic c=8f          ; route to the output buffer
 XCon combn vss cparasitic c=8f                         ; twin of XCop
 

@@ -92,19 +92,19 @@ XSD1  vbp  trim1  d1  vss sg13_hv_nmos w=4u l=0.5u     ; 2 unit switch
 XND2  d2   icp    vss vss sg13_hv_nmos w=16u l=2u ng=4      ; 4 units
 XSD2  vbp  trim2  d2  vss sg13_hv_nmos w=8u l=0.5u     ; 4 unit switch
 XND3  d3   icp    vss vss sg13_hv_nmos w=32u l=2u ng=8      ; 8 units
-XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2 ; twin of XSDB
+XSD3  vbp  trim3  d3  vss sg13_hv_nmos w=16u l=0.5u ng=2 ; 8 unit switch
 XPD   vbp  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; diode, 40 to 115 uA
 XPK   vbs  vbp    vdd vdd sg13_hv_pmos w=60u l=1u ng=6      ; twin of XPD: copy to the sink line
 XNS   vbs  vbs    vss vss sg13_hv_nmos w=72u l=4u ng=9      ; 18 units: I_CP / 144 each
-XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u                ; twin of XCBR
-XCBS  vbs  vss cap_cmim w=18.3u l=18.3u                ; twin of XCBR
+XCBP  vdd  vbp cap_cmim w=18.3u l=18.3u                ; 0.5 pF to vdd: the diode's vsg held
+XCBS  vbs  vss cap_cmim w=18.3u l=18.3u                ; 0.5 pF sink line decoupling
 
 * switch drive
 XIH   hold hold_b vdd_lo vss cp_inv
 XDU   up   hold_b up_on  up_off  vdd_lo vss cp_drv
 XDD   dn   hold_b dn_on  dn_off  vdd_lo vss cp_drv     ; twin of XDU
-XDC   cal  hold_b cal_on cal_off vdd_lo vss cp_drv     ; twin of XDU
-XDA   appr hold_b apr_on apr_off vdd_lo vss cp_drv     ; twin of XDU
+XDC   cal  hold_b cal_on cal_off vdd_lo vss cp_drv     ; the UP and DN driver cell for the calibration leg
+XDA   appr hold_b apr_on apr_off vdd_lo vss cp_drv     ; the same driver cell for the approach leg
 
 * UP sinks from vcn, DN from vcp
 XSU   vcn  dump up_on up_off vbs vpre_hi vss cp_sink
@@ -252,8 +252,8 @@ XMNU  dnb  ls   vdd vdd sg13_hv_pmos w=4u l=0.5u            ; twin of XMPU
 * ---- wire loads ----------------------------------------------------------
 
 XWDP  dump vss cparasitic c=20f                        ; dump node route
-XWCP  vcp  vss cparasitic c=20f                        ; twin of XWDP
-XWCN  vcn  vss cparasitic c=20f                        ; twin of XWDP
+XWCP  vcp  vss cparasitic c=20f                        ; control node route
+XWCN  vcn  vss cparasitic c=20f                        ; twin of XWCP
 XWFM  fm   vss cparasitic c=5f                         ; average node route
 XWPG  pg   vss cparasitic c=10f                        ; source gate line route
 .ends cp

@@ -25,8 +25,8 @@ XCQ2p prep cq2p cap_cmim w=4.66u l=4.66u ; 33 fF
 XCQ2n pren cq2n cap_cmim w=4.66u l=4.66u               ; twin of XCQ2p
 XSQ0p cq0p band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; on-resistance x cap under 10 ps
 XSQ0n cq0n band0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twin of XSQ0p
-XSQ1p cq1p band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twin of XSQ0p
-XSQ1n cq1n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twin of XSQ0p
+XSQ1p cq1p band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; about 700 ohm: 12 ps with its 17 fF
+XSQ1n cq1n band1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; twin of XSQ1p
 XSQ2p cq2p band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; twice as wide for the 4x cap
 XSQ2n cq2n band2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twin of XSQ2p
 
@@ -36,11 +36,11 @@ XRLn vdd outn vss rppd w=4u l=5.5u                     ; twin of XRLp
 
 * fast pair
 XQFa outn inp ef vss npn13G2 Nx=1 selft=0        ; one emitter: small collector cap, speed is not needed
-XQFb outp inn ef vss npn13G2 Nx=1 selft=0              ; twin of XQPa
+XQFb outp inn ef vss npn13G2 Nx=1 selft=0              ; twin of XQFa
 
 * slow pair
 XQSa outn prep es vss npn13G2 Nx=1 selft=0       ; same device as the fast pair: equal output load
-XQSb outp pren es vss npn13G2 Nx=1 selft=0             ; twin of XQPa
+XQSb outp pren es vss npn13G2 Nx=1 selft=0             ; twin of XQSa
 
 * steering pair and tail, 0.8 mA
 XMF ef gmid sf vss sg13_hv_nmos w=40u l=0.45u ng=8   ; wide: about 1.05 V gate-source at 0.4 mA
@@ -75,7 +75,7 @@ XCB1n outn cb1n cap_cmim w=6.9u l=6.9u                 ; twin of XCB1p
 XCB2p outp cb2p cap_cmim w=9.8u l=9.8u   ; 144 fF
 XCB2n outn cb2n cap_cmim w=9.8u l=9.8u                 ; twin of XCB2p
 XSB0p cb0p band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1   ; about 350 ohm: 13 ps with its cap
-XSB0n cb0n band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twin of XSQ2p
+XSB0n cb0n band0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; twin of XSB0p
 XSB1p cb1p band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; width scales with the cap
 XSB1n cb1n band1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; twin of XSB1p
 XSB2p cb2p band2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; width scales with the 4x cap

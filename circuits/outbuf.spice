@@ -18,7 +18,7 @@ XCfn fn vss cparasitic c=3f                            ; twin of XCfp
 
 * output pair
 XQp outn fp tail vss npn13G2 Nx=3 selft=0       ; three emitters: 2.4 mA below high injection
-XQn outp fn tail vss npn13G2 Nx=3 selft=0              ; twin of XSp
+XQn outp fn tail vss npn13G2 Nx=3 selft=0              ; twin of XQp
 XTa tail vbn rta vss npn13G2 Nx=8 selft=0       ; three legs of eight units: 2.4 mA, the rest of the budget
 XTb tail vbn rtb vss npn13G2 Nx=8 selft=0              ; twin of XTa
 XTc tail vbn rtc vss npn13G2 Nx=8 selft=0              ; twin of XTa

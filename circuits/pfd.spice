@@ -29,7 +29,7 @@ XMA3  a_upx fb    vss    vss    sg13_lv_nmos w=5u    l=0.13u ; clock foot of the
 XMB1  b_up  a_up  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; holds b clear while the clock stays high
 XMB2  b_up  fb    b_upx  vss    sg13_lv_nmos w=4u    l=0.13u ; clock next to b: the late input on top
 XMB3  b_upx a_up  b_upy  vss    sg13_lv_nmos w=4u    l=0.13u ; stacked pair, wide: fast set
-XMB4  b_upy arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; no set while disarmed: twin of the dn cell's start foot
+XMB4  b_upy arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; no set while disarmed: twin of XMD4
 XMQ5  qi_up b_up  vss    vss    sg13_lv_nmos w=0.7u  l=0.13u ; private copy of up for the window nand
 XMQ6  qi_up b_up  vdd_lo vdd_lo sg13_lv_pmos w=1.4u  l=0.13u ; its strength sets the window width
 XMQ1  up    b_up  vss    vss    sg13_lv_nmos w=3u    l=0.13u ; output to the pump
@@ -65,10 +65,10 @@ XMS6  r_upy arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; shared leg, wide:
 
 * reset of the dn cell
 XMS7  r_dnx b_dn  vdd_lo vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS1
-XMS8  r_dn  b_up  r_dnx  vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS1
+XMS8  r_dn  b_up  r_dnx  vdd_lo sg13_lv_pmos w=8u    l=0.13u ; twin of XMS2
 XMS9  r_dn  arm   vdd_lo vdd_lo sg13_lv_pmos w=0.3u  l=0.13u ; twin of XMS3
 XMS10 r_dn  b_dn  r_dny  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS4
-XMS11 r_dn  b_up  r_dny  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS4
+XMS11 r_dn  b_up  r_dny  vss    sg13_lv_nmos w=2u    l=0.13u ; twin of XMS5
 XMS12 r_dny arm   vss    vss    sg13_lv_nmos w=8u    l=0.13u ; twin of XMS6
 
 * reset clears b directly
@@ -99,7 +99,7 @@ XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
 XMF5  fbseen b_up    fbx    vss    sg13_lv_nmos w=0.5u l=0.13u ; half of XMF6: off the timing path, the latch still holds
 XMF6  fbx    fbseenb vss    vss    sg13_lv_nmos w=1u   l=0.13u ; with XMF5: the latch holds fbseen in lock
 XMF7  fbseenb arm    vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseenb = nand(arm, fbseen), off the timing path
-XMF8  fbseenb fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
+XMF8  fbseenb fbseen vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMF7
 XMF9  fbseenb arm    fby    vss    sg13_lv_nmos w=0.3u l=0.13u ; minimum: off the timing path
 XMF10 fby    fbseen  vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
 
@@ -120,55 +120,55 @@ XMF14 dumx   vss     vss    vss    sg13_lv_nmos w=1u   l=0.13u ; twin of XMF6
 * window clock: first = nand(b_up, b_dn), two half stacks with the inputs swapped
 XMW1  first  b_up   vdd_lo vdd_lo sg13_lv_pmos w=0.4u l=0.13u ; small: light load on b_up
 XMW2  first  b_dn   vdd_lo vdd_lo sg13_lv_pmos w=0.4u l=0.13u ; twin of XMW1
-XMW3  first  b_up   firstx vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
-XMW4  firstx b_dn   vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
-XMW5  first  b_dn   firsty vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
-XMW6  firsty b_up   vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
+XMW3  first  b_up   firstx vss    sg13_lv_nmos w=0.3u l=0.13u ; small: light load on b_up
+XMW4  firstx b_dn   vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMW3
+XMW5  first  b_dn   firsty vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMW3
+XMW6  firsty b_up   vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMW4
 XMW7  wd1    first  vss    vss    sg13_lv_nmos w=0.6u l=0.13u ; window delay
 XMW8  wd1    first  vdd_lo vdd_lo sg13_lv_pmos w=1.2u l=0.13u ; window delay stage
-XMW9  wck    wd1    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
-XMW10 wck    wd1    vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
-XMW11 wckb   wck    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
-XMW12 wckb   wck    vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
+XMW9  wck    wd1    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter: a light clock load
+XMW10 wck    wd1    vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMW9
+XMW11 wckb   wck    vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter for wckb
+XMW12 wckb   wck    vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMW11
 
 * window flop: bothn = nand(qi_up, qi_dn), low while up and dn are set
 XMV1  bothn  qi_up  vdd_lo vdd_lo sg13_lv_pmos w=0.6u l=0.13u ; light load on the qi copies
 XMV2  bothn  qi_dn  vdd_lo vdd_lo sg13_lv_pmos w=0.6u l=0.13u ; twin of XMV1
-XMV3  bothn  qi_up  bothx  vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMW7
-XMV4  bothx  qi_dn  vss    vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMW7
-XMV5  bothn  qi_dn  bothy  vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMW7
-XMV6  bothy  qi_up  vss    vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMW7
+XMV3  bothn  qi_up  bothx  vss    sg13_lv_nmos w=0.6u l=0.13u ; light load on the qi copies
+XMV4  bothx  qi_dn  vss    vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMV3
+XMV5  bothn  qi_dn  bothy  vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMV3
+XMV6  bothy  qi_up  vss    vss    sg13_lv_nmos w=0.6u l=0.13u ; twin of XMV4
 
 * master, open while wck is low
-XMM1  m1     wckb   bothn  vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
+XMM1  m1     wckb   bothn  vss    sg13_lv_nmos w=0.5u l=0.13u ; master pass gate, nmos half
 XMM2  m1     wck    bothn  vdd_lo sg13_lv_pmos w=0.5u l=0.13u ; master pass gate, pmos half
 XMM3  m2x    m1     vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; m2 = nor(m1, armb)
-XMM4  m2     armb   m2x    vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
-XMM5  m2     m1     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
-XMM6  m2     armb   vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
+XMM4  m2     armb   m2x    vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMM3
+XMM5  m2     m1     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; parallel pull-down: half the series pmos
+XMM6  m2     armb   vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMM5
 XMM7  m3     m2     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; weak keeper
-XMM8  m3     m2     vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
-XMM9  m1     wck    m3     vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
-XMM10 m1     wckb   m3     vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
+XMM8  m3     m2     vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; weak keeper, pmos half
+XMM9  m1     wck    m3     vss    sg13_lv_nmos w=0.3u l=0.13u ; keeper pass gate, weak as the keeper
+XMM10 m1     wckb   m3     vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; keeper pass gate, pmos half
 
 * slave, open while wck is high
-XMN1  s1     wck    m2     vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMF1
+XMN1  s1     wck    m2     vss    sg13_lv_nmos w=0.5u l=0.13u ; twin of XMM1
 XMN2  s1     wckb   m2     vdd_lo sg13_lv_pmos w=0.5u l=0.13u ; twin of XMM2
 XMN3  s2     s1     vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u ; s2 = nand(s1, arm)
-XMN4  s2     arm    vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u ; twin of XMM2
-XMN5  s2     s1     s2x    vss    sg13_lv_nmos w=1u   l=0.13u ; twin of XMF6
-XMN6  s2x    arm    vss    vss    sg13_lv_nmos w=1u   l=0.13u ; twin of XMF6
+XMN4  s2     arm    vdd_lo vdd_lo sg13_lv_pmos w=0.5u l=0.13u ; twin of XMN3
+XMN5  s2     s1     s2x    vss    sg13_lv_nmos w=1u   l=0.13u ; series pair, twice the pmos width
+XMN6  s2x    arm    vss    vss    sg13_lv_nmos w=1u   l=0.13u ; twin of XMN5
 XMN7  s3     s2     vss    vss    sg13_lv_nmos w=0.3u l=0.13u ; weak keeper
-XMN8  s3     s2     vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
-XMN9  s1     wckb   s3     vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMF9
-XMN10 s1     wck    s3     vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMS3
+XMN8  s3     s2     vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMM8
+XMN9  s1     wckb   s3     vss    sg13_lv_nmos w=0.3u l=0.13u ; twin of XMM9
+XMN10 s1     wck    s3     vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; twin of XMM10
 XMN11 win    s2     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; drives one logic input
-XMN12 win    s2     vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
+XMN12 win    s2     vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMN11
 
 * wire loads
 XC1 b_up vss cparasitic c=1f ; cell to reset gates
 XC2 b_dn vss cparasitic c=1f ; twin of XC1
-XC3 r_up vss cparasitic c=1f ; twin of XC1
+XC3 r_up vss cparasitic c=1f ; reset gate to cell
 XC4 r_dn vss cparasitic c=1f ; twin of XC3
 XC5 up   vss cparasitic c=2f ; output stub
 XC6 dn   vss cparasitic c=2f ; twin of XC5

@@ -30,16 +30,16 @@ XCt   vt vss cap_cmim w=36.5u l=36.5u                     ; 2 pF
 XMdis vt kick vss vss sg13_lv_nmos w=12u l=0.13u ng=4    ; empties most of 2 pF in one kick
 
 * Schmitt trigger, inverting
-XMs1 sx vt vss vss       sg13_lv_nmos w=0.5u l=0.13u   ; twin of XMib
-XMs2 so vt sx vss        sg13_lv_nmos w=0.5u l=0.13u   ; twin of XMib
+XMs1 sx vt vss vss       sg13_lv_nmos w=0.5u l=0.13u   ; small: the trip point is set against XMs3
+XMs2 so vt sx vss        sg13_lv_nmos w=0.5u l=0.13u   ; twin of XMs1
 XMs3 sx so vdd_lo vss    sg13_lv_nmos w=0.3u l=0.13u      ; feedback: raises the upper trip point
-XMs4 sy vt vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u   ; twin of XMip
-XMs5 so vt sy vdd_lo     sg13_lv_pmos w=1u   l=0.13u   ; twin of XMip
+XMs4 sy vt vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u   ; 2:1 of XMs1, set against XMs6
+XMs5 so vt sy vdd_lo     sg13_lv_pmos w=1u   l=0.13u   ; twin of XMs4
 XMs6 sy so vss vdd_lo    sg13_lv_pmos w=0.3u l=0.13u      ; feedback: lowers the lower trip point
 
 * output buffer
-XMo1n sob so vss vss          sg13_lv_nmos w=0.5u l=0.13u ; twin of XMib
-XMo1p sob so vdd_lo vdd_lo    sg13_lv_pmos w=1u   l=0.13u ; twin of XMip
+XMo1n sob so vss vss          sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter
+XMo1p sob so vdd_lo vdd_lo    sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMo1n
 XMo2n ref_ok sob vss vss      sg13_lv_nmos w=1u   l=0.13u ; drives the logic's input and wire
 XMo2p ref_ok sob vdd_lo vdd_lo sg13_lv_pmos w=2u  l=0.13u ; drives the logic input and wire
 

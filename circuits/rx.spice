@@ -35,7 +35,7 @@ XR2p vdd rxp vss rppd w=3u l=2.6u                 ; 250 ohm: 0.3 V swing at 1.2 
 XR2n vdd rxn vss rppd w=3u l=2.6u                      ; twin of XR2p
 XQ2t e2 vbn t2a vss npn13G2 Nx=6 selft=0          ; six units, twice: 1.2 mA tail
 XR2t t2a vss vss rppd w=6u l=7.5u                      ; unit emitter resistor, six wide
-XQ2u e2 vbn t2b vss npn13G2 Nx=6 selft=0               ; twin of XQ1a
+XQ2u e2 vbn t2b vss npn13G2 Nx=6 selft=0               ; twin of XQ2t
 XR2u t2b vss vss rppd w=6u l=7.5u                      ; twin of XR2t
 XC2p rxp vss cparasitic c=20f                     ; route to the lead cell and div8
 XC2n rxn vss cparasitic c=20f                          ; twin of XC2p

@@ -34,7 +34,7 @@ XCwn outn vss cparasitic c=5f                 ; twin of XCwp
 * buffers 0 and 8 carry no load the others lack.
 
 .subckt samp_cin inp inn vbn vdd vss
-XQp  vdd inp ep  vss npn13G2 Nx=1 selft=0     ; twin of the converter's follower
+XQp  vdd inp ep  vss npn13G2 Nx=1 selft=0     ; twin of XQ1 in c2c
 XQn  vdd inn en  vss npn13G2 Nx=1 selft=0     ; twin of XQp
 XQtp ep  vbn tp  vss npn13G2 Nx=1 selft=0     ; one unit leg, as in the converter
 XRtp tp  vss vss rppd w=1u l=7.5u             ; unit emitter resistor
