@@ -4,12 +4,14 @@
 # ---------------------------------------------------------------------------
 """Plots D_line and f = 4 / D_line against vc for every band, one line a band and temperature.
 
-Usage: python3 doc/plots/tuning_plot.py RUN_FOLDER PNG [--title TEXT]
+Usage: python3 doc/plots/tuning_plot.py RUN_FOLDER PNG [--title TEXT] [--config CONFIG]
 
-RUN_FOLDER is the --out folder of `signoff sim CONFIG line --corner C`.
+RUN_FOLDER is the --out folder of `signoff sim CONFIG line --corner C`. The title's second
+line names that command, with the corner read from the names of the run folders.
 """
 import argparse
 import io
+import os
 import pathlib
 import re
 import sys
@@ -41,13 +43,27 @@ def temperature(deck):
     return float(match.group(1))
 
 
+def corner(runs):
+    # signoff names a corner's own run after the corner (slow) and its sweeps after it (slow_temp_-40);
+    # the deck's title line names the model corner (ss) instead
+    names = sorted((run.name for run in runs), key=len)
+    if not names or any(name != names[0] and not name.startswith(names[0] + "_") for name in names):
+        raise ValueError(f"runs {', '.join(names)}: not the runs of one corner")
+    return names[0]
+
+
 def read_folder(folder):
     runs = {}
-    for log in (pathlib.Path(folder) / "spec" / "line").glob("*/run.log"):
-        runs[temperature(log.parent / "run.sp")] = read_run(log)
-    if not runs:
+    logs = sorted((pathlib.Path(folder) / "spec" / "line").glob("*/run.log"))
+    if not logs:
         raise ValueError(f"{folder}: no line run")
-    return dict(sorted(runs.items()))
+    # a corner's own run can repeat one of its temperature sweeps (slow is itself at 125 C)
+    for log in logs:
+        run_temperature, delays = temperature(log.parent / "run.sp"), read_run(log)
+        if runs.get(run_temperature, delays) != delays:
+            raise ValueError(f"{folder}: two runs at {run_temperature:g} C disagree")
+        runs[run_temperature] = delays
+    return dict(sorted(runs.items())), corner([log.parent for log in logs])
 
 
 def main():
@@ -55,9 +71,12 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("png")
     parser.add_argument("--title", default="")
+    # make exports CONFIG to its recipes only where it overrides the Makefile's default
+    parser.add_argument("--config", default=os.environ.get("CONFIG", "signoff/leodll.toml"),
+                        help="configuration the run was made from (default: $CONFIG, else signoff/leodll.toml)")
     arguments = parser.parse_args()
     try:
-        runs = read_folder(arguments.folder)
+        runs, run_corner = read_folder(arguments.folder)
     except ValueError as problem:
         sys.exit(f"tuning_plot: {problem}")
 
@@ -94,8 +113,8 @@ def main():
         axis.tick_params(labelsize=8)
     delay_axis.legend(fontsize=6, ncol=2)
     frequency_axis.legend(fontsize=7)
-    if arguments.title:
-        figure.suptitle(arguments.title, fontsize=8)
+    command = f"signoff sim {arguments.config} line --corner {run_corner} --out {arguments.folder}"
+    figure.suptitle("\n".join(filter(None, (arguments.title, command))), fontsize=8)
     figure.tight_layout()
 
     # palette PNG: a third of the size of full colour
