@@ -64,7 +64,6 @@ module tb_ctrl;
 
   int    failures = 0;
   int    passes   = 0;
-  string case_name;
   real   release_ps;
 
   task automatic check(input string name, input bit ok, input string detail);
@@ -263,122 +262,409 @@ module tb_ctrl;
   end
 
   // -------------------------------------------------------------------------
+  // Case table
+  // -------------------------------------------------------------------------
+
+  string table_rows  [$];
+  int    table_lines [$];
+  int    table_errors = 0;
+
+  // row in hand
+  string row_keys   [$];
+  string row_values [$];
+  bit    row_used   [$];
+  string row_error;
+  string line_words [$];
+
+  string case_name, scenario, outcome;
+  real   ref_mhz, limit_us, offset_pct, inset_pct, eps_set, cal_scale_set, jump_t, step_period;
+  real   step_mhz, stop_us;
+  int    band_set, avoid_band, forced_band, forced_trim;
+  bit    at_vmax, from_lock, searched;
+  logic [3:0] target_state;
+  real   probe_ratios [$];
+
+  function automatic void row_fault(input string text);
+    if (row_error == "") row_error = text;
+  endfunction
+
+  // words of a line, comment dropped
+  function automatic void split_words(input string line);
+    string word;
+    line_words.delete();
+    word = "";
+    for (int i = 0; i < line.len(); i++) begin
+      if (line[i] == "#") break;
+      // Blanks are compared by code: Icarus takes "\r" in a literal as a plain r.
+      if (line[i] == 8'd32 || line[i] == 8'd9 || line[i] == 8'd10 || line[i] == 8'd13) begin
+        if (word.len() > 0) line_words.push_back(word);
+        word = "";
+      end else begin
+        word = {word, line.substr(i, i)};
+      end
+    end
+    if (word.len() > 0) line_words.push_back(word);
+  endfunction
+
+  function automatic string setting(input string key);
+    foreach (row_keys[i]) if (row_keys[i] == key) begin
+      row_used[i] = 1'b1;
+      return row_values[i];
+    end
+    row_fault({"no ", key});
+    return "";
+  endfunction
+
+  function automatic bit has_setting(input string key);
+    foreach (row_keys[i]) if (row_keys[i] == key) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // a number with nothing after it
+  function automatic real number(input string key, input string text);
+    real   value;
+    string rest;
+    rest  = "";
+    value = 0.0;
+    if ($sscanf(text, "%f%s", value, rest) != 1) row_fault({key, " is not a number: ", text});
+    return value;
+  endfunction
+
+  function automatic real real_setting(input string key);
+    return number(key, setting(key));
+  endfunction
+
+  function automatic int int_setting(input string key, input int low, input int high);
+    string text, rest;
+    int    value;
+    text  = setting(key);
+    rest  = "";
+    value = low;
+    if ($sscanf(text, "%d%s", value, rest) != 1 || value < low || value > high)
+      row_fault($sformatf("%s is not an integer from %0d to %0d: %s", key, low, high, text));
+    return value;
+  endfunction
+
+  function automatic bit end_setting();
+    string text;
+    text = setting("end");
+    if (text != "vmin" && text != "vmax") row_fault({"end is not vmin or vmax: ", text});
+    return text == "vmax";
+  endfunction
+
+  function automatic logic [3:0] state_setting();
+    string text;
+    text = setting("state");
+    if (text == "search")    return ST_SEARCH;
+    if (text == "check_min") return ST_CHECK_MIN;
+    if (text == "check_max") return ST_CHECK_MAX;
+    if (text == "approach")  return ST_APPROACH;
+    if (text == "cal_count") return ST_CAL_COUNT;
+    if (text == "acquire")   return ST_ACQUIRE;
+    if (text == "locked")    return ST_LOCKED;
+    row_fault({"unknown state ", text});
+    return ST_RESET;
+  endfunction
+
+  function automatic void ratio_setting();
+    string text, item;
+    text = setting("ratios");
+    probe_ratios.delete();
+    item = "";
+    for (int i = 0; i <= text.len(); i++) begin
+      if (i == text.len() || text[i] == ",") begin
+        probe_ratios.push_back(number("ratios", item));
+        if (probe_ratios[$] <= 0.0) row_fault({"ratios holds a ratio not above 0: ", item});
+        item = "";
+      end else begin
+        item = {item, text.substr(i, i)};
+      end
+    end
+  endfunction
+
+  // the outcome named must be one that the scenario checks
+  function automatic void outcome_setting(input string first, input string second = "");
+    outcome = setting("expect");
+    if (outcome != first && (second == "" || outcome != second))
+      row_fault($sformatf("%s can not check expect=%s", scenario, outcome));
+    searched = (outcome != "lock_any_band");
+  endfunction
+
+  // Settles one row into the case variables; row_error tells what was wrong.
+  function automatic void read_row(input string line);
+    int    cut;
+    string word;
+    row_error = "";
+    row_keys.delete();
+    row_values.delete();
+    row_used.delete();
+    split_words(line);
+    if (line_words.size() < 3) begin
+      row_fault("a row needs a name, a scenario and settings");
+      return;
+    end
+    case_name = line_words[0];
+    scenario  = line_words[1];
+    for (int w = 2; w < line_words.size(); w++) begin
+      word = line_words[w];
+      cut  = -1;
+      for (int i = 0; i < word.len() && cut < 0; i++) if (word[i] == "=") cut = i;
+      if (cut < 1 || cut == word.len() - 1) begin
+        row_fault({"not key=value: ", word});
+        return;
+      end
+      if (has_setting(word.substr(0, cut - 1))) row_fault({"repeated key ", word});
+      row_keys.push_back(word.substr(0, cut - 1));
+      row_values.push_back(word.substr(cut + 1, word.len() - 1));
+      row_used.push_back(1'b0);
+    end
+
+    avoid_band = -1;
+    if (scenario == "lock") begin
+      ref_mhz  = real_setting("ref_mhz");
+      limit_us = real_setting("limit_us");
+      outcome_setting("lock", "lock_any_band");
+    end else if (scenario == "band_edge") begin
+      band_set   = int_setting("band", 0, 7);
+      at_vmax    = end_setting();
+      offset_pct = real_setting("offset_pct");
+      limit_us   = real_setting("limit_us");
+      if (has_setting("avoid_band")) avoid_band = int_setting("avoid_band", 0, 7);
+      outcome_setting("lock", "lock_or_oob");
+    end else if (scenario == "probes") begin
+      ref_mhz = real_setting("ref_mhz");
+      ratio_setting();
+      outcome_setting("late_if_longer");
+    end else if (scenario == "trim_eps") begin
+      ref_mhz  = real_setting("ref_mhz");
+      eps_set  = real_setting("eps");
+      limit_us = real_setting("limit_us");
+      outcome_setting("lock_count");
+    end else if (scenario == "trim_band_end") begin
+      band_set  = int_setting("forced_band", 0, 7);
+      at_vmax   = end_setting();
+      inset_pct = real_setting("inset_pct");
+      limit_us  = real_setting("limit_us");
+      outcome_setting("count");
+    end else if (scenario == "cal_fail") begin
+      ref_mhz       = real_setting("ref_mhz");
+      cal_scale_set = real_setting("cal_scale");
+      outcome_setting("trim_fail");
+    end else if (scenario == "phase_jump") begin
+      ref_mhz  = real_setting("ref_mhz");
+      jump_t   = real_setting("jump_t");
+      limit_us = real_setting("limit_us");
+      outcome_setting("relock");
+    end else if (scenario == "step_in_lock") begin
+      ref_mhz     = real_setting("ref_mhz");
+      step_period = real_setting("step_period");
+      limit_us    = real_setting("limit_us");
+      outcome_setting("lock", "lock_any_band");
+    end else if (scenario == "step_in_state") begin
+      ref_mhz      = real_setting("ref_mhz");
+      target_state = state_setting();
+      step_mhz     = real_setting("step_mhz");
+      limit_us     = real_setting("limit_us");
+      outcome_setting("lock", "lock_any_band");
+    end else if (scenario == "reset_in_state") begin
+      ref_mhz      = real_setting("ref_mhz");
+      target_state = state_setting();
+      limit_us     = real_setting("limit_us");
+      outcome_setting("lock", "lock_any_band");
+    end else if (scenario == "forced") begin
+      ref_mhz     = real_setting("ref_mhz");
+      forced_band = (setting("forced_band") == "other") ? -1 : int_setting("forced_band", 0, 7);
+      forced_trim = int_setting("forced_trim", 0, 15);
+      limit_us    = real_setting("limit_us");
+      outcome_setting("forced_lock");
+    end else if (scenario == "ref_stop") begin
+      ref_mhz  = real_setting("ref_mhz");
+      stop_us  = real_setting("stop_us");
+      limit_us = real_setting("limit_us");
+      outcome_setting("oob_then_lock");
+    end else if (scenario == "slow_ref") begin
+      ref_mhz  = real_setting("ref_mhz");
+      step_mhz = real_setting("step_mhz");
+      limit_us = real_setting("limit_us");
+      if (setting("start") == "lock")       from_lock = 1'b1;
+      else if (setting("start") == "reset") from_lock = 1'b0;
+      else row_fault({"start is not reset or lock: ", setting("start")});
+      outcome_setting("oob_then_lock");
+    end else if (scenario == "no_ref") begin
+      ref_mhz = real_setting("ref_mhz");
+      outcome_setting("oob");
+    end else if (scenario == "restart") begin
+      ref_mhz  = real_setting("ref_mhz");
+      limit_us = real_setting("limit_us");
+      outcome_setting("lock", "lock_any_band");
+    end else begin
+      row_fault({"unknown scenario ", scenario});
+      return;
+    end
+
+    foreach (row_used[i]) if (!row_used[i]) row_fault({"key not used by ", scenario, ": ", row_keys[i]});
+    if (has_setting("ref_mhz") && ref_mhz <= 0.0) row_fault("ref_mhz not above 0");
+    if (has_setting("step_mhz") && step_mhz <= 0.0) row_fault("step_mhz not above 0");
+    if (has_setting("limit_us") && limit_us <= 0.0) row_fault("limit_us not above 0");
+    if (has_setting("eps") && eps_set <= 0.0) row_fault("eps not above 0");
+    if (has_setting("cal_scale") && cal_scale_set <= 0.0) row_fault("cal_scale not above 0");
+    if (has_setting("step_period") && step_period <= 0.0) row_fault("step_period not above 0");
+    if (has_setting("stop_us") && stop_us <= 0.0) row_fault("stop_us not above 0");
+  endfunction
+
+  // Reads and checks every row before any case runs. A missing file, a
+  // garbled row or a table without its end row fails the bench.
+  task automatic load_table(input string path);
+    int    fd, line_number, ended;
+    string line, names [$];
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      check("case table", 1'b0, {"can not read ", path});
+      table_errors++;
+      return;
+    end
+    line_number = 0;
+    ended       = 0;
+    while (!$feof(fd)) begin
+      line = "";
+      if ($fgets(line, fd) == 0) break;
+      line_number++;
+      split_words(line);
+      if (line_words.size() == 0) continue;
+      if (ended) begin
+        check("case table", 1'b0, $sformatf("%s line %0d: row after the end row", path, line_number));
+        table_errors++;
+      end else if (line_words.size() == 1 && line_words[0] == "end") begin
+        ended = 1;
+      end else begin
+        table_rows.push_back(line);
+        table_lines.push_back(line_number);
+      end
+    end
+    $fclose(fd);
+    if (!ended) begin
+      check("case table", 1'b0, {path, ": no end row, the table is truncated"});
+      table_errors++;
+    end
+    foreach (table_rows[id]) begin
+      read_row(table_rows[id]);
+      foreach (names[i]) if (names[i] == case_name) row_fault({"repeated name ", case_name});
+      names.push_back(case_name);
+      if (row_error != "") begin
+        check("case table", 1'b0, $sformatf("%s line %0d: %s", path, table_lines[id], row_error));
+        table_errors++;
+      end
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
   // Cases
   // -------------------------------------------------------------------------
 
-  task automatic case_lock(input real freq_mhz);
+  task automatic case_lock(input string name, input real freq_mhz, input real limit_us, input bit searched);
     fresh_start(freq_mhz);
-    check_locked($sformatf("lock_%0.0fMHz", freq_mhz), 1.0e6 / freq_mhz, LOCK_LIMIT_US);
+    check_locked(name, 1.0e6 / freq_mhz, limit_us, searched);
   endtask
 
-  task automatic case_edge(input int band_code, input bit top, input real offset);
-    real   t_ps, lock_us;
-    int    want;
-    string name;
-    t_ps = line_ps(band_code, top ? 0.4 : -0.4) * (1.0 + offset);
-    name = $sformatf("edge_b%0d_%s_%+0.0fpct", band_code, top ? "vmax" : "vmin", offset * 100.0);
+  // a search that finds no band must end in oob, in place of the lock
+  task automatic case_edge(input string name, input int band_code, input bit top, input real offset_pct,
+                           input real limit_us, input bit oob_allowed, input int avoid_band);
+    real t_ps, lock_us;
+    int  want;
+    t_ps = line_ps(band_code, top ? 0.4 : -0.4) * (1.0 + offset_pct / 100.0);
     want = expected_band(t_ps);
     fresh_start(1.0e6 / t_ps);
-    if (want >= 0) begin
-      check_locked(name, t_ps, 8.0);
+    if (want >= 0 || !oob_allowed) begin
+      check_locked(name, t_ps, limit_us);
     end else begin
       wait_lock(6.0, lock_us);
       check({name, " out of band"}, lock_us < 0.0 && oob,
             $sformatf("T = %0.1f ps, oob %b, lock at %0.3f us", t_ps, oob, lock_us));
     end
+    if (avoid_band >= 0)
+      check($sformatf("%s not band %0d", name, avoid_band), int'(band) != avoid_band, $sformatf("band %0d", band));
   endtask
 
-  task automatic case_band0_above();
-    real t_ps;
-    t_ps = line_ps(0, 0.4) * 1.005;
-    fresh_start(1.0e6 / t_ps);
-    check_locked("band0_above_vmax", t_ps, LOCK_LIMIT_US);
-    check("band0_above_vmax not band 0", band != 3'd0, $sformatf("band %0d", band));
-  endtask
-
-  task automatic case_probes();
-    real         ratios [6] = '{0.5, 0.75, 0.97, 1.03, 1.5, 2.0};
-    logic [7:0]  data;
-    real         t_ps;
-    fresh_start(1000.0);
+  task automatic case_probes(input string name, input real freq_mhz);
+    logic [7:0] data;
+    real        t_ps;
+    fresh_start(freq_mhz);
     reg_write(3'd0, 8'h00);
     for (int b = 0; b < 8; b++) begin
-      foreach (ratios[i]) begin
-        t_ps = line_ps(b, 0.0) / ratios[i];
+      foreach (probe_ratios[i]) begin
+        t_ps = line_ps(b, 0.0) / probe_ratios[i];
         source.set_freq_mhz(1.0e6 / t_ps);
         #(300000.0);
         reg_write(3'd3, 8'(b));
         data = 8'h00;
         for (int n = 0; n < 40 && !data[7]; n++) reg_read(3'd3, data);
-        check($sformatf("probe_b%0d_D%0.2fT", b, ratios[i]), data[7] && data[6] == (ratios[i] > 1.0),
+        check($sformatf("%s_b%0d_D%0.2fT", name, b, probe_ratios[i]),
+              data[7] && data[6] == (probe_ratios[i] > 1.0),
               $sformatf("done %b, late %b", data[7], data[6]));
       end
     end
   endtask
 
-  task automatic case_trim_eps(input real freq_mhz, input real eps);
+  task automatic case_trim_eps(input string name, input real freq_mhz, input real eps, input real limit_us);
     real        t_ps, want_dn;
     int         b;
     logic [7:0] data;
-    string      name;
     t_ps = 1.0e6 / freq_mhz;
     b    = expected_band(t_ps);
-    name = $sformatf("trim_eps%0.2f_%0.0fMHz", eps, freq_mhz);
     fresh_start(freq_mhz);
     model.cp.c_f_pf = c_f_for_eps(b, t_ps, eps);
     want_dn = expected_delta_n(b, t_ps);
-    check_locked(name, t_ps, LOCK_LIMIT_US);
+    check_locked(name, t_ps, limit_us);
     reg_read(3'd6, data);
     check({name, " count"}, $itor(data) - want_dn <= 1.0 && want_dn - $itor(data) <= 1.0,
           $sformatf("Delta N %0d, model %0.2f, %s span, C_f %0.2f pF", data, want_dn,
                     upper_span_for(b, t_ps) ? "upper" : "lower", model.cp.c_f_pf));
   endtask
 
-  task automatic case_trim_band_end(input int band_code, input bit top);
-    real        t_ps, range_ps, want_dn, lock_us;
+  task automatic case_trim_band_end(input string name, input int band_code, input bit top, input real inset_pct,
+                                    input real limit_us);
+    real        t_ps, range_ps, want_dn, lock_us, inset;
     logic [7:0] data;
-    string      name;
     range_ps = line_ps(band_code, 0.4) - line_ps(band_code, -0.4);
-    t_ps     = top ? line_ps(band_code, 0.4) - 0.1 * range_ps : line_ps(band_code, -0.4) + 0.1 * range_ps;
-    name     = $sformatf("trim_b%0d_%s10pct", band_code, top ? "top" : "bottom");
+    inset    = inset_pct / 100.0;
+    t_ps     = top ? line_ps(band_code, 0.4) - inset * range_ps : line_ps(band_code, -0.4) + inset * range_ps;
     fresh_start(1.0e6 / t_ps);
     reg_write(3'd1, 8'h80 | 8'(band_code));
     reg_write(3'd0, 8'h03);
     release_ps = $realtime;
     want_dn = expected_delta_n(band_code, t_ps);
-    wait_lock(LOCK_LIMIT_US, lock_us);
+    wait_lock(limit_us, lock_us);
     reg_read(3'd6, data);
     check({name, " count"}, $itor(data) - want_dn <= 1.0 && want_dn - $itor(data) <= 1.0,
           $sformatf("Delta N %0d, model %0.2f, %s span, lock %b, eps %0.4f", data, want_dn,
                     upper_span_for(band_code, t_ps) ? "upper" : "lower", lock, model.eps_at_lock));
   endtask
 
-  task automatic case_cal_fail();
+  task automatic case_cal_fail(input string name, input real freq_mhz, input real cal_scale);
     bit   seen;
     real  lock_us;
-    fresh_start(1000.0);
-    model.cp.cal_scale    = 0.1;
+    fresh_start(freq_mhz);
+    model.cp.cal_scale    = cal_scale;
     model.eps_check_stops = 1'b0;
     seen = 1'b0;
     for (int n = 0; n < 2000 && !seen; n++) begin
       #(2000.0);
       seen = trim_fail;
     end
-    check("cal_fail flagged", seen && !lock, $sformatf("trim_fail %b, lock %b, state %0d", trim_fail,
-                                                     lock, dut.state));
+    check({name, " flagged"}, seen && !lock, $sformatf("trim_fail %b, lock %b, state %0d", trim_fail,
+                                                      lock, dut.state));
     wait_state(ST_SEARCH, 1.0, seen);
-    check("cal_fail restarts search", seen, "search entered after trim_fail");
+    check({name, " restarts search"}, seen, "search entered after trim_fail");
     wait_lock(4.0, lock_us);
-    check("cal_fail never locks", lock_us < 0.0, $sformatf("lock at %0.3f us", lock_us));
+    check({name, " never locks"}, lock_us < 0.0, $sformatf("lock at %0.3f us", lock_us));
   endtask
 
-  task automatic case_phase_jump(input real fraction);
-    real   lock_us, t_jump;
-    int    misses_before;
-    bit    dropped;
-    string name;
-    name = $sformatf("phase_jump_%0.2fT", fraction);
-    fresh_start(1000.0);
+  task automatic case_phase_jump(input string name, input real freq_mhz, input real fraction,
+                                 input real limit_us);
+    real lock_us, t_jump;
+    int  misses_before;
+    bit  dropped;
+    fresh_start(freq_mhz);
     wait_lock(LOCK_LIMIT_US, lock_us);
     #(500000.0);
     misses_before = rule_misses;
@@ -389,7 +675,7 @@ module tb_ctrl;
       @(posedge clk_div);
       if (!lock) dropped = 1'b1;
     end
-    wait_lock(3.0, lock_us);
+    wait_lock(limit_us, lock_us);
     check({name, " relock"}, lock, $sformatf("loss of lock %s, locked %b %0.3f us after the jump",
                                              dropped ? "flagged" : "not flagged", lock,
                                              ($realtime - t_jump) / US_PS));
@@ -397,101 +683,105 @@ module tb_ctrl;
           $sformatf("%0d clk_div checks disagree with the 4-of-8 rule", rule_misses - misses_before));
   endtask
 
-  task automatic case_step_in_lock(input real ratio, input string label);
+  task automatic case_step_in_lock(input string name, input real freq_mhz, input real ratio,
+                                   input real limit_us, input bit searched);
     real lock_us, t_new_ps;
-    fresh_start(1000.0);
+    fresh_start(freq_mhz);
     wait_lock(LOCK_LIMIT_US, lock_us);
     #(300000.0);
-    t_new_ps = 1000.0 * ratio;
+    t_new_ps = 1.0e6 / freq_mhz * ratio;
     source.set_freq_mhz(1.0e6 / t_new_ps);
     release_ps = $realtime;
     // a lock seen just after the step is the old one: wait out the 4-of-8
     // window and the synchroniser before looking
     repeat (LOSS_CYCLES) @(posedge clk_div);
-    check_locked({"step_in_lock_", label}, t_new_ps, 8.0, 1'b0);
+    check_locked(name, t_new_ps, limit_us, searched);
   endtask
 
-  task automatic case_step_in_state(input logic [3:0] target, input string label);
+  task automatic case_step_in_state(input string name, input real freq_mhz, input logic [3:0] target,
+                                    input real step_mhz, input real limit_us, input bit searched);
     bit  seen;
-    fresh_start(1000.0);
+    fresh_start(freq_mhz);
     wait_state(target, 6.0, seen);
-    check({"step_in_", label, " reached"}, seen, $sformatf("state %0d", target));
-    source.set_freq_mhz(900.0);
+    check({name, " reached"}, seen, $sformatf("state %0d", target));
+    source.set_freq_mhz(step_mhz);
     release_ps = $realtime;
     repeat (LOSS_CYCLES) @(posedge clk_div);
-    check_locked({"step_in_", label}, 1.0e6 / 900.0, 8.0, 1'b0);
+    check_locked(name, 1.0e6 / step_mhz, limit_us, searched);
   endtask
 
-  task automatic case_reset_in_state(input logic [3:0] target, input string label);
+  task automatic case_reset_in_state(input string name, input real freq_mhz, input logic [3:0] target,
+                                     input real limit_us, input bit searched);
     bit seen;
-    fresh_start(800.0);
+    fresh_start(freq_mhz);
     wait_state(target, 6.0, seen);
-    check({"reset_in_", label, " reached"}, seen, $sformatf("state %0d", target));
+    check({name, " reached"}, seen, $sformatf("state %0d", target));
     #(3000.0);
     rst_n = 1'b0;
     #(1000.0);
-    check({"reset_in_", label, " outputs"},
+    check({name, " outputs"},
           preset == 2'b01 && hold && !arm && !lock && !cal && !appr,
           $sformatf("preset %b hold %b arm %b lock %b cal %b appr %b", preset, hold, arm, lock, cal, appr));
     #(100000.0);
     rst_n      = 1'b1;
     release_ps = $realtime;
-    check_locked({"reset_in_", label}, 1250.0, LOCK_LIMIT_US);
+    check_locked(name, 1.0e6 / freq_mhz, limit_us, searched);
   endtask
 
-  task automatic case_forced();
-    real        t_ps, lock_us;
-    int         want, other;
-    bit         seen;
-    t_ps  = 1.0e6 / 900.0;
+  // forced_band -1 takes the first band other than the searched one that holds T
+  task automatic case_forced(input string name, input real freq_mhz, input int forced_band,
+                             input int forced_trim, input real limit_us);
+    real t_ps, lock_us;
+    int  want, other;
+    bit  seen;
+    t_ps  = 1.0e6 / freq_mhz;
     want  = expected_band(t_ps);
-    other = -1;
-    for (int b = 0; b < 8; b++) if (b != want && line_fits(b, t_ps) && other < 0) other = b;
-    fresh_start(900.0);
+    other = forced_band;
+    if (other < 0)
+      for (int b = 0; b < 8; b++) if (b != want && line_fits(b, t_ps) && other < 0) other = b;
+    fresh_start(freq_mhz);
     reg_write(3'd1, 8'h80 | 8'(other));
     reg_write(3'd0, 8'h03);
     release_ps = $realtime;
-    wait_lock(LOCK_LIMIT_US, lock_us);
-    check("forced_band", lock && int'(band) == other,
+    wait_lock(limit_us, lock_us);
+    check({name, "_band"}, lock && int'(band) == other,
           $sformatf("band %0d forced %0d (search gives %0d), lock %b", band, other, want, lock));
     reg_write(3'd1, 8'h00);
-    reg_write(3'd2, 8'h80 | 8'd6);
+    reg_write(3'd2, 8'h80 | 8'(forced_trim));
     reg_write(3'd0, 8'h03);
     release_ps = $realtime;
     fork
       wait_state(ST_APPROACH, 3.0, seen);
-      wait_lock(LOCK_LIMIT_US, lock_us);
+      wait_lock(limit_us, lock_us);
     join
-    check("forced_trim", lock && trim == 4'd6 && !seen,
+    check({name, "_trim"}, lock && int'(trim) == forced_trim && !seen,
           $sformatf("trim %0d, calibration %s, lock %b", trim, seen ? "ran" : "skipped", lock));
   endtask
 
-  task automatic case_ref_stop();
-    real lock_us, t_stop;
-    fresh_start(1000.0);
+  task automatic case_ref_stop(input string name, input real freq_mhz, input real stop_us, input real limit_us);
+    real lock_us;
+    fresh_start(freq_mhz);
     wait_lock(LOCK_LIMIT_US, lock_us);
     #(300000.0);
-    t_stop = $realtime;
     source.stop();
     #(150000.0);
-    check("ref_stop flags", !lock && hold && oob,
+    check({name, " flags"}, !lock && hold && oob,
           $sformatf("lock %b hold %b oob %b 150 ns after the stop", lock, hold, oob));
-    #(1000000.0);
+    #(stop_us * US_PS);
     source.start();
     release_ps = $realtime;
-    check_locked("ref_stop return", 1000.0, LOCK_LIMIT_US);
-    check("ref_stop oob cleared", !oob, $sformatf("oob %b", oob));
+    check_locked({name, " return"}, 1.0e6 / freq_mhz, limit_us);
+    check({name, " oob cleared"}, !oob, $sformatf("oob %b", oob));
   endtask
 
-  task automatic case_slow_ref(input bit from_lock);
-    real   lock_us;
-    bit    held;
-    string name;
-    name = from_lock ? "ref_50MHz_from_lock" : "ref_50MHz_from_reset";
-    fresh_start(1000.0);
+  task automatic case_slow_ref(input string name, input real freq_mhz, input bit from_lock, input real step_mhz,
+                               input real limit_us);
+    real lock_us;
+    bit  held;
+    fresh_start(freq_mhz);
     if (from_lock) wait_lock(LOCK_LIMIT_US, lock_us);
     else           #(1.0);
-    source.set_freq_mhz(50.0);
+    source.set_freq_mhz(step_mhz);
     #(300000.0);
     held = 1'b1;
     for (int n = 0; n < 100; n++) begin
@@ -499,91 +789,65 @@ module tb_ctrl;
       if (lock || !hold || !oob) held = 1'b0;
     end
     check({name, " held"}, held, $sformatf("lock %b hold %b oob %b over 3 us", lock, hold, oob));
-    source.set_freq_mhz(1000.0);
+    source.set_freq_mhz(freq_mhz);
     release_ps = $realtime;
-    check_locked({name, " return"}, 1000.0, LOCK_LIMIT_US);
+    check_locked({name, " return"}, 1.0e6 / freq_mhz, limit_us);
   endtask
 
-  task automatic case_no_ref();
-    fresh_start(1000.0);
+  task automatic case_no_ref(input string name, input real freq_mhz);
+    fresh_start(freq_mhz);
     rst_n = 1'b0;
     source.stop();
     #(500000.0);
     rst_n = 1'b1;
     #(2000000.0);
-    check("ref_absent", !lock && hold && oob && preset == 2'b01,
+    check(name, !lock && hold && oob && preset == 2'b01,
           $sformatf("lock %b hold %b oob %b preset %b", lock, hold, oob, preset));
   endtask
 
-  task automatic case_restart();
+  task automatic case_restart(input string name, input real freq_mhz, input real limit_us, input bit searched);
     real lock_us;
     bit  seen;
-    fresh_start(1000.0);
+    fresh_start(freq_mhz);
     wait_lock(LOCK_LIMIT_US, lock_us);
     reg_write(3'd0, 8'h03);
     release_ps = $realtime;
     wait_state(ST_SEARCH, 0.2, seen);
-    check("restart reg", seen && !lock, "search entered after a restart write");
-    check_locked("restart", 1000.0, LOCK_LIMIT_US);
+    check({name, " reg"}, seen && !lock, "search entered after a restart write");
+    check_locked(name, 1.0e6 / freq_mhz, limit_us, searched);
   endtask
 
   // -------------------------------------------------------------------------
   // Runner
   // -------------------------------------------------------------------------
 
-  int case_count = 0;
-
   task automatic run_case(input int id);
     bit stopped;
     stopped = 1'b0;
+    read_row(table_rows[id]);
     fork
       begin
-        case (id)
-          0:  case_lock(750.0);
-          1:  case_lock(1000.0);
-          2:  case_lock(850.0);
-          3:  case_band0_above();
-          4:  case_probes();
-          5:  case_trim_eps(1000.0, 0.05);
-          6:  case_trim_eps(1000.0, 0.1);
-          7:  case_trim_eps(780.0, 0.05);
-          8:  case_trim_eps(780.0, 0.1);
-          9:  case_trim_band_end(3, 1'b0);
-          10: case_trim_band_end(3, 1'b1);
-          11: case_trim_band_end(6, 1'b0);
-          12: case_trim_band_end(6, 1'b1);
-          13: case_cal_fail();
-          14: case_phase_jump(0.45);
-          15: case_phase_jump(-0.45);
-          16: case_step_in_lock(1.02, "plus2pct");
-          17: case_step_in_lock(1.25, "out_of_band");
-          18: case_step_in_state(ST_SEARCH, "search");
-          19: case_step_in_state(ST_CHECK_MIN, "check_min");
-          20: case_step_in_state(ST_CHECK_MAX, "check_max");
-          21: case_step_in_state(ST_APPROACH, "approach");
-          22: case_step_in_state(ST_CAL_COUNT, "cal_count");
-          23: case_step_in_state(ST_ACQUIRE, "acquire");
-          24: case_step_in_state(ST_LOCKED, "locked");
-          25: case_reset_in_state(ST_SEARCH, "search");
-          26: case_reset_in_state(ST_CHECK_MIN, "check_min");
-          27: case_reset_in_state(ST_CHECK_MAX, "check_max");
-          28: case_reset_in_state(ST_APPROACH, "approach");
-          29: case_reset_in_state(ST_CAL_COUNT, "cal_count");
-          30: case_reset_in_state(ST_ACQUIRE, "acquire");
-          31: case_reset_in_state(ST_LOCKED, "locked");
-          32: case_forced();
-          33: case_ref_stop();
-          34: case_slow_ref(1'b0);
-          35: case_slow_ref(1'b1);
-          36: case_no_ref();
-          37: case_restart();
-          default: begin
-            // band edges, 64 cases
-            case_edge((id - 38) / 8, ((id - 38) / 4) % 2 == 1,
-                      ((id - 38) % 4 == 0) ? -0.05 : ((id - 38) % 4 == 1) ? -0.01 :
-                      ((id - 38) % 4 == 2) ?  0.01 : 0.05);
-          end
-        endcase
+        if      (scenario == "lock")           case_lock(case_name, ref_mhz, limit_us, searched);
+        else if (scenario == "band_edge")      case_edge(case_name, band_set, at_vmax, offset_pct, limit_us,
+                                                         outcome == "lock_or_oob", avoid_band);
+        else if (scenario == "probes")         case_probes(case_name, ref_mhz);
+        else if (scenario == "trim_eps")       case_trim_eps(case_name, ref_mhz, eps_set, limit_us);
+        else if (scenario == "trim_band_end")  case_trim_band_end(case_name, band_set, at_vmax, inset_pct,
+                                                                  limit_us);
+        else if (scenario == "cal_fail")       case_cal_fail(case_name, ref_mhz, cal_scale_set);
+        else if (scenario == "phase_jump")     case_phase_jump(case_name, ref_mhz, jump_t, limit_us);
+        else if (scenario == "step_in_lock")   case_step_in_lock(case_name, ref_mhz, step_period, limit_us,
+                                                                 searched);
+        else if (scenario == "step_in_state")  case_step_in_state(case_name, ref_mhz, target_state, step_mhz,
+                                                                  limit_us, searched);
+        else if (scenario == "reset_in_state") case_reset_in_state(case_name, ref_mhz, target_state, limit_us,
+                                                                   searched);
+        else if (scenario == "forced")         case_forced(case_name, ref_mhz, forced_band, forced_trim,
+                                                           limit_us);
+        else if (scenario == "ref_stop")       case_ref_stop(case_name, ref_mhz, stop_us, limit_us);
+        else if (scenario == "slow_ref")       case_slow_ref(case_name, ref_mhz, from_lock, step_mhz, limit_us);
+        else if (scenario == "no_ref")         case_no_ref(case_name, ref_mhz);
+        else if (scenario == "restart")        case_restart(case_name, ref_mhz, limit_us, searched);
       end
       begin
         @(model.stop_run);
@@ -595,17 +859,32 @@ module tb_ctrl;
   endtask
 
   initial begin
-    int first_case, last_case;
+    int    first_case, last_case;
+    string table_path;
     rst_n      = 1'b0;
     model_init = 1'b1;
     reg_we     = 1'b0;
     reg_addr   = 3'd0;
     reg_wdata  = 8'd0;
+    table_path = "";
+    void'($value$plusargs("cases=%s", table_path));
+    if (table_path == "") begin
+      check("case table", 1'b0, "no +cases= table given");
+      table_errors++;
+    end else begin
+      load_table(table_path);
+    end
     first_case = 0;
-    last_case  = 101;
+    last_case  = table_rows.size() - 1;
     void'($value$plusargs("first=%d", first_case));
     void'($value$plusargs("last=%d", last_case));
-    for (int id = first_case; id <= last_case; id++) run_case(id);
+    if (first_case < 0 || last_case >= table_rows.size() || first_case > last_case) begin
+      check("case table", 1'b0, $sformatf("cases %0d to %0d asked, the table holds 0 to %0d",
+                                          first_case, last_case, table_rows.size() - 1));
+      table_errors++;
+    end
+    if (table_errors == 0)
+      for (int id = first_case; id <= last_case; id++) run_case(id);
     $display("assertion reports (not stopping) = %0d", model.reports);
     $display("checks passed = %0d", passes);
     $display("failures = %0d", failures);
