@@ -6,19 +6,22 @@
 "Analysis of Random Jitter in a Clock Multiplying DLL Architecture",
 section III: equation (6), derived as (16), for the delay cells, (10) for
 the PFD and pump referred to time, and (12) for the reference, with the loop
-gain of equation (7). M is 8, the cells from tap 0 to tap 8. The seed's
-PFD compares the line's own input, so tb_factors.sv holds the lead cell in
-front of tap 0 at its lock delay for these runs.
+gain of equation (7). The figures of those equations are read from
+tests/fixtures/seed_variance_factors.toml. M is 8, the cells from tap 0 to
+tap 8. The seed's PFD compares the line's own input, so tb_factors.sv holds
+the lead cell in front of tap 0 at its lock delay for these runs.
 """
 import os
 import resource
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SEED_FIGURES = os.path.join(ROOT, "tests", "fixtures", "seed_variance_factors.toml")
 
 CELLS      = 8
 SIGMA_FS   = 1000.0
@@ -46,14 +49,36 @@ class BenchError(Exception):
 # Seed factors
 # ---------------------------------------------------------------------------
 
-def seed_factor(source, eps):
-    if source == "cells":
-        return 2.0 * CELLS / (2.0 - eps)
-    if source == "pfdcp":
-        return eps / (2.0 - eps)
-    if source == "ref":
-        return 1.0 + 4.0 * eps / (2.0 - eps)
-    raise BenchError(f"unknown source {source}")
+def read_seed_factors(path=SEED_FIGURES):
+    """The three factors' figures; a missing source, key or figure raises."""
+    with open(path, "rb") as handle:
+        tables = tomllib.load(handle)
+    factors = {}
+    for source in NOISE_ARG:
+        table = tables.get(source)
+        if not isinstance(table, dict):
+            raise BenchError(f"{path}: no [{source}] table")
+        if set(table) != {"paper", "section", "term", "offset", "scale", "pole"}:
+            raise BenchError(f"{path}: [{source}] holds {sorted(table)}")
+        if not (isinstance(table["paper"], str) and table["paper"] and isinstance(table["section"], str)
+                and table["section"]):
+            raise BenchError(f"{path}: [{source}] names no paper or section")
+        if table["term"] not in ("cells", "eps"):
+            raise BenchError(f"{path}: [{source}] term {table['term']!r} is neither cells nor eps")
+        for key in ("offset", "scale", "pole"):
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise BenchError(f"{path}: [{source}] {key} is not a number")
+        factors[source] = table
+    return factors
+
+
+def seed_factor(source, eps, factors):
+    if source not in factors:
+        raise BenchError(f"unknown source {source}")
+    figures = factors[source]
+    term = CELLS if figures["term"] == "cells" else eps
+    return figures["offset"] + figures["scale"] * term / (figures["pole"] - eps)
 
 
 # ---------------------------------------------------------------------------
@@ -100,7 +125,7 @@ def run_model(binary, plusargs, out_file):
     return settings
 
 
-def run_case(binary, workdir, source, eps, seed):
+def run_case(binary, workdir, source, eps, seed, factors):
     out_file = os.path.join(workdir, f"{source}_{eps}.txt")
     plusargs = ["+mode=factors", f"+eps={eps}", f"+cycles={CYCLES[(source, eps)]}",
                 f"+skip={int(30 / eps) + 100}", f"+noise_seed={seed}",
@@ -110,11 +135,12 @@ def run_case(binary, workdir, source, eps, seed):
     if len(samples) != CYCLES[(source, eps)]:
         raise BenchError(f"{out_file}: {len(samples)} edges, {CYCLES[(source, eps)]} expected")
     variance, error = variance_with_error(samples)
-    expected = seed_factor(source, settings["eps"]) * (SIGMA_FS * 1e-3) ** 2
+    expected = seed_factor(source, settings["eps"], factors) * (SIGMA_FS * 1e-3) ** 2
     return variance, expected, error, settings["eps"]
 
 
 def main():
+    factors = read_seed_factors()
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="factors_")
     os.makedirs(workdir, exist_ok=True)
     binary = compile_bench(workdir)
@@ -123,7 +149,7 @@ def main():
     seed = 1
     for source in ("cells", "pfdcp", "ref"):
         for eps in EPS_VALUES:
-            variance, expected, error, eps_model = run_case(binary, workdir, source, eps, seed)
+            variance, expected, error, eps_model = run_case(binary, workdir, source, eps, seed, factors)
             seed += 1
             err_pct = 100.0 * (variance / expected - 1.0)
             tag = f"{source}_eps{int(round(eps * 100)):03d}"
