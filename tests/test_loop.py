@@ -3,12 +3,13 @@
 # ---------------------------------------------------------------------------
 import os
 import sys
-import tempfile
 
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def test_codes_are_binary_lsb_first():
@@ -63,19 +64,6 @@ def test_environment_outside_signoff_fails(monkeypatch):
 
 
 def test_resistor_only_nodes_of_one_cell():
-    with tempfile.TemporaryDirectory() as folder:
-        path = os.path.join(folder, "cells.spice")
-        with open(path, "w") as handle:
-            handle.write(".subckt bias out vdd vss\n"
-                         "XR1 vdd tap vss rppd w=1u l=2u ; string\n"
-                         "XR2 tap mid vss rhigh w=1u l=2u\n"
-                         "XR3 mid vss vss rppd w=1u l=2u\n"
-                         "XC1 mid vss cap_cmim w=5u l=5u\n"
-                         "XR4 out vss vss rppd w=1u l=2u\n"
-                         ".ends bias\n"
-                         ".subckt other a vss\n"
-                         "XR9 a lone vss rppd w=1u l=2u\n"
-                         "XR8 lone vss vss rppd w=1u l=2u\n"
-                         ".ends other\n")
-        assert loop.resistor_only_nodes(path, "bias") == {"tap"}
-        assert loop.resistor_only_nodes(path, "other") == {"lone"}
+    path = os.path.join(CASES, "resistor_nodes.spice")
+    assert loop.resistor_only_nodes(path, "bias") == {"tap"}
+    assert loop.resistor_only_nodes(path, "other") == {"lone"}
