@@ -95,7 +95,7 @@ XMR6  r_dnn r_dn  vdd_lo vdd_lo sg13_lv_pmos w=4u    l=0.13u ; twin of XMR3
 XMF1  armb   arm     vss    vss    sg13_lv_nmos w=0.5u l=0.13u ; static: arm changes once
 XMF2  armb   arm     vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMF1
 XMF3  fbseen b_up    vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; fbseen = nand(b_up, fbseenb)
-XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF2
+XMF4  fbseen fbseenb vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; twin of XMF3
 XMF5  fbseen b_up    fbx    vss    sg13_lv_nmos w=0.5u l=0.13u ; half of XMF6: off the timing path, the latch still holds
 XMF6  fbx    fbseenb vss    vss    sg13_lv_nmos w=1u   l=0.13u ; with XMF5: the latch holds fbseen in lock
 XMF7  fbseenb arm    vdd_lo vdd_lo sg13_lv_pmos w=0.3u l=0.13u ; fbseenb = nand(arm, fbseen), off the timing path
