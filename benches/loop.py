@@ -7,12 +7,13 @@
 Runs as a signoff command bench. Every run starts from the whole loop's DC point in the start state that the
 sequence gives it (pump held, one preset on, arm low, divider in reset), which has one solution; no node is set
 by .ic. Open runs keep the preset and measure the line delay from tap 0 to tap 8 at V_min, V_mid or V_max. The
-band is the one whose delay at V_mid is nearest one reference period; its delays at the three presets give the
-delay against vc, from which the vc of lock and the line gain K_d follow. The trim code sets
-I_CP = 40 uA x (8 + code) for a loop gain of EPS_TARGET with the design's C_f. The closed run is released from
-V_min, as the sequence's acquire step is, so tap 8 starts early by T - D(V_min), at least MIN_START_ERROR; the
-loop gain is fitted from the first comparison within FIT_FROM of lock (and never before the third), so neither
-the slew from V_min nor the first comparison's kick enters it.
+band is the one whose delay at V_mid is nearest one reference period. The trim is taken as the logic takes it:
+a chord run ramps the line from V_min on the approach leg (I_CP/18 at code 8) with arm low, the cycles it takes
+across the logic's span (8T/9 to T, or T to 8T/7) give eps at code 8, and the code nearest EPS_TARGET follows
+from I_CP growing as 8 + code. The closed run is released from V_min, as the sequence's acquire step is, so tap
+8 starts early by T - D(V_min), at least MIN_START_ERROR; the loop gain is fitted from the first comparison
+within FIT_FROM of lock (and never before the third), so neither the slew from V_min nor the first comparison's
+kick enters it.
 """
 import math
 import os
@@ -37,10 +38,14 @@ MIN_START_ERROR = 20e-12
 # from V_min crosses a wide stretch of the tuning curve, and the first comparison after arm kicks vc.
 FIT_FROM = 30e-12
 FIT_SKIP = 2
-EPS_TARGET = 0.063
+EPS_TARGET = 0.058       # the logic's aim for I_CP K_d / C_f (rtl/ctrl.sv's trim tables)
 EPS_SIZING = 0.045       # the run is sized as if the loop were this slow
-CF = 5e-12               # C_f a side, F
-I_UNIT = 40e-6           # pump current a trim step, A
+# The trim as the logic takes it: the approach leg carries I_CP/APPROACH_RATIO, and I_CP grows as
+# TRIM_OFFSET + code, so eps(code) = eps(8) (TRIM_OFFSET + code) / (TRIM_OFFSET + 8).
+APPROACH_RATIO = 18
+TRIM_OFFSET = 8
+CHORD_MARGIN = 4         # cycles of ramp past the span
+NOMINAL_RAMP = 7.1e6     # V/s, the approach leg at code 8 on C_f: sizes the chord run, never the trim
 SETTLED_PS = 0.25        # last two window means agree within this
 WINDOW = 32
 STEP_MAX = 10e-12      # a 20 ps step stopped an open run at tt with "timestep too small"
@@ -139,20 +144,24 @@ RECIPES = [
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 
 
-def deck_text(told, name, band, trim, preset, closed, cycles, recipe=0, refsrc=None):
+def deck_text(told, name, band, trim, preset, closed, cycles, recipe=0, refsrc=None, approach=False):
     """The loop deck from the start state with PRESETS[preset] on, under the solver settings RECIPES[recipe].
 
-    refsrc is the include that holds the forwarded clock source (default benches/refsrc.inc).
-    Returns the deck's text and its stop time.
+    An open run keeps the preset; a closed run releases it and arms the PFD; an open run with approach releases
+    it with arm low and ramps the line on the approach leg. refsrc is the include that holds the forwarded clock
+    source (default benches/refsrc.inc). Returns the deck's text and its stop time.
     """
+    if closed and approach:
+        raise BenchError(f"{name}: a closed run has no approach ramp")
+    released = closed or approach
     period = told["period"]
     trel = 2 * period
     stop = trel + cycles * period
     options, nodeset = RECIPES[recipe]
     fields = {
         "HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(1 / period),
-        "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if closed else "{vdd_lo}",
-        "ARM_LEVEL": "{vdd_lo}" if closed else "0",
+        "TREL": repr(trel), "TARM": repr(trel + period), "HOLD_END": "0" if released else "{vdd_lo}",
+        "ARM_LEVEL": "{vdd_lo}" if closed else "0", "APPR_END": "{vdd_lo}" if approach else "0",
         "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop), "PFROM": repr(stop - WINDOW * period),
         "DATA": f"{name}.data", "VDD": told["vdd"], "VDD_LO": told["vdd_lo"],
         "REFSRC": refsrc or os.path.join(ROOT, "benches", "refsrc.inc"),
@@ -160,7 +169,7 @@ def deck_text(told, name, band, trim, preset, closed, cycles, recipe=0, refsrc=N
     }
     fields |= codes(band, 3, "BAND", told["vdd_lo"]) | codes(trim, 4, "TRIM", told["vdd_lo"])
     preset_codes = codes(PRESETS[preset][0], 2, "PRESET", told["vdd_lo"])
-    fields |= preset_codes | {f"{key}_END": "0" if closed else value for key, value in preset_codes.items()}
+    fields |= preset_codes | {f"{key}_END": "0" if released else value for key, value in preset_codes.items()}
     text = open(TEMPLATE).read()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
@@ -169,7 +178,7 @@ def deck_text(told, name, band, trim, preset, closed, cycles, recipe=0, refsrc=N
     return text, stop
 
 
-def run(told, name, band, trim, preset, closed, cycles, first=0, refsrc=None):
+def run(told, name, band, trim, preset, closed, cycles, first=0, refsrc=None, approach=False):
     """One run of the loop deck from the start state with PRESETS[preset] on, trying the solver settings from
     RECIPES[first] on.
 
@@ -177,7 +186,7 @@ def run(told, name, band, trim, preset, closed, cycles, first=0, refsrc=None):
     """
     cpu = 0.0
     for attempt in range(first, len(RECIPES)):
-        text, stop = deck_text(told, name, band, trim, preset, closed, cycles, attempt, refsrc)
+        text, stop = deck_text(told, name, band, trim, preset, closed, cycles, attempt, refsrc, approach)
         deck = os.path.join(told["dir"], f"{name}.sp")
         with open(deck, "w") as handle:
             handle.write(text)
@@ -258,7 +267,45 @@ def pick(told):
         lo, hi = (mid, hi) if curve(mid) < period else (lo, mid)
     vc_lock = (lo + hi) / 2
     gain = (curve(vc_lock + 0.01) - curve(vc_lock - 0.01)) / 0.02
-    return band, period - low, vc_lock, gain, cpu, tries[0]
+    return {"band": band, "low": low, "high": high, "curve": curve, "vc_lock": vc_lock, "gain": gain, "cpu": cpu,
+            "tries": tries[0]}
+
+
+def chord_span(low, high, period):
+    """The logic's span for the chord: 8T/9 to T where V_min reaches below it, else T to 8T/7."""
+    if low < 8 * period / 9:
+        return 8 * period / 9, period
+    if high > 8 * period / 7:
+        return period, 8 * period / 7
+    raise BenchError(f"the band spans {low * 1e12:.1f} to {high * 1e12:.1f} ps: neither span fits")
+
+
+def ramp_delays(columns, period):
+    """Line delay from tap 0 to tap 8 of every wavefront, with the time of its tap 0 edge."""
+    tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
+    tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))
+    # the line starts static, so the k-th tap 8 edge belongs to the k-th tap 0 edge
+    return [(start, end - start) for start, end in zip(tap0, tap8)]
+
+
+def span_cycles(delays, span, period):
+    """Reference cycles the ramp takes across the span, the crossings interpolated between wavefronts."""
+    times = []
+    for level in span:
+        for (t1, d1), (t2, d2) in zip(delays, delays[1:]):
+            if d1 < level <= d2:
+                times.append(t1 + (t2 - t1) * (level - d1) / (d2 - d1))
+                break
+        else:
+            raise BenchError(f"the approach ramp never crossed {level * 1e12:.1f} ps")
+    return (times[1] - times[0]) / period
+
+
+def trim_from_chord(cycles, span, period):
+    """eps(8) from the approach ramp's chord over the span, and the trim code nearest EPS_TARGET."""
+    eps8 = APPROACH_RATIO * (span[1] - span[0]) / (period * cycles)
+    code = min(range(16), key=lambda trim: abs(eps8 * (TRIM_OFFSET + trim) / (TRIM_OFFSET + 8) - EPS_TARGET))
+    return eps8, code
 
 
 def run_length(eps, start_error):
@@ -281,23 +328,40 @@ def fit_start(errors):
     raise BenchError(f"no comparison came within {FIT_FROM * 1e12:.0f} ps of the final error")
 
 
+def chord_length(picked, span, period):
+    """Cycles for the approach ramp from V_min past the span's end, from the curve and the nominal ramp."""
+    lo, hi = PRESETS["min"][1], PRESETS["max"][1]
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if picked["curve"](mid) < span[1] else (lo, mid)
+    return math.ceil(1.5 * (hi - PRESETS["min"][1]) / (NOMINAL_RAMP * period)) + CHORD_MARGIN
+
+
 def main():
     try:
         told = environment()
         period = told["period"]
         told["nodeset"] = bias_nodesets(told)
-        band, start_error, vc_lock, gain, cpu_open, tries = pick(told)
-        trim = round(EPS_TARGET * CF / (gain * I_UNIT) - 8)
-        if not 0 <= trim <= 15:
-            raise BenchError(f"K_d {gain * 1e9:.3f} ns/V asks for trim {trim}, outside 0 to 15")
-        eps_design = (8 + trim) * I_UNIT * gain / CF
-        cycles = run_length(min(EPS_SIZING, 0.8 * eps_design), start_error) + 2
+        picked = pick(told)
+        band, gain, tries = picked["band"], picked["gain"], picked["tries"]
+        start_error = period - picked["low"]
+
+        # the trim as the logic takes it: the approach ramp's chord over its span, at code 8
+        span = chord_span(picked["low"], picked["high"], period)
+        columns, _, cpu_chord, _, attempt = run(told, "chord", band, 8, "min", False,
+                                                chord_length(picked, span, period), approach=True)
+        tries = max(tries, attempt + 1)
+        eps8, trim = trim_from_chord(span_cycles(ramp_delays(columns, period), span, period), span, period)
+        eps_trim = eps8 * (TRIM_OFFSET + trim) / (TRIM_OFFSET + 8)
+        cycles = run_length(min(EPS_SIZING, 0.8 * eps_trim), start_error) + 2
         print(f"band = {band}")
-        print(f"trim = {trim}")
         print(f"kd_ns_per_v = {gain * 1e9:.4f}")
-        print(f"start_delay_ps = {(period - start_error) * 1e12:.2f}")
-        print(f"vc_lock_open_v = {vc_lock:.4f}")
-        print(f"eps_design = {eps_design:.4f}")
+        print(f"start_delay_ps = {picked['low'] * 1e12:.2f}")
+        print(f"vc_lock_open_v = {picked['vc_lock']:.4f}")
+        print(f"span_low_ps = {span[0] * 1e12:.2f}")
+        print(f"eps8_chord = {eps8:.4f}")
+        print(f"trim = {trim}")
+        print(f"eps_trim = {eps_trim:.4f}")
         print(f"cycles = {cycles}")
         sys.stdout.flush()
 
@@ -316,7 +380,7 @@ def main():
         print(f"vc_end_v = {columns['v(vcp)'][-1] - columns['v(vcn)'][-1]:.4f}")
         print(f"cm_end_v = {(columns['v(vcp)'][-1] + columns['v(vcn)'][-1]) / 2:.4f}")
         print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
-        print(f"cpu_open_s = {cpu_open:.1f}")
+        print(f"cpu_open_s = {picked['cpu'] + cpu_chord:.1f}")
         print(f"wall_s = {time.time() - started:.0f}")
         print(f"dc_tries = {tries}")
         if power is None:

@@ -8,7 +8,9 @@ leodll whole transistor loop
 * state has one DC solution; no node is set by .ic. The divider's reset is
 * released half a period in. An open run keeps the preset, hold high and arm
 * low throughout. A closed run releases the preset and hold at trel, as the
-* sequence's acquire step does from V_min, and arm rises one period later.
+* sequence's acquire step does from V_min, and arm rises one period later. A
+* chord run releases them too but keeps arm low and ramps the line on the
+* approach leg, as the trim's approach does.
 
 .include @HEADER@
 .include @NETLIST@
@@ -39,7 +41,9 @@ Vt3 trim3 0 dc @TRIM3@
 
 * calibration off, sampler off
 Vcal   cal     0 dc 0
-Vappr  appr    0 dc 0
+
+* approach leg: a chord run ramps the line on it from trel, arm low
+Vappr  appr    0 pwl(0 0 {trel} 0 {trel+30p} @APPR_END@)
 Vsen   samp_en 0 dc 0
 
 * the preset in force at the start, kept by an open run and released by a closed one

@@ -114,3 +114,46 @@ def test_deck_takes_the_recipes_in_turn():
         assert f".option {loop.RECIPES[0][0]}\n* no start values" in first
         assert f".option {loop.RECIPES[1][0]}\n.include " + os.path.join(folder, "bias.nodeset") in later
         assert stop == pytest.approx(12e-9)
+
+
+def test_chord_span_prefers_the_lower_span_where_v_min_reaches_it():
+    assert loop.chord_span(0.85e-9, 1.2e-9, 1e-9) == (pytest.approx(8e-9 / 9), 1e-9)
+    assert loop.chord_span(0.92e-9, 1.2e-9, 1e-9) == (1e-9, pytest.approx(8e-9 / 7))
+
+
+def test_chord_span_fails_where_neither_fits():
+    with pytest.raises(loop.BenchError):
+        loop.chord_span(0.92e-9, 1.1e-9, 1e-9)
+
+
+def linear_ramp(start, rate, cycles, period=1e-9):
+    return [(n * period, start + rate * n) for n in range(cycles)]
+
+
+def test_span_cycles_of_a_linear_ramp():
+    # 0.5 ps a cycle across a span of 125 ps takes 250 cycles
+    delays = linear_ramp(0.85e-9, 0.5e-12, 400)
+    assert loop.span_cycles(delays, (0.875e-9, 1.0e-9), 1e-9) == pytest.approx(250, abs=1e-6)
+
+
+def test_span_cycles_fails_on_a_ramp_that_stops_short():
+    with pytest.raises(loop.BenchError):
+        loop.span_cycles(linear_ramp(0.85e-9, 0.5e-12, 100), (0.875e-9, 1.0e-9), 1e-9)
+
+
+@pytest.mark.parametrize("scale, code", [(1.0, 8), (16 / 20, 12), (16 / 12, 4)])
+def test_trim_from_chord_known_answers(scale, code):
+    eps8 = loop.EPS_TARGET * scale
+    span = (8e-9 / 9, 1e-9)
+    # the ramp grows the line by eps(8) T / 18 a cycle
+    cycles = (span[1] - span[0]) / (eps8 * 1e-9 / loop.APPROACH_RATIO)
+    found, trim = loop.trim_from_chord(cycles, span, 1e-9)
+    assert found == pytest.approx(eps8)
+    assert trim == code
+
+
+def test_ramp_delays_pair_each_wavefront():
+    columns = columns_with_delay(0.97e-9)
+    delays = loop.ramp_delays(columns, 1e-9)
+    assert len(delays) >= 4
+    assert all(delay == pytest.approx(0.97e-9, abs=3e-12) for _, delay in delays)

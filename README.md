@@ -150,6 +150,7 @@ samp_en) are pins driven by the benches.
 | preset0, preset1 | 1.2 V CMOS | 01 V_min, 10 V_mid, 11 V_max, 00 released |
 | hold, arm | 1.2 V CMOS | hold steers every pump sink into the dump node; arm low holds the PFD reset |
 | samp_en | 1.2 V CMOS | high powers the sampler's latches, drivers and converters (its input buffers stay on) |
+| rst_n | 1.2 V CMOS | the IP's reset, low = reset: holds every divider latch in one state (and resets ctrl) |
 | s1..s9 | 1.2 V CMOS | thermometer: tap k high at the tap 0 edge |
 | win | 1.2 V CMOS | the last comparison's up and dn rose within the lock window |
 | ref_ok, clk_div | 1.2 V CMOS | reference present; f_ref/8 logic clock |
@@ -166,8 +167,9 @@ The main job, the typical-corner run of the whole transistor loop at a 1 GHz ref
 
     make lock
 
-It picks the band and trim by its own open runs, starts the loop with the line 30 ps short, runs until the
-error has settled, and plots tap 8 against tap 0 for every reference cycle, with vc, into
+It picks the band by its own open runs at the three presets and the trim by the logic's chord (an approach ramp
+from V_min across the trim span), releases the loop from V_min as the sequence does, runs until the error has
+settled, and plots tap 8 against tap 0 for every reference cycle, with vc, into
 doc/plots/lock_tt.png. The tests, the measurement code's unit tests and then `signoff run
 signoff/leodll.toml`, are
 

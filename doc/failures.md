@@ -311,7 +311,7 @@ The fix is to fit the detector's gain (the pfdgain bench's deck) into the model'
 
 | run | result | cause | fix |
 |---|---|---|---|
-| `.ci/run` on a clean clone of 208f072 (stopped once this had shown, to make way for the run of 842e9b1) | the loop bench at slow, 1 GHz failed again | the start run at trim 9 found no DC point with any of the five solver settings ("Dynamic gmin stepping failed", then a singular matrix in the bias block), though the same run converged in the CI of f4e2270; between the two, the pump sinks became 4 µm long and the detector got its re-arm pmos. On copies of the deck a plain op of the whole loop converges, while the transient's initial point with vcp and vcn held by .ic fails, also with the old pump sinks put back | not mended; static_phase is listed in signoff/pending |
+| `.ci/run` on a clean clone of 208f072 (stopped once this had shown, to make way for the run of 842e9b1) | the loop bench at slow, 1 GHz failed again | the start run at trim 9 found no DC point with any of the five solver settings ("Dynamic gmin stepping failed", then a singular matrix in the bias block), though the same run converged in the CI of f4e2270; between the two, the pump sinks became 4 µm long and the detector got its re-arm pmos. On copies of the deck the transient's initial point with vcp and vcn held by .ic fails, also with the old pump sinks put back. (This entry first said that a plain op of the same deck converges; a later check found that it does not, so that half of the diagnosis was wrong.) | mended by the start state of section 19 |
 | `.ci/run` on a clean clone of 732ddd0 | SIGNOFF FAIL, 58 of 85 spec items, faults 3 of 3 (the calibration-mirror fault caught on eps_low), 68 minutes, of which 19 were the faults | the loop bench at slow, 1 GHz, with its trim now from the calibration leg (code 14), found no DC point for its start run with any of the five solver settings, so the loop rows there gave no value | the loop bench's trim was put back on the nominal I_CP and C_f (section 15), which did not mend it: see the next row |
 | `.ci/run` on a clean clone of 2df5687 | SIGNOFF FAIL, 49 of 85 spec items, faults 3 of 3, 48 minutes | the rxidle bench lost its DC point at slow ("Transient op failed, timestep too small") after the converter's resize, and four pump mismatch rows were not matched by their pending keys (a key ran into its reason with no space) | the rxidle rows are listed in signoff/pending as a regression at slow, not mended; the keys are mended. loop_eps had no reference and printed nothing; it now runs at the loop bench's two references |
 
@@ -446,3 +446,40 @@ crossings"). The table gives each miss, what was tried, and where it stands.
 | slow_cold | win never asserted | the window flop's slave does not capture at ss, −40 °C, 1.14 V | none | open; the pfd bench printed 0 for a window that never opened, which passed pfd_window_high, and now reads 0 or 9999 so that each side fails its own row |
 | fast_hot_low | pfd_blind 9999, rxidle with no DC point | not traced | none | open |
 | slow_rc_fast | pump_ical 10.16 % | the 4 µm pump sinks (6.04 % before) | none | open |
+
+## 19. The loop's start state and its DC point (static_phase at slow, 1 GHz, start_dc, loop_dc_tries)
+
+The loop bench started each run from a DC point with vc held by .ic on the loop capacitors and the presets
+released, and the first solver setting failed at most points. Two causes were found, and each was mended in
+the circuit or in the start state, not in the solver:
+
+- div8's six latches had no reset. With the clock static at DC each latch is bistable, and a 20 % load skew
+  only tilted the solver's choice. Every latch now has a reset transistor beside its clock pair, which takes the
+  whole tail into qn while rst is high, with an always-off twin on qp for equal load. rst is a 2.5 V CMOS copy
+  of the IP's reset pin rst_n (a 1.2 V inverter and a cross-coupled level shift), so it sits at vdd in reset,
+  above every clock base. The skew stays, because the far-die-off rows were measured with it.
+- vc was held against the common-mode loop. With the presets released and vcp and vcn held, the common-mode
+  loop fights the held nodes. Every run now starts from the start state that the sequence has: pump held, one
+  preset on (V_min, V_mid or V_max), arm low and the divider in reset, with no .ic. A closed run releases the
+  preset and hold together, as the acquire step does from V_min, and the open runs read the line at the three
+  presets.
+
+With both changes, one further solver fault remained. KLU's gmin stepping from zero failed at some presets and
+corners with the 1 TΩ shunts of the old first setting. It failed at V_mid at fast, 750 MHz (source stepping
+stalled in the bias core). With the bias block's own point as .nodeset it failed instead at V_min and V_max at tt
+(in the sampler's idle converters). The solution is the same on every path that converges: the default solver
+finds the same point with and without the .nodeset, and a sweep of vdd from 2.625 to 2.2 V and back from the
+solved point (fast, 750 MHz, V_mid) shows one smooth branch (vcm 1.186 to 1.190 V, vc 0). KLU with no shunts
+and no .nodeset solved every point, and carried an open run through. It is now the first setting, and the shunted
+settings come only after it.
+
+| run | result |
+|---|---|
+| start bench, before the solver change (`signoff sim signoff/leodll.toml start --corner fast --at fref=750e6`, and with the bias .nodeset at tt) | 1 failure at fast (V_mid), 2 at tt (V_min, V_max) |
+| scratch copies of those decks, `ngspice -b`: KLU without shunts; the default solver | every point solved, the same vc, common mode and latch states |
+| start bench after it, `signoff sim signoff/leodll.toml start --corner C -j 2` at tt, slow and fast | start.dc_failures 0 at all six points; vc within 13 mV of each preset, every divider latch 352 to 357 mV from balance, 28 to 52 s of CPU a point |
+| loop bench, `signoff sim signoff/leodll.toml loop --corner C -j 2` at tt, slow and fast (nominal trim) | loop.dc_tries 1 at every point; static_phase 0.154 to 0.273 ps at tt and slow (0.273 ps at slow, 1 GHz, the point listed before) |
+
+The loop's gain is now fitted from the first comparison within 30 ps of the final error, and never before the
+third, so the slew from V_min and the first comparison's kick stay out of it. loop_eps from these runs is
+0.0861 and 0.0833 at tt and 0.0766 and 0.0684 at slow (1 GHz and 750 MHz).
