@@ -30,17 +30,20 @@ XCwn outn vss cparasitic c=5f                 ; twin of XCwp
 * ============================================================================
 * Converter input stand-in on buffers 1-7 and 9
 * ============================================================================
-* The same followers and legs as the phase path's converter input, so
-* buffers 0 and 8 carry no load the others lack.
+* Followers at the phase path converter's input current (100 uA a side), so
+* buffers 0 and 8 carry the same DC load as the others. The converter's shift
+* network (120 fF to its pair gates) is not copied, so the edge loads of
+* buffers 0 and 8 differ from the others'. The samp bench loads buffers 0 and
+* 8 with the real converters, so its offset rows carry the difference.
 
 .subckt samp_cin inp inn vbn vdd vss
 XQp  vdd inp ep  vss npn13G2 Nx=1 selft=0     ; twin of XQ1 in c2c
 XQn  vdd inn en  vss npn13G2 Nx=1 selft=0     ; twin of XQp
-XQtp ep  vbn tp  vss npn13G2 Nx=1 selft=0     ; one unit leg, as in the converter
+XQtp ep  vbn tp  vss npn13G2 Nx=1 selft=0     ; one unit leg: 100 uA, the converter's follower current
 XRtp tp  vss vss rppd w=1u l=7.5u             ; unit emitter resistor
 XQtn en  vbn tn  vss npn13G2 Nx=1 selft=0     ; twin of XQtp
 XRtn tn  vss vss rppd w=1u l=7.5u             ; twin of XRtp
-XCp  ep  vss cparasitic c=5f                  ; the converter's shift network
+XCp  ep  vss cparasitic c=5f                  ; local wiring
 XCn  en  vss cparasitic c=5f                  ; twin of XCp
 .ends samp_cin
 

@@ -246,3 +246,133 @@ plan that was revised after it.
      - Large cascoded sources, m·t_ov ≤ 1 ps.
      - cp bench with mismatch samples
      - open: with 20 mismatch samples at tt the source pair matches within −2.30 to +1.81 % at 3σ (cpmatch bench), against ±1 %; the kit's 3 nm length sigma alone gives 1.27 % on 20/1 µm devices (pump_source_match_mismatch in signoff/pending)
+
+4. Corners build (V1 to V17)
+============================
+
+V1 to V12 come from a review of the corners build, which reran its benches and ran cases on the fitted model
+around the real logic; V13 to V17 from one reviewer of the plan revised after it. Findings marked open are
+also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 22 20 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - V1
+     - Offsets become time at the slow tap edges: duty 38.1 to 57.4 % and period spread 31.5 ps with mismatch
+       at slow, 1 GHz, −8 ps (mean and 3σ of 20 samples).
+     - high
+     - Unit-instance arrays on every device that sees a slow edge, faster tap edges, the AND re-balanced.
+     - comb bench: duty_mismatch, period_spread_mismatch at every corner
+     - open: not built; duty_mismatch and period_spread_mismatch in signoff/pending
+   * - V2
+     - The loop's DC start had more than one solution, and the first solver setting failed at most points.
+     - high
+     - A reset on every div8 latch from the IP's rst_n; every run starts from the start state (pump held, a
+       preset on, arm low, divider in reset) with no .ic; KLU without shunts as the first setting.
+     - start bench (start_dc) at every corner, both references and each preset; loop bench (loop_dc_tries)
+     - met: start.dc_failures 0 at the six points (18 DC points) and loop.dc_tries 1 at every loop run
+       (start and loop benches, `signoff sim` at tt, slow and fast; "leodll design failures", section 19)
+   * - V3
+     - The ε rows were judged on a model without the detector's charge gain or the kick at arm, and the loop
+       bench's fit took the kick in.
+     - high
+     - One fit for the model and step benches; the loop's ε fitted from the first comparison near lock; the
+       bench trims by the logic's chord.
+     - model and step benches; loop_eps
+     - in part: the loop bench fits from the first comparison within 30 ps of lock and trims by the logic's
+       chord; loop_eps is 0.068 to 0.086 at tt and slow and 0.12 at fast with the nominal trim (loop bench at
+       the three corners), so it stays in signoff/pending
+   * - V4
+     - The jitter estimate counted the lead cell twice, dropped the converter jitter, drew the bias noise per
+       cell and took every source from one operating point.
+     - medium
+     - Each mended; supply noise stated as left out.
+     - model bench: jitter
+     - see the model bench's jitter figures in the datasheet
+   * - V5
+     - The out-of-band row graded the model against its own curves and a nominal sampler offset.
+     - medium
+     - Truth from the transistor tuning curves at the corner and the sampler's measured offset.
+     - model bench: out_of_band
+     - see the model bench in the datasheet
+   * - V6
+     - Register writes bypass the sequence; a forced trim of code 0 gives ε = 0.031 with lock flagged.
+     - high
+     - An override mode whose writes act through a restart; forced paths keep their checks.
+     - logic bench cases
+     - open: not built (review_V6 in signoff/pending)
+   * - V7
+     - Nothing senses the control: after a 10 % step in lock the loop sits near the band's end; a stopped
+       reference rails vc.
+     - high
+     - vcmon and a re-search; the pump held on the first missing reference edge.
+     - vcmon bench; logic bench cases
+     - open: not built (logic_ctrl and review_V7 in signoff/pending)
+   * - V8
+     - oob drops for about 6 ns after the reference first arrives.
+     - low
+     - Reset value 1.
+     - logic bench case
+     - open: not built (review_V8)
+   * - V9
+     - The approach overshoots the line's clamp.
+     - medium
+     - Slow the ramp near its end or stop it early by its latency.
+     - logic bench case
+     - open: not built (review_V9)
+   * - V10
+     - Converter and PFD path mismatch: σ 7.7 ps at tt.
+     - high
+     - The phase comparison moves to the HBT domain after the specification stands.
+     - c2c bench with mismatch (pfd_skew_mismatch)
+     - open: pfd_skew_mismatch in signoff/pending
+   * - V11
+     - The comb, ripple and step benches sat outside CI.
+     - high
+     - Every row's bench in CI, made cheaper instead.
+     - `.ci/run` on a clean clone
+     - open: comb and ripple are still make targets (signoff/pending)
+   * - V12
+     - static_phase at slow, 1 GHz, met once, was listed again when its start lost its DC point.
+     - high
+     - A row once met fails CI when missed; V2 mends the cause.
+     - loop bench at slow, 1 GHz
+     - met: 0.273 ps at slow, 1 GHz (loop bench, `signoff sim signoff/leodll.toml loop --corner slow`), and
+       static_phase is no longer listed
+   * - V13
+     - A re-search that can only return the same band loops forever.
+     - medium
+     - Step one band toward the flag only where that band exists; compare vcp − vcn differentially.
+     - logic bench case; vcmon bench
+     - open: not built (review_V13)
+   * - V14
+     - No pump hold for a short reference stop.
+     - high
+     - A fast missing-edge detector holds the pump and clears lock.
+     - refdet bench; logic bench case
+     - open: not built (review_V14)
+   * - V15
+     - A per-stage budget of 1.2 ps misses the duty row.
+     - high
+     - The budget is the whole edge's: about 0.5 to 0.65 ps a stage.
+     - comb bench in CI
+     - open, with V1
+   * - V16
+     - Power-up does not wait for the bias.
+     - medium
+     - bias_ok gates the internal reset of div8 and ctrl.
+     - bias bench; logic_reset
+     - open: not built (review_V16); div8 now has the reset that bias_ok will gate
+   * - V17
+     - CI can't hold every row within 90 minutes on the plan's run costs.
+     - high
+     - A budget of 600 CPU minutes.
+     - `.ci/run` time in the README
+     - see the README's results section for the time of the last clean-clone run
