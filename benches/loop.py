@@ -132,11 +132,12 @@ def codes(value, bits, prefix, vdd_lo):
 
 
 # Solver settings tried in turn while the DC point fails; the bench counts how many it needed (loop.dc_tries),
-# and the first must serve. KLU's gmin stepping of the whole loop stalled with 1 Tohm shunts on every node at
-# some presets and corners (in the bias core or in the sampler's idle converters), so they come only later.
+# and the first must serve. The first takes the bias block's own operating point, solved alone, as .nodeset.
+# From an all-zero guess KLU's gmin stepping stalled at some presets, trims and corners (in the bias core, the
+# trim DAC or the sampler's idle converters), and with 1 Tohm shunts on every node it stalled more often.
 RECIPES = [
-    ("klu", False),
     ("klu", True),
+    ("klu", False),
     ("klu rshunt=1e12", True),
     ("klu rshunt=1e12 gmin=1e-11", True),
     ("klu rshunt=1e12 gmin=1e-10", False),

@@ -5,8 +5,8 @@
 """DC point of the whole transistor loop in the start state, at each preset.
 
 The start state is the one the sequence holds before a release: pump held, one preset on, arm low and the
-divider in reset. It must have one DC solution, found by the loop bench's first solver setting (KLU from an
-all-zero guess). A point counts as solved only when the presets hold vc within VC_TOLERANCE of their level and every
+divider in reset. It must have one DC solution, found by the loop bench's first solver setting (KLU, with the
+bias block's own operating point as .nodeset), at the trim codes the sequence can hold there. A point counts as solved only when the presets hold vc within VC_TOLERANCE of their level and every
 divider latch sits resolved (at least LATCH_MIN apart), so a solution on the wrong branch is a failure too.
 """
 import os
@@ -18,9 +18,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
 
-# preset and the band the sequence holds it in: reset, the search's first probe, the top end check
-POINTS = (("min", 0), ("mid", 4), ("max", 7))
-TRIM = 8
+# preset, band and trim: reset (band 0, code 8) and the acquire step from V_min at either end of the trim, the
+# search's first probe (band 4 at V_mid) and the top end check (band 7 at V_max), each at both ends of the trim
+POINTS = (("min", 0, 8), ("min", 0, 0), ("min", 0, 15), ("mid", 4, 0), ("mid", 4, 15), ("max", 7, 0), ("max", 7, 15))
 VC_TOLERANCE = 0.02
 LATCH_MIN = 0.05
 LATCHES = ("xdiv.xs1.mp", "xdiv.xs1.mn", "xdiv.q1p", "xdiv.q1n", "xdiv.xs2.mp", "xdiv.xs2.mn", "xdiv.q2p", "xdiv.q2n",
@@ -49,9 +49,9 @@ def control_section():
     return CONTROL.format(balance="\n".join(lines))
 
 
-def start_deck(told, preset, band):
+def start_deck(told, name, preset, band, trim):
     """The loop deck's start state with its analysis cut to the DC point."""
-    text, _ = loop.deck_text(told, f"start_{preset}", band, TRIM, preset, True, 1)
+    text, _ = loop.deck_text(told, name, band, trim, preset, True, 1)
     head, control = text.split(".control", 1)
     if ".endc" not in control:
         raise loop.BenchError("the loop template has no control section")
@@ -83,32 +83,34 @@ def judge(values, preset, returncode, output=""):
 def main():
     try:
         told = loop.environment()
+        told["nodeset"] = loop.bias_nodesets(told)
     except loop.BenchError as problem:
         print(f"start: {problem}", file=sys.stderr)
         return 1
     failures, cpu = 0, 0.0
-    for preset, band in POINTS:
+    for preset, band, trim in POINTS:
+        name = f"start_{preset}_t{trim}"
         try:
-            deck_path = os.path.join(told["dir"], f"start_{preset}.sp")
+            deck_path = os.path.join(told["dir"], f"{name}.sp")
             with open(deck_path, "w") as handle:
-                handle.write(start_deck(told, preset, band))
+                handle.write(start_deck(told, name, preset, band, trim))
         except loop.BenchError as problem:
             print(f"start: {problem}", file=sys.stderr)
             return 1
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         done = subprocess.run(["ngspice", "-b", deck_path], cwd=told["dir"], capture_output=True, text=True)
         cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        with open(os.path.join(told["dir"], f"start_{preset}.log"), "w") as log:
+        with open(os.path.join(told["dir"], f"{name}.log"), "w") as log:
             log.write(done.stdout + done.stderr)
         values = dc_values(done.stdout)
         reason = judge(values, preset, done.returncode, done.stdout + done.stderr)
         if values is not None:
-            print(f"vc_{preset}_v = {values['vc']:.4f}")
-            print(f"cm_{preset}_v = {values['cm']:.4f}")
-            print(f"latch_{preset}_mv = {values['latch_min'] * 1e3:.1f}")
+            print(f"vc_{preset}_t{trim}_v = {values['vc']:.4f}")
+            print(f"cm_{preset}_t{trim}_v = {values['cm']:.4f}")
+            print(f"latch_{preset}_t{trim}_mv = {values['latch_min'] * 1e3:.1f}")
         if reason:
             failures += 1
-            print(f"start: V_{preset}, band {band}: {reason}", file=sys.stderr)
+            print(f"start: V_{preset}, band {band}, trim {trim}: {reason}", file=sys.stderr)
     print(f"cpu_s = {cpu:.1f}")
     print(f"dc_failures = {failures}")
     return 0

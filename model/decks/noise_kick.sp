@@ -27,9 +27,10 @@ Vb0  band0 0 dc @BAND0@
 Vb1  band1 0 dc @BAND1@
 Vb2  band2 0 dc @BAND2@
 
-* divider on the receiver output, as in the loop, its reset released after two cycles
+* divider on the receiver output, as in the loop, out of reset from the start:
+* a later release leaves its first toggles inside the periodic window
 Vlo  vdd_lo 0 dc {vdd_lo}
-Vrst rst_n 0 pwl(0 0 {2/fref} 0 {2/fref+30p} {vdd_lo})
+Vrst rst_n 0 pwl(0 0 30p {vdd_lo})
 Xdiv rxp rxn divp divn rst_n vbn vdd vdd_lo 0 div8
 
 * short line
