@@ -4,20 +4,22 @@
 # ---------------------------------------------------------------------------
 """Reference phase step of the whole transistor loop and of the model fitted at the same corner.
 
-Runs as a signoff command bench. The model is fitted to block benches at the corner and at the step's reference
-(model/fit.py, fit_step): the pump, each band's delay at vc = 0, and the band nearest one period at five vc points.
-Two terms that only a phase step shows are fitted at that band, vc and trim (step_terms): the line's memory of a
-lengthened phase and the detector's pulse-width gain and offset. The transistor loop takes the same band and trim,
-starts short by START_ERROR, settles for PRE_CYCLES and then sees the forwarded clock's edges move STEP later. The
-model is run with the same band, trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8 less the next
-tap 0, a cycle) has its mean over the last BASELINE cycles before the step taken off and is divided by the step;
-err_pct is the largest difference of the two over the first 3/eps cycles, eps the model's loop gain. The model
-without the two terms is printed beside it as err_pct_ideal_terms.
+Runs as a signoff command bench. The model is fitted by model/fit.py, as the model bench fits it, at the step's
+reference: the pump, each band's delay at vc = 0 and five points of one band (fit_step), then the line's memory of
+a lengthened phase and the detector's charge gain, offset and arm kick at that band, vc and trim (step_terms). The
+band is the longest whose delay at V_mid is MIN_START_ERROR or more under one period, so the transistor loop starts
+from the V_mid preset with tap 8 early, as the arm rule needs, and short by less than one band step. It is released
+as the loop bench releases it, settles to within SETTLE_TO and then sees the forwarded clock's edges move STEP
+later. The model is run with the same band, trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8
+less the next tap 0, a cycle) has its mean over the last BASELINE cycles before the step taken off and is divided
+by the step; err_pct is the largest difference of the two over the first 3/eps cycles, eps the model's loop gain.
+The model without the fitted step terms is printed beside it as err_pct_ideal_terms.
 """
 import math
 import os
 import subprocess
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -28,12 +30,16 @@ import measure  # noqa: E402
 
 ROOT = loop.ROOT
 STEP = 20e-12
-# The start comes within about 1 ps of its aim (the fit's curve at this reference, moved to the memory run's delay),
-# so the line starts 10 ps short: still short for the PFD's arm rule, and settled to under 1 ps by the step.
-START_ERROR = 10e-12
-PRE_CYCLES = 30
+START_PRESET = "mid"
+SETTLE_TO = 0.5e-12      # the start's decay left at the step, 2.5 % of the step
 MODEL_PRE_CYCLES = 64    # the model settles to its detector offset before the step
 BASELINE = 8
+TERMS = ("line_memory", "pfd_gain", "pfd_offset_ps", "pfd_kick_ps")
+
+# Sizing of the transistor run: CPU seconds a simulated ns of the whole loop,
+# and the most one corner's run may take.
+CPU_S_PER_NS = 7.0
+CPU_BUDGET_S = 900.0
 
 
 class StepError(Exception):
@@ -67,14 +73,29 @@ def largest_difference(transistor, model, cycles):
     return max(abs(a - b) for a, b in zip(transistor[:cycles], model[:cycles]))
 
 
-def transistor_errors(told, band, trim, vc_start, cycles):
+def settle_cycles(start_error, eps):
+    """Cycles after arm for a decay at eps from start_error to SETTLE_TO, and the BASELINE cycles before the step."""
+    if not 0 < eps < 1:
+        raise StepError(f"a loop gain of {eps} does not settle")
+    decay = math.log(max(abs(start_error), SETTLE_TO) / SETTLE_TO) / -math.log(1 - eps)
+    return math.ceil(decay) + BASELINE
+
+
+def run_plan(period, pre_cycles, compared):
+    """Cycles of the transistor run after release, its simulated ns and its CPU seconds at CPU_S_PER_NS."""
+    cycles = 1 + pre_cycles + compared + 3
+    simulated_ns = (2 + cycles) * period * 1e9
+    return cycles, simulated_ns, simulated_ns * CPU_S_PER_NS
+
+
+def transistor_errors(told, band, trim, pre_cycles, cycles):
+    """Tap 8 less tap 0 of each comparison after arm, and the index of the first one after the step."""
     period = told["period"]
-    # The loop deck releases the pump at 2 T and arms it at 3 T; PRE_CYCLES run after the arm.
-    step_edge = 3 + PRE_CYCLES
+    # The loop deck releases the pump at 2 T and arms it at 3 T; pre_cycles run after the arm.
+    step_edge = 3 + pre_cycles
     source = os.path.join(told["dir"], "refstep.inc")
     step_time = step_source(source, period, step_edge + cycles + 8, step_edge)
-    columns, _, cpu, stop, _ = loop.run(told, "step", band, trim, vc_start, True, PRE_CYCLES + cycles + 2,
-                                        refsrc=source)
+    columns, _, cpu, stop, _ = loop.run(told, "step", band, trim, START_PRESET, True, cycles, refsrc=source)
     tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
     tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))
     release = 3 * period
@@ -124,6 +145,8 @@ def model_errors(told, plusargs, band, trim, cycles, name="tb_step"):
 def curve_delay(points, vc):
     """Delay at vc on the fitted tuning points of one band, linear between them."""
     ordered = sorted(points.items())
+    if len(ordered) < 2:
+        raise StepError("a tuning curve needs two points or more")
     for (v1, d1), (v2, d2) in zip(ordered, ordered[1:]):
         if vc <= v2 or (v2, d2) == ordered[-1]:
             return d1 + (d2 - d1) * (vc - v1) / (v2 - v1)
@@ -141,66 +164,84 @@ def solve_vc(points, target):
 
 
 def lock_point(points, pump, period):
-    """vc of lock on the band's fitted curve and the trim code for EPS_TARGET there."""
+    """vc of lock on the band's fitted curve and the trim code nearest fit.TRIM_AIM there, as the logic aims."""
     vc_lock = solve_vc(points, period)
     gain = (curve_delay(points, vc_lock + 0.01) - curve_delay(points, vc_lock - 0.01)) / 0.02
-    icp = {code: pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * code / 15 for code in range(16)}
-    trim = min(icp, key=lambda code: abs(icp[code] * 1e-6 * gain / (pump["cf_pf"] * 1e-12) - loop.EPS_TARGET))
+    icp = {code: fit.detector_current(pump, code) for code in range(16)}
+    trim = min(icp, key=lambda code: abs(icp[code] * 1e-6 * gain / (pump["cf_pf"] * 1e-12) - fit.TRIM_AIM))
     return vc_lock, trim
 
 
-def start_vc(points, vc_lock, delay_at_lock, period):
-    """vc of the start: the fitted curve, moved to the delay measured at vc_lock in the memory run, short by
-    START_ERROR."""
+def start_error(points, pump, vc_lock, delay_at_lock, period):
+    """Start error at the V_mid preset: the fitted curve there, moved to the delay measured at vc_lock in the
+    memory run, short of one period."""
     shift = delay_at_lock - curve_delay(points, vc_lock)
-    return solve_vc(points, period - START_ERROR - shift), shift
+    error = period - curve_delay(points, pump["preset_mid_v"]) - shift
+    if error < loop.MIN_START_ERROR:
+        raise StepError(f"released at V_mid the line starts {error * 1e12:.1f} ps short, under "
+                        f"{loop.MIN_START_ERROR * 1e12:.0f} ps")
+    return error, shift
 
 
 def main():
     try:
+        started = time.time()
         # the step runs at the top of the reference range, where a cycle is cheapest
         os.environ.setdefault("SIGNOFF_FREF", "1e9")
         told = loop.environment()
         period = told["period"]
-        plusargs_by_name, band, curve, pump = fit.fit_step(told, 1 / period)
+        plusargs_by_name, band, curve, pump = fit.fit_step(told, 1 / period, loop.MIN_START_ERROR)
         vc_lock, trim = lock_point(curve, pump, period)
         terms = fit.step_terms(told, 1 / period, band, vc_lock, trim, pump)
-        vc_start, shift = start_vc(curve, vc_lock, terms["line_delay_ps"] * 1e-12, period)
+        error_at_start, shift = start_error(curve, pump, vc_lock, terms["line_delay_ps"] * 1e-12, period)
         print(f"band = {band}")
         print(f"trim = {trim}")
         print(f"vc_lock_fit_v = {vc_lock:.4f}")
         print(f"line_delay_at_lock_ps = {terms['line_delay_ps']:.2f}")
         print(f"line_shift_ps = {shift * 1e12:.2f}")
-        print(f"vc_start_v = {vc_start:.4f}")
-        for name in ("line_memory", "pfd_gain", "pfd_offset_ps", "pfd_in_phase_ps"):
+        print(f"start_preset = {loop.PRESETS[START_PRESET][1]:.1f}")
+        print(f"start_error_ps = {error_at_start * 1e12:.2f}")
+        for name in TERMS + ("pfd_in_phase_ps",):
             print(f"{name} = {terms[name]:.4f}")
-        plusargs_by_name |= {name: terms[name] for name in ("line_memory", "pfd_gain", "pfd_offset_ps")}
+        plusargs_by_name |= {name: terms[name] for name in TERMS}
         plusargs = [f"+{key}={value:.6g}" for key, value in plusargs_by_name.items()]
-        ideal = [argument for argument in plusargs if not argument.startswith(("+line_memory=", "+pfd_gain=",
-                                                                                "+pfd_offset_ps="))]
+        ideal = [argument for argument in plusargs if not argument.startswith(tuple(f"+{name}=" for name in TERMS))]
 
         model, model_index, eps = model_errors(told, plusargs, band, trim, 200)
         bare, bare_index, _ = model_errors(told, ideal, band, trim, 200, "tb_step_ideal")
-        cycles = math.ceil(3 / eps)
+        compared = math.ceil(3 / eps)
+        # the kick moves the line by about eps times its width
+        pre_cycles = settle_cycles(abs(error_at_start) + eps * abs(terms["pfd_kick_ps"]) * 1e-12, eps)
+        cycles, simulated_ns, planned_cpu = run_plan(period, pre_cycles, compared)
         print(f"model_eps = {eps:.4f}")
-        print(f"compared_cycles = {cycles}")
+        print(f"compared_cycles = {compared}")
+        print(f"pre_step_cycles = {pre_cycles}")
+        print(f"run_ns = {simulated_ns:.1f}")
+        print(f"cpu_s_per_ns_planned = {CPU_S_PER_NS:.3f}")
+        print(f"cpu_planned_s = {planned_cpu:.0f}")
         sys.stdout.flush()
+        if planned_cpu > CPU_BUDGET_S:
+            raise StepError(f"the transistor run needs {simulated_ns:.0f} ns, about {planned_cpu:.0f} s of CPU, over "
+                            f"its {CPU_BUDGET_S:.0f} s")
 
         told["nodeset"] = loop.bias_nodesets(told)
-        errors, first, cpu, stop = transistor_errors(told, band, trim, vc_start, cycles + 2)
+        errors, first, cpu, stop = transistor_errors(told, band, trim, pre_cycles, cycles)
         transistor = normalized(errors, first)
         modelled = normalized(model, model_index)
-        print(f"err_pct_ideal_terms = {100 * largest_difference(transistor, normalized(bare, bare_index), cycles):.2f}")
+        print(f"cpu_step_s = {cpu:.1f}")
+        print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
+        print(f"err_pct_ideal_terms = {100 * largest_difference(transistor, normalized(bare, bare_index), compared):.2f}")
         print(f"pre_step_error_ps = {sum(errors[first - BASELINE:first]) / BASELINE * 1e12:.3f}")
+        print(f"pre_step_drift_ps = {(errors[first - 1] - errors[first - BASELINE]) * 1e12:.3f}")
         print(f"first_error_transistor = {transistor[0]:.4f}")
         print(f"first_error_model = {modelled[0]:.4f}")
-        print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
         with open(os.path.join(told["dir"], "step_response.txt"), "w") as handle:
             handle.write("cycle transistor model\n")
             for index, (a, b) in enumerate(zip(transistor, modelled)):
                 handle.write(f"{index} {a:.5f} {b:.5f}\n")
         print(f"cpu_total_s = {fit.child_cpu():.1f}")
-        print(f"err_pct = {100 * largest_difference(transistor, modelled, cycles):.2f}")
+        print(f"wall_s = {time.time() - started:.0f}")
+        print(f"err_pct = {100 * largest_difference(transistor, modelled, compared):.2f}")
     except (StepError, loop.BenchError, measure.MeasureError, fit.FitError) as problem:
         print(f"step: {problem}", file=sys.stderr)
         return 1

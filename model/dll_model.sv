@@ -35,8 +35,8 @@ module dll_model (
   vcdl    line    (.ref_clk(ref_clk), .vc_v(vc_v), .band(band), .init(init), .tap(tap),
                    .delay_ps(delay_ps), .period_ps(period_ps));
   sampler samp    (.tap(tap), .samp_en(samp_en), .s(s));
-  pfd     detector(.ref_edge(tap[0]), .fb(tap[8]), .arm(arm), .up(up), .dn(dn), .win(win),
-                   .error_ps(error_ps));
+  pfd     detector(.ref_edge(tap[0]), .fb(tap[8]), .arm(arm), .trim(trim), .up(up), .dn(dn),
+                   .win(win), .error_ps(error_ps));
   pump    cp      (.tick(ref_clk), .init(init), .up(up), .dn(dn), .trim(trim), .cal(cal),
                    .appr(appr), .preset(preset), .hold(hold), .vc_v(vc_v), .i_cp_ua(i_cp_ua));
   div8    divider (.ref_clk(ref_clk), .clk_div(clk_div));
@@ -46,9 +46,11 @@ module dll_model (
   // Loop gain
   // -------------------------------------------------------------------------
 
-  // eps = I_CP * K_d / C_f, with K_d in ps/V: uA * ps/V / pF is 1e-6
+  // eps = G * I_CP * K_d / C_f, with K_d in ps/V: uA * ps/V / pF is 1e-6.
+  // G is the detector's charge gain at the present trim code, so eps is the
+  // loop gain the pump really applies, not the ideal detector's.
   function automatic real eps_at(input int band_code, input real vc, input real i_cp);
-    return i_cp * line.kd_at(band_code, vc) / cp.c_f_pf * 1.0e-6;
+    return detector.gain_at(trim) * i_cp * line.kd_at(band_code, vc) / cp.c_f_pf * 1.0e-6;
   endfunction
 
   // -------------------------------------------------------------------------

@@ -45,6 +45,8 @@ JITTER_MHZ     = REFERENCES_MHZ[::8]
 EDGE_MARGINS   = (0.02, 0.05)
 LOCK_WAIT_US   = 20.0
 PARALLEL       = 2
+# Independent decks run side by side, each in its own folder under the run folder.
+WORKERS        = max(1, min(4, int(os.environ.get("LEODLL_FIT_WORKERS", "4"))))
 
 # phase-step terms, at the step's own reference, band and vc
 MEMORY_STEP    = 20e-12       # low phase lengthened by this before one edge
@@ -53,6 +55,12 @@ DETECTOR_PHASE = 4e-12        # feedback phase either side of zero
 DETECTOR_WARM  = 8            # cycles in phase while the converters' coupling settles
 DETECTOR_PAIRS = 3
 DETECTOR_STEP  = 5e-12
+DETECTOR_FREF  = 1e9          # the model bench's detector runs, at vc = 0 and each end of the trim
+DETECTOR_TRIMS = (0, 15)
+# Aim of the trim for I_CP K_d / C_f. The detector gives G = 1.1 to 1.35 times
+# I_CP for a phase error, so the loop gain G I_CP K_d / C_f sits near 0.063,
+# the middle of 0.04 to 0.1; rtl/ctrl.sv's trim table holds the same aim.
+TRIM_AIM       = 0.052
 # Solver settings of the held runs at the step's reference, tried in turn: the line's DC point at tt, band 1 and
 # vc = +0.03 V failed with KLU alone and converged with the 1 Tohm shunts.
 HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu")
@@ -85,7 +93,8 @@ def fill(template_name, fields):
 
 
 def run_batch(workdir, jobs, failed=None):
-    """Runs (name, deck text, closing echo) jobs, PARALLEL at a time; returns the logs and the CPU seconds by name.
+    """Runs (name, deck text, closing echo) jobs, WORKERS at a time, each in the folder workdir/name; returns the
+    logs and the CPU seconds by name.
 
     A run that fails raises, unless a set is passed as failed: its name then goes there and the others go on.
     """
@@ -94,13 +103,15 @@ def run_batch(workdir, jobs, failed=None):
     logs, cpu = {}, {}
     try:
         while pending or running:
-            while pending and len(running) < PARALLEL:
+            while pending and len(running) < WORKERS:
                 name, text, marker = pending.pop(0)
-                deck = os.path.join(workdir, f"{name}.sp")
+                folder = os.path.join(workdir, name)
+                os.makedirs(folder, exist_ok=True)
+                deck = os.path.join(folder, f"{name}.sp")
                 with open(deck, "w") as handle:
                     handle.write(text)
-                log = open(os.path.join(workdir, f"{name}.log"), "w")
-                running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log,
+                log = open(os.path.join(folder, f"{name}.log"), "w")
+                running[name] = (subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
                                                   stderr=subprocess.STDOUT), log, marker)
             for name, (process, log, marker) in list(running.items()):
                 pid, status, usage = os.wait4(process.pid, os.WNOHANG)
@@ -110,16 +121,16 @@ def run_batch(workdir, jobs, failed=None):
                 log.close()
                 del running[name]
                 cpu[name] = usage.ru_utime + usage.ru_stime
-                output = open(os.path.join(workdir, f"{name}.log")).read()
+                output = open(os.path.join(workdir, name, f"{name}.log")).read()
                 if process.returncode != 0 or marker not in output:
                     if failed is None:
-                        raise FitError(f"{name}: ngspice failed (exit {process.returncode}); see {name}.log")
+                        raise FitError(f"{name}: ngspice failed (exit {process.returncode}); see {name}/{name}.log")
                     failed.add(name)
                     continue
                 logs[name] = output
             time.sleep(0.5)
     finally:
-        # a failed run stops its partner rather than leave it running
+        # a failed run stops the others rather than leave them running
         for process, log, _ in running.values():
             process.kill()
             process.wait()
@@ -294,8 +305,11 @@ def pump_figures(workdir, prefix, output):
 # Model parameters
 # ===========================================================================
 
-def model_plusargs(curves, pump):
-    """Plusargs of the model, and the names of those taken from this corner's benches."""
+def model_plusargs(curves, pump, detector=None):
+    """Plusargs of the model, and the names of those taken from this corner's benches.
+
+    detector, where given, holds the detector's terms at trim codes 0 and 15 (detector_terms).
+    """
     args = {}
     for band in sorted(curves):
         for point, vc in enumerate(VC_POINTS):
@@ -310,6 +324,11 @@ def model_plusargs(curves, pump):
     args["cp_vmid_v"] = pump["preset_mid_v"]
     args["cp_vmax_v"] = pump["preset_max_v"]
     args["cp_sink_floor_v"] = VCM - pump["rail_v"] / 2
+    if detector is not None:
+        for code in (0, 15):
+            args[f"pfd_gain_c{code}"] = detector[code]["pfd_gain"]
+            args[f"pfd_offset_c{code}_ps"] = detector[code]["pfd_offset_ps"]
+            args[f"pfd_kick_c{code}_ps"] = detector[code]["pfd_kick_ps"]
     fitted = sorted(args)
     args["samp_offset_ps"] = SAMPLER_OFFSET_PS
     return args, fitted
@@ -580,14 +599,20 @@ def detector_deck(told, fref, trim, vc, vdd_lo):
 
 
 def detector_figures(workdir, fref, icp_ua, cf_pf):
-    """Pulse-width gain and offset, as the model's PFD takes them, from the charge of each comparison.
+    """Pulse-width gain, offset and arm kick, as the model's PFD takes them, from the charge of each cycle.
 
     vc is read 0.1 T after each reference edge, before that edge's comparison starts (its converters take about
     0.12 T and the pump's current settles by 0.9 T). Phase P (feedback late) asks for a width of -P: the gain is the
-    charge difference of the +P and -P cycles over 2 P of I_CP, and the offset their mean charge over I_CP.
+    charge difference of the +P and -P cycles over 2 P of I_CP, and the offset their mean charge over I_CP. The
+    first comparison after arm gives a fixed charge whatever the phase, and the pump's current settles over the
+    next two cycles: the kick is all the charge from arm's cycle to the last two in-phase cycles, less the offset
+    of the two comparisons after the first.
     """
     period = 1 / fref
     columns = measure.read_wrdata(os.path.join(workdir, "detector.data"))
+    for name in ("v(vcp)", "v(vcn)"):
+        if name not in columns:
+            raise FitError(f"detector run: no {name} in detector.data")
     time_axis = columns["time"]
     vc = [p - n for p, n in zip(columns["v(vcp)"], columns["v(vcn)"])]
     start = reference_params()["ref_td"]
@@ -600,49 +625,69 @@ def detector_figures(workdir, fref, icp_ua, cf_pf):
         return vc[index - 1] + (vc[index] - vc[index - 1]) * (when - t0) / (t1 - t0)
 
     phases = detector_phases()
-    widths = []
-    for n in range(DETECTOR_WARM - 2, len(phases)):
+    widths = {}
+    for n in range(2, len(phases)):
         charge = vc_at(start + (n + 1.1) * period) - vc_at(start + (n + 0.1) * period)
-        widths.append(charge * cf_pf * 1e-12 / (icp_ua * 1e-6))
-    settle, measured = widths[:2], widths[2:]
-    late = [w for w, phase in zip(measured, phases[DETECTOR_WARM:]) if phase > 0]
-    early = [w for w, phase in zip(measured, phases[DETECTOR_WARM:]) if phase < 0]
+        widths[n] = charge * cf_pf * 1e-12 / (icp_ua * 1e-6)
+    late = [widths[n] for n in range(DETECTOR_WARM, len(phases)) if phases[n] > 0]
+    early = [widths[n] for n in range(DETECTOR_WARM, len(phases)) if phases[n] < 0]
     gain = (sum(early) / len(early) - sum(late) / len(late)) / (2 * DETECTOR_PHASE)
     offset = (sum(early) / len(early) + sum(late) / len(late)) / 2
     if not 0.5 < gain < 2.5:
         raise FitError(f"detector run: a pulse-width gain of {gain:.3f} is not a detector's")
-    return {"gain": gain, "offset": offset, "in_phase": sum(settle) / len(settle)}
+    kick = sum(widths[n] for n in range(2, DETECTOR_WARM - 2)) - (DETECTOR_WARM - 6) * offset
+    if abs(kick) > 0.2 * period:
+        raise FitError(f"detector run: a kick of {kick * 1e12:.1f} ps at arm is not a comparison's")
+    in_phase = (widths[DETECTOR_WARM - 2] + widths[DETECTOR_WARM - 1]) / 2
+    return {"gain": gain, "offset": offset, "kick": kick, "in_phase": in_phase, "widths": widths}
 
 
-def step_terms(told, fref, band, vc, trim, pump):
-    """Line memory and detector gain and offset at the step's reference, band, vc and trim, in two short runs."""
+def detector_current(pump, trim):
+    """I_CP at a trim code, uA, linear between the pump bench's codes 0 and 15 as the model takes it."""
+    return pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * trim / 15
+
+
+def detector_terms(workdir, fref, trim, pump):
+    """The detector's figures in ps at one trim, from the run in workdir."""
+    found = detector_figures(workdir, fref, detector_current(pump, trim), pump["cf_pf"])
+    return {"pfd_gain": found["gain"], "pfd_offset_ps": found["offset"] * 1e12, "pfd_kick_ps": found["kick"] * 1e12,
+            "pfd_in_phase_ps": found["in_phase"] * 1e12}
+
+
+def vdd_low():
     vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
     if math.isnan(vdd_lo):
         raise FitError("SIGNOFF_VDD_LO is not set")
+    return vdd_lo
+
+
+def step_terms(told, fref, band, vc, trim, pump):
+    """Line memory and the detector's gain, offset and kick at the step's reference, band, vc and trim, in two
+    short runs side by side."""
+    vdd_lo = vdd_low()
     jobs = [("memory", memory_deck(told, fref, band, vc, vdd_lo, HELD_OPTIONS[0]), "fit_line done"),
             ("detector", detector_deck(told, fref, trim, vc, vdd_lo), "fit_detector done")]
     failed = set()
     _, cpu = run_batch(told["dir"], jobs, failed)
     if "detector" in failed:
-        raise FitError("detector: ngspice failed; see detector.log")
+        raise FitError("detector: ngspice failed; see detector/detector.log")
+    memory_dir = os.path.join(told["dir"], "memory")
     for options in HELD_OPTIONS[1:]:
         if "memory" not in failed:
             break
-        os.replace(os.path.join(told["dir"], "memory.log"), os.path.join(told["dir"], f"memory.{len(failed)}.log"))
+        os.replace(os.path.join(memory_dir, "memory.log"), os.path.join(memory_dir, f"memory.{len(failed)}.log"))
         print(f"memory: no DC point, trying '{options}'", file=sys.stderr)
         failed = set()
         _, more = run_batch(told["dir"], [("memory", memory_deck(told, fref, band, vc, vdd_lo, options),
                                            "fit_line done")], failed)
         cpu["memory"] = cpu.get("memory", 0.0) + more.get("memory", 0.0)
     if "memory" in failed:
-        raise FitError("memory: ngspice failed with every solver setting; see memory.log")
+        raise FitError("memory: ngspice failed with every solver setting; see memory/memory.log")
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
-    icp = pump[0]["icp_ua"] + (pump[15]["icp_ua"] - pump[0]["icp_ua"]) * trim / 15
-    line = memory_figures(told["dir"], fref)
-    detector = detector_figures(told["dir"], fref, icp, pump["cf_pf"])
-    return {"line_delay_ps": line["delay"] * 1e12, "line_memory": line["memory"], "pfd_gain": detector["gain"],
-            "pfd_offset_ps": detector["offset"] * 1e12, "pfd_in_phase_ps": detector["in_phase"] * 1e12}
+    line = memory_figures(memory_dir, fref)
+    terms = detector_terms(os.path.join(told["dir"], "detector"), fref, trim, pump)
+    return {"line_delay_ps": line["delay"] * 1e12, "line_memory": line["memory"]} | terms
 
 
 # ===========================================================================
@@ -655,13 +700,13 @@ def fit_figures(told, logs, schedules):
     workdir = told["dir"]
     curves = {band: {} for band in range(BANDS)}
     for name, (points, edges, switches) in schedules.items():
-        columns = measure.read_wrdata(os.path.join(workdir, f"{name}.data"))
+        columns = measure.read_wrdata(os.path.join(workdir, name, f"{name}.data"))
         for (band, vc), delay in zip(points, line_delays(columns, edges, switches, period)):
             curves[band][vc] = delay
     for band in range(BANDS):
         for point, vc in enumerate(VC_POINTS):
             print(f"line_b{band}_p{point}_ps = {curves[band][vc] * 1e12:.2f}")
-    pump = pump_figures(workdir, "pump", logs["pump"])
+    pump = pump_figures(os.path.join(workdir, "pump"), "pump", logs["pump"])
     for code in TRIM_CODES:
         print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
         print(f"icp_c{code}_vc_spread_pct = {pump[code]['spread_pct']:.3f}")
@@ -672,10 +717,17 @@ def fit_figures(told, logs, schedules):
     linear_error = pump[8]["icp_ua"] / ((pump[0]["icp_ua"] * 7 + pump[15]["icp_ua"] * 8) / 15) - 1
     print(f"icp_c8_off_linear_pct = {linear_error * 100:.3f}")
 
+    # detector at each end of the trim
+    detector = {}
+    for code in DETECTOR_TRIMS:
+        detector[code] = detector_terms(os.path.join(workdir, f"detector_c{code}"), DETECTOR_FREF, code, pump)
+        for name, value in detector[code].items():
+            print(f"{name.replace('pfd_', f'pfd_c{code}_')} = {value:.4f}")
+
     # model around ctrl
-    args, fitted = model_plusargs(curves, pump)
+    args, fitted = model_plusargs(curves, pump, detector)
     print("fitted: line_b*_p*_ps (40 points), " + ", ".join(name for name in fitted if not name.startswith("line_")))
-    print("nominal: samp_offset_ps (the model's 3 ps, not measured here), pfd_window_ps, pfd_offset_ps, "
+    print("nominal: samp_offset_ps (the model's 3 ps, not measured here), pfd_window_ps, line_memory, "
           "line_vc_clamp_v, div8 and refdet delays (the model's own values)")
     for name in fitted:
         if not name.startswith("line_"):
@@ -684,10 +736,8 @@ def fit_figures(told, logs, schedules):
 
 
 def fit_corner(told):
-    """Run the line and pump benches at the corner in signoff's environment and fit the model to them."""
-    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
-    if math.isnan(vdd_lo):
-        raise FitError("SIGNOFF_VDD_LO is not set")
+    """Run the line, pump and detector benches at the corner side by side and fit the model to them."""
+    vdd_lo = vdd_low()
     groups = [tuple(range(BANDS))[k * BANDS // LINE_RUNS:(k + 1) * BANDS // LINE_RUNS] for k in range(LINE_RUNS)]
     jobs, schedules = [], {}
     for index, bands in enumerate(groups):
@@ -698,7 +748,12 @@ def fit_corner(told):
         schedules[name] = (points, edges, switches)
     jobs.append(("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"],
                                               "PREFIX": "pump"}), "fit_pump done"))
+    for code in DETECTOR_TRIMS:
+        jobs.append((f"detector_c{code}", detector_deck(told, DETECTOR_FREF, code, 0.0, vdd_lo), "fit_detector done"))
+    started = time.time()
     logs, cpu = run_batch(told["dir"], jobs)
+    print(f"fit_workers = {WORKERS}")
+    print(f"fit_wall_s = {time.time() - started:.1f}")
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
     for name, (points, _, switches) in schedules.items():
@@ -707,12 +762,21 @@ def fit_corner(told):
     return fit_figures(told, logs, schedules)
 
 
-def fit_step(told, fref):
-    """What a phase step at fref needs, at fref: the pump, each band's delay at vc = 0, and the five points of the
-    band nearest one period. Returns the model's plusargs, the band, its curve and the pump figures."""
-    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
-    if math.isnan(vdd_lo):
-        raise FitError("SIGNOFF_VDD_LO is not set")
+def step_band(at_zero, period, short_by=None):
+    """The band nearest one period at vc = 0 or, with short_by, the longest at least short_by under it."""
+    if short_by is None:
+        return min(range(len(at_zero)), key=lambda code: abs(at_zero[code] - period))
+    short = [code for code in range(len(at_zero)) if at_zero[code] <= period - short_by]
+    if not short:
+        raise FitError(f"no band is {short_by * 1e12:.0f} ps short of {period * 1e12:.1f} ps at vc = 0")
+    return max(short, key=lambda code: at_zero[code])
+
+
+def fit_step(told, fref, short_by=None):
+    """What a phase step at fref needs, at fref: the pump, each band's delay at vc = 0, and the five points of one
+    band, the one nearest one period or, with short_by, the longest that is short_by or more under it at vc = 0.
+    Returns the model's plusargs, the band, its curve and the pump figures."""
+    vdd_lo = vdd_low()
     period = 1 / fref
     probe = [(band, 0.0) for band in range(BANDS)]
     text, probe_edges, probe_switches = line_deck(told, "probe", probe, vdd_lo, fref, STEP_SLOT_CYCLES,
@@ -721,11 +785,11 @@ def fit_step(told, fref):
             ("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"], "PREFIX": "pump"}),
              "fit_pump done")]
     logs, cpu = run_batch(told["dir"], jobs)
-    columns = measure.read_wrdata(os.path.join(told["dir"], "probe.data"))
+    columns = measure.read_wrdata(os.path.join(told["dir"], "probe", "probe.data"))
     at_zero = line_delays(columns, probe_edges, probe_switches, period)
     for band, delay in enumerate(at_zero):
         print(f"probe_b{band}_ps = {delay * 1e12:.2f}")
-    band = min(range(BANDS), key=lambda code: abs(at_zero[code] - period))
+    band = step_band(at_zero, period, short_by)
 
     points = [(band, vc) for vc in VC_POINTS]
     text, edges, switches = line_deck(told, "band", points, vdd_lo, fref, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
@@ -733,12 +797,12 @@ def fit_step(told, fref):
     cpu |= more_cpu
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
-    columns = measure.read_wrdata(os.path.join(told["dir"], "band.data"))
+    columns = measure.read_wrdata(os.path.join(told["dir"], "band", "band.data"))
     curve = dict(zip(VC_POINTS, line_delays(columns, edges, switches, period)))
     for point, vc in enumerate(VC_POINTS):
         print(f"line_b{band}_p{point}_ps = {curve[vc] * 1e12:.2f}")
 
-    pump = pump_figures(told["dir"], "pump", logs["pump"])
+    pump = pump_figures(os.path.join(told["dir"], "pump"), "pump", logs["pump"])
     for code in TRIM_CODES:
         print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
     print(f"cf_pf = {pump['cf_pf']:.5g}")

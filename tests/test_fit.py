@@ -9,6 +9,10 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import fit  # noqa: E402
+import measure  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import step  # noqa: E402
 
 PERIOD = 1 / fit.LINE_FREF
 
@@ -133,6 +137,103 @@ def test_plusargs_from_pump():
     assert "samp_offset_ps" not in fitted
 
 
+def test_plusargs_carry_detector_ends():
+    curves = {b: {vc: (1000 + 100 * b + 250 * vc) * 1e-12 for vc in fit.VC_POINTS} for b in range(8)}
+    pump = {0: {"icp_ua": 300.0}, 8: {"icp_ua": 600.0, "ical_ua": 3.0, "iappr_ua": 24.6},
+            15: {"icp_ua": 900.0}, "cf_pf": 5.0, "preset_min_v": -0.41, "preset_mid_v": 0.0,
+            "preset_max_v": 0.39, "rail_v": 1.6}
+    detector = {0: {"pfd_gain": 1.12, "pfd_offset_ps": -0.5, "pfd_kick_ps": 14.0},
+                15: {"pfd_gain": 1.3, "pfd_offset_ps": 0.4, "pfd_kick_ps": 11.0}}
+    args, fitted = fit.model_plusargs(curves, pump, detector)
+    assert args["pfd_gain_c0"] == 1.12 and args["pfd_gain_c15"] == 1.3
+    assert args["pfd_offset_c15_ps"] == 0.4 and args["pfd_kick_c0_ps"] == 14.0
+    assert {"pfd_gain_c0", "pfd_kick_c15_ps", "pfd_offset_c0_ps"} <= set(fitted)
+    assert "pfd_gain_c0" not in fit.model_plusargs(curves, pump)[0]
+
+
+# ===========================================================================
+# Detector
+# ===========================================================================
+
+def detector_data(path, gain, offset, kick, period=1e-9, icp_ua=600.0, cf_pf=5.0, step=5e-12):
+    """vc of a detector run: each cycle's charge lands 0.5 T after its reference edge, as a width times I_CP / C_f.
+
+    Arm's cycle carries 0.1 of the kick, the first comparison 0.8 and the next one the rest and the offset.
+    """
+    start = fit.reference_params()["ref_td"]
+    phases = fit.detector_phases()
+    widths = [0.0, 0.0, 0.1 * kick, 0.8 * kick, offset + 0.1 * kick] + [offset] * (fit.DETECTOR_WARM - 5)
+    widths += [offset - gain * phase for phase in phases[fit.DETECTOR_WARM:]]
+    volts = [width * icp_ua * 1e-6 / (cf_pf * 1e-12) for width in widths]
+    rows = ["time v(vcp) v(vcn) v(up) v(dn)"]
+    stop = start + (len(phases) + 1.2) * period
+    for index in range(int(stop / step) + 1):
+        t = index * step
+        vc = sum(v for n, v in enumerate(volts) if t >= start + (n + 0.5) * period)
+        rows.append(f"{t:.6e} {1.2 + vc / 2:.9f} {1.2 - vc / 2:.9f} 0 0")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_detector_figures_known_terms(tmp_path):
+    detector_data(tmp_path / "detector.data", gain=1.25, offset=-0.8e-12, kick=15e-12)
+    found = fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+    assert found["gain"] == pytest.approx(1.25, rel=1e-3)
+    assert found["offset"] == pytest.approx(-0.8e-12, abs=0.01e-12)
+    assert found["kick"] == pytest.approx(15e-12, abs=0.01e-12)
+    assert found["in_phase"] == pytest.approx(-0.8e-12, abs=0.01e-12)
+
+
+def test_detector_terms_in_ps_at_the_trim(tmp_path):
+    pump = {0: {"icp_ua": 300.0}, 15: {"icp_ua": 900.0}, "cf_pf": 5.0}
+    assert fit.detector_current(pump, 15) == pytest.approx(900.0)
+    assert fit.detector_current(pump, 5) == pytest.approx(500.0)
+    detector_data(tmp_path / "detector.data", gain=1.1, offset=0.5e-12, kick=-12e-12, icp_ua=500.0)
+    terms = fit.detector_terms(str(tmp_path), 1e9, 5, pump)
+    assert terms["pfd_gain"] == pytest.approx(1.1, rel=1e-3)
+    assert terms["pfd_offset_ps"] == pytest.approx(0.5, abs=0.01)
+    assert terms["pfd_kick_ps"] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_detector_figures_bad_runs_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+    detector_data(tmp_path / "detector.data", gain=0.1, offset=0.0, kick=0.0)
+    with pytest.raises(fit.FitError):
+        fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+    detector_data(tmp_path / "detector.data", gain=1.2, offset=0.0, kick=400e-12)
+    with pytest.raises(fit.FitError):
+        fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+    (tmp_path / "detector.data").write_text("time v(vcp) v(up)\n0 1.2 0\n1e-9 1.2 0\n")
+    with pytest.raises(fit.FitError):
+        fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+    (tmp_path / "detector.data").write_text("time v(vcp) v(vcn)\n0 1.2 1.2\n1e-9 x 1.2\n")
+    with pytest.raises(measure.MeasureError):
+        fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
+
+
+def test_step_band_nearest_or_short():
+    at_zero = [890e-12, 986e-12, 1076e-12, 1168e-12]
+    assert fit.step_band(at_zero, 1e-9) == 1
+    assert fit.step_band(at_zero, 1e-9, 20e-12) == 0
+    assert fit.step_band(list(reversed(at_zero)), 1e-9, 20e-12) == 3
+    assert fit.step_band(at_zero, 1e-9, 10e-12) == 1
+    with pytest.raises(fit.FitError):
+        fit.step_band(at_zero, 0.8e-9, 20e-12)
+
+
+def test_run_batch_one_folder_a_run(tmp_path):
+    deck = "one run\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"{marker}\"\n.endc\n.end\n"
+    logs, cpu = fit.run_batch(str(tmp_path), [(f"r{k}", deck.format(marker="r done"), "r done") for k in range(3)])
+    assert sorted(logs) == ["r0", "r1", "r2"] and sorted(cpu) == ["r0", "r1", "r2"]
+    assert all((tmp_path / f"r{k}" / f"r{k}.log").exists() for k in range(3))
+    failed = set()
+    logs, _ = fit.run_batch(str(tmp_path), [("good", deck.format(marker="r done"), "r done"),
+                                            ("bad", deck.format(marker="other"), "r done")], failed)
+    assert failed == {"bad"} and "good" in logs
+    with pytest.raises(fit.FitError):
+        fit.run_batch(str(tmp_path), [("bad", deck.format(marker="other"), "r done")])
+
+
 # ===========================================================================
 # Band union and references
 # ===========================================================================
@@ -237,3 +338,55 @@ def test_parse_result_garbled_fails():
         fit.parse_result(line.replace(" oob=0", ""))
     with pytest.raises(fit.FitError):
         fit.parse_result("")
+
+
+# ===========================================================================
+# Phase step
+# ===========================================================================
+
+STEP_CURVE = {-0.4: 780e-12, -0.2: 880e-12, 0.0: 980e-12, 0.2: 1080e-12, 0.4: 1160e-12}
+STEP_PUMP = {0: {"icp_ua": 320.0}, 15: {"icp_ua": 920.0}, "cf_pf": 5.0, "preset_mid_v": 0.0}
+
+
+def test_lock_point_aims_the_trim():
+    vc_lock, trim = step.lock_point(STEP_CURVE, STEP_PUMP, 1e-9)
+    assert vc_lock == pytest.approx(0.04, abs=1e-6)
+    # K_d 0.5 ns/V: I_CP 520 uA gives 0.052, code 5 of 320 + 40 a code
+    assert trim == 5
+
+
+def test_start_error_at_mid_and_too_short_fails():
+    error, shift = step.start_error(STEP_CURVE, STEP_PUMP, 0.04, 995e-12, 1e-9)
+    assert shift == pytest.approx(-5e-12) and error == pytest.approx(25e-12)
+    with pytest.raises(step.StepError):
+        step.start_error(STEP_CURVE, STEP_PUMP, 0.04, 1002e-12, 1e-9)
+    longer = {**STEP_CURVE, 0.0: 950e-12}
+    error, _ = step.start_error(longer, STEP_PUMP, 0.1, step.curve_delay(longer, 0.1), 1e-9)
+    assert error == pytest.approx(50e-12)
+
+
+def test_settle_cycles_known_decay():
+    # 40 ps to 0.5 ps at eps 0.1: ln(80) / -ln(0.9) = 41.6
+    assert step.settle_cycles(40e-12, 0.1) == 42 + step.BASELINE
+    assert step.settle_cycles(-40e-12, 0.1) == 42 + step.BASELINE
+    assert step.settle_cycles(0.1e-12, 0.1) == step.BASELINE
+    for eps in (0.0, 1.0, -0.1):
+        with pytest.raises(step.StepError):
+            step.settle_cycles(40e-12, eps)
+
+
+def test_run_plan_sizes_from_cpu_per_ns():
+    cycles, simulated_ns, cpu = step.run_plan(1e-9, 50, 40)
+    assert cycles == 94
+    assert simulated_ns == pytest.approx(96.0)
+    assert cpu == pytest.approx(96.0 * step.CPU_S_PER_NS)
+
+
+def test_largest_difference_either_order_and_short_fails():
+    a, b = [0.0, 0.5, 0.2], [0.0, 0.3, 0.25]
+    assert step.largest_difference(a, b, 3) == pytest.approx(0.2)
+    assert step.largest_difference(b, a, 3) == pytest.approx(0.2)
+    with pytest.raises(step.StepError):
+        step.largest_difference(a, b[:2], 3)
+    with pytest.raises(step.StepError):
+        step.normalized([1e-12] * 5, 4)
