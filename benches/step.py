@@ -7,10 +7,10 @@
 Runs as a signoff command bench. The model is fitted by model/fit.py, as the model bench fits it, at the step's
 reference: the pump, each band's delay at vc = 0 and five points of one band (fit_step), then the line's memory of
 a lengthened phase and the detector's charge gain, offset and arm kick at that band, vc and trim (step_terms). The
-band is the longest whose delay at V_mid is MIN_START_ERROR or more under one period, so the transistor loop starts
-from the V_mid preset with tap 8 early, as the arm rule needs, and short by less than one band step. It is released
-as the loop bench releases it, settles to within SETTLE_TO and then sees the forwarded clock's edges move STEP
-later. The model is run with the same band, trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8
+reference is the highest up to 1 GHz at which one band's delay at V_mid is START_AIM under its period, so the
+transistor loop starts from the V_mid preset with tap 8 early, as the arm rule needs, and close to lock. It is
+released as the loop bench releases it, settles to within SETTLE_TO and then sees the forwarded clock's edges move
+STEP later. The model is run with the same band, trim, reference and step (tb/tb_step.sv). Each error sequence (tap 8
 less the next tap 0, a cycle) has its mean over the last BASELINE cycles before the step taken off and is divided
 by the step; err_pct is the largest difference of the two over the first 3/eps cycles, eps the model's loop gain.
 The model without the fitted step terms is printed beside it as err_pct_ideal_terms.
@@ -31,7 +31,9 @@ import measure  # noqa: E402
 ROOT = loop.ROOT
 STEP = 20e-12
 START_PRESET = "mid"
-SETTLE_TO = 0.5e-12      # the start's decay left at the step, 2.5 % of the step
+START_AIM = 30e-12       # 10 ps over the arm rule's least start error, for the fit's error at V_mid
+SETTLE_TO = 1e-12        # the start's decay left at the step, 5 % of the step before the baseline takes it off
+LOWEST_FREF = 750e6
 MODEL_PRE_CYCLES = 64    # the model settles to its detector offset before the step
 BASELINE = 8
 TERMS = ("line_memory", "pfd_gain", "pfd_offset_ps", "pfd_kick_ps")
@@ -186,14 +188,15 @@ def start_error(points, pump, vc_lock, delay_at_lock, period):
 def main():
     try:
         started = time.time()
-        # the step runs at the top of the reference range, where a cycle is cheapest
+        # the step runs near the top of the reference range, where a cycle is cheapest
         os.environ.setdefault("SIGNOFF_FREF", "1e9")
         told = loop.environment()
-        period = told["period"]
-        plusargs_by_name, band, curve, pump = fit.fit_step(told, 1 / period, loop.MIN_START_ERROR)
+        plusargs_by_name, band, curve, pump, fref = fit.fit_step(told, 1 / told["period"], START_AIM, LOWEST_FREF)
+        told["period"] = period = 1 / fref
         vc_lock, trim = lock_point(curve, pump, period)
         terms = fit.step_terms(told, 1 / period, band, vc_lock, trim, pump)
         error_at_start, shift = start_error(curve, pump, vc_lock, terms["line_delay_ps"] * 1e-12, period)
+        print(f"fref_mhz = {fref * 1e-6:.3f}")
         print(f"band = {band}")
         print(f"trim = {trim}")
         print(f"vc_lock_fit_v = {vc_lock:.4f}")
@@ -210,8 +213,8 @@ def main():
         model, model_index, eps = model_errors(told, plusargs, band, trim, 200)
         bare, bare_index, _ = model_errors(told, ideal, band, trim, 200, "tb_step_ideal")
         compared = math.ceil(3 / eps)
-        # the kick moves the line by about eps times its width
-        pre_cycles = settle_cycles(abs(error_at_start) + eps * abs(terms["pfd_kick_ps"]) * 1e-12, eps)
+        # the kick's width, times eps, lengthens the line at the first comparison
+        pre_cycles = settle_cycles(error_at_start - eps * terms["pfd_kick_ps"] * 1e-12, eps)
         cycles, simulated_ns, planned_cpu = run_plan(period, pre_cycles, compared)
         print(f"model_eps = {eps:.4f}")
         print(f"compared_cycles = {compared}")

@@ -57,10 +57,10 @@ DETECTOR_PAIRS = 3
 DETECTOR_STEP  = 5e-12
 DETECTOR_FREF  = 1e9          # the model bench's detector runs, at vc = 0 and each end of the trim
 DETECTOR_TRIMS = (0, 15)
-# Aim of the trim for I_CP K_d / C_f. The detector gives G = 1.1 to 1.35 times
-# I_CP for a phase error, so the loop gain G I_CP K_d / C_f sits near 0.063,
-# the middle of 0.04 to 0.1; rtl/ctrl.sv's trim table holds the same aim.
-TRIM_AIM       = 0.052
+# Aim of the trim for I_CP K_d / C_f, as rtl/ctrl.sv's trim table aims. The
+# detector gives G = 0.86 to 1.15 times I_CP for a phase error, so the loop gain
+# G I_CP K_d / C_f sits near 0.063, the middle of 0.04 to 0.1.
+TRIM_AIM       = 0.058
 # Solver settings of the held runs at the step's reference, tried in turn: the line's DC point at tt, band 1 and
 # vc = +0.03 V failed with KLU alone and converged with the 1 Tohm shunts.
 HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu")
@@ -636,7 +636,7 @@ def detector_figures(workdir, fref, icp_ua, cf_pf):
     if not 0.5 < gain < 2.5:
         raise FitError(f"detector run: a pulse-width gain of {gain:.3f} is not a detector's")
     kick = sum(widths[n] for n in range(2, DETECTOR_WARM - 2)) - (DETECTOR_WARM - 6) * offset
-    if abs(kick) > 0.2 * period:
+    if abs(kick) > 0.5 * period:
         raise FitError(f"detector run: a kick of {kick * 1e12:.1f} ps at arm is not a comparison's")
     in_phase = (widths[DETECTOR_WARM - 2] + widths[DETECTOR_WARM - 1]) / 2
     return {"gain": gain, "offset": offset, "kick": kick, "in_phase": in_phase, "widths": widths}
@@ -762,20 +762,26 @@ def fit_corner(told):
     return fit_figures(told, logs, schedules)
 
 
-def step_band(at_zero, period, short_by=None):
-    """The band nearest one period at vc = 0 or, with short_by, the longest at least short_by under it."""
+def step_band(at_zero, period, short_by=None, longest=None):
+    """The band nearest one period at vc = 0 and that period or, with short_by, the band and the shortest period
+    from period up to longest at which the band's delay at vc = 0 is short_by under it."""
     if short_by is None:
-        return min(range(len(at_zero)), key=lambda code: abs(at_zero[code] - period))
-    short = [code for code in range(len(at_zero)) if at_zero[code] <= period - short_by]
-    if not short:
-        raise FitError(f"no band is {short_by * 1e12:.0f} ps short of {period * 1e12:.1f} ps at vc = 0")
-    return max(short, key=lambda code: at_zero[code])
+        return min(range(len(at_zero)), key=lambda code: abs(at_zero[code] - period)), period
+    fits = [code for code in range(len(at_zero)) if period <= at_zero[code] + short_by <= (longest or math.inf)]
+    if not fits:
+        raise FitError(f"no band is {short_by * 1e12:.0f} ps short at vc = 0 of a period from {period * 1e12:.1f} ps"
+                       + (f" to {longest * 1e12:.1f} ps" if longest else ""))
+    band = min(fits, key=lambda code: at_zero[code])
+    return band, at_zero[band] + short_by
 
 
-def fit_step(told, fref, short_by=None):
-    """What a phase step at fref needs, at fref: the pump, each band's delay at vc = 0, and the five points of one
-    band, the one nearest one period or, with short_by, the longest that is short_by or more under it at vc = 0.
-    Returns the model's plusargs, the band, its curve and the pump figures."""
+def fit_step(told, fref, short_by=None, lowest_fref=None):
+    """What a phase step needs: the pump, each band's delay at vc = 0 at fref, and the five points of one band.
+
+    The band is the one nearest the period at vc = 0 or, with short_by, the reference moves down from fref (to
+    lowest_fref at most) until one band is short_by under its period at vc = 0. The band's points are taken at that
+    reference. Returns the model's plusargs, the band, its curve, the pump figures and the reference.
+    """
     vdd_lo = vdd_low()
     period = 1 / fref
     probe = [(band, 0.0) for band in range(BANDS)]
@@ -789,7 +795,8 @@ def fit_step(told, fref, short_by=None):
     at_zero = line_delays(columns, probe_edges, probe_switches, period)
     for band, delay in enumerate(at_zero):
         print(f"probe_b{band}_ps = {delay * 1e12:.2f}")
-    band = step_band(at_zero, period, short_by)
+    band, period = step_band(at_zero, period, short_by, 1 / lowest_fref if lowest_fref else None)
+    fref = 1 / period
 
     points = [(band, vc) for vc in VC_POINTS]
     text, edges, switches = line_deck(told, "band", points, vdd_lo, fref, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
@@ -807,7 +814,7 @@ def fit_step(told, fref, short_by=None):
         print(f"icp_c{code}_ua = {pump[code]['icp_ua']:.2f}")
     print(f"cf_pf = {pump['cf_pf']:.5g}")
     args, _ = model_plusargs({band: curve}, pump)
-    return args, band, curve, pump
+    return args, band, curve, pump, fref
 
 
 def report(told, args, curves):

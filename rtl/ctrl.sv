@@ -160,45 +160,45 @@ module ctrl (
   // Trim tables
   // -------------------------------------------------------------------------
 
-  // Nearest code to I_CP K_d / C_f = 0.052 from a calibration at code 8:
-  // 8 + code is 0.416 * delta_n on the lower span and 0.324 * delta_n on the
-  // upper one. The detector's charge gain of 1.1 to 1.35 puts the loop gain
-  // near 0.063, the middle of 0.04 to 0.1.
+  // Nearest code to I_CP K_d / C_f = 0.058 from a calibration at code 8:
+  // 8 + code is 0.464 * delta_n on the lower span and 0.361 * delta_n on the
+  // upper one. With the detector's charge gain (0.86 to 1.15 from code 0 to
+  // 15) the loop gain then sits near 0.063, the middle of 0.04 to 0.1.
   function automatic logic [3:0] trim_lower(input logic [7:0] count);
-    if      (count < 8'd21) trim_lower = 4'd0;
-    else if (count < 8'd23) trim_lower = 4'd1;
-    else if (count < 8'd26) trim_lower = 4'd2;
-    else if (count < 8'd28) trim_lower = 4'd3;
-    else if (count < 8'd31) trim_lower = 4'd4;
-    else if (count < 8'd33) trim_lower = 4'd5;
-    else if (count < 8'd35) trim_lower = 4'd6;
-    else if (count < 8'd38) trim_lower = 4'd7;
-    else if (count < 8'd40) trim_lower = 4'd8;
-    else if (count < 8'd43) trim_lower = 4'd9;
-    else if (count < 8'd45) trim_lower = 4'd10;
-    else if (count < 8'd47) trim_lower = 4'd11;
-    else if (count < 8'd50) trim_lower = 4'd12;
-    else if (count < 8'd52) trim_lower = 4'd13;
-    else if (count < 8'd55) trim_lower = 4'd14;
+    if      (count < 8'd19) trim_lower = 4'd0;
+    else if (count < 8'd21) trim_lower = 4'd1;
+    else if (count < 8'd23) trim_lower = 4'd2;
+    else if (count < 8'd25) trim_lower = 4'd3;
+    else if (count < 8'd27) trim_lower = 4'd4;
+    else if (count < 8'd30) trim_lower = 4'd5;
+    else if (count < 8'd32) trim_lower = 4'd6;
+    else if (count < 8'd34) trim_lower = 4'd7;
+    else if (count < 8'd36) trim_lower = 4'd8;
+    else if (count < 8'd38) trim_lower = 4'd9;
+    else if (count < 8'd40) trim_lower = 4'd10;
+    else if (count < 8'd43) trim_lower = 4'd11;
+    else if (count < 8'd45) trim_lower = 4'd12;
+    else if (count < 8'd47) trim_lower = 4'd13;
+    else if (count < 8'd49) trim_lower = 4'd14;
     else                    trim_lower = 4'd15;
   endfunction
 
   function automatic logic [3:0] trim_upper(input logic [7:0] count);
-    if      (count < 8'd27) trim_upper = 4'd0;
-    else if (count < 8'd30) trim_upper = 4'd1;
-    else if (count < 8'd33) trim_upper = 4'd2;
-    else if (count < 8'd36) trim_upper = 4'd3;
-    else if (count < 8'd39) trim_upper = 4'd4;
-    else if (count < 8'd42) trim_upper = 4'd5;
-    else if (count < 8'd45) trim_upper = 4'd6;
-    else if (count < 8'd48) trim_upper = 4'd7;
-    else if (count < 8'd51) trim_upper = 4'd8;
-    else if (count < 8'd55) trim_upper = 4'd9;
-    else if (count < 8'd58) trim_upper = 4'd10;
-    else if (count < 8'd61) trim_upper = 4'd11;
-    else if (count < 8'd64) trim_upper = 4'd12;
-    else if (count < 8'd67) trim_upper = 4'd13;
-    else if (count < 8'd70) trim_upper = 4'd14;
+    if      (count < 8'd24) trim_upper = 4'd0;
+    else if (count < 8'd27) trim_upper = 4'd1;
+    else if (count < 8'd30) trim_upper = 4'd2;
+    else if (count < 8'd32) trim_upper = 4'd3;
+    else if (count < 8'd35) trim_upper = 4'd4;
+    else if (count < 8'd38) trim_upper = 4'd5;
+    else if (count < 8'd41) trim_upper = 4'd6;
+    else if (count < 8'd43) trim_upper = 4'd7;
+    else if (count < 8'd46) trim_upper = 4'd8;
+    else if (count < 8'd49) trim_upper = 4'd9;
+    else if (count < 8'd52) trim_upper = 4'd10;
+    else if (count < 8'd55) trim_upper = 4'd11;
+    else if (count < 8'd57) trim_upper = 4'd12;
+    else if (count < 8'd60) trim_upper = 4'd13;
+    else if (count < 8'd63) trim_upper = 4'd14;
     else                    trim_upper = 4'd15;
   endfunction
 

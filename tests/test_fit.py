@@ -200,7 +200,7 @@ def test_detector_figures_bad_runs_fail(tmp_path):
     detector_data(tmp_path / "detector.data", gain=0.1, offset=0.0, kick=0.0)
     with pytest.raises(fit.FitError):
         fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
-    detector_data(tmp_path / "detector.data", gain=1.2, offset=0.0, kick=400e-12)
+    detector_data(tmp_path / "detector.data", gain=1.2, offset=0.0, kick=600e-12)
     with pytest.raises(fit.FitError):
         fit.detector_figures(str(tmp_path), 1e9, 600.0, 5.0)
     (tmp_path / "detector.data").write_text("time v(vcp) v(up)\n0 1.2 0\n1e-9 1.2 0\n")
@@ -213,12 +213,17 @@ def test_detector_figures_bad_runs_fail(tmp_path):
 
 def test_step_band_nearest_or_short():
     at_zero = [890e-12, 986e-12, 1076e-12, 1168e-12]
-    assert fit.step_band(at_zero, 1e-9) == 1
-    assert fit.step_band(at_zero, 1e-9, 20e-12) == 0
-    assert fit.step_band(list(reversed(at_zero)), 1e-9, 20e-12) == 3
-    assert fit.step_band(at_zero, 1e-9, 10e-12) == 1
+    assert fit.step_band(at_zero, 1e-9) == (1, 1e-9)
+    band, period = fit.step_band(at_zero, 1e-9, 30e-12)
+    assert band == 1 and period == pytest.approx(1016e-12)
+    band, period = fit.step_band(list(reversed(at_zero)), 1e-9, 30e-12)
+    assert band == 2 and period == pytest.approx(1016e-12)
+    band, period = fit.step_band(at_zero, 1e-9, 10e-12)
+    assert band == 2 and period == pytest.approx(1086e-12)
     with pytest.raises(fit.FitError):
-        fit.step_band(at_zero, 0.8e-9, 20e-12)
+        fit.step_band(at_zero, 1e-9, 30e-12, 1010e-12)
+    with pytest.raises(fit.FitError):
+        fit.step_band(at_zero, 1.3e-9, 30e-12)
 
 
 def test_run_batch_one_folder_a_run(tmp_path):
@@ -351,8 +356,9 @@ STEP_PUMP = {0: {"icp_ua": 320.0}, 15: {"icp_ua": 920.0}, "cf_pf": 5.0, "preset_
 def test_lock_point_aims_the_trim():
     vc_lock, trim = step.lock_point(STEP_CURVE, STEP_PUMP, 1e-9)
     assert vc_lock == pytest.approx(0.04, abs=1e-6)
-    # K_d 0.5 ns/V: I_CP 520 uA gives 0.052, code 5 of 320 + 40 a code
-    assert trim == 5
+    # K_d 0.5 ns/V and I_CP = 320 uA + 40 uA a code: eps steps by 0.004 a code
+    eps = (320 + 40 * trim) * 1e-6 * 0.5e-9 / 5e-12
+    assert abs(eps - fit.TRIM_AIM) <= 0.002 + 1e-9
 
 
 def test_start_error_at_mid_and_too_short_fails():
@@ -366,9 +372,9 @@ def test_start_error_at_mid_and_too_short_fails():
 
 
 def test_settle_cycles_known_decay():
-    # 40 ps to 0.5 ps at eps 0.1: ln(80) / -ln(0.9) = 41.6
-    assert step.settle_cycles(40e-12, 0.1) == 42 + step.BASELINE
-    assert step.settle_cycles(-40e-12, 0.1) == 42 + step.BASELINE
+    # 40 ps to 1 ps at eps 0.1: ln(40) / -ln(0.9) = 35.01
+    assert step.settle_cycles(40e-12, 0.1) == 36 + step.BASELINE
+    assert step.settle_cycles(-40e-12, 0.1) == 36 + step.BASELINE
     assert step.settle_cycles(0.1e-12, 0.1) == step.BASELINE
     for eps in (0.0, 1.0, -0.1):
         with pytest.raises(step.StepError):
