@@ -65,6 +65,8 @@ TRIM_AIM       = 0.058
 # vc = +0.03 V failed with KLU alone and converged with the 1 Tohm shunts.
 HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu")
 STEP_SLOT_CYCLES = 4          # at 1 GHz the same 1.5 ns of settling as 3 cycles at 750 MHz
+STEP_AIM_TRIES = 3
+STEP_AIM_TOLERANCE = 3e-12
 
 
 class FitError(Exception):
@@ -779,8 +781,9 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
     """What a phase step needs: the pump, each band's delay at vc = 0 at fref, and the five points of one band.
 
     The band is the one nearest the period at vc = 0 or, with short_by, the reference moves down from fref (to
-    lowest_fref at most) until one band is short_by under its period at vc = 0. The band's points are taken at that
-    reference. Returns the model's plusargs, the band, its curve, the pump figures and the reference.
+    lowest_fref at most) until one band is short_by under its period at vc = 0, within STEP_AIM_TOLERANCE after at
+    most STEP_AIM_TRIES runs of the band. Returns the model's plusargs, the band, its curve, the pump figures and
+    the reference.
     """
     vdd_lo = vdd_low()
     period = 1 / fref
@@ -795,17 +798,28 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
     at_zero = line_delays(columns, probe_edges, probe_switches, period)
     for band, delay in enumerate(at_zero):
         print(f"probe_b{band}_ps = {delay * 1e12:.2f}")
-    band, period = step_band(at_zero, period, short_by, 1 / lowest_fref if lowest_fref else None)
-    fref = 1 / period
+    longest = 1 / lowest_fref if lowest_fref else None
+    band, period = step_band(at_zero, period, short_by, longest)
 
+    # The line's delay grows with the reference's low phase (its memory), so
+    # the band's points at the new reference move the aim once more.
     points = [(band, vc) for vc in VC_POINTS]
-    text, edges, switches = line_deck(told, "band", points, vdd_lo, fref, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
-    _, more_cpu = run_batch(told["dir"], [("band", text, "fit_line done")])
-    cpu |= more_cpu
+    for attempt in range(STEP_AIM_TRIES):
+        name = "band" if attempt == 0 else f"band{attempt}"
+        text, edges, switches = line_deck(told, name, points, vdd_lo, 1 / period, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
+        _, more_cpu = run_batch(told["dir"], [(name, text, "fit_line done")])
+        cpu |= more_cpu
+        columns = measure.read_wrdata(os.path.join(told["dir"], name, f"{name}.data"))
+        curve = dict(zip(VC_POINTS, line_delays(columns, edges, switches, period)))
+        if short_by is None or abs(curve[0.0] + short_by - period) < STEP_AIM_TOLERANCE \
+                or attempt == STEP_AIM_TRIES - 1:
+            break
+        period = curve[0.0] + short_by
+        if longest and period > longest:
+            raise FitError(f"band {band} is {short_by * 1e12:.0f} ps short only past {longest * 1e12:.1f} ps")
+    fref = 1 / period
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
-    columns = measure.read_wrdata(os.path.join(told["dir"], "band", "band.data"))
-    curve = dict(zip(VC_POINTS, line_delays(columns, edges, switches, period)))
     for point, vc in enumerate(VC_POINTS):
         print(f"line_b{band}_p{point}_ps = {curve[vc] * 1e12:.2f}")
 
