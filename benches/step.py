@@ -38,9 +38,10 @@ MODEL_PRE_CYCLES = 64    # the model settles to its detector offset before the s
 BASELINE = 8
 TERMS = ("line_memory", "pfd_gain", "pfd_offset_ps", "pfd_kick_ps")
 
-# Sizing of the transistor run: CPU seconds a simulated ns of the whole loop,
-# and the most one corner's run may take.
-CPU_S_PER_NS = 7.0
+# Sizing of the transistor run: CPU seconds a simulated ns of the whole loop
+# (4.06 to 5.22 measured by this bench at the three corners, a failed first DC
+# attempt included), and the most one corner's run may take.
+CPU_S_PER_NS = 5.5
 CPU_BUDGET_S = 900.0
 
 
