@@ -131,16 +131,16 @@ def codes(value, bits, prefix, vdd_lo):
     return {f"{prefix}{bit}": f"{vdd_lo if value >> bit & 1 else 0}" for bit in range(bits)}
 
 
-# Solver settings tried in turn while the DC point fails; the bench counts how many it needed (loop.dc_tries),
-# and the first must serve. The first takes the bias block's own operating point, solved alone, as .nodeset.
-# From an all-zero guess KLU's gmin stepping stalled at some presets, trims and corners (in the bias core, the
-# trim DAC or the sampler's idle converters), and with 1 Tohm shunts on every node it stalled more often.
+# Solver settings tried in turn while the DC point fails; the bench counts how many it needed (loop.dc_tries).
+# Every setting that converges finds the same point, but KLU's gmin and source stepping stall at some presets,
+# trims and corners, with or without 1 Gohm to 1 Tohm shunts or the bias block's own point as .nodeset; the
+# default solver, last, found the point wherever it was tried, and costs about 2.6 times KLU's transient time.
 RECIPES = [
-    ("klu", True),
     ("klu", False),
+    ("klu", True),
+    ("klu rshunt=1e9", True),
     ("klu rshunt=1e12", True),
-    ("klu rshunt=1e12 gmin=1e-11", True),
-    ("klu rshunt=1e12 gmin=1e-10", False),
+    ("rshunt=1e12", True),
 ]
 DC_FAILED = ("operating point could not be simulated", "Transient op failed", "initial timepoint")
 

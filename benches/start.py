@@ -5,9 +5,10 @@
 """DC point of the whole transistor loop in the start state, at each preset.
 
 The start state is the one the sequence holds before a release: pump held, one preset on, arm low and the
-divider in reset. It must have one DC solution, found by the loop bench's first solver setting (KLU, with the
-bias block's own operating point as .nodeset), at the trim codes the sequence can hold there. A point counts as solved only when the presets hold vc within VC_TOLERANCE of their level and every
-divider latch sits resolved (at least LATCH_MIN apart), so a solution on the wrong branch is a failure too.
+divider in reset. It must have one DC solution, found by the loop bench's first solver setting (KLU from an
+all-zero guess), at the trim codes the sequence can hold there. A point counts as solved only when the presets
+hold vc within VC_TOLERANCE of their level and every divider latch sits resolved (at least LATCH_MIN apart), so a
+solution on the wrong branch is a failure too.
 """
 import os
 import re
@@ -83,7 +84,6 @@ def judge(values, preset, returncode, output=""):
 def main():
     try:
         told = loop.environment()
-        told["nodeset"] = loop.bias_nodesets(told)
     except loop.BenchError as problem:
         print(f"start: {problem}", file=sys.stderr)
         return 1

@@ -111,8 +111,8 @@ def test_deck_takes_the_recipes_in_turn():
     with tempfile.TemporaryDirectory() as folder:
         first, stop = loop.deck_text(told_for_decks(folder), "x", 0, 0, "min", True, 10)
         later, _ = loop.deck_text(told_for_decks(folder), "x", 0, 0, "min", True, 10, recipe=1)
-        assert f".option {loop.RECIPES[0][0]}\n.include " + os.path.join(folder, "bias.nodeset") in first
-        assert f".option {loop.RECIPES[1][0]}\n* no start values" in later
+        assert f".option {loop.RECIPES[0][0]}\n* no start values" in first
+        assert f".option {loop.RECIPES[1][0]}\n.include " + os.path.join(folder, "bias.nodeset") in later
         assert stop == pytest.approx(12e-9)
 
 
