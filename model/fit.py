@@ -34,8 +34,8 @@ VCM            = 1.2          # the pump model's common mode, V
 TRIM_CODES     = (0, 8, 15)
 RAIL_SHARE     = 0.9          # the rail: the sink's current down to this share of its value at vc = 0
 
-# Nominal, not measured here: the sampler's aperture offset that the model
-# carries today. The PFD window and offset stay at the model's own values.
+# The sampler's aperture offset that the model carries, nominal. The
+# out-of-band truth takes the offset that the sampler's deck measures instead.
 SAMPLER_OFFSET_PS = 3.0
 
 REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
@@ -360,12 +360,128 @@ def held(curves, period, offset_ps):
     return any(curves[b][VC_POINTS[0]] < seen < curves[b][VC_POINTS[-1]] for b in curves)
 
 
-def edge_references(curves, offset_ps):
-    """References 2 % and 5 % inside and outside each edge of the band union and of any gap in it, MHz."""
+def edge_references(curves, offset_ps, more_edges=()):
+    """References 2 % and 5 % inside and outside each edge of the band union, of any gap in it and of each period
+    in more_edges, MHz."""
     low, high = band_union(curves, offset_ps)
-    edges = [low, high] + [edge for gap in band_gaps(curves, offset_ps) for edge in gap]
+    edges = [low, high] + [edge for gap in band_gaps(curves, offset_ps) for edge in gap] + list(more_edges)
     periods = sorted({edge * (1 + sign * margin) for edge in edges for margin in EDGE_MARGINS for sign in (-1, 1)})
     return [1e-6 / period for period in periods]
+
+
+# ===========================================================================
+# Out-of-band truth
+# ===========================================================================
+
+# The union's two ends only: band 0 at V_min and band 7 at V_max, each held
+# for three slots and measured in the third. At 125 C the line's delay was
+# still 2.7 ps short one slot after the start.
+UNION_POINTS = ((0, VC_POINTS[0]),) * 3 + ((7, VC_POINTS[-1]),) * 3
+UNION_SLOT_CYCLES = 4
+UNION_SETTLED_PS = 1.0
+UNION_TEMPS = (-40.0, 125.0)
+SAMPLER_DECK = os.path.join(ROOT, "benches", "samp.sp")
+
+
+def corner_temperature(told):
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", open(told["header"]).read(), re.M)
+    if len(found) != 1:
+        raise FitError(f"{told['header']}: {len(found)} .temp lines, not one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise FitError(f"{told['header']}: .temp {found[0]} is not a number")
+
+
+def header_at(told, temp):
+    """A copy of the corner's header at temp, in the run folder; returns its path."""
+    corner_temperature(told)
+    text = re.sub(r"^\.temp\s+\S+\s*$", f".temp {temp:g}", open(told["header"]).read(), flags=re.M)
+    path = os.path.abspath(os.path.join(told["dir"], f"header_t{temp:g}.spice"))
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def union_deck(told, name, header, vdd_lo):
+    """The line bench's circuit walked through UNION_POINTS at LINE_FREF."""
+    period = 1 / LINE_FREF
+    edges, switches, stop = line_schedule(len(UNION_POINTS), period, UNION_SLOT_CYCLES)
+    save = " ".join(f"v(tap{k}{side})" for k in range(9) for side in "pn")
+    fields = {"HEADER": header, "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(LINE_FREF),
+              "OPTIONS": "klu", "SAVE": save, "TSTEP": repr(min(period / 50, STEP_MAX)), "TSTOP": repr(stop),
+              "DATA": f"{name}.data",
+              "VCP_PWL": pwl([VCM + vc / 2 for _, vc in UNION_POINTS], switches),
+              "VCN_PWL": pwl([VCM - vc / 2 for _, vc in UNION_POINTS], switches)}
+    for bit in range(3):
+        fields[f"BAND{bit}_PWL"] = pwl([vdd_lo * (band >> bit & 1) for band, _ in UNION_POINTS], switches)
+    return fill("noise_line.sp", fields), edges, switches
+
+
+def union_ends(delays):
+    """Band 0's delay at V_min and band 7's at V_max from the delays of UNION_POINTS, each checked settled."""
+    if len(delays) != len(UNION_POINTS):
+        raise FitError(f"{len(delays)} union delays for {len(UNION_POINTS)} points")
+    ends = []
+    for before, after in ((1, 2), (4, 5)):
+        if abs(delays[after] - delays[before]) > UNION_SETTLED_PS * 1e-12:
+            raise FitError(f"union point {after}: the line moved {(delays[after] - delays[before]) * 1e12:.2f} ps "
+                           "from the slot before, not settled")
+        ends.append(delays[after])
+    if not 0 < ends[0] < ends[1]:
+        raise FitError(f"union ends {ends[0] * 1e12:.1f} and {ends[1] * 1e12:.1f} ps are not a range")
+    return tuple(ends)
+
+
+def sampler_deck(told):
+    """The samp bench's deck at this corner, its includes made absolute."""
+    lines = open(SAMPLER_DECK).read().split("\n")
+    body = "\n".join(lines[1:]).replace(".include benches/", f".include {ROOT}/benches/")
+    if ".include benches/" in body or f"{ROOT}/benches/refclk.inc" not in body:
+        raise FitError(f"{SAMPLER_DECK}: its reference include is not where the model bench expects it")
+    return "\n".join([lines[0], f".include {told['header']}", f".include {told['netlist']}", body])
+
+
+def oob_truth(told):
+    """Band union ends on transistors at -40 C, the corner's temperature and 125 C, and the sampler's offsets.
+
+    Returns {"ends": {temp: (low, high) line delays, s}, "temp": the corner's, "offset_ps", "offset_fall_ps"}.
+    """
+    vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
+    if math.isnan(vdd_lo):
+        raise FitError("SIGNOFF_VDD_LO is not set")
+    corner_temp = corner_temperature(told)
+    jobs, schedules = [], {}
+    for temp in sorted(set(UNION_TEMPS) | {corner_temp}):
+        name = f"union_t{temp:g}"
+        text, edges, switches = union_deck(told, name, header_at(told, temp), vdd_lo)
+        jobs.append((name, text, "noise_line_done = 1"))
+        schedules[name] = (temp, edges, switches)
+    jobs.append(("sampler", sampler_deck(told), "offset_fall_ps = "))
+    logs, cpu = run_batch(told["dir"], jobs)
+    for name in sorted(cpu):
+        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+
+    truth = {"ends": {}, "temp": corner_temp}
+    for name, (temp, edges, switches) in schedules.items():
+        columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
+        truth["ends"][temp] = union_ends(line_delays(columns, edges, switches, 1 / LINE_FREF))
+    for key, echo in (("offset_ps", "offset_ps"), ("offset_fall_ps", "offset_fall_ps")):
+        value = printed(logs["sampler"], echo)
+        if not -100 < value < 100:
+            raise FitError(f"sampler: {echo} = {value}, the bisection lost the flip point")
+        truth[key] = value
+    return truth
+
+
+def truth_union(truth, temp=None):
+    """Reference periods, s, at the transistor union's edges at temp (the corner's by default).
+
+    The deck's offset is the lead that rising data needs at the latch, so the sampler sees the line against
+    T less that lead.
+    """
+    low, high = truth["ends"][truth["temp"] if temp is None else temp]
+    return low + truth["offset_ps"] * 1e-12, high + truth["offset_ps"] * 1e-12
 
 
 # ===========================================================================
@@ -429,8 +545,15 @@ def model_runs(workdir, args, cases):
     return sorted(results, key=lambda result: (result["ref_mhz"], result["forced_fail"]))
 
 
-def loop_figures(results, curves, offset_ps):
-    """lock_us, eps_min, eps_max, bw_mhz and oob_errors from the model's runs; raises where a run can't give them."""
+def loop_figures(results, union):
+    """lock_us, eps_min, eps_max, bw_mhz and oob_errors from the model's runs; raises where a run can't give them.
+
+    union holds the reference periods, s, at the edges of the transistor band union: a reference between them
+    must lock unflagged, and one outside must be flagged without ever locking.
+    """
+    low, high = union
+    if not 0 < low < high:
+        raise FitError(f"band union {low * 1e12:.1f} to {high * 1e12:.1f} ps is not a range")
     in_band = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in REFERENCES_MHZ)]
     if len(in_band) != len(REFERENCES_MHZ) + 1 or sum(int(r["forced_fail"]) for r in in_band) != 1:
         raise FitError(f"{len(in_band)} runs across 750 MHz to 1 GHz, not one a reference and one forced retry")
@@ -444,7 +567,7 @@ def loop_figures(results, curves, offset_ps):
             raise FitError(f"{where}: the forced trim failure did not happen")
     errors = 0
     for r in results:
-        expected = held(curves, 1e-6 / r["ref_mhz"], offset_ps)
+        expected = low < 1e-6 / r["ref_mhz"] < high
         wrong = (r["oob"] != 0) if expected else (r["oob"] == 0 or r["ever_locked"] != 0)
         if expected and (r["stopped"] or not r["locked"]):
             wrong = True
@@ -462,40 +585,102 @@ def loop_figures(results, curves, offset_ps):
 # Random jitter
 # ===========================================================================
 
-def jitter_estimate(told, args, results):
-    """Worst rj_ps over JITTER_MHZ: the noise benches' sources in the locked model at each reference's own eps."""
+def lock_vc(curve, period):
+    """vc at which a band's five-point curve is one period long, by linear interpolation on its rising points."""
+    points = [(vc, curve[vc]) for vc in VC_POINTS]
+    if any(b[1] <= a[1] for a, b in zip(points, points[1:])):
+        raise FitError("the band's curve does not rise with vc")
+    for (vc0, d0), (vc1, d1) in zip(points, points[1:]):
+        if d0 <= period <= d1:
+            return vc0 + (vc1 - vc0) * (period - d0) / (d1 - d0)
+    raise FitError(f"the band spans {points[0][1] * 1e12:.1f} to {points[-1][1] * 1e12:.1f} ps, "
+                   f"not {period * 1e12:.1f} ps")
+
+
+def noise_plusargs(sources):
+    """The model's noise plusargs from one operating point's sources.
+
+    The lead cell takes the receiver figure, which holds that cell's own noise, and every cell takes the vbn
+    share as one draw an edge on top of its own.
+    """
+    names = ("cell_own_fs", "bias_jitter_fs", "rx_alone_fs", "out_jitter_fs", "c2c_jitter_fs", "pfdcp_jitter_fs")
+    for name in names:
+        value = sources.get(name)
+        if not isinstance(value, float) or not math.isfinite(value) or value < 0:
+            raise FitError(f"noise source {name} = {value!r}")
+    return {"cell_jitter_fs": sources["cell_own_fs"], "bias_jitter_fs": sources["bias_jitter_fs"],
+            "rx_jitter_fs": math.hypot(sources["rx_alone_fs"], sources["cell_own_fs"]),
+            "out_jitter_fs": sources["out_jitter_fs"], "c2c_jitter_fs": sources["c2c_jitter_fs"],
+            "pfdcp_jitter_fs": sources["pfdcp_jitter_fs"]}
+
+
+def worst_sources(heard, names):
+    """Each named figure at its worse operating point, from {point: {figure: value}}."""
+    if not heard:
+        raise FitError("no operating point was heard")
+    worst = {}
+    for name in names:
+        values = [sources.get(name) for sources in heard.values()]
+        if any(not isinstance(value, float) or not math.isfinite(value) for value in values):
+            raise FitError(f"noise source {name}: {values}")
+        worst[name] = max(values)
+    return worst
+
+
+def jitter_estimate(told, args, results, curves):
+    """Worst rj_ps over JITTER_MHZ: the noise sources heard at each reference's own band, trim and vc of lock, in
+    the locked model at that reference's own band and eps."""
     try:
         import jitter
         import noise_sources
     except ImportError as missing:
         raise FitError(f"no jitter estimate: {missing}")
+    locked = {}
+    for f in JITTER_MHZ:
+        found = [r for r in results if not r["forced_fail"] and abs(r["ref_mhz"] - f) < 1e-6]
+        if len(found) != 1 or found[0]["band"] < 0:
+            raise FitError(f"no locked run at {f:.2f} MHz to take the noise's operating point from")
+        locked[f] = found[0]
+    points = {}
+    for f, r in locked.items():
+        band = int(r["band"])
+        vc = lock_vc(curves[band], 1e-6 / f)
+        print(f"noise_{f:.0f}mhz_band = {band}")
+        print(f"noise_{f:.0f}mhz_trim = {int(r['trim'])}")
+        print(f"noise_{f:.0f}mhz_vc_v = {vc:.4f}")
+        try:
+            points[f"{f:.0f}mhz"] = noise_sources.operating_point(f * 1e6, band, vc, int(r["trim"]))
+        except noise_sources.NoiseError as problem:
+            raise FitError(f"noise operating point at {f:.2f} MHz: {problem}")
+    started = time.time()
     try:
-        sources = noise_sources.measure(told["dir"], told["header"], told["netlist"], os.environ)
+        heard = noise_sources.measure_points(told["dir"], told["header"], told["netlist"], os.environ, points,
+                                             PARALLEL)
     except (noise_sources.NoiseError, measure.MeasureError) as problem:
         raise FitError(f"noise sources: {problem}")
-    noise = {name: value for name, value in sources.items() if name.endswith("_jitter_fs") and name != "ref_jitter_fs"}
-    if not noise:
-        raise FitError("the noise benches gave no *_jitter_fs figure")
-    for name, value in sorted(noise.items()):
-        print(f"{name} = {value:.5g}")
-    for name in ("cpu_cell_s", "cpu_rx_s", "cpu_out_s", "cpu_detector_s"):
-        print(f"noise_{name} = {sources[name]:.1f}")
+    print(f"noise_wall_s = {time.time() - started:.1f}")
+    for name in sorted(heard):
+        for figure in noise_sources.FIGURES:
+            print(f"{figure[:-3]}_{name}_fs = {heard[name][figure]:.5g}")
+        for part in ("cell", "rx", "out", "detector"):
+            print(f"noise_cpu_{part}_{name}_s = {heard[name][f'cpu_{part}_s']:.1f}")
+
+    # the rows take the worse of the two operating points
+    for figure, value in worst_sources(heard, noise_sources.FIGURES).items():
+        print(f"{figure} = {value:.5g}")
+
     before = child_cpu()
-    plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
-    worst, counted = None, 0
-    for r in results:
-        if r["forced_fail"] or not any(abs(r["ref_mhz"] - f) < 1e-6 for f in JITTER_MHZ):
-            continue
+    worst = None
+    for f, r in locked.items():
+        noise = noise_plusargs(heard[f"{f:.0f}mhz"])
+        plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
+        plusargs += [f"+band={int(r['band'])}", f"+trim={int(r['trim'])}"]
         try:
-            value = jitter.rj_ps(plusargs, r["ref_mhz"] * 1e6, os.path.join(told["dir"], f"jitter_{r['ref_mhz']:.2f}"),
-                                 eps=r["eps"])
+            value = jitter.rj_ps(plusargs, f * 1e6, os.path.join(told["dir"], f"jitter_{f:.2f}"), eps=r["eps"])
         except (jitter.JitterError, OSError) as problem:
-            raise FitError(f"jitter at {r['ref_mhz']:.2f} MHz: {problem}")
-        print(f"rj_{r['ref_mhz']:.0f}mhz_ps = {value:.4f}")
+            raise FitError(f"jitter at {f:.2f} MHz: {problem}")
+        print(f"rj_{f:.0f}mhz_ps = {value:.4f}")
         worst = value if worst is None else max(worst, value)
-        counted += 1
-    if counted != len(JITTER_MHZ):
-        raise FitError(f"jitter estimated at {counted} of {len(JITTER_MHZ)} references")
     print(f"cpu_jitter_s = {child_cpu() - before:.1f}")
     return worst
 
@@ -836,7 +1021,22 @@ def report(told, args, curves):
     low, high = band_union(curves, SAMPLER_OFFSET_PS)
     print(f"band_union_low_mhz = {1e-6 / high:.2f}")
     print(f"band_union_high_mhz = {1e-6 / low:.2f}")
-    edge_mhz = edge_references(curves, SAMPLER_OFFSET_PS)
+
+    # out-of-band truth from transistors
+    truth = oob_truth(told)
+    print(f"samp_offset_ps = {truth['offset_ps']:.3f}")
+    print(f"samp_offset_fall_ps = {truth['offset_fall_ps']:.3f}")
+    for temp in sorted(truth["ends"]):
+        edge_low, edge_high = truth_union(truth, temp)
+        label = f"{temp:g}".replace("-", "m")
+        print(f"truth_t{label}_b0_vmin_ps = {truth['ends'][temp][0] * 1e12:.2f}")
+        print(f"truth_t{label}_b7_vmax_ps = {truth['ends'][temp][1] * 1e12:.2f}")
+        print(f"truth_t{label}_low_mhz = {1e-6 / edge_high:.2f}")
+        print(f"truth_t{label}_high_mhz = {1e-6 / edge_low:.2f}")
+    union = truth_union(truth)
+    more_edges = [edge for temp in sorted(truth["ends"]) for edge in truth_union(truth, temp)]
+
+    edge_mhz = edge_references(curves, SAMPLER_OFFSET_PS, more_edges)
     cases = [(f, 0) for f in REFERENCES_MHZ] + [(f, 0) for f in edge_mhz]
     started, before = time.time(), child_cpu()
     results = model_runs(workdir, args, cases)
@@ -851,10 +1051,11 @@ def report(told, args, curves):
     for r in results:
         print(f"model {r['ref_mhz']:8.2f} MHz retry {int(r['forced_fail'])}: lock {r['lock_us']:.3f} us, "
               f"band {int(r['band'])}, trim {int(r['trim'])}, eps {r['eps']:.4f}, oob {int(r['oob'])}, "
-              f"held {int(held(curves, 1e-6 / r['ref_mhz'], SAMPLER_OFFSET_PS))}")
+              f"held {int(held(curves, 1e-6 / r['ref_mhz'], SAMPLER_OFFSET_PS))}, "
+              f"truth {int(union[0] < 1e-6 / r['ref_mhz'] < union[1])}")
     print(f"model_wall_s = {time.time() - started:.1f}")
     print(f"cpu_model_s = {child_cpu() - before:.1f}")
-    figures = loop_figures(results, curves, SAMPLER_OFFSET_PS)
+    figures = loop_figures(results, union)
     for name in ("lock_us", "eps_min", "eps_max", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"oob_errors = {figures['oob_errors']}")
@@ -862,7 +1063,7 @@ def report(told, args, curves):
     sys.stdout.flush()
 
     # an estimate from simulated device noise, reference jitter excluded
-    rj = jitter_estimate(told, args, results)
+    rj = jitter_estimate(told, args, results, curves)
     print(f"rj_ps = {rj:.4f}")
     print(f"cpu_total_s = {child_cpu():.1f}")
 

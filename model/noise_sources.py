@@ -18,6 +18,7 @@ and buffer stage is a copy held by the bench at that point, so its output carrie
 before it, and the stages add in power. The pump gives its charge per comparison over I_CP.
 """
 import cmath
+import concurrent.futures
 import json
 import math
 import os
@@ -34,9 +35,12 @@ import measure as edges_file  # noqa: E402
 # ============================================================================
 # Operating conditions
 # ============================================================================
-FREF = 1e9                # lock condition of the cell figure
+FREF = 1e9                # operating point when none is given
 BAND = 3
+VC = 0.0
+TRIM = 8
 VCM = 1.2                 # common mode of vcp and vcn, V
+QUIET_CAP = 1.0           # F on vbn: no bias noise reaches the cell above 10 kHz
 VC_STEP = 0.02            # vc step of the delay sensitivity, V
 KICK_CHARGE = 2e-15       # C
 KICK_WIDTH = 3e-12        # base of the triangular kick, s
@@ -297,20 +301,26 @@ def nearest(edges, target, tolerance):
 # ============================================================================
 
 def band_fields(told):
-    return {f"BAND{bit}": told["vdd_lo"] if BAND >> bit & 1 else "0" for bit in range(3)}
+    return {f"BAND{bit}": told["vdd_lo"] if told["band"] >> bit & 1 else "0" for bit in range(3)}
+
+
+def control_levels(told):
+    """vcp and vcn at the operating point's vc, V."""
+    return VCM + told["vc"] / 2, VCM - told["vc"] / 2
 
 
 def kick_deck(told, name, kicks, vc_step_at, stop):
     """The short line with kicks (centre, charge) into tap 2, and vc stepped at vc_step_at (None: never)."""
-    period = 1 / FREF
+    period = 1 / told["fref"]
+    high, low = control_levels(told)
     if vc_step_at is None:
-        vcp, vcn = f"0 {VCM}", f"0 {VCM}"
+        vcp, vcn = f"0 {high:.6f}", f"0 {low:.6f}"
     else:
         ramp = vc_step_at + 30e-12
-        vcp = f"0 {VCM} {vc_step_at:.6e} {VCM} {ramp:.6e} {VCM + VC_STEP / 2}"
-        vcn = f"0 {VCM} {vc_step_at:.6e} {VCM} {ramp:.6e} {VCM - VC_STEP / 2}"
+        vcp = f"0 {high:.6f} {vc_step_at:.6e} {high:.6f} {ramp:.6e} {high + VC_STEP / 2:.6f}"
+        vcn = f"0 {low:.6f} {vc_step_at:.6e} {low:.6f} {ramp:.6e} {low - VC_STEP / 2:.6f}"
     save = "v(rxp) v(rxn) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(xd2.gctl) v(xd2.gmid) v(xd2.prep) v(xd2.pren)"
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(FREF),
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(told["fref"]),
               "VCP_PWL": vcp, "VCN_PWL": vcn, "KICK_N": "tap2n", "KICK_P": "tap2p",
               "KICK_PWL": pwl_kicks(kicks, KICK_WIDTH), "OPTIONS": "klu", "SAVE": save,
               "TSTEP": f"{period / 200:.6e}", "TSTOP": f"{stop:.6e}", "DATA": f"{name}.data"}
@@ -326,7 +336,7 @@ def edges(columns, positive, negative, rising):
 
 def cell_timing(told):
     """Edge phases, slews and levels of tap 2 in the running short line, no kicks."""
-    period = 1 / FREF
+    period = 1 / told["fref"]
     columns, cpu = kick_deck(told, "cell_free", [], None, 5 * period)
     falls, d2 = edges(columns, "v(tap2p)", "v(tap2n)", False)
     rises, _ = edges(columns, "v(tap2p)", "v(tap2n)", True)
@@ -338,7 +348,7 @@ def cell_timing(told):
     rise_before = max(edge for edge in rises if edge < fall)
     rise_after = min(edge for edge in rises if edge > fall)
     if abs(falls[3] - falls[2] - period) > 50e-15:
-        raise NoiseError(f"tap 2 is not periodic by 4 ns: {(falls[3] - falls[2] - period) * 1e15:.1f} fs")
+        raise NoiseError(f"tap 2 is not periodic by its fourth edge: {(falls[3] - falls[2] - period) * 1e15:.1f} fs")
     time = columns["time"]
     window = [index for index, t in enumerate(time) if falls[2] <= t < falls[3]]
     tap1p = [columns["v(tap1p)"][index] for index in window]
@@ -353,7 +363,7 @@ def cell_timing(told):
 
 def cell_sensitivity(told, timing):
     """Kicks of KICK_CHARGE before falling and rising edges of tap 2, and a vc step, in one run."""
-    period = 1 / FREF
+    period = 1 / told["fref"]
     fall0 = timing["fall"] - 3 * period
     half_fall = timing["fall"] - timing["rise_before"]
     half_rise = timing["rise_after"] - timing["fall"]
@@ -489,32 +499,55 @@ def check_detail(path):
 
 
 def cell_noise(told, timing):
-    """S_i of tap 2's differential node and the follower noise, at held inputs across the switching cycle."""
+    """S_i of tap 2's differential node and the follower noise, at held inputs across the switching cycle.
+
+    Each point is heard twice: as built, and with vbn shunted to ground, so that the second holds the cell's own
+    noise only and the difference is the noise that every cell on vbn shares.
+    """
     swing = timing["swing"]
     differentials = [0.0, 0.005, 0.01, 0.02, 0.04, 0.08, swing]
-    points = []
-    for index, differential in enumerate(differentials):
-        points.append((f"p{index}", [f"alter vinp dc = {timing['cm'] + differential / 2:.6f}",
-                                     f"alter vinn dc = {timing['cm'] - differential / 2:.6f}"]))
-    control = noise_points(points, ("outp", "outn"), "iz", "cell", [("slow", "v(xdut.prep) - v(xdut.pren)")])
-    control += "\n" + "\n".join([
-        f"alter vinp dc = {timing['cm']:.6f}", f"alter vinn dc = {timing['cm']:.6f}", "op",
-        f"noise v(xdut.gctl,xdut.gmid) iz dec {POINTS_PER_DECADE} {BAND_LOW:g} {BAND_HIGH:g}",
-        "setplot previous", "wrdata cell_control.data onoise_spectrum inoise_spectrum"])
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VCP": VCM, "VCN": VCM,
-              "VIN_CM": f"{timing['cm']:.6f}", "OPTIONS": DC_OPTIONS, "POINTS": control}
+    control_lines = []
+    for prefix in ("p", "q"):
+        points = [(f"{prefix}{index}", [f"alter vinp dc = {timing['cm'] + differential / 2:.6f}",
+                                        f"alter vinn dc = {timing['cm'] - differential / 2:.6f}"])
+                  for index, differential in enumerate(differentials)]
+        if prefix == "q":
+            control_lines.append(f"alter cquiet = {QUIET_CAP:g}")
+        control_lines.append(noise_points(points, ("outp", "outn"), "iz", "cell",
+                                          [("slow", "v(xdut.prep) - v(xdut.pren)")]))
+        control_lines += [
+            f"alter vinp dc = {timing['cm']:.6f}", f"alter vinn dc = {timing['cm']:.6f}", "op",
+            f"noise v(xdut.gctl,xdut.gmid) iz dec {POINTS_PER_DECADE} {BAND_LOW:g} {BAND_HIGH:g}",
+            "setplot previous", f"wrdata cell_control_{prefix}.data onoise_spectrum inoise_spectrum"]
+    high, low = control_levels(told)
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VCP": f"{high:.6f}", "VCN": f"{low:.6f}",
+              "VIN_CM": f"{timing['cm']:.6f}", "OPTIONS": DC_OPTIONS, "POINTS": "\n".join(control_lines)}
     fields |= band_fields(told)
     output, cpu = run_deck(told["dir"], "cell_noise", fill("noise_cell.sp", fields), "noise_cell_done")
-    spectra = []
-    for index, differential in enumerate(differentials):
-        frequency, voltage, current = point_spectrum(told["dir"], "cell", f"p{index}")
-        spectra.append({"input": differential, "held": echoed(output, f"p{index}_held"),
-                        "slow": echoed(output, f"p{index}_slow"),
-                        "frequency": frequency, "voltage": voltage, "current": current})
-    if abs(spectra[0]["held"]) > 0.02:
-        raise NoiseError(f"the balanced cell holds {spectra[0]['held'] * 1e3:.1f} mV at its output")
-    frequency, control_voltage, _ = read_spectrum(os.path.join(told["dir"], "cell_control.data"))
-    return {"cpu": cpu, "spectra": spectra, "control_frequency": frequency, "control_voltage": control_voltage}
+    result = {"cpu": cpu}
+    for prefix, key in (("p", "spectra"), ("q", "quiet")):
+        spectra = []
+        for index, differential in enumerate(differentials):
+            frequency, voltage, current = point_spectrum(told["dir"], "cell", f"{prefix}{index}")
+            spectra.append({"input": differential, "held": echoed(output, f"{prefix}{index}_held"),
+                            "slow": echoed(output, f"{prefix}{index}_slow"),
+                            "frequency": frequency, "voltage": voltage, "current": current})
+        if abs(spectra[0]["held"]) > 0.02:
+            raise NoiseError(f"the balanced cell holds {spectra[0]['held'] * 1e3:.1f} mV at its output")
+        result[key] = spectra
+        frequency, control_voltage, _ = read_spectrum(os.path.join(told["dir"], f"cell_control_{prefix}.data"))
+        result[f"control_{key}"] = (frequency, control_voltage)
+    for built, quiet in zip(result["spectra"], result["quiet"]):
+        if abs(built["held"] - quiet["held"]) > 1e-4:
+            raise NoiseError("the shunt on vbn moved the cell's operating point")
+    return result
+
+
+def shared_share(total, own, name):
+    """The part of total that own lacks, both rms; own above total by more than 1 % means the split failed."""
+    if own > 1.01 * total:
+        raise NoiseError(f"{name}: {own:.4g} without the bias noise against {total:.4g} with it")
+    return math.sqrt(max(total * total - own * own, 0.0))
 
 
 def modulated_jitter(kicks, spectra):
@@ -539,6 +572,7 @@ def modulated_jitter(kicks, spectra):
 
 
 def cell_figures(told):
+    """The cell's own jitter and the share of it that comes from vbn, common to every cell of the line."""
     timing = cell_timing(told)
     kicks = cell_sensitivity(told, timing)
     noise = cell_noise(told, timing)
@@ -548,11 +582,20 @@ def cell_figures(told):
     by_point = [isf_jitter(kicks["offsets"], kicks["gamma"], point["frequency"], point["current"])
                 for point in noise["spectra"]]
     modulated = modulated_jitter(kicks, noise["spectra"])
-    sigma_control = math.sqrt(integrate(noise["control_frequency"], noise["control_voltage"], BAND_LOW, BAND_HIGH))
+    modulated_own = modulated_jitter(kicks, noise["quiet"])
+    sigma_control = math.sqrt(integrate(*noise["control_spectra"], BAND_LOW, BAND_HIGH))
+    sigma_control_own = math.sqrt(integrate(*noise["control_quiet"], BAND_LOW, BAND_HIGH))
     control = abs(kicks["kd_control"]) * sigma_control
-    used = math.sqrt(modulated ** 2 + control ** 2)
+    control_own = abs(kicks["kd_control"]) * sigma_control_own
+
+    # vbn noise reaches the cell through its tails and its followers at once, so the two shares add in amplitude
+    own = math.hypot(modulated_own, control_own)
+    bias = (shared_share(modulated, modulated_own, "cell noise")
+            + shared_share(control, control_own, "follower noise"))
     return {
-        "cell_jitter_fs": used * 1e15,
+        "cell_jitter_fs": math.hypot(own, bias) * 1e15,
+        "cell_own_fs": own * 1e15,
+        "bias_jitter_fs": bias * 1e15,
         "cell_isf_modulated_fs": modulated * 1e15,
         "cell_isf_fs": max(by_point) * 1e15,
         "cell_isf_switched_fs": by_point[-1] * 1e15,
@@ -577,7 +620,8 @@ def cell_figures(told):
 
 def rx_figures(told, timing, cell_jitter):
     """Receiver output noise at its balance point over the slew of its output; the lead cell is a delay cell."""
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VCP": VCM, "VCN": VCM,
+    high, low = control_levels(told)
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VCP": f"{high:.6f}", "VCN": f"{low:.6f}",
               "OPTIONS": DC_OPTIONS, "POINTS": noise_points([("bal", [])], ("rxp", "rxn"), "iz", "rx")}
     fields |= band_fields(told)
     output, cpu = run_deck(told["dir"], "rx_noise", fill("noise_rx.sp", fields), "noise_rx_done")
@@ -596,20 +640,22 @@ def rx_figures(told, timing, cell_jitter):
 # ============================================================================
 
 def pump_noise(told):
-    """Differential current noise into the loop capacitors with both sinks held on and held off, and I_CP."""
+    """Differential current noise into the loop capacitors with both sinks held on and held off, and I_CP,
+    at the operating point's trim code and vc."""
     vdd_lo = told["vdd_lo"]
     points = [("on", [f"alter vup dc = {vdd_lo}", f"alter vdn dc = {vdd_lo}"]),
               ("off", ["alter vup dc = 0", "alter vdn dc = 0"])]
     fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VDD_LO": vdd_lo, "OPTIONS": DC_OPTIONS,
-              "POINTS": noise_points(points, ("vcn", "vcp"), "iz", "cp")}
+              "VC_HALF": f"{told['vc'] / 2:.6f}", "POINTS": noise_points(points, ("vcn", "vcp"), "iz", "cp")}
+    fields |= {f"TRIM{bit}": vdd_lo if told["trim"] >> bit & 1 else "0" for bit in range(4)}
     output, cpu = run_deck(told["dir"], "cp_noise", fill("noise_cp.sp", fields), "noise_cp_done")
     current = echoed(output, "icp_a")
     if not 100e-6 < current < 2e-3:
         raise NoiseError(f"pump current {current * 1e6:.1f} uA")
     result = {"cpu": cpu, "icp": current}
     for name, _ in points:
-        if abs(echoed(output, f"{name}_held")) > 1e-3:
-            raise NoiseError(f"the held pump sits at vc = {echoed(output, f'{name}_held'):.4f} V")
+        if abs(echoed(output, f"{name}_held") + told["vc"]) > 1e-3:
+            raise NoiseError(f"the held pump sits at vc = {-echoed(output, f'{name}_held'):.4f} V")
         frequency, _, density = point_spectrum(told["dir"], "cp", name)
         result["frequency"], result[name] = frequency, density
     return result
@@ -625,8 +671,8 @@ def pwl_kicks(kicks, width):
 
 def detector_run(told, name, kicks, input_kicks, stop):
     """Receivers, converters and the PFD at zero phase, with charge kicks (centre, charge) out of dn and onto rxp."""
-    period = 1 / FREF
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(FREF),
+    period = 1 / told["fref"]
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(told["fref"]),
               "KICK_PWL": pwl_kicks(kicks, DETECTOR_KICK_WIDTH), "IN_KICK_PWL": pwl_kicks(input_kicks, KICK_WIDTH),
               "TSTEP": f"{period / 200:.6e}", "TSTOP": f"{stop:.6e}", "DATA": f"{name}.data"}
     _, cpu = run_deck(told["dir"], name, fill("noise_pfd_tran.sp", fields), "noise_pfd_tran_done")
@@ -657,7 +703,7 @@ def shifts(edges, planned, reference_cycles, charge, period, tolerance):
 
 def detector_figures(told):
     """Converter and PFD edge jitter, and the charge noise of the pump per comparison."""
-    period = 1 / FREF
+    period = 1 / told["fref"]
     half = float(told["vdd_lo"]) / 2
     columns, cpu = detector_run(told, "pfd_free", [], [], DETECTOR_FREE_CYCLES * period)
     time = columns["time"]
@@ -768,13 +814,14 @@ def comb_figures(told):
 
     The stages are independent, so their jitters add in power.
     """
-    period = 1 / FREF
+    period = 1 / told["fref"]
+    high, low = control_levels(told)
     vectors = " ".join([name for _, p, n in COMB_STAGES for name in (p, n)] + ["v(tap0p)"])
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(FREF),
-              "VCP_PWL": f"0 {VCM}", "VCN_PWL": f"0 {VCM}", "OPTIONS": "klu", "SAVE": vectors,
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(told["fref"]),
+              "VCP_PWL": f"0 {high:.6f}", "VCN_PWL": f"0 {low:.6f}", "OPTIONS": "klu", "SAVE": vectors,
               "TSTEP": f"{period / 200:.6e}",
               "TSTOP": f"{COMB_CYCLES * period:.6e}", "DATA": "comb_line.data"}
-    fields |= band_fields(told)
+    fields |= {f"{name}_PWL": f"0 {value}" for name, value in band_fields(told).items()}
     _, line_cpu = run_deck(told["dir"], "comb_line", fill("noise_line.sp", fields), "noise_line_done")
     columns = read_columns(os.path.join(told["dir"], "comb_line.data"), "time")
     time = columns["time"]
@@ -824,7 +871,8 @@ def comb_figures(told):
 # ============================================================================
 
 PARTS = ("cell", "rx", "out", "detector")
-FIGURES = ("cell_jitter_fs", "rx_jitter_fs", "out_jitter_fs", "c2c_jitter_fs", "pfdcp_jitter_fs")
+FIGURES = ("cell_jitter_fs", "cell_own_fs", "bias_jitter_fs", "rx_jitter_fs", "rx_alone_fs", "out_jitter_fs",
+           "c2c_jitter_fs", "pfdcp_jitter_fs")
 
 
 def environment(corner_env):
@@ -835,9 +883,24 @@ def environment(corner_env):
         raise NoiseError(f"{missing.args[0]} is not set: run this under signoff")
 
 
-def measure(workdir, header, netlist, corner_env, parts=PARTS):
-    """Every figure of the named parts, in fs rms per edge, with the detail of each in a JSON file in workdir."""
+def operating_point(fref=FREF, band=BAND, vc=VC, trim=TRIM):
+    """Reference, band, vc and trim code at which the sources are heard; raises on one the line can't take."""
+    if not 500e6 <= fref <= 1.5e9:
+        raise NoiseError(f"reference {fref:g} Hz outside 500 MHz to 1.5 GHz")
+    if int(band) != band or not 0 <= band <= 7:
+        raise NoiseError(f"band {band} is not a code 0 to 7")
+    if int(trim) != trim or not 0 <= trim <= 15:
+        raise NoiseError(f"trim {trim} is not a code 0 to 15")
+    if not abs(vc) <= 0.4:
+        raise NoiseError(f"vc {vc} V outside -0.4 to +0.4 V")
+    return {"fref": float(fref), "band": int(band), "vc": float(vc), "trim": int(trim)}
+
+
+def measure(workdir, header, netlist, corner_env, parts=PARTS, point=None):
+    """Every figure of the named parts at one operating point, in fs rms per edge, with the detail of each in a
+    JSON file in workdir."""
     told = environment(corner_env) | {"dir": workdir, "header": header, "netlist": netlist}
+    told |= point or operating_point()
     figures, detail = {}, {}
     if "cell" in parts or "rx" in parts:
         found, detail["cell"] = cell_figures(told)
@@ -854,9 +917,27 @@ def measure(workdir, header, netlist, corner_env, parts=PARTS):
             raise NoiseError(f"{name} = {value}")
     figures["cpu_total_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_"))
     with open(os.path.join(workdir, "noise_sources.json"), "w") as handle:
-        json.dump({"corner": told["corner"], "temp": told["temp"], "figures": figures, "detail": detail},
+        json.dump({"corner": told["corner"], "temp": told["temp"], "point": point or operating_point(),
+                   "figures": figures, "detail": detail},
                   handle, indent=1)
     return figures
+
+
+def measure_points(workdir, header, netlist, corner_env, points, workers=2):
+    """measure() at each named operating point, side by side, each in its own folder under workdir.
+
+    Returns the figures by name; a point that fails raises, and the others are left to finish first.
+    """
+    if not points:
+        raise NoiseError("no operating point to measure")
+    jobs = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+        for name, point in points.items():
+            folder = os.path.join(workdir, f"noise_{name}")
+            os.makedirs(folder, exist_ok=True)
+            jobs[name] = pool.submit(measure, folder, header, netlist, dict(corner_env), PARTS, point)
+        concurrent.futures.wait(jobs.values())
+    return {name: job.result() for name, job in jobs.items()}
 
 
 def main():

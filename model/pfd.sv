@@ -29,6 +29,7 @@ module pfd (
   real kick_c0_ps    = 0.0;
   real kick_c15_ps   = 0.0;
   real jitter_ps     = 0.0;
+  real c2c_ps        = 0.0;
   int  seed          = 1;
 
   initial begin
@@ -53,6 +54,7 @@ module pfd (
     void'($value$plusargs("pfd_kick_c0_ps=%f", kick_c0_ps));
     void'($value$plusargs("pfd_kick_c15_ps=%f", kick_c15_ps));
     if ($value$plusargs("pfdcp_jitter_fs=%f", value_fs)) jitter_ps = value_fs * 1.0e-3;
+    if ($value$plusargs("c2c_jitter_fs=%f", value_fs))   c2c_ps    = value_fs * 1.0e-3;
     if ($value$plusargs("noise_seed=%d", seed)) seed = seed * 13 + 307;
   end
 
@@ -85,10 +87,11 @@ module pfd (
   // The offset and the PFD and pump noise, as a time, lengthen up or dn past
   // the common reset, so the pump sees them as charge. So does the part of
   // the width difference that the gain puts past the timing difference.
+  // The two converters, one on each input, add their jitter to the error.
   task automatic close_comparison();
     real extra_ps;
     if (up && dn) begin
-      extra_ps = at_trim(offset_c0_ps, offset_c15_ps, trim) + gaussian(jitter_ps);
+      extra_ps = at_trim(offset_c0_ps, offset_c15_ps, trim) + gaussian(jitter_ps) + gaussian(c2c_ps) - gaussian(c2c_ps);
       error_ps = t_dn_ps - t_up_ps + extra_ps;
       extra_ps = extra_ps + (gain_at(trim) - 1.0) * (t_dn_ps - t_up_ps);
       if (first) extra_ps = at_trim(kick_c0_ps, kick_c15_ps, trim) - (t_dn_ps - t_up_ps);

@@ -38,6 +38,7 @@ module vcdl (
   real vc_clamp_v     = 0.45;
   real memory         = 0.0;
   real cell_jitter_ps = 0.0;
+  real bias_jitter_ps = 0.0;
   real rx_jitter_ps   = 0.0;
   int  seed           = 1;
 
@@ -63,6 +64,7 @@ module vcdl (
     void'($value$plusargs("line_vc_clamp_v=%f", vc_clamp_v));
     void'($value$plusargs("line_memory=%f", memory));
     if ($value$plusargs("cell_jitter_fs=%f", value_fs)) cell_jitter_ps = value_fs * 1.0e-3;
+    if ($value$plusargs("bias_jitter_fs=%f", value_fs)) bias_jitter_ps = value_fs * 1.0e-3;
     if ($value$plusargs("rx_jitter_fs=%f", value_fs))   rx_jitter_ps   = value_fs * 1.0e-3;
     if ($value$plusargs("noise_seed=%d", seed)) seed = seed * 7 + 101;
     set_slopes();
@@ -182,6 +184,7 @@ module vcdl (
   // are kept by level; each tap edge keeps its exact time, rounded once.
   real  lead_exit_ps [2];
   real  memory_ps [2];
+  real  bias_ps [2];
   logic sense = 1'b0;
   real  last_rise_ps, last_edge_ps, mean_period_ps;
 
@@ -193,6 +196,7 @@ module vcdl (
     last_rise_ps   = 0.0;
     last_edge_ps   = 0.0;
     memory_ps      = '{0.0, 0.0};
+    bias_ps        = '{0.0, 0.0};
   end
 
   always @(posedge init) tap = '0;
@@ -216,9 +220,14 @@ module vcdl (
                                                 : period_ps;
       last_rise_ps = now_ps;
     end
+    // The receiver figure holds the lead cell's own noise, so the lead cell
+    // draws cell noise only when no receiver figure is given. The bias noise
+    // is one draw an edge, shared by every cell that the edge passes.
+    bias_ps[ref_clk] = gaussian(bias_jitter_ps);
     cell_ps = (lead_hold_ps > 0.0) ? lead_hold_ps : delay_ps / 8.0;
-    if (cell_jitter_ps > 0.0 && noisy_cells[0]) cell_ps = cell_ps + gaussian(cell_jitter_ps);
     if (rx_jitter_ps > 0.0) cell_ps = cell_ps + gaussian(rx_jitter_ps);
+    else if (cell_jitter_ps > 0.0 && noisy_cells[0]) cell_ps = cell_ps + gaussian(cell_jitter_ps);
+    if (noisy_cells[0]) cell_ps = cell_ps + bias_ps[ref_clk];
     lead_exit_ps[ref_clk] = now_ps + cell_ps;
     tap[0] <= #(cell_ps) ref_clk;
     sense  <= #(cell_ps + delay_ps / 16.0) ref_clk;
@@ -232,6 +241,7 @@ module vcdl (
     for (int k = 1; k < 10; k++) begin
       t_edge_ps = t_edge_ps + cell_ps;
       if (cell_jitter_ps > 0.0 && noisy_cells[k]) t_edge_ps = t_edge_ps + gaussian(cell_jitter_ps);
+      if (noisy_cells[k]) t_edge_ps = t_edge_ps + bias_ps[sense];
       tap[k] <= #((t_edge_ps > now_ps) ? t_edge_ps - now_ps : 0.0) sense;
     end
   end

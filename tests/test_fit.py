@@ -274,6 +274,132 @@ def test_edge_references_straddle_each_edge():
     assert held == [False, False, True, True, True, True, False, False]
 
 
+def test_edge_references_take_more_edges():
+    references = fit.edge_references(CURVES, 0.0, (700e-12,))
+    periods = sorted(1e-6 / f for f in references)
+    assert len(periods) == 12
+    assert periods[:4] == pytest.approx([600e-12 * 0.95, 600e-12 * 0.98, 600e-12 * 1.02, 600e-12 * 1.05])
+    assert periods[4:8] == pytest.approx([700e-12 * 0.95, 700e-12 * 0.98, 700e-12 * 1.02, 700e-12 * 1.05])
+
+
+# ===========================================================================
+# Out-of-band truth
+# ===========================================================================
+
+def test_union_ends_take_the_settled_slots():
+    delays = [e * 1e-12 for e in (597.0, 600.0, 600.4, 1300.0, 1500.0, 1500.6)]
+    assert fit.union_ends(delays) == pytest.approx((600.4e-12, 1500.6e-12))
+
+
+@pytest.mark.parametrize("delays", [
+    (597.0, 600.0, 602.0, 1300.0, 1500.0, 1500.6),      # band 0 still moving
+    (597.0, 600.0, 600.4, 1300.0, 1497.0, 1500.6),      # band 7 still moving
+    (600.0, 600.4, 1300.0, 1500.0, 1500.6),             # a slot missing
+    (1600.0, 1600.0, 1600.4, 1300.0, 1500.0, 1500.6),   # ends the wrong way round
+])
+def test_union_ends_unsettled_or_short_fails(delays):
+    with pytest.raises(fit.FitError):
+        fit.union_ends([e * 1e-12 for e in delays])
+
+
+def test_truth_union_offset_is_a_data_lead():
+    truth = {"ends": {27.0: (600e-12, 1400e-12), -40.0: (580e-12, 1380e-12)}, "temp": 27.0, "offset_ps": 3.0}
+    assert fit.truth_union(truth) == pytest.approx((603e-12, 1403e-12))
+    assert fit.truth_union(truth, -40.0) == pytest.approx((583e-12, 1383e-12))
+    with pytest.raises(KeyError):
+        fit.truth_union(truth, 125.0)
+
+
+def test_loop_figures_union_not_a_range_fails():
+    results = in_band_results([0.06] * 9, [1.5] * 9)
+    with pytest.raises(fit.FitError):
+        fit.loop_figures(results, (1390e-12, 910e-12))
+
+
+def header_file(tmp_path, text):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.lib models.lib mos_tt\n" + text + ".param vdd=2.5\n")
+    return {"header": str(path), "dir": str(tmp_path), "netlist": str(tmp_path / "cells.spice")}
+
+
+def test_header_at_another_temperature(tmp_path):
+    told = header_file(tmp_path, ".temp 27\n")
+    assert fit.corner_temperature(told) == 27.0
+    copy = open(fit.header_at(told, -40.0)).read()
+    assert ".temp -40\n" in copy and ".temp 27" not in copy and "mos_tt" in copy
+
+
+@pytest.mark.parametrize("text", ["", ".temp 27\n.temp 125\n", ".temp hot\n"])
+def test_header_without_one_temperature_fails(tmp_path, text):
+    told = header_file(tmp_path, text)
+    with pytest.raises(fit.FitError):
+        fit.corner_temperature(told)
+    with pytest.raises(fit.FitError):
+        fit.header_at(told, 125.0)
+
+
+def test_sampler_deck_keeps_its_title_and_takes_the_corner(tmp_path):
+    told = header_file(tmp_path, ".temp 27\n")
+    lines = fit.sampler_deck(told).split("\n")
+    assert lines[0].startswith("samp bench")
+    assert lines[1] == f".include {told['header']}" and lines[2] == f".include {told['netlist']}"
+    assert f".include {fit.ROOT}/benches/refclk.inc" in lines
+
+
+# ===========================================================================
+# Noise operating points
+# ===========================================================================
+
+def test_lock_vc_known_answer():
+    curve = {vc: (1000 + 500 * vc) * 1e-12 for vc in fit.VC_POINTS}
+    assert fit.lock_vc(curve, 1100e-12) == pytest.approx(0.2)
+    assert fit.lock_vc(curve, 850e-12) == pytest.approx(-0.3)
+
+
+def test_lock_vc_outside_or_falling_fails():
+    curve = {vc: (1000 + 500 * vc) * 1e-12 for vc in fit.VC_POINTS}
+    with pytest.raises(fit.FitError):
+        fit.lock_vc(curve, 1250e-12)
+    falling = {vc: (1000 - 500 * vc) * 1e-12 for vc in fit.VC_POINTS}
+    with pytest.raises(fit.FitError):
+        fit.lock_vc(falling, 1000e-12)
+
+
+SOURCES = {"cell_own_fs": 200.0, "bias_jitter_fs": 50.0, "rx_alone_fs": 150.0, "out_jitter_fs": 250.0,
+           "c2c_jitter_fs": 155.0, "pfdcp_jitter_fs": 133.0}
+
+
+def test_noise_plusargs_give_the_lead_cell_once():
+    args = fit.noise_plusargs(SOURCES)
+    assert args["rx_jitter_fs"] == pytest.approx(250.0)
+    assert args["cell_jitter_fs"] == 200.0 and args["bias_jitter_fs"] == 50.0
+    assert args["c2c_jitter_fs"] == 155.0
+
+
+@pytest.mark.parametrize("name", sorted(SOURCES))
+def test_noise_plusargs_missing_or_garbled_fail(name):
+    missing = {key: value for key, value in SOURCES.items() if key != name}
+    with pytest.raises(fit.FitError):
+        fit.noise_plusargs(missing)
+    with pytest.raises(fit.FitError):
+        fit.noise_plusargs(SOURCES | {name: float("nan")})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_sources_in_either_order(order):
+    points = [("750mhz", {"cell_jitter_fs": 310.0, "out_jitter_fs": 240.0}),
+              ("1000mhz", {"cell_jitter_fs": 290.0, "out_jitter_fs": 260.0})][::order]
+    worst = fit.worst_sources(dict(points), ("cell_jitter_fs", "out_jitter_fs"))
+    assert worst == {"cell_jitter_fs": 310.0, "out_jitter_fs": 260.0}
+
+
+def test_worst_sources_missing_fails():
+    with pytest.raises(fit.FitError):
+        fit.worst_sources({"750mhz": {"cell_jitter_fs": 310.0}, "1000mhz": {}}, ("cell_jitter_fs",))
+    with pytest.raises(fit.FitError):
+        fit.worst_sources({}, ("cell_jitter_fs",))
+
+
 # ===========================================================================
 # Loop figures
 # ===========================================================================
@@ -283,7 +409,7 @@ def result(ref_mhz, forced=0, lock_us=1.5, eps=0.06, oob=0, locked=1, stopped=0,
             "ever_locked": ever, "band": 1, "trim": 8, "eps": eps, "oob": oob, "trim_fail_seen": forced}
 
 
-WIDE = {0: {vc: (1150 + 600 * vc) * 1e-12 for vc in fit.VC_POINTS}}
+WIDE_UNION = (910e-12, 1390e-12)
 
 
 def in_band_results(eps_values, lock_values):
@@ -300,7 +426,7 @@ def in_band_results(eps_values, lock_values):
 def test_loop_figures_pick_worst_in_either_order(order):
     eps = [0.05 + 0.005 * k for k in range(9)][::order]
     locks = [1.0 + 0.1 * k for k in range(9)][::order]
-    figures = fit.loop_figures(in_band_results(eps, locks), WIDE, 0.0)
+    figures = fit.loop_figures(in_band_results(eps, locks), WIDE_UNION)
     assert figures["eps_min"] == pytest.approx(0.05)
     assert figures["eps_max"] == pytest.approx(0.09)
     assert figures["lock_us"] == pytest.approx(2.8)
@@ -315,22 +441,22 @@ def test_loop_figures_count_oob_errors():
     results.append(result(1e6 / 1600, oob=0, locked=0, ever=0))   # no flag outside every band
     results.append(result(1e6 / 1600, oob=1, locked=0, ever=1))   # flagged, but it locked on the way
     results.append(result(1e6 / 1600, oob=1, locked=0, ever=0))   # right
-    figures = fit.loop_figures(results, WIDE, 0.0)
+    figures = fit.loop_figures(results, WIDE_UNION)
     assert figures["oob_errors"] == 3
 
 
 def test_loop_figures_missing_or_failed_runs_fail():
     results = in_band_results([0.06] * 9, [1.5] * 9)
     with pytest.raises(fit.FitError):
-        fit.loop_figures(results[:-1], WIDE, 0.0)
+        fit.loop_figures(results[:-1], WIDE_UNION)
     unlocked = [dict(r) for r in results]
     unlocked[3]["lock_us"], unlocked[3]["locked"] = -1.0, 0
     with pytest.raises(fit.FitError):
-        fit.loop_figures(unlocked, WIDE, 0.0)
+        fit.loop_figures(unlocked, WIDE_UNION)
     no_retry = [dict(r) for r in results]
     no_retry[-1]["trim_fail_seen"] = 0
     with pytest.raises(fit.FitError):
-        fit.loop_figures(no_retry, WIDE, 0.0)
+        fit.loop_figures(no_retry, WIDE_UNION)
 
 
 def test_parse_result_garbled_fails():

@@ -66,3 +66,20 @@ def test_a_plusarg_without_its_sign_fails(tmp_path):
 def test_model_output_noise_alone(tmp_path):
     value = jitter.rj_ps(["+out_jitter_fs=1000"], FREF_HZ, str(tmp_path), record_us=10.0, low_hz=100.0e3)
     assert value == pytest.approx(1.0, rel=0.05)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_bias_noise_is_shared_along_the_line(tmp_path):
+    # taps 0, 2, 4 and 6 sit 1, 3, 5 and 7 cells down the line: 21 against 4 cell variances
+    own = jitter.rj_ps(["+cell_jitter_fs=200"], FREF_HZ, str(tmp_path / "own"), record_us=10.0, low_hz=100.0e3)
+    shared = jitter.rj_ps(["+bias_jitter_fs=200"], FREF_HZ, str(tmp_path / "shared"), record_us=10.0,
+                          low_hz=100.0e3)
+    assert shared / own == pytest.approx((21 / 4) ** 0.5, rel=0.15)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_converter_noise_reaches_the_output(tmp_path):
+    quiet = jitter.rj_ps(["+pfdcp_jitter_fs=100"], FREF_HZ, str(tmp_path / "pfd"), record_us=10.0, low_hz=100.0e3)
+    both = jitter.rj_ps(["+pfdcp_jitter_fs=100", "+c2c_jitter_fs=100"], FREF_HZ, str(tmp_path / "c2c"),
+                        record_us=10.0, low_hz=100.0e3)
+    assert both / quiet == pytest.approx(3 ** 0.5, rel=0.15)

@@ -159,3 +159,44 @@ def test_printed_values_and_failed_runs():
 def test_template_fields_must_all_be_filled():
     with pytest.raises(noise.NoiseError):
         noise.fill("noise_cp.sp", {"HEADER": "h", "NETLIST": "n"})
+
+
+# ============================================================================
+# Operating points and the shared bias share
+# ============================================================================
+
+def test_operating_point_known_and_default():
+    point = noise.operating_point(750e6, 5, 0.0123, 5)
+    assert point == {"fref": 750e6, "band": 5, "vc": 0.0123, "trim": 5}
+    assert noise.operating_point() == {"fref": 1e9, "band": 3, "vc": 0.0, "trim": 8}
+    told = {"vdd_lo": "1.2", "band": 5, "vc": 0.2}
+    assert noise.band_fields(told) == {"BAND0": "1.2", "BAND1": "0", "BAND2": "1.2"}
+    assert noise.control_levels(told) == pytest.approx((1.3, 1.1))
+
+
+@pytest.mark.parametrize("args", [(2e9, 3, 0.0, 8), (1e9, 8, 0.0, 8), (1e9, 2.5, 0.0, 8), (1e9, 3, 0.5, 8),
+                                  (1e9, 3, float("nan"), 8), (1e9, 3, 0.0, 16)])
+def test_operating_point_outside_the_line_fails(args):
+    with pytest.raises(noise.NoiseError):
+        noise.operating_point(*args)
+
+
+def test_shared_share_known_answer():
+    assert noise.shared_share(5.0, 4.0, "cell") == pytest.approx(3.0)
+    assert noise.shared_share(4.0, 4.02, "cell") == 0.0
+    with pytest.raises(noise.NoiseError):
+        noise.shared_share(4.0, 4.5, "cell")
+
+
+def test_no_operating_point_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.measure_points(str(tmp_path), "h", "n", {}, {})
+
+
+def test_held_line_deck_takes_band_steps():
+    fields = {name: "x" for name in ("HEADER", "NETLIST", "ROOT", "FREF", "VCP_PWL", "VCN_PWL", "OPTIONS", "SAVE",
+                                     "TSTEP", "TSTOP", "DATA")}
+    with pytest.raises(noise.NoiseError):
+        noise.fill("noise_line.sp", fields)
+    fields |= {f"BAND{bit}_PWL": "0 0 1n 1.2" for bit in range(3)}
+    assert "pwl(0 0 1n 1.2)" in noise.fill("noise_line.sp", fields)

@@ -13,6 +13,10 @@ noise cell: output noise of one delay cell at held inputs
 Vdd  vdd  0 dc {vdd}
 Vddl vddl 0 dc {vdd}
 Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
+* Shunt for the cell's own noise: noise_sources.py raises it to 1 F for a
+* second pass, which takes every noise on vbn, shared by the whole line,
+* out of the jitter band and leaves the operating point as it was.
+Cquiet vbn 0 1e-21       ; 1 zF: unheard below 100 THz until raised
 
 * controls at the lock point
 Vvcp vcp   0 dc @VCP@

@@ -12,13 +12,13 @@ Vdd   vdd    0 dc {vdd}
 Vddlo vdd_lo 0 dc {vdd_lo}
 Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
 
-* held switch inputs, trim code 8, calibration and presets off
+* held switch inputs, the lock's trim code, calibration and presets off
 Vup   up    0 dc 0
 Vdn   dn    0 dc 0
-Vt0   trim0 0 dc 0
-Vt1   trim1 0 dc 0
-Vt2   trim2 0 dc 0
-Vt3   trim3 0 dc {vdd_lo}
+Vt0   trim0 0 dc @TRIM0@
+Vt1   trim1 0 dc @TRIM1@
+Vt2   trim2 0 dc @TRIM2@
+Vt3   trim3 0 dc @TRIM3@
 Vcal  cal   0 dc 0
 Vappr appr  0 dc 0
 Vp0   p0    0 dc 0
@@ -29,12 +29,14 @@ Xcp up dn trim0 trim1 trim2 trim3 cal appr p0 p1 hold vcp vcn vcm vpre_lo vpre_h
 + vdd vdd_lo 0 cp
 Xcf vcp vcn 0 cf
 
-* Noiseless inductors hold vcp and vcn at vcm for the operating point, as
-* the loop holds them on average. Across the jitter band they are far above
-* the loop capacitors' impedance.
+* Noiseless inductors hold vcp at vcm + vc/2 and vcn at vcm - vc/2, the
+* operating point, as the loop holds them on average. Across the jitter
+* band they are far above the loop capacitors' impedance.
 Eh    vh  0 vcm 0 1
-Lholdp vcp vh 1k
-Lholdn vcn vh 1k
+Vhp   vhp vh  dc @VC_HALF@
+Vhn   vh  vhn dc @VC_HALF@
+Lholdp vcp vhp 1k
+Lholdn vcn vhn 1k
 
 * noise probe, +1 A into vcn and -1 A out of vcp: the direction of an UP pulse
 Iz vcp vcn dc 0 ac 1

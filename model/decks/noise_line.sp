@@ -2,7 +2,9 @@ noise line: the running line with its combiner and output buffer
 * ---------------------------------------------------------------------------
 * noise_line.sp : running line, combiner and output buffer edges
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs.
+* A template: model/noise_sources.py and model/fit.py fill the fields
+* between @ signs. The circuit is the line bench's. The out-of-band truth
+* walks it through the band union's two ends by PWL.
 
 .include @HEADER@
 .include @NETLIST@
@@ -21,9 +23,9 @@ Xbias vbn vcm vpre_lo vpre_hi icp vdd 0 bias
 * controls
 Vvcp vcp   0 pwl(@VCP_PWL@)
 Vvcn vcn   0 pwl(@VCN_PWL@)
-Vb0  band0 0 dc @BAND0@
-Vb1  band1 0 dc @BAND1@
-Vb2  band2 0 dc @BAND2@
+Vb0  band0 0 pwl(@BAND0_PWL@)
+Vb1  band1 0 pwl(@BAND1_PWL@)
+Vb2  band2 0 pwl(@BAND2_PWL@)
 
 * line
 Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
