@@ -46,7 +46,11 @@ KICK_CHARGE = 2e-15       # C
 KICK_WIDTH = 3e-12        # base of the triangular kick, s
 KICKS = 20                # kicks across the half period before a falling edge
 CHECK_KICKS = 3           # the same phases before rising edges, a symmetry check
-WARM_CYCLES = 4
+# At slow, band 0 and vc = -0.265 V the line still settled at 16 fs a cycle after 4 cycles, 4 fs after 24.
+WARM_CYCLES = 24
+# The divider on the receiver couples into the line with its own period, up to 40 fs on a tap edge at slow, so the
+# unkicked reference edges are a whole number of divider periods apart.
+DIVIDER_CYCLES = 8
 BAND_LOW = 1e4            # low end of the jitter band, Hz
 BAND_HIGH = 1e11          # top of every .noise sweep, Hz
 POINTS_PER_DECADE = 10
@@ -67,6 +71,9 @@ COMB_CYCLES = 2.6
 DC_OPTIONS = "rshunt=1e12 itl2=500"
 # The held combiner's sweep took five times as long with the raised limit, and converges without it.
 COMB_OPTIONS = "rshunt=1e12"
+# Solver settings of the running lines, tried in turn when the first DC point fails: at slow, band 0 and
+# vc = -0.265 V the short line's DC point failed in the receiver with KLU alone, and a vc 9 uV away converged.
+TRAN_OPTIONS = ("klu", "klu itl1=500 rshunt=1e12")
 
 
 class NoiseError(Exception):
@@ -103,6 +110,20 @@ def run_deck(workdir, name, text, marker):
         output = handle.read()
     check_output(output, marker, name, done.returncode)
     return output, cpu
+
+
+def run_tran(workdir, name, template, fields, marker):
+    """run_deck with each of TRAN_OPTIONS in turn while the run fails at its first DC point."""
+    for attempt, options in enumerate(TRAN_OPTIONS):
+        try:
+            return run_deck(workdir, name, fill(template, fields | {"OPTIONS": options}), marker)
+        except NoiseError:
+            with open(os.path.join(workdir, f"{name}.log")) as handle:
+                log = handle.read()
+            if "operating point could not be simulated" not in log or attempt + 1 == len(TRAN_OPTIONS):
+                raise
+            os.replace(os.path.join(workdir, f"{name}.log"), os.path.join(workdir, f"{name}.{attempt}.log"))
+            print(f"{name}: no DC point with '{options}', trying '{TRAN_OPTIONS[attempt + 1]}'", file=sys.stderr)
 
 
 def check_output(output, marker, name, returncode=0):
@@ -322,10 +343,10 @@ def kick_deck(told, name, kicks, vc_step_at, stop):
     save = "v(rxp) v(rxn) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(xd2.gctl) v(xd2.gmid) v(xd2.prep) v(xd2.pren)"
     fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(told["fref"]),
               "VCP_PWL": vcp, "VCN_PWL": vcn, "KICK_N": "tap2n", "KICK_P": "tap2p",
-              "KICK_PWL": pwl_kicks(kicks, KICK_WIDTH), "OPTIONS": "klu", "SAVE": save,
+              "KICK_PWL": pwl_kicks(kicks, KICK_WIDTH), "SAVE": save,
               "TSTEP": f"{period / 200:.6e}", "TSTOP": f"{stop:.6e}", "DATA": f"{name}.data"}
     fields |= band_fields(told)
-    output, cpu = run_deck(told["dir"], name, fill("noise_kick.sp", fields), "noise_kick_done")
+    output, cpu = run_tran(told["dir"], name, "noise_kick.sp", fields, "noise_kick_done")
     return read_columns(os.path.join(told["dir"], f"{name}.data"), "time"), cpu
 
 
@@ -383,6 +404,7 @@ def cell_sensitivity(told, timing):
         cycle += 1
     # one clear cycle after the last kick, then the reference edges, then the vc step after the rising edge
     quiet = cycle + 1
+    quiet += -(quiet - (WARM_CYCLES - 1)) % DIVIDER_CYCLES
     step_at = fall0 + quiet * period + half_rise + 100e-12
     measured = quiet + 3
     stop = fall0 + measured * period + 200e-12
@@ -818,11 +840,11 @@ def comb_figures(told):
     high, low = control_levels(told)
     vectors = " ".join([name for _, p, n in COMB_STAGES for name in (p, n)] + ["v(tap0p)"])
     fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "ROOT": ROOT, "FREF": repr(told["fref"]),
-              "VCP_PWL": f"0 {high:.6f}", "VCN_PWL": f"0 {low:.6f}", "OPTIONS": "klu", "SAVE": vectors,
+              "VCP_PWL": f"0 {high:.6f}", "VCN_PWL": f"0 {low:.6f}", "SAVE": vectors,
               "TSTEP": f"{period / 200:.6e}",
               "TSTOP": f"{COMB_CYCLES * period:.6e}", "DATA": "comb_line.data"}
     fields |= {f"{name}_PWL": f"0 {value}" for name, value in band_fields(told).items()}
-    _, line_cpu = run_deck(told["dir"], "comb_line", fill("noise_line.sp", fields), "noise_line_done")
+    _, line_cpu = run_tran(told["dir"], "comb_line", "noise_line.sp", fields, "noise_line_done")
     columns = read_columns(os.path.join(told["dir"], "comb_line.data"), "time")
     time = columns["time"]
     window = [index for index, t in enumerate(time) if t >= time[-1] - period]

@@ -200,3 +200,31 @@ def test_held_line_deck_takes_band_steps():
         noise.fill("noise_line.sp", fields)
     fields |= {f"BAND{bit}_PWL": "0 0 1n 1.2" for bit in range(3)}
     assert "pwl(0 0 1n 1.2)" in noise.fill("noise_line.sp", fields)
+
+
+def test_running_line_retries_a_failed_dc_point(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(workdir, name, text, marker):
+        tried.append(text)
+        if len(tried) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise noise.NoiseError(f"{name}: ngspice exit 1")
+        return "done", 1.0
+
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    monkeypatch.setattr(noise, "fill", lambda template, fields: fields["OPTIONS"])
+    assert noise.run_tran(str(tmp_path), "line", "noise_line.sp", {}, "done") == ("done", 1.0)
+    assert tried == list(noise.TRAN_OPTIONS)
+    assert (tmp_path / "line.0.log").exists()
+
+
+def test_running_line_other_failures_are_not_retried(tmp_path, monkeypatch):
+    def fake_run(workdir, name, text, marker):
+        (tmp_path / f"{name}.log").write_text("Error: timestep too small\n")
+        raise noise.NoiseError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    monkeypatch.setattr(noise, "fill", lambda template, fields: fields["OPTIONS"])
+    with pytest.raises(noise.NoiseError):
+        noise.run_tran(str(tmp_path), "line", "noise_line.sp", {}, "done")
