@@ -8,8 +8,10 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 estimate: the noise densities come from .noise at held bias points, and the conversion to time from the slew or
 from the impulse sensitivity (ISF) measured with charge kicks in a running transient.
 
-The model takes the five *_jitter_fs figures. The delay cell's is the ISF estimate with the noise density
-following the slow pair's state, plus the follower noise through the measured delay gain. The held balanced point
+Every figure is heard at one operating point (reference, band, vc and trim code), which the model bench sets to
+the loop's own at each end of the reference range. The delay cell's figure is the ISF estimate with the noise
+density following the slow pair's state, plus the follower noise through the measured delay gain. It is split
+into the cell's own noise and the bias noise on vbn, which every cell shares. The held balanced point
 alone overstates the cell because its gain of about twelve lasts only while the edge passes, and sigma_v / slew
 at that point overstates it the same way, so both are printed beside it as checks. The converter and the PFD
 output stage use the ISF too, because a static point of a comparator or a CMOS gate has a gain that no edge

@@ -127,33 +127,80 @@ model bench (`signoff sim signoff/leodll.toml model --corner C`, model/fit.py). 
 tap 0 to tap 8 delay at five control values in every band, I_CP at trim codes 0 and 15, the calibration and
 approach legs at code 8, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
 references from 750 MHz to 1 GHz, once more with a forced trim failure at the reference whose lock took
-longest, and at references 2 % and 5 % either side of the band union's edges. The sampler offset (3 ps), the
-window and the divider and refdet delays are the model's own values. The detector's charge gain and the
+longest, and at references 2 % and 5 % either side of the band union's edges, both the model's and the
+transistor line's at each temperature of the corner (see below). The sampler offset (3 ps), the window and the
+divider and refdet delays are the model's own values. The detector's charge gain and the
 line's memory are fitted by the step bench only (see below), so the model bench's loop settles at the
 specification's ε = I_CP·K_d/C_f. The figures below come from the
-model bench in the clean-clone `.ci/run` of 732ddd0 named in the README.
+model bench in the clean-clone `.ci/run` of 732ddd0 named in the README, except the flagged references and the
+random jitter, which come from the model bench at 694ae8b (`signoff sim signoff/leodll.toml model --corner C
+-j 2`, one corner at a time).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
 | lock from reset, worst reference, forced retry (µs) | 3.70 | 3.83 | 3.18 |
 | ε after trim, least and greatest | 0.0611 to 0.0660 | 0.0607 to 0.0651 | 0.0580 to 0.0667 |
 | bandwidth ε·f_ref/2π, greatest (MHz) | 10.17 | 9.96 | 10.59 |
-| references wrongly flagged or not flagged | 0 | 0 | 0 |
-| random jitter, rms from 10 kHz to f_ref/2, estimate (ps) | 0.73 | 0.89 | 0.64 |
+| references wrongly flagged or not flagged | 4 | 2 | 2 |
+| random jitter, rms from 10 kHz to f_ref/2, estimate (ps) | 0.83 | 0.85 | 0.89 |
+
+A reference is graded against the transistor line, not against the model. The model bench runs the line
+bench's circuit itself, at -40 °C, at the corner's temperature and at 125 °C, and measures the two ends of the
+band union there: band 0 at V_min and band 7 at V_max. It also runs the samp bench's deck at the corner, whose
+rising-data offset is the lead that data needs at the latch. A reference of period T counts as held when T less
+that offset lies between the two ends at the corner's own temperature, where the model is fitted. The ends at
+the other temperatures only add references to the sweep. Inside the union the truth rests on the band_overlap
+row, which finds no gap between adjacent bands at any corner. The table below gives the ends in ps, with the
+fit's own ends for comparison. The corners run at 27 °C (tt), 125 °C (slow) and -40 °C (fast).
+
+| corner | band 0 at V_min, -40 / 27 / 125 °C | band 7 at V_max, -40 / 27 / 125 °C | fit at the corner's temperature, band 0 / band 7 | sampler offset, rising / falling |
+|---|---|---|---|---|
+| tt | 675.9 / 716.4 / 781.6 | 1762.5 / 1785.5 / 1834.3 | 695.1 / 1770.2 | 2.80 / 3.17 |
+| slow | 858.0 / not run / 964.4 | 2003.7 / not run / 2100.9 | 938.7 / 2089.4 | 2.91 / 3.22 |
+| fast | 531.4 / not run / 624.2 | 1484.5 / not run / 1540.9 | 514.0 / 1470.0 | 2.68 / 2.86 |
+
+The out_of_band row is missed at every corner, by 4 references at tt, 2 at slow and 2 at fast. In each case the
+model locks references just above the transistor line's fast end, because the fit's line is shorter than the
+line bench's circuit, by 21 ps (3 %) at band 0 at V_min and by 15 ps at band 7 at V_max at tt. The two decks
+differ in their tap loads. The fit loads each tap with the sampler's own input buffer and the converter input
+stand-in behind it, while the line bench keeps its stand-in of a pair, two followers and 10 fF of wire a side on
+every tap. The fit's own deck, walked through the truth's six slots, gave 695.5 and 1769.5 ps at tt (a scratch
+run of model/fit.py's line_deck outside any bench), so the difference lies in the circuits and not in the way
+they are measured. The row can be met once both decks load the taps alike. Temperature moves the edges far more
+than that (band 0 at V_min spans 676 to 782 ps from -40 °C to 125 °C at tt). The model's sampler takes its taps
+3 ps after the tap 0 edge, which is a lead of -3 ps in the deck's terms against the measured +2.7 to +2.9 ps, so
+the model sees the line about 6 ps off. At 2 % from an edge that changes no grade.
 
 The jitter is an estimate from simulated device noise, with the reference's own jitter excluded, because
 ngspice's devices are silent in a transient. The noise of each block was found from .noise at its bias points
 along the cycle and from 20 to 24 small charge kicks in one transient (the edge shift per kick gives the
-sensitivity), and enters the model as edge jitter. The PFD's share covers its output stage only, since its
-dynamic nodes have no DC point inside an edge. Per edge, in fs rms:
+sensitivity), and enters the model as edge jitter. The sources are heard at both ends of the reference range,
+750 MHz and 1 GHz, each in the band that the model's loop locks in there, with the trim code it chose and at the
+vc where that band's fitted curve is one period long. The model's jitter run at each reference takes that
+reference's own sources. The delay cell is heard twice, as built and with vbn shunted to ground, and the
+difference is the bias noise. It is common to the whole line, so the model draws it once an edge and adds it to
+every cell that the edge passes. The receiver's figure holds the lead cell's own noise, and the lead cell takes
+no other. Each of the two converters adds its jitter to the PFD's error. The PFD's share covers its output stage
+only, since its dynamic nodes have no DC point inside an edge. The estimate leaves out supply noise. Every noise
+deck runs on ideal supplies, so noise on vdd and vdd_lo and ground bounce are not counted. The bias noise that
+reaches the receiver, combiner and buffer is counted as each block's own, not as shared. Per edge, in fs rms, at
+the worse of the two references:
 
 | source | tt | slow | fast | budget |
 |---|---|---|---|---|
-| one delay cell | 299 | 356 | 266 | 250 |
-| receiver and lead cell | 322 | 377 | 294 | 500 |
-| combiner and output buffer | 245 | 354 | 186 | 400 |
-| one converter | 155 | 297 | 103 | |
-| PFD and pump, a comparison | 133 | 242 | 97 | |
+| one delay cell, own and shared | 320 | 330 | 357 | 250 |
+| of it, shared by the line (vbn) | 103 | 93 | 107 |  |
+| receiver and lead cell | 341 | 351 | 391 | 500 |
+| combiner and output buffer | 269 | 337 | 219 | 400 |
+| one converter | 176 | 316 | 159 |  |
+| PFD and pump, a comparison | 153 | 245 | 146 |  |
+
+The model's jitter at 750 MHz and 1 GHz was 0.83 and 0.67 ps at tt, 0.85 and 0.69 ps at slow and 0.89 and
+0.69 ps at fast. The operating point matters. At tt the cell's figure was 299 fs with every source heard at
+1 GHz, band 3 and vc = 0, against 270 fs at 1 GHz in band 1 and 320 fs at 750 MHz in band 5, and the 750 MHz
+lock in band 7 at fast gives 357 fs. Before these changes the model bench gave 0.73 ps at tt at d5ffc50, with
+the sources heard at that single point, the converters left out, the bias noise drawn for each cell alone and the
+lead cell given both its own and the receiver's figure.
 
 About 90 % of a cell's noise at its balanced point comes from the slow path's pre-buffer. The model-only
 factors bench (model/factors.py) reproduces the seed paper's variance factors 2M/(2−ε), ε/(2−ε) and
