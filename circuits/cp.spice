@@ -112,8 +112,8 @@ XSD   vcp  dump dn_on dn_off vbs vpre_hi vss cp_sink   ; twin of XSU
 
 * calibration and approach legs, lengthening
 XMC   tc   vbs     vss vss sg13_hv_nmos w=4u l=4u           ; 1 unit: I_CP / 144
-XSCN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; small: carries I_cal only
-XSCF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; twin of XSCN
+XCLN  vcn  cal_on  tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; small: carries I_cal only
+XCLF  dump cal_off tc  vss sg13_lv_nmos w=0.5u l=0.5u  ; twin of XCLN
 XMA   ta   vbs     vss vss sg13_hv_nmos w=32u l=4u ng=4     ; 8 units: 8 x I_cal
 XSAN  vcn  apr_on  ta  vss sg13_lv_nmos w=1u l=0.5u    ; carries 8 x I_cal
 XSAF  dump apr_off ta  vss sg13_lv_nmos w=1u l=0.5u    ; twin of XSAN

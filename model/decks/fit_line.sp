@@ -38,8 +38,8 @@ Vb2  band2 0 pwl(@PWL_B2@)
 * ============================================================================
 * Line and tap loads
 * ============================================================================
-* Every tap drives the real combiner and one sampler input buffer, as in the
-* top level. Each buffer carries the converter input stand-in behind it.
+* Every tap drives the real combiner and the sampler's input side of the comb
+* bench's tap loads, as in the top level.
 
 Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
@@ -51,26 +51,11 @@ Xcomb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 Xbuf combp combn outp outn vbn vdd 0 outbuf
 XCout outp outn cap_cmim w=6.3u l=6.3u
 
-Xi0 tap0p tap0n b0p b0n vbn vdd 0 samp_ibuf
-Xi1 tap1p tap1n b1p b1n vbn vdd 0 samp_ibuf
-Xi2 tap2p tap2n b2p b2n vbn vdd 0 samp_ibuf
-Xi3 tap3p tap3n b3p b3n vbn vdd 0 samp_ibuf
-Xi4 tap4p tap4n b4p b4n vbn vdd 0 samp_ibuf
-Xi5 tap5p tap5n b5p b5n vbn vdd 0 samp_ibuf
-Xi6 tap6p tap6n b6p b6n vbn vdd 0 samp_ibuf
-Xi7 tap7p tap7n b7p b7n vbn vdd 0 samp_ibuf
-Xi8 tap8p tap8n b8p b8n vbn vdd 0 samp_ibuf
-Xi9 tap9p tap9n b9p b9n vbn vdd 0 samp_ibuf
-Xc0 b0p b0n vbn vdd 0 samp_cin
-Xc1 b1p b1n vbn vdd 0 samp_cin
-Xc2 b2p b2n vbn vdd 0 samp_cin
-Xc3 b3p b3n vbn vdd 0 samp_cin
-Xc4 b4p b4n vbn vdd 0 samp_cin
-Xc5 b5p b5n vbn vdd 0 samp_cin
-Xc6 b6p b6n vbn vdd 0 samp_cin
-Xc7 b7p b7n vbn vdd 0 samp_cin
-Xc8 b8p b8n vbn vdd 0 samp_cin
-Xc9 b9p b9n vbn vdd 0 samp_cin
+.include @ROOT@/benches/taploads.inc
+Vlo  vdd_lo 0 dc {vdd_lo}
+Xtl tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ vbn vdd vdd_lo 0 taploads
 
 .control
 set num_threads=1

@@ -42,31 +42,11 @@ Xcomb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 Xbuf combp combn outp outn vbn vdd 0 outbuf
 XCout outp outn cap_cmim w=6.3u l=6.3u
 
-.subckt noise_bufload tp tn vbn vdd vss
-XQpa vdd tp ep  vss npn13G2 Nx=1 selft=0
-XQpb vdd tn ep  vss npn13G2 Nx=1 selft=0
-XQpt ep   vbn ept vss npn13G2 Nx=1 selft=0
-XRpt ept  vss vss rppd w=1u l=7.5u
-XQfp vdd tp fp  vss npn13G2 Nx=1 selft=0
-XQft fp   vbn fpt vss npn13G2 Nx=1 selft=0
-XRft fpt  vss vss rppd w=1u l=7.5u
-XQfn vdd tn fn  vss npn13G2 Nx=1 selft=0
-XQfu fn   vbn fnt vss npn13G2 Nx=1 selft=0
-XRfu fnt  vss vss rppd w=1u l=7.5u
-XCwp tp   vss cparasitic c=10f
-XCwn tn   vss cparasitic c=10f
-.ends noise_bufload
-
-XL0 tap0p tap0n vbn vdd 0 noise_bufload
-XL1 tap1p tap1n vbn vdd 0 noise_bufload
-XL2 tap2p tap2n vbn vdd 0 noise_bufload
-XL3 tap3p tap3n vbn vdd 0 noise_bufload
-XL4 tap4p tap4n vbn vdd 0 noise_bufload
-XL5 tap5p tap5n vbn vdd 0 noise_bufload
-XL6 tap6p tap6n vbn vdd 0 noise_bufload
-XL7 tap7p tap7n vbn vdd 0 noise_bufload
-XL8 tap8p tap8n vbn vdd 0 noise_bufload
-XL9 tap9p tap9n vbn vdd 0 noise_bufload
+.include @ROOT@/benches/taploads.inc
+Vlo  vdd_lo 0 dc {vdd_lo}
+Xtl tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
++ tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
++ vbn vdd vdd_lo 0 taploads
 
 .options @OPTIONS@
 
