@@ -26,8 +26,11 @@ leodll rxidle: far die off, then reference stop and return
 * option, gmin and source stepping found none at the slow and fast corners
 * once the divider latches took their built-in offset, and no setting tried
 * solved every DC state at every corner ("leodll design failures", section 6.5). The
-* deck therefore solves one DC point, with both pins at the common mode.
-.option klu rshunt=1e12 gmin=1e-11
+* deck therefore solves one DC point, with both pins at the common mode. With
+* the divider held in reset its latches' upper emitters carry no current at
+* DC, and KLU's gmin stepping stalled at tt; the default solver finds the point
+* ("leodll design failures", section 19).
+.option rshunt=1e12 gmin=1e-11
 
 * The converter's bridge node starts at this deck's tt value. Without it the
 * slow DC point was found or lost with unrelated sizes (an output nmos of 2.6

@@ -212,7 +212,13 @@ def main():
         ideal = [argument for argument in plusargs if not argument.startswith(tuple(f"+{name}=" for name in TERMS))]
 
         model, model_index, eps = model_errors(told, plusargs, band, trim, 200)
-        bare, bare_index, _ = model_errors(told, ideal, band, trim, 200, "tb_step_ideal")
+        # the model without the fitted terms is a diagnostic beside the row, so its failure is reported, not fatal
+        try:
+            bare, bare_index, _ = model_errors(told, ideal, band, trim, 200, "tb_step_ideal")
+        except StepError as problem:
+            bare = None
+            print(f"step: the model without the fitted terms did not run ({problem}); err_pct_ideal_terms is not "
+                  "printed", file=sys.stderr)
         compared = math.ceil(3 / eps)
         # the kick's width, times eps, lengthens the line at the first comparison
         pre_cycles = settle_cycles(error_at_start - eps * terms["pfd_kick_ps"] * 1e-12, eps)
@@ -234,7 +240,9 @@ def main():
         modelled = normalized(model, model_index)
         print(f"cpu_step_s = {cpu:.1f}")
         print(f"cpu_s_per_ns = {cpu / (stop * 1e9):.3f}")
-        print(f"err_pct_ideal_terms = {100 * largest_difference(transistor, normalized(bare, bare_index), compared):.2f}")
+        if bare is not None:
+            print(f"err_pct_ideal_terms = "
+                  f"{100 * largest_difference(transistor, normalized(bare, bare_index), compared):.2f}")
         print(f"pre_step_error_ps = {sum(errors[first - BASELINE:first]) / BASELINE * 1e12:.3f}")
         print(f"pre_step_drift_ps = {(errors[first - 1] - errors[first - BASELINE]) * 1e12:.3f}")
         print(f"first_error_transistor = {transistor[0]:.4f}")

@@ -63,7 +63,8 @@ DETECTOR_TRIMS = (0, 15)
 TRIM_AIM       = 0.058
 # Solver settings of the held runs at the step's reference, tried in turn: the line's DC point at tt, band 1 and
 # vc = +0.03 V failed with KLU alone and converged with the 1 Tohm shunts.
-HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu")
+# KLU's gmin stepping stalls at some corners on nodes with almost no DC path; the default solver comes last
+HELD_OPTIONS   = ("klu rshunt=1e12", "klu rshunt=1e12 gmin=1e-11", "klu", "rshunt=1e12")
 STEP_SLOT_CYCLES = 4          # at 1 GHz the same 1.5 ns of settling as 3 cycles at 750 MHz
 STEP_AIM_TRIES = 3
 STEP_AIM_TOLERANCE = 3e-12
@@ -848,6 +849,21 @@ def vdd_low():
     return vdd_lo
 
 
+def retry_held(told, name, deck_for, marker, cpu, failed):
+    """Reruns a held-vc deck that found no DC point with the next settings of HELD_OPTIONS, in turn."""
+    folder = os.path.join(told["dir"], name)
+    for attempt, options in enumerate(HELD_OPTIONS[1:], 1):
+        if name not in failed:
+            return
+        os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.{attempt}.log"))
+        print(f"{name}: no DC point, trying '{options}'", file=sys.stderr)
+        failed.discard(name)
+        _, more = run_batch(told["dir"], [(name, deck_for(options), marker)], failed)
+        cpu[name] = cpu.get(name, 0.0) + more.get(name, 0.0)
+    if name in failed:
+        raise FitError(f"{name}: ngspice failed with every solver setting; see {name}/{name}.log")
+
+
 def step_terms(told, fref, band, vc, trim, pump):
     """Line memory and the detector's gain, offset and kick at the step's reference, band, vc and trim, in two
     short runs side by side."""
@@ -859,17 +875,8 @@ def step_terms(told, fref, band, vc, trim, pump):
     if "detector" in failed:
         raise FitError("detector: ngspice failed; see detector/detector.log")
     memory_dir = os.path.join(told["dir"], "memory")
-    for options in HELD_OPTIONS[1:]:
-        if "memory" not in failed:
-            break
-        os.replace(os.path.join(memory_dir, "memory.log"), os.path.join(memory_dir, f"memory.{len(failed)}.log"))
-        print(f"memory: no DC point, trying '{options}'", file=sys.stderr)
-        failed = set()
-        _, more = run_batch(told["dir"], [("memory", memory_deck(told, fref, band, vc, vdd_lo, options),
-                                           "fit_line done")], failed)
-        cpu["memory"] = cpu.get("memory", 0.0) + more.get("memory", 0.0)
-    if "memory" in failed:
-        raise FitError("memory: ngspice failed with every solver setting; see memory/memory.log")
+    retry_held(told, "memory", lambda options: memory_deck(told, fref, band, vc, vdd_lo, options), "fit_line done",
+               cpu, failed)
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
     line = memory_figures(memory_dir, fref)
@@ -978,7 +985,12 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
     jobs = [("probe", text, "fit_line done"),
             ("pump", fill("fit_pump.sp", {"HEADER": told["header"], "NETLIST": told["netlist"], "PREFIX": "pump"}),
              "fit_pump done")]
-    logs, cpu = run_batch(told["dir"], jobs)
+    failed = set()
+    logs, cpu = run_batch(told["dir"], jobs, failed)
+    if "pump" in failed:
+        raise FitError("pump: ngspice failed; see pump/pump.log")
+    retry_held(told, "probe", lambda options: line_deck(told, "probe", probe, vdd_lo, fref, STEP_SLOT_CYCLES,
+                                                        options)[0], "fit_line done", cpu, failed)
     columns = measure.read_wrdata(os.path.join(told["dir"], "probe", "probe.data"))
     at_zero = line_delays(columns, probe_edges, probe_switches, period)
     for band, delay in enumerate(at_zero):
@@ -992,8 +1004,11 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
     for attempt in range(STEP_AIM_TRIES):
         name = "band" if attempt == 0 else f"band{attempt}"
         text, edges, switches = line_deck(told, name, points, vdd_lo, 1 / period, STEP_SLOT_CYCLES, HELD_OPTIONS[0])
-        _, more_cpu = run_batch(told["dir"], [(name, text, "fit_line done")])
+        failed = set()
+        _, more_cpu = run_batch(told["dir"], [(name, text, "fit_line done")], failed)
         cpu |= more_cpu
+        retry_held(told, name, lambda options, name=name, period=period: line_deck(
+            told, name, points, vdd_lo, 1 / period, STEP_SLOT_CYCLES, options)[0], "fit_line done", cpu, failed)
         columns = measure.read_wrdata(os.path.join(told["dir"], name, f"{name}.data"))
         curve = dict(zip(VC_POINTS, line_delays(columns, edges, switches, period)))
         if short_by is None or abs(curve[0.0] + short_by - period) < STEP_AIM_TOLERANCE \

@@ -464,14 +464,29 @@ the circuit or in the start state, not in the solver:
   preset and hold together, as the acquire step does from V_min, and the open runs read the line at the three
   presets.
 
-With both changes, one further solver fault remained. KLU's gmin stepping from zero failed at some presets and
-corners with the 1 TΩ shunts of the old first setting. It failed at V_mid at fast, 750 MHz (source stepping
-stalled in the bias core). With the bias block's own point as .nodeset it failed instead at V_min and V_max at tt
-(in the sampler's idle converters). The solution is the same on every path that converges: the default solver
-finds the same point with and without the .nodeset, and a sweep of vdd from 2.625 to 2.2 V and back from the
-solved point (fast, 750 MHz, V_mid) shows one smooth branch (vcm 1.186 to 1.190 V, vc 0). KLU with no shunts
-and no .nodeset solved every point, and carried an open run through. It is now the first setting, and the shunted
-settings come only after it.
+With both changes, the start point is unique: every setting that converges finds the same vc, common mode and
+latch states, the default solver finds it wherever it was tried (with and without .nodeset, at tt, slow and
+fast, at trims 8 and 15), and a sweep of vdd from 2.625 to 2.2 V and back from the solved point (fast, 750 MHz,
+V_mid) shows one smooth branch (vcm 1.186 to 1.190 V, vc 0). KLU, which the transient runs need for their speed
+(an open run took 2.6 times as long on the default solver), is not so reliable. Its gmin and source stepping
+stalled at some presets, trims and corners, and which points stalled moved with every setting tried:
+
+| first setting | where it stalled |
+|---|---|
+| KLU with 1 TΩ shunts (the old first setting) | V_mid at fast, 750 MHz (source stepping in the bias core); with the bias block's point as .nodeset, V_min and V_max at tt (the sampler's idle converters); the step bench's transistor runs at slow (code 14) and fast (code 2) |
+| KLU alone | no start point at trim 8 in 18, but the chord-trimmed closed run at slow, 1 GHz (code 15) |
+| KLU with the bias block's point as .nodeset | five of seven start points at tt (trims 0 and 15), and the step bench's transistor run at tt |
+| KLU with 1 GΩ shunts and the .nodeset | three start points at tt and slow |
+| KLU with gminsteps=100, srcsteps=100, noopiter, or an optran ramp | the two tt points tried |
+| KLU with 500 kΩ on each switched band-capacitor plate (the plates float while their bit is off) | the stall moved to the steering pmos and the pump's cascodes |
+
+The singular-matrix warnings come first at nodes with almost no DC conductance: the band-capacitor plates while
+their switch is off, the idle converters' tails, and internal nodes of the PSP models. KLU in ngspice applies a
+relative pivot tolerance only, with no absolute one, and the SuiteSparse tracker has a report of the same excess
+of singular-matrix warnings during gmin stepping (SuiteSparse issue 301, which asks for an absolute pivot tolerance in KLU). The
+bench therefore takes KLU from an all-zero guess first, as the start bench does, and falls back to the other
+settings, the default solver last. start_dc and loop_dc_tries are listed where the first setting stalls. The
+lasting fix is a DC path of its own for each near-floating node, which was not reached.
 
 | run | result |
 |---|---|
