@@ -277,8 +277,11 @@ also listed in signoff/pending.
      - A reset on every div8 latch from the IP's rst_n; every run starts from the start state (pump held, a
        preset on, arm low, divider in reset) with no .ic; KLU without shunts as the first setting.
      - start bench (start_dc) at every corner, both references and each preset; loop bench (loop_dc_tries)
-     - met: start.dc_failures 0 at the six points (18 DC points) and loop.dc_tries 1 at every loop run
-       (start and loop benches, `signoff sim` at tt, slow and fast; "leodll design failures", section 19)
+     - in part: the start state has one solution (every setting that converges finds the same point, and a
+       vdd sweep from it retraces one branch), but the first solver setting, KLU from an all-zero guess, stalls
+       at 2 of the 7 start points at slow (start bench, `signoff sim signoff/leodll.toml start --corner slow`),
+       on nodes with almost no DC path; start_dc is listed in signoff/pending ("leodll design failures",
+       section 19)
    * - V3
      - The ε rows were judged on a model without the detector's charge gain or the kick at arm, and the loop
        bench's fit took the kick in.
@@ -286,22 +289,27 @@ also listed in signoff/pending.
      - One fit for the model and step benches; the loop's ε fitted from the first comparison near lock; the
        bench trims by the logic's chord.
      - model and step benches; loop_eps
-     - in part: the loop bench fits from the first comparison within 30 ps of lock and trims by the logic's
-       chord; loop_eps is 0.068 to 0.086 at tt and slow and 0.12 at fast with the nominal trim (loop bench at
-       the three corners), so it stays in signoff/pending
+     - in part: the model and step benches share one fit with the detector's charge gain, offset and kick, and
+       the logic aims I_CP·K_d/C_f at 0.058 so that the model's loop gain sits near 0.063 (model bench at tt,
+       slow and fast: eps 0.057 to 0.069); the step bench is in CI; the loop bench fits from the first
+       comparison within 30 ps of lock and trims by the logic's chord; see loop_eps in the README's results
    * - V4
      - The jitter estimate counted the lead cell twice, dropped the converter jitter, drew the bias noise per
        cell and took every source from one operating point.
      - medium
      - Each mended; supply noise stated as left out.
      - model bench: jitter
-     - see the model bench's jitter figures in the datasheet
+     - mended in the model bench: sources heard at each reference end's lock point, the lead cell once, the
+       converters in the detector's error, the bias noise shared along the line; the datasheet says that supply
+       noise is left out; figures in the README's results
    * - V5
      - The out-of-band row graded the model against its own curves and a nominal sampler offset.
      - medium
      - Truth from the transistor tuning curves at the corner and the sampler's measured offset.
      - model bench: out_of_band
-     - see the model bench in the datasheet
+     - mended: the truth is the line's circuit at −40 °C, the corner's temperature and 125 °C with the comb
+       bench's tap loads (the fit's line deck now has the same loads) and the samp bench's offset; figures in the
+       README's results
    * - V6
      - Register writes bypass the sequence; a forced trim of code 0 gives ε = 0.031 with lock flagged.
      - high
@@ -338,7 +346,7 @@ also listed in signoff/pending.
      - high
      - Every row's bench in CI, made cheaper instead.
      - `.ci/run` on a clean clone
-     - open: comb and ripple are still make targets (signoff/pending)
+     - in part: the step bench is in CI; comb and ripple are still make targets (signoff/pending)
    * - V12
      - static_phase at slow, 1 GHz, met once, was listed again when its start lost its DC point.
      - high

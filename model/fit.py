@@ -465,7 +465,7 @@ def oob_truth(told):
 
     truth = {"ends": {}, "temp": corner_temp}
     for name, (temp, edges, switches) in schedules.items():
-        columns = measure.read_wrdata(os.path.join(told["dir"], f"{name}.data"))
+        columns = measure.read_wrdata(os.path.join(told["dir"], name, f"{name}.data"))
         truth["ends"][temp] = union_ends(line_delays(columns, edges, switches, 1 / LINE_FREF))
     for key, echo in (("offset_ps", "offset_ps"), ("offset_fall_ps", "offset_fall_ps")):
         value = printed(logs["sampler"], echo)

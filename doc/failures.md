@@ -498,3 +498,14 @@ lasting fix is a DC path of its own for each near-floating node, which was not r
 The loop's gain is now fitted from the first comparison within 30 ps of the final error, and never before the
 third, so the slew from V_min and the first comparison's kick stay out of it. loop_eps from these runs is
 0.0861 and 0.0833 at tt and 0.0766 and 0.0684 at slow (1 GHz and 750 MHz).
+
+## 20. Merging the start state, the fit and the noise work
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| The model bench stopped in its noise sources at every corner ("tap 2 is not periodic by 4 ns") | the kick deck released the divider's new reset two reference cycles in, so the divider's first toggles fell inside the window checked for periodicity | the kick deck's divider leaves reset at once | model bench at tt, slow and fast, on the fit's branch before the mend |
+| rxidle found no DC point at tt ("Transient op failed") | with the divider in reset its latches' upper emitters carry no current at DC, and KLU's gmin stepping stalled | the deck solves with the default solver, which finds the point at tt, slow and fast (rows as before) | `signoff sim signoff/leodll.toml rxidle --corner C` |
+| The model bench's out-of-band row missed 4, 2 and 2 references at tt, slow and fast | its truth deck (the line bench's circuit) loaded the taps with an old stand-in of the sampler's buffers, while the fit's line deck had the real buffers, so the two lines differed by 17 to 26 ps at the union's fast end | the line bench, the truth deck and the fit's line deck all take the comb bench's tap loads (taploads.inc) | model bench at the three corners on the noise branch; line bench at tt and slow after the change: range and overlap still met |
+| The model bench could not read its truth runs | the fit's decks now run in a folder each, and the truth code read them from the bench's folder | it reads them from their own folders | model bench at tt |
+| The step bench stopped in its fit at slow (probe deck, no DC point) | KLU with 1 TΩ shunts stalled on the new tap loads | the fit's held line decks retry with the next solver settings, the default solver last, as the memory run did | step bench at slow |
+| The step bench stopped at tt: the model without its fitted terms railed vc | with no kick at the first comparison, the model's start, a full period off in its first pairing, never recovered; with the fitted kick it does | that model is a diagnostic beside the row: its failure is now reported and the bench goes on | step bench at tt: model_agreement 3.14 % |
