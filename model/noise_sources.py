@@ -75,7 +75,8 @@ DC_OPTIONS = "rshunt=1e12 itl2=500"
 COMB_OPTIONS = "rshunt=1e12"
 # Solver settings of the running lines, tried in turn when the first DC point fails: at slow, band 0 and
 # vc = -0.265 V the short line's DC point failed in the receiver with KLU alone, and a vc 9 uV away converged.
-TRAN_OPTIONS = ("klu", "klu itl1=500 rshunt=1e12")
+# At slow, trim 13, the free cell failed with both KLU settings; the default solver comes last.
+TRAN_OPTIONS = ("klu", "klu itl1=500 rshunt=1e12", "itl1=500 rshunt=1e12")
 
 
 class NoiseError(Exception):

@@ -40,8 +40,12 @@ preset levels (1.0 and 1.4 V), and it starts by itself from a supply ramp.
 The blocks, their pins and levels are given in "leodll block interfaces". Every npn13G2 in the design runs with the kit's
 self-heating network off (selft=0), because the network returned NaN in long transients of the block benches.
 Every bistable or dynamic node has a DC-defined state: the PFD is held in reset while `arm` is low, the
-reference detector's timing node sits at vdd_lo with a static clock, each divider latch has a 30 mV built-in
-offset, and the sampler's latches are unpowered while `samp_en` is low.
+reference detector's timing node sits at vdd_lo with a static clock, every divider latch is reset while the
+IP's reset pin rst_n is low (a transistor beside the clock pair takes the whole tail, driven from a 2.5 V copy
+of the reset), and the sampler's latches are unpowered while `samp_en` is low. The whole loop's start state (pump
+held, one preset on, `arm` low, divider in reset) therefore has one DC solution, and every whole-loop run starts
+from it with no node set by .ic. The default solver finds that point at every preset, trim and corner tried, but
+KLU, which the transient runs need for their speed, stalls at a few of them (start bench).
 
 ## 3. Figures
 
