@@ -215,7 +215,7 @@ def test_running_line_retries_a_failed_dc_point(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "run_deck", fake_run)
     monkeypatch.setattr(noise, "fill", lambda template, fields: fields["OPTIONS"])
     assert noise.run_tran(str(tmp_path), "line", "noise_line.sp", {}, "done") == ("done", 1.0)
-    assert tried == list(noise.TRAN_OPTIONS)
+    assert tried == list(noise.TRAN_OPTIONS[:2])
     assert (tmp_path / "line.0.log").exists()
 
 
