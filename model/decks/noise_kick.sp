@@ -27,11 +27,13 @@ Vb0  band0 0 dc @BAND0@
 Vb1  band1 0 dc @BAND1@
 Vb2  band2 0 dc @BAND2@
 
-* divider on the receiver output, held in reset: the same followers load the
-* receiver, but the divide-by-8 kickback of a running divider moved the line's
-* edges by up to 58 fs from cycle to cycle, past the periodic check
+* divider on the receiver output, as in the loop, out of reset throughout: its
+* latches take their DC state from their load skew, as before the reset was
+* built. In reset their upper emitters carry no current, and the DC point failed
+* at slow with every solver setting; released after the DC point, its first
+* toggles moved the line's edges by up to 58 fs from cycle to cycle at fast.
 Vlo  vdd_lo 0 dc {vdd_lo}
-Vrst rst_n 0 dc 0
+Vrst rst_n 0 dc {vdd_lo}
 Xdiv rxp rxn divp divn rst_n vbn vdd vdd_lo 0 div8
 
 * short line
