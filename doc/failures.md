@@ -508,4 +508,5 @@ third, so the slew from V_min and the first comparison's kick stay out of it. lo
 | The model bench's out-of-band row missed 4, 2 and 2 references at tt, slow and fast | its truth deck (the line bench's circuit) loaded the taps with an old stand-in of the sampler's buffers, while the fit's line deck had the real buffers, so the two lines differed by 17 to 26 ps at the union's fast end | the line bench, the truth deck and the fit's line deck all take the comb bench's tap loads (taploads.inc) | model bench at the three corners on the noise branch; line bench at tt and slow after the change: range and overlap still met |
 | The model bench could not read its truth runs | the fit's decks now run in a folder each, and the truth code read them from the bench's folder | it reads them from their own folders | model bench at tt |
 | The step bench stopped in its fit at slow (probe deck, no DC point) | KLU with 1 TΩ shunts stalled on the new tap loads | the fit's held line decks retry with the next solver settings, the default solver last, as the memory run did | step bench at slow |
+| The model bench's noise sources found no DC point at slow (the free cell at 1 GHz, trim 13), with both KLU settings and then with the default solver, and broke their periodic check at fast (−57.8 fs) | the kick deck's divider sat in reset at its DC point, where the latches' upper emitters carry no current (singular at xdiv.xs3.sfp); released 30 ps in, its first toggles moved the line's edges from cycle to cycle | the kick deck runs the divider out of reset throughout, as before the reset was built, and the noise decks fall back to the default solver; the emitters' DC path in reset is listed (div8_reset_dc) | clean-clone CI of be06412 (model bench at slow and fast), then the model bench at slow and fast by `signoff sim` |
 | The step bench stopped at tt: the model without its fitted terms railed vc | with no kick at the first comparison, the model's start, a full period off in its first pairing, never recovered; with the fitted kick it does | that model is a diagnostic beside the row: its failure is now reported and the bench goes on | step bench at tt: model_agreement 3.14 % |
