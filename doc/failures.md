@@ -496,8 +496,13 @@ lasting fix is a DC path of its own for each near-floating node, which was not r
 | loop bench, `signoff sim signoff/leodll.toml loop --corner C -j 2` at tt, slow and fast (nominal trim) | loop.dc_tries 1 at every point; static_phase 0.154 to 0.273 ps at tt and slow (0.273 ps at slow, 1 GHz, the point listed before) |
 
 The loop's gain is now fitted from the first comparison within 30 ps of the final error, and never before the
-third, so the slew from V_min and the first comparison's kick stay out of it. loop_eps from these runs is
-0.0861 and 0.0833 at tt and 0.0766 and 0.0684 at slow (1 GHz and 750 MHz).
+third, so the slew from V_min and the first comparison's kick stay out of it. With the nominal trim, loop_eps
+from these runs is 0.0861 and 0.0833 at tt, 0.0766 and 0.0684 at slow and 0.1235 and 0.1216 at fast (1 GHz
+and 750 MHz). The bench now trims as the logic does, by the chord of an approach ramp across the logic's span,
+at the logic's new aim of 0.058 for I_CP·K_d/C_f. In the clean-clone CI of be06412 loop_eps is then 0.0913 and
+0.0903 at tt, 0.0979 and 0.0922 at slow and 0.0972 and 0.0861 at fast, inside 0.04 to 0.1 at every point, with
+static_phase 0.027 to 0.245 ps. The margin at the top is thin (0.0979 at slow, 1 GHz, where the chord picks
+code 15), because the transistor loop still settles about 1.5 times faster than I_CP·K_d/C_f says.
 
 ## 20. Merging the start state, the fit and the noise work
 
