@@ -289,10 +289,11 @@ also listed in signoff/pending.
      - One fit for the model and step benches; the loop's ε fitted from the first comparison near lock; the
        bench trims by the logic's chord.
      - model and step benches; loop_eps
-     - in part: the model and step benches share one fit with the detector's charge gain, offset and kick, and
-       the logic aims I_CP·K_d/C_f at 0.058 so that the model's loop gain sits near 0.063 (model bench at tt,
-       slow and fast: eps 0.057 to 0.069); the step bench is in CI; the loop bench fits from the first
-       comparison within 30 ps of lock and trims by the logic's chord; see loop_eps in the README's results
+     - met: the model and step benches share one fit with the detector's charge gain, offset and kick, and the
+       logic aims I_CP·K_d/C_f at 0.058 so that the model's loop gain sits near 0.063; the step bench is in CI
+       (model_agreement 3.14, 5.67 and 2.95 % at tt, slow and fast); the loop bench fits from the first
+       comparison within 30 ps of lock and trims by the logic's chord, and loop_eps is 0.0861 to 0.0979 at the
+       six points (clean-clone CI of be06412)
    * - V4
      - The jitter estimate counted the lead cell twice, dropped the converter jitter, drew the bias noise per
        cell and took every source from one operating point.
@@ -352,8 +353,8 @@ also listed in signoff/pending.
      - high
      - A row once met fails CI when missed; V2 mends the cause.
      - loop bench at slow, 1 GHz
-     - met: 0.273 ps at slow, 1 GHz (loop bench, `signoff sim signoff/leodll.toml loop --corner slow`), and
-       static_phase is no longer listed
+     - met: 0.062 ps at slow, 1 GHz, and 0.027 to 0.245 ps at the six points (loop bench, clean-clone CI of
+       be06412); static_phase is no longer listed
    * - V13
      - A re-search that can only return the same band loops forever.
      - medium
