@@ -445,6 +445,16 @@ def test_loop_figures_count_oob_errors():
     assert figures["oob_errors"] == 3
 
 
+def test_loop_figures_grade_by_a_given_band_test():
+    # 1600 ps sits outside the union; a band test that holds it turns the unflagged run right and the flag wrong
+    results = in_band_results([0.06] * 9, [1.5] * 9)
+    results.append(result(1e6 / 1600, oob=0, locked=1, ever=1))
+    assert fit.loop_figures(results, WIDE_UNION)["oob_errors"] == 1
+    assert fit.loop_figures(results, WIDE_UNION, lambda period: period < 1700e-12)["oob_errors"] == 0
+    results[-1]["oob"] = 1
+    assert fit.loop_figures(results, WIDE_UNION, lambda period: period < 1700e-12)["oob_errors"] == 1
+
+
 def test_loop_figures_missing_or_failed_runs_fail():
     results = in_band_results([0.06] * 9, [1.5] * 9)
     with pytest.raises(fit.FitError):
