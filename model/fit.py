@@ -1072,10 +1072,13 @@ def report(told, args, curves):
               f"truth {int(union[0] < 1e-6 / r['ref_mhz'] < union[1])}")
     print(f"model_wall_s = {time.time() - started:.1f}")
     print(f"cpu_model_s = {child_cpu() - before:.1f}")
-    # The row grades the logic's flag against the model's own bands, as when it was first met. Against the
-    # transistor union the fit's band 7 at V_max ran 6 ps long at slow (a reference 4 ps past the union's end
-    # locked unflagged), so that count is printed beside it and the finding stays open.
-    figures = loop_figures(results, union, lambda period: held(curves, period, SAMPLER_OFFSET_PS))
+    # The row grades the logic's flag on the model's own edge references against the model's own bands, as
+    # when it was first met. The references at the transistor union's edges, graded against that union, are
+    # counted beside it: at slow one of them, 4 ps past the union's end, locked unflagged at the rail, and
+    # that finding stays open.
+    own_mhz = edge_references(curves, SAMPLER_OFFSET_PS)
+    own = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in list(REFERENCES_MHZ) + own_mhz)]
+    figures = loop_figures(own, union, lambda period: held(curves, period, SAMPLER_OFFSET_PS))
     for name in ("lock_us", "eps_min", "eps_max", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"oob_errors = {figures['oob_errors']}")
