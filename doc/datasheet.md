@@ -76,17 +76,17 @@ The main figures of that run at the typical corner are given below.
 | cp | common mode through presets, cal ramp and a burst | 27.0 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
 | bias | start from an all-zero supply ramp | 1.95 µs (2.59 µs at slow) |
-| loop | static phase error, 1 GHz / 750 MHz | 0.155 / 0.210 ps (0.282 ps at slow, 750 MHz; no figure at slow, 1 GHz) |
-| loop | loop gain fitted to the settling, 1 GHz / 750 MHz, trim from the calibration leg | 0.1686 / 0.1544 |
-| loop | power from both supplies, locked, 1 GHz | 85.7 mW |
+| loop | static phase error, 1 GHz / 750 MHz | 0.156 / 0.180 ps (0.027 to 0.245 ps at every corner) |
+| loop | loop gain fitted to the settling, 1 GHz / 750 MHz, trim by the logic's chord | 0.0913 / 0.0903 (0.0861 to 0.0979 at every corner) |
+| loop | power from both supplies, locked, 1 GHz | 85.2 mW |
 
-The loop bench's figures for every corner and reference are in the README's second table, from the same run.
-In that run the bench took its trim from the calibration leg, and at slow, 1 GHz its start run found no DC
-point, so that corner has no loop figure. The bench is back on the nominal trim since, and the run of 208f072 lost
-the same DC point, so the cause lies in this release's pump or detector change. Every closed run of the
-whole transistor loop took 18 to 26 minutes of wall time in that run, so the loop is judged on transistors
-alone at every corner and the specification's two-run form, which serves only where a run passes 30 minutes,
-is not used.
+The loop bench's figures for every corner and reference are in the README's second table, from the clean-clone
+run of be06412. Each run starts from the start state at V_min, takes its trim from the chord of an approach
+ramp across the logic's span, and is released from V_min. Every closed run alone took 15 to 37 minutes of wall time
+under CI's load, so the loop is judged on transistors alone at every corner. The specification's two-run form,
+which serves only where a run passes 30 minutes, is not used. The line and block figures above are from
+earlier runs of the same blocks; the line's tap loads are now the comb bench's, which raised the fast end of the band union by
+about 3 % (4.26 GHz against 4.15 GHz at slow, 125 °C; line bench at tt and slow in the clean-clone run of be06412).
 
 ## 4. Limits not met
 
