@@ -384,4 +384,6 @@ also listed in signoff/pending.
      - high
      - A budget of 600 CPU minutes.
      - `.ci/run` time in the README
-     - see the README's results section for the time of the last clean-clone run
+     - in part: the clean-clone run of be06412 took 82 minutes on 8 cores (61 of benches, 21 of faults) and 471
+       CPU minutes, within 600 and under 90 minutes, with the step bench in and the comb and ripple benches still
+       out
