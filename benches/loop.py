@@ -285,8 +285,9 @@ def ramp_delays(columns, period):
     """Line delay from tap 0 to tap 8 of every wavefront, with the time of its tap 0 edge."""
     tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
     tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))
-    # the line starts static, so the k-th tap 8 edge belongs to the k-th tap 0 edge
-    return [(start, end - start) for start, end in zip(tap0, tap8)]
+    # the line starts static, so the k-th tap 8 edge belongs to the k-th tap 0 edge; the first two wavefronts
+    # are left out, as in line_delay, because the static line reads 15 ps long on its first one
+    return [(start, end - start) for start, end in zip(tap0, tap8)][2:]
 
 
 def span_cycles(delays, span, period):

@@ -155,5 +155,5 @@ def test_trim_from_chord_known_answers(scale, code):
 def test_ramp_delays_pair_each_wavefront():
     columns = columns_with_delay(0.97e-9)
     delays = loop.ramp_delays(columns, 1e-9)
-    assert len(delays) >= 4
+    assert len(delays) >= 2
     assert all(delay == pytest.approx(0.97e-9, abs=3e-12) for _, delay in delays)
