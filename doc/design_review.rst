@@ -280,7 +280,9 @@ also listed in signoff/pending.
      - in part: the start state has one solution (every setting that converges finds the same point, and a
        vdd sweep from it retraces one branch), but the first solver setting, KLU from an all-zero guess, stalls
        at 2 of the 7 start points at slow (start bench, `signoff sim signoff/leodll.toml start --corner slow`),
-       on nodes with almost no DC path; start_dc is listed in signoff/pending ("leodll design failures",
+       on nodes with almost no conductance at that guess, most of them internal nodes of the kit's models;
+       more than three recorded attempts (pivot tolerances, shunts, .nodeset, the default solver's point
+       handed over) missed, so start_dc stays listed with its best figure ("leodll design failures",
        section 19)
    * - V3
      - The ε rows were judged on a model without the detector's charge gain or the kick at arm, and the loop

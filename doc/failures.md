@@ -479,14 +479,27 @@ stalled at some presets, trims and corners, and which points stalled moved with 
 | KLU with 1 GΩ shunts and the .nodeset | three start points at tt and slow |
 | KLU with gminsteps=100, srcsteps=100, noopiter, or an optran ramp | the two tt points tried |
 | KLU with 500 kΩ on each switched band-capacitor plate (the plates float while their bit is off) | the stall moved to the steering pmos and the pump's cascodes |
+| KLU with a relative pivot tolerance of 0.1 (`pivrel=0.1`; KLU's own default is 0.001) | two points at every corner (slow: V_min and V_max at trim 0; the two that stalled before were solved) |
+| KLU with full partial pivoting (`pivrel=1`) | seven points at tt (a NaN at the first iteration), four at fast, two at slow |
+| the default solver for the DC point, handed to KLU as a .nodeset (or .ic) of every node it reaches | solved at slow (V_mid, trim 0), but KLU still needed its dynamic gmin stepping from that start: 137 to 139 s of CPU for the point, against 20 s for the default solver's own, so about two CPU minutes more on each of the loop bench's 54 runs |
+| the same point handed over by .ic on every node and a transient from it (uic), with no DC solve in KLU | not possible: the models' internal nodes take no .ic, and KLU refuses an .ic on a node that touches only r3_cmc resistors |
 
 The singular-matrix warnings come first at nodes with almost no DC conductance: the band-capacitor plates while
 their switch is off, the idle converters' tails, and internal nodes of the PSP models. KLU in ngspice applies a
 relative pivot tolerance only, with no absolute one, and the SuiteSparse tracker has a report of the same excess
 of singular-matrix warnings during gmin stepping (SuiteSparse issue 301, which asks for an absolute pivot tolerance in KLU). The
 bench therefore takes KLU from an all-zero guess first, as the start bench does, and falls back to the other
-settings, the default solver last. start_dc and loop_dc_tries are listed where the first setting stalls. The
-lasting fix is a DC path of its own for each near-floating node, which was not reached.
+settings, the default solver last. start_dc and loop_dc_tries are listed where the first setting stalls.
+
+The singular-matrix warnings at the stalled points name the same few nodes at every corner and reference: the
+pump's sink line (xcp.vbs) and its bleed's internal source node, a PSP noise node (#NOI) of the first cell's
+steering nmos and the internal node of its degeneration resistor, and, where the pivot tolerance was raised, a
+band-capacitor plate and the converter's second stage. Most are internal nodes of the kit's models, which no
+circuit change reaches, and the all-zero guess leaves every MOS off, so those nodes have almost no conductance
+at the first iteration. With the four settings above (run by `signoff sim signoff/leodll.toml start --corner C
+-j 2` at tt, slow and fast for the pivot tolerances, and on scratch copies of the slow start decks for the
+hand-over), the attempts on this row number more than three. The row stays listed with its best figure, two
+points at slow and none at tt and fast with KLU from an all-zero guess.
 
 | run | result |
 |---|---|
