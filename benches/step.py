@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Reference phase step of the whole transistor loop and of the model fitted at the same corner.
 
-Runs as a signoff command bench. The model is fitted by model/fit.py, as the model bench fits it, at the step's
+Runs as a signoff command bench. The model is fitted by benches/fit.py, as the model bench fits it, at the step's
 reference: the pump, each band's delay at vc = 0 and five points of one band (fit_step), then the line's memory of
 a lengthened phase and the detector's charge gain, offset and arm kick at that band, vc and trim (step_terms). The
 reference is the highest up to 1 GHz at which one band's delay at V_mid is START_AIM under its period, so the
@@ -23,7 +23,6 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import fit      # noqa: E402
 import loop     # noqa: E402
 import measure  # noqa: E402

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import noise_sources as noise  # noqa: E402
 
 KT = 1.380649e-23 * 300.0

@@ -2,7 +2,7 @@ noise c2c: converter output noise at its crossing bias point
 * ---------------------------------------------------------------------------
 * noise_c2c.sp : converter noise at a held input
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs.
+* A template: benches/noise_sources.py fills the fields between @ signs.
 
 .include @HEADER@
 .include @NETLIST@

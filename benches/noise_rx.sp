@@ -2,7 +2,7 @@ noise rx: receiver output noise at its crossing bias point
 * ---------------------------------------------------------------------------
 * noise_rx.sp : receiver noise at a held input
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs. The
+* A template: benches/noise_sources.py fills the fields between @ signs. The
 * 50 ohm source resistors are noiseless, because the source's own noise
 * belongs to the reference and is left out of the random jitter.
 

@@ -2,7 +2,7 @@ fit detector: charge per comparison against input phase, pump loaded
 * ---------------------------------------------------------------------------
 * fit_detector.sp : detector and pump gain for the model fit
 * ---------------------------------------------------------------------------
-* A template: model/fit.py fills the fields between @ signs. The feedback
+* A template: benches/fit.py fills the fields between @ signs. The feedback
 * clock is a copy of the reference whose rising edges take the phase that
 * fit.py lists for each cycle, and vc is read once a cycle, before the
 * edges, so each difference holds one comparison's charge.

@@ -2,7 +2,7 @@ noise cell: output noise of one delay cell at held inputs
 * ---------------------------------------------------------------------------
 * noise_cell.sp : delay cell noise at its switching bias points
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs. The
+* A template: benches/noise_sources.py fills the fields between @ signs. The
 * inputs are held by the bench so that only the cell's own devices and its
 * loads' input devices are heard at the output.
 

@@ -2,7 +2,7 @@ noise kick: charge kicks on one delay cell of a short line
 * ---------------------------------------------------------------------------
 * noise_kick.sp : impulse sensitivity of a delay cell
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs.
+* A template: benches/noise_sources.py fills the fields between @ signs.
 * The cell under test (tap 2) sees the loads of a tap of the full line: its
 * next cell, a tap buffer, the 20 fF tap wire and one combiner AND input. The
 * line is cut after tap 4 to keep the run short.

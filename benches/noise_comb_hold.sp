@@ -2,7 +2,7 @@ noise comb hold: combiner levels at the crossing bias point
 * ---------------------------------------------------------------------------
 * noise_comb_hold.sp : combiner held where its output crosses
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs.
+* A template: benches/noise_sources.py fills the fields between @ signs.
 * The combiner is held with tap 0 at the point where the output crosses,
 * tap 1 low and every other AND off, and the levels on its path are printed
 * for the stage copies of noise_comb.sp.

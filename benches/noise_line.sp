@@ -2,7 +2,7 @@ noise line: the running line with its combiner and output buffer
 * ---------------------------------------------------------------------------
 * noise_line.sp : running line, combiner and output buffer edges
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py and model/fit.py fill the fields
+* A template: benches/noise_sources.py and benches/fit.py fill the fields
 * between @ signs. The circuit is the line bench's. The out-of-band truth
 * walks it through the band union's two ends by PWL.
 

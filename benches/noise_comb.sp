@@ -2,7 +2,7 @@ noise comb: combiner and output buffer stages at the crossing bias point
 * ---------------------------------------------------------------------------
 * noise_comb.sp : combiner and output buffer noise, stage by stage
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs. Each
+* A template: benches/noise_sources.py fills the fields between @ signs. Each
 * stage on the combiner's path is copied with its inputs held by the bench
 * at the levels that noise_comb_hold.sp prints, so a copy's output carries
 * its own noise and none of the stages before it.

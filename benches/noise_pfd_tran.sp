@@ -2,7 +2,7 @@ noise pfd tran: converter and detector edges at zero phase
 * ---------------------------------------------------------------------------
 * noise_pfd_tran.sp : converter and detector edges with charge kicks
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs. Both
+* A template: benches/noise_sources.py fills the fields between @ signs. Both
 * converters are driven from receivers, the feedback one by a copy of the
 * reference source in phase.
 

@@ -2,7 +2,7 @@ noise cp: differential current noise of the pump into the loop capacitors
 * ---------------------------------------------------------------------------
 * noise_cp.sp : pump current noise with its switches held
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs.
+* A template: benches/noise_sources.py fills the fields between @ signs.
 
 .include @HEADER@
 .include @NETLIST@

@@ -30,7 +30,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DECKS = os.path.join(ROOT, "model", "decks")
+DECKS = os.path.join(ROOT, "benches")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure as edges_file  # noqa: E402
 

@@ -12,7 +12,6 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-sys.path.insert(0, os.path.join(ROOT, "model"))
 import measure  # noqa: E402
 
 # ===========================================================================
@@ -86,7 +85,7 @@ def environment():
 
 
 def fill(template_name, fields):
-    text = open(os.path.join(ROOT, "model", "decks", template_name)).read()
+    text = open(os.path.join(ROOT, "benches", template_name)).read()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z][A-Z_0-9]*@", text)
@@ -726,7 +725,7 @@ def memory_deck(told, fref, band, vc, vdd_lo, options):
     clock = clock_pwl(period, shifts)
     source = os.path.join(told["dir"], "memory_ref.inc")
     with open(source, "w") as handle:
-        handle.write("* forwarded clock with one lengthened low phase, written by model/fit.py\n")
+        handle.write("* forwarded clock with one lengthened low phase, written by benches/fit.py\n")
         for side in ("p", "n"):
             handle.write(f"Vref{side} refs{side} 0 pwl({clock[side]})\n")
             handle.write(f"Rref{side} refs{side} ref{side} 50\n")

@@ -2,7 +2,7 @@ fit line: tap 0 to tap 8 delay at a list of band and vc points
 * ---------------------------------------------------------------------------
 * fit_line.sp : tuning curve points for the model fit
 * ---------------------------------------------------------------------------
-* A template: model/fit.py fills the fields between @ signs. One transient
+* A template: benches/fit.py fills the fields between @ signs. One transient
 * walks through the points by PWL, as the line bench does. Each point owns
 * @SLOT@ reference cycles, and its first falling reference edge is measured
 * from the taps that fit.py reads back from the data file. The phase-step

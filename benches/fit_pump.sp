@@ -2,7 +2,7 @@ fit pump: trim currents, calibration legs, compliance, presets and C_f
 * ---------------------------------------------------------------------------
 * fit_pump.sp : pump and loop capacitor figures for the model fit
 * ---------------------------------------------------------------------------
-* A template: model/fit.py fills the fields between @ signs.
+* A template: benches/fit.py fills the fields between @ signs.
 
 .include @HEADER@
 .include @NETLIST@

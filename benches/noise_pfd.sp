@@ -2,7 +2,7 @@ noise pfd: detector output stage noise with its inputs held
 * ---------------------------------------------------------------------------
 * noise_pfd.sp : detector output stage noise, inputs held
 * ---------------------------------------------------------------------------
-* A template: model/noise_sources.py fills the fields between @ signs. The
+* A template: benches/noise_sources.py fills the fields between @ signs. The
 * dynamic nodes have no DC point inside an edge, so only the output stage is
 * held: arm high and both clock inputs low, which leaves dn low.
 

@@ -127,7 +127,7 @@ because nothing senses vc; this is listed in signoff/pending.
 ## 6. Model, lock and random jitter
 
 The real-number model in model/ has one module a block, with assertions, and is fitted at each corner by the
-model bench (`signoff sim signoff/leodll.toml model --corner C`, model/fit.py). The fit measures the line's
+model bench (`signoff sim signoff/leodll.toml model --corner C`, benches/fit.py). The fit measures the line's
 tap 0 to tap 8 delay at five control values in every band, I_CP at trim codes 0 and 15, the calibration and
 approach legs at code 8, C_f, the presets and the pump's rail, and runs the model around rtl/ctrl.sv at nine
 references from 750 MHz to 1 GHz, once more with a forced trim failure at the reference whose lock took
@@ -169,7 +169,7 @@ line bench's circuit, by 21 ps (3 %) at band 0 at V_min and by 15 ps at band 7 a
 differ in their tap loads. The fit loads each tap with the sampler's own input buffer and the converter input
 stand-in behind it, while the line bench keeps its stand-in of a pair, two followers and 10 fF of wire a side on
 every tap. The fit's own deck, walked through the truth's six slots, gave 695.5 and 1769.5 ps at tt (a scratch
-run of model/fit.py's line_deck outside any bench), so the difference lies in the circuits and not in the way
+run of benches/fit.py's line_deck outside any bench), so the difference lies in the circuits and not in the way
 they are measured. The row can be met once both decks load the taps alike. Temperature moves the edges far more
 than that (band 0 at V_min spans 676 to 782 ps from -40 °C to 125 °C at tt). The model's sampler takes its taps
 3 ps after the tap 0 edge, which is a lead of -3 ps in the deck's terms against the measured +2.7 to +2.9 ps, so
@@ -207,7 +207,7 @@ the sources heard at that single point, the converters left out, the bias noise 
 lead cell given both its own and the receiver's figure.
 
 About 90 % of a cell's noise at its balanced point comes from the slow path's pre-buffer. The model-only
-factors bench (model/factors.py) reproduces the seed paper's variance factors 2M/(2−ε), ε/(2−ε) and
+factors bench (benches/factors.py) reproduces the seed paper's variance factors 2M/(2−ε), ε/(2−ε) and
 1+4ε/(2−ε) within 2.04 % at ε of 0.05, 0.1 and 0.5, with a statistical error of 1.54 %, holding the lead
 cell at its lock delay so that tap 0 is the paper's line input ("Analysis of random jitter in a clock
 multiplying DLL architecture", section III). With the lead cell on vc, as in this design, the PFD and pump
