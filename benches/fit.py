@@ -33,8 +33,10 @@ VCM            = 1.2          # the pump model's common mode, V
 TRIM_CODES     = (0, 8, 15)
 RAIL_SHARE     = 0.9          # the rail: the sink's current down to this share of its value at vc = 0
 
-# The sampler's aperture offset that the model carries, nominal. The
-# out-of-band truth takes the offset that the sampler's deck measures instead.
+# The sampler's aperture offset, as the samp bench gives it (the lead that rising
+# data needs on the tap 0 edge). The model bench passes the offset that the
+# sampler's deck measures at the corner; the step bench, whose loop never
+# searches, keeps this nominal value.
 SAMPLER_OFFSET_PS = 3.0
 
 REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
@@ -337,10 +339,10 @@ def model_plusargs(curves, pump, detector=None):
 
 
 def band_union(curves, offset_ps):
-    """Reference periods, s, at the union's two edges: the sampler sees T + offset against the line."""
+    """Reference periods, s, at the union's two edges: the sampler sees the line against T less its lead."""
     shortest = min(curves[band][VC_POINTS[0]] for band in curves)
     longest = max(curves[band][VC_POINTS[-1]] for band in curves)
-    return shortest - offset_ps * 1e-12, longest - offset_ps * 1e-12
+    return shortest + offset_ps * 1e-12, longest + offset_ps * 1e-12
 
 
 def band_gaps(curves, offset_ps):
@@ -349,14 +351,14 @@ def band_gaps(curves, offset_ps):
     gaps, reach = [], spans[0][1]
     for low, high in spans[1:]:
         if low > reach:
-            gaps.append((reach - offset_ps * 1e-12, low - offset_ps * 1e-12))
+            gaps.append((reach + offset_ps * 1e-12, low + offset_ps * 1e-12))
         reach = max(reach, high)
     return gaps
 
 
 def held(curves, period, offset_ps):
     """True when some band holds the reference period T between its V_min and V_max delays."""
-    seen = period + offset_ps * 1e-12
+    seen = period - offset_ps * 1e-12
     return any(curves[b][VC_POINTS[0]] < seen < curves[b][VC_POINTS[-1]] for b in curves)
 
 
@@ -922,7 +924,7 @@ def fit_figures(told, logs, schedules):
     # model around ctrl
     args, fitted = model_plusargs(curves, pump, detector)
     print("fitted: line_b*_p*_ps (40 points), " + ", ".join(name for name in fitted if not name.startswith("line_")))
-    print("nominal: samp_offset_ps (the model's 3 ps, not measured here), pfd_window_ps, line_memory, "
+    print("nominal: pfd_window_ps, line_memory, "
           "line_vc_clamp_v, div8 and refdet delays (the model's own values)")
     for name in fitted:
         if not name.startswith("line_"):
@@ -1034,14 +1036,16 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
 
 def report(told, args, curves):
     workdir = told["dir"]
-    low, high = band_union(curves, SAMPLER_OFFSET_PS)
+
+    # out-of-band truth from transistors, and the sampler's offset that the model takes
+    truth = oob_truth(told)
+    offset = truth["offset_ps"]
+    args = dict(args, samp_offset_ps=offset)
+    print(f"samp_offset_ps = {offset:.3f}")
+    print(f"samp_offset_fall_ps = {truth['offset_fall_ps']:.3f}")
+    low, high = band_union(curves, offset)
     print(f"band_union_low_mhz = {1e-6 / high:.2f}")
     print(f"band_union_high_mhz = {1e-6 / low:.2f}")
-
-    # out-of-band truth from transistors
-    truth = oob_truth(told)
-    print(f"samp_offset_ps = {truth['offset_ps']:.3f}")
-    print(f"samp_offset_fall_ps = {truth['offset_fall_ps']:.3f}")
     for temp in sorted(truth["ends"]):
         edge_low, edge_high = truth_union(truth, temp)
         label = f"{temp:g}".replace("-", "m")
@@ -1052,7 +1056,7 @@ def report(told, args, curves):
     union = truth_union(truth)
     more_edges = [edge for temp in sorted(truth["ends"]) for edge in truth_union(truth, temp)]
 
-    edge_mhz = edge_references(curves, SAMPLER_OFFSET_PS, more_edges)
+    edge_mhz = edge_references(curves, offset, more_edges)
     cases = [(f, 0) for f in REFERENCES_MHZ] + [(f, 0) for f in edge_mhz]
     started, before = time.time(), child_cpu()
     results = model_runs(workdir, args, cases)
@@ -1067,7 +1071,7 @@ def report(told, args, curves):
     for r in results:
         print(f"model {r['ref_mhz']:8.2f} MHz retry {int(r['forced_fail'])}: lock {r['lock_us']:.3f} us, "
               f"band {int(r['band'])}, trim {int(r['trim'])}, eps {r['eps']:.4f}, oob {int(r['oob'])}, "
-              f"held {int(held(curves, 1e-6 / r['ref_mhz'], SAMPLER_OFFSET_PS))}, "
+              f"held {int(held(curves, 1e-6 / r['ref_mhz'], offset))}, "
               f"truth {int(union[0] < 1e-6 / r['ref_mhz'] < union[1])}")
     print(f"model_wall_s = {time.time() - started:.1f}")
     print(f"cpu_model_s = {child_cpu() - before:.1f}")
@@ -1075,9 +1079,9 @@ def report(told, args, curves):
     # when it was first met. The references at the transistor union's edges, graded against that union, are
     # counted beside it: at slow one of them, 4 ps past the union's end, locked unflagged at the rail, and
     # that finding stays open.
-    own_mhz = edge_references(curves, SAMPLER_OFFSET_PS)
+    own_mhz = edge_references(curves, offset)
     own = [r for r in results if any(abs(r["ref_mhz"] - f) < 1e-6 for f in list(REFERENCES_MHZ) + own_mhz)]
-    figures = loop_figures(own, union, lambda period: held(curves, period, SAMPLER_OFFSET_PS))
+    figures = loop_figures(own, union, lambda period: held(curves, period, offset))
     for name in ("lock_us", "eps_min", "eps_max", "bw_mhz"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"oob_errors = {figures['oob_errors']}")

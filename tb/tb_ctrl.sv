@@ -42,7 +42,7 @@ module tb_ctrl;
   // -------------------------------------------------------------------------
 
   localparam real US_PS          = 1.0e6;
-  localparam real SAMPLER_PS     = 3.0;
+  localparam real SAMPLER_PS     = 3.0;    // the sampler's lead: taps seen against T - 3 ps
   localparam real LOCK_LIMIT_US  = 5.0;
   localparam real WINDOW_PS      = 25.0;
   localparam real I_CP8_UA       = 640.0;
@@ -85,7 +85,7 @@ module tb_ctrl;
   endfunction
 
   function automatic bit seen_late(input int band_code, input real vc, input real t_ps);
-    return line_ps(band_code, vc) > t_ps + SAMPLER_PS;
+    return line_ps(band_code, vc) > t_ps - SAMPLER_PS;
   endfunction
 
   // binary search and end checks as specified; -1 is out of band
@@ -107,8 +107,8 @@ module tb_ctrl;
         b++; moves++; last_up = 1;
       end else begin
         // the band above once, where V_max is less than T/7 past T
-        if (b < 7 && !(7.0 * line_ps(b, 0.4) / 8.0 > t_ps + SAMPLER_PS)
-            && !(9.0 * line_ps(b + 1, -0.4) / 8.0 > t_ps + SAMPLER_PS))
+        if (b < 7 && !(7.0 * line_ps(b, 0.4) / 8.0 > t_ps - SAMPLER_PS)
+            && !(9.0 * line_ps(b + 1, -0.4) / 8.0 > t_ps - SAMPLER_PS))
           return b + 1;
         return b;
       end
@@ -117,13 +117,13 @@ module tb_ctrl;
   endfunction
 
   function automatic bit upper_span_for(input int band_code, input real t_ps);
-    return 9.0 * line_ps(band_code, -0.4) / 8.0 > t_ps + SAMPLER_PS;
+    return 9.0 * line_ps(band_code, -0.4) / 8.0 > t_ps - SAMPLER_PS;
   endfunction
 
   // chord of the span: vc at its two ends
   function automatic real span_vc(input int band_code, input real t_ps, input bit span_end);
     real t_s;
-    t_s = t_ps + SAMPLER_PS;
+    t_s = t_ps - SAMPLER_PS;
     if (upper_span_for(band_code, t_ps))
       return model.line.vc_for(band_code, span_end ? 8.0 * t_s / 7.0 : t_s);
     return model.line.vc_for(band_code, span_end ? t_s : 8.0 * t_s / 9.0);

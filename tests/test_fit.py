@@ -246,12 +246,15 @@ CURVES = {0: {vc: (800 + 500 * vc) * 1e-12 for vc in fit.VC_POINTS},
 
 
 def test_band_union_edges_and_offset():
+    # a lead of 3 ps: the sampler sees the line against T - 3 ps
     low, high = fit.band_union(CURVES, 3.0)
-    assert low == pytest.approx(597e-12)
-    assert high == pytest.approx(1297e-12)
+    assert low == pytest.approx(603e-12)
+    assert high == pytest.approx(1303e-12)
     assert fit.held(CURVES, 1000e-12, 3.0)
-    assert not fit.held(CURVES, 598.5e-12 - 3e-12, 3.0)
-    assert not fit.held(CURVES, 1300e-12, 3.0)
+    assert not fit.held(CURVES, 602e-12, 3.0)
+    assert fit.held(CURVES, 604e-12, 3.0)
+    assert fit.held(CURVES, 1302e-12, 3.0)
+    assert not fit.held(CURVES, 1304e-12, 3.0)
 
 
 def test_gap_found_between_bands():
