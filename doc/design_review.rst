@@ -311,8 +311,12 @@ also listed in signoff/pending.
      - Truth from the transistor tuning curves at the corner and the sampler's measured offset.
      - model bench: out_of_band
      - mended: the truth is the line's circuit at −40 °C, the corner's temperature and 125 °C with the comb
-       bench's tap loads (the fit's line deck now has the same loads) and the samp bench's offset; figures in the
-       README's results
+       bench's tap loads (the fit's line deck now has the same loads) and the samp bench's offset, and the
+       model's sampler now takes that measured offset with the samp bench's sign (a lead of 2.91 ps at slow,
+       where it had sampled 3 ps after the edge). One reference at slow (478.55 MHz), inside the model's union
+       and 0.1 % outside the transistor union, still locks unflagged (oob_errors_transistor 1; model bench,
+       `signoff sim signoff/leodll.toml model --corner slow`), the vc monitor's case (V7), so review_V5 stays
+       listed
    * - V6
      - Register writes bypass the sequence; a forced trim of code 0 gives ε = 0.031 with lock flagged.
      - high
