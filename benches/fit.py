@@ -87,13 +87,10 @@ def environment():
 
 
 def fill(template_name, fields):
-    text = open(os.path.join(ROOT, "benches", template_name)).read()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z][A-Z_0-9]*@", text)
-    if left:
-        raise FitError(f"{template_name}: fields not filled: {', '.join(sorted(set(left)))}")
-    return text
+    try:
+        return measure.fill_template(os.path.join(ROOT, "benches", template_name), fields)
+    except measure.MeasureError as problem:
+        raise FitError(str(problem)) from None
 
 
 def run_batch(workdir, jobs, failed=None):

@@ -11,6 +11,7 @@ unparsed line or too few edges; a figure is never printed from a partial read.
 import argparse
 import math
 import os
+import re
 import sys
 
 
@@ -127,6 +128,18 @@ def differential(columns, positive, negative):
 def window(time, signal, start):
     kept = [(t, v) for t, v in zip(time, signal) if t >= start]
     return [t for t, _ in kept], [v for _, v in kept]
+
+
+def fill_template(path, fields):
+    """A deck template's text with every @FIELD@ replaced; an unfilled field is an error."""
+    with open(path) as handle:
+        text = handle.read()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z][A-Z_0-9]*@", text)
+    if left:
+        raise MeasureError(f"{os.path.basename(path)}: fields not filled: {', '.join(sorted(set(left)))}")
+    return text
 
 
 def reference_period(environment):

@@ -88,14 +88,10 @@ class NoiseError(Exception):
 # ============================================================================
 
 def fill(template, fields):
-    with open(os.path.join(DECKS, template)) as handle:
-        text = handle.read()
-    for key, value in fields.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z][A-Z_0-9]*@", text)
-    if left:
-        raise NoiseError(f"{template}: fields not filled: {' '.join(sorted(set(left)))}")
-    return text
+    try:
+        return edges_file.fill_template(os.path.join(DECKS, template), fields)
+    except edges_file.MeasureError as problem:
+        raise NoiseError(str(problem)) from None
 
 
 def run_deck(workdir, name, text, marker):
