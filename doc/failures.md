@@ -529,3 +529,39 @@ code 15), because the transistor loop still settles about 1.5 times faster than 
 | The model bench's noise sources found no DC point at slow (the free cell at 1 GHz, trim 13), with both KLU settings and then with the default solver, and broke their periodic check at fast (−57.8 fs) | the kick deck's divider sat in reset at its DC point, where the latches' upper emitters carry no current (singular at xdiv.xs3.sfp); released 30 ps in, its first toggles moved the line's edges from cycle to cycle | the kick deck runs the divider out of reset throughout, as before the reset was built, and the noise decks fall back to the default solver; the emitters' DC path in reset is listed (div8_reset_dc) | clean-clone CI of be06412 (model bench at slow and fast), then the model bench at slow and fast by `signoff sim` |
 | The step bench stopped at tt: the model without its fitted terms railed vc | with no kick at the first comparison, the model's start, a full period off in its first pairing, never recovered; with the fitted kick it does | that model is a diagnostic beside the row: its failure is now reported and the bench goes on | step bench at tt: model_agreement 3.14 % |
 | out_of_band missed 1 at tt and 1 at slow after the truth moved to transistors (clean-clone CI of be06412 at tt; the model bench at slow) | the sweep had gained references at the transistor union's edges; one at each corner, about 0.2 % past the union's end (1448.57 MHz at tt, 478.55 MHz at slow), locks unflagged with the line at its rail, the logic's known gap without a vc monitor (logic_ctrl, V7). The fit's band 7 at V_max also reads 6 ps longer than the settled truth at slow | the row keeps the reference set and grading it was met with (the model's own edge references against its own bands), and the transistor-union references are counted beside it (oob_errors_transistor); V5 stays open (review_V5) | model bench at slow, `signoff sim signoff/leodll.toml model --corner slow` |
+
+## 21. Matching of the line and combiner, third attempt (duty_mismatch, period_spread_mismatch)
+
+The plan's two rounds on copies left three things to try: the AND's systematic rise and fall difference
+re-centred, the sampler's input buffers shared as tap buffers, and fewer stages in an edge's path. This
+attempt took them in order of cost. Every figure below is the comb bench at slow, 1 GHz, −8 ps, with 20
+fixed-seed mismatch samples (`signoff sim benches/sweeps.toml comb --corner slow --samples 20 --at fref=1e9
+--at offset=-8e-12 -j 3`, on a branch with the change). Added instances change the draw of every later
+instance, so no two variants see the same samples.
+
+| variant | HBTs (line, comb, buffer) | duty, mean and 3σ | spread, mean + 3σ | CPU a run |
+|---|---|---|---|---|
+| this release | 267 | 47.8 ± 9.7 % | 31.5 ps | 17.3 s |
+| A: the buffer's pair and sinks in unit instances, and a 245 kΩ bleed on each AND's complement output | 275 | 48.71 ± 8.99 % | 29.54 ps | 23.3 s |
+| A2: A with the buffer's followers in unit instances too | 279 | 48.95 ± 8.91 % (19 samples) | 29.10 ps | 20.7 s |
+| B: A2, the combiner driven by the sampler's input buffers (four units a side, 0.2 mA) | 339 | 48.51 ± 7.83 % | 30.85 ps | 26.6 s |
+| B3: B with the buffers at 0.3 mA and 1 kΩ | 339 | 49.76 ± 8.18 % | 29.13 ps | 26.4 s |
+
+The bleed moved the AND's systematic difference from −2.2 to about −0.5 ps and the nominal duty to 48.2 to
+49.2 % at −8 ps and 51.5 to 51.9 % at +8 ps over the three corners. The buffer's split took its own share of
+the high-time error from 2.0 to 0.87 ps, but the graded figure is the worst of four periods, and the AND (3.3
+to 4.2 ps σ a pulse) and the first OR level (1.8 to 2.1 ps) act on each pulse alone, so the duty hardly moved.
+The tap buffers of B and B3 brought the AND to 2.5 to 3.4 ps and the first OR level to 1.2 to 1.5 ps, but
+their latency from tap to output (149 and 135 ps against a 124 ps tap step) breaks the comb bench's edge
+pairing, and the spread did not move, because the line's tap steps (1.9 to 2.7 ps σ) set it. An OR tree of
+fewer levels was not built: a two-level series gate gives only an AND or a multiplexer in 2.5 V CML, and a
+one-level OR of four inputs needs a reference current (the upper pairs saturate) or a half-swing level
+shift (half the edge slope).
+
+A2 kept every block row it touches at tt, slow and fast (comb without samples, comb_and with and_skew at
+most 1.45 ps, the line bench's range and overlap, comb 6.86 mA and buffer 2.98 mA at tt), but the whole loop
+was not rerun on it in this session, so it is not in this release. Sample 18 of A2 started the comb bench's
+ideal loop 19 ps long and its transient then ran to the end without pausing, so the bench reported no tap 8
+edge; the bench's loop needs a guard for that case. With the plan's two rounds, this is the third recorded
+attempt on these rows, and both stay listed. The next step is the line itself (its tap steps set the
+spread) and a faster AND at the same swing.
