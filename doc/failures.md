@@ -406,6 +406,14 @@ slow, with the figures within 0.08 % of duty and 0.4 ps of spread of the old dec
 up to 0.39 ps long). KLU found no DC point for 9 of 40 slow mismatch samples, and the sparse solver found all
 40. The comb rows cost about 120 to 150 CPU minutes and the ripple row 50 to 60, so both stay make targets.
 
+A third attempt at the cost ran on a branch in this session. The comb bench's taps were loaded by the
+sampler's input buffers alone, without the stand-ins behind them (the tap steps moved by at most 0.04 ps), which
+took a mismatch run at tt, 1 GHz, −8 ps from 27.6 to 17.5 s of analysis time with the same rows (duty 48.27 %,
+duty_mismatch 42.40 % low end, comb_supply 6.82 mA; `signoff sim signoff/leodll.toml comb --corner tt -j 2` on
+the branch, against the same run of benches/sweeps.toml). The ripple bench, measured over 0.2 to 0.8 of a ripple
+period, took 214 to 266 s a run and gave the same 0.94 ps at tt, 1 GHz, but its run at tt, 750 MHz printed no
+figure (999 ps), and the fast corner was not run. Neither bench entered signoff/leodll.toml in this session.
+
 ## 17. Mismatch rows, second attempts
 
 The kit's mismatch was first checked on single devices (DC point, 150 tt mismatch instances each): an
