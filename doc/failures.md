@@ -411,8 +411,13 @@ sampler's input buffers alone, without the stand-ins behind them (the tap steps 
 took a mismatch run at tt, 1 GHz, −8 ps from 27.6 to 17.5 s of analysis time with the same rows (duty 48.27 %,
 duty_mismatch 42.40 % low end, comb_supply 6.82 mA; `signoff sim signoff/leodll.toml comb --corner tt -j 2` on
 the branch, against the same run of benches/sweeps.toml). The ripple bench, measured over 0.2 to 0.8 of a ripple
-period, took 214 to 266 s a run and gave the same 0.94 ps at tt, 1 GHz, but its run at tt, 750 MHz printed no
-figure (999 ps), and the fast corner was not run. Neither bench entered signoff/leodll.toml in this session.
+period, took 214 to 241 s a run at tt against 319 to 340 s (0.92 and 0.50 ps at 1 GHz and 750 MHz, against
+0.94 and 0.53 ps). A check that failed a run whose extreme period sat at the window's edge forced the 750 MHz
+figure to 999 ps, because the response there is nearly flat, and it was taken out; the deck without it was not
+rerun. Neither the fast corner nor slow at 750 MHz ran, a comb run stayed near 17 s of CPU under load (about 95
+CPU minutes for the two benches against the 129 left in CI's budget), and the comb bench's start-vc table
+needs deriving again for the lighter loads (the line starts 0.6 to 1.1 ps longer at tt, so every run takes one
+correction). Neither bench entered signoff/leodll.toml in this session.
 
 ## 17. Mismatch rows, second attempts
 
