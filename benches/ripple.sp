@@ -8,7 +8,7 @@ ripple bench: output period spread under 10 MHz supply ripple, vc held
 .param ripple_f = 10meg
 .include benches/refclk.inc
 .include circuits/vcdl.spice
-.include benches/taploads.inc
+.include benches/tapbuffers.inc
 
 * sparse solver and no plain Newton start, as in the comb bench
 .option sparse noopiter
@@ -26,7 +26,7 @@ ripple bench: output period spread under 10 MHz supply ripple, vc held
 * Supplies, bias and line
 * ============================================================================
 * The ripple source stays at zero until vc is found, and is then started at
-* phase 0. Receiver, bias, line, combiner, buffer and tap loads all share
+* phase 0. Receiver, bias, line, combiner, buffer and tap buffers all share
 * the rippled vdd.
 Vdd  vdds   0    dc {vdd}
 Vrip vdd    vdds dc 0 sin(0 0 {ripple_f} 0 0)
@@ -45,7 +45,7 @@ Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + vcp vcn band0 band1 band2 vbn vdd 0 vcdl
 
 * ============================================================================
-* Combiner, output buffer and tap loads
+* Combiner, output buffer and tap buffers
 * ============================================================================
 Xcomb tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
@@ -55,7 +55,7 @@ XCl outp outn cap_cmim w=6.3u l=6.3u
 
 Xload tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
-+ vbn vdd vdd_lo 0 taploads
++ vbn vdd vdd_lo 0 tapbuffers
 
 .control
 set num_threads=1
@@ -66,10 +66,10 @@ save v(tap0p) v(tap0n) v(tap8p) v(tap8n) v(outp) v(outn) v(vdd)
 * ============================================================================
 * The loop runs inside one transient, paused just after each measured edge
 * leaves tap 8. The DC point is found at the start vc of the table below,
-* which holds the line at edge 3 in the comb bench without mismatch. Edge 1
+* which holds the line within 0.05 ps at edge 4 and 0.13 ps at edge 3. Edge 1
 * leaves the DC point 17 to 35 ps long and is never used. Edge 2 is still
-* long by dc_excess against edge 4 (0.25 to 0.63 ps, and from edge 3 on the
-* line drifts by under 0.07 ps a cycle), so it only probes. Within 0.3 ps
+* long by dc_excess against edge 4 (0.26 to 0.63 ps, and from edge 3 on the
+* line drifts by under 0.1 ps a cycle), so it only probes. Within 0.3 ps
 * once dc_excess is taken off, edge 3 is measured at the same vc. Otherwise
 * vc takes a Newton step (guessed gain) or a secant step (two edges in one
 * band), and the edge measured next is the second to enter tap 0 after the
@@ -89,40 +89,40 @@ save v(tap0p) v(tap0n) v(tap8p) v(tap8n) v(outp) v(outn) v(vdd)
 * offset 0. The relative line gain (dD/dvc)/D follows from vc_per_ps.
 * overshoot and tau_over shape each vc step, as below.
 let code = 1
-let vc0 = 0.05542
-let vc_per_ps = 0.002026
-let dc_excess = 0.25e-12
+let vc0 = 0.05424
+let vc_per_ps = 0.002018
+let dc_excess = 0.26e-12
 let overshoot = 0.75
 let tau_over = 0.27e-9
 if tref > 1.1e-9
   let code = 5
-  let vc0 = -0.01835
-  let vc_per_ps = 0.001512
+  let vc0 = -0.01909
+  let vc_per_ps = 0.001510
   let dc_excess = 0.57e-12
 end
 if vsupply < 2.45
   let code = 0
-  let vc0 = -0.22995
-  let vc_per_ps = 0.002158
+  let vc0 = -0.23151
+  let vc_per_ps = 0.002155
   let dc_excess = 0.63e-12
   let overshoot = 1.2
   let tau_over = 0.3e-9
   if tref > 1.1e-9
     let code = 2
-    let vc0 = -0.02373
-    let vc_per_ps = 0.001921
+    let vc0 = -0.02486
+    let vc_per_ps = 0.001918
     let dc_excess = 0.49e-12
   end
 end
 if vsupply > 2.55
   let code = 4
-  let vc0 = 0.01559
-  let vc_per_ps = 0.001607
+  let vc0 = 0.01476
+  let vc_per_ps = 0.001606
   let dc_excess = 0.40e-12
   if tref > 1.1e-9
     let code = 7
-    let vc0 = 0.15046
-    let vc_per_ps = 0.001498
+    let vc0 = 0.14992
+    let vc_per_ps = 0.001496
     let dc_excess = 0.33e-12
   end
 end
@@ -143,7 +143,7 @@ let band_vc = 0.19
 let tolerance = 0.4e-12
 let lead = 0.02e-9 + target/8
 let tstep = 5e-12
-let tlimit = ref_td_s + 16*tref + 1/rip_f + 3e-9
+let tlimit = ref_td_s + 16*tref + 0.8/rip_f + 3e-9
 
 let edge = 2
 let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
@@ -285,14 +285,17 @@ let dline_err = dline - target
 * ============================================================================
 * Ripple
 * ============================================================================
-* The ripple starts at the pause, vc stays where the loop left it, and the
-* output periods are taken over one ripple period from one reference period
-* and 0.5 ns after the start, once the edges then in flight have left the
-* combiner.
+* The ripple starts at the pause from phase 0, so the supply takes no step,
+* and vc stays where the loop left it. Output periods are taken from 0.2 to
+* 0.8 of the ripple period only. That window holds the supply's maximum
+* (0.25), its minimum (0.75) and its steepest slope (0.5), so it covers the
+* whole swing while the run stops 20 ns short of a full period.
 let ton = time[length(time) - 1]
 alter @vrip[sin] = [ 0 $&rip_pk $&rip_f $&ton 0 ]
-let tbegin = ton + tref + 0.5e-9
-let tfinish = tbegin + 1/rip_f
+let tbegin = ton + 0.2/rip_f
+let tfinish = ton + 0.8/rip_f
+
+* stop once the first edge past the window is in
 let tpause = tfinish + 0.5*tref
 stop when time = $&tpause
 resume
