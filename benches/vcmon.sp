@@ -4,6 +4,7 @@ vcmon bench: trip points, hysteresis, filter load, supply and output levels
 * ---------------------------------------------------------------------------
 
 .param vcmax = 0.45
+.csparam vlo_half = {vdd_lo/2}
 
 * ---- supplies and bias ------------------------------------------------------
 
@@ -17,10 +18,12 @@ Vicp icp 0 1.0
 * ---- vc drive ---------------------------------------------------------------
 * vcp and vcn sit symmetrically around a copy of vcm, so the filter nodes
 * are driven by sources and the bias block's own vcm filter is not loaded.
+* Vcmo moves their common mode for the common-mode sweeps.
 * vc holds at 0, rises to +vcmax, falls to -vcmax and returns, at
 * 10 mV/us (0.45 V in 45 us) with 5 us holds at 0 and at both ends.
 
-Ecm cmb 0 vcm 0 1
+Ecm cmb0 0 vcm 0 1
+Vcmo cmb cmb0 dc 0
 Vvc vc 0 dc 0 pwl(0 0 5u 0 50u {vcmax} 55u {vcmax} 145u {-vcmax} 150u {-vcmax} 195u 0 200u 0)
 Ep  pp cmb vc 0 0.5
 En  nn cmb vc 0 -0.5
@@ -42,15 +45,17 @@ XMlp lob vc_lo vdd_lg vdd_lg sg13_lv_pmos w=1.12u l=0.13u
 .control
 set num_threads=1
 
-* ---- DC points at vc = 0, +vcmax and -vcmax ---------------------------------
-* Outside the hysteresis band each output has one state, so these points
-* are unique. Filter current and supply current are the worst of the three.
+* ---- DC points --------------------------------------------------------------
+* vc = 0, both sides of each trip region (0.22 and 0.38 V) and the ends.
+* Outside the hysteresis band each output has one state, so every point is
+* unique and its outputs are checked. Filter and supply current are the
+* worst of all points.
 
 set i_filter = 0
 set idd = 0
 set dc_low = 0
 set dc_high = 9
-foreach level 0 0.45 -0.45
+foreach level 0 0.22 -0.22 0.38 -0.38 0.45 -0.45
   alter vvc dc = $level
   op
   let i_p = abs(i(vip))
@@ -73,11 +78,11 @@ foreach level 0 0.45 -0.45
   if lo_dc gt off_dc
     let off_dc = lo_dc
   end
-  if $level gt 0.1
+  if $level gt 0.3
     let on_dc = hi_dc
     let off_dc = lo_dc
   end
-  if $level lt -0.1
+  if $level lt -0.3
     let on_dc = lo_dc
     let off_dc = hi_dc
   end
@@ -94,10 +99,45 @@ let idd_ma = $idd*1e3
 echo "filter_na = $&filter_na"
 echo "idd_ma = $&idd_ma"
 
+* ---- common mode ------------------------------------------------------------
+* Set points from DC sweeps at 0.2 mV steps with the common mode at vcm and
+* 30 mV either side, the pump's common-mode budget. Each sweep starts below
+* the clear point, where the state is unique. A missing trip gives 9999.
+
+set trip_hi_0 = 0
+set trip_lo_0 = 0
+set cm_shift = 0
+foreach offset 0 -0.03 0.03
+  alter vcmo dc = $offset
+  dc vvc 0.22 0.40 0.0002
+  let trip_hi_cm = 9999
+  meas dc trip_hi_cm when v(vc_hi)=vlo_half rise=1
+  set trip_hi = "$&trip_hi_cm"
+  dc vvc -0.22 -0.40 -0.0002
+  let trip_lo_cm = 9999
+  meas dc trip_lo_cm when v(vc_lo)=vlo_half rise=1
+  set trip_lo = "$&trip_lo_cm"
+  echo "common mode $offset V: vc_hi sets at $trip_hi V, vc_lo at $trip_lo V"
+  if $offset eq 0
+    set trip_hi_0 = "$trip_hi"
+    set trip_lo_0 = "$trip_lo"
+  end
+  let shift = abs($trip_hi - $trip_hi_0)*1e3
+  if shift gt $cm_shift
+    set cm_shift = "$&shift"
+  end
+  let shift = abs($trip_lo - $trip_lo_0)*1e3
+  if shift gt $cm_shift
+    set cm_shift = "$&shift"
+  end
+end
+alter vcmo dc = 0
+let cm_shift_mv = $cm_shift
+echo "cm_shift_mv = $&cm_shift_mv"
+
 * ---- slow triangle ----------------------------------------------------------
 
 tran 20n 200u 0 20n
-let half = 0.5*v(vdd_lo)[0]
 
 * Each trip is read where its output crosses vdd_lo/2. A missing crossing
 * leaves 9999 mV, which fails every trip and hysteresis row.
@@ -109,10 +149,10 @@ let t_hi_set = -1
 let t_hi_clear = -1
 let t_lo_set = -1
 let t_lo_clear = -1
-meas tran t_hi_set when v(vc_hi)=$&half rise=1
-meas tran t_hi_clear when v(vc_hi)=$&half fall=1
-meas tran t_lo_set when v(vc_lo)=$&half rise=1
-meas tran t_lo_clear when v(vc_lo)=$&half fall=1
+meas tran t_hi_set when v(vc_hi)=vlo_half rise=1
+meas tran t_hi_clear when v(vc_hi)=vlo_half fall=1
+meas tran t_lo_set when v(vc_lo)=vlo_half rise=1
+meas tran t_lo_clear when v(vc_lo)=vlo_half fall=1
 if t_hi_set gt 0
   meas tran vc_at find v(vc) at=$&t_hi_set
   let vc_hi_set_mv = vc_at*1e3
@@ -141,22 +181,22 @@ end
 * a second crossing of either output is chatter
 let edges_extra = 0
 let t_again = -1
-meas tran t_again when v(vc_hi)=$&half rise=2
+meas tran t_again when v(vc_hi)=vlo_half rise=2
 if t_again gt 0
   let edges_extra = edges_extra + 1
 end
 let t_again = -1
-meas tran t_again when v(vc_hi)=$&half fall=2
+meas tran t_again when v(vc_hi)=vlo_half fall=2
 if t_again gt 0
   let edges_extra = edges_extra + 1
 end
 let t_again = -1
-meas tran t_again when v(vc_lo)=$&half rise=2
+meas tran t_again when v(vc_lo)=vlo_half rise=2
 if t_again gt 0
   let edges_extra = edges_extra + 1
 end
 let t_again = -1
-meas tran t_again when v(vc_lo)=$&half fall=2
+meas tran t_again when v(vc_lo)=vlo_half fall=2
 if t_again gt 0
   let edges_extra = edges_extra + 1
 end
