@@ -32,7 +32,7 @@ Vin nn vcn 0
 
 * ---- block under test -------------------------------------------------------
 
-Xmon vcp vcn vpre_hi vpre_lo vbn vc_hi vc_lo vdd_m vdd_lo 0 vcmon
+Xmon vcp vcn vc_hi vc_lo vpre_lo vpre_hi vbn vdd_m vdd_lo 0 vcmon
 
 * logic inputs and their wires
 XChi vc_hi 0 cparasitic c=5f

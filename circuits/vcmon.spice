@@ -1,29 +1,32 @@
 * ---------------------------------------------------------------------------
 * vcmon.spice : vc window comparators, vc_hi and vc_lo
 * ---------------------------------------------------------------------------
-* Each comparator sums two degenerated pmos pairs on the same two nodes: one
-* on vcp - vcn, one on vpre_hi - vpre_lo (0.4 V) with 4/3 of its resistance.
-* The currents balance at vc = 0.4 V * 3/4 = 0.3 V. Both pairs carry the same
-* currents at the trip point, so their vsg difference mostly cancels and the
-* trip follows the resistor ratio and the presets, not the tail current.
+* Each comparator sums two degenerated pmos pairs on its nodes x and y: one
+* on vcp - vcn with 150 kohm between the sources, one on vpre_hi - vpre_lo
+* (0.4 V) with 225 kohm. The currents balance near 2/3 of 0.4 V. Both pairs
+* carry the same currents there, so their vsg difference mostly cancels and
+* the balance follows the resistor ratio and the presets, not the tail
+* current. The pairs see the common mode of vcp and vcn only through their
+* split tails, equally on x and y.
 *
-* The pairs' drains meet a diode load with a cross-coupled pair 4 % wider.
-* It flips when one side carries 1.04 times the other, which gives the
-* hysteresis as a fixed share of the tails' I*R. Outside the hysteresis band
-* the state is unique. The vc_lo comparator is the vc_hi one with vcp and
-* vcn swapped.
+* A small copy of a tail is steered into whichever of x and y is ahead. It
+* moves the balance by half the hysteresis either way, so the set point sits
+* about 15 mV above the balance and the hysteresis scales with the tails'
+* I*R. Outside the hysteresis band the DC state is unique; inside it, about
+* 30 mV wide, either state holds. The vc_lo comparator is the vc_hi one with
+* vcp and vcn swapped.
 
-.subckt vcmon vcp vcn vpre_hi vpre_lo vbn vc_hi vc_lo vdd vdd_lo vss
+.subckt vcmon vcp vcn vc_hi vc_lo vpre_lo vpre_hi vbn vdd vdd_lo vss
 
 * ---- tail reference ---------------------------------------------------------
 
 XQR  tr  vbn er  vss npn13G2 Nx=1 selft=0               ; unit tail of the line, at 1/20 of its current
-XRR  er  vss vss rppd w=0.5u l=100u                     ; about 52 kohm: 5 uA
+XRR  er  vss vss rppd w=0.5u l=100u                     ; about 52 kohm: 5.4 uA at tt
 XMR  tr  tr  vdd vdd sg13_hv_pmos w=40u l=4u            ; diode of the tail line, low vsg for headroom
 
 * ---- vc_hi: input pairs -----------------------------------------------------
 
-XMHT1 hs1 tr vdd vdd sg13_hv_pmos w=40u l=4u            ; split tail, 1:1 of the diode, 0.3 V across at 2.2 V
+XMHT1 hs1 tr vdd vdd sg13_hv_pmos w=40u l=4u            ; split tail, 1:1 of the diode, 0.4 V or more across
 XMHT2 hs2 tr vdd vdd sg13_hv_pmos w=40u l=4u            ; twin of XMHT1
 XMH1  hy  vcp     hs1 hs1 sg13_hv_pmos w=40u l=1u       ; own well, wide: low vsg at a 1.4 V gate
 XMH2  hx  vcn     hs2 hs2 sg13_hv_pmos w=40u l=1u       ; twin of XMH1
