@@ -8,6 +8,8 @@ vcmon bench: trip points, hysteresis, filter load, supply and output levels
 
 * ---- supplies and bias ------------------------------------------------------
 
+* Vmon and Vlo feed the monitor alone, so their sum is its supply current.
+* The logic inputs have their own 1.2 V source.
 Vdd  vdd    0 {vdd}
 Vmon vdd_m  0 {vdd}
 Vlo  vdd_lo 0 {vdd_lo}
