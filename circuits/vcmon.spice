@@ -49,7 +49,7 @@ XRH11 hm34 hm35 vss rppd w=0.5u l=48u                   ; twin of XRH1
 XRH12 hm35 hm36 vss rppd w=0.5u l=48u                   ; twin of XRH1
 XRH13 hm36 hm37 vss rppd w=0.5u l=48u                   ; twin of XRH1
 XRH14 hm37 hm38 vss rppd w=0.5u l=48u                   ; twin of XRH1
-XRH15 hm38 hs4  vss rppd w=0.5u l=48u                   ; nine units: trip at 2/3 of 0.4 V, less the hysteresis
+XRH15 hm38 hs4  vss rppd w=0.5u l=48u                   ; nine units: balance near 2/3 of 0.4 V
 
 * ---- vc_hi: decision --------------------------------------------------------
 
@@ -61,9 +61,11 @@ XMHXC hp  hx  vss vss sg13_lv_nmos w=2u l=8u            ; half copies into the 1
 XMHP  hp  hp  vdd_lo vdd_lo sg13_lv_pmos w=2u l=2u      ; turns the x copy into a source
 XMHPC hz  hp  vdd_lo vdd_lo sg13_lv_pmos w=2u l=2u      ; twin of XMHP
 XMHYC hz  hy  vss vss sg13_lv_nmos w=2u l=8u            ; twin of XMHXC
-XMHH  hh  tr  vdd vdd sg13_hv_pmos w=1.2u l=4u      ; 1/34 of a tail: 30 mV of hysteresis
-XMHSX hx  vc_hi hh vss sg13_lv_nmos w=1u l=0.13u   ; steers it to the side that is ahead
-XMHSY hy  hzb   hh vss sg13_lv_nmos w=1u l=0.13u   ; twin of XMHSX
+* With vdd_lo up one steering switch is on, so hh stays near x or y, well
+* inside the thin-oxide switches' rating.
+XMHH  hh  tr    vdd vdd sg13_hv_pmos w=1.2u l=4u        ; 1/34 of a tail: 30 mV of hysteresis
+XMHSX hx  vc_hi hh  vss sg13_lv_nmos w=1u l=0.13u       ; steers it to the side that is ahead
+XMHSY hy  hzb   hh  vss sg13_lv_nmos w=1u l=0.13u       ; twin of XMHSX
 
 * ---- vc_hi: output ----------------------------------------------------------
 
@@ -109,9 +111,9 @@ XMLXC lp  lx  vss vss sg13_lv_nmos w=2u l=8u            ; twin of XMHXC
 XMLP  lp  lp  vdd_lo vdd_lo sg13_lv_pmos w=2u l=2u      ; twin of XMHP
 XMLPC lz  lp  vdd_lo vdd_lo sg13_lv_pmos w=2u l=2u      ; twin of XMHP
 XMLYC lz  ly  vss vss sg13_lv_nmos w=2u l=8u            ; twin of XMHXC
-XMLH  lh  tr  vdd vdd sg13_hv_pmos w=1.2u l=4u      ; twin of XMHH
-XMLSX lx  vc_lo lh vss sg13_lv_nmos w=1u l=0.13u   ; twin of XMHSX
-XMLSY ly  lzb   lh vss sg13_lv_nmos w=1u l=0.13u   ; twin of XMHSX
+XMLH  lh  tr    vdd vdd sg13_hv_pmos w=1.2u l=4u        ; twin of XMHH
+XMLSX lx  vc_lo lh  vss sg13_lv_nmos w=1u l=0.13u       ; twin of XMHSX
+XMLSY ly  lzb   lh  vss sg13_lv_nmos w=1u l=0.13u       ; twin of XMHSX
 
 * ---- vc_lo: output ----------------------------------------------------------
 
