@@ -21,7 +21,10 @@ module dll_model (
   output logic [9:1] s,
   output logic       win,
   output logic       clk_div,
-  output logic       ref_ok
+  output logic       ref_ok,
+  output logic       ref_gap,
+  output logic       vc_hi,
+  output logic       vc_lo
 );
 
   // -------------------------------------------------------------------------
@@ -41,6 +44,8 @@ module dll_model (
                    .appr(appr), .preset(preset), .hold(hold), .vc_v(vc_v), .i_cp_ua(i_cp_ua));
   div8    divider (.ref_clk(ref_clk), .clk_div(clk_div));
   refdet  detect  (.clk_div(clk_div), .ref_ok(ref_ok));
+  refgap  gap     (.ref_clk(ref_clk), .ref_gap(ref_gap));
+  vcmon   monitor (.vc_v(vc_v), .vc_hi(vc_hi), .vc_lo(vc_lo));
 
   // -------------------------------------------------------------------------
   // Loop gain
@@ -114,11 +119,32 @@ module dll_model (
                       vc_v, excursion_cycles), 1'b1);
   end
 
-  // loop gain after trim
-  always @(posedge lock) begin
-    eps_at_lock = eps_at(int'(band), vc_v, i_cp_ua);
-    if (eps_at_lock < EPS_LOW || eps_at_lock > EPS_HIGH)
-      raise($sformatf("eps after trim %0.4f outside 0.04..0.1", eps_at_lock), eps_check_stops);
+  // loop gain and vc in lock
+  // Checked at every clk_div edge in lock while the phase error is inside the
+  // window, and reported once a lock for each. A lock that has lost the
+  // window is left to the 4-of-8 rule.
+  real eps_now = 0.0;
+  bit  eps_open = 1'b0;
+  bit  lock_vc_open = 1'b0;
+
+  always @(posedge lock) eps_at_lock = eps_at(int'(band), vc_v, i_cp_ua);
+
+  always @(posedge clk_div) begin
+    if (lock && win && !init) begin
+      eps_now = eps_at(int'(band), vc_v, i_cp_ua);
+      if ((eps_now < EPS_LOW || eps_now > EPS_HIGH) && !eps_open) begin
+        eps_open = 1'b1;
+        raise($sformatf("eps in lock %0.4f outside 0.04..0.1, band %0d trim %0d", eps_now, band, trim),
+              eps_check_stops);
+      end
+      if ((vc_v > VC_LIMIT_V || vc_v < -VC_LIMIT_V) && !lock_vc_open) begin
+        lock_vc_open = 1'b1;
+        raise($sformatf("vc in lock out of range: %0.3f V", vc_v), 1'b0);
+      end
+    end else begin
+      eps_open     = 1'b0;
+      lock_vc_open = 1'b0;
+    end
   end
 
   // one fb edge a reference cycle in lock; counted between falling tap 0

@@ -7,10 +7,14 @@
 module ctrl (
   input  logic       clk_div,
   input  logic       rst_n,
+  input  logic       bias_ok,
 
   input  logic [9:1] s,
   input  logic       win,
   input  logic       ref_ok,
+  input  logic       ref_gap,
+  input  logic       vc_hi,
+  input  logic       vc_lo,
 
   output logic [2:0] band,
   output logic [3:0] trim,
@@ -24,7 +28,7 @@ module ctrl (
   output logic       oob,
   output logic       trim_fail,
 
-  input  logic [2:0] reg_addr,
+  input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata
@@ -77,6 +81,7 @@ module ctrl (
   localparam logic [5:0] LOCK_RUN         = 6'd32;
   localparam logic [3:0] LOSS_COUNT       = 4'd4;
   localparam logic [3:0] TRIM_DEFAULT     = 4'd8;
+  localparam logic [3:0] RAIL_DEBOUNCE    = 4'd8;
 
   localparam logic MOVE_DOWN = 1'b0;
   localparam logic MOVE_UP   = 1'b1;
@@ -87,10 +92,13 @@ module ctrl (
 
   logic [1:0] rst_pipe;
   logic       rst_n_int;
+  logic       rst_n_gated;
 
-  always_ff @(posedge clk_div or negedge rst_n) begin
-    if (!rst_n) rst_pipe <= 2'b00;
-    else        rst_pipe <= {rst_pipe[0], 1'b1};
+  assign rst_n_gated = rst_n & bias_ok;
+
+  always_ff @(posedge clk_div or negedge rst_n_gated) begin
+    if (!rst_n_gated) rst_pipe <= 2'b00;
+    else              rst_pipe <= {rst_pipe[0], 1'b1};
   end
 
   assign rst_n_int = rst_pipe[1];
@@ -98,30 +106,56 @@ module ctrl (
   logic [9:1] s_meta, s_sync;
   logic       win_meta, win_sync;
   logic       ref_ok_meta, ref_ok_sync;
+  logic       gap_free_meta, gap_free_sync;
+  logic       vc_hi_meta, vc_hi_sync;
+  logic       vc_lo_meta, vc_lo_sync;
+  logic       ref_clear_n, gap_clear_n;
 
   always_ff @(posedge clk_div or negedge rst_n_int) begin
     if (!rst_n_int) begin
-      s_meta   <= '0;
-      s_sync   <= '0;
-      win_meta <= 1'b0;
-      win_sync <= 1'b0;
+      s_meta     <= '0;
+      s_sync     <= '0;
+      win_meta   <= 1'b0;
+      win_sync   <= 1'b0;
+      vc_hi_meta <= 1'b0;
+      vc_hi_sync <= 1'b0;
+      vc_lo_meta <= 1'b0;
+      vc_lo_sync <= 1'b0;
     end else begin
-      s_meta   <= s;
-      s_sync   <= s_meta;
-      win_meta <= win;
-      win_sync <= win_meta;
+      s_meta     <= s;
+      s_sync     <= s_meta;
+      win_meta   <= win;
+      win_sync   <= win_meta;
+      vc_hi_meta <= vc_hi;
+      vc_hi_sync <= vc_hi_meta;
+      vc_lo_meta <= vc_lo;
+      vc_lo_sync <= vc_lo_meta;
     end
   end
 
-  // ref_ok clears its synchroniser at once, because clk_div stops with the
-  // reference; it is released two clk_div edges after ref_ok returns
-  always_ff @(posedge clk_div or negedge ref_ok) begin
-    if (!ref_ok) begin
+  // ref_ok and ref_gap clear their synchronisers at once, because clk_div
+  // stops with the reference; each is released two clk_div edges after the
+  // reference returns
+  assign ref_clear_n = ref_ok & rst_n_int;
+  assign gap_clear_n = ~ref_gap & rst_n_int;
+
+  always_ff @(posedge clk_div or negedge ref_clear_n) begin
+    if (!ref_clear_n) begin
       ref_ok_meta <= 1'b0;
       ref_ok_sync <= 1'b0;
     end else begin
       ref_ok_meta <= 1'b1;
       ref_ok_sync <= ref_ok_meta;
+    end
+  end
+
+  always_ff @(posedge clk_div or negedge gap_clear_n) begin
+    if (!gap_clear_n) begin
+      gap_free_meta <= 1'b0;
+      gap_free_sync <= 1'b0;
+    end else begin
+      gap_free_meta <= 1'b1;
+      gap_free_sync <= gap_free_meta;
     end
   end
 
@@ -131,12 +165,14 @@ module ctrl (
 
   // A stopped reference also stops clk_div, so the raw ref_ok gates hold, lock
   // and oob directly, and the flag is set at the first clk_div edge after the
-  // reference returns, since ref_ok_sync was cleared with the loss.
+  // reference returns, since ref_ok_sync was cleared with the loss. The flag
+  // comes out of reset set, so oob stays high until the reference has been
+  // seen for REF_BACK_LAST cycles and the sequence starts.
   logic ref_lost_q;
   logic ref_lost_clear;
 
   always_ff @(posedge clk_div or negedge rst_n_int) begin
-    if (!rst_n_int)          ref_lost_q <= 1'b0;
+    if (!rst_n_int)          ref_lost_q <= 1'b1;
     else if (!ref_ok_sync)   ref_lost_q <= 1'b1;
     else if (ref_lost_clear) ref_lost_q <= 1'b0;
   end
@@ -206,14 +242,15 @@ module ctrl (
   // Registers
   // -------------------------------------------------------------------------
 
-  localparam logic [2:0] ADDR_CONTROL   = 3'd0;
-  localparam logic [2:0] ADDR_FORCE_BAND = 3'd1;
-  localparam logic [2:0] ADDR_FORCE_TRIM = 3'd2;
-  localparam logic [2:0] ADDR_PROBE     = 3'd3;
-  localparam logic [2:0] ADDR_STATUS    = 3'd4;
-  localparam logic [2:0] ADDR_CODES     = 3'd5;
-  localparam logic [2:0] ADDR_DELTA_N   = 3'd6;
-  localparam logic [2:0] ADDR_APPROACH  = 3'd7;
+  localparam logic [3:0] ADDR_CONTROL    = 4'd0;
+  localparam logic [3:0] ADDR_FORCE_BAND = 4'd1;
+  localparam logic [3:0] ADDR_FORCE_TRIM = 4'd2;
+  localparam logic [3:0] ADDR_PROBE      = 4'd3;
+  localparam logic [3:0] ADDR_STATUS     = 4'd4;
+  localparam logic [3:0] ADDR_CODES      = 4'd5;
+  localparam logic [3:0] ADDR_DELTA_N    = 4'd6;
+  localparam logic [3:0] ADDR_APPROACH   = 4'd7;
+  localparam logic [3:0] ADDR_EVENTS     = 4'd8;
 
   logic       enable_q;
   logic       restart_req;
@@ -226,10 +263,13 @@ module ctrl (
   logic       probe_done_q;
   logic       probe_late_q;
   logic       probe_taken;
+  logic [4:0] event_clear;
   logic       unused_wdata;
 
   assign unused_wdata = ^reg_wdata[6:4];
 
+  // A write to either force register restarts the sequence, which takes the
+  // new setting in ST_RESET.
   always_ff @(posedge clk_div or negedge rst_n_int) begin
     if (!rst_n_int) begin
       enable_q      <= 1'b1;
@@ -240,8 +280,10 @@ module ctrl (
       force_trim_en <= 1'b0;
       probe_band_q  <= 3'd0;
       probe_req     <= 1'b0;
+      event_clear   <= 5'd0;
     end else begin
       restart_req <= 1'b0;
+      event_clear <= 5'd0;
       if (probe_taken) probe_req <= 1'b0;
 
       if (reg_we) begin
@@ -253,15 +295,18 @@ module ctrl (
           ADDR_FORCE_BAND: begin
             force_band_q  <= reg_wdata[2:0];
             force_band_en <= reg_wdata[7];
+            restart_req   <= 1'b1;
           end
           ADDR_FORCE_TRIM: begin
             force_trim_q  <= reg_wdata[3:0];
             force_trim_en <= reg_wdata[7];
+            restart_req   <= 1'b1;
           end
           ADDR_PROBE: begin
             probe_band_q <= reg_wdata[2:0];
             probe_req    <= 1'b1;
           end
+          ADDR_EVENTS: event_clear <= reg_wdata[4:0];
           default: ;
         endcase
       end
@@ -286,12 +331,24 @@ module ctrl (
   logic       start_seen_early, event_prev;
   logic [5:0] win_run;
   logic [6:0] win_history;
-  logic       lock_q, oob_q, trim_fail_q, hold_q;
+  logic       lock_q, oob_q, trim_fail_q, hold_q, appr_q;
+  logic       override_band, override_trim, halt_q;
+  logic [3:0] override_code;
+  logic [3:0] rail_count;
+  logic [2:0] left_band;
+  logic       left_valid;
+  logic       acq_timeout_q, trim_range_q, step_refused_q, band_stepped_q, gap_seen_q;
 
   logic       probe_end, probe_late, probe_tap9_late, probe_tap7_late;
   logic [3:0] late_total, tap9_total, tap7_total, window_misses;
   logic [7:0] span_limit;
   logic [7:0] history_next;
+  logic [3:0] count_code;
+  logic [4:0] gain_forced, gain_counted;
+  logic       gain_low, gain_high;
+  logic       rail_hit, rail_up, step_allowed;
+  logic [2:0] step_band;
+  logic       gap_restart;
 
   assign probe_end       = (probe_cycle == PROBE_LAST);
   assign late_total      = late_votes + {3'd0, line_late};
@@ -304,6 +361,31 @@ module ctrl (
   assign history_next    = {win_history, win_sync};
   assign probe_taken     = (state == ST_IDLE) && probe_req && !restart_req;
   assign ref_lost_clear  = (state == ST_REF_WAIT) && ref_ok_sync && (step_count >= REF_BACK_LAST);
+
+  // forced trim against the count's own code: gain goes as 8 + code, and
+  // the count's code aims at 0.058, so 0.04 and 0.1 are the ratios 20/29
+  // and 50/29
+  assign count_code   = upper_span ? trim_upper(delta_n) : trim_lower(delta_n);
+  assign gain_forced  = 5'd8 + {1'b0, override_code};
+  assign gain_counted = 5'd8 + {1'b0, count_code};
+  assign gain_low     = 11'd29 * {6'd0, gain_forced} < 11'd20 * {6'd0, gain_counted};
+  assign gain_high    = 11'd29 * {6'd0, gain_forced} > 11'd50 * {6'd0, gain_counted};
+
+  // band step on the vc monitor, refused at the band ends, under override
+  // and back into the band just left
+  assign rail_up      = vc_hi_sync;
+  assign rail_hit     = (vc_hi_sync || vc_lo_sync) && rail_count == RAIL_DEBOUNCE - 4'd1;
+  assign step_band    = rail_up ? band_q + 3'd1 : band_q - 3'd1;
+  assign step_allowed = !override_band && !override_trim
+                        && (rail_up ? band_q != 3'd7 : band_q != 3'd0)
+                        && !(left_valid && step_band == left_band);
+
+  // A short reference gap re-acquires from a lock; anywhere else in the
+  // sequence it restarts. A gap longer than the refdet time base also drops
+  // ref_ok and goes through ST_REF_WAIT instead.
+  assign gap_restart  = !gap_free_sync && ref_ok_sync
+                        && state != ST_RESET && state != ST_IDLE && state != ST_TEST_PROBE
+                        && state != ST_REF_WAIT;
 
   always_comb begin
     window_misses = 4'd0;
@@ -341,9 +423,29 @@ module ctrl (
       hold_q           <= 1'b1;
       arm              <= 1'b0;
       cal              <= 1'b0;
-      appr             <= 1'b0;
+      appr_q           <= 1'b0;
       samp_en          <= 1'b0;
+      override_band    <= 1'b0;
+      override_trim    <= 1'b0;
+      override_code    <= TRIM_DEFAULT;
+      halt_q           <= 1'b0;
+      rail_count       <= 4'd0;
+      left_band        <= 3'd0;
+      left_valid       <= 1'b0;
+      acq_timeout_q    <= 1'b0;
+      trim_range_q     <= 1'b0;
+      step_refused_q   <= 1'b0;
+      band_stepped_q   <= 1'b0;
+      gap_seen_q       <= 1'b0;
     end else begin
+
+      // status events
+      if (event_clear[0]) acq_timeout_q  <= 1'b0;
+      if (event_clear[1]) trim_range_q   <= 1'b0;
+      if (event_clear[2]) step_refused_q <= 1'b0;
+      if (event_clear[3]) band_stepped_q <= 1'b0;
+      if (event_clear[4]) gap_seen_q     <= 1'b0;
+      if (reg_we)         halt_q         <= 1'b0;
 
       // probe engine
       if (probe_end) begin
@@ -371,15 +473,19 @@ module ctrl (
           hold_q  <= 1'b1;
           arm     <= 1'b0;
           cal     <= 1'b0;
-          appr    <= 1'b0;
+          appr_q  <= 1'b0;
           lock_q  <= 1'b0;
           samp_en <= 1'b0;
-          if (step_count >= SETTLE_LAST) begin
-            step_count <= 9'd0;
+          if (step_count >= SETTLE_LAST && !halt_q) begin
+            step_count    <= 9'd0;
+            override_band <= force_band_en;
+            override_trim <= force_trim_en;
+            override_code <= force_trim_q;
+            left_valid    <= 1'b0;
             if (!enable_q) begin
               state <= ST_IDLE;
             end else if (force_band_en) begin
-              // a forced band still takes both end checks to pick the span
+              // a forced band takes both end checks, for its span and its fit
               state       <= ST_CHECK_MIN;
               band_q      <= force_band_q;
               centre_tried <= 1'b0;
@@ -404,6 +510,8 @@ module ctrl (
               tap9_votes  <= 4'd0;
               tap7_votes  <= 4'd0;
             end
+          end else if (halt_q) begin
+            step_count <= 9'd0;
           end
         end
 
@@ -464,9 +572,14 @@ module ctrl (
               end else begin
                 band_q <= band_q - 3'd1;
               end
-            end else if (!probe_late || force_band_en) begin
+            end else if (!probe_late) begin
               state  <= ST_CHECK_MAX;
               preset <= PRESET_VMAX;
+            end else if (override_band) begin
+              oob_q      <= 1'b1;
+              halt_q     <= 1'b1;
+              state      <= ST_RESET;
+              step_count <= 9'd0;
             end else if (band_q == 3'd0 || (moved && last_move == MOVE_UP)) begin
               oob_q  <= 1'b1;
               state  <= ST_RESET;
@@ -481,7 +594,7 @@ module ctrl (
 
         ST_CHECK_MAX: begin
           if (probe_end) begin
-            if (probe_late && !probe_tap7_late && !force_band_en && !centre_tried
+            if (probe_late && !probe_tap7_late && !override_band && !centre_tried
                 && band_q != 3'd7) begin
               // V_max less than T/7 past T: try the band above once, so a later
               // step of T or a drift of the line has room on both sides
@@ -490,12 +603,16 @@ module ctrl (
               band_q       <= band_q + 3'd1;
               state        <= ST_CHECK_MIN;
               preset       <= PRESET_VMIN;
-            end else if (probe_late || force_band_en) begin
-              if (!force_band_en) oob_q <= 1'b0;
+            end else if (probe_late) begin
+              oob_q      <= 1'b0;
               step_count <= 9'd0;
               preset     <= PRESET_VMIN;
-              if (force_trim_en) state <= ST_ACQ_PRESET;
-              else               state <= ST_TRIM_PRESET;
+              state      <= ST_TRIM_PRESET;
+            end else if (override_band) begin
+              oob_q      <= 1'b1;
+              halt_q     <= 1'b1;
+              state      <= ST_RESET;
+              step_count <= 9'd0;
             end else if (band_q == 3'd7 || (moved && last_move == MOVE_DOWN)) begin
               oob_q      <= 1'b1;
               state      <= ST_RESET;
@@ -519,7 +636,7 @@ module ctrl (
             state      <= ST_APPROACH;
             preset     <= PRESET_RELEASE;
             hold_q     <= 1'b0;
-            appr       <= 1'b1;
+            appr_q     <= 1'b1;
             n_approach <= 6'd0;
           end
         end
@@ -527,15 +644,18 @@ module ctrl (
         ST_APPROACH: begin
           n_approach <= n_approach + 6'd1;
           event_prev <= start_tap_late;
-          if (start_tap_late && event_prev) begin
+          // The start event is seen about four cycles late, so a ramp that
+          // reaches vc_hi ends there too; the calibration then looks for the
+          // start on I_cal.
+          if ((start_tap_late && event_prev) || vc_hi_sync) begin
             state      <= ST_TRIM_REPRESET;
-            appr       <= 1'b0;
+            appr_q     <= 1'b0;
             preset     <= PRESET_VMIN;
             hold_q     <= 1'b1;
             step_count <= 9'd0;
           end else if (n_approach == APPROACH_LIMIT) begin
             trim_fail_q <= 1'b1;
-            appr        <= 1'b0;
+            appr_q      <= 1'b0;
             state       <= ST_RESET;
             step_count  <= 9'd0;
           end
@@ -551,7 +671,7 @@ module ctrl (
             // a start that near V_min is taken on I_cal alone
             if (n_approach > APPROACH_BACKOFF) begin
               state      <= ST_APPROACH_BACK;
-              appr       <= 1'b1;
+              appr_q     <= 1'b1;
               n_approach <= n_approach - APPROACH_BACKOFF;
             end else begin
               state            <= ST_CAL_START;
@@ -565,7 +685,7 @@ module ctrl (
         ST_APPROACH_BACK: begin
           if (step_count[5:0] + 6'd1 >= n_approach) begin
             state            <= ST_CAL_START;
-            appr             <= 1'b0;
+            appr_q           <= 1'b0;
             cal              <= 1'b1;
             step_count       <= 9'd0;
             start_seen_early <= 1'b0;
@@ -606,7 +726,8 @@ module ctrl (
           event_prev <= end_tap_late;
           if (!(end_tap_late && event_prev)) delta_n <= delta_n + 8'd1;
           if (end_tap_late && event_prev) begin
-            trim_q      <= upper_span ? trim_upper(delta_n) : trim_lower(delta_n);
+            trim_q      <= override_trim ? override_code : count_code;
+            if (override_trim) trim_range_q <= gain_low || gain_high;
             trim_fail_q <= 1'b0;
             cal         <= 1'b0;
             preset      <= PRESET_VMIN;
@@ -642,21 +763,40 @@ module ctrl (
             lock_q      <= 1'b1;
             samp_en     <= 1'b0;
             win_history <= 7'h7f;
+            rail_count  <= 4'd0;
           end else if (step_count == ACQ_TIMEOUT) begin
-            state      <= ST_RESET;
-            arm        <= 1'b0;
-            step_count <= 9'd0;
+            acq_timeout_q <= 1'b1;
+            state         <= ST_RESET;
+            arm           <= 1'b0;
+            step_count    <= 9'd0;
           end
         end
 
         // lock and loss of lock
         ST_LOCKED: begin
           win_history <= history_next[6:0];
+          if (!(vc_hi_sync || vc_lo_sync))   rail_count <= 4'd0;
+          else if (rail_count != RAIL_DEBOUNCE) rail_count <= rail_count + 4'd1;
+
           if (window_misses >= LOSS_COUNT) begin
             state      <= ST_RESET;
             lock_q     <= 1'b0;
             arm        <= 1'b0;
             step_count <= 9'd0;
+          end else if (rail_hit && step_allowed) begin
+            // re-acquire in the next band from V_min, trim kept
+            band_stepped_q <= 1'b1;
+            left_band      <= band_q;
+            left_valid     <= 1'b1;
+            band_q         <= step_band;
+            state          <= ST_ACQ_PRESET;
+            lock_q         <= 1'b0;
+            arm            <= 1'b0;
+            preset         <= PRESET_VMIN;
+            hold_q         <= 1'b1;
+            step_count     <= 9'd0;
+          end else if (rail_hit) begin
+            step_refused_q <= 1'b1;
           end
         end
 
@@ -664,7 +804,7 @@ module ctrl (
           hold_q  <= 1'b1;
           arm     <= 1'b0;
           cal     <= 1'b0;
-          appr    <= 1'b0;
+          appr_q  <= 1'b0;
           lock_q  <= 1'b0;
           oob_q   <= 1'b1;
           if (!ref_ok_sync) begin
@@ -684,17 +824,30 @@ module ctrl (
         hold_q <= 1'b1;
         arm    <= 1'b0;
         cal    <= 1'b0;
-        appr   <= 1'b0;
+        appr_q <= 1'b0;
         lock_q <= 1'b0;
         oob_q  <= 1'b1;
         step_count <= 9'd0;
+      end else if (gap_restart && !restart_req) begin
+        gap_seen_q <= 1'b1;
+        hold_q     <= 1'b1;
+        arm        <= 1'b0;
+        cal        <= 1'b0;
+        appr_q     <= 1'b0;
+        lock_q     <= 1'b0;
+        preset     <= PRESET_VMIN;
+        step_count <= 9'd0;
+        if (state == ST_ACQ_PRESET || state == ST_ACQUIRE || state == ST_LOCKED)
+          state <= ST_ACQ_PRESET;
+        else
+          state <= ST_RESET;
       end else if (restart_req || (!enable_q && state != ST_IDLE && state != ST_TEST_PROBE
-                                   && state != ST_RESET)) begin
+                                   && state != ST_RESET && state != ST_REF_WAIT)) begin
         state      <= ST_RESET;
         lock_q     <= 1'b0;
         arm        <= 1'b0;
         cal        <= 1'b0;
-        appr       <= 1'b0;
+        appr_q     <= 1'b0;
         step_count <= 9'd0;
       end
     end
@@ -704,10 +857,13 @@ module ctrl (
   // Outputs
   // -------------------------------------------------------------------------
 
-  assign band      = force_band_en && state != ST_TEST_PROBE ? force_band_q : band_q;
-  assign trim      = force_trim_en ? force_trim_q : trim_q;
-  assign hold      = hold_q | ref_lost_q | ~ref_ok;
-  assign lock      = lock_q & ~ref_lost_q & ref_ok;
+  // vc_hi cuts the approach current without a synchroniser: a ramp of
+  // 0.1 V a cycle would pass the line's clamp in the two cycles it takes
+  assign band      = band_q;
+  assign trim      = trim_q;
+  assign appr      = appr_q & ~vc_hi;
+  assign hold      = hold_q | ref_lost_q | ~ref_ok | ref_gap | ~gap_free_sync;
+  assign lock      = lock_q & ~ref_lost_q & ref_ok & ~ref_gap & gap_free_sync;
   assign oob       = oob_q | ref_lost_q | ~ref_ok;
   assign trim_fail = trim_fail_q;
 
@@ -721,6 +877,8 @@ module ctrl (
       ADDR_CODES:      reg_rdata = {trim, 1'b0, band};
       ADDR_DELTA_N:    reg_rdata = delta_n;
       ADDR_APPROACH:   reg_rdata = {2'd0, n_approach};
+      ADDR_EVENTS:     reg_rdata = {override_trim, override_band, halt_q, gap_seen_q,
+                                    band_stepped_q, step_refused_q, trim_range_q, acq_timeout_q};
       default:         reg_rdata = 8'd0;
     endcase
   end

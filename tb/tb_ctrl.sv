@@ -12,12 +12,13 @@ module tb_ctrl;
 
   logic       ref_clk, clk_div, rst_n, model_init;
   logic [9:1] s;
-  logic       win, ref_ok;
+  logic       win, ref_ok, ref_gap, vc_hi, vc_lo;
   logic [2:0] band;
   logic [3:0] trim;
   logic       cal, appr, hold, arm, samp_en, lock, oob, trim_fail;
   logic [1:0] preset;
-  logic [2:0] reg_addr;
+  logic [3:0] reg_addr;
+  logic       bias_ok;
   logic [7:0] reg_wdata, reg_rdata;
   logic       reg_we;
 
@@ -27,11 +28,13 @@ module tb_ctrl;
     .ref_clk(ref_clk), .init(model_init),
     .band(band), .trim(trim), .cal(cal), .appr(appr), .preset(preset), .hold(hold),
     .arm(arm), .samp_en(samp_en), .lock(lock),
-    .s(s), .win(win), .clk_div(clk_div), .ref_ok(ref_ok)
+    .s(s), .win(win), .clk_div(clk_div), .ref_ok(ref_ok), .ref_gap(ref_gap),
+    .vc_hi(vc_hi), .vc_lo(vc_lo)
   );
 
   ctrl dut (
-    .clk_div(clk_div), .rst_n(rst_n), .s(s), .win(win), .ref_ok(ref_ok),
+    .clk_div(clk_div), .rst_n(rst_n), .bias_ok(bias_ok), .s(s), .win(win), .ref_ok(ref_ok),
+    .ref_gap(ref_gap), .vc_hi(vc_hi), .vc_lo(vc_lo),
     .band(band), .trim(trim), .cal(cal), .appr(appr), .preset(preset), .hold(hold),
     .arm(arm), .samp_en(samp_en), .lock(lock), .oob(oob), .trim_fail(trim_fail),
     .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata)
@@ -47,6 +50,16 @@ module tb_ctrl;
   localparam real WINDOW_PS      = 25.0;
   localparam real I_CP8_UA       = 640.0;
   localparam int  LOSS_CYCLES    = 16;
+  localparam real EPS_LOW        = 0.04;
+  localparam real EPS_HIGH       = 0.1;
+
+  localparam logic [3:0] ADDR_EVENTS = 4'd8;
+  localparam int  EV_TIMEOUT      = 0;
+  localparam int  EV_TRIM_RANGE   = 1;
+  localparam int  EV_REFUSED      = 2;
+  localparam int  EV_STEPPED      = 3;
+  localparam int  EV_GAP          = 4;
+  localparam int  EV_HALT         = 5;
 
   localparam logic [3:0] ST_RESET      = 4'd0;
   localparam logic [3:0] ST_SEARCH     = 4'd2;
@@ -54,6 +67,7 @@ module tb_ctrl;
   localparam logic [3:0] ST_CHECK_MAX  = 4'd4;
   localparam logic [3:0] ST_APPROACH   = 4'd6;
   localparam logic [3:0] ST_CAL_COUNT  = 4'd10;
+  localparam logic [3:0] ST_ACQ_PRESET = 4'd11;
   localparam logic [3:0] ST_ACQUIRE    = 4'd12;
   localparam logic [3:0] ST_LOCKED     = 4'd13;
   localparam logic [3:0] ST_REF_WAIT   = 4'd14;
@@ -151,7 +165,7 @@ module tb_ctrl;
   // Register port
   // -------------------------------------------------------------------------
 
-  task automatic reg_write(input logic [2:0] addr, input logic [7:0] data);
+  task automatic reg_write(input logic [3:0] addr, input logic [7:0] data);
     @(negedge clk_div);
     reg_addr  = addr;
     reg_wdata = data;
@@ -160,7 +174,7 @@ module tb_ctrl;
     reg_we    = 1'b0;
   endtask
 
-  task automatic reg_read(input logic [2:0] addr, output logic [7:0] data);
+  task automatic reg_read(input logic [3:0] addr, output logic [7:0] data);
     @(negedge clk_div);
     reg_addr = addr;
     #1;
@@ -171,15 +185,17 @@ module tb_ctrl;
   // Case frame
   // -------------------------------------------------------------------------
 
-  task automatic fresh_start(input real freq_mhz);
+  task automatic fresh_start(input real freq_mhz, input bit bias_late = 1'b0);
     rst_n      = 1'b0;
+    bias_ok    = !bias_late;
     model_init = 1'b1;
     reg_we     = 1'b0;
-    reg_addr   = 3'd0;
+    reg_addr   = 4'd0;
     reg_wdata  = 8'd0;
     model.cp.c_f_pf          = 5.0;
     model.cp.cal_scale       = 1.0;
     model.eps_check_stops    = 1'b1;
+    source.jitter_ps         = 0.0;
     source.set_freq_mhz(freq_mhz);
     source.start();
     #(200000.0);
@@ -187,7 +203,7 @@ module tb_ctrl;
     #(50000.0);
     rst_n      = 1'b1;
     release_ps = $realtime;
-    repeat (3) @(posedge clk_div);
+    if (!bias_late) repeat (3) @(posedge clk_div);
   endtask
 
   task automatic wait_state(input logic [3:0] target, input real limit_us, output bit seen);
@@ -262,6 +278,23 @@ module tb_ctrl;
   end
 
   // -------------------------------------------------------------------------
+  // State entries
+  // -------------------------------------------------------------------------
+
+  int         entered [16];
+  logic [3:0] state_before = 4'd0;
+
+  always @(posedge clk_div) begin
+    #1;
+    if (dut.state != state_before) entered[dut.state]++;
+    state_before = dut.state;
+  end
+
+  task automatic clear_entries();
+    foreach (entered[i]) entered[i] = 0;
+  endtask
+
+  // -------------------------------------------------------------------------
   // Case table
   // -------------------------------------------------------------------------
 
@@ -278,7 +311,7 @@ module tb_ctrl;
 
   string case_name, scenario, outcome;
   real   ref_mhz, limit_us, offset_pct, inset_pct, eps_set, cal_scale_set, jump_t, step_period;
-  real   step_mhz, stop_us;
+  real   step_mhz, stop_us, stop_ns, drift_pct, back_pct, jitter_ps, c_f_set, bias_us;
   int    band_set, avoid_band, forced_band, forced_trim;
   bit    at_vmax, from_lock, searched;
   logic [3:0] target_state;
@@ -497,6 +530,47 @@ module tb_ctrl;
       ref_mhz  = real_setting("ref_mhz");
       limit_us = real_setting("limit_us");
       outcome_setting("lock", "lock_any_band");
+    end else if (scenario == "forced_bad_band") begin
+      ref_mhz     = real_setting("ref_mhz");
+      forced_band = int_setting("forced_band", 0, 7);
+      limit_us    = real_setting("limit_us");
+      outcome_setting("forced_oob");
+    end else if (scenario == "forced_trim") begin
+      ref_mhz     = real_setting("ref_mhz");
+      forced_trim = int_setting("forced_trim", 0, 15);
+      limit_us    = real_setting("limit_us");
+      outcome_setting("forced_trim_flag");
+    end else if (scenario == "acq_timeout") begin
+      ref_mhz   = real_setting("ref_mhz");
+      jitter_ps = real_setting("jitter_ps");
+      limit_us  = real_setting("limit_us");
+      outcome_setting("timeout_flag");
+    end else if (scenario == "vc_drift") begin
+      ref_mhz   = real_setting("ref_mhz");
+      drift_pct = real_setting("drift_pct");
+      back_pct  = has_setting("back_pct") ? real_setting("back_pct") : 0.0;
+      limit_us  = real_setting("limit_us");
+      outcome_setting("band_step", "step_refused");
+      if (outcome == "band_step" && back_pct != 0.0) outcome = "step_then_refused";
+    end else if (scenario == "reset_oob") begin
+      ref_mhz  = real_setting("ref_mhz");
+      limit_us = real_setting("limit_us");
+      outcome_setting("oob_until_search");
+    end else if (scenario == "approach_top") begin
+      ref_mhz   = real_setting("ref_mhz");
+      c_f_set   = real_setting("c_f_pf");
+      limit_us  = real_setting("limit_us");
+      outcome_setting("lock_no_report");
+    end else if (scenario == "ref_gap") begin
+      ref_mhz  = real_setting("ref_mhz");
+      stop_ns  = real_setting("stop_ns");
+      limit_us = real_setting("limit_us");
+      outcome_setting("reacquire", "research");
+    end else if (scenario == "bias_late") begin
+      ref_mhz  = real_setting("ref_mhz");
+      bias_us  = real_setting("bias_us");
+      limit_us = real_setting("limit_us");
+      outcome_setting("held_then_lock");
     end else begin
       row_fault({"unknown scenario ", scenario});
       return;
@@ -510,6 +584,11 @@ module tb_ctrl;
     if (has_setting("cal_scale") && cal_scale_set <= 0.0) row_fault("cal_scale not above 0");
     if (has_setting("step_period") && step_period <= 0.0) row_fault("step_period not above 0");
     if (has_setting("stop_us") && stop_us <= 0.0) row_fault("stop_us not above 0");
+    if (has_setting("stop_ns") && stop_ns <= 0.0) row_fault("stop_ns not above 0");
+    if (has_setting("jitter_ps") && jitter_ps < 0.0) row_fault("jitter_ps below 0");
+    if (has_setting("c_f_pf") && c_f_set <= 0.0) row_fault("c_f_pf not above 0");
+    if (has_setting("bias_us") && bias_us <= 0.0) row_fault("bias_us not above 0");
+    if (has_setting("drift_pct") && drift_pct == 0.0) row_fault("drift_pct is 0");
   endfunction
 
   // Reads and checks every row before any case runs. A missing file, a
@@ -589,15 +668,15 @@ module tb_ctrl;
     logic [7:0] data;
     real        t_ps;
     fresh_start(freq_mhz);
-    reg_write(3'd0, 8'h00);
+    reg_write(4'd0, 8'h00);
     for (int b = 0; b < 8; b++) begin
       foreach (probe_ratios[i]) begin
         t_ps = line_ps(b, 0.0) / probe_ratios[i];
         source.set_freq_mhz(1.0e6 / t_ps);
         #(300000.0);
-        reg_write(3'd3, 8'(b));
+        reg_write(4'd3, 8'(b));
         data = 8'h00;
-        for (int n = 0; n < 40 && !data[7]; n++) reg_read(3'd3, data);
+        for (int n = 0; n < 40 && !data[7]; n++) reg_read(4'd3, data);
         check($sformatf("%s_b%0d_D%0.2fT", name, b, probe_ratios[i]),
               data[7] && data[6] == (probe_ratios[i] > 1.0),
               $sformatf("done %b, late %b", data[7], data[6]));
@@ -615,7 +694,7 @@ module tb_ctrl;
     model.cp.c_f_pf = c_f_for_eps(b, t_ps, eps);
     want_dn = expected_delta_n(b, t_ps);
     check_locked(name, t_ps, limit_us);
-    reg_read(3'd6, data);
+    reg_read(4'd6, data);
     check({name, " count"}, $itor(data) - want_dn <= 1.0 && want_dn - $itor(data) <= 1.0,
           $sformatf("Delta N %0d, model %0.2f, %s span, C_f %0.2f pF", data, want_dn,
                     upper_span_for(b, t_ps) ? "upper" : "lower", model.cp.c_f_pf));
@@ -629,12 +708,12 @@ module tb_ctrl;
     inset    = inset_pct / 100.0;
     t_ps     = top ? line_ps(band_code, 0.4) - inset * range_ps : line_ps(band_code, -0.4) + inset * range_ps;
     fresh_start(1.0e6 / t_ps);
-    reg_write(3'd1, 8'h80 | 8'(band_code));
-    reg_write(3'd0, 8'h03);
+    reg_write(4'd1, 8'h80 | 8'(band_code));
+    reg_write(4'd0, 8'h03);
     release_ps = $realtime;
     want_dn = expected_delta_n(band_code, t_ps);
     wait_lock(limit_us, lock_us);
-    reg_read(3'd6, data);
+    reg_read(4'd6, data);
     check({name, " count"}, $itor(data) - want_dn <= 1.0 && want_dn - $itor(data) <= 1.0,
           $sformatf("Delta N %0d, model %0.2f, %s span, lock %b, eps %0.4f", data, want_dn,
                     upper_span_for(band_code, t_ps) ? "upper" : "lower", lock, model.eps_at_lock));
@@ -733,29 +812,25 @@ module tb_ctrl;
                              input int forced_trim, input real limit_us);
     real t_ps, lock_us;
     int  want, other;
-    bit  seen;
     t_ps  = 1.0e6 / freq_mhz;
     want  = expected_band(t_ps);
     other = forced_band;
     if (other < 0)
       for (int b = 0; b < 8; b++) if (b != want && line_fits(b, t_ps) && other < 0) other = b;
     fresh_start(freq_mhz);
-    reg_write(3'd1, 8'h80 | 8'(other));
-    reg_write(3'd0, 8'h03);
+    reg_write(4'd1, 8'h80 | 8'(other));
+    reg_write(4'd0, 8'h03);
     release_ps = $realtime;
     wait_lock(limit_us, lock_us);
     check({name, "_band"}, lock && int'(band) == other,
           $sformatf("band %0d forced %0d (search gives %0d), lock %b", band, other, want, lock));
-    reg_write(3'd1, 8'h00);
-    reg_write(3'd2, 8'h80 | 8'(forced_trim));
-    reg_write(3'd0, 8'h03);
+    reg_write(4'd1, 8'h00);
+    reg_write(4'd2, 8'h80 | 8'(forced_trim));
     release_ps = $realtime;
-    fork
-      wait_state(ST_APPROACH, 3.0, seen);
-      wait_lock(limit_us, lock_us);
-    join
-    check({name, "_trim"}, lock && int'(trim) == forced_trim && !seen,
-          $sformatf("trim %0d, calibration %s, lock %b", trim, seen ? "ran" : "skipped", lock));
+    clear_entries();
+    wait_lock(limit_us, lock_us);
+    check({name, "_trim"}, lock && int'(trim) == forced_trim && entered[ST_CAL_COUNT] > 0,
+          $sformatf("trim %0d, %0d calibration counts, lock %b", trim, entered[ST_CAL_COUNT], lock));
   endtask
 
   task automatic case_ref_stop(input string name, input real freq_mhz, input real stop_us, input real limit_us);
@@ -810,11 +885,246 @@ module tb_ctrl;
     bit  seen;
     fresh_start(freq_mhz);
     wait_lock(LOCK_LIMIT_US, lock_us);
-    reg_write(3'd0, 8'h03);
+    reg_write(4'd0, 8'h03);
     release_ps = $realtime;
     wait_state(ST_SEARCH, 0.2, seen);
     check({name, " reg"}, seen && !lock, "search entered after a restart write");
     check_locked(name, 1.0e6 / freq_mhz, limit_us, searched);
+  endtask
+
+  // A forced band that can't hold T must stop at its end checks with oob,
+  // and stay stopped until the next register write.
+  task automatic case_forced_bad_band(input string name, input real freq_mhz, input int forced_band,
+                                      input real limit_us);
+    real        lock_us, t_end;
+    logic [7:0] events;
+    bit         halted;
+    fresh_start(freq_mhz);
+    reg_write(4'd1, 8'h80 | 8'(forced_band));
+    release_ps = $realtime;
+    t_end  = $realtime + limit_us * US_PS;
+    halted = 1'b0;
+    while ($realtime < t_end && !halted) begin
+      #(50000.0);
+      reg_read(ADDR_EVENTS, events);
+      halted = events[EV_HALT];
+    end
+    check({name, " stopped"}, halted && oob && !lock && !trim_fail,
+          $sformatf("stop flag %b oob %b lock %b trim_fail %b, %0.3f us after the write", halted, oob, lock,
+                    trim_fail, ($realtime - release_ps) / US_PS));
+    clear_entries();
+    wait_lock(2.0, lock_us);
+    check({name, " no retry"}, lock_us < 0.0 && entered[ST_CHECK_MIN] == 0 && entered[ST_SEARCH] == 0 && oob
+          && !trim_fail,
+          $sformatf("%0d end checks and %0d searches in 2 us, oob %b trim_fail %b, lock at %0.3f us",
+                    entered[ST_CHECK_MIN], entered[ST_SEARCH], oob, trim_fail, lock_us));
+    reg_write(4'd1, 8'h00);
+    release_ps = $realtime;
+    check_locked({name, " cleared"}, 1.0e6 / freq_mhz, limit_us);
+  endtask
+
+  // A forced trim runs the calibration count, and flags a code whose gain is
+  // outside 0.04 to 0.1 of the count's.
+  task automatic case_forced_trim(input string name, input real freq_mhz, input int forced_trim,
+                                  input real limit_us);
+    real        lock_us, eps_now;
+    logic [7:0] events;
+    bit         outside;
+    fresh_start(freq_mhz);
+    model.eps_check_stops = 1'b0;
+    reg_write(4'd2, 8'h80 | 8'(forced_trim));
+    release_ps = $realtime;
+    clear_entries();
+    wait_lock(limit_us, lock_us);
+    #(200000.0);
+    eps_now = model.eps_at(int'(band), model.vc_v, model.i_cp_ua);
+    outside = eps_now < EPS_LOW || eps_now > EPS_HIGH;
+    reg_read(ADDR_EVENTS, events);
+    check({name, " lock"}, lock && int'(trim) == forced_trim && entered[ST_CAL_COUNT] > 0,
+          $sformatf("lock %b trim %0d, %0d calibration counts", lock, trim, entered[ST_CAL_COUNT]));
+    check({name, " range flag"}, events[EV_TRIM_RANGE] == outside,
+          $sformatf("flag %b, eps in lock %0.4f", events[EV_TRIM_RANGE], eps_now));
+  endtask
+
+  task automatic case_acq_timeout(input string name, input real freq_mhz, input real jitter,
+                                  input real limit_us);
+    real        t_end;
+    logic [7:0] events;
+    bit         ever_locked;
+    fresh_start(freq_mhz);
+    source.jitter_ps = jitter;
+    t_end       = $realtime + limit_us * US_PS;
+    events      = 8'h00;
+    ever_locked = 1'b0;
+    while ($realtime < t_end && !events[EV_TIMEOUT]) begin
+      #(50000.0);
+      if (lock) ever_locked = 1'b1;
+      reg_read(ADDR_EVENTS, events);
+    end
+    check(name, events[EV_TIMEOUT] && !ever_locked,
+          $sformatf("timeout flag %b, lock seen %b, %0.3f us", events[EV_TIMEOUT], ever_locked,
+                    ($realtime - release_ps) / US_PS));
+  endtask
+
+  // period moved in 0.5 % steps that the loop tracks in lock
+  task automatic drift_period(input real t_from_ps, input real t_to_ps);
+    real t_ps;
+    int  steps;
+    steps = int'($ceil((t_to_ps > t_from_ps ? t_to_ps / t_from_ps : t_from_ps / t_to_ps) - 1.0) / 0.005);
+    if (steps < 1) steps = 1;
+    for (int n = 1; n <= steps; n++) begin
+      t_ps = t_from_ps + (t_to_ps - t_from_ps) * n / steps;
+      source.set_freq_mhz(1.0e6 / t_ps);
+      #(100000.0);
+    end
+  endtask
+
+  task automatic case_vc_drift(input string name, input real freq_mhz, input real drift_pct,
+                               input real back_pct, input real limit_us, input string outcome);
+    real        lock_us, t_start, t_drift, t_back;
+    int         first_band, want;
+    logic [7:0] events;
+    t_start = 1.0e6 / freq_mhz;
+    t_drift = t_start * (1.0 + drift_pct / 100.0);
+    t_back  = t_drift * (1.0 + back_pct / 100.0);
+    fresh_start(freq_mhz);
+    wait_lock(LOCK_LIMIT_US, lock_us);
+    #(300000.0);
+    first_band = int'(band);
+    reg_write(ADDR_EVENTS, 8'h1f);
+    clear_entries();
+    drift_period(t_start, t_drift);
+    #(1000000.0);
+    if (back_pct != 0.0) begin
+      wait_lock(limit_us, lock_us);
+      drift_period(t_drift, t_back);
+      #(1000000.0);
+    end
+    wait_lock(limit_us, lock_us);
+    reg_read(ADDR_EVENTS, events);
+    want = (outcome == "step_refused") ? first_band : first_band + (drift_pct > 0.0 ? 1 : -1);
+    check({name, " band"}, lock && int'(band) == want && entered[ST_SEARCH] == 0,
+          $sformatf("lock %b band %0d from %0d (want %0d), vc %0.3f V, %0d searches", lock, band, first_band,
+                    want, model.vc_v, entered[ST_SEARCH]));
+    check({name, " flags"}, events[EV_STEPPED] == (outcome != "step_refused")
+          && events[EV_REFUSED] == (outcome != "band_step"),
+          $sformatf("stepped %b refused %b", events[EV_STEPPED], events[EV_REFUSED]));
+  endtask
+
+  // oob high from reset release until the search starts, with the reference
+  // running at the release and with it arriving later
+  task automatic watch_oob(input real limit_us, output bit dropped, output bit searched_seen);
+    real t_end;
+    t_end         = $realtime + limit_us * US_PS;
+    dropped       = 1'b0;
+    searched_seen = 1'b0;
+    while ($realtime < t_end && !searched_seen) begin
+      #(100.0);
+      if (dut.state == ST_SEARCH) searched_seen = 1'b1;
+      else if (oob !== 1'b1)      dropped = 1'b1;
+    end
+  endtask
+
+  task automatic case_reset_oob(input string name, input real freq_mhz, input real limit_us);
+    bit dropped, searched_seen;
+    fresh_start(freq_mhz);
+    rst_n = 1'b0;
+    #(100000.0);
+    rst_n      = 1'b1;
+    release_ps = $realtime;
+    watch_oob(2.0, dropped, searched_seen);
+    check({name, " with reference"}, !dropped && searched_seen,
+          $sformatf("oob fell %b before the search, search reached %b", dropped, searched_seen));
+    rst_n = 1'b0;
+    source.stop();
+    #(500000.0);
+    rst_n = 1'b1;
+    fork
+      watch_oob(3.0, dropped, searched_seen);
+      begin
+        #(1000000.0);
+        source.start();
+      end
+    join
+    check({name, " reference later"}, !dropped && searched_seen,
+          $sformatf("oob fell %b before the search, search reached %b", dropped, searched_seen));
+    release_ps = $realtime;
+    check_locked(name, 1.0e6 / freq_mhz, limit_us);
+  endtask
+
+  // A small C_f speeds the approach ramp, and a reference at the top of the
+  // slowest band puts the start event high, so the ramp runs into the clamp.
+  task automatic case_approach_top(input string name, input real freq_mhz, input real c_f,
+                                   input real limit_us);
+    real lock_us;
+    int  reports_before;
+    fresh_start(freq_mhz);
+    model.cp.c_f_pf = c_f;
+    reports_before = model.reports;
+    rst_n = 1'b0;
+    #(50000.0);
+    rst_n      = 1'b1;
+    release_ps = $realtime;
+    wait_lock(limit_us, lock_us);
+    #(200000.0);
+    check(name, lock && model.reports == reports_before,
+          $sformatf("lock %b at %0.3f us, band %0d, %0d vc reports, approach %0d steps", lock, lock_us, band,
+                    model.reports - reports_before, dut.n_approach));
+  endtask
+
+  // Pump held and lock cleared on the first missing edge; a stop under the
+  // refdet time base re-acquires in the same band, a longer one searches.
+  task automatic case_ref_gap(input string name, input real freq_mhz, input real stop_ns, input real limit_us,
+                              input bit long_stop);
+    real        lock_us, vc_before, vc_during;
+    int         first_band;
+    bit         cleared;
+    logic [7:0] events;
+    fresh_start(freq_mhz);
+    wait_lock(LOCK_LIMIT_US, lock_us);
+    #(300000.0);
+    first_band = int'(band);
+    reg_write(ADDR_EVENTS, 8'h1f);
+    clear_entries();
+    source.stop();
+    @(posedge ref_gap);
+    #(100.0);
+    cleared   = !lock && hold;
+    vc_before = model.vc_v;
+    #(stop_ns * 1000.0);
+    vc_during = model.vc_v;
+    check({name, " held"}, cleared && vc_during - vc_before < 0.01 && vc_before - vc_during < 0.01,
+          $sformatf("lock %b hold %b on the gap, vc %0.3f to %0.3f V over the stop", lock, hold, vc_before,
+                    vc_during));
+    source.start();
+    release_ps = $realtime;
+    repeat (LOSS_CYCLES) @(posedge clk_div);
+    wait_lock(limit_us, lock_us);
+    reg_read(ADDR_EVENTS, events);
+    if (long_stop)
+      check({name, " return"}, lock && entered[ST_SEARCH] > 0,
+            $sformatf("lock %b at %0.3f us, %0d searches", lock, lock_us, entered[ST_SEARCH]));
+    else
+      check({name, " return"}, lock && entered[ST_SEARCH] == 0 && entered[ST_ACQ_PRESET] > 0
+            && int'(band) == first_band && events[EV_GAP],
+            $sformatf("lock %b at %0.3f us, band %0d from %0d, %0d searches, %0d re-acquisitions, flag %b",
+                      lock, lock_us, band, first_band, entered[ST_SEARCH], entered[ST_ACQ_PRESET],
+                      events[EV_GAP]));
+  endtask
+
+  task automatic case_bias_late(input string name, input real freq_mhz, input real bias_us, input real limit_us);
+    bit held;
+    fresh_start(freq_mhz, 1'b1);
+    held = 1'b1;
+    for (int n = 0; n < 100; n++) begin
+      #(bias_us * US_PS / 100.0);
+      if (dut.state != ST_RESET || !hold || lock || preset != 2'b01 || cal || appr || arm) held = 1'b0;
+    end
+    check({name, " held"}, held, $sformatf("state %0d hold %b preset %b over %0.1f us without bias", dut.state,
+                                           hold, preset, bias_us));
+    bias_ok    = 1'b1;
+    release_ps = $realtime;
+    check_locked(name, 1.0e6 / freq_mhz, limit_us);
   endtask
 
   // -------------------------------------------------------------------------
@@ -848,6 +1158,16 @@ module tb_ctrl;
         else if (scenario == "slow_ref")       case_slow_ref(case_name, ref_mhz, from_lock, step_mhz, limit_us);
         else if (scenario == "no_ref")         case_no_ref(case_name, ref_mhz);
         else if (scenario == "restart")        case_restart(case_name, ref_mhz, limit_us, searched);
+        else if (scenario == "forced_bad_band") case_forced_bad_band(case_name, ref_mhz, forced_band, limit_us);
+        else if (scenario == "forced_trim")    case_forced_trim(case_name, ref_mhz, forced_trim, limit_us);
+        else if (scenario == "acq_timeout")    case_acq_timeout(case_name, ref_mhz, jitter_ps, limit_us);
+        else if (scenario == "vc_drift")       case_vc_drift(case_name, ref_mhz, drift_pct, back_pct, limit_us,
+                                                             outcome);
+        else if (scenario == "reset_oob")      case_reset_oob(case_name, ref_mhz, limit_us);
+        else if (scenario == "approach_top")   case_approach_top(case_name, ref_mhz, c_f_set, limit_us);
+        else if (scenario == "ref_gap")        case_ref_gap(case_name, ref_mhz, stop_ns, limit_us,
+                                                            outcome == "research");
+        else if (scenario == "bias_late")      case_bias_late(case_name, ref_mhz, bias_us, limit_us);
       end
       begin
         @(model.stop_run);
@@ -862,9 +1182,10 @@ module tb_ctrl;
     int    first_case, last_case;
     string table_path;
     rst_n      = 1'b0;
+    bias_ok    = 1'b1;
     model_init = 1'b1;
     reg_we     = 1'b0;
-    reg_addr   = 3'd0;
+    reg_addr   = 4'd0;
     reg_wdata  = 8'd0;
     table_path = "";
     void'($value$plusargs("cases=%s", table_path));

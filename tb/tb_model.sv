@@ -12,7 +12,7 @@ module tb_model;
 
   logic       ref_clk, clk_div, rst_n, model_init;
   logic [9:1] s;
-  logic       win, ref_ok;
+  logic       win, ref_ok, ref_gap, vc_hi, vc_lo;
   logic [2:0] band;
   logic [3:0] trim;
   logic       cal, appr, hold, arm, samp_en, lock, oob, trim_fail;
@@ -25,14 +25,16 @@ module tb_model;
     .ref_clk(ref_clk), .init(model_init),
     .band(band), .trim(trim), .cal(cal), .appr(appr), .preset(preset), .hold(hold),
     .arm(arm), .samp_en(samp_en), .lock(lock),
-    .s(s), .win(win), .clk_div(clk_div), .ref_ok(ref_ok)
+    .s(s), .win(win), .clk_div(clk_div), .ref_ok(ref_ok), .ref_gap(ref_gap),
+    .vc_hi(vc_hi), .vc_lo(vc_lo)
   );
 
   ctrl dut (
-    .clk_div(clk_div), .rst_n(rst_n), .s(s), .win(win), .ref_ok(ref_ok),
+    .clk_div(clk_div), .rst_n(rst_n), .bias_ok(1'b1), .s(s), .win(win), .ref_ok(ref_ok),
+    .ref_gap(ref_gap), .vc_hi(vc_hi), .vc_lo(vc_lo),
     .band(band), .trim(trim), .cal(cal), .appr(appr), .preset(preset), .hold(hold),
     .arm(arm), .samp_en(samp_en), .lock(lock), .oob(oob), .trim_fail(trim_fail),
-    .reg_addr(3'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(reg_rdata)
+    .reg_addr(4'd0), .reg_wdata(8'd0), .reg_we(1'b0), .reg_rdata(reg_rdata)
   );
 
   // -------------------------------------------------------------------------
