@@ -266,7 +266,7 @@ module ctrl (
   logic [4:0] event_clear;
   logic       unused_wdata;
 
-  assign unused_wdata = ^reg_wdata[6:4];
+  assign unused_wdata = ^reg_wdata[6:5];
 
   // A write to either force register restarts the sequence, which takes the
   // new setting in ST_RESET.
@@ -775,7 +775,7 @@ module ctrl (
         // lock and loss of lock
         ST_LOCKED: begin
           win_history <= history_next[6:0];
-          if (!(vc_hi_sync || vc_lo_sync))   rail_count <= 4'd0;
+          if (!(vc_hi_sync || vc_lo_sync))      rail_count <= 4'd0;
           else if (rail_count != RAIL_DEBOUNCE) rail_count <= rail_count + 4'd1;
 
           if (window_misses >= LOSS_COUNT) begin

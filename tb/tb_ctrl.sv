@@ -1092,12 +1092,15 @@ module tb_ctrl;
     cleared   = !lock && hold;
     vc_before = model.vc_v;
     #(stop_ns * 1000.0);
+    source.start();
+    release_ps = $realtime;
+    // the pump brings vc up to date on the first edge back
+    @(posedge ref_clk);
+    #1;
     vc_during = model.vc_v;
     check({name, " held"}, cleared && vc_during - vc_before < 0.01 && vc_before - vc_during < 0.01,
           $sformatf("lock %b hold %b on the gap, vc %0.3f to %0.3f V over the stop", lock, hold, vc_before,
                     vc_during));
-    source.start();
-    release_ps = $realtime;
     repeat (LOSS_CYCLES) @(posedge clk_div);
     wait_lock(limit_us, lock_us);
     reg_read(ADDR_EVENTS, events);
