@@ -7,7 +7,7 @@ comb bench: duty cycle and period spread, line held at one period plus offset
 .param offset = 0
 .include benches/refclk.inc
 .include circuits/vcdl.spice
-.include benches/taploads.inc
+.include benches/tapbuffers.inc
 
 * The default sparse solver is used, because KLU loses DC points at the slow
 * corner with mismatch. With noopiter and the start vc of the loop below, KLU
@@ -54,7 +54,7 @@ XCl outp outn cap_cmim w=6.3u l=6.3u
 
 Xload tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
-+ vbn vdd vdd_lo 0 taploads
++ vbn vdd vdd_lo 0 tapbuffers
 
 .control
 set num_threads=1
@@ -69,8 +69,8 @@ save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
 * leaves tap 8. The DC point is found at the start vc of the table below,
 * which holds the line at edge 3 in the bench without mismatch. Edge 1
 * leaves the DC point 17 to 35 ps long and is never used. Edge 2 is still
-* long by dc_excess against edge 4 (0.25 to 0.63 ps, and from edge 3 on the
-* line drifts by under 0.07 ps a cycle), so it only probes. Within 0.3 ps
+* long by dc_excess against edge 4 (0.26 to 0.63 ps, and from edge 3 on the
+* line drifts by up to 0.08 ps a cycle), so it only probes. Within 0.3 ps
 * once dc_excess is taken off, edge 3 is measured at the same vc. Otherwise
 * vc takes a Newton step (guessed gain) or a secant step (two edges in one
 * band), and the edge measured next is the second to enter tap 0 after the
@@ -91,41 +91,41 @@ save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
 * offset 0. The relative line gain (dD/dvc)/D follows from vc_per_ps.
 * overshoot and tau_over shape each vc step, as below.
 let code = 1
-let vc0 = 0.05542
-let vc_per_ps = 0.002026
-let dc_excess = 0.25e-12
+let vc0 = 0.05424
+let vc_per_ps = 0.002018
+let dc_excess = 0.26e-12
 let overshoot = 0.75
 let tau_over = 0.27e-9
 if tref > 1.1e-9
   let code = 5
-  let vc0 = -0.01835
-  let vc_per_ps = 0.001512
+  let vc0 = -0.01909
+  let vc_per_ps = 0.001510
   let dc_excess = 0.57e-12
 end
 if vsupply < 2.45
   let code = 0
-  let vc0 = -0.22995
-  let vc_per_ps = 0.002158
+  let vc0 = -0.23151
+  let vc_per_ps = 0.002155
   let dc_excess = 0.63e-12
   let overshoot = 1.2
   let tau_over = 0.3e-9
   if tref > 1.1e-9
     let code = 2
-    let vc0 = -0.02373
-    let vc_per_ps = 0.001921
+    let vc0 = -0.02486
+    let vc_per_ps = 0.001918
     let dc_excess = 0.49e-12
   end
 end
 if vsupply > 2.55
   let code = 4
-  let vc0 = 0.01559
-  let vc_per_ps = 0.001607
-  let dc_excess = 0.40e-12
+  let vc0 = 0.01476
+  let vc_per_ps = 0.001606
+  let dc_excess = 0.41e-12
   if tref > 1.1e-9
     let code = 7
-    let vc0 = 0.15046
-    let vc_per_ps = 0.001498
-    let dc_excess = 0.33e-12
+    let vc0 = 0.14992
+    let vc_per_ps = 0.001496
+    let dc_excess = 0.34e-12
   end
 end
 let vc = vc0 + vc_per_ps*offset_s*1e12
@@ -163,6 +163,18 @@ let dline = 0
 while phase < 6
   let phase = phase + 1
 
+  * ---- the pause just made ----
+  * ngspice ignores a stop at or before the present with a warning alone, and a
+  * missed stop lets the transient run on to its end, after which every search
+  * below would find edges of a line it no longer holds. So each pause is
+  * checked where it happened (stop times carry six digits, 0.05 ps at 16 ns).
+  let tnow = time[length(time) - 1]
+  if abs(tnow - tpause) > 1e-12
+    echo "comb: the transient ran to $&tnow s past its pause at $&tpause s"
+    let bad = bad + 1
+    break
+  end
+
   * ---- this phase's edge at tap 0 and tap 8 ----
   * Tap 8 is searched from half a period after tap 0, past the edge before.
   let d0 = v(tap0p) - v(tap0n)
@@ -171,7 +183,6 @@ while phase < 6
   let ta = -1
   meas tran ta when d0=0 rise=1 from=$&tfrom
   let tsearch = ta + 0.5*target
-  let tnow = time[length(time) - 1]
   let d8low = 1
   meas tran d8low min d8 from=$&tsearch
   let d8end = d8[length(d8) - 1]
@@ -182,98 +193,98 @@ while phase < 6
       break
     end
     let waits = waits + 1
-    let tpause = tnow + 15e-12
-    stop when time = $&tpause
-    resume
     let phase = phase - 1
-    continue
-  end
-  let tb = -1
-  meas tran tb when d8=0 rise=1 from=$&tsearch
-  let dline = tb - ta
-  if ta < tfrom | dline < 0.5*target | dline > 1.5*target
-    echo "comb: edge $&edge lost"
-    let bad = bad + 1
-    break
-  end
-  let lead = ta - tfrom
-  let dps = dline*1e12
-  echo "comb: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
-  if edge = 2
-    let dline = dline - dc_excess
-  end
-  let err = dline - target
-  if edge > 2 & abs(err) < tolerance
-    let done = 1
-    break
-  end
-
-  * ---- edge 2 close enough: edge 3 is measured at the same vc ----
-  if edge = 2 & abs(err) < 0.3e-12
-    let edge = 3
-    let waits = 0
-    let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-    stop when time = $&tpause
-    resume
-    continue
-  end
-
-  * ---- next vc: Newton, secant within one band, or a band step ----
-  * Two edges under 3 ps apart give a noisy slope, so they enter no secant.
-  let gain = gain_guess*dline
-  if paired > 0 & abs(dline - d_last) > 3e-12
-    let gain = (dline - d_last)/(vc - vc_last)
-  end
-  let vc_next = vc - err/gain
-  let vc_last = vc
-  let d_last = dline
-  let paired = paired + 1
-  let later = 2
-  if abs(vc_next) > 0.35
-    let shift = floor(vc_next/band_vc + 0.5)
-    if code + shift < 0
-      let shift = -code
-    end
-    if code + shift > 7
-      let shift = 7 - code
-    end
-    if shift = 0 & abs(vc_next) > 0.4
-      echo "comb: vc $&vc_next needed in the end band $&code"
+    let tpause = tnow + 15e-12
+  else
+    let tb = -1
+    meas tran tb when d8=0 rise=1 from=$&tsearch
+    let dline = tb - ta
+    if ta < tfrom | dline < 0.5*target | dline > 1.5*target
+      echo "comb: edge $&edge lost"
       let bad = bad + 1
       break
     end
-    if shift <> 0
-      let code = code + shift
-      let vc_next = vc_next - band_vc*shift
-      let paired = 0
-      let later = 3
+    let lead = ta - tfrom
+    let dps = dline*1e12
+    echo "comb: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
+    if edge = 2
+      let dline = dline - dc_excess
     end
+    let err = dline - target
+    if edge > 2 & abs(err) < tolerance
+      let done = 1
+      break
+    end
+
+    if edge = 2 & abs(err) < 0.3e-12
+      * ---- edge 2 close enough: edge 3 is measured at the same vc ----
+      let later = 1
+    else
+      * ---- next vc: Newton, secant within one band, or a band step ----
+      * Two edges under 3 ps apart give a noisy slope, so they enter no secant.
+      let gain = gain_guess*dline
+      if paired > 0 & abs(dline - d_last) > 3e-12
+        let gain = (dline - d_last)/(vc - vc_last)
+      end
+      let vc_next = vc - err/gain
+      let vc_last = vc
+      let d_last = dline
+      let paired = paired + 1
+      let later = 2
+      if abs(vc_next) > 0.35
+        let shift = floor(vc_next/band_vc + 0.5)
+        if code + shift < 0
+          let shift = -code
+        end
+        if code + shift > 7
+          let shift = 7 - code
+        end
+        if shift = 0 & abs(vc_next) > 0.4
+          echo "comb: vc $&vc_next needed in the end band $&code"
+          let bad = bad + 1
+          break
+        end
+        if shift <> 0
+          let code = code + shift
+          let vc_next = vc_next - band_vc*shift
+          let paired = 0
+          let later = 3
+        end
+      end
+
+      * ---- vc with its overshoot, from now ----
+      let vp = 1.2 + vc_next/2
+      let vn = 1.2 - vc_next/2
+      let vp_over = vp + overshoot*(vc_next - vc)/2
+      let vn_over = vn - overshoot*(vc_next - vc)/2
+      let vc = vc_next
+      let b0 = (code % 2)*vlogic
+      let b1 = (floor(code/2) % 2)*vlogic
+      let b2 = (floor(code/4) % 2)*vlogic
+      alter vb0 dc = $&b0
+      alter vb1 dc = $&b1
+      alter vb2 dc = $&b2
+      alter @vvcp[exp] = [ $&vp_over $&vp $&tnow $&tau_over 1 1e-9 ]
+      alter @vvcn[exp] = [ $&vn_over $&vn $&tnow $&tau_over 1 1e-9 ]
+    end
+
+    * ---- next edge: the one after, or two (three after a band step) on ----
+    let edge = edge + later
+    let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
+    if tpause > tlimit - tref
+      echo "comb: no time left for edge $&edge"
+      let bad = bad + 1
+      break
+    end
+    let waits = 0
   end
 
-  * ---- vc with its overshoot, from now ----
-  let vp = 1.2 + vc_next/2
-  let vn = 1.2 - vc_next/2
-  let vp_over = vp + overshoot*(vc_next - vc)/2
-  let vn_over = vn - overshoot*(vc_next - vc)/2
-  let vc = vc_next
-  let b0 = (code % 2)*vlogic
-  let b1 = (floor(code/2) % 2)*vlogic
-  let b2 = (floor(code/4) % 2)*vlogic
-  alter vb0 dc = $&b0
-  alter vb1 dc = $&b1
-  alter vb2 dc = $&b2
-  alter @vvcp[exp] = [ $&vp_over $&vp $&tnow $&tau_over 1 1e-9 ]
-  alter @vvcn[exp] = [ $&vn_over $&vn $&tnow $&tau_over 1 1e-9 ]
-
-  * ---- next edge, two (three after a band step) reference cycles on ----
-  let edge = edge + later
-  let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-  if tpause > tlimit - tref
-    echo "comb: no time left for edge $&edge"
+  * ---- on to the next pause ----
+  if tpause < tnow + tstep
+    echo "comb: pause at $&tpause s asked for at $&tnow s"
     let bad = bad + 1
     break
   end
-  let waits = 0
   stop when time = $&tpause
   resume
 end
@@ -474,8 +485,10 @@ echo "comb_idd_ma = $&comb_idd_ma"
 echo "outbuf_idd_ma = $&outbuf_idd_ma"
 echo "idd_ma = $&idd_ma"
 
-* CPU seconds of the run, after its parse
+* CPU seconds of the run after its parse, and wall seconds with it
 rusage time
+rusage elapsed
+rusage traniter
 .endc
 
 .end

@@ -4,8 +4,11 @@
 * The comb and ripple benches load the taps with the sampler's input buffers
 * only. What sits behind a buffer (converter stand-ins, phase path converters,
 * off drivers) reaches the tap only through the buffer pair's base-collector
-* capacitance and moved no tap step by more than 0.04 ps, so it is left out
-* for the run's cost. The line bench keeps the full load (taploads.inc).
+* capacitance, so it is left out for the run's cost. Against taploads.inc the
+* comb bench (tt, 1 GHz, -8 and +8 ps, no mismatch) printed tap steps at most
+* 0.10 ps apart, nearly all of it the loop holding the line up to 0.11 ps
+* differently, and 0.01 ps apart once both are taken to the same line delay.
+* The line bench keeps the full load (taploads.inc).
 
 .include ../circuits/samp.spice
 
