@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * tapbuffers.inc : sampler input buffers alone on every tap
 * ---------------------------------------------------------------------------
-* The comb and ripple benches load the taps with the sampler's input buffers
+* The comb bench loads the taps with the sampler's input buffers
 * only. What sits behind a buffer (converter stand-ins, phase path converters,
 * off drivers) reaches the tap only through the buffer pair's base-collector
 * capacitance, so it is left out for the run's cost. Against taploads.inc the
