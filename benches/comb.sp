@@ -39,6 +39,9 @@ Vb0  band0 0 dc 0
 Vb1  band1 0 dc 0
 Vb2  band2 0 dc 0
 
+* pause counter, read by the stop conditions
+Varm arm   0 dc 1
+
 Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
 + vcp vcn band0 band1 band2 vbn vdd 0 vcdl
@@ -60,7 +63,7 @@ Xload tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 set num_threads=1
 save v(tap0p) v(tap0n) v(tap1p) v(tap1n) v(tap2p) v(tap2n) v(tap3p) v(tap3n)
 + v(tap4p) v(tap4n) v(tap5p) v(tap5n) v(tap6p) v(tap6n) v(tap7p) v(tap7n)
-+ v(tap8p) v(tap8n) v(outp) v(outn) vddc#branch vddb#branch
++ v(tap8p) v(tap8n) v(outp) v(outn) vddc#branch vddb#branch v(arm)
 
 * ============================================================================
 * Ideal loop
@@ -147,9 +150,17 @@ let lead = 0.02e-9 + target/8
 let tstep = 5e-12
 let tlimit = ref_td_s + 16*tref
 
+* A stop "when time = t" fires only within 3 ulps of t, and a breakpoint
+* reached through the halved steps before it can land 5 ulps short (a pause
+* asked for at 5.90798 ns after one at 5.74048 ns), so that stop never fires
+* and the transient runs on to its end. Each pause is therefore "time ge t",
+* tied to its own value of varm so that the stops before it stay quiet.
 let edge = 2
 let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-stop when time = $&tpause
+let pause_id = 1
+let arm_lo = pause_id - 0.5
+let arm_hi = pause_id + 0.5
+stop when time ge $&tpause when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
 tran $&tstep $&tlimit 0 $&tstep
 
 let paired = 0
@@ -164,13 +175,13 @@ while phase < 6
   let phase = phase + 1
 
   * ---- the pause just made ----
-  * ngspice ignores a stop at or before the present with a warning alone, and a
-  * missed stop lets the transient run on to its end, after which every search
-  * below would find edges of a line it no longer holds. So each pause is
-  * checked where it happened (stop times carry six digits, 0.05 ps at 16 ns).
+  * A transient that ran past its pause would leave every search below on
+  * edges of a line it no longer holds. Stop times carry six digits (0.05 ps
+  * at 16 ns), and the first point past a breakpoint missed by a few ulps
+  * can come up to a step later.
   let tnow = time[length(time) - 1]
-  if abs(tnow - tpause) > 1e-12
-    echo "comb: the transient ran to $&tnow s past its pause at $&tpause s"
+  if tnow < tpause - 0.1e-12 | tnow > tpause + tstep
+    echo "comb: the transient stopped at $&tnow s, not at its pause at $&tpause s"
     let bad = bad + 1
     break
   end
@@ -285,7 +296,11 @@ while phase < 6
     let bad = bad + 1
     break
   end
-  stop when time = $&tpause
+  let pause_id = pause_id + 1
+  let arm_lo = pause_id - 0.5
+  let arm_hi = pause_id + 0.5
+  alter varm dc = $&pause_id
+  stop when time ge $&tpause when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
   resume
 end
 if done = 0
@@ -297,7 +312,11 @@ end
 let tend = ta + tref + 0.18e-9
 let tnow = time[length(time) - 1]
 if done > 0 & tnow < tend
-  stop when time = $&tend
+  let pause_id = pause_id + 1
+  let arm_lo = pause_id - 0.5
+  let arm_hi = pause_id + 0.5
+  alter varm dc = $&pause_id
+  stop when time ge $&tend when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
   resume
 end
 let dline_err = dline - target
@@ -485,9 +504,8 @@ echo "comb_idd_ma = $&comb_idd_ma"
 echo "outbuf_idd_ma = $&outbuf_idd_ma"
 echo "idd_ma = $&idd_ma"
 
-* CPU seconds of the run after its parse, and wall seconds with it
+* CPU seconds of the run, after its parse
 rusage time
-rusage elapsed
 rusage traniter
 .endc
 
