@@ -150,11 +150,11 @@ let lead = 0.02e-9 + target/8
 let tstep = 5e-12
 let tlimit = ref_td_s + 16*tref
 
-* A stop "when time = t" fires only within 3 ulps of t, and a breakpoint
-* reached through the halved steps before it can land 5 ulps short (a pause
-* asked for at 5.90798 ns after one at 5.74048 ns), so that stop never fires
-* and the transient runs on to its end. Each pause is therefore "time ge t",
-* tied to its own value of varm so that the stops before it stay quiet.
+* A stop "when time = t" fires only within 3 ulps of t, and the transient can
+* reach the stop's breakpoint further off (5 ulps short for a pause at
+* 5.90798 ns after one at 5.74048 ns), so that stop never fires and the
+* transient runs on to its end. Each pause is therefore "time ge t", tied to
+* its own value of varm so that the stops before it stay quiet.
 let edge = 2
 let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
 let pause_id = 1
