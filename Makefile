@@ -6,7 +6,7 @@ CONFIG ?= signoff/leodll.toml
 BENCH  ?= loop
 CORNER ?= tt
 
-.PHONY: sim lock test unit signoff ideal crossings tuning model-lock comb ripple step
+.PHONY: sim lock test unit signoff ideal crossings tuning model-lock comb ripple step comb-seed
 
 # one bench at one corner
 sim:
@@ -14,8 +14,8 @@ sim:
 
 # typical-corner lock of the whole transistor loop, with its plot
 lock:
-	signoff sim $(CONFIG) loop --corner tt --at fref=1e9
-	python3 doc/plots/lock_plot.py $(firstword $(wildcard build/signoff/leodll.sim.loop/spec/loop/tt*/loop.data)) \
+	signoff sim $(CONFIG) loop --corner tt --at fref=1e9 --out build/lock
+	python3 doc/plots/lock_plot.py $$(ls build/lock/spec/loop/tt*/loop.data | head -n 1) \
 	  doc/plots/lock_tt.png --period 1e-9 --title "loop bench, tt, 1 GHz (make lock)"
 
 # behavioural loop
@@ -57,6 +57,12 @@ model-lock:
 	python3 doc/plots/model_lock_plot.py build/model_tt/trace.log doc/plots/model_lock_tt.png \
 	  --title "model fitted at tt, lock from reset at 750 MHz (make model-lock)"
 
-# long benches kept out of CI for their time: every corner, condition and sample
+# one long bench of CI on its own: every corner, condition and sample
 comb ripple step:
-	signoff sim benches/sweeps.toml $@ -j 8 --out build/sweeps/$@
+	signoff sim $(CONFIG) $@ -j 8 --out build/sweeps/$@
+
+# the comb bench's worst condition with another draw of mismatch samples
+SEED ?= 2
+comb-seed:
+	signoff sim $(CONFIG) comb --corner slow --at fref=1e9 --at offset=-8e-12 --seed $(SEED) -j 8 \
+	  --out build/sweeps/comb_seed$(SEED)

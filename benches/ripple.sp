@@ -40,6 +40,9 @@ Vb0  band0 0 dc 0
 Vb1  band1 0 dc 0
 Vb2  band2 0 dc 0
 
+* pause counter, read by the stop conditions
+Varm arm   0 dc 1
+
 Xline rxp rxn tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 + tap5p tap5n tap6p tap6n tap7p tap7n tap8p tap8n tap9p tap9n
 + vcp vcn band0 band1 band2 vbn vdd 0 vcdl
@@ -59,7 +62,7 @@ Xload tap0p tap0n tap1p tap1n tap2p tap2n tap3p tap3n tap4p tap4n
 
 .control
 set num_threads=1
-save v(tap0p) v(tap0n) v(tap8p) v(tap8n) v(outp) v(outn) v(vdd)
+save v(tap0p) v(tap0n) v(tap8p) v(tap8n) v(outp) v(outn) v(vdd) v(arm)
 
 * ============================================================================
 * Ideal loop, as in the comb bench
@@ -145,9 +148,17 @@ let lead = 0.02e-9 + target/8
 let tstep = 5e-12
 let tlimit = ref_td_s + 16*tref + 0.8/rip_f + 3e-9
 
+* A stop "when time = t" fires only within 3 ulps of t, and the transient can
+* reach the stop's breakpoint further off (5 ulps short for a pause at
+* 5.90798 ns after one at 5.74048 ns), so that stop never fires and the
+* transient runs on to its end. Each pause is therefore "time ge t", tied to
+* its own value of varm so that the stops before it stay quiet.
 let edge = 2
 let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-stop when time = $&tpause
+let pause_id = 1
+let arm_lo = pause_id - 0.5
+let arm_hi = pause_id + 0.5
+stop when time ge $&tpause when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
 tran $&tstep $&tlimit 0 $&tstep
 
 let paired = 0
@@ -161,6 +172,18 @@ let dline = 0
 while phase < 6
   let phase = phase + 1
 
+  * ---- the pause just made ----
+  * A transient that ran past its pause would leave every search below on
+  * edges of a line it no longer holds. Stop times carry six digits (0.05 ps
+  * at 16 ns), and the first point past a breakpoint missed by a few ulps
+  * can come up to a step later.
+  let tnow = time[length(time) - 1]
+  if tnow < tpause - 0.1e-12 | tnow > tpause + tstep
+    echo "ripple: the transient stopped at $&tnow s, not at its pause at $&tpause s"
+    let bad = bad + 1
+    break
+  end
+
   * ---- this phase's edge at tap 0 and tap 8 ----
   * Tap 8 is searched from half a period after tap 0, past the edge before.
   let d0 = v(tap0p) - v(tap0n)
@@ -169,7 +192,6 @@ while phase < 6
   let ta = -1
   meas tran ta when d0=0 rise=1 from=$&tfrom
   let tsearch = ta + 0.5*target
-  let tnow = time[length(time) - 1]
   let d8low = 1
   meas tran d8low min d8 from=$&tsearch
   let d8end = d8[length(d8) - 1]
@@ -180,99 +202,103 @@ while phase < 6
       break
     end
     let waits = waits + 1
-    let tpause = tnow + 15e-12
-    stop when time = $&tpause
-    resume
     let phase = phase - 1
-    continue
-  end
-  let tb = -1
-  meas tran tb when d8=0 rise=1 from=$&tsearch
-  let dline = tb - ta
-  if ta < tfrom | dline < 0.5*target | dline > 1.5*target
-    echo "ripple: edge $&edge lost"
-    let bad = bad + 1
-    break
-  end
-  let lead = ta - tfrom
-  let dps = dline*1e12
-  echo "ripple: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
-  if edge = 2
-    let dline = dline - dc_excess
-  end
-  let err = dline - target
-  if edge > 2 & abs(err) < tolerance
-    let done = 1
-    break
-  end
-
-  * ---- edge 2 close enough: edge 3 is measured at the same vc ----
-  if edge = 2 & abs(err) < 0.3e-12
-    let edge = 3
-    let waits = 0
-    let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-    stop when time = $&tpause
-    resume
-    continue
-  end
-
-  * ---- next vc: Newton, secant within one band, or a band step ----
-  * Two edges under 3 ps apart give a noisy slope, so they enter no secant.
-  let gain = gain_guess*dline
-  if paired > 0 & abs(dline - d_last) > 3e-12
-    let gain = (dline - d_last)/(vc - vc_last)
-  end
-  let vc_next = vc - err/gain
-  let vc_last = vc
-  let d_last = dline
-  let paired = paired + 1
-  let later = 2
-  if abs(vc_next) > 0.35
-    let shift = floor(vc_next/band_vc + 0.5)
-    if code + shift < 0
-      let shift = -code
-    end
-    if code + shift > 7
-      let shift = 7 - code
-    end
-    if shift = 0 & abs(vc_next) > 0.4
-      echo "ripple: vc $&vc_next needed in the end band $&code"
+    let tpause = tnow + 15e-12
+  else
+    let tb = -1
+    meas tran tb when d8=0 rise=1 from=$&tsearch
+    let dline = tb - ta
+    if ta < tfrom | dline < 0.5*target | dline > 1.5*target
+      echo "ripple: edge $&edge lost"
       let bad = bad + 1
       break
     end
-    if shift <> 0
-      let code = code + shift
-      let vc_next = vc_next - band_vc*shift
-      let paired = 0
-      let later = 3
+    let lead = ta - tfrom
+    let dps = dline*1e12
+    echo "ripple: phase $&phase edge $&edge band $&code vc $&vc dline $&dps ps"
+    if edge = 2
+      let dline = dline - dc_excess
     end
+    let err = dline - target
+    if edge > 2 & abs(err) < tolerance
+      let done = 1
+      break
+    end
+
+    if edge = 2 & abs(err) < 0.3e-12
+      * ---- edge 2 close enough: edge 3 is measured at the same vc ----
+      let later = 1
+    else
+      * ---- next vc: Newton, secant within one band, or a band step ----
+      * Two edges under 3 ps apart give a noisy slope, so they enter no secant.
+      let gain = gain_guess*dline
+      if paired > 0 & abs(dline - d_last) > 3e-12
+        let gain = (dline - d_last)/(vc - vc_last)
+      end
+      let vc_next = vc - err/gain
+      let vc_last = vc
+      let d_last = dline
+      let paired = paired + 1
+      let later = 2
+      if abs(vc_next) > 0.35
+        let shift = floor(vc_next/band_vc + 0.5)
+        if code + shift < 0
+          let shift = -code
+        end
+        if code + shift > 7
+          let shift = 7 - code
+        end
+        if shift = 0 & abs(vc_next) > 0.4
+          echo "ripple: vc $&vc_next needed in the end band $&code"
+          let bad = bad + 1
+          break
+        end
+        if shift <> 0
+          let code = code + shift
+          let vc_next = vc_next - band_vc*shift
+          let paired = 0
+          let later = 3
+        end
+      end
+
+      * ---- vc with its overshoot, from now ----
+      let vp = 1.2 + vc_next/2
+      let vn = 1.2 - vc_next/2
+      let vp_over = vp + overshoot*(vc_next - vc)/2
+      let vn_over = vn - overshoot*(vc_next - vc)/2
+      let vc = vc_next
+      let b0 = (code % 2)*vlogic
+      let b1 = (floor(code/2) % 2)*vlogic
+      let b2 = (floor(code/4) % 2)*vlogic
+      alter vb0 dc = $&b0
+      alter vb1 dc = $&b1
+      alter vb2 dc = $&b2
+      alter @vvcp[exp] = [ $&vp_over $&vp $&tnow $&tau_over 1 1e-9 ]
+      alter @vvcn[exp] = [ $&vn_over $&vn $&tnow $&tau_over 1 1e-9 ]
+    end
+
+    * ---- next edge: the one after, or two (three after a band step) on ----
+    let edge = edge + later
+    let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
+    if tpause > tlimit - tref
+      echo "ripple: no time left for edge $&edge"
+      let bad = bad + 1
+      break
+    end
+    let waits = 0
   end
 
-  * ---- vc with its overshoot, from now ----
-  let vp = 1.2 + vc_next/2
-  let vn = 1.2 - vc_next/2
-  let vp_over = vp + overshoot*(vc_next - vc)/2
-  let vn_over = vn - overshoot*(vc_next - vc)/2
-  let vc = vc_next
-  let b0 = (code % 2)*vlogic
-  let b1 = (floor(code/2) % 2)*vlogic
-  let b2 = (floor(code/4) % 2)*vlogic
-  alter vb0 dc = $&b0
-  alter vb1 dc = $&b1
-  alter vb2 dc = $&b2
-  alter @vvcp[exp] = [ $&vp_over $&vp $&tnow $&tau_over 1 1e-9 ]
-  alter @vvcn[exp] = [ $&vn_over $&vn $&tnow $&tau_over 1 1e-9 ]
-
-  * ---- next edge, two (three after a band step) reference cycles on ----
-  let edge = edge + later
-  let tpause = ref_td_s + lead + (edge - 1)*tref + target + 20e-12
-  if tpause > tlimit - tref
-    echo "ripple: no time left for edge $&edge"
+  * ---- on to the next pause ----
+  if tpause < tnow + tstep
+    echo "ripple: pause at $&tpause s asked for at $&tnow s"
     let bad = bad + 1
     break
   end
-  let waits = 0
-  stop when time = $&tpause
+  let pause_id = pause_id + 1
+  let arm_lo = pause_id - 0.5
+  let arm_hi = pause_id + 0.5
+  alter varm dc = $&pause_id
+  stop when time ge $&tpause when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
   resume
 end
 if done = 0
@@ -297,9 +323,17 @@ let tfinish = ton + 0.8/rip_f
 
 * stop once the first edge past the window is in
 let tpause = tfinish + 0.5*tref
-stop when time = $&tpause
+let pause_id = pause_id + 1
+let arm_lo = pause_id - 0.5
+let arm_hi = pause_id + 0.5
+alter varm dc = $&pause_id
+stop when time ge $&tpause when v(arm) gt $&arm_lo when v(arm) lt $&arm_hi
 resume
 let tstop = time[length(time) - 1]
+if tstop < tpause - 0.1e-12 | tstop > tpause + tstep
+  echo "ripple: the transient stopped at $&tstop s, not at its pause at $&tpause s"
+  let bad = bad + 1
+end
 let sim_ns = tstop*1e9
 rusage time
 

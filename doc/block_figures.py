@@ -25,6 +25,8 @@ FIGURES = {
     "sampload": ["samp_load_ps", "idd_ma_on", "idd_ma_off"],
     "logic": ["failures"],
     "logic_reset": ["reset_unknown"],
+    "ripple": ["period_pp_ps", "period_min_ps", "period_max_ps", "ripple_mv_pp", "dline_err_ps"],
+    "vcmon": ["vc_hi_set_mv", "vc_lo_set_mv", "vc_hi_hyst_mv", "vc_lo_hyst_mv", "filter_na", "idd_ma"],
     "bias": ["start_us", "i_unit_ua", "unit_drop_err_pct", "vcm_err_mv", "vpre_lo_err_mv", "vpre_hi_err_mv", "idd_ma"],
 }
 LINE = re.compile(r"^([a-z_0-9]+) = (\S+)\s*$")

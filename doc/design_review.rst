@@ -45,7 +45,7 @@ against the budgets.
      - high
      - δ_pk ≤ 0.4 ps, so a delay sensitivity ≤ 0.3; tails, band gates and V_cm referred to vss.
      - ripple row at 750 MHz and 1 GHz, every corner
-     - met by hand: 0.49 to 3.42 ps at every corner, 750 MHz and 1 GHz with the first deck, and 0.94 ps at tt and 3.57 ps at slow at 1 GHz with the shorter deck of this release (ripple bench, kept out of CI for its 8 to 10 minutes a run; ripple in signoff/pending until CI judges it)
+     - met: 0.18 to 3.54 ps at every corner, 750 MHz and 1 GHz (ripple bench over 0.2 to 0.8 of the ripple period, `signoff sim signoff/leodll.toml ripple --corner C`); the bench is in CI
    * - R4
      - A PFD of kit flip-flops has 0.55 ns of reset overlap (11 ps of static phase error at 2 % mismatch), and
        at 1 GHz slow its blind window swallows fb edges from V_min.
@@ -269,8 +269,10 @@ also listed in signoff/pending.
        at slow, 1 GHz, −8 ps (mean and 3σ of 20 samples).
      - high
      - Unit-instance arrays on every device that sees a slow edge, faster tap edges, the AND re-balanced.
-     - comb bench: duty_mismatch, period_spread_mismatch at every corner
-     - open: not built; duty_mismatch and period_spread_mismatch in signoff/pending
+     - comb bench: duty_mismatch, period_spread_mismatch at every corner, in CI
+     - open after three recorded attempts (unit splits of the cell and AND, the buffer split with bleeds, the
+       sampler's buffers as tap buffers): 38.08 to 59.15 % and 38.93 ps at slow (comb bench, every corner,
+       `signoff sim benches/sweeps.toml comb --corner slow -j 4` on 50301ff); both rows in signoff/pending
    * - V2
      - The loop's DC start had more than one solution, and the first solver setting failed at most points.
      - high
@@ -321,27 +323,34 @@ also listed in signoff/pending.
      - Register writes bypass the sequence; a forced trim of code 0 gives ε = 0.031 with lock flagged.
      - high
      - An override mode whose writes act through a restart; forced paths keep their checks.
-     - logic bench cases
-     - open: not built (review_V6 in signoff/pending)
+     - logic bench cases forced_b7_1000MHz, forced_b0_750MHz, forced_trim0, forced_trim12, acq_timeout
+     - mended: writes to the force registers restart the sequence and take effect in its reset state; a forced
+       band keeps its end checks and stops with oob set where they fail; a forced trim still runs the count and
+       flags a code that puts ε outside 0.04 to 0.1 (ε 0.0311 flagged at code 0); an acquisition timeout sets a
+       flag; the model checks ε and vc at every cycle in the window (logic bench, `bash tb/run_logic.sh bench`,
+       398 checks passed)
    * - V7
      - Nothing senses the control: after a 10 % step in lock the loop sits near the band's end; a stopped
        reference rails vc.
      - high
      - vcmon and a re-search; the pump held on the first missing reference edge.
-     - vcmon bench; logic bench cases
-     - open: not built (logic_ctrl and review_V7 in signoff/pending)
+     - vcmon bench; logic bench cases drift_up_band_step, drift_down_band_step, ref_gap_short, ref_gap_long
+     - in part: vcmon is built (trips at 293 to 309 mV with 31 to 37 mV of hysteresis and no measurable filter
+       current, vcmon bench at tt, slow and fast), and the logic steps one band on it and holds the pump on a
+       missing reference edge around the model; vcmon is not yet in the transistor top level (review_V7)
    * - V8
      - oob drops for about 6 ns after the reference first arrives.
      - low
      - Reset value 1.
-     - logic bench case
-     - open: not built (review_V8)
+     - logic bench case oob_from_reset
+     - mended: ref_lost_q resets to 1, so oob stays high until a band is found (logic bench)
    * - V9
      - The approach overshoots the line's clamp.
      - medium
      - Slow the ramp near its end or stop it early by its latency.
-     - logic bench case
-     - open: not built (review_V9)
+     - logic bench case approach_top_565MHz (C_f 4 pF, about 0.13 V a clk_div cycle)
+     - in part: the approach ends on vc_hi, which also cuts appr at once (logic bench); at C_f 2.8 pF an
+       excursion to 0.453 V remains, from the end of the calibration count on I_cal (review_V9)
    * - V10
      - Converter and PFD path mismatch: σ 7.7 ps at tt.
      - high
@@ -353,7 +362,10 @@ also listed in signoff/pending.
      - high
      - Every row's bench in CI, made cheaper instead.
      - `.ci/run` on a clean clone
-     - in part: the step bench is in CI; comb and ripple are still make targets (signoff/pending)
+     - mended: the step, comb and ripple benches are in signoff/leodll.toml; the comb bench costs 16 to 20 s a
+       run with the sampler's input buffers as its tap loads and a start table that needs no correction, and
+       the ripple bench 182 to 253 s a run over 0.2 to 0.8 of the ripple period ("leodll design failures",
+       section 22)
    * - V12
      - static_phase at slow, 1 GHz, met once, was listed again when its start lost its DC point.
      - high
@@ -365,26 +377,31 @@ also listed in signoff/pending.
      - A re-search that can only return the same band loops forever.
      - medium
      - Step one band toward the flag only where that band exists; compare vcp − vcn differentially.
-     - logic bench case; vcmon bench
-     - open: not built (review_V13)
+     - logic bench cases drift_down_band0_refused, drift_up_then_back; vcmon bench
+     - mended in the logic: a step at band 0 or 7, under override or straight back into the band just left is
+       refused, lock is kept and a status bit set; vcmon compares vcp − vcn differentially (common-mode shift
+       under 0.2 mV at ±30 mV, vcmon bench)
    * - V14
      - No pump hold for a short reference stop.
      - high
      - A fast missing-edge detector holds the pump and clears lock.
-     - refdet bench; logic bench case
-     - open: not built (review_V14)
+     - refdet bench; logic bench cases ref_gap_short, ref_gap_long
+     - in part: ctrl holds the pump and clears lock on ref_gap at once, around the model's 2.6 ns gap detector
+       (logic bench); the transistor detector is not built (review_V14)
    * - V15
      - A per-stage budget of 1.2 ps misses the duty row.
      - high
      - The budget is the whole edge's: about 0.5 to 0.65 ps a stage.
      - comb bench in CI
-     - open, with V1
+     - open, with V1: the comb bench now judges the whole edge in CI at every corner
    * - V16
      - Power-up does not wait for the bias.
      - medium
      - bias_ok gates the internal reset of div8 and ctrl.
-     - bias bench; logic_reset
-     - open: not built (review_V16); div8 now has the reset that bias_ok will gate
+     - bias bench; logic_reset; logic bench case bias_late
+     - in part: ctrl's internal reset is rst_n AND bias_ok, and the reset test holds clk_div still in reset
+       (logic_reset, logic bench); the bias_ok comparator and its gate on div8's reset are not built
+       (review_V16)
    * - V17
      - CI can't hold every row within 90 minutes on the plan's run costs.
      - high

@@ -188,12 +188,12 @@ signoff/leodll.toml`, are
 
     make test
 
-One bench at one corner runs with `make sim BENCH=line CORNER=slow`. The longer runs kept out of CI are make
-targets too:
+One bench at one corner runs with `make sim BENCH=line CORNER=slow`. Other runs are make targets too:
 
 | target | what it runs |
 |---|---|
-| `make comb`, `make ripple` | the combiner bench with its mismatch samples and the supply ripple bench at every corner (benches/sweeps.toml) |
+| `make comb`, `make ripple`, `make step` | one long bench of CI on its own, at every corner, condition and sample |
+| `make comb-seed SEED=2` | the comb bench at its worst condition (slow, 1 GHz, −8 ps) with another draw of 20 mismatch samples |
 | `make model-lock` | the model bench at tt and the model's lock from reset at 750 MHz into doc/plots/model_lock_tt.png |
 | `make tuning` | the line bench at three corners and the tuning curves into doc/plots/tuning_*.png |
 | `make crossings` | the short block benches at the crossed corners, recorded in doc/crossings.md |

@@ -95,34 +95,54 @@ The rows not met, with their reasons, are listed in signoff/pending, and the des
 
 ## 5. Logic and registers
 
-The logic (rtl/ctrl.sv) runs on clk_div and synchronises s[9:1], win and ref_ok in two flops each. It resets
-to V_min with the pump held and the PFD disarmed, searches the band in three probes of twelve cycles, checks
-both ends of the band, moves once to the band above where T lies within T/7 of the band's V_max end and the
-band above still reaches T/9 below it (so a later step of T or a drift of the line has room both ways), calibrates ε over a ratiometric span of the tuning curve on the approach and
-calibration legs, presets V_min and arms the PFD, and flags lock after 32 consecutive `win`. A loss of `win`
-in 4 of 8 checks, a failed trim, an acquire timeout of 64 cycles or a register restart returns it to the
-search, and ref_ok low clears lock, holds the pump and sets oob at once.
+The logic (rtl/ctrl.sv) runs on clk_div and synchronises s[9:1], win, ref_ok, ref_gap, vc_hi and vc_lo in two
+flops each. Its internal reset is rst_n and bias_ok together, so no count starts on a bias that is still
+rising. It resets to V_min with the pump held and the PFD disarmed, waits for the reference with oob set,
+searches the band in three probes of twelve cycles, checks both ends of the band, moves once to the band above
+where T lies within T/7 of the band's V_max end and the band above still reaches T/9 below it (so a later step
+of T or a drift of the line has room both ways), calibrates ε over a ratiometric span of the tuning curve on
+the approach and calibration legs, presets V_min and arms the PFD, and flags lock after 32 consecutive `win`.
+The approach ends early where vc_hi rises, and vc_hi also cuts the approach current at once.
 
-Registers are written and read on clk_div through a 3-bit address and 8-bit data port.
+In lock, a vc_hi or vc_lo that stays set for 8 cycles steps the band by one toward it (vc_hi to the longer
+band) and acquires again from V_min with the trim kept. The step is refused, with lock kept and a status bit
+set, at band 0 or 7, under override, or straight back into the band just left, so a band that can only return
+to itself never loops. A loss of `win` in 4 of 8 checks, a failed trim, an acquire timeout of 64 cycles or a
+register restart returns it to the search. ref_gap (a missing reference edge) holds the pump and clears lock
+at once, and a short gap ends in a new acquisition. ref_ok low clears lock, holds the pump and sets oob at
+once, and the reference's return starts a new search.
+
+Registers are written and read on clk_div through a 4-bit address and 8-bit data port. A write to the force
+registers restarts the sequence, and the forced band and trim take effect in its reset state. A forced band
+still runs both end checks and stops with oob set where they fail, until the next register write. A forced
+trim still runs the calibration count and flags a code that puts ε outside 0.04 to 0.1 of the count's own
+code.
 
 | address | bits | access | meaning |
 |---|---|---|---|
 | 0 | 0 | rw | enable (1 after reset); 0 parks the sequencer at V_min with the pump held |
 | 0 | 1 | w | restart: a 1 returns to reset and a new search |
-| 1 | 2:0, 7 | rw | forced band, its enable |
-| 2 | 3:0, 7 | rw | forced trim, its enable (calibration skipped) |
+| 1 | 2:0, 7 | rw | forced band, its enable; a write restarts |
+| 2 | 3:0, 7 | rw | forced trim, its enable; a write restarts |
 | 3 | 2:0 | w | probe that band at V_mid, taken only while enable is 0 |
 | 3 | 7, 6, 2:0 | r | probe done, probe result late, probed band |
 | 4 | 0, 1, 2, 7:4 | r | lock, oob, trim failure, state |
 | 5 | 2:0, 7:4 | r | band and trim in use |
 | 6 | 7:0 | r | ΔN of the last calibration |
 | 7 | 5:0 | r | approach count of the last calibration |
+| 8 | 0 | r, write 1 to clear | acquisition timed out |
+| 8 | 1 | r, write 1 to clear | forced trim outside 0.04 to 0.1 of the count's code |
+| 8 | 2 | r, write 1 to clear | band step refused |
+| 8 | 3 | r, write 1 to clear | band stepped on vc_hi or vc_lo |
+| 8 | 4 | r, write 1 to clear | short reference gap, acquired again |
+| 8 | 5 | r | forced band failed its end checks and stopped (cleared by any write) |
+| 8 | 6, 7 | r | band override active, trim override active |
 
 The logic's own bench (`bash tb/run_logic.sh bench`, around a first-cut model with tt parameters) passes all
-361 of its checks and locks from reset in 1.92 µs at 750 MHz and 1.55 µs at 1 GHz. The reset test in Icarus
-(`bash tb/run_logic.sh reset`) finds no unknown output. A reference that moves past the band's V_max end by
-less than the 25 ps window after lock keeps lock with the line at its rail and an error under the window,
-because nothing senses vc; this is listed in signoff/pending.
+398 of its checks and locks from reset in 1.99 µs at 750 MHz and 1.59 µs at 1 GHz. The reset test in Icarus
+(`bash tb/run_logic.sh reset`) finds no unknown output. The vc monitor, the missing-edge detector and bias_ok
+act so far only in the model: vcmon is built in transistors with its own bench, and the other two are not
+built (signoff/pending).
 
 ## 6. Model, lock and random jitter
 
@@ -221,19 +241,24 @@ at slow and fast), and the detector and pump give 1.11 to 1.14 times the charge 
 The largest difference of the two normalized error sequences over 3/ε cycles was 3.51 % at tt, 2.89 % at
 slow and 3.34 % at fast by hand, against 12.3 to 20.3 % without the two terms (step bench on a copy of the
 configuration, each corner, with the detector before its re-arm change), and 4.15 % at tt with this
-release's detector. The bench is kept out of CI for its time (11 to 17 minutes of CPU a corner).
+release's detector. The bench runs in CI at every corner.
 
 ## 7. Output clock
 
-The comb bench (benches/comb.sp, `make comb`) holds the line at 1/f_ref ± 8 ps with an ideal loop in the bench
-and measures the four output periods of one reference cycle into 60 fF. By hand at the three corners
-(comb bench, no mismatch), the worst duty cycle is 47.52 % and the worst period spread 8.95 ps (slow, 1 GHz,
-−8 ps), against 50 ± 5 % and 20 ps. With 20 mismatch samples the duty spans 44.84 to 57.05 % at tt and 38.12 to 57.43 %
-at slow, and the period spread reaches 26.73 ps at tt and 31.35 ps at slow, so both mismatch rows are missed.
-The kit gives each npn13G2 instance a 10 % sigma on its area whatever its Nx, and the cells and AND gates use
-single instances. The ripple bench (benches/ripple.sp, `make ripple`) gives a period spread of 0.94 ps at tt and
-3.57 ps at slow (1 GHz) over a 10 MHz, 20 mV ripple on the 2.5 V supply with vc held, against 6 ps. These benches are kept
-out of CI for their time and listed in signoff/pending until CI judges them.
+The comb bench (benches/comb.sp) holds the line at 1/f_ref ± 8 ps with an ideal loop in the bench and
+measures the four output periods of one reference cycle into 60 fF, with the sampler's input buffers on the
+taps. Without mismatch the worst duty cycle is 47.53 % and the worst period spread 8.88 ps (slow, 1 GHz,
+−8 ps), against 50 ± 5 % and 20 ps. With 20 mismatch samples the duty spans 42.41 to 57.06 % at tt, 38.08 to
+59.15 % at slow and 43.87 to 55.48 % at fast (mean ± 3σ), and the period spread reaches 31.97, 38.93 and
+27.60 ps (mean + 3σ), so both mismatch rows are missed. The kit gives each npn13G2 instance a 10 % sigma on
+its area whatever its Nx, and the cells and AND gates use single instances. These figures are from
+`signoff sim benches/sweeps.toml comb --corner C -j 4` at each corner on commit 50301ff, the same deck before
+it moved into signoff/leodll.toml, at 16 to 20 s of CPU a run.
+
+The ripple bench (benches/ripple.sp) puts a 10 MHz, 20 mV peak sine on the 2.5 V supply with vc held and takes
+every output period from 0.2 to 0.8 of the ripple period, which holds both supply extremes and the steepest
+slope. The spread is 0.87 and 0.47 ps at tt, 3.54 and 1.20 ps at slow and 0.18 and 1.73 ps at fast (1 GHz and
+750 MHz), against 6 ps. At slow, 1 GHz a whole ripple period gave the same 3.54 ps. Both benches run in CI.
 
 ## 8. Matching
 

@@ -407,7 +407,7 @@ up to 0.39 ps long). KLU found no DC point for 9 of 40 slow mismatch samples, an
 40. The comb rows cost about 120 to 150 CPU minutes and the ripple row 50 to 60, so both stay make targets.
 
 A third attempt at the cost ran on a branch in this session. The comb bench's taps were loaded by the
-sampler's input buffers alone, without the stand-ins behind them (the tap steps moved by at most 0.04 ps), which
+sampler's input buffers alone, without the stand-ins behind them (the branch's note of a 0.04 ps move was wrong: see section 22), which
 took a mismatch run at tt, 1 GHz, −8 ps from 27.6 to 17.5 s of analysis time with the same rows (duty 48.27 %,
 duty_mismatch 42.40 % low end, comb_supply 6.82 mA; `signoff sim signoff/leodll.toml comb --corner tt -j 2` on
 the branch, against the same run of benches/sweeps.toml). The ripple bench, measured over 0.2 to 0.8 of a ripple
@@ -578,3 +578,42 @@ ideal loop 19 ps long and its transient then ran to the end without pausing, so 
 edge; the bench's loop needs a guard for that case. With the plan's two rounds, this is the third recorded
 attempt on these rows, and both stay listed. The next step is the line itself (its tap steps set the
 spread) and a faster AND at the same swing.
+
+## 22. The comb and ripple benches in CI, and the logic around lock
+
+The fourth attempt at the two benches' cost finished them, and both now run in CI. Every tap is loaded by the
+sampler's input buffer alone (benches/tapbuffers.inc). Against the full tap loads the comb bench printed tap
+steps at most 0.10 ps apart at tt, 1 GHz, ±8 ps, nearly all of it the loop holding the line up to 0.11 ps
+differently, and 0.01 ps apart at equal line delay; a scratch copy of the tapstep bench moved each step by
+0.06 to 0.09 ps at the three corners. Section 16's 0.04 ps was wrong. The start table of both decks was
+derived again from the bench's own lock at −8 and +8 ps, so all twelve nominal comb runs and all six ripple
+runs end at edge 3 with no vc correction. The ripple bench takes its periods from 0.2 to 0.8 of the ripple
+period. At slow, 1 GHz a whole period gave the same 3.54 ps with the same extreme periods.
+
+| bench | runs | CPU a run | in all | run |
+|---|---|---|---|---|
+| comb | 252 | 16.3 s at tt, 18.3 s at slow, 20.1 s at fast (averages, parse included) | 76 CPU minutes | `signoff sim benches/sweeps.toml comb --corner C -j 4`, commit 50301ff |
+| ripple | 6 | 182 to 253 s | 21 CPU minutes | `signoff sim benches/sweeps.toml ripple --corner C -j 2`, commit 06740ac |
+
+The comb bench's lost pause (section 21) was found. A stop "when time = t" fires only within 3 ulps of t,
+and the transient can reach the stop's breakpoint further off. At slow, 750 MHz, −8 ps, sample 8 the last
+pause was missed by 5 ulps and the transient ran on to 21.5 ns (its figures were still right, because it was
+the last pause). Both decks now pause on "time ge t" tied to a counter source of their own, and each pause is
+checked to have stopped within 0.1 ps before and one step after its time, or the run's figures are forced to
+fail. Sample 8 then stopped at its pause with identical figures.
+
+duty_mismatch and period_spread_mismatch are unchanged by the lighter loads (38.08 to 59.15 % and 38.93 ps at
+slow, the worst of the four conditions) and stay listed after the three recorded attempts of sections 10, 17
+and 21.
+
+The logic took the review's findings on misuse and on lock (V6 to V9, V13, and the logic's part of V14 and
+V16). Two of its checks changed meaning. The forced-trim case now expects a calibration count before the
+forced code, because a forced trim keeps its check. The model's per-cycle ε check runs only while `win` is
+high, because after a reference step out of the band vc passes the line's clamp for the few cycles that the
+4-of-8 rule needs to drop lock (ε 0.0000 at vc 0.489 V in the step_in_lock_out_of_band case), and that rule,
+not the assertion, is the check there. With C_f at 2.8 pF (about 0.18 V of vc a clk_div cycle) vc still
+reaches 0.453 V in the model at the end of the calibration count, which the approach's new end on vc_hi does
+not cover; it is listed under review_V9. The logic bench passes 398 checks (`bash tb/run_logic.sh bench`),
+and the model bench meets the rows it met before at tt and slow (`signoff sim signoff/leodll.toml model
+--corner C`). Lock comes 64 ns later at tt (3.755 µs against 3.691), the start-up pass through the reference
+wait, and at 3.883 µs at slow.
