@@ -83,7 +83,7 @@ XMKS hp  d   kh  vss sg13_hv_nmos w=1u l=0.45u          ; on while vbn is above 
 XMKH kh  hd  kn  vss sg13_hv_nmos w=1u l=0.45u          ; on once vcm has settled
 XMKP hp  hp  vdd_lo vdd_lo sg13_lv_pmos w=1u l=1u       ; turns the sink into a source
 XMKC k   hp  vdd_lo vdd_lo sg13_lv_pmos w=1u l=1u       ; twin of XMKP
-XCK  k   vss cap_cmim w=9u l=9u                         ; about 0.12 pF
+XCK  k   vss cap_cmim w=7u l=7u                         ; about 0.08 pF
 * With vdd down, or vcm at zero, nothing sources into k, so this leak holds
 * bias_ok low from vdd_lo alone.
 XMKL k   vdd_lo vss vss sg13_lv_nmos w=0.15u l=40u      ; leak to vss
