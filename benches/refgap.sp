@@ -312,6 +312,16 @@ while stop < 2
     echo "refgap: no time-out found in a long stop"
   end
   echo "gap_timebase_ns = $&tb"
+
+  * from the last rising crossing alone, as the logic's model counts it
+  let txr = -1
+  let tbr = -1
+  let xr = ts - 1.5n
+  meas tran txr when vd=0 rise=LAST from=$&xr to=$&xb
+  if txr > 0 & tg > txr
+    let tbr = 1e9*(tg - txr)
+  end
+  echo "gap_from_rise_ns = $&tbr"
   let stop = stop + 1
 end
 
