@@ -47,7 +47,7 @@ XMP4 low  high vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u
 * current only while the node charges.
 XMca pa   high vdd_lo vdd_lo sg13_lv_pmos w=2u   l=0.13u
 XRa  pa   ta   vss           rppd w=0.5u l=122u     ; 64 kohm
-XCa  ta   vss                cap_cmim w=3.6u l=3.6u ; 19 fF, with about 15 fF of devices and wire
+XCa  ta   vss                cap_cmim w=3.6u l=3.6u ; 19 fF
 XMda ta   high vss    vss    sg13_lv_nmos w=1u   l=0.13u
 XMcb pb   low  vdd_lo vdd_lo sg13_lv_pmos w=2u   l=0.13u
 XRb  pb   tb   vss           rppd w=0.5u l=122u
