@@ -387,7 +387,8 @@ also listed in signoff/pending.
      - A fast missing-edge detector holds the pump and clears lock.
      - refdet bench; logic bench cases ref_gap_short, ref_gap_long
      - in part: ctrl holds the pump and clears lock on ref_gap at once, around the model's 2.6 ns gap detector
-       (logic bench); the transistor detector is not built (review_V14)
+       (logic bench); the transistor detector is built with a time-out of 2.20 to 3.01 ns and no false pulse
+       (refgap bench, three corners) but is not yet in the top level (review_V14)
    * - V15
      - A per-stage budget of 1.2 ps misses the duty row.
      - high
@@ -398,9 +399,10 @@ also listed in signoff/pending.
      - Power-up does not wait for the bias.
      - medium
      - bias_ok gates the internal reset of div8 and ctrl.
-     - bias bench; logic_reset; logic bench case bias_late
+     - biasok bench; logic_reset; logic bench case bias_late
      - in part: ctrl's internal reset is rst_n AND bias_ok, and the reset test holds clk_div still in reset
-       (logic_reset, logic bench); the bias_ok comparator and its gate on div8's reset are not built
+       (logic_reset, logic bench); the bias_ok comparator is built and rises 0.135 to 0.38 µs after the bias
+       settles (biasok bench, three corners), but it is not yet in the top level or on div8's reset
        (review_V16)
    * - V17
      - CI can't hold every row within 90 minutes on the plan's run costs.

@@ -15,7 +15,9 @@ module refgap (
 
   initial void'($value$plusargs("refgap_time_base_ps=%f", time_base_ps));
 
-  always @(posedge ref_clk) begin
+  // the circuit times from either crossing, and its DC state with no
+  // reference is a gap
+  always @(ref_clk) begin
     last_edge_ps = $realtime;
     ref_gap      = 1'b0;
   end
@@ -23,14 +25,14 @@ module refgap (
   // Wakes once a time base after each edge; the step after an edge keeps the
   // edge block ahead of the check.
   initial begin
-    ref_gap = 1'b0;
+    ref_gap = 1'b1;
     forever begin
       wait_ps = last_edge_ps + time_base_ps - $realtime;
       if (wait_ps > 0.0) begin
         #(wait_ps);
       end else begin
         ref_gap = 1'b1;
-        @(posedge ref_clk);
+        @(ref_clk);
         #1;
       end
     end

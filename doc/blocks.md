@@ -51,7 +51,9 @@ The blocks and their subcircuit pins are listed below.
 | cp | up dn trim0 trim1 trim2 trim3 cal appr preset0 preset1 hold vcp vcn vcm vpre_lo vpre_hi icp vdd vdd_lo vss | 2.6 mA idle at code 8 (cp bench, tt) |
 | cf | vcp vcn vss | |
 | refdet | clk ref_ok vbn vdd vdd_lo vss | 0.1 mA |
+| refgap | rxp rxn ref_gap vbn vdd vdd_lo vss | 0.116 mA from both supplies (refgap bench, tt) |
 | vcmon | vcp vcn vc_hi vc_lo vpre_lo vpre_hi vbn vdd vdd_lo vss | 0.056 mA from both supplies (vcmon bench, tt) |
+| biasok | vbn vcm bias_ok vdd vdd_lo vss | 0.028 mA from both supplies (biasok bench, tt) |
 
 Notes on the pins:
 - comb takes taps 8 and 9 only to load them exactly as taps 0 to 7 are loaded.

@@ -141,8 +141,22 @@ code.
 The logic's own bench (`bash tb/run_logic.sh bench`, around a first-cut model with tt parameters) passes all
 398 of its checks and locks from reset in 1.99 µs at 750 MHz and 1.59 µs at 1 GHz. The reset test in Icarus
 (`bash tb/run_logic.sh reset`) finds no unknown output. The vc monitor, the missing-edge detector and bias_ok
-act so far only in the model: vcmon is built in transistors with its own bench, and the other two are not
-built (signoff/pending).
+are built in transistors, each with its own bench at the three corners, but act so far only in the model,
+because the transistor top level does not hold them yet (signoff/pending).
+
+The table below gives their figures (vcmon, refgap and biasok benches, `signoff sim signoff/leodll.toml BENCH
+--corner C`).
+
+| block | figure | tt | slow | fast |
+|---|---|---|---|---|
+| vcmon | vc_hi set and clear (mV) | 299.6, 266.4 | 309.4, 272.8 | 293.4, 262.0 |
+| vcmon | supply current (mA) | 0.056 | 0.055 | 0.058 |
+| refgap | time-out from the last crossing, stop low and high (ns) | 2.59, 2.74 | 2.82, 3.01 | 2.20, 2.32 |
+| refgap | ref_gap low again after the first returning edge (ns) | 0.82 | 1.06 | 0.65 |
+| refgap | supply current (mA) | 0.116 | 0.101 | 0.136 |
+| biasok | bias_ok high after the bias is within 1 % (µs) | 0.30 | 0.18 | 0.31 |
+| biasok | supply current (mA) | 0.028 | 0.026 | 0.030 |
+
 
 ## 6. Model, lock and random jitter
 

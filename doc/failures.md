@@ -617,3 +617,15 @@ not cover; it is listed under review_V9. The logic bench passes 398 checks (`bas
 and the model bench meets the rows it met before at tt and slow (`signoff sim signoff/leodll.toml model
 --corner C`). Lock comes 64 ns later at tt (3.755 µs against 3.691), the start-up pass through the reference
 wait, and at 3.883 µs at slow.
+
+The missing-edge detector took three tries (refgap bench, tt, slow and fast). An nmos trip with a resistor
+pull-up gave time-outs of 3.85 ns at tt, 5.13 at slow and 2.83 at fast, because its trip point rose with
+temperature, and it released in 1.5 ns. With an npn trip but a slower input stage the timing node was not
+emptied at slow, 1 GHz, because the comparator took about 0.4 ns. The npn trip with a faster input stage
+gave 2.20 to 3.01 ns over the corners. The model's gap detector timed only from rising edges and started
+clear, and now times from either crossing and starts in a gap, as the circuit does.
+
+bias_ok first compared the tail bias with a replica of itself built from vcm. That alone let bias_ok rise
+0.9 µs early on the slow ramp, because vcm and vbn lag together by about 11 % there while the string still
+follows vdd. A supply-headroom replica came 0.565 µs early at slow and 0.585 µs late at fast. A second check
+that the buffered vcm has stopped moving (it trails an RC copy of itself by under 1 %) mended it.
