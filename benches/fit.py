@@ -441,28 +441,27 @@ def sampler_deck(told):
     return "\n".join([lines[0], f".include {told['header']}", f".include {told['netlist']}", body])
 
 
-def oob_truth(told):
-    """Band union ends on transistors at -40 C, the corner's temperature and 125 C, and the sampler's offsets.
-
-    Returns {"ends": {temp: (low, high) line delays, s}, "temp": the corner's, "offset_ps", "offset_fall_ps"}.
-    """
+def truth_jobs(told):
+    """Decks of the band union's ends on transistors at -40 C, the corner's temperature and 125 C, and of the
+    sampler's offsets, as (jobs, schedules) for run_batch and truth_figures."""
     vdd_lo = float(os.environ.get("SIGNOFF_VDD_LO", "nan"))
     if math.isnan(vdd_lo):
         raise FitError("SIGNOFF_VDD_LO is not set")
     corner_temp = corner_temperature(told)
-    jobs, schedules = [], {}
+    jobs, schedules = [("sampler", sampler_deck(told), "offset_fall_ps = ")], {}
     for temp in sorted(set(UNION_TEMPS) | {corner_temp}):
         name = f"union_t{temp:g}"
         text, edges, switches = union_deck(told, name, header_at(told, temp), vdd_lo)
         jobs.append((name, text, "noise_line_done = 1"))
         schedules[name] = (temp, edges, switches)
-    jobs.append(("sampler", sampler_deck(told), "offset_fall_ps = "))
-    logs, cpu = run_batch(told["dir"], jobs)
-    for name in sorted(cpu):
-        print(f"cpu_{name}_s = {cpu[name]:.1f}")
+    return jobs, {"temp": corner_temp, "unions": schedules}
 
-    truth = {"ends": {}, "temp": corner_temp}
-    for name, (temp, edges, switches) in schedules.items():
+
+def truth_figures(told, logs, schedules):
+    """The truth from the runs of truth_jobs: {"ends": {temp: (low, high) line delays, s}, "temp": the
+    corner's, "offset_ps", "offset_fall_ps"}."""
+    truth = {"ends": {}, "temp": schedules["temp"]}
+    for name, (temp, edges, switches) in schedules["unions"].items():
         columns = measure.read_wrdata(os.path.join(told["dir"], name, f"{name}.data"))
         truth["ends"][temp] = union_ends(line_delays(columns, edges, switches, 1 / LINE_FREF))
     for key, echo in (("offset_ps", "offset_ps"), ("offset_fall_ps", "offset_fall_ps")):
@@ -930,7 +929,8 @@ def fit_figures(told, logs, schedules):
 
 
 def fit_corner(told):
-    """Run the line, pump and detector benches at the corner side by side and fit the model to them."""
+    """Run the line, pump and detector benches at the corner side by side with the truth decks, fit the model
+    to them, and return its plusargs, the tuning curves and the truth."""
     vdd_lo = vdd_low()
     groups = [tuple(range(BANDS))[k * BANDS // LINE_RUNS:(k + 1) * BANDS // LINE_RUNS] for k in range(LINE_RUNS)]
     jobs, schedules = [], {}
@@ -944,16 +944,22 @@ def fit_corner(told):
                                               "PREFIX": "pump"}), "fit_pump done"))
     for code in DETECTOR_TRIMS:
         jobs.append((f"detector_c{code}", detector_deck(told, DETECTOR_FREF, code, 0.0, vdd_lo), "fit_detector done"))
+    fitted = [name for name, _, _ in jobs]
+
+    # The truth decks need nothing from the fit, so they share its batch, the
+    # sampler's (the longest deck) first.
+    truth_decks, truth_schedules = truth_jobs(told)
     started = time.time()
-    logs, cpu = run_batch(told["dir"], jobs)
+    logs, cpu = run_batch(told["dir"], truth_decks[:1] + jobs + truth_decks[1:])
     print(f"fit_workers = {WORKERS}")
     print(f"fit_wall_s = {time.time() - started:.1f}")
     for name in sorted(cpu):
         print(f"cpu_{name}_s = {cpu[name]:.1f}")
     for name, (points, _, switches) in schedules.items():
         print(f"cpu_{name}_s_per_ns = {cpu[name] / (switches[-1] * 1e9):.3f}")
-    print(f"cpu_spice_s = {sum(cpu.values()):.1f}")
-    return fit_figures(told, logs, schedules)
+    print(f"cpu_spice_s = {sum(cpu[name] for name in fitted):.1f}")
+    args, curves, pump = fit_figures(told, logs, schedules)
+    return args, curves, truth_figures(told, logs, truth_schedules)
 
 
 def step_band(at_zero, period, short_by=None, longest=None):
@@ -1031,11 +1037,10 @@ def fit_step(told, fref, short_by=None, lowest_fref=None):
     return args, band, curve, pump, fref
 
 
-def report(told, args, curves):
+def report(told, args, curves, truth):
     workdir = told["dir"]
 
     # out-of-band truth from transistors, and the sampler's offset that the model takes
-    truth = oob_truth(told)
     offset = truth["offset_ps"]
     args = dict(args, samp_offset_ps=offset)
     print(f"samp_offset_ps = {offset:.3f}")
@@ -1095,8 +1100,8 @@ def report(told, args, curves):
 def main():
     try:
         told = environment()
-        args, curves, _ = fit_corner(told)
-        report(told, args, curves)
+        args, curves, truth = fit_corner(told)
+        report(told, args, curves, truth)
     except (FitError, measure.MeasureError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         return 1
