@@ -409,6 +409,8 @@ also listed in signoff/pending.
      - high
      - A budget of 600 CPU minutes.
      - `.ci/run` time in the README
-     - in part: the clean-clone run of be06412 took 82 minutes on 8 cores (61 of benches, 21 of faults) and 471
-       CPU minutes, within 600 and under 90 minutes, with the step bench in and the comb and ripple benches still
-       out
+     - in part: with the step, comb and ripple benches in, the clean-clone run of 8b20748 took 95 minutes on 8
+       cores (74 of benches, 21 of faults) while other work shared the machine; the comb bench's 252 runs go
+       before the whole-loop runs, because signoff takes runs in the order of the rows, so the loop runs end last.
+       The model bench's truth decks now share its fit's batch (the fit and truth take 174 s of wall time at tt,
+       against about 450 before)

@@ -20,50 +20,42 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit be06412
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 8b20748
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-22. It ended SIGNOFF FAIL after 82 minutes on 8 cores (61 minutes of benches, 21 of faults, 471 CPU
-minutes in all). 53 of its 87 spec items passed, and the PFD and logic faults were caught. Only SIGNOFF PASS is
-signed off, and SIGNOFF OPEN would mean that every failed row is listed with its reason in signoff/pending.
+2026-12-22. It ended SIGNOFF OPEN after 95 minutes on 8 cores (74 minutes of benches, 21 of planted faults).
+76 of 99 spec items passed, and all three planted faults were caught. Every failed row is listed with its
+reason in signoff/pending. Only SIGNOFF PASS is signed off. The run took longer than the 90 minutes that CI
+must keep to. Other work shared the machine for part of it (two single-core block benches for about 40 minutes
+and a model bench of about 24 CPU minutes), and the whole-loop runs started only after the comb bench's 252
+runs, because signoff takes the runs in the order of the rows.
 
-It failed for one cause. The model bench gave no figure at slow and fast, so its rows there read "not
-measured", and the calibration-mirror fault could not be told apart. At slow the kick deck found no DC point
-with either KLU setting. At fast its line was not periodic within 50 fs. Both came from the divider's new
-reset in that deck ("leodll design failures", section 20). The commits after be06412 mend this: the kick
-deck runs the divider out of reset, and its running decks fall back to the default solver.
-
-They also narrow out_of_band to the reference set and grading it was met with. The model's own edge
-references are graded against its own bands. The references at the transistor union's edges are counted
-beside them, because one at tt and one at slow, each about 0.2 % past the union's end, lock unflagged at the
-rail. Every other failed row of this run is listed in signoff/pending.
-
-No clean-clone run covers those commits. They were checked by `signoff sim signoff/leodll.toml model` at
-slow and fast, and by pytest. Every figure is from the schematic or from the model fitted to it; no block is
-drawn yet. "Not measured" means that the bench gave no figure there. The combiner and ripple benches are still
-kept out of CI for their time (`make comb`, `make ripple`), and their figures by hand are in signoff/pending.
+Every figure is from the schematic or from the model fitted to it, because no block is drawn yet. The comb
+and ripple benches now run in CI. duty_mismatch and period_spread_mismatch are missed after three recorded
+attempts, and the flow rows wait for the logic's flow. "Not measured" means that the bench gave no figure
+there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | lowest output frequency of the slowest band (4 / line delay), control at its slow end | at most 3 | 2.7218 | GHz | fast temp=-40 | 1.9199 | 2.7218 | met on the schematic |
 | highest output frequency of the fastest band (4 / line delay), control at its fast end | at least 4 | 4.2636 | GHz | slow temp=125 | 4.2636 | 7.7875 | met on the schematic |
 | least overlap of two adjacent bands, as a share of the narrower band's range | at least 10 | 73.874 | % | slow temp=125 | 73.874 | 84.809 | met on the schematic |
-| duty cycle of the worst of the four output periods, line delay offset by -8 and +8 ps | at least 45, at most 55 |  | % |  |  |  | not measured |
-| the same duty cycle with mismatch, mean and 3 sigma | at least 45, at most 55 |  | % |  |  |  | not measured |
-| peak-to-peak spread of the four output periods of one reference cycle | at most 20 |  | ps |  |  |  | not measured |
-| the same period spread with mismatch, mean plus 3 sigma | at most 20 |  | ps |  |  |  | not measured |
-| stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 |  | % |  |  |  | not measured (stretch) |
+| duty cycle of the worst of the four output periods, line delay offset by -8 and +8 ps | at least 45, at most 55 | 47.527 | % | slow fref=1000000000.0 offset=-8e-12 | 47.527 | 51.57 | met on the schematic |
+| the same duty cycle with mismatch, mean and 3 sigma | at least 45, at most 55 | 38.085 | % | slow fref=1000000000.0 offset=-8e-12, 3sigma of 20 samples | 38.085 | 59.148 | missed on the schematic |
+| peak-to-peak spread of the four output periods of one reference cycle | at most 20 | 8.88 | ps | slow fref=1000000000.0 offset=-8e-12 | 7.836 | 8.88 | met on the schematic |
+| the same period spread with mismatch, mean plus 3 sigma | at most 20 | 38.932 | ps | slow fref=750000000.0 offset=8e-12, 3sigma of 20 samples | -5.9318 | 38.932 | missed on the schematic |
+| stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 | 47.527 | % | slow fref=1000000000.0 offset=-8e-12 | 47.527 | 51.57 | met on the schematic (stretch) |
 | static phase error of the last tap, whole transistor loop, typical corner | at most 8 | 0.156 | ps | tt fref=1000000000.0 | 0.156 | 0.156 | met on the schematic |
 | static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 | 0.245 | ps | slow fref=750000000.0 | 0.027 | 0.245 | met on the schematic |
 | stretch: static phase error within 5 ps | at most 5 | 0.245 | ps | slow fref=750000000.0 | 0.027 | 0.245 | met on the schematic (stretch) |
 | power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 85.232 | mW | tt fref=1000000000.0 | 85.232 | 85.232 | met on the schematic |
-| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 |  | ps |  |  |  | not measured |
+| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 | 3.54 | ps | slow fref=1000000000.0 | 0.18 | 3.54 | met on the schematic |
 | input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | tt fref=500000000.0 | 8 | 8 | met on the schematic |
-| random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 |  | ps |  |  |  | not measured |
-| from reset released to lock flagged, band search and trim included, worst over the reference range | at most 5 |  | us |  |  |  | not measured |
-| least loop gain after trim, over the reference range | at least 0.04 |  |  |  |  |  | not measured |
-| greatest loop gain after trim, over the reference range | at most 0.1 |  |  |  |  |  | not measured |
-| loop bandwidth eps * f_ref / 2 pi, worst over the reference range | at most 16 |  | MHz |  |  |  | not measured |
-| references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 |  |  |  |  |  | not measured |
+| random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 | 0.9046 | ps | fast | 0.8289 | 0.9046 | met on the schematic |
+| from reset released to lock flagged, band search and trim included, worst over the reference range | at most 5 | 3.883 | us | slow | 3.232 | 3.883 | met on the schematic |
+| least loop gain after trim, over the reference range | at least 0.04 | 0.0572 |  | tt | 0.0572 | 0.0584 | met on the schematic |
+| greatest loop gain after trim, over the reference range | at most 0.1 | 0.066 |  | fast | 0.0633 | 0.066 | met on the schematic |
+| loop bandwidth eps * f_ref / 2 pi, worst over the reference range | at most 16 | 10.025 | MHz | slow | 9.4421 | 10.025 | met on the schematic |
+| references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest difference of model and transistor loop responses to a reference phase step, as a share of the step | at most 20 | 5.67 | % | slow | 2.95 | 5.67 | met on the schematic |
 | worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 | 2.038 | % | tt | 2.038 | 2.038 | met |
 | failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -71,6 +63,8 @@ kept out of CI for their time (`make comb`, `make ripple`), and their figures by
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | DRC violations of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
 | LVS mismatches of the routed logic in the kit's KLayout deck | at most 0 |  |  |  |  |  | not measured |
+| combiner supply current over the measured reference cycle | at most 7 | 6.8161 | mA | tt fref=1000000000.0 offset=8e-12 | 6.8161 | 6.8161 | met on the schematic |
+| output buffer supply current over the measured reference cycle | at most 3 | 2.9776 | mA | tt fref=1000000000.0 offset=8e-12 | 2.9776 | 2.9776 | met on the schematic |
 | systematic d_B - d_A of one symmetric AND, worst of tap steps 125 and 167 ps | at most 2 | 1.319 | ps | slow | 0.314 | 1.319 | met on the schematic |
 | DC current drawn from vcp or vcn by the ten cells, at vc = -0.4 and +0.4 V, under 1 % of I_cal | at most 30 | 6.9389e-08 | nA | slow | 5.5511e-08 | 6.9389e-08 | met on the schematic |
 | line gain K_d of band 3 at vc = 0, inside the 0.32 to 0.91 ns/V that the trim (I_CP 0.32 to 0.92 mA, C_f 5 pF) brings to the logic's aim of I_CP K_d / C_f = 0.058 | at least 0.32, at most 0.91 | 0.5497 | ns/V | slow | 0.5497 | 0.5941 | met on the schematic |
@@ -105,9 +99,9 @@ kept out of CI for their time (`make comb`, `make ripple`), and their figures by
 | ref_ok falls within 300 ns after the reference stops | at most 300 | 167.81 | ns | slow | 108.49 | 167.81 | met on the schematic |
 | ref_ok rises within 20 ns after the reference returns from a long stop | at most 20 | 5.2048 | ns | slow | 4.3143 | 5.2048 | met on the schematic |
 | smallest \|qp - qn\| over the six divider latches at the DC point: each latch starts resolved, not at its metastable balance | at least 50 | 352.31 | mV | fast fref=500000000.0 | 352.31 | 356.98 | met on the schematic |
-| delay cell random jitter per edge at lock, estimate from .noise and charge kicks | at most 250 |  | fs |  |  |  | not measured |
-| receiver and lead cell random jitter per edge, estimate | at most 500 |  | fs |  |  |  | not measured |
-| combiner and output buffer random jitter per edge, estimate | at most 400 |  | fs |  |  |  | not measured |
+| delay cell random jitter per edge at lock, estimate from .noise and charge kicks | at most 250 | 361.91 | fs | fast | 319.68 | 361.91 | missed on the schematic |
+| receiver and lead cell random jitter per edge, estimate | at most 500 | 396.03 | fs | fast | 340.96 | 396.03 | met on the schematic |
+| combiner and output buffer random jitter per edge, estimate | at most 400 | 339.84 | fs | slow | 217.67 | 339.84 | met on the schematic |
 | sigma of the tap 0 to tap 1 step with mismatch, band 3 at vc = 0, 1 GHz, loads of the line bench | at most 1 | 2.3181 | ps | tt, sigma of 20 samples | 2.3181 | 2.3181 | missed on the schematic |
 | sigma of the tap 1 to tap 2 step with mismatch, band 3 at vc = 0, 1 GHz, loads of the line bench | at most 1 | 2.8778 | ps | tt, sigma of 20 samples | 2.8778 | 2.8778 | missed on the schematic |
 | sigma of the tap 2 to tap 3 step with mismatch, band 3 at vc = 0, 1 GHz, loads of the line bench | at most 1 | 1.9456 | ps | tt, sigma of 20 samples | 1.9456 | 1.9456 | missed on the schematic |
@@ -131,6 +125,16 @@ kept out of CI for their time (`make comb`, `make ripple`), and their figures by
 | vpre_lo against 1.0 V, worst of the corner temperature, -40 and 125 C | at most 25 | 16.232 | mV | slow | 8.9177 | 16.232 | met on the schematic |
 | vpre_hi against 1.4 V, worst of the corner temperature, -40 and 125 C | at most 35 | 27.109 | mV | slow | 13.011 | 27.109 | met on the schematic |
 | bias block supply current, pump reference included | at most 0.6 | 0.45811 | mA | slow | 0.41841 | 0.45811 | met on the schematic |
+| vc at which vc_hi rises, vc rising at 10 mV/us | at least 250, at most 350 | 309.39 | mV | slow | 293.4 | 309.39 | met on the schematic |
+| vc at which vc_lo rises, vc falling at 10 mV/us | at least -350, at most -250 | -309.26 | mV | slow | -309.26 | -293.49 | met on the schematic |
+| vc_hi's rising trip less its falling trip | at least 10, at most 60 | 31.398 | mV | fast | 31.398 | 36.594 | met on the schematic |
+| vc_lo's falling trip less its rising trip, in vc | at least 10, at most 60 | 31.49 | mV | fast | 31.49 | 36.46 | met on the schematic |
+| output crossings beyond one rise and one fall of each output over the triangle | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| largest move of either set point with the common mode of vcp and vcn 30 mV above or below vcm (DC sweeps in 0.2 mV steps) | at most 10 | 0.2 | mV | slow | 0 | 0.2 | met on the schematic |
+| largest DC current into vcp or vcn, DC points at vc = 0, +-0.22, +-0.38 and +-0.45 V | at most 1 | 3.4694e-09 | nA | tt | 3.4694e-09 | 3.4694e-09 | met on the schematic |
+| 2.5 V and 1.2 V supply current together, worst of the DC points | at most 0.1 | 0.055702 | mA | tt | 0.055702 | 0.055702 | met on the schematic |
+| lowest asserted output, DC points and the holds at both ends of the triangle | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
+| highest deasserted output, DC points and the holds at both ends of the triangle | at least -0.05, at most 0.2 | 1.0418e-07 | V | fast | 1.0418e-07 | 8.787e-07 | met on the schematic |
 | outputs of ctrl that are x or z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 | 1.541 | % | tt | 1.541 | 1.541 | met |
 
@@ -140,12 +144,12 @@ V_min. ε is fitted from the first comparison within 30 ps of lock ("fit from").
 
 | corner | reference | band | ε(8), chord | trim | start error (ps) | fit from | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | DC settings | CPU s a simulated ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | 1 | 0.0561 | 9 | -240.352 | 29 | 0.0913 | 0.152 | 0.156 | 0.156 | 85.232 | 1 | 4.074 |
-| tt | 750 MHz | 5 | 0.0728 | 5 | -257.446 | 31 | 0.0903 | 0.173 | 0.180 | 0.180 | 84.076 | 1 | 3.834 |
-| slow | 1 GHz | 0 | 0.0394 | 15 | -81.339 | 14 | 0.0979 | 0.058 | 0.062 | 0.062 | 74.578 | 2 | 3.808 |
-| slow | 750 MHz | 2 | 0.0457 | 12 | -202.693 | 26 | 0.0922 | 0.237 | 0.245 | 0.245 | 73.848 | 1 | 3.514 |
-| fast | 1 GHz | 4 | 0.0872 | 3 | -259.404 | 32 | 0.0972 | 0.065 | 0.069 | 0.069 | 97.965 | 1 | 5.762 |
-| fast | 750 MHz | 7 | 0.0986 | 1 | -398.637 | 40 | 0.0861 | -0.027 | -0.027 | 0.027 | 97.151 | 1 | 5.442 |
+| tt | 1 GHz | 1 | 0.0561 | 9 | -240.352 | 29 | 0.0913 | 0.152 | 0.156 | 0.156 | 85.232 | 1 | 4.599 |
+| tt | 750 MHz | 5 | 0.0728 | 5 | -257.446 | 31 | 0.0903 | 0.173 | 0.180 | 0.180 | 84.076 | 1 | 4.214 |
+| slow | 1 GHz | 0 | 0.0394 | 15 | -81.339 | 14 | 0.0979 | 0.058 | 0.062 | 0.062 | 74.578 | 2 | 4.066 |
+| slow | 750 MHz | 2 | 0.0457 | 12 | -202.693 | 26 | 0.0922 | 0.237 | 0.245 | 0.245 | 73.848 | 1 | 3.955 |
+| fast | 1 GHz | 4 | 0.0872 | 3 | -259.404 | 32 | 0.0972 | 0.065 | 0.069 | 0.069 | 97.965 | 1 | 5.887 |
+| fast | 750 MHz | 7 | 0.0986 | 1 | -398.637 | 40 | 0.0861 | -0.027 | -0.027 | 0.027 | 97.151 | 1 | 5.079 |
 
 ## Pinout
 
