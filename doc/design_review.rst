@@ -412,5 +412,5 @@ also listed in signoff/pending.
      - in part: with the step, comb and ripple benches in, the clean-clone run of 8b20748 took 95 minutes on 8
        cores (74 of benches, 21 of faults) while other work shared the machine; the comb bench's 252 runs go
        before the whole-loop runs, because signoff takes runs in the order of the rows, so the loop runs end last.
-       The model bench's truth decks now share its fit's batch (the fit and truth take 174 s of wall time at tt,
-       against about 450 before)
+       The model bench's truth decks now share its fit's batch, and the nine decks took 174 s of wall time at tt
+       together (`signoff sim signoff/leodll.toml model --corner tt`)

@@ -26,7 +26,7 @@ The table below is spec/table.md of the last full sign-off run: `.ci/run` on a c
 76 of 99 spec items passed, and all three planted faults were caught. Every failed row is listed with its
 reason in signoff/pending. Only SIGNOFF PASS is signed off. The run took longer than the 90 minutes that CI
 must keep to. Other work shared the machine for part of it (two single-core block benches for about 40 minutes
-and a model bench of about 24 CPU minutes), and the whole-loop runs started only after the comb bench's 252
+and two model benches of 19 to 24 CPU minutes each), and the whole-loop runs started only after the comb bench's 252
 runs, because signoff takes the runs in the order of the rows.
 
 Every figure is from the schematic or from the model fitted to it, because no block is drawn yet. The comb
