@@ -11,7 +11,7 @@ import re
 import sys
 
 FIGURES = {
-    "loop": ["band", "trim", "kd_ns_per_v", "eps_design", "start_delay_ps", "start_error_ps", "eps", "window1_ps",
+    "loop": ["band", "trim", "kd_ns_per_v", "eps_trim", "start_delay_ps", "start_error_ps", "eps", "window1_ps",
              "window2_ps", "spe_ps", "power_mw", "vc_end_v", "cm_end_v", "cpu_s_per_ns"],
     "line": ["f_lo_ghz", "f_hi_ghz", "overlap_pct", "kd3_ns_per_v", "i_vc_na", "idd_ma"],
     "comb_and": ["abs_skew_ps", "comb_idd_ma", "outbuf_idd_ma"],
@@ -26,6 +26,8 @@ FIGURES = {
     "logic": ["failures"],
     "logic_reset": ["reset_unknown"],
     "ripple": ["period_pp_ps", "period_min_ps", "period_max_ps", "ripple_mv_pp", "dline_err_ps"],
+    "refgap": ["gap_timebase_ns", "gap_false", "gap_short_ns", "gap_release_ns", "dc_gap_v", "idd_ma"],
+    "biasok": ["ok_after_settle_us", "ok_dc_v", "ok_low_v", "idd_ma"],
     "vcmon": ["vc_hi_set_mv", "vc_lo_set_mv", "vc_hi_hyst_mv", "vc_lo_hyst_mv", "filter_na", "idd_ma"],
     "bias": ["start_us", "i_unit_ua", "unit_drop_err_pct", "vcm_err_mv", "vpre_lo_err_mv", "vpre_hi_err_mv", "idd_ma"],
 }

@@ -20,14 +20,12 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 8b20748
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 61ab440
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-22. It ended SIGNOFF OPEN after 95 minutes on 8 cores (74 minutes of benches, 21 of planted faults).
-76 of 99 spec items passed, and all three planted faults were caught. Every failed row is listed with its
-reason in signoff/pending. Only SIGNOFF PASS is signed off. The run took longer than the 90 minutes that CI
-must keep to. Other work shared the machine for part of it (two single-core block benches for about 40 minutes
-and two model benches of 19 to 24 CPU minutes each), and the whole-loop runs started only after the comb bench's 252
-runs, because signoff takes the runs in the order of the rows.
+2026-12-22. It ended SIGNOFF OPEN after 83 minutes on 8 cores (63 minutes of benches, 20 of planted faults), with
+nothing else running on the machine.
+86 of 109 spec items passed, and all three planted faults were caught. Every failed row is listed with its
+reason in signoff/pending. Only SIGNOFF PASS is signed off.
 
 Every figure is from the schematic or from the model fitted to it, because no block is drawn yet. The comb
 and ripple benches now run in CI. duty_mismatch and period_spread_mismatch are missed after three recorded
@@ -135,6 +133,16 @@ there.
 | 2.5 V and 1.2 V supply current together, worst of the DC points | at most 0.1 | 0.055702 | mA | tt | 0.055702 | 0.055702 | met on the schematic |
 | lowest asserted output, DC points and the holds at both ends of the triangle | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
 | highest deasserted output, DC points and the holds at both ends of the triangle | at least -0.05, at most 0.2 | 1.0418e-07 | V | fast | 1.0418e-07 | 8.787e-07 | met on the schematic |
+| bias_ok's rise less the moment vbn, vcm, vpre_lo and vpre_hi are within 1 % of their operating point, worst of a 10 ns and a 10 us supply ramp from all-zero with vdd_lo up | at least 0, at most 0.5 | 0.18 | us | slow | 0.18 | 0.31 | met on the schematic |
+| bias_ok at the operating point | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
+| highest bias_ok over both start runs with the bias held at zero, or with vdd at zero and vdd_lo up | at most 0.2 | 0.08193 | V | slow | 0.040227 | 0.08193 | met on the schematic |
+| 2.5 V and 1.2 V supply current together at the operating point | at most 0.05 | 0.027522 | mA | tt | 0.027522 | 0.027522 | met on the schematic |
+| last reference edge (rxp and rxn crossing) to ref_gap rising, long stops low and high: longer than the 1.333 ns period at 750 MHz | at least 2, at most 3.3 | 2.2033 | ns | fast | 2.2033 | 3.0061 | met on the schematic |
+| ref_gap pulses over 22 running cycles at 750 MHz and 22 at 1 GHz | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| three missing edges at 1 GHz: first missing edge's expected time to ref_gap high | at most 3.5 | 2.3208 | ns | slow | 1.7059 | 2.3208 | met on the schematic |
+| three missing edges at 1 GHz: first returning edge to ref_gap low | at most 2 | 1.0616 | ns | slow | 0.65093 | 1.0616 | met on the schematic |
+| ref_gap at the DC point with 0 V differential, behind the receiver and at the detector's own pins | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
+| 2.5 V and 1.2 V supply current together while running, worse of 750 MHz and 1 GHz | at most 0.15 | 0.11565 | mA | tt | 0.11565 | 0.11565 | met on the schematic |
 | outputs of ctrl that are x or z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 | 1.541 | % | tt | 1.541 | 1.541 | met |
 
@@ -144,12 +152,12 @@ V_min. ε is fitted from the first comparison within 30 ps of lock ("fit from").
 
 | corner | reference | band | ε(8), chord | trim | start error (ps) | fit from | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | DC settings | CPU s a simulated ns |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | 1 | 0.0561 | 9 | -240.352 | 29 | 0.0913 | 0.152 | 0.156 | 0.156 | 85.232 | 1 | 4.599 |
-| tt | 750 MHz | 5 | 0.0728 | 5 | -257.446 | 31 | 0.0903 | 0.173 | 0.180 | 0.180 | 84.076 | 1 | 4.214 |
-| slow | 1 GHz | 0 | 0.0394 | 15 | -81.339 | 14 | 0.0979 | 0.058 | 0.062 | 0.062 | 74.578 | 2 | 4.066 |
-| slow | 750 MHz | 2 | 0.0457 | 12 | -202.693 | 26 | 0.0922 | 0.237 | 0.245 | 0.245 | 73.848 | 1 | 3.955 |
-| fast | 1 GHz | 4 | 0.0872 | 3 | -259.404 | 32 | 0.0972 | 0.065 | 0.069 | 0.069 | 97.965 | 1 | 5.887 |
-| fast | 750 MHz | 7 | 0.0986 | 1 | -398.637 | 40 | 0.0861 | -0.027 | -0.027 | 0.027 | 97.151 | 1 | 5.079 |
+| tt | 1 GHz | 1 | 0.0561 | 9 | -240.352 | 29 | 0.0913 | 0.152 | 0.156 | 0.156 | 85.232 | 1 | 3.884 |
+| tt | 750 MHz | 5 | 0.0728 | 5 | -257.446 | 31 | 0.0903 | 0.173 | 0.180 | 0.180 | 84.076 | 1 | 3.747 |
+| slow | 1 GHz | 0 | 0.0394 | 15 | -81.339 | 14 | 0.0979 | 0.058 | 0.062 | 0.062 | 74.578 | 2 | 3.617 |
+| slow | 750 MHz | 2 | 0.0457 | 12 | -202.693 | 26 | 0.0922 | 0.237 | 0.245 | 0.245 | 73.848 | 1 | 3.324 |
+| fast | 1 GHz | 4 | 0.0872 | 3 | -259.404 | 32 | 0.0972 | 0.065 | 0.069 | 0.069 | 97.965 | 1 | 5.383 |
+| fast | 750 MHz | 7 | 0.0986 | 1 | -398.637 | 40 | 0.0861 | -0.027 | -0.027 | 0.027 | 97.151 | 1 | 4.833 |
 
 ## Pinout
 
