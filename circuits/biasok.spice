@@ -90,9 +90,9 @@ XMKL k   vdd_lo vss vss sg13_lv_nmos w=0.15u l=40u      ; leak to vss
 
 * ---- output -----------------------------------------------------------------
 
-XMIN kb  k   vss vss       sg13_lv_nmos w=0.5u l=0.13u
-XMIP kb  k   vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u
-XMON bias_ok kb vss vss       sg13_lv_nmos w=0.5u l=0.13u
-XMOP bias_ok kb vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u
+XMIN kb  k   vss vss       sg13_lv_nmos w=0.5u l=0.13u ; minimum inverter on the delay node
+XMIP kb  k   vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMIN
+XMON bias_ok kb vss vss       sg13_lv_nmos w=0.5u l=0.13u ; drives two reset inputs only
+XMOP bias_ok kb vdd_lo vdd_lo sg13_lv_pmos w=1u   l=0.13u ; 2:1 of XMON
 
 .ends biasok
