@@ -12,11 +12,11 @@ CORNER ?= tt
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# typical-corner lock of the whole transistor loop, with its plot
+# typical-corner settling run of the loop bench (behavioural line, the rest transistors), with its plot
 lock:
 	signoff sim $(CONFIG) loop --corner tt --at fref=1e9 --out build/lock
-	python3 doc/plots/lock_plot.py $$(ls build/lock/spec/loop/tt*/loop.data | head -n 1) \
-	  doc/plots/lock_tt.png --period 1e-9 --title "loop bench, tt, 1 GHz (make lock)"
+	python3 doc/plots/lock_plot.py $$(ls build/lock/spec/loop/tt*/settle.data | head -n 1) \
+	  doc/plots/lock_tt.png --period 1e-9 --title "loop bench settling run, tt, 1 GHz (make lock)"
 
 # behavioural loop
 ideal:

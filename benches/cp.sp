@@ -6,17 +6,17 @@ cp bench: differential pump currents, charge match, common mode and presets
 .option rshunt=1e12
 .param tpw=95p
 
+* Only one pump is built at a time. Each part of the control section reads
+* one pump, and the idle one doubled the cost of every DC point and
+* transient. The control section sets pump = 2 and resets before the run on
+* the capacitors.
+.param pump=1
+
 * ---- supplies and bias ---------------------------------------------------
 * Each pump has its own bias block and supplies, so idd_ma is the held pump
 * alone. The bias blocks share one supply of their own.
 
-vsup   vdd     0 {vdd}
-vlo    vdd_lo  0 {vdd_lo}
-vsup2  vdd2    0 {vdd}
-vlo2   vdd_lo2 0 {vdd_lo}
 vsb    vddb    0 {vdd}
-Xbias1 vbn1 vcm1 vlo1 vhi1 icp1 vddb 0 bias
-Xbias2 vbn2 vcm2 vlo2 vhi2 icp2 vddb 0 bias
 
 * ---- PFD stand-in --------------------------------------------------------
 * Two kit inverters between each source and pin, as the PFD drives the pump.
@@ -29,6 +29,11 @@ XN2 out mid vss    vss    sg13_lv_nmos w=2u l=0.13u
 .ends bench_drv
 
 * ---- pump 1: control nodes held ------------------------------------------
+.if (pump == 1)
+vsup   vdd     0 {vdd}
+vlo    vdd_lo  0 {vdd_lo}
+Xbias1 vbn1 vcm1 vlo1 vhi1 icp1 vddb 0 bias
+
 * vcp and vcn sit at vcm1 + vhp and vcm1 + vhn, vc/2 each way. The series sources read the current each
 * node gives to the pump.
 
@@ -59,6 +64,11 @@ XCP1 up1 dn1 t0 t1 t2 t3 cal appr p0 p1 hold vcp1 vcn1 vcm1 vlo1 vhi1 icp1
 + vdd vdd_lo 0 cp
 
 * ---- pump 2: on the loop capacitors --------------------------------------
+.else
+vsup2  vdd2    0 {vdd}
+vlo2   vdd_lo2 0 {vdd_lo}
+Xbias2 vbn2 vcm2 vlo2 vhi2 icp2 vddb 0 bias
+
 * From its DC point at V_max with hold high: hold falls at 2 ns, V_min at
 * 5 ns, V_max at 25 ns, V_min at 45 ns, release at 60 ns, cal ramp 65 to
 * 95 ns, approach 95 to 115 ns, then twenty 200 ps UP pulses from 120 ns.
@@ -79,10 +89,17 @@ vt3b   t3b  0 {vdd_lo}
 XCP2 u2 0 0 0 0 t3b c2 a2 q0 q1 h2 vcp2 vcn2 vcm2 vlo2 vhi2 icp2
 + vdd2 vdd_lo2 0 cp
 XCF  vcp2 vcn2 0 cf
+.endif
 
 .control
 set num_threads=1
 option method=trap
+
+* DC results kept across plots
+setplot const
+let idle_p = vector(3)
+let idle_n = vector(3)
+let k = 0
 
 * ---- idle supply current, code 8 ------------------------------------------
 op
@@ -93,20 +110,40 @@ let iddlo_ma = -vlo#branch * 1000
 echo "idd_ma = $&idd_ma"
 echo "iddlo_ma = $&iddlo_ma"
 
+* ---- idle pin currents at vc -0.4, 0 and +0.4 V ------------------------------
+* The static sinks, the hold run, the leak with hold low and the charge
+* match each start from these three DC points, so each is solved once. The
+* one at vc = 0 is the idle point above.
+let const.idle_p[1] = i(vmp)
+let const.idle_n[1] = i(vmn)
+let const.k = 0
+foreach vc_now -0.4 0.4
+  let vhalf = $vc_now / 2
+  let vnhalf = 0 - vhalf
+  alter vhp dc = $&vhalf
+  alter vhn dc = $&vnhalf
+  op
+  let const.idle_p[const.k] = i(vmp)
+  let const.idle_n[const.k] = i(vmn)
+  let const.k = const.k + 2
+end
+alter vhp dc = 0
+alter vhn dc = 0
+
 * ---- static sinks over vc, code 8 ------------------------------------------
 * Each sink is its node's current with the sink on, less the idle current.
 * Every op starts a new plot, so results carry over as strings.
 set worst = 0
+let const.k = 0
 foreach vc_now -0.4 0 0.4
   let vhalf = $vc_now / 2
   let vnhalf = 0 - vhalf
   alter vhp dc = $&vhalf
   alter vhn dc = $&vnhalf
-  alter vupsrc dc = 0
-  alter vdnsrc dc = 0
-  op
-  set ip0 = "$&i(vmp)"
-  set in0 = "$&i(vmn)"
+  let ip0 = const.idle_p[const.k]
+  let in0 = const.idle_n[const.k]
+  set ip0 = "$&ip0"
+  set in0 = "$&in0"
   alter vupsrc dc = $hi
   op
   let iup = i(vmn) - $in0
@@ -132,6 +169,7 @@ foreach vc_now -0.4 0 0.4
   if $vc_now = 0
     set icp_ua = "$&iup_ua"
   end
+  let const.k = const.k + 1
 end
 alter vhp dc = 0
 alter vhn dc = 0
@@ -141,9 +179,10 @@ echo "icp_ua = $icp_ua"
 
 
 * ---- hold: every sink to the dump ------------------------------------------
-op
-set in0 = "$&i(vmn)"
-set ip0 = "$&i(vmp)"
+let in0 = const.idle_n[1]
+let ip0 = const.idle_p[1]
+set in0 = "$&in0"
+set ip0 = "$&ip0"
 alter vhold dc = $hi
 alter vupsrc dc = $hi
 alter vdnsrc dc = $hi
@@ -158,21 +197,28 @@ alter vcal dc = 0
 
 * ---- differential leak, no pulses -------------------------------------------
 * The current that would move vc (vcn side less vcp side), with hold high and
-* with hold low, at vc -0.4, 0 and +0.4 V.
+* with hold low, at vc -0.4, 0 and +0.4 V. With hold low these are the idle
+* points.
 set leak_worst = 0
 foreach hold_now 0 $hi
   alter vhold dc = $hold_now
+  let const.k = 0
   foreach vc_now -0.4 0 0.4
     let vhalf = $vc_now / 2
     let vnhalf = 0 - vhalf
     alter vhp dc = $&vhalf
     alter vhn dc = $&vnhalf
-    op
-    let leak_now = (i(vmn) - i(vmp)) * 1e6
+    if $hold_now = 0
+      let leak_now = (const.idle_n[const.k] - const.idle_p[const.k]) * 1e6
+    else
+      op
+      let leak_now = (i(vmn) - i(vmp)) * 1e6
+    end
     echo "hold = $hold_now vc = $vc_now : leak_ua = $&leak_now"
     if abs(leak_now) > abs($leak_worst)
       set leak_worst = "$&leak_now"
     end
+    let const.k = const.k + 1
   end
 end
 alter vhold dc = 0
@@ -187,15 +233,16 @@ echo "leak_ua = $&leak_ua"
 * The idle charge comes from the operating point, because with no pulse the
 * transient holds it exactly.
 set qworst = 0
+let const.k = 0
 foreach vc_now -0.4 0 0.4
   let vhalf = $vc_now / 2
   let vnhalf = 0 - vhalf
   alter vhp dc = $&vhalf
   alter vhn dc = $&vnhalf
   alter @vdnsrc[pulse] = [ 0 0 1n 30p 30p 95p 1n 4 ]
-  op
-  let q0 = i(vmn) * 5n
-  let qa = i(vmp) * 5n
+  let q0 = const.idle_n[const.k] * 5n
+  let qa = const.idle_p[const.k] * 5n
+  let const.k = const.k + 1
   set qbase = "$&q0"
   set qbase_p = "$&qa"
   alter @vupsrc[pulse] = [ 0 $hi 1n 30p 30p 95p 1n 4 ]
@@ -256,6 +303,8 @@ echo "dn_width_ps = $&dn_width_ps"
 echo "q_up_fc = $&q_up_fc"
 
 * ---- presets, cal ramp, approach and acquisition on the capacitors ----------
+alterparam pump = 2
+reset
 tran 5p 142n 0 5p
 let vc2 = v(vcp2) - v(vcn2)
 let cm_err = abs((v(vcp2) + v(vcn2)) / 2 - v(vcm2)) * 1000

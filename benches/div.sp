@@ -7,7 +7,9 @@ leodll div: rx and div8, ratio at fref
 * at most 10 ps a step: at 40 ps the npn13G2 models stall trap at the slow corner
 .csparam tstep = {min(tref/50, 10p)}
 .csparam tsettle = {24*tref}
-.csparam tstop = {190*tref}
+* The last edge read, the 17th clk_div rise after tsettle, comes at most 160
+* input cycles in, so the run stops one output period after that.
+.csparam tstop = {168*tref}
 .csparam vlo_half = {vdd_lo/2}
 
 .include benches/refclk.inc
@@ -40,21 +42,19 @@ XCln lead_n 0 cparasitic c=20f
 .control
 set num_threads=1
 
+tran $&tstep $&tstop 0 $&tstep
+
 * DC state, reset held: smallest |qp - qn| over the six latches
-op
+* The transient's first point is its DC point, so no separate op is run.
 let balance = vector(6)
-let balance[0] = abs(v(xdiv.xs1.mp) - v(xdiv.xs1.mn))
-let balance[1] = abs(v(xdiv.q1p) - v(xdiv.q1n))
-let balance[2] = abs(v(xdiv.xs2.mp) - v(xdiv.xs2.mn))
-let balance[3] = abs(v(xdiv.q2p) - v(xdiv.q2n))
-let balance[4] = abs(v(xdiv.xs3.mp) - v(xdiv.xs3.mn))
-let balance[5] = abs(v(divp) - v(divn))
+let balance[0] = abs(v(xdiv.xs1.mp)[0] - v(xdiv.xs1.mn)[0])
+let balance[1] = abs(v(xdiv.q1p)[0] - v(xdiv.q1n)[0])
+let balance[2] = abs(v(xdiv.xs2.mp)[0] - v(xdiv.xs2.mn)[0])
+let balance[3] = abs(v(xdiv.q2p)[0] - v(xdiv.q2n)[0])
+let balance[4] = abs(v(xdiv.xs3.mp)[0] - v(xdiv.xs3.mn)[0])
+let balance[5] = abs(v(divp)[0] - v(divn)[0])
 let latch_balance = 1000 * vecmin(balance)
 echo "latch_balance_mv = $&latch_balance"
-setplot const
-destroy all
-
-tran $&tstep $&tstop 0 $&tstep
 
 * input period over 128 cycles, output period over 16, both after three output cycles of start-up
 let vin = v(refp) - v(refn)

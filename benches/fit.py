@@ -2,6 +2,7 @@
 # ---------------------------------------------------------------------------
 # fit.py : model fit at the corner, run around ctrl
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import math
 import os
 import re
@@ -45,9 +46,10 @@ REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
 JITTER_MHZ     = REFERENCES_MHZ[::8]
 EDGE_MARGINS   = (0.02, 0.05)
 LOCK_WAIT_US   = 20.0
-PARALLEL       = 2
-# Independent decks run side by side, each in its own folder under the run folder.
-WORKERS        = max(1, min(4, int(os.environ.get("LEODLL_FIT_WORKERS", "4"))))
+# Independent decks run side by side, each in its own folder under the run folder. The same count caps the
+# noise stage's ngspice runs and the model's vvp runs, so one corner takes about six cores.
+WORKERS        = max(1, min(6, int(os.environ.get("LEODLL_FIT_WORKERS", "6"))))
+PARALLEL       = WORKERS
 
 # phase-step terms, at the step's own reference, band and vc
 MEMORY_STEP    = 20e-12       # low phase lengthened by this before one edge
@@ -380,6 +382,7 @@ UNION_SLOT_CYCLES = 4
 UNION_SETTLED_PS = 1.0
 UNION_TEMPS = (-40.0, 125.0)
 SAMPLER_DECK = os.path.join(ROOT, "benches", "samp.sp")
+SAMPLER_RUNS = (("rise", "offset_ps"), ("fall", "offset_fall_ps"))
 
 
 def corner_temperature(told):
@@ -432,13 +435,22 @@ def union_ends(delays):
     return tuple(ends)
 
 
-def sampler_deck(told):
-    """The samp bench's deck at this corner, its includes made absolute."""
+def sampler_deck(told, polarity=None):
+    """The samp bench's deck at this corner, its includes made absolute; with polarity (0 rising, 1 falling data)
+    it runs that polarity's bisection only."""
     lines = open(SAMPLER_DECK).read().split("\n")
     body = "\n".join(lines[1:]).replace(".include benches/", f".include {ROOT}/benches/")
     if ".include benches/" in body or f"{ROOT}/benches/refclk.inc" not in body:
         raise FitError(f"{SAMPLER_DECK}: its reference include is not where the model bench expects it")
-    return "\n".join([lines[0], f".include {told['header']}", f".include {told['netlist']}", body])
+    if polarity is not None:
+        for name, default in (("pol_first", 0), ("pol_last", 1)):
+            line = f".csparam {name} = {default}"
+            if body.count(line) != 1:
+                raise FitError(f"{SAMPLER_DECK}: no line '{line}' to set the polarity by")
+            body = body.replace(line, f".csparam {name} = {polarity}")
+    # KLU here only: the samp bench keeps the default solver, and KLU gave the same offset at tt (2.7985 ps rising)
+    # for 181 CPU s against 330
+    return "\n".join([lines[0], f".include {told['header']}", f".include {told['netlist']}", ".options klu", body])
 
 
 def truth_jobs(told):
@@ -448,7 +460,11 @@ def truth_jobs(told):
     if math.isnan(vdd_lo):
         raise FitError("SIGNOFF_VDD_LO is not set")
     corner_temp = corner_temperature(told)
-    jobs, schedules = [("sampler", sampler_deck(told), "offset_fall_ps = ")], {}
+
+    # The two polarities' bisections are independent, so each has its own deck.
+    jobs = [(f"sampler_{name}", sampler_deck(told, polarity), f"{echo} = ")
+            for polarity, (name, echo) in enumerate(SAMPLER_RUNS)]
+    schedules = {}
     for temp in sorted(set(UNION_TEMPS) | {corner_temp}):
         name = f"union_t{temp:g}"
         text, edges, switches = union_deck(told, name, header_at(told, temp), vdd_lo)
@@ -464,11 +480,11 @@ def truth_figures(told, logs, schedules):
     for name, (temp, edges, switches) in schedules["unions"].items():
         columns = measure.read_wrdata(os.path.join(told["dir"], name, f"{name}.data"))
         truth["ends"][temp] = union_ends(line_delays(columns, edges, switches, 1 / LINE_FREF))
-    for key, echo in (("offset_ps", "offset_ps"), ("offset_fall_ps", "offset_fall_ps")):
-        value = printed(logs["sampler"], echo)
+    for name, echo in SAMPLER_RUNS:
+        value = printed(logs[f"sampler_{name}"], echo)
         if not -100 < value < 100:
-            raise FitError(f"sampler: {echo} = {value}, the bisection lost the flip point")
-        truth[key] = value
+            raise FitError(f"sampler_{name}: {echo} = {value}, the bisection lost the flip point")
+        truth[echo] = value
     return truth
 
 
@@ -669,15 +685,22 @@ def jitter_estimate(told, args, results, curves):
     for figure, value in worst_sources(heard, noise_sources.FIGURES).items():
         print(f"{figure} = {value:.5g}")
 
+    # the locked model at each reference, side by side
     before = child_cpu()
+    runs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(locked)) as pool:
+        for f, r in locked.items():
+            noise = noise_plusargs(heard[f"{f:.0f}mhz"])
+            plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
+            plusargs += [f"+band={int(r['band'])}", f"+trim={int(r['trim'])}"]
+            runs[f] = pool.submit(jitter.rj_ps, plusargs, f * 1e6, os.path.join(told["dir"], f"jitter_{f:.2f}"),
+                                  eps=r["eps"])
+        concurrent.futures.wait(runs.values())
     worst = None
-    for f, r in locked.items():
-        noise = noise_plusargs(heard[f"{f:.0f}mhz"])
-        plusargs = [f"+{key}={value:.6g}" for key, value in {**args, **noise}.items()]
-        plusargs += [f"+band={int(r['band'])}", f"+trim={int(r['trim'])}"]
+    for f, run in runs.items():
         try:
-            value = jitter.rj_ps(plusargs, f * 1e6, os.path.join(told["dir"], f"jitter_{f:.2f}"), eps=r["eps"])
-        except (jitter.JitterError, OSError) as problem:
+            value = run.result()
+        except (jitter.JitterError, subprocess.CalledProcessError, OSError) as problem:
             raise FitError(f"jitter at {f:.2f} MHz: {problem}")
         print(f"rj_{f:.0f}mhz_ps = {value:.4f}")
         worst = value if worst is None else max(worst, value)
@@ -947,10 +970,12 @@ def fit_corner(told):
     fitted = [name for name, _, _ in jobs]
 
     # The truth decks need nothing from the fit, so they share its batch, the
-    # sampler's (the longest deck) first.
+    # longest decks first: the sampler's two, the lines, then the unions.
     truth_decks, truth_schedules = truth_jobs(told)
+    samplers = len(SAMPLER_RUNS)
     started = time.time()
-    logs, cpu = run_batch(told["dir"], truth_decks[:1] + jobs + truth_decks[1:])
+    logs, cpu = run_batch(told["dir"], truth_decks[:samplers] + jobs[:LINE_RUNS] + truth_decks[samplers:]
+                          + jobs[LINE_RUNS:])
     print(f"fit_workers = {WORKERS}")
     print(f"fit_wall_s = {time.time() - started:.1f}")
     for name in sorted(cpu):

@@ -10,15 +10,19 @@ leodll whole transistor loop
 * low throughout. A closed run releases the preset and hold at trel, as the
 * sequence's acquire step does from V_min, and arm rises one period later. A
 * chord run releases them too but keeps arm low and ramps the line on the
-* approach leg, as the trim's approach does.
+* approach leg, as the trim's approach does. A lock run starts as a closed
+* run does, releases the preset half a period in, and the bench charges the
+* filter to the settled state until trel, when the pump is released. The settling run of the two-run
+* scheme swaps the top level for one with a behavioural line, combiner,
+* sampler and divider.
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/circuits/vcdl.spice
-.include @ROOT@/circuits/leodll.spice
+@TOPLEVEL@
 
 .param fref = @FREF@
 .param trel = @TREL@
+.param tpre = @TPRE@
 .param tarm = @TARM@
 .param hold_end = @HOLD_END@
 .param arm_level = @ARM_LEVEL@
@@ -47,8 +51,8 @@ Vappr  appr    0 pwl(0 0 {trel} 0 {trel+30p} @APPR_END@)
 Vsen   samp_en 0 dc 0
 
 * the preset in force at the start, kept by an open run and released by a closed one
-Vp0    preset0 0 pwl(0 @PRESET0@ {trel} @PRESET0@ {trel+30p} @PRESET0_END@)
-Vp1    preset1 0 pwl(0 @PRESET1@ {trel} @PRESET1@ {trel+30p} @PRESET1_END@)
+Vp0    preset0 0 pwl(0 @PRESET0@ {tpre} @PRESET0@ {tpre+30p} @PRESET0_END@)
+Vp1    preset1 0 pwl(0 @PRESET1@ {tpre} @PRESET1@ {tpre+30p} @PRESET1_END@)
 
 * the IP's reset, released half a period in
 Vrst   rst_n   0 pwl(0 0 {0.5/fref} 0 {0.5/fref+30p} {vdd_lo})
@@ -59,10 +63,12 @@ Varm  arm  0 pwl(0 0 {tarm} 0 {tarm+30p} {arm_level})
 
 Xdut refp refn outp outn band0 band1 band2 trim0 trim1 trim2 trim3 cal appr
 + preset0 preset1 hold arm samp_en rst_n s1 s2 s3 s4 s5 s6 s7 s8 s9 win ref_ok clk_div
-+ vcp vcn vdd vdd_lo 0 leodll
++ vcp vcn vdd vdd_lo 0 @TOP@
 
 * link sampler load
 Cload outp outn 60f
+
+@LOCKSET@
 
 * KLU: with the default solver one open run at tt stopped 0.6 ns after the
 * third reference edge with "timestep too small"; KLU and a 10 ps step
@@ -73,12 +79,12 @@ Cload outp outn 60f
 
 .control
 set num_threads=1
-save v(xdut.tap0p) v(xdut.tap0n) v(xdut.tap8p) v(xdut.tap8n) v(vcp) v(vcn) i(vdd) i(vddlo)
+save @PROBES@ i(vdd) i(vddlo)
 tran @TSTEP@ @TSTOP@ 0 @TSTEP@
 
 set wr_singlescale
 set wr_vecnames
-wrdata @DATA@ v(xdut.tap0p) v(xdut.tap0n) v(xdut.tap8p) v(xdut.tap8n) v(vcp) v(vcn)
+wrdata @DATA@ @PROBES@
 
 * power over the last window
 meas tran ivdd avg i(vdd) from=@PFROM@ to=@TSTOP@

@@ -21,13 +21,17 @@ before it, and the stages add in power. The pump gives its charge per comparison
 """
 import cmath
 import concurrent.futures
+import contextlib
+import heapq
+import itertools
 import json
 import math
 import os
 import re
-import resource
+import shutil
 import subprocess
 import sys
+import threading
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches")
@@ -87,6 +91,41 @@ class NoiseError(Exception):
 # Decks and runs
 # ============================================================================
 
+class Slots:
+    """Places for ngspice runs, handed out lowest rank first, then in the order asked."""
+
+    def __init__(self, count):
+        self.free = max(1, count)
+        self.waiting = []
+        self.order = itertools.count()
+        self.changed = threading.Condition()
+
+    @contextlib.contextmanager
+    def hold(self, rank):
+        with self.changed:
+            ticket = (rank, next(self.order))
+            heapq.heappush(self.waiting, ticket)
+            self.changed.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.changed.notify_all()
+        try:
+            yield
+        finally:
+            with self.changed:
+                self.free += 1
+                self.changed.notify_all()
+
+
+# Longest chains of runs first: the running cell and its kicks, then the running detector and the held cell,
+# then the combiner's three runs. The held runs that end no chain come last.
+RANKS = {"cell_free": 0, "cell_kick": 0, "cell_noise": 1, "pfd_free": 1, "pfd_kick": 1,
+         "comb_line": 2, "comb_hold": 2, "comb_noise": 2, "c2c_noise": 3, "cp_noise": 3}
+SLOTS = Slots(4)
+SHARED = {}
+SHARED_LOCK = threading.Lock()
+
+
 def fill(template, fields):
     try:
         return edges_file.fill_template(os.path.join(DECKS, template), fields)
@@ -100,15 +139,40 @@ def run_deck(workdir, name, text, marker):
     with open(deck, "w") as handle:
         handle.write(text)
     log_path = os.path.join(workdir, f"{name}.log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+
+    # runs share the process, so each one's CPU comes from its own wait
+    with SLOTS.hold(RANKS.get(name, 4)), open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    with open(os.path.join(workdir, "cpu.log"), "a") as handle:
+        handle.write(f"{name} {cpu:.1f}\n")
     with open(log_path) as handle:
         output = handle.read()
-    check_output(output, marker, name, done.returncode)
+    check_output(output, marker, name, process.returncode)
     return output, cpu
+
+
+def run_shared(workdir, name, text, marker, products):
+    """run_deck for a deck that no operating point enters: the first point to ask runs it, and every other one
+    waits for that run and takes copies of its deck, log and products, with no CPU of its own."""
+    with SHARED_LOCK:
+        first = text not in SHARED
+        if first:
+            SHARED[text] = (workdir, concurrent.futures.Future())
+        owner, result = SHARED[text]
+    if first:
+        try:
+            result.set_result(run_deck(workdir, name, text, marker))
+        except BaseException as problem:
+            result.set_exception(problem)
+    output, cpu = result.result()
+    if owner == workdir:
+        return output, cpu
+    for product in (f"{name}.sp", f"{name}.log", *products):
+        shutil.copy(os.path.join(owner, product), os.path.join(workdir, product))
+    return output, 0.0
 
 
 def run_tran(workdir, name, template, fields, marker):
@@ -595,8 +659,10 @@ def modulated_jitter(kicks, spectra):
 def cell_figures(told):
     """The cell's own jitter and the share of it that comes from vbn, common to every cell of the line."""
     timing = cell_timing(told)
-    kicks = cell_sensitivity(told, timing)
-    noise = cell_noise(told, timing)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        kicks = pool.submit(cell_sensitivity, told, timing)
+        noise = pool.submit(cell_noise, told, timing)
+    kicks, noise = kicks.result(), noise.result()
     balanced = noise["spectra"][0]
     sigma_v = math.sqrt(integrate(balanced["frequency"], balanced["voltage"], BAND_LOW, BAND_HIGH))
     simple = slew_jitter(sigma_v, timing["slew"])
@@ -639,13 +705,21 @@ def cell_figures(told):
 # Receiver
 # ============================================================================
 
-def rx_figures(told, timing, cell_jitter):
-    """Receiver output noise at its balance point over the slew of its output; the lead cell is a delay cell."""
+def rx_noise(told):
+    """The held receiver's run, which needs nothing from the running line."""
     high, low = control_levels(told)
     fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "VCP": f"{high:.6f}", "VCN": f"{low:.6f}",
               "OPTIONS": DC_OPTIONS, "POINTS": noise_points([("bal", [])], ("rxp", "rxn"), "iz", "rx")}
     fields |= band_fields(told)
-    output, cpu = run_deck(told["dir"], "rx_noise", fill("noise_rx.sp", fields), "noise_rx_done")
+    return run_deck(told["dir"], "rx_noise", fill("noise_rx.sp", fields), "noise_rx_done")
+
+
+def rx_figures(told, timing, cell_jitter, run=None):
+    """Receiver output noise at its balance point over the slew of its output; the lead cell is a delay cell.
+
+    run holds rx_noise's output and CPU where it has been run already.
+    """
+    output, cpu = run or rx_noise(told)
     if abs(echoed(output, "bal_held")) > 0.01:
         raise NoiseError("the receiver output is not balanced at its balance point")
     frequency, voltage, _ = point_spectrum(told["dir"], "rx", "bal")
@@ -724,8 +798,22 @@ def shifts(edges, planned, reference_cycles, charge, period, tolerance):
 
 def detector_figures(told):
     """Converter and PFD edge jitter, and the charge noise of the pump per comparison."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        return detector_runs(told, pool)
+
+
+def detector_runs(told, pool):
+    """detector_figures with the held runs in pool, beside the running detector."""
     period = 1 / told["fref"]
     half = float(told["vdd_lo"]) / 2
+
+    # the held output stage and the pump need nothing from the running detector
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "OPTIONS": DC_OPTIONS,
+              "POINTS": noise_points([("low", [])], ("dn", "0"), "iz", "pfd")}
+    pfd_job = pool.submit(run_shared, told["dir"], "pfd_noise", fill("noise_pfd.sp", fields), "noise_pfd_done",
+                          ("pfd_low.data", "pfd_low.detail"))
+    pump_job = pool.submit(pump_noise, told)
+
     columns, cpu = detector_run(told, "pfd_free", [], [], DETECTOR_FREE_CYCLES * period)
     time = columns["time"]
 
@@ -748,6 +836,11 @@ def detector_figures(told):
     rx_levels = [columns["v(rxp)"][index] for index in window]
     rx_cm = (max(rx_levels) + min(rx_levels)) / 2
     c2c_delay = c0_rises[-1] - nearest(rx_rises, c0_rises[-1] - 100e-12, 100e-12)
+
+    # converter held at its crossing bias point, beside the kicked run
+    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "IN_CM": f"{rx_cm:.6f}",
+              "OPTIONS": DC_OPTIONS, "POINTS": noise_points([("mid", [])], ("c0", "0"), "iz", "c2c")}
+    c2c_job = pool.submit(run_deck, told["dir"], "c2c_noise", fill("noise_c2c.sp", fields), "noise_c2c_done")
 
     # kicks before the dn edges, then before the converter edges, one a cycle between unkicked cycles
     # cycle c holds the converter edge at c00 + c T and the dn edge it causes at dn0 + c T
@@ -777,9 +870,7 @@ def detector_figures(told):
                       INPUT_KICK_CHARGE, period, 30e-12)
 
     # converter at its crossing bias point
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "IN_CM": f"{rx_cm:.6f}",
-              "OPTIONS": DC_OPTIONS, "POINTS": noise_points([("mid", [])], ("c0", "0"), "iz", "c2c")}
-    output, c2c_cpu = run_deck(told["dir"], "c2c_noise", fill("noise_c2c.sp", fields), "noise_c2c_done")
+    output, c2c_cpu = c2c_job.result()
     if abs(echoed(output, "mid_held") - half) > 0.02:
         raise NoiseError("the converter output is not at half the supply at its crossing point")
     frequency, voltage, current = point_spectrum(told["dir"], "c2c", "mid")
@@ -788,16 +879,14 @@ def detector_figures(told):
     c2c_jitter = isf_jitter(in_offsets, in_gamma, frequency, current)
 
     # detector output stage
-    fields = {"HEADER": told["header"], "NETLIST": told["netlist"], "OPTIONS": DC_OPTIONS,
-              "POINTS": noise_points([("low", [])], ("dn", "0"), "iz", "pfd")}
-    output, pfd_cpu = run_deck(told["dir"], "pfd_noise", fill("noise_pfd.sp", fields), "noise_pfd_done")
+    output, pfd_cpu = pfd_job.result()
     if echoed(output, "low_held") > 0.1 * half:
         raise NoiseError("dn is not low in the held detector")
     frequency, _, current = point_spectrum(told["dir"], "pfd", "low")
     pfd_jitter = isf_jitter(dn_offsets, dn_gamma, frequency, current)
 
     # pump
-    pump = pump_noise(told)
+    pump = pump_job.result()
     charge = charge_noise(pump["frequency"], pump["on"], pump["off"], overlap, period)
     pump_jitter = charge / pump["icp"]
     return {
@@ -923,15 +1012,22 @@ def measure(workdir, header, netlist, corner_env, parts=PARTS, point=None):
     told = environment(corner_env) | {"dir": workdir, "header": header, "netlist": netlist}
     told |= point or operating_point()
     figures, detail = {}, {}
-    if "cell" in parts or "rx" in parts:
-        found, detail["cell"] = cell_figures(told)
+
+    # the parts' runs side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        cell = pool.submit(cell_figures, told) if "cell" in parts or "rx" in parts else None
+        rx = pool.submit(rx_noise, told) if "rx" in parts else None
+        out = pool.submit(comb_figures, told) if "out" in parts else None
+        detector = pool.submit(detector_figures, told) if "detector" in parts else None
+    if cell:
+        found, detail["cell"] = cell.result()
         figures |= found
-    if "rx" in parts:
-        figures |= rx_figures(told, detail["cell"]["timing"], figures["cell_jitter_fs"] * 1e-15)
-    if "out" in parts:
-        figures |= comb_figures(told)
-    if "detector" in parts:
-        found, detail["detector"] = detector_figures(told)
+    if rx:
+        figures |= rx_figures(told, detail["cell"]["timing"], figures["cell_jitter_fs"] * 1e-15, rx.result())
+    if out:
+        figures |= out.result()
+    if detector:
+        found, detail["detector"] = detector.result()
         figures |= found
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -945,14 +1041,18 @@ def measure(workdir, header, netlist, corner_env, parts=PARTS, point=None):
 
 
 def measure_points(workdir, header, netlist, corner_env, points, workers=2):
-    """measure() at each named operating point, side by side, each in its own folder under workdir.
+    """measure() at each named operating point, side by side, each in its own folder under workdir, with at most
+    workers ngspice runs at once.
 
     Returns the figures by name; a point that fails raises, and the others are left to finish first.
     """
+    global SLOTS, SHARED
     if not points:
         raise NoiseError("no operating point to measure")
+    SLOTS = Slots(workers)
+    SHARED = {}
     jobs = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as pool:
         for name, point in points.items():
             folder = os.path.join(workdir, f"noise_{name}")
             os.makedirs(folder, exist_ok=True)

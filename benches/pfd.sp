@@ -106,6 +106,9 @@ meas tran t_dr when v(dn)=$vths rise=1 from=$&tlate
 meas tran t_uf when v(up)=$vths fall=1 from=$&tlate
 meas tran t_df when v(dn)=$vths fall=1 from=$&tlate
 meas tran i_lo avg i(vlo) from=$&tlate to=$&tread
+let wv = -1
+meas tran wv find v(win) at=$&tread
+set win_zero = "$&wv"
 let t_arm = 0
 meas tran t_arm when v(arm)=$vths rise=1
 let tarm_blind = t_rc + 10e-12 - (t_arm - $&tarm0)
@@ -140,6 +143,8 @@ destroy all
 * bisection between zero phase (in the window) and 100 ps (out of it). A
 * side whose win never rises reads 0, and one still in the window at 100 ps
 * reads 9999, so each fails its own row; a lost reading voids the run.
+* The zero phase step of each side reads win from the zero phase run above,
+* which is the same transient.
 let w_side = 1
 while w_side > -2
   let lo = 0
@@ -158,11 +163,15 @@ while w_side > -2
     if step > 1
       let mid = (lo + hi)/2
     end
-    alterparam dph = $&mid
-    reset
-    tran $&tstep $&tstopw
-    let wv = -1
-    meas tran wv find v(win) at=$&tread
+    if step = 0
+      let wv = $win_zero
+    else
+      alterparam dph = $&mid
+      reset
+      tran $&tstep $&tstopw
+      let wv = -1
+      meas tran wv find v(win) at=$&tread
+    end
     let inwin = 0
     if wv > $vths
       let inwin = 1

@@ -313,13 +313,15 @@ let dline_err = dline - target
 * ============================================================================
 * The ripple starts at the pause from phase 0, so the supply takes no step,
 * and vc stays where the loop left it. Output periods are taken from 0.2 to
-* 0.8 of the ripple period only. That window holds the supply's maximum
-* (0.25), its minimum (0.75) and its steepest slope (0.5), so it covers the
-* whole swing while the run stops 20 ns short of a full period.
+* 0.76 of the ripple period only. That window holds the supply's maximum
+* (0.25), its steepest slope (0.5) and its minimum (0.75), and the run ends
+* just past the minimum. The supply is symmetric about it, so later periods
+* see no new supply level. At slow and fast, with both references, a window
+* up to 0.8 gave the same longest and shortest periods.
 let ton = time[length(time) - 1]
 alter @vrip[sin] = [ 0 $&rip_pk $&rip_f $&ton 0 ]
 let tbegin = ton + 0.2/rip_f
-let tfinish = ton + 0.8/rip_f
+let tfinish = ton + 0.76/rip_f
 
 * stop once the first edge past the window is in
 let tpause = tfinish + 0.5*tref

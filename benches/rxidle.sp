@@ -64,9 +64,13 @@ XMlon okb ref_ok 0 0           sg13_lv_nmos w=0.74u l=0.13u
 XMlop okb ref_ok vdd_lo vdd_lo sg13_lv_pmos w=1.12u l=0.13u
 
 * A second detector on a static mid-rail clock shows that its DC state does
-* not depend on where a stopped converter leaves clk.
+* not depend on where a stopped converter leaves clk. Only the DC point reads
+* it, so the control section sets mid_det = 0 and resets before the transient.
+.param mid_det = 1
+.if (mid_det == 1)
 Vmid ck_mid 0 {vdd_lo/2}
 Xdet_mid ck_mid ok_mid vbn vdd vdd_lo 0 refdet
+.endif
 
 .control
 set num_threads=1
@@ -84,6 +88,8 @@ destroy all
 echo "ref_ok_dc_v = $okdc"
 echo "mid_ok_dc_v = $middc"
 echo "vt_dc_v = $vtdc"
+alterparam mid_det = 0
+reset
 
 * ---- one transient, three parts ----
 * The DC point is solved once, with both pins at the common mode. A fresh DC

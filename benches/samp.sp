@@ -12,6 +12,9 @@ samp bench: aperture offset of the thermometer sampler, rising and falling data
 .csparam tstop = {ref_td+5.6/fref}
 .csparam tread = {ref_td+5.35/fref}
 .csparam vlogic = {vdd_lo}
+* polarities run, 0 rising and 1 falling data (the model bench runs one a deck)
+.csparam pol_first = 0
+.csparam pol_last = 1
 
 * supplies
 Vdd  vdd  0 dc {vdd}
@@ -74,8 +77,8 @@ save v(rxp) v(rxn) v(tap1p) v(tap1n) v(s1) v(xs.xs1.mp) v(xs.xs1.mn)
 * range. The flip time is carried to the pins through the crossing times
 * of the last run.
 let results = vector(2)
-let pol = 0
-while pol < 2
+let pol = pol_first
+while pol le pol_last
   let dp = 1 - pol
   alterparam dpol = $&dp
   let lo = -20e-12
@@ -151,9 +154,13 @@ while pol < 2
   let results[pol] = off
   let pol = pol + 1
 end
-let offset_ps = results[0]
-let offset_fall_ps = results[1]
-echo "offset_ps = $&offset_ps"
-echo "offset_fall_ps = $&offset_fall_ps"
+if pol_first eq 0
+  let offset_ps = results[0]
+  echo "offset_ps = $&offset_ps"
+end
+if pol_last eq 1
+  let offset_fall_ps = results[1]
+  echo "offset_fall_ps = $&offset_fall_ps"
+end
 .endc
 .end

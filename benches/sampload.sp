@@ -15,7 +15,8 @@ sampload bench: line delay and sampler current with samp_en high and low
 
 .csparam tref = {1/fref}
 .csparam tstep = {1/fref/200}
-.csparam tstop = {ref_td+3.6/fref}
+* The run ends 0.4 ns after tap 8's second rising edge at slow (2.80 ns).
+.csparam tstop = {ref_td+3.0/fref}
 
 * supplies: the sampler alone on vdds
 Vdd  vdd    0 dc {vdd}

@@ -15,6 +15,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loop  # noqa: E402
@@ -24,6 +25,7 @@ import loop  # noqa: E402
 POINTS = (("min", 0, 8), ("min", 0, 0), ("min", 0, 15), ("mid", 4, 0), ("mid", 4, 15), ("max", 7, 0), ("max", 7, 15))
 VC_TOLERANCE = 0.02
 LATCH_MIN = 0.05
+WORKERS = 2              # points solved side by side, each one ngspice run of 15 to 35 s
 LATCHES = ("xdiv.xs1.mp", "xdiv.xs1.mn", "xdiv.q1p", "xdiv.q1n", "xdiv.xs2.mp", "xdiv.xs2.mn", "xdiv.q2p", "xdiv.q2n",
            "xdiv.xs3.mp", "xdiv.xs3.mn", "divp", "divn")
 
@@ -81,29 +83,38 @@ def judge(values, preset, returncode, output=""):
     return None
 
 
+def solve(told, name):
+    """One point's ngspice run; returns its exit code and its output, which also goes to its log."""
+    done = subprocess.run(["ngspice", "-b", os.path.join(told["dir"], f"{name}.sp")], cwd=told["dir"],
+                          capture_output=True, text=True)
+    with open(os.path.join(told["dir"], f"{name}.log"), "w") as log:
+        log.write(done.stdout + done.stderr)
+    return done.returncode, done.stdout, done.stderr
+
+
 def main():
     try:
         told = loop.environment()
+        names = []
+        for preset, band, trim in POINTS:
+            name = f"start_{preset}_t{trim}"
+            with open(os.path.join(told["dir"], f"{name}.sp"), "w") as handle:
+                handle.write(start_deck(told, name, preset, band, trim))
+            names.append(name)
     except loop.BenchError as problem:
         print(f"start: {problem}", file=sys.stderr)
         return 1
-    failures, cpu = 0, 0.0
-    for preset, band, trim in POINTS:
-        name = f"start_{preset}_t{trim}"
-        try:
-            deck_path = os.path.join(told["dir"], f"{name}.sp")
-            with open(deck_path, "w") as handle:
-                handle.write(start_deck(told, name, preset, band, trim))
-        except loop.BenchError as problem:
-            print(f"start: {problem}", file=sys.stderr)
-            return 1
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        done = subprocess.run(["ngspice", "-b", deck_path], cwd=told["dir"], capture_output=True, text=True)
-        cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        with open(os.path.join(told["dir"], f"{name}.log"), "w") as log:
-            log.write(done.stdout + done.stderr)
-        values = dc_values(done.stdout)
-        reason = judge(values, preset, done.returncode, done.stdout + done.stderr)
+
+    # the points are independent, so they run side by side and are judged in order
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(lambda name: solve(told, name), names))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    failures = 0
+    for (preset, band, trim), (returncode, output, errors) in zip(POINTS, runs):
+        values = dc_values(output)
+        reason = judge(values, preset, returncode, output + errors)
         if values is not None:
             print(f"vc_{preset}_t{trim}_v = {values['vc']:.4f}")
             print(f"cm_{preset}_t{trim}_v = {values['cm']:.4f}")

@@ -84,8 +84,13 @@ def settle_cycles(start_error, eps):
 
 
 def run_plan(period, pre_cycles, compared):
-    """Cycles of the transistor run after release, its simulated ns and its CPU seconds at CPU_S_PER_NS."""
-    cycles = 1 + pre_cycles + compared + 3
+    """Cycles of the transistor run after release, its simulated ns and its CPU seconds at CPU_S_PER_NS.
+
+    The run stops half a period after the reference edge of the last compared cycle. Tap 0 follows its reference
+    edge by about 0.2 ns at every corner, so that comparison is complete 0.3 ns or more before the stop.
+    """
+    last_edge = fit.reference_params()["ref_td"] + (2 + pre_cycles + compared) * period
+    cycles = (last_edge + period / 2) / period - 2
     simulated_ns = (2 + cycles) * period * 1e9
     return cycles, simulated_ns, simulated_ns * CPU_S_PER_NS
 
@@ -96,7 +101,7 @@ def transistor_errors(told, band, trim, pre_cycles, cycles):
     # The loop deck releases the pump at 2 T and arms it at 3 T; pre_cycles run after the arm.
     step_edge = 3 + pre_cycles
     source = os.path.join(told["dir"], "refstep.inc")
-    step_time = step_source(source, period, step_edge + cycles + 8, step_edge)
+    step_time = step_source(source, period, step_edge + math.ceil(cycles) + 8, step_edge)
     columns, _, cpu, stop, _ = loop.run(told, "step", band, trim, START_PRESET, True, cycles, refsrc=source)
     tap0 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap0p)", "v(xdut.tap0n)"))
     tap8 = measure.crossings(columns["time"], measure.differential(columns, "v(xdut.tap8p)", "v(xdut.tap8n)"))

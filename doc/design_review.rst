@@ -247,7 +247,7 @@ plan that was revised after it.
      - cp bench with mismatch samples
      - open: with 20 mismatch samples at tt the source pair matches within −2.30 to +1.81 % at 3σ (cpmatch bench), against ±1 %; the kit's 3 nm length sigma alone gives 1.27 % on 20/1 µm devices (pump_source_match_mismatch in signoff/pending)
 
-4. Corners build (V1 to V17)
+4. Corners build (V1 to V18)
 ============================
 
 V1 to V12 come from a review of the corners build, which reran its benches and ran cases on the fitted model
@@ -409,7 +409,15 @@ also listed in signoff/pending.
      - high
      - A budget of 600 CPU minutes.
      - `.ci/run` time in the README
-     - met: with the step, comb and ripple benches in, the clean-clone run of 61ab440 took 83 minutes on 8 cores
-       (63 of benches, 20 of faults), under 90; the model bench's truth decks now share its fit's batch (174 s of
-       wall time at tt for the nine decks). The comb bench's 252 runs still go before the whole-loop runs,
-       because signoff takes runs in the order of the rows, so the loop runs end last
+     - open: the clean-clone run of c4f220b took 131 minutes on 8 cores of a 2.0 GHz Xeon (104 of benches,
+       27 of faults), over 90 and the landing's 120. The loop bench uses the specification's two runs,
+       whose settling runs ran at 1.6 to 1.9 CPU s a simulated ns against 6.1 to 9.7 for the whole transistor
+       runs, but the machine ran at a load of 11 to 13 (up to three model benches of six decks each beside
+       signoff's eight runs), and the comb, line, model and mismatch benches are unchanged in cost
+       (review_V17 in signoff/pending)
+   * - V18
+     - The datasheet's static phase error omitted the converter and PFD path skew, which moves tap 8 on a die.
+     - medium
+     - Its figures and matching sections name that skew.
+     - c2c bench: pfd_skew_mismatch
+     - mended in the datasheet; the skew stays listed

@@ -345,6 +345,16 @@ def test_sampler_deck_keeps_its_title_and_takes_the_corner(tmp_path):
     assert lines[0].startswith("samp bench")
     assert lines[1] == f".include {told['header']}" and lines[2] == f".include {told['netlist']}"
     assert f".include {fit.ROOT}/benches/refclk.inc" in lines
+    assert lines.count(".options klu") == 1
+
+
+def test_sampler_deck_runs_one_polarity(tmp_path):
+    told = header_file(tmp_path, ".temp 27\n")
+    both = fit.sampler_deck(told)
+    assert ".csparam pol_first = 0" in both and ".csparam pol_last = 1" in both
+    for polarity in (0, 1):
+        lines = fit.sampler_deck(told, polarity).split("\n")
+        assert f".csparam pol_first = {polarity}" in lines and f".csparam pol_last = {polarity}" in lines
 
 
 # ===========================================================================
@@ -519,10 +529,11 @@ def test_settle_cycles_known_decay():
 
 
 def test_run_plan_sizes_from_cpu_per_ns():
+    # the last compared edge, 92 periods after the source's 0.2 ns delay, and half a period more
     cycles, simulated_ns, cpu = step.run_plan(1e-9, 50, 40)
-    assert cycles == 94
-    assert simulated_ns == pytest.approx(96.0)
-    assert cpu == pytest.approx(96.0 * step.CPU_S_PER_NS)
+    assert cycles == pytest.approx(90.7)
+    assert simulated_ns == pytest.approx(92.7)
+    assert cpu == pytest.approx(92.7 * step.CPU_S_PER_NS)
 
 
 def test_largest_difference_either_order_and_short_fails():

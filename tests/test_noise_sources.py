@@ -188,6 +188,26 @@ def test_shared_share_known_answer():
         noise.shared_share(4.0, 4.5, "cell")
 
 
+def test_slots_go_to_the_lowest_rank_first():
+    import threading
+    import time
+
+    slots, order = noise.Slots(1), []
+
+    def take(rank, label):
+        with slots.hold(rank):
+            order.append(label)
+
+    with slots.hold(0):
+        threads = [threading.Thread(target=take, args=(rank, label)) for rank, label in ((2, "late"), (0, "first"))]
+        for thread in threads:
+            thread.start()
+            time.sleep(0.1)
+    for thread in threads:
+        thread.join()
+    assert order == ["first", "late"]
+
+
 def test_no_operating_point_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.measure_points(str(tmp_path), "h", "n", {}, {})
@@ -228,3 +248,36 @@ def test_running_line_other_failures_are_not_retried(tmp_path, monkeypatch):
     monkeypatch.setattr(noise, "fill", lambda template, fields: fields["OPTIONS"])
     with pytest.raises(noise.NoiseError):
         noise.run_tran(str(tmp_path), "line", "noise_line.sp", {}, "done")
+
+
+def test_shared_deck_runs_once_for_both_points(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(workdir, name, text, marker):
+        runs.append(workdir)
+        for product in (f"{name}.sp", f"{name}.log", "pfd_low.data"):
+            with open(os.path.join(workdir, product), "w") as handle:
+                handle.write(workdir)
+        return "done", 3.0
+
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    monkeypatch.setattr(noise, "SHARED", {})
+    first, second = tmp_path / "a", tmp_path / "b"
+    first.mkdir()
+    second.mkdir()
+    assert noise.run_shared(str(first), "pfd_noise", "deck", "done", ("pfd_low.data",)) == ("done", 3.0)
+    assert noise.run_shared(str(second), "pfd_noise", "deck", "done", ("pfd_low.data",)) == ("done", 0.0)
+    assert runs == [str(first)]
+    assert (second / "pfd_low.data").read_text() == str(first)
+
+
+def test_shared_deck_failure_reaches_every_point(tmp_path, monkeypatch):
+    def fake_run(workdir, name, text, marker):
+        raise noise.NoiseError(f"{name}: ngspice exit 1")
+
+    monkeypatch.setattr(noise, "run_deck", fake_run)
+    monkeypatch.setattr(noise, "SHARED", {})
+    for folder in ("a", "b"):
+        (tmp_path / folder).mkdir()
+        with pytest.raises(noise.NoiseError):
+            noise.run_shared(str(tmp_path / folder), "pfd_noise", "deck", "done", ())

@@ -20,17 +20,32 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit 61ab440
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit c4f220b
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-22. It ended SIGNOFF OPEN after 83 minutes on 8 cores (63 minutes of benches, 20 of planted faults), with
-nothing else running on the machine.
-86 of 109 spec items passed, and all three planted faults were caught. Every failed row is listed with its
-reason in signoff/pending. Only SIGNOFF PASS is signed off.
+2026-12-23. It ended SIGNOFF FAIL after 131 minutes on 8 cores of a 2.0 GHz Xeon (104 minutes of benches,
+27 of planted faults); for the last 23 minutes of its benches one more loop run (the fast, 750 MHz check below)
+ran beside it, and nothing else. That is still over the 90 minutes. The
+loop bench now uses the specification's two runs in place of a whole transistor run to settling, and its six
+settling runs ran at 1.6 to 1.9 CPU s a simulated ns against 6.1 to 9.7 for the whole transistor runs of
+005327d, but the machine ran at a load of 11 to 13, and three kinds of run gave no figure:
 
-Every figure is from the schematic or from the model fitted to it, because no block is drawn yet. The comb
-and ripple benches now run in CI. duty_mismatch and period_spread_mismatch are missed after three recorded
-attempts, and the flow rows wait for the logic's flow. "Not measured" means that the bench gave no figure
-there.
+- the loop bench at fast, 750 MHz stopped on its own check that at least five comparisons of the lock run were
+  judged for the sign of their correction (three were, all right), because the first comparison after arm
+  corrects about 70 % of a 10 ps start; the lock run now starts 20 ps early, with the check unchanged, and that
+  point, rerun alone (`signoff sim signoff/leodll.toml loop --corner fast --at fref=750e6 -j 1`), gave spe_ps
+  0.159, loop.eps 0.0812, four output edges in every cycle, no wrong correction in 10 judged, and 97.386 mW;
+  the other five points have not run with the 20 ps start;
+- two ripple runs passed their 20-minute time-out and the factors bench its 5 minutes under the load; the
+  time-outs are now 40 and 15 minutes.
+
+These fixes have not been through a full CI run. 81 of 112 spec items passed, and all three planted
+faults were caught (1593 s). Every other failed row is listed with its reason in signoff/pending. Only SIGNOFF
+PASS is signed off.
+
+Every figure is from the schematic or from the model fitted to it, because no block is drawn yet.
+duty_mismatch and period_spread_mismatch are missed after three recorded attempts, which the locked limits
+record as out of reach, and the flow rows wait for the logic's flow. "Not measured" means that the bench gave
+no figure there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -42,11 +57,11 @@ there.
 | peak-to-peak spread of the four output periods of one reference cycle | at most 20 | 8.88 | ps | slow fref=1000000000.0 offset=-8e-12 | 7.836 | 8.88 | met on the schematic |
 | the same period spread with mismatch, mean plus 3 sigma | at most 20 | 38.932 | ps | slow fref=750000000.0 offset=8e-12, 3sigma of 20 samples | -5.9318 | 38.932 | missed on the schematic |
 | stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 | 47.527 | % | slow fref=1000000000.0 offset=-8e-12 | 47.527 | 51.57 | met on the schematic (stretch) |
-| static phase error of the last tap, whole transistor loop, typical corner | at most 8 | 0.156 | ps | tt fref=1000000000.0 | 0.156 | 0.156 | met on the schematic |
-| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 | 0.245 | ps | slow fref=750000000.0 | 0.027 | 0.245 | met on the schematic |
-| stretch: static phase error within 5 ps | at most 5 | 0.245 | ps | slow fref=750000000.0 | 0.027 | 0.245 | met on the schematic (stretch) |
-| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 85.232 | mW | tt fref=1000000000.0 | 85.232 | 85.232 | met on the schematic |
-| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 | 3.54 | ps | slow fref=1000000000.0 | 0.18 | 3.54 | met on the schematic |
+| static phase error of the last tap, whole transistor loop, typical corner | at most 8 | 0.062 | ps | tt fref=1000000000.0 | 0.062 | 0.062 | met on the schematic |
+| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 |  | ps |  |  |  | not measured |
+| stretch: static phase error within 5 ps | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 85.207 | mW | tt fref=1000000000.0 | 85.207 | 85.207 | met on the schematic |
+| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 |  | ps |  |  |  | not measured |
 | input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | tt fref=500000000.0 | 8 | 8 | met on the schematic |
 | random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 | 0.9046 | ps | fast | 0.8289 | 0.9046 | met on the schematic |
 | from reset released to lock flagged, band search and trim included, worst over the reference range | at most 5 | 3.883 | us | slow | 3.232 | 3.883 | met on the schematic |
@@ -55,7 +70,7 @@ there.
 | loop bandwidth eps * f_ref / 2 pi, worst over the reference range | at most 16 | 10.025 | MHz | slow | 9.4421 | 10.025 | met on the schematic |
 | references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest difference of model and transistor loop responses to a reference phase step, as a share of the step | at most 20 | 5.67 | % | slow | 2.95 | 5.67 | met on the schematic |
-| worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 | 2.038 | % | tt | 2.038 | 2.038 | met |
+| worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 |  | % |  |  |  | not measured |
 | failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -67,8 +82,11 @@ there.
 | DC current drawn from vcp or vcn by the ten cells, at vc = -0.4 and +0.4 V, under 1 % of I_cal | at most 30 | 6.9389e-08 | nA | slow | 5.5511e-08 | 6.9389e-08 | met on the schematic |
 | line gain K_d of band 3 at vc = 0, inside the 0.32 to 0.91 ns/V that the trim (I_CP 0.32 to 0.92 mA, C_f 5 pF) brings to the logic's aim of I_CP K_d / C_f = 0.058 | at least 0.32, at most 0.91 | 0.5497 | ns/V | slow | 0.5497 | 0.5941 | met on the schematic |
 | start-state DC points of the whole loop (pump held, preset on, arm low, divider in reset) at V_min, V_mid and V_max that the first solver setting does not solve, or solves off the preset or with a divider latch at balance | at most 0 | 2 |  | slow fref=750000000.0 | 0 | 2 | missed on the schematic |
-| solver settings the loop bench needed for the DC points of its runs | at most 1 | 2 |  | slow fref=1000000000.0 | 1 | 2 | missed on the schematic |
-| the transistor loop's own loop gain, fitted to its settling from the start error | at least 0.04, at most 0.1 | 0.0979 |  | slow fref=1000000000.0 | 0.0861 | 0.0979 | met on the schematic |
+| solver settings the loop bench needed for the DC points of its runs | at most 1 |  |  |  |  |  | not measured |
+| the loop's own loop gain, fitted to the settling run's error from the start error (behavioural line, combiner and divider, the other blocks transistors) | at least 0.04, at most 0.1 |  |  |  |  |  | not measured |
+| fewest output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at least 4 |  |  |  |  |  | not measured |
+| most output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at most 4 |  |  |  |  |  | not measured |
+| comparisons of the whole transistor loop started in lock with tap 8 10 ps early, 1 ps or more off the settling run's error, after which the pump moves vc the wrong way | at most 0 |  |  |  |  |  | not measured |
 | up and dn overlap at zero phase difference | at most 150 | 146.59 | ps | slow | 79.037 | 146.59 | met on the schematic |
 | change of the up minus dn pulse width over the change of phase, fb 4 ps early and 4 ps late, pump loaded; the trim aims I_CP K_d / C_f at 0.058 +- 5 %, so the loop gain stays inside 0.04 to 0.1 for a detector gain of 0.73 to 1.64, and this row holds it to 0.8 to 1.25 | at least 0.8, at most 1.25 | 1.2419 |  | slow | 1.2103 | 1.2419 | met on the schematic |
 | reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 273.75 | ps | slow | 144.61 | 273.75 | met on the schematic |
@@ -77,11 +95,11 @@ there.
 | phase difference at which win turns off, at most 40 ps | at most 40 | 27.734 | ps | tt | 21.484 | 27.734 | met on the schematic |
 | net up minus dn over the first four comparisons after arm, line at V_min: the loop lengthens the line | at least 0 | 1.704 | ns | fast | 1.704 | 1.7624 | met on the schematic |
 | static UP and DN sink match, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.034726 | % | slow | 0.019235 | 0.034726 | met on the schematic |
-| net differential charge of equal 125 ps UP and DN pulses (at the pins) against a lone UP pulse, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.58128 | % | fast | 0.2921 | 0.58128 | met on the schematic |
+| net differential charge of equal 125 ps UP and DN pulses (at the pins) against a lone UP pulse, worst of vc -0.4, 0 and +0.4 V | at most 1 | 0.58125 | % | fast | 0.29207 | 0.58125 | met on the schematic |
 | calibration current against I_CP / 144, worst of trim codes 0 and 15 | at least -5, at most 5 | 4.6242 | % | slow | -0.90439 | 4.6242 | met on the schematic |
 | differential current at the pins with no pulses (vcn side less vcp side), hold high and low, worst of vc -0.4, 0 and +0.4 V | at most 0.6 | 0.08927 | uA | slow | 0.0043666 | 0.08927 | met on the schematic |
 | common mode of vcp and vcn against vcm through presets, the cal ramp, the approach and a burst of 200 ps UP pulses from V_min | at most 30 | 28.806 | mV | fast | 27.029 | 28.806 | met on the schematic |
-| time for a preset to bring vc within 10 mV of its level, from the far end | at most 16 | 14.794 | ns | slow | 6.8038 | 14.794 | met on the schematic |
+| time for a preset to bring vc within 10 mV of its level, from the far end | at most 16 | 14.794 | ns | slow | 6.8037 | 14.794 | met on the schematic |
 | divider edges with the far die off (0 V differential input) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | ref_ok with the far die off | at most 0.1 | 7.9272e-07 | V | slow | 7.5161e-08 | 7.9272e-07 | met on the schematic |
 | net sampler offset, rising data against the tap 0 clock | at least -10, at most 10 | 2.9085 | ps | slow | 2.6815 | 2.9085 | met on the schematic |
@@ -144,20 +162,26 @@ there.
 | ref_gap at the DC point with 0 V differential, behind the receiver and at the detector's own pins | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
 | 2.5 V and 1.2 V supply current together while running, worse of 750 MHz and 1 GHz | at most 0.15 | 0.11565 | mA | tt | 0.11565 | 0.11565 | met on the schematic |
 | outputs of ctrl that are x or z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 | 1.541 | % | tt | 1.541 | 1.541 | met |
+| worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 |  | % |  |  |  | not measured |
 
-The loop bench's six runs in that sign-off are below. Each starts from the start state with V_min preset, the
-trim taken from the chord of an approach ramp across the logic's span at code 8 (ε(8)), and is released from
-V_min. ε is fitted from the first comparison within 30 ps of lock ("fit from").
+The loop bench's six points in that sign-off are below. Each picks its band by transistor open runs, and the
+settling run (behavioural line, combiner, buffer, sampler and divider fitted to those open runs; the other
+blocks transistors) takes its trim from the chord of an approach ramp across the logic's span at code 8 (ε(8)),
+is released from V_min and stops at its first check, every 8 cycles, where its last two 32-cycle windows agree
+within 0.25 ps (the length it was sized for in parentheses). ε is fitted from the first comparison within 30 ps
+of lock ("fit from"). The lock run is ten cycles of the whole transistor loop: the filter is held at the settled
+vc while the transistor line's open-loop error is read, moved once to put tap 8 10 ps early of the settled
+error ("first error"), and the pump and PFD are then released. The offset is now 20 ps (section on the fast,
+750 MHz point above).
 
-| corner | reference | band | ε(8), chord | trim | start error (ps) | fit from | ε (fit) | first window (ps) | last window (ps) | spe_ps | power_mw | DC settings | CPU s a simulated ns |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | 1 | 0.0561 | 9 | -240.352 | 29 | 0.0913 | 0.152 | 0.156 | 0.156 | 85.232 | 1 | 3.884 |
-| tt | 750 MHz | 5 | 0.0728 | 5 | -257.446 | 31 | 0.0903 | 0.173 | 0.180 | 0.180 | 84.076 | 1 | 3.747 |
-| slow | 1 GHz | 0 | 0.0394 | 15 | -81.339 | 14 | 0.0979 | 0.058 | 0.062 | 0.062 | 74.578 | 2 | 3.617 |
-| slow | 750 MHz | 2 | 0.0457 | 12 | -202.693 | 26 | 0.0922 | 0.237 | 0.245 | 0.245 | 73.848 | 1 | 3.324 |
-| fast | 1 GHz | 4 | 0.0872 | 3 | -259.404 | 32 | 0.0972 | 0.065 | 0.069 | 0.069 | 97.965 | 1 | 5.383 |
-| fast | 750 MHz | 7 | 0.0986 | 1 | -398.637 | 40 | 0.0861 | -0.027 | -0.027 | 0.027 | 97.151 | 1 | 4.833 |
+| corner | reference | band | ε(8), chord | trim | start error (ps) | fit from | cycles run (most) | ε (fit) | first window (ps) | last window (ps) | spe_ps | CPU s a simulated ns | open-loop error (ps) | first error (ps) | last error (ps) | output edges a cycle | wrong corrections (judged) | power_mw | lock CPU s a simulated ns | DC settings |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 GHz | 1 | 0.0552 | 9 | -246.315 | 31 | 142 (211) | 0.0801 | -0.124 | 0.062 | 0.062 | 1.848 | -2.365 | -7.030 | 3.686 | 4 | 0 (10) | 85.207 | 9.763 | 1 |
+| tt | 750 MHz | 5 | 0.0725 | 5 | -265.142 | 32 | 142 (213) | 0.0806 | -0.203 | 0.012 | 0.012 | 1.639 | -1.727 | -9.793 | 2.077 | 4 | 0 (10) | 84.058 | 9.776 | 1 |
+| slow | 1 GHz | 0 | 0.0399 | 15 | -86.170 | 11 | 123 (188) | 0.0842 | 0.212 | 0.351 | 0.351 | 1.865 | -17.444 | -5.994 | 8.277 | 4 | 0 (10) | 74.490 | 12.663 | 2 |
+| slow | 750 MHz | 2 | 0.0470 | 12 | -208.607 | 27 | 140 (208) | 0.0805 | -0.042 | 0.131 | 0.131 | 1.675 | -2.884 | -8.792 | 5.106 | 4 | 0 (10) | 73.792 | 9.866 | 1 |
+| fast | 1 GHz | 4 | 0.0807 | 3 | -265.852 | 34 | 150 (215) | 0.0789 | -0.154 | -0.017 | 0.017 | 1.849 | -1.747 | -8.590 | 1.333 | 4 | 0 (9) | 97.956 | 13.692 | 1 |
+| fast | 750 MHz | 7 | 0.0905 | 2 | -382.347 | 39 | 153 (223) | 0.0812 | -0.296 | -0.159 | not measured | 1.868 | not measured | not measured | not measured | not measured to None | not measured (None) | not measured | not measured | not measured |
 
 ## Pinout
 
@@ -188,13 +212,15 @@ The project needs `signoff`, the sign-off command installed on this machine, ngs
 kit under $PDK_ROOT, and Icarus Verilog (iverilog, vvp) for the logic and the model. Only a signoff run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 every failure is on the list in signoff/pending.
 
-The main job, the typical-corner run of the whole transistor loop at a 1 GHz reference, is
+The main job, the loop bench at the typical corner and a 1 GHz reference, is
 
     make lock
 
-It picks the band by its own open runs at the three presets and the trim by the logic's chord (an approach ramp
-from V_min across the trim span), releases the loop from V_min as the sequence does, runs until the error has
-settled, and plots tap 8 against tap 0 for every reference cycle, with vc, into
+It picks the band by its own transistor open runs at the three presets, fits the behavioural line to them, takes
+the trim by the logic's chord (an approach ramp from V_min across the trim span) on the settling run's line,
+releases the settling run from V_min as the sequence does and runs it until the error has settled, then runs ten
+cycles of the whole transistor loop started in lock. It plots the settling run's tap 8 against tap 0 for every
+reference cycle, with vc, into
 doc/plots/lock_tt.png. The tests, the measurement code's unit tests and then `signoff run
 signoff/leodll.toml`, are
 

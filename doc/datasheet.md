@@ -76,15 +76,25 @@ The main figures of that run at the typical corner are given below.
 | cp | common mode through presets, cal ramp and a burst | 27.0 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
 | bias | start from an all-zero supply ramp | 1.95 µs (2.59 µs at slow) |
-| loop | static phase error, 1 GHz / 750 MHz | 0.156 / 0.180 ps (0.027 to 0.245 ps at every corner) |
-| loop | loop gain fitted to the settling, 1 GHz / 750 MHz, trim by the logic's chord | 0.0913 / 0.0903 (0.0861 to 0.0979 at every corner) |
-| loop | power from both supplies, locked, 1 GHz | 85.2 mW |
+| loop | static phase error, settling run, 1 GHz / 750 MHz | 0.062 / 0.012 ps at tt (0.012 to 0.351 ps at tt, slow and fast, 1 GHz, and tt and slow, 750 MHz), without mismatch; the converter and PFD path skew with mismatch (about ±23 ps at 3σ at tt, section 8) adds to it on a die |
+| loop | loop gain fitted to the settling run, 1 GHz / 750 MHz, trim by the logic's chord | 0.0801 / 0.0806 at tt (0.0789 to 0.0842); the whole transistor loop's own was 0.0859 to 0.0979 (clean-clone CI of 005327d), because the behavioural line has no memory |
+| loop | power from both supplies, locked, 1 GHz, ten transistor cycles started in lock | 85.2 mW |
 
 The loop bench's figures for every corner and reference are in the README's second table, from the clean-clone
-run of be06412. Each run starts from the start state at V_min, takes its trim from the chord of an approach
-ramp across the logic's span, and is released from V_min. Every closed run alone took 15 to 37 minutes of wall time
-under CI's load, so the loop is judged on transistors alone at every corner. The specification's two-run form,
-which serves only where a run passes 30 minutes, is not used. The line and block figures above are from
+CI of c4f220b. A whole transistor run to settling took 15 to 37 minutes of wall time under CI's load, so the
+loop bench uses the specification's two runs in its place, each figure naming its run. The settling run swaps the
+line, combiner, output buffer, sampler and divider for a behavioural model fitted to the bench's own transistor
+open runs at the corner: a quadratic D(vc) through the three presets, the taps' and buffered taps' edge shape and
+levels, and the left-out blocks' tails on vbn with their collectors at the open run's DC level, so the bias sees
+its whole-loop load. Bias, receiver, converters, PFD, pump, filter and reference detector stay transistors. The
+trim (the chord), the loop gain (loop.eps) and the static phase error (spe_ps) come from the settling run. The lock
+run is ten reference cycles of the whole transistor loop, started in lock: the bench holds the filter at the
+settled vc, reads the transistor line's own open-loop error, moves vc once so that tap 8 is 20 ps early of the
+settled error, and releases the pump and the PFD. It gives the output edges in each reference cycle (four in every
+cycle), the sign of the pump's correction after each comparison (never wrong), and the power (power_mw). The
+settling run's line has no memory, so its loop gain reads 12 to 19 % under the transistor loop's, and its chord
+gave trim 2 against the transistor chord's 1 at fast, 750 MHz (signoff/pending, settle_memory).
+The line and block figures above are from
 earlier runs of the same blocks; the line's tap loads are now the comb bench's, which raised the fast end of the band union by
 about 3 % (4.26 GHz against 4.15 GHz at slow, 125 °C; line bench at tt and slow in the clean-clone run of be06412).
 
@@ -270,17 +280,20 @@ its area whatever its Nx, and the cells and AND gates use single instances. Thes
 it moved into signoff/leodll.toml, at 16 to 20 s of CPU a run.
 
 The ripple bench (benches/ripple.sp) puts a 10 MHz, 20 mV peak sine on the 2.5 V supply with vc held and takes
-every output period from 0.2 to 0.8 of the ripple period, which holds both supply extremes and the steepest
+every output period from 0.2 to 0.76 of the ripple period, which holds both supply extremes and the steepest
 slope. The spread is 0.87 and 0.47 ps at tt, 3.54 and 1.20 ps at slow and 0.18 and 1.73 ps at fast (1 GHz and
-750 MHz), against 6 ps. At slow, 1 GHz a whole ripple period gave the same 3.54 ps. Both benches run in CI.
+750 MHz), against 6 ps. At slow, 1 GHz a whole ripple period gave the same 3.54 ps, and at slow and fast both
+references give the same longest and shortest periods whether the window ends at 0.76 or 0.8. Both benches run
+in CI.
 
 ## 8. Matching
 
 With 20 fixed-seed mismatch samples at tt, the tap steps have a sigma of 1.95 to 3.32 ps (tapstep bench,
 budget 1.0 ps), the AND gates' skew about ±7 ps at 3σ (andmis, budget ±3 ps), the pump's source pair −2.30
 to +1.81 % at 3σ (cpmatch, budget ±1 %), and the converter and detector path skew −22.8 to +23.4 ps at 3σ
-(c2c bench, budget ±3 ps). These are listed in signoff/pending. The pump's sinks, with 4 µm long units, match
-within −0.63 to +0.57 % at 3σ (cpmatch, clean-clone `.ci/run` of 732ddd0). The kit draws its
+(c2c bench, budget ±3 ps). These are listed in signoff/pending. The path skew sets the static phase error of the
+last tap on a die, since the loop nulls the phase at the PFD's inputs, not at the taps. The pump's sinks, with
+4 µm long units, match within −0.63 to +0.57 % at 3σ (cpmatch, clean-clone `.ci/run` of 732ddd0). The kit draws its
 npn13G2 area and its MOS length error once an instance, whatever Nx, m or ng, so only separate instances
 average; the attempts so far are in "leodll design failures", section 17.
 

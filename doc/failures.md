@@ -629,3 +629,93 @@ bias_ok first compared the tail bias with a replica of itself built from vcm. Th
 0.9 µs early on the slow ramp, because vcm and vbn lag together by about 11 % there while the string still
 follows vdd. A supply-headroom replica came 0.565 µs early at slow and 0.585 µs late at fast. A second check
 that the buffered vcm has stopped moving (it trails an RC copy of itself by under 1 %) mended it.
+
+## 23. The logic_sign fault timed out in CI on a slower host
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| `.ci/run` on a clean clone of 250a40b ended SIGNOFF FAIL: the logic_sign fault gave no figure, because its logic bench had not finished after the bench's 5 minutes | the planted sign bug keeps every scenario from locking, so each runs to its lock limit: 181 s of one idle core against 86 s for the clean bench (`bash tb/run_logic.sh bench` on a patched copy and on a clean one, 2.0 GHz Xeon host), and CI's other runs shared the cores | the logic bench's time-out is 15 minutes, sized from those two times; the bench and its limits are unchanged | clean-clone `.ci/run` of 250a40b, CI=true, empty HOME |
+
+The same run took 163 minutes on 8 cores (spec 7244 s, faults 2506 s) against 83 for 61ab440. Its figures are
+those of 61ab440, but the loop bench's six runs took 6.17 to 9.31 CPU s a simulated ns against 3.32 to 5.38 in
+that run, so this host runs the same work 1.7 to 1.9 times slower.
+
+With the 15-minute time-out the clean-clone `.ci/run` of 3ca6922 on the same host ended SIGNOFF OPEN, with the
+logic_sign fault caught and all three faults passed, after 154 minutes (spec 6626 s, faults 2574 s), still over
+the 90 minutes (review_V17 in signoff/pending).
+
+## 24. CI ran past 120 minutes on the CI host
+
+| what failed | cause | fix | run |
+|---|---|---|---|
+| the CI of 5556197 did not finish within its 7200 s and was stopped during `signoff run` | the benches together took about 53,000 s of run time under load on a 2.0 GHz host (spec 6626 s and faults 2574 s on 8 cores in the clean-clone run of 3ca6922), and the CI host ran at about that speed; the six whole-loop runs were 35 % of it, and the faults phase reran the model bench at three corners with six of the eight cores idle | cheaper benches, with every figure kept (below) | clean-clone `.ci/run` of 3ca6922; the CI of 5556197 |
+
+Each cut was run at one corner, and its figures were compared with the same corner of the clean-clone run of
+3ca6922:
+
+- **loop**: the chord and closed runs pause every 8 reference cycles and stop once their measure is taken. At tt,
+  1 GHz the closed run took 134 cycles against 211 and the chord 82 ns against 103, with eps 0.0914 (0.0913),
+  spe_ps 0.131 (0.156) and power_mw 85.237 (85.232).
+- **model**: the sampler's two polarities, the noise runs and the two jitter references run side by side, up
+  to six decks at a time. The bench took 841 s of wall at tt against 1373, with every figure identical.
+- **cp**: one pump is built at a time, and each idle DC point is solved once; about 400 CPU s at tt against
+  about 1040, with every row figure unchanged but qmatch_worst_pct (0.444293 to 0.444259).
+- **step**, **sampload**, **div**: each transient ends after the last edge that a figure reads; figures
+  identical. **pfd**: the zero-phase window step is read from the zero-phase run. **rxidle**: the mid-rail
+  detector, read only at the DC point, is left out of the transient. **start**: its seven DC points run two at a
+  time.
+- Tried and dropped, because figures moved: a shorter wait and a coarser step in the ripple bench (period_pp
+  at slow, 1 GHz 3.54 to 3.42 ps), three-cycle points in the line bench (up to 0.6 ps of settling left), and a
+  15 or 20 ps maximum step in the step bench's transistor run (timestep too small).
+
+The clean-clone `.ci/run` of 005327d (these cuts, CI=true, empty HOME) ended SIGNOFF OPEN after 134 minutes
+(spec 6667 s, faults 1356 s), with 86 of 109 spec items passed and the faults 3 of 3. The faults phase halved,
+but the benches took as long as before, because the host ran slower in that run (a comb run took 39 s on
+average against 32 s, and nothing else ran on the machine). CI is still over 90 minutes (review_V17).
+
+The model bench's two sampler decks now run with KLU, which the samp bench does not use, and the held PFD noise
+deck, which no operating point enters, runs once for both references. At tt (`signoff sim signoff/leodll.toml
+model --corner tt -j 1`, LEODLL_FIT_WORKERS=2) the sampler decks took 254 and 237 CPU s against 330 and 336, and
+a rising deck run alone with KLU took 181 s, with every printed figure of the bench identical. The bench took
+3040 CPU s against 3103, on a host where its unchanged decks ran up to 16 % slower than in the run before. Each
+noise run's CPU is logged in cpu.log in its point's folder. Tried and dropped: a sampler transient shorter by
+0.2 cycles (same offsets, no gain that could be measured) and KLU in the pump deck (nan at the DC points).
+
+## 25. The whole-loop runs in two, for CI's time
+
+The clean-clone CI of 005327d spent about 16,000 s of its bench time on the six whole transistor loop runs,
+each over 30 minutes of CPU a corner. The loop bench now uses the specification's two runs in their place: a
+settling run with a behavioural line, combiner, buffer, sampler and divider fitted to the bench's own open runs
+at the corner, and ten reference cycles of the whole transistor loop started in lock. The failures on the way
+are below; each was run with the loop bench at one corner (`signoff sim signoff/leodll.toml loop --corner C -j
+2`, or the bench run by hand in a scratch folder with signoff's header and netlist).
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| the settling deck had no DC point with any solver setting, with the taps driven by ideal voltage sources (behavioural or constant, even at the real line's DC levels) | the kit's HBTs behind the taps do not converge from the all-zero guess when their bases are forced at once | each behavioural tap is a CML output: a 375 Ω load from vdd and a tail current that follows vbn | op-only copies of the chord deck, tt, 1 GHz |
+| with the line, combiner, sampler and divider left out, KLU found no DC point at slow, 1 GHz (the chord and settling runs needed the third setting), and vbn sat 48 mV high with the combiner's tails copied with collectors on vdd | the left-out blocks carried most of vbn's load, some of their tails near saturation | the left-out blocks' tails on vbn are copied with their emitter resistors and their collectors held at the open run's DC level: KLU's first setting solves it in 6 s, and vbn is 0.90202 V against 0.902024 in the transistor loop | op-only copies, slow, 1 GHz |
+| the first lock run, with vcp and vcn set by .ic and no preset, had no DC point with KLU | without a preset the pump's sources are on and the common-mode loop runs against the held nodes (as recorded in section 19) | the lock run starts from V_min, as a closed run does, releases the preset half a period in and charges the filter through a bench conductance until the pump's release | loop bench, tt, 1 GHz |
+| a switch for that charge stopped the transient ("timestep too small" at 1.07 ns) | the switch's step of resistance | a conductance ramped in and out over 100 ps | loop bench, tt, 1 GHz |
+| the correction's sign, judged on each step of the error, failed once at tt | the first comparisons after arm kick vc by about 20 mV, so the error overshoots and then follows the line's own delay | the sign is judged on vc's change over the cycle that holds each pump pulse, for comparisons 1 ps or more off the settled error | loop bench, tt, 1 GHz |
+| at fast, 1 GHz the lock run started 1.7 ps early in place of 10, so only 3 comparisons could be judged, and at slow, 1 GHz it started 25.7 ps early | the quadratic D(vc) through the three presets is off the real line by up to about 16 ps near lock | the lock run holds the filter for four cycles, reads the transistor line's open-loop error, and moves its target once to 10 ps early of the settled error (8.6 ps at fast, 1 GHz) | loop bench, fast and slow |
+| in the clean-clone CI of c4f220b the lock run at fast, 750 MHz failed the bench ("only 3 comparisons of the lock run are 1 ps or more off the settled error"), so that point gave no loop figure | the first comparison after arm corrected 70 % of the 12 ps start error (vc up 14 mV), and the error was within 1 ps of the settled one from the fourth comparison on; the bench asked for five judged comparisons | the lock run starts 20 ps early of the settled error in place of 10 (the arm rule's own start), and the check still asks for five judged comparisons; a first fix (0baa37f) asked for two, which loosened the check, and was taken back | clean-clone `.ci/run` of c4f220b; loop bench at fast, 750 MHz on each fix |
+| in the same CI two ripple runs (fast, 750 MHz among them) passed their 20 minutes and the factors bench its 5, so their rows had no figure | the machine ran at a load of 11 to 13 on 8 cores, because up to three model benches ran six decks each beside signoff's eight runs | time-outs of 40 minutes for ripple and 15 for factors; the load itself is not yet lowered (review_V17) | clean-clone `.ci/run` of c4f220b |
+
+Measured at slow (both references, `signoff sim signoff/leodll.toml loop --corner slow -j 2`, before the lock
+run's aim): 1619 CPU s for both points; the settling run ran at 1.41 to 1.55 CPU s a simulated ns, the lock run at 6.7 to 9.2. The trims match the
+transistor chords of the last CI (codes 15 and 12 at slow, 9 at tt, 1 GHz), but at fast, 750 MHz the behavioural
+chord gives code 2 against 1. The settling run's loop gain is 12 to 19 % under the transistor loop's (0.0842
+against 0.0976 at slow, 1 GHz, 0.0789 against 0.0971 at fast, 1 GHz), which is about what the line's memory
+(0.13 to 0.19 ps/ps, step bench) adds, and the behavioural line has none (pending settle_memory).
+
+Also run for CI's time and not merged: the comb bench's helper cut (a trim under 1 ps measured on the next edge)
+saved about 4 % of the comb bench and moved mismatch samples by up to 0.47 ps, over the 0.2 ps the bench's
+accuracy allows; the mismatch benches with noopiter and one DC sweep in cpmatch saved about 4 CPU minutes, with
+every figure unchanged at tt, and were left out because their other corners were not run. The ripple bench now
+ends its window at 0.76 of the ripple period (same figures at slow and fast), and the model bench's sampler
+decks use KLU (section 24).
+
+The clean-clone `.ci/run` of c4f220b (the two-run loop bench, CI=true, empty HOME) ended SIGNOFF FAIL after 131
+minutes (spec 6222 s, faults 1593 s, faults 3 of 3), with 81 of 112 spec items passed: the lock run at fast,
+750 MHz and the time-outs in the table above. CI is still over 90 minutes and over the landing's 120 on this
+host (review_V17).
