@@ -13,6 +13,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cores  # noqa: E402
 import measure  # noqa: E402
 
 # ===========================================================================
@@ -46,8 +47,9 @@ REFERENCES_MHZ = tuple(750.0 + 31.25 * k for k in range(9))
 JITTER_MHZ     = REFERENCES_MHZ[::8]
 EDGE_MARGINS   = (0.02, 0.05)
 LOCK_WAIT_US   = 20.0
-# Independent decks run side by side, each in its own folder under the run folder. The same count caps the
-# noise stage's ngspice runs and the model's vvp runs, so one corner takes about six cores.
+# Independent decks run side by side, each in its own folder under the run folder, at most this many and more
+# than one only while a core is free (cores.py). The same cap holds the noise stage's ngspice runs and the
+# model's vvp runs.
 WORKERS        = max(1, min(6, int(os.environ.get("LEODLL_FIT_WORKERS", "6"))))
 PARALLEL       = WORKERS
 
@@ -96,8 +98,8 @@ def fill(template_name, fields):
 
 
 def run_batch(workdir, jobs, failed=None):
-    """Runs (name, deck text, closing echo) jobs, WORKERS at a time, each in the folder workdir/name; returns the
-    logs and the CPU seconds by name.
+    """Runs (name, deck text, closing echo) jobs, at most WORKERS at a time and more than one only while a core
+    is free (cores.py), each in the folder workdir/name; returns the logs and the CPU seconds by name.
 
     A run that fails raises, unless a set is passed as failed: its name then goes there and the others go on.
     """
@@ -106,7 +108,8 @@ def run_batch(workdir, jobs, failed=None):
     logs, cpu = {}, {}
     try:
         while pending or running:
-            while pending and len(running) < WORKERS:
+            # one start a poll, so that the next look at the load counts the deck just started
+            if pending and len(running) < WORKERS and cores.may_start(len(running)):
                 name, text, marker = pending.pop(0)
                 folder = os.path.join(workdir, name)
                 os.makedirs(folder, exist_ok=True)
@@ -539,7 +542,7 @@ def model_runs(workdir, args, cases):
         handle.write("\n".join(common) + "\n")
     pending, running, results = list(cases), {}, []
     while pending or running:
-        while pending and len(running) < PARALLEL:
+        if pending and len(running) < PARALLEL and cores.may_start(len(running)):
             ref_mhz, forced = pending.pop(0)
             command = ["vvp", "-n", binary] + common + [f"+ref_mhz={ref_mhz:.6f}", f"+forced_fail={forced}",
                                                         f"+limit_us={LOCK_WAIT_US}"]

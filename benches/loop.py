@@ -524,10 +524,11 @@ def chord_length(picked, span, period):
 # converters, PFD, pump, filter and detector stay transistors), and LOCK_CYCLES reference cycles of the whole
 # transistor loop started in lock, which show the count of output edges and a correction of the right sign.
 LOCK_CYCLES = 10
-# The lock run starts with tap 8 this much earlier than the settled error. The first comparison after arm
-# corrects about 70 % of it (fast, 750 MHz), so 10 ps left only three comparisons 1 ps or more off the settled
-# error; 20 ps, the arm rule's own start, leaves the sign to be judged on most of the ten.
-LOCK_OFFSET = 20e-12
+# The lock run starts with tap 8 this much earlier than the settled error, inside the arm rule's 20 to 40 ps.
+# The first two comparisons after arm move the line by a kick of 8 to 18 ps whatever the error (fast and slow,
+# 750 MHz), so a 20 ps start was left within 1 ps of the settled error after three comparisons at slow,
+# 750 MHz; 30 ps leaves 12 ps or more after the kick, and the sign is judged on most of the ten.
+LOCK_OFFSET = 30e-12
 LOCK_RELEASE = 8         # cycles of the lock run's filter charge, for the common-mode loop to settle
 LOCK_AIM = 4             # cycles before the release at which the lock run aims its start
 LOCK_CHARGE_R = 20       # ohm: 0.1 ns on C_f

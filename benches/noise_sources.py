@@ -32,10 +32,12 @@ import shutil
 import subprocess
 import sys
 import threading
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import cores  # noqa: E402
 import measure as edges_file  # noqa: E402
 
 # ============================================================================
@@ -92,22 +94,35 @@ class NoiseError(Exception):
 # ============================================================================
 
 class Slots:
-    """Places for ngspice runs, handed out lowest rank first, then in the order asked."""
+    """Places for ngspice runs, handed out lowest rank first, then in the order asked; past the first, only
+    while a core of the machine is free."""
 
-    def __init__(self, count):
-        self.free = max(1, count)
+    def __init__(self, count, spacing=0.5):
+        self.count = max(1, count)
+        self.free = self.count
         self.waiting = []
         self.order = itertools.count()
         self.changed = threading.Condition()
+        self.spacing = spacing    # s between two places handed out while one is taken, for the load to show it
+        self.handed = -math.inf
+
+    def ready(self, ticket):
+        """The ticket is first in line and a place is open: none is taken, or a core is free (cores.py)."""
+        if self.free == 0 or self.waiting[0] != ticket:
+            return False
+        taken = self.count - self.free
+        return taken == 0 or (time.monotonic() - self.handed >= self.spacing and cores.may_start(taken))
 
     @contextlib.contextmanager
     def hold(self, rank):
         with self.changed:
             ticket = (rank, next(self.order))
             heapq.heappush(self.waiting, ticket)
-            self.changed.wait_for(lambda: self.free > 0 and self.waiting[0] == ticket)
+            while not self.ready(ticket):
+                self.changed.wait(timeout=self.spacing)
             heapq.heappop(self.waiting)
             self.free -= 1
+            self.handed = time.monotonic()
             self.changed.notify_all()
         try:
             yield

@@ -237,6 +237,15 @@ def test_run_batch_one_folder_a_run(tmp_path):
         fit.run_batch(str(tmp_path), [("bad", deck.format(marker="other"), "r done")])
 
 
+def test_run_batch_on_a_full_machine_runs_one_at_a_time(tmp_path, monkeypatch):
+    deck = "one run\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"{marker}\"\n.endc\n.end\n"
+    seen = []
+    monkeypatch.setattr(fit.cores, "may_start", lambda own: seen.append(own) or own == 0)
+    logs, _ = fit.run_batch(str(tmp_path), [(f"r{k}", deck.format(marker="r done"), "r done") for k in range(3)])
+    assert sorted(logs) == ["r0", "r1", "r2"]
+    assert set(seen) <= {0, 1}
+
+
 # ===========================================================================
 # Band union and references
 # ===========================================================================

@@ -208,6 +208,33 @@ def test_slots_go_to_the_lowest_rank_first():
     assert order == ["first", "late"]
 
 
+def test_slots_past_the_first_wait_for_a_free_core(monkeypatch):
+    import threading
+    import time
+
+    machine = {"free": False}
+    monkeypatch.setattr(noise.cores, "may_start", lambda taken: taken == 0 or machine["free"])
+    slots, order = noise.Slots(3, spacing=0.05), []
+
+    def take(label):
+        with slots.hold(0):
+            order.append(label)
+
+    with slots.hold(0):
+        order.append("first")
+        second = threading.Thread(target=take, args=("second",))
+        second.start()
+        time.sleep(0.3)
+        assert order == ["first"]          # the machine is full: a second place is not handed out
+        machine["free"] = True
+        second.join(timeout=5)
+        assert order == ["first", "second"]
+    with slots.hold(0):                    # with none taken, a place is handed out whatever the load
+        machine["free"] = False
+        order.append("alone")
+    assert order[-1] == "alone"
+
+
 def test_no_operating_point_fails(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.measure_points(str(tmp_path), "h", "n", {}, {})
