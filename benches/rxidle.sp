@@ -225,7 +225,8 @@ let ok_held = -1
 let tup = -1
 meas tran ok_held find v(ref_ok) at=$&tback
 meas tran tup when v(ref_ok)=vlo_half rise=1 from=$&tback
-let ref_ok_back_ns = -1
+* 9999 ns, far past the row's 20 ns, stands for a ref_ok that never rose
+let ref_ok_back_ns = 9999
 if tup > tback & ok_held < vlo_half
   let ref_ok_back_ns = 1e9 * (tup - tback)
 else
