@@ -409,12 +409,10 @@ also listed in signoff/pending.
      - high
      - A budget of 600 CPU minutes.
      - `.ci/run` time in the README
-     - open: the clean-clone run of c4f220b took 131 minutes on 8 cores of a 2.0 GHz Xeon (104 of benches,
-       27 of faults), over 90 and the landing's 120. The loop bench uses the specification's two runs,
-       whose settling runs ran at 1.6 to 1.9 CPU s a simulated ns against 6.1 to 9.7 for the whole transistor
-       runs, but the machine ran at a load of 11 to 13 (up to three model benches of six decks each beside
-       signoff's eight runs), and the comb, line, model and mismatch benches are unchanged in cost
-       (review_V17 in signoff/pending)
+     - open: the clean-clone run of d977d87 took 49 minutes on 8 cores of an AMD EPYC host (37 of benches,
+       11 of faults), against 67 for 312e4e7 there, since the benches start a second deck only while a core
+       is free; on the 2.0 GHz Xeon of the earlier runs (131 minutes for c4f220b) it would take about 95, over
+       90, because the comb, line, model and mismatch benches are unchanged in cost (review_V17 in signoff/pending)
    * - V18
      - The datasheet's static phase error omitted the converter and PFD path skew, which moves tap 8 on a die.
      - medium

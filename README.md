@@ -20,27 +20,18 @@ keeps the line's own jitter from accumulating, so the loop only has to hold the 
 
 ## Results
 
-The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit c4f220b
+The table below is spec/table.md of the last full sign-off run: `.ci/run` on a clean clone of commit d977d87
 (CI=true, empty HOME), which ran `signoff run signoff/leodll.toml` at the tt, slow and fast corners on
-2026-12-23. It ended SIGNOFF FAIL after 131 minutes on 8 cores of a 2.0 GHz Xeon (104 minutes of benches,
-27 of planted faults); for the last 23 minutes of its benches one more loop run (the fast, 750 MHz check below)
-ran beside it, and nothing else. That is still over the 90 minutes. The
-loop bench now uses the specification's two runs in place of a whole transistor run to settling, and its six
-settling runs ran at 1.6 to 1.9 CPU s a simulated ns against 6.1 to 9.7 for the whole transistor runs of
-005327d, but the machine ran at a load of 11 to 13, and three kinds of run gave no figure:
+2026-12-24. It ended SIGNOFF OPEN after 49 minutes (2928 s) on 8 cores of an AMD EPYC host, with nothing else
+running on the machine but two monitors that read /proc every 10 s: 37 minutes of benches (2242 s) and 11 of planted faults (666 s). 89 of 112 spec items
+passed, and all three planted faults were caught. Every failed row is listed with its reason in signoff/pending.
+Only SIGNOFF PASS is signed off.
 
-- the loop bench at fast, 750 MHz stopped on its own check that at least five comparisons of the lock run were
-  judged for the sign of their correction (three were, all right), because the first comparison after arm
-  corrects about 70 % of a 10 ps start; the lock run now starts 20 ps early, with the check unchanged, and that
-  point, rerun alone (`signoff sim signoff/leodll.toml loop --corner fast --at fref=750e6 -j 1`), gave spe_ps
-  0.159, loop.eps 0.0812, four output edges in every cycle, no wrong correction in 10 judged, and 97.386 mW;
-  the other five points have not run with the 20 ps start;
-- two ripple runs passed their 20-minute time-out and the factors bench its 5 minutes under the load; the
-  time-outs are now 40 and 15 minutes.
-
-These fixes have not been through a full CI run. 81 of 112 spec items passed, and all three planted
-faults were caught (1593 s). Every other failed row is listed with its reason in signoff/pending. Only SIGNOFF
-PASS is signed off.
+This host is faster than the 2.0 GHz Xeon of the earlier runs: 312e4e7, nearly the work of c4f220b, took
+4047 s here against 7842 s there. At that ratio this run would take about 95 minutes on the Xeon, over the 90
+minutes that CI must keep to (review_V17). The run is 28 % under 312e4e7's on this host, because the benches
+now start a second deck only while a core is free, so the machine's load stays at its cores ("leodll design
+failures", section 26).
 
 Every figure is from the schematic or from the model fitted to it, because no block is drawn yet.
 duty_mismatch and period_spread_mismatch are missed after three recorded attempts, which the locked limits
@@ -58,10 +49,10 @@ no figure there.
 | the same period spread with mismatch, mean plus 3 sigma | at most 20 | 38.932 | ps | slow fref=750000000.0 offset=8e-12, 3sigma of 20 samples | -5.9318 | 38.932 | missed on the schematic |
 | stretch: duty cycle within 50 +- 3 % | at least 47, at most 53 | 47.527 | % | slow fref=1000000000.0 offset=-8e-12 | 47.527 | 51.57 | met on the schematic (stretch) |
 | static phase error of the last tap, whole transistor loop, typical corner | at most 8 | 0.062 | ps | tt fref=1000000000.0 | 0.062 | 0.062 | met on the schematic |
-| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 |  | ps |  |  |  | not measured |
-| stretch: static phase error within 5 ps | at most 5 |  | ps |  |  |  | not measured (stretch) |
-| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 85.207 | mW | tt fref=1000000000.0 | 85.207 | 85.207 | met on the schematic |
-| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 |  | ps |  |  |  | not measured |
+| static phase error of the last tap (mean of tap 8 against the next tap 0, absolute), whole transistor loop, before trim | at most 8 | 0.351 | ps | slow fref=1000000000.0 | 0.012 | 0.351 | met on the schematic |
+| stretch: static phase error within 5 ps | at most 5 | 0.351 | ps | slow fref=1000000000.0 | 0.012 | 0.351 | met on the schematic (stretch) |
+| power from both supplies, locked, whole transistor loop and logic clock running | at most 90 | 85.211 | mW | tt fref=1000000000.0 | 85.211 | 85.211 | met on the schematic |
+| peak-to-peak output period spread, 20 mV peak 10 MHz sine on the 2.5 V supply, control voltage held | at most 6 | 3.54 | ps | slow fref=1000000000.0 | 0.18 | 3.54 | met on the schematic |
 | input over output frequency of the divide-by-8, from below to above every band | at least 7.99, at most 8.01 | 8 |  | tt fref=500000000.0 | 8 | 8 | met on the schematic |
 | random jitter, rms edge jitter of the output from 10 kHz to f_ref/2, reference jitter excluded, worst over the reference range | at most 1.5 | 0.9046 | ps | fast | 0.8289 | 0.9046 | met on the schematic |
 | from reset released to lock flagged, band search and trim included, worst over the reference range | at most 5 | 3.883 | us | slow | 3.232 | 3.883 | met on the schematic |
@@ -70,7 +61,7 @@ no figure there.
 | loop bandwidth eps * f_ref / 2 pi, worst over the reference range | at most 16 | 10.025 | MHz | slow | 9.4421 | 10.025 | met on the schematic |
 | references wrongly flagged or not flagged as outside every band, over a sweep that crosses the band edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | largest difference of model and transistor loop responses to a reference phase step, as a share of the step | at most 20 | 5.67 | % | slow | 2.95 | 5.67 | met on the schematic |
-| worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 |  | % |  |  |  | not measured |
+| worst error of the model's jitter against 2M/(2-eps), eps/(2-eps) and 1+4eps/(2-eps) at eps 0.05, 0.1, 0.5 | at most 10 | 2.038 | % | tt | 2.038 | 2.038 | met |
 | failed checks of the logic's bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic | at least 0 |  | ns |  |  |  | not measured |
@@ -82,11 +73,11 @@ no figure there.
 | DC current drawn from vcp or vcn by the ten cells, at vc = -0.4 and +0.4 V, under 1 % of I_cal | at most 30 | 6.9389e-08 | nA | slow | 5.5511e-08 | 6.9389e-08 | met on the schematic |
 | line gain K_d of band 3 at vc = 0, inside the 0.32 to 0.91 ns/V that the trim (I_CP 0.32 to 0.92 mA, C_f 5 pF) brings to the logic's aim of I_CP K_d / C_f = 0.058 | at least 0.32, at most 0.91 | 0.5497 | ns/V | slow | 0.5497 | 0.5941 | met on the schematic |
 | start-state DC points of the whole loop (pump held, preset on, arm low, divider in reset) at V_min, V_mid and V_max that the first solver setting does not solve, or solves off the preset or with a divider latch at balance | at most 0 | 2 |  | slow fref=750000000.0 | 0 | 2 | missed on the schematic |
-| solver settings the loop bench needed for the DC points of its runs | at most 1 |  |  |  |  |  | not measured |
-| the loop's own loop gain, fitted to the settling run's error from the start error (behavioural line, combiner and divider, the other blocks transistors) | at least 0.04, at most 0.1 |  |  |  |  |  | not measured |
-| fewest output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at least 4 |  |  |  |  |  | not measured |
-| most output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at most 4 |  |  |  |  |  | not measured |
-| comparisons of the whole transistor loop started in lock with tap 8 10 ps early, 1 ps or more off the settling run's error, after which the pump moves vc the wrong way | at most 0 |  |  |  |  |  | not measured |
+| solver settings the loop bench needed for the DC points of its runs | at most 1 | 2 |  | slow fref=1000000000.0 | 1 | 2 | missed on the schematic |
+| the loop's own loop gain, fitted to the settling run's error from the start error (behavioural line, combiner, sampler and divider, the other blocks transistors) | at least 0.04, at most 0.1 | 0.0842 |  | slow fref=1000000000.0 | 0.0789 | 0.0842 | met on the schematic |
+| fewest output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at least 4 | 4 |  | tt fref=750000000.0 | 4 | 4 | met on the schematic |
+| most output rising edges in one reference cycle of the whole transistor loop started in lock (ten cycles) | at most 4 | 4 |  | tt fref=750000000.0 | 4 | 4 | met on the schematic |
+| comparisons of the whole transistor loop started in lock with tap 8 30 ps early, 1 ps or more off the settling run's error, after which the pump moves vc the wrong way | at most 0 | 0 |  | tt fref=750000000.0 | 0 | 0 | met on the schematic |
 | up and dn overlap at zero phase difference | at most 150 | 146.59 | ps | slow | 79.037 | 146.59 | met on the schematic |
 | change of the up minus dn pulse width over the change of phase, fb 4 ps early and 4 ps late, pump loaded; the trim aims I_CP K_d / C_f at 0.058 +- 5 %, so the loop gain stays inside 0.04 to 0.1 for a detector gain of 0.73 to 1.64, and this row holds it to 0.8 to 1.25 | at least 0.8, at most 1.25 | 1.2419 |  | slow | 1.2103 | 1.2419 | met on the schematic |
 | reset plus recovery: least time after a comparison before an edge is taken | at most 300 | 273.75 | ps | slow | 144.61 | 273.75 | met on the schematic |
@@ -162,7 +153,7 @@ no figure there.
 | ref_gap at the DC point with 0 V differential, behind the receiver and at the detector's own pins | at least 1 | 1.14 | V | slow | 1.14 | 1.26 | met on the schematic |
 | 2.5 V and 1.2 V supply current together while running, worse of 750 MHz and 1 GHz | at most 0.15 | 0.11565 | mA | tt | 0.11565 | 0.11565 | met on the schematic |
 | outputs of ctrl that are x or z after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 |  | % |  |  |  | not measured |
+| worst statistical error (batch means) of the variance estimates behind variance_factors | at most 2 | 1.541 | % | tt | 1.541 | 1.541 | met |
 
 The loop bench's six points in that sign-off are below. Each picks its band by transistor open runs, and the
 settling run (behavioural line, combiner, buffer, sampler and divider fitted to those open runs; the other
@@ -170,18 +161,17 @@ blocks transistors) takes its trim from the chord of an approach ramp across the
 is released from V_min and stops at its first check, every 8 cycles, where its last two 32-cycle windows agree
 within 0.25 ps (the length it was sized for in parentheses). ε is fitted from the first comparison within 30 ps
 of lock ("fit from"). The lock run is ten cycles of the whole transistor loop: the filter is held at the settled
-vc while the transistor line's open-loop error is read, moved once to put tap 8 10 ps early of the settled
-error ("first error"), and the pump and PFD are then released. The offset is now 20 ps (section on the fast,
-750 MHz point above).
+vc while the transistor line's open-loop error is read, moved once to put tap 8 30 ps early of the settled
+error ("first error"), and the pump and PFD are then released. Each figure is from the point's command.log.
 
 | corner | reference | band | ε(8), chord | trim | start error (ps) | fit from | cycles run (most) | ε (fit) | first window (ps) | last window (ps) | spe_ps | CPU s a simulated ns | open-loop error (ps) | first error (ps) | last error (ps) | output edges a cycle | wrong corrections (judged) | power_mw | lock CPU s a simulated ns | DC settings |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 GHz | 1 | 0.0552 | 9 | -246.315 | 31 | 142 (211) | 0.0801 | -0.124 | 0.062 | 0.062 | 1.848 | -2.365 | -7.030 | 3.686 | 4 | 0 (10) | 85.207 | 9.763 | 1 |
-| tt | 750 MHz | 5 | 0.0725 | 5 | -265.142 | 32 | 142 (213) | 0.0806 | -0.203 | 0.012 | 0.012 | 1.639 | -1.727 | -9.793 | 2.077 | 4 | 0 (10) | 84.058 | 9.776 | 1 |
-| slow | 1 GHz | 0 | 0.0399 | 15 | -86.170 | 11 | 123 (188) | 0.0842 | 0.212 | 0.351 | 0.351 | 1.865 | -17.444 | -5.994 | 8.277 | 4 | 0 (10) | 74.490 | 12.663 | 2 |
-| slow | 750 MHz | 2 | 0.0470 | 12 | -208.607 | 27 | 140 (208) | 0.0805 | -0.042 | 0.131 | 0.131 | 1.675 | -2.884 | -8.792 | 5.106 | 4 | 0 (10) | 73.792 | 9.866 | 1 |
-| fast | 1 GHz | 4 | 0.0807 | 3 | -265.852 | 34 | 150 (215) | 0.0789 | -0.154 | -0.017 | 0.017 | 1.849 | -1.747 | -8.590 | 1.333 | 4 | 0 (9) | 97.956 | 13.692 | 1 |
-| fast | 750 MHz | 7 | 0.0905 | 2 | -382.347 | 39 | 153 (223) | 0.0812 | -0.296 | -0.159 | not measured | 1.868 | not measured | not measured | not measured | not measured to None | not measured (None) | not measured | not measured | not measured |
+| tt | 1 GHz | 1 | 0.0552 | 9 | -246.315 | 31 | 142 (211) | 0.0801 | -0.124 | 0.062 | 0.062 | 0.728 | -2.365 | -28.448 | -6.368 | 4 to 4 | 0 (10) | 85.211 | 4.018 | 1 |
+| tt | 750 MHz | 5 | 0.0725 | 5 | -265.142 | 32 | 142 (213) | 0.0806 | -0.203 | 0.012 | 0.012 | 0.685 | -1.727 | -30.772 | -7.579 | 4 to 4 | 0 (10) | 84.059 | 3.305 | 1 |
+| slow | 1 GHz | 0 | 0.0399 | 15 | -86.170 | 11 | 123 (188) | 0.0842 | 0.212 | 0.351 | 0.351 | 0.673 | -17.444 | -28.138 | -1.311 | 4 to 4 | 0 (10) | 74.490 | 4.691 | 2 |
+| slow | 750 MHz | 2 | 0.0470 | 12 | -208.607 | 27 | 140 (208) | 0.0805 | -0.042 | 0.131 | 0.131 | 0.661 | -2.884 | -29.806 | -4.631 | 4 to 4 | 0 (10) | 73.793 | 3.376 | 1 |
+| fast | 1 GHz | 4 | 0.0807 | 3 | -265.852 | 34 | 150 (215) | 0.0789 | -0.154 | -0.017 | 0.017 | 0.758 | -1.747 | -30.946 | -8.600 | 4 to 4 | 0 (10) | 97.961 | 4.945 | 1 |
+| fast | 750 MHz | 7 | 0.0905 | 2 | -382.347 | 39 | 153 (223) | 0.0812 | -0.296 | -0.159 | 0.159 | 0.658 | 9.296 | -34.105 | -10.334 | 4 to 4 | 0 (10) | 97.390 | 4.315 | 1 |
 
 ## Pinout
 

@@ -76,12 +76,12 @@ The main figures of that run at the typical corner are given below.
 | cp | common mode through presets, cal ramp and a burst | 27.0 mV |
 | div8 | ratio at 0.5 and 1.3 GHz | 8 |
 | bias | start from an all-zero supply ramp | 1.95 µs (2.59 µs at slow) |
-| loop | static phase error, settling run, 1 GHz / 750 MHz | 0.062 / 0.012 ps at tt (0.012 to 0.351 ps at tt, slow and fast, 1 GHz, and tt and slow, 750 MHz), without mismatch; the converter and PFD path skew with mismatch (about ±23 ps at 3σ at tt, section 8) adds to it on a die |
+| loop | static phase error, settling run, 1 GHz / 750 MHz | 0.062 / 0.012 ps at tt (0.012 to 0.351 ps at every corner and both references), without mismatch; the converter and PFD path skew with mismatch (about ±23 ps at 3σ at tt, section 8) adds to it on a die |
 | loop | loop gain fitted to the settling run, 1 GHz / 750 MHz, trim by the logic's chord | 0.0801 / 0.0806 at tt (0.0789 to 0.0842); the whole transistor loop's own was 0.0859 to 0.0979 (clean-clone CI of 005327d), because the behavioural line has no memory |
 | loop | power from both supplies, locked, 1 GHz, ten transistor cycles started in lock | 85.2 mW |
 
 The loop bench's figures for every corner and reference are in the README's second table, from the clean-clone
-CI of c4f220b. A whole transistor run to settling took 15 to 37 minutes of wall time under CI's load, so the
+CI of d977d87. A whole transistor run to settling took 15 to 37 minutes of wall time under CI's load, so the
 loop bench uses the specification's two runs in its place, each figure naming its run. The settling run swaps the
 line, combiner, output buffer, sampler and divider for a behavioural model fitted to the bench's own transistor
 open runs at the corner: a quadratic D(vc) through the three presets, the taps' and buffered taps' edge shape and
@@ -89,7 +89,7 @@ levels, and the left-out blocks' tails on vbn with their collectors at the open 
 its whole-loop load. Bias, receiver, converters, PFD, pump, filter and reference detector stay transistors. The
 trim (the chord), the loop gain (loop.eps) and the static phase error (spe_ps) come from the settling run. The lock
 run is ten reference cycles of the whole transistor loop, started in lock: the bench holds the filter at the
-settled vc, reads the transistor line's own open-loop error, moves vc once so that tap 8 is 20 ps early of the
+settled vc, reads the transistor line's own open-loop error, moves vc once so that tap 8 is 30 ps early of the
 settled error, and releases the pump and the PFD. It gives the output edges in each reference cycle (four in every
 cycle), the sign of the pump's correction after each comparison (never wrong), and the power (power_mw). The
 settling run's line has no memory, so its loop gain reads 12 to 19 % under the transistor loop's, and its chord

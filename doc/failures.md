@@ -719,3 +719,31 @@ The clean-clone `.ci/run` of c4f220b (the two-run loop bench, CI=true, empty HOM
 minutes (spec 6222 s, faults 1593 s, faults 3 of 3), with 81 of 112 spec items passed: the lock run at fast,
 750 MHz and the time-outs in the table above. CI is still over 90 minutes and over the landing's 120 on this
 host (review_V17).
+
+## 26. The lock run's start at slow, 750 MHz, and CI's load
+
+This section's runs are on an 8-core AMD EPYC host, faster than the 2.0 GHz Xeon of sections 23 to 25: the
+clean-clone `.ci/run` of 312e4e7 (the state of section 25, CI=true, empty HOME) took 4047 s here (spec 3171 s,
+faults 851 s) against 7842 s for c4f220b there, and the landing of that work stopped at its 7200 s, during the
+faults phase.
+
+| failure | cause | fix | run |
+|---|---|---|---|
+| the clean-clone `.ci/run` of 312e4e7 ended SIGNOFF FAIL: the loop bench at slow, 750 MHz stopped on its check ("only 3 comparisons of the lock run are 1 ps or more off the settled error"), so static_phase, loop_eps, loop_dc_tries and the three lock rows had no figure there | the first two comparisons after arm move the line by a kick whatever the error (13.5 and 3.9 ps there: -17.9, -4.4, then -0.5 ps against a settled 0.2 ps; about 8 ps at fast, 750 MHz and 10 ps at tt, 750 MHz), so the 20 ps start of section 25 ended within 1 ps of the settled error after the third comparison | the lock run starts 30 ps early, inside the arm rule's 20 to 40 ps, and the check still asks for five judged comparisons: all six points then judged ten, none wrong, with four output edges in every cycle | clean-clone `.ci/run` of 312e4e7; `signoff sim signoff/leodll.toml loop --corner C -j 2` at tt, slow and fast on the fix |
+| in the same run the machine's load reached 19 on 8 cores while the three model benches ran, and their CPU rose with it: 1642, 1736 and 1984 CPU s at tt, slow and fast against 1136 for tt run alone, and the loop bench's settling runs took 0.97 to 1.10 CPU s a simulated ns | the model bench ran up to six decks at once beside signoff's eight runs, as did the step bench's fit and the noise stage; past the cores every run is slower: sixteen copies of one comb deck at once took 56 s of wall and 23.6 to 27.6 CPU s each, against 22 s and 16.7 to 20.1 CPU s for eight (scratch copies of one tt sample of the comb bench, ngspice -b) | the fit, model and noise stages start a second deck only while a core is free, read from the runnable count in /proc/loadavg (benches/cores.py), as make -l does; the model bench's time-out is 90 minutes, since beside signoff's runs it may go one deck at a time. The model bench at tt gave every figure as before (`signoff sim signoff/leodll.toml model --corner tt -j 1`, with seven busy processes beside it for its first 150 s, during which it ran one deck) | clean-clone `.ci/run` of 312e4e7 and of 80272a4 |
+
+The clean-clone `.ci/run` of 80272a4 (both fixes, CI=true, empty HOME) ended SIGNOFF OPEN after 3364 s, 17 %
+under 312e4e7's (spec 2628 s, faults 713 s), with 89 of 112 spec items passed and the faults 3 of 3. The load
+stayed at 9 to 10 runnable processes through the benches, the model benches took 1140, 1251 and 1469 CPU s, and
+the settling runs 0.67 to 0.78 CPU s a simulated ns. Scaled by the 1.94 between the Xeon's 7842 s for c4f220b
+and this host's 4047 s for 312e4e7 (nearly the same work), the run would take about 109 minutes at the Xeon's
+speed: under the landing's 120, still over the 90 (review_V17). This is an estimate; no run was made there.
+
+The clean-clone `.ci/run` of d977d87 (these fixes and the rxidle measure below, CI=true, empty HOME) ended SIGNOFF
+OPEN after 2928 s (spec 2242 s, faults 666 s), 28 % under 312e4e7's on this host, with the same 89 of 112 spec
+items and faults 3 of 3; its spec/table.md is identical to 80272a4's. At the same ratio it would take about 95
+minutes on the Xeon, still over the 90.
+
+The rxidle deck printed ref_ok_back_ns = -1 when ref_ok never rose after the reference's return, a figure that
+only signoff's rule on negative figures against a lone max kept from passing ref_return; it now prints 9999 ns
+(rxidle bench at tt: 4.6451 ns, as before).
