@@ -411,8 +411,8 @@ also listed in signoff/pending.
      - `.ci/run` time in the README
      - open: the clean-clone run of d977d87 took 49 minutes on 8 cores of an AMD EPYC host (37 of benches,
        11 of faults), against 67 for 312e4e7 there, since the benches start a second deck only while a core
-       is free; on the 2.0 GHz Xeon of the earlier runs (131 minutes for c4f220b) it would take about 95, over
-       90, because the comb, line, model and mismatch benches are unchanged in cost (review_V17 in signoff/pending)
+       is free, and 59 for 171d7db (docs only); on the 2.0 GHz Xeon of the earlier runs (131 minutes for c4f220b)
+       these would take about 95 and 114, over 90, because the comb, line, model and mismatch benches are unchanged in cost (review_V17 in signoff/pending)
    * - V18
      - The datasheet's static phase error omitted the converter and PFD path skew, which moves tap 8 on a die.
      - medium

@@ -31,7 +31,9 @@ This host is faster than the 2.0 GHz Xeon of the earlier runs: 312e4e7, nearly t
 4047 s here against 7842 s there. At that ratio this run would take about 95 minutes on the Xeon, over the 90
 minutes that CI must keep to (review_V17). The run is 28 % under 312e4e7's on this host, because the benches
 now start a second deck only while a core is free, so the machine's load stays at its cores ("leodll design
-failures", section 26).
+failures", section 26). A second clean-clone `.ci/run`, of 171d7db (this table and the docs, no bench or circuit
+changed), gave the same spec/table.md and took 3535 s (spec 2800 s, faults 710 s) on the same host, so the time
+varies by about a fifth from run to run there; at the Xeon's ratio that run would take about 114 minutes.
 
 Every figure is from the schematic or from the model fitted to it, because no block is drawn yet.
 duty_mismatch and period_spread_mismatch are missed after three recorded attempts, which the locked limits

@@ -742,7 +742,9 @@ speed: under the landing's 120, still over the 90 (review_V17). This is an estim
 The clean-clone `.ci/run` of d977d87 (these fixes and the rxidle measure below, CI=true, empty HOME) ended SIGNOFF
 OPEN after 2928 s (spec 2242 s, faults 666 s), 28 % under 312e4e7's on this host, with the same 89 of 112 spec
 items and faults 3 of 3; its spec/table.md is identical to 80272a4's. At the same ratio it would take about 95
-minutes on the Xeon, still over the 90.
+minutes on the Xeon, still over the 90. A clean-clone `.ci/run` of 171d7db (docs only) gave the same spec/table.md
+in 3535 s (spec 2800 s, faults 710 s) on the same host: the time varies by about a fifth from run to run, and
+that run scales to about 114 minutes.
 
 The rxidle deck printed ref_ok_back_ns = -1 when ref_ok never rose after the reference's return, a figure that
 only signoff's rule on negative figures against a lone max kept from passing ref_return; it now prints 9999 ns
